@@ -1,0 +1,35 @@
+# xschem leaf cells to spice subcircuits, benches through signoff
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+
+.PHONY: all cells setup test clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# xschem comments out the top subcircuit card; a leaf is used as a subcircuit, so restore it
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o build/xschem -N $*.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		build/xschem/$*.spice > $@
+
+setup:
+	python3 -m pip install --quiet --no-cache-dir -r requirements.txt
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build
+
+CORNER ?= tt
+
+.PHONY: loop bringup direct tuning pfdcp divider clk_buf
+
+loop bringup direct tuning pfdcp divider clk_buf: cells
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)

@@ -1,0 +1,121 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from opal.measure import average_power, crossings
+from opal.ngspice import instantiated, kit_cells, run, subcircuits
+
+ROOT = os.getcwd()
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+FOLDER = os.environ["SIGNOFF_DIR"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+PERIOD = 1.25e-9
+EDGE = 100e-12
+# not a divisor of the period, to keep time points off the source breakpoints
+STEP = round(PERIOD / 45, 16)
+
+circuit = open(os.path.join(ROOT, "benches/clk_buf.cir")).read()
+KIT = os.path.join(FOLDER, "clk_buf_kit.spice")
+open(KIT, "w").write(kit_cells(instantiated(circuit), subcircuits(open(NETLIST).read())))
+
+
+def level(name, changes):
+    # logic control as a pwl with 100 ps edges
+    points = ["0 0"] if not changes or changes[0][0] > 0 else []
+    value = 0
+    for time, new in changes:
+        points += [f"{time}n {value * VDD}", f"{time + 0.1}n {new * VDD}"]
+        value = new
+    return f"v{name} {name}_ctl 0 pwl({' '.join(points)})\n" if points else f"v{name} {name}_ctl 0 0\n"
+
+
+def simulate(name, stop_ns, bypass, hold, ring_run):
+    deck = f"""clock buffer into 1 pF, {name}
+.include {HEADER}
+.include {NETLIST}
+.include {KIT}
+.param period={PERIOD:.6g} edge={EDGE:.6g}
+.include {ROOT}/benches/clk_buf.cir
+{level('bypass', bypass)}{level('hold', hold)}{level('run', ring_run)}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {STEP:.6g} {stop_ns}n 0 {STEP:.6g}
+wrdata {name}.txt v(out) i(vbuf) i(vmux)
+.endc
+.end
+"""
+    waves = run(deck, FOLDER, name, wave=name + ".txt")
+    return (waves[k] for k in list(waves)[:4])
+
+
+def steady():
+    t, out, ibuf, imux = simulate("steady", 100, [], [], [(0, 1)])
+    rises = crossings(t, out, VDD / 2, "rise")
+    rises = rises[rises > 70e-9]
+    if rises.size < 10:
+        raise SystemExit(f"steady run: {rises.size} output cycles after 70 ns")
+    start, stop = rises[0], rises[-1]
+    inside = (t >= start) & (t <= stop)
+    highs, lows = [], []
+    for a, b in zip(rises[:-1], rises[1:]):
+        window = (t >= a) & (t <= b)
+        highs.append(out[window].max())
+        lows.append(out[window].min())
+    swing = (min(highs) - max(lows)) / VDD * 100
+
+    # 10-90 % edges, each low crossing paired with the next high crossing
+    def edges(first, second, kind):
+        a = crossings(t[inside], out[inside], first * VDD, kind)
+        b = crossings(t[inside], out[inside], second * VDD, kind)
+        j = np.searchsorted(b, a)
+        keep = j < b.size
+        return np.mean(b[j[keep]] - a[keep])
+
+    falls = crossings(t[inside], out[inside], VDD / 2, "fall")
+    count = min(falls.size, rises.size - 1)
+    duty = np.mean(falls[:count] - rises[:count]) / PERIOD * 100
+    rise = edges(0.1, 0.9, "rise")
+    fall = edges(0.9, 0.1, "fall")
+    return {"swing_pct": swing, "duty_pct": duty, "rise_ps": rise * 1e12, "fall_ps": fall * 1e12,
+            "buffer_power_mw": average_power(t, -ibuf, VDD, start, stop) * 1e3,
+            "mux_power_mw": average_power(t, -imux, VDD, start, stop) * 1e3, "high_v": min(highs), "low_v": max(lows)}
+
+
+def switching():
+    # bypass toggled with the ring running, then hold, ring stopped mid-phase, bypass
+    t, out, ibuf, imux = simulate("switching", 700, [(100, 1), (300, 0), (500, 1)], [(400, 1)], [(0, 1), (450.3, 0)])
+    marks = np.sort(np.concatenate([crossings(t, out, VDD / 2, "rise"), crossings(t, out, VDD / 2, "fall")]))
+    marks = marks[marks > 60e-9]
+    late = t > 60e-9
+    low_rises = crossings(t[late], out[late], 0.2 * VDD, "rise").size
+    high_rises = crossings(t[late], out[late], 0.8 * VDD, "rise").size
+    low_falls = crossings(t[late], out[late], 0.2 * VDD, "fall").size
+    high_falls = crossings(t[late], out[late], 0.8 * VDD, "fall").size
+    ref_seen = np.any(np.diff(marks[marks > 500e-9]) > 15e-9)
+    return {"mux_min_pulse_ps": np.min(np.diff(marks)) * 1e12,
+            "mux_runts": abs(low_rises - high_rises) + abs(low_falls - high_falls),
+            "mux_ref_after_stop": int(ref_seen)}
+
+
+def stranded():
+    # the ring stops with its enable set, so only the clear from hold can hand over to the reference
+    t, out, ibuf, imux = simulate("stranded", 500, [(300, 1)], [(250, 1)], [(0, 1), (200.3, 0)])
+    marks = np.sort(np.concatenate([crossings(t, out, VDD / 2, "rise"), crossings(t, out, VDD / 2, "fall")]))
+    return {"mux_ref_after_clear": int(np.sum(marks > 300e-9) >= 4)}
+
+
+with ThreadPoolExecutor(2) as pool:
+    jobs = [pool.submit(steady), pool.submit(switching), pool.submit(stranded)]
+    figures = {}
+    for job in jobs:
+        figures.update(job.result())
+for name, value in figures.items():
+    print(f"{name} = {value:.4g}")

@@ -1,0 +1,352 @@
+#!/usr/bin/env python3
+"""Loop bench: block measurements, the settling run and the transistor cycles at one corner."""
+import concurrent.futures
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+
+from opal import measure, ngspice  # noqa: E402
+
+FREF = 25e6
+TREF = 1 / FREF
+N = 32
+P = N // 2
+LOCK_WINDOW = 200e-12
+START_ERROR = 1.5e-9
+OFFSET = 300e-12
+PRESET_CYCLES = 4
+SETTLE_CYCLES = 200
+TRANSISTOR_CYCLES = 16
+JOBS = int(os.environ.get("OPAL_JOBS", "2"))
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit("loop bench: %s not set" % ", ".join(missing))
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+
+
+HEADER, NETLIST, FOLDER, VDD = environment()
+SPICE = {name: os.path.join(ROOT, "spice", name + ".spice")
+         for name in ("ring", "divider", "pll_front", "pll_core", "ring_model")}
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def deck(title, levels, body, analysis, vectors, options="reltol=1e-4"):
+    """A plain ngspice deck: models and cells, the levels above them, the circuit, and a control block."""
+    texts = [open(NETLIST).read()] + [open(SPICE[name]).read() for name in levels]
+    defined = set()
+    for text in texts:
+        defined |= ngspice.subcircuits(text)
+    extra = ngspice.kit_cells(set().union(*(ngspice.instantiated(t) for t in texts + [body])), defined)
+    lines = ["* " + title, ".include " + HEADER, ".include " + NETLIST]
+    lines += [".include " + SPICE[name] for name in levels]
+    lines += [extra, body, ".options method=trap " + options,
+              ".control", "set num_threads=1", analysis,
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata wave.txt " + " ".join(vectors), "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_all(jobs):
+    """Run (name, deck) pairs, each in its own folder, and return their waveforms by name."""
+    def one(job):
+        name, text = job
+        folder = os.path.join(FOLDER, name)
+        os.makedirs(folder, exist_ok=True)
+        return name, ngspice.run(text, folder, name)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return dict(pool.map(one, jobs))
+
+
+def supplies(band, p):
+    lines = ["vsupply vdd 0 %g" % VDD, "vground vss 0 0"]
+    for k, value in zip((3, 2, 1, 0), bits(band, 4)):
+        lines.append("vband%d band%d 0 %g" % (k, k, value * VDD))
+    for k, value in zip((4, 3, 2, 1, 0), bits(p, 5)):
+        lines.append("vp%d p%d 0 %g" % (k, k, value * VDD))
+    return lines
+
+
+# ring, divider and output path at a fixed control voltage
+def oscillator_deck(band, vctrl, stop):
+    body = supplies(band, P) + [
+        "vcontrol vctrl 0 %g" % vctrl,
+        "vpd pd 0 0",
+        "xv2i vdd vss vctrl pd ring_in iunit v2i",
+        "vsense ring_in ring_supply 0",
+        "xunit iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xbb3 band3 vss vss vdd vdd bb3 sky130_fd_sc_hd__buf_1",
+        "xbb2 band2 vss vss vdd vdd bb2 sky130_fd_sc_hd__buf_1",
+        "xbb1 band1 vss vss vdd vdd bb1 sky130_fd_sc_hd__buf_1",
+        "xbb0 band0 vss vss vdd vdd bb0 sky130_fd_sc_hd__buf_1",
+        "xdecoder vdd vss bb3 bb2 bb1 bb0 row3 row2 row1 row0 col3 col2 col1 col0 band_decoder",
+        "xring vdd vss ring_supply row3 row2 row1 row0 col3 col2 col1 col0 clk ring",
+        "xdivider vdd vss clk p4 p3 p2 p1 p0 fb divider",
+        "xfbload fb vss vss vdd vdd fbq sky130_fd_sc_hd__buf_1",
+        "vlow low 0 0",
+        "xmux vdd vss clk low low low muxed clk_mux",
+        "xbuffer vdd vss muxed clk_out clk_buf",
+        "cfabric clk_out 0 1p",
+    ] + ring_kick("xring")
+    analysis = "tran 10p %g 0 20p" % stop
+    return deck("oscillator at band %d, vctrl %.3f V" % (band, vctrl),
+                ["ring", "divider"], "\n".join(body), analysis,
+                ["v(clk)", "v(fb)", "v(ring_supply)", "i(vsense)"])
+
+
+def ring_kick(instance):
+    """Start the ring away from its metastable point, as the tuning bench does."""
+    return [".ic v(%s.p1)=%g v(%s.n1)=0" % (instance, VDD / 2, instance)]
+
+
+def oscillator_figures(wave, start):
+    t = wave["time"]
+    clk = measure.crossings(t, wave["v(clk)"], VDD / 2)
+    clk = clk[clk >= start]
+    if clk.size < 5:
+        raise measure.MeasureError("ring did not run: %d edges" % clk.size)
+    span = (clk[0], clk[-1])
+    window = (t >= span[0]) & (t <= span[1])
+    frequency = (clk.size - 1) / (clk[-1] - clk[0])
+    supply = np.trapezoid(wave["v(ring_supply)"][window], t[window]) / (span[1] - span[0])
+    current = np.trapezoid(wave["i(vsense)"][window], t[window]) / (span[1] - span[0])
+    return clk, frequency, supply, current
+
+
+def band_search(vmid):
+    """Successive approximation over the band code, as the logic does it at the preset."""
+    band, trials = 0, []
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        wave = run_all([("search_b%02d" % trial, oscillator_deck(trial, vmid, 45e-9))])["search_b%02d" % trial]
+        _, frequency, _, _ = oscillator_figures(wave, 15e-9)
+        trials.append((trial, frequency))
+        if frequency > N * FREF:
+            band = trial
+    return band, trials
+
+
+def fit_oscillator(band):
+    points = [0.65, 0.80, 0.95, 1.10]
+    jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 70e-9)) for v in points]
+    waves = run_all(jobs)
+    rows = []
+    for (name, _), vctrl in zip(jobs, points):
+        wave = waves[name]
+        clk, frequency, supply, current = oscillator_figures(wave, 20e-9)
+        fb = measure.crossings(wave["time"], wave["v(fb)"], VDD / 2)
+        fb = fb[fb > clk[0]]
+        delays = [edge - clk[clk < edge][-1] for edge in fb if np.any(clk < edge)]
+        rows.append((vctrl, supply, current, frequency, np.median(delays) if delays else np.nan))
+    rows = np.array(rows)
+    if np.any(np.diff(rows[:, 3]) <= 0):
+        raise measure.MeasureError("frequency does not rise with the control voltage at band %d" % band)
+    current, current_residual = measure.polyfit(rows[:, 1], rows[:, 2], 2)
+    frequency, frequency_residual = measure.polyfit(rows[:, 1], rows[:, 3], 2)
+    control, _ = measure.polyfit(rows[:, 0], rows[:, 3], 2)
+    delays = rows[:, 4][np.isfinite(rows[:, 4])]
+    if delays.size == 0:
+        raise measure.MeasureError("no feedback edge in the fit runs")
+    return {"rows": rows, "current": current, "frequency": frequency, "control": control,
+            "residual_ua": current_residual * 1e6, "residual_mhz": frequency_residual / 1e6,
+            "tdiv": float(np.median(delays)), "vlow": rows[0, 1], "vhigh": rows[-1, 1]}
+
+
+def reference_source(first_edge, switch=None):
+    """Reference through 50 ohm with 1 ns edges; before switch it follows the feedback."""
+    delay = first_edge - 0.5e-9
+    lines = ["vpulse refpulse 0 pulse(0 %g %g 1n 1n %g %g)" % (VDD, delay, TREF / 2 - 1e-9, TREF)]
+    if switch is None:
+        lines.append("rref refpulse ref_in 50")
+    else:
+        lines += ["vswitch follow 0 pwl(0 1 %g 1 %g 0)" % (switch, switch + 10e-12),
+                  "bref refsrc 0 v = v(follow)*v(fbcopy) + (1 - v(follow))*v(refpulse)",
+                  "rref refsrc ref_in 50"]
+    return lines
+
+
+def settle_deck(band, fit, first_edge, stop):
+    release = first_edge + (PRESET_CYCLES - 0.5) * TREF
+    current = fit["current"].coeffs[::-1]
+    frequency = fit["frequency"].coeffs[::-1]
+    body = supplies(band, P) + reference_source(first_edge) + [
+        "vpreset presetsrc 0 pwl(0 %g %g %g %g 0)" % (VDD, release, VDD, release + 1e-9),
+        "rpreset presetsrc preset 50",
+        "vpd pd 0 0",
+        "vstart start 0 pwl(0 0 10p 1)",
+        "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid pll_front",
+        "xring vdd vss ring_supply fb start ring_model n=%d fref=%g tdiv=%g csup=1p "
+        "i0=%g i1=%g i2=%g f0=%g f1=%g f2=%g vlow=%g vhigh=%g"
+        % (N, FREF, fit["tdiv"], current[0], current[1], current[2],
+           frequency[0], frequency[1], frequency[2], fit["vlow"], fit["vhigh"]),
+    ]
+    analysis = "tran 20p %g 0 200p" % stop
+    return deck("settling run, band %d" % band, ["pll_front", "ring_model"], "\n".join(body), analysis,
+                ["v(xfront.ref)", "v(fb)", "v(vctrl)", "v(vmid)", "v(ring_supply)"])
+
+
+def align(make, name, ref_vector, fb_vector, rounds=1):
+    """Place the reference so that the feedback edge at release lags it by the start error.
+
+    The preset holds the phase detector in reset, so the feedback phase during the preset does not
+    depend on the reference and one round is exact.
+    """
+    first = 20e-9
+    for round_ in range(rounds):
+        probe = run_all([("%s%d" % (name, round_), make(first, name))])["%s%d" % (name, round_)]
+        ref = measure.crossings(probe["time"], probe[ref_vector], VDD / 2)
+        fb = measure.crossings(probe["time"], probe[fb_vector], VDD / 2)
+        edge = ref[ref > first + (PRESET_CYCLES - 0.5) * TREF][0]
+        nearest = fb[np.argmin(np.abs(fb - edge))]
+        first += (nearest - START_ERROR - edge + TREF / 2) % TREF - TREF / 2
+        while first < 5e-9:
+            first += TREF
+    return first
+
+
+def settling_run(band, fit, tag=""):
+    """Preset for four reference cycles, release with the feedback 1.5 ns late, run until settled."""
+    first = align(lambda first, name: settle_deck(band, fit, first, first + PRESET_CYCLES * TREF + 25e-9),
+                  "settle_probe" + tag, "v(xfront.ref)", "v(fb)", rounds=1)
+    stop = first + (PRESET_CYCLES + SETTLE_CYCLES) * TREF + 2e-9
+    wave = run_all([("settle" + tag, settle_deck(band, fit, first, stop))])["settle" + tag]
+
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(xfront.ref)"], VDD / 2)
+    fb = measure.crossings(t, wave["v(fb)"], VDD / 2)
+    release = first + (PRESET_CYCLES - 0.5) * TREF
+    before = fb[(fb > first) & (fb < release)]
+    after = ref[ref > release]
+    errors = measure.phase_errors(after, fb, keep_unmatched=True)
+    if np.isnan(errors[0]):
+        raise measure.MeasureError("no feedback edge near the first reference edge after release")
+    preset_error = abs(np.interp(release, t, wave["v(vctrl)"]) - np.interp(release, t, wave["v(vmid)"]))
+    tail = t > t[-1] - 10 * TREF
+    return {
+        "start_error": errors[0],
+        "errors": errors,
+        "locked": measure.locked_cycles(np.nan_to_num(errors, nan=1.0), LOCK_WINDOW),
+        "preset_error": preset_error,
+        "preset_frequency": N * (before.size - 1) / (before[-1] - before[0]),
+        "vlock": float(np.mean(wave["v(vctrl)"][tail])),
+        "final_error": float(np.nanmean(errors[-10:])),
+        "wave": wave,
+    }
+
+
+def core_deck(band, vctrl, first_edge, switch, stop, release=None):
+    if release is None:
+        preset = ["vpreset preset 0 0", ".ic v(xcore.vctrl)=%g" % vctrl]
+    else:
+        preset = ["vpreset presetsrc 0 pwl(0 %g %g %g %g 0)" % (VDD, release, VDD, release + 1e-9),
+                  "rpreset presetsrc preset 50"]
+    body = supplies(band, P) + reference_source(first_edge, switch) + preset + [
+        "efollow fbcopy 0 fb_out 0 1",
+        "vpd pd 0 0",
+        "vbypass bypass 0 0",
+        "vhold hold 0 0",
+        "xcore vdd vss ref_in clk_out fb_out band3 band2 band1 band0 p4 p3 p2 p1 p0 preset pd bypass hold"
+        " pll_core",
+        "cfabric clk_out 0 1p",
+        "cfeedback fb_out 0 5f",
+    ] + ring_kick("xcore.xring")
+    analysis = "tran 10p %g 0 25p" % stop
+    return deck("transistor loop, band %d" % band, ["ring", "divider", "pll_front", "pll_core"],
+                "\n".join(body), analysis,
+                ["v(xcore.xfront.ref)", "v(xcore.fb)", "v(xcore.clk)", "v(xcore.vctrl)", "i(vsupply)"],
+                options="reltol=1e-3 bypass=1")
+
+
+def transistor_cycles(band, vlock):
+    """Sixteen reference cycles on transistors alone, started in lock with the feedback 300 ps late.
+
+    Until the switch the reference follows the feedback, so the pump stays quiet while the ring and
+    divider start; the alignment run finds the feedback edges, and the reference then leads the next
+    one by the offset.
+    """
+    switch = 2.5 * TREF
+    probe = run_all([("core_align", core_deck(band, vlock, 1e-6, switch, switch + 1e-9))])["core_align"]
+    t = probe["time"]
+    fb = measure.crossings(t, probe["v(xcore.fb)"], VDD / 2)
+    clk = measure.crossings(t, probe["v(xcore.clk)"], VDD / 2)
+    clk = clk[clk > switch - TREF]
+    frequency = (clk.size - 1) / (clk[-1] - clk[0])
+    next_fb = fb[-1] + N / frequency
+    while next_fb < switch + 2e-9:
+        next_fb += N / frequency
+    first = next_fb - OFFSET
+    while first - TREF > switch:
+        first -= TREF
+    stop = first + TRANSISTOR_CYCLES * TREF + 2e-9
+    wave = run_all([("core", core_deck(band, vlock, first, switch, stop))])["core"]
+
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(xcore.xfront.ref)"], VDD / 2)
+    ref = ref[ref > switch + 1e-9]
+    fb = measure.crossings(t, wave["v(xcore.fb)"], VDD / 2)
+    clk = measure.crossings(t, wave["v(xcore.clk)"], VDD / 2)
+    errors = measure.phase_errors(ref, fb, keep_unmatched=True)
+    inside = fb[fb > switch]
+    count_error = measure.count_errors(clk, inside, N) + measure.count_per_reference(fb, ref)
+    vctrl = wave["v(xcore.vctrl)"]
+    dv = np.interp(ref[4], t, vctrl) - np.interp(ref[0], t, vctrl)
+    control_sign = measure.correction_sign_from_control(errors[0], dv, floor=1e-5)
+    phase_sign = measure.correction_sign(errors[np.isfinite(errors)])
+    half = ref[len(ref) // 2]
+    steady = clk[clk > half]
+    spur = measure.spur_dbc(steady, FREF, N * FREF)
+    power = measure.average_power(t, wave["i(vsupply)"], VDD, half, ref[-1])
+    return {"start_frequency": frequency, "errors": errors,
+            "count_error": count_error, "control_sign": control_sign, "phase_sign": phase_sign,
+            "sign": control_sign if control_sign == phase_sign else min(control_sign, phase_sign, 0),
+            "spur": spur, "power": power}
+
+
+def main():
+    vmid = 0.85
+    band, trials = band_search(vmid)
+    for trial, frequency in trials:
+        print("search_b%02d_mhz = %.2f" % (trial, frequency / 1e6))
+    print("band = %d" % band)
+    fit = fit_oscillator(band)
+    for vctrl, supply, current, frequency, delay in fit["rows"]:
+        print("fit_v%03d_mhz = %.2f" % (round(vctrl * 100), frequency / 1e6))
+    print("fit_residual_mhz = %.3f" % fit["residual_mhz"])
+    print("divider_delay_ps = %.1f" % (fit["tdiv"] * 1e12))
+
+    settle = settling_run(band, fit)
+    print("# settling run: transistor pfd, pump, amplifier, filter, v2i and bias; ring and divider fitted")
+    print("preset_ring_mhz = %.2f" % (settle["preset_frequency"] / 1e6))
+    print("preset_error_mv = %.2f" % (settle["preset_error"] * 1e3))
+    print("start_error_ps = %.1f" % (settle["start_error"] * 1e12))
+    print("locked_cycles = %d" % settle["locked"])
+    print("final_error_ps = %.1f" % (settle["final_error"] * 1e12))
+    print("vlock_v = %.4f" % settle["vlock"])
+
+    cycles = transistor_cycles(band, settle["vlock"])
+    print("# transistor cycles: every block on transistors, 16 reference cycles from lock")
+    print("start_ring_mhz = %.3f" % (cycles["start_frequency"] / 1e6))
+    print("offset_ps = %.1f" % (cycles["errors"][0] * 1e12))
+    print("count_error = %d" % cycles["count_error"])
+    print("correction_sign = %d" % cycles["sign"])
+    print("spur_dbc = %.1f" % cycles["spur"])
+    print("power_mw = %.3f" % (cycles["power"] * 1e3))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, ngspice.SimulationError) as error:
+        print("loop bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

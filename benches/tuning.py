@@ -1,0 +1,172 @@
+import csv
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from opal.measure import MeasureError, average_power, crossings, frequency
+from opal.ngspice import SimulationError, instantiated, kit_cells, run, subcircuits
+from opal.waves import read_wrdata
+
+ROOT = os.getcwd()
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+FOLDER = os.environ["SIGNOFF_DIR"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+BANDS = range(16)
+WINDOW = (1.20, 0.85, 0.50)
+SETTLE = 5
+CYCLES = 8
+STEPS = 55
+SLACK = 1.15
+
+# band 0 at 1.20 V: step from a period short enough for the fastest corner, length from one long
+# enough for the slowest
+FIRST_PERIOD = 0.5e-9
+FIRST_LENGTH = 1.1e-9
+
+
+def name(band, vctrl):
+    return "b%02d_v%03d" % (band, round(vctrl * 100))
+
+
+def control():
+    # each run takes its step and length from the period just measured, scaled by the ratios seen
+    # in the band before, so every run holds about STEPS steps a cycle and the same cycle count.
+    # values that outlive a run are kept as variables, because every tran opens a new plot
+    lines = ["set period = %g" % FIRST_PERIOD, "set period_120 = %g" % FIRST_PERIOD, "set ratio_band = 1",
+             "set ratio_085 = 1.25", "set ratio_050 = 1.6", "set slack = 1.6"]
+    level = VDD / 2
+    for band in BANDS:
+        lines.append("")
+        for bit in range(4):
+            lines.append("alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0))
+        for vctrl in WINDOW:
+            estimate = {1.20: "$period * $ratio_band", 0.85: "$period_120 * $ratio_085",
+                        0.50: "$period_120 * $ratio_050"}[vctrl]
+            length = "%g" % FIRST_LENGTH if (band, vctrl) == (0, 1.20) else "estimate * $slack"
+            lines += [
+                "alter vctrl dc=%g" % vctrl,
+                "let estimate = %s" % estimate,
+                "let step = estimate / %d" % STEPS,
+                "let stop = %d * %s" % (SETTLE + CYCLES + 2, length),
+                "tran $&step $&stop 0 $&step",
+                "wrdata %s.txt v(clk) i(vsense) i(vunit) v(ring_supply)" % name(band, vctrl),
+                "meas tran edge_a when v(clk)=%g rise=%d" % (level, SETTLE),
+                "meas tran edge_b when v(clk)=%g rise=%d" % (level, SETTLE + 2),
+                "let measured = (edge_b - edge_a) / 2",
+            ]
+            if vctrl == 1.20:
+                if band:
+                    lines += ["let ratio = measured / $period", "set ratio_band = $&ratio"]
+                else:
+                    lines.append("set ratio_band = 1.2")
+                lines += ["set period = $&measured", "set period_120 = $&measured"]
+            else:
+                lines += ["let ratio = measured / $period_120",
+                          "set ratio_%03d = $&ratio" % round(vctrl * 100)]
+            lines.append("destroy all")
+        lines.append("set slack = %g" % SLACK)
+    return "\n".join(lines)
+
+
+def deck(kit):
+    return f"""ring tuning over every band and the control window
+.include {HEADER}
+.include {NETLIST}
+.include {kit}
+.include {ROOT}/spice/ring.spice
+.include {ROOT}/benches/tuning.cir
+* bypass skips unchanged devices, mostly the static select gates, and moves f by about 0.1 %
+.options method=trap bypass=1
+.save v(clk) i(vsense) i(vunit) v(ring_supply)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control()}
+.endc
+.end
+"""
+
+
+def point(band, vctrl):
+    waves = read_wrdata(os.path.join(FOLDER, name(band, vctrl) + ".txt"))
+    t, clk = waves["time"], waves["v(clk)"]
+    edges = crossings(t, clk, VDD / 2, "rise", hysteresis=0.2 * VDD)
+    if edges.size < SETTLE + CYCLES + 1:
+        raise MeasureError("%s: %d clock cycles, %d needed" % (name(band, vctrl), edges.size - 1,
+                                                              SETTLE + CYCLES))
+    start, stop = edges[SETTLE], edges[SETTLE + CYCLES]
+    f = frequency(t, clk, VDD / 2, start=start, cycles=CYCLES, hysteresis=0.2 * VDD)
+    steps = np.count_nonzero((t >= start) & (t < stop)) / CYCLES
+    return dict(band=band, vctrl=vctrl, f=f,
+                supply=average_power(t, waves["v(ring_supply)"], 1.0, start, stop),
+                current=average_power(t, waves["i(vsense)"], 1.0, start, stop),
+                unit=average_power(t, waves["i(vunit)"], 1.0, start, stop),
+                steps=steps)
+
+
+def slope_near(results, target):
+    # band whose mid-window point is nearest the target, slope of the two points around it
+    band = min(BANDS, key=lambda b: abs(results[b, 0.85]["f"] - target))
+    f = {v: results[band, v]["f"] for v in WINDOW}
+    low, high = (0.50, 0.85) if target < f[0.85] else (0.85, 1.20)
+    return band, (f[high] - f[low]) / (high - low)
+
+
+def main():
+    circuit = open(os.path.join(ROOT, "benches/tuning.cir")).read()
+    kit = os.path.join(FOLDER, "tuning_kit.spice")
+    with open(kit, "w") as handle:
+        handle.write(kit_cells(instantiated(circuit), subcircuits(open(NETLIST).read())))
+    try:
+        run(deck(kit), FOLDER, "tuning", wave=name(BANDS[-1], WINDOW[-1]) + ".txt")
+        results = {(b, v): point(b, v) for b in BANDS for v in WINDOW}
+    except (SimulationError, MeasureError) as error:
+        print("tuning failed:", error, file=sys.stderr)
+        return 1
+
+    with open(os.path.join(FOLDER, "tuning.csv"), "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["band", "vctrl", "f_mhz", "ring_supply_v", "ring_current_ua", "iunit_ua"])
+        for (b, v), r in sorted(results.items(), key=lambda item: (item[0][0], -item[0][1])):
+            out.writerow([b, "%.2f" % v, "%.2f" % (r["f"] / 1e6), "%.4f" % r["supply"],
+                          "%.2f" % (r["current"] * 1e6), "%.4f" % (r["unit"] * 1e6)])
+
+    f = {key: r["f"] for key, r in results.items()}
+    overlaps = [(f[b + 1, 1.20] - f[b, 0.50]) / f[b, 0.50] * 100 for b in BANDS[:-1]]
+    falling = sum(1 for b in BANDS if not f[b, 0.50] < f[b, 0.85] < f[b, 1.20])
+    ordered = sum(1 for b in BANDS[:-1] if not f[b + 1, 0.85] < f[b, 0.85])
+    nearest = min(results.values(), key=lambda r: abs(r["f"] - 800e6))
+    band_800, kvco_800 = slope_near(results, 800e6)
+    band_400, kvco_400 = slope_near(results, 400e6)
+
+    print("fmin_mhz = %.2f" % (min(f.values()) / 1e6))
+    print("fmax_mhz = %.2f" % (max(f.values()) / 1e6))
+    print("overlap_pct = %.2f" % min(overlaps))
+    print("overlap_worst_band = %d" % int(np.argmin(overlaps)))
+    print("nonmonotonic_bands = %d" % falling)
+    print("band_order_errors = %d" % ordered)
+    for b in BANDS:
+        for v in WINDOW:
+            print("f_b%02d_v%03d_mhz = %.2f" % (b, round(v * 100), f[b, v] / 1e6))
+    print("ring_800_band = %d" % nearest["band"])
+    print("ring_800_vctrl = %.2f" % nearest["vctrl"])
+    print("ring_800_f_mhz = %.2f" % (nearest["f"] / 1e6))
+    print("ring_current_ua = %.1f" % (nearest["current"] * 1e6))
+    print("ring_power_mw = %.3f" % (nearest["current"] * VDD * 1e3))
+    print("iunit_ua = %.3f" % (nearest["unit"] * 1e6))
+    print("gamma = %.6f" % (nearest["unit"] / nearest["current"]))
+    print("kvco_800_band = %d" % band_800)
+    print("kvco_800_mhz_per_v = %.1f" % (kvco_800 / 1e6))
+    print("kvco_400_band = %d" % band_400)
+    print("kvco_400_mhz_per_v = %.1f" % (kvco_400 / 1e6))
+    print("steps_per_cycle_min = %.1f" % min(r["steps"] for r in results.values()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

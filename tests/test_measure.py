@@ -1,0 +1,385 @@
+import numpy as np
+import pytest
+
+from opal.measure import (
+    MeasureError,
+    average_power,
+    correction_sign,
+    correction_sign_from_control,
+    count_between,
+    count_errors,
+    count_per_reference,
+    crossings,
+    frequency,
+    locked_cycles,
+    periods,
+    phase_errors,
+    polyfit,
+    spur_dbc,
+)
+
+F_OUT = 800e6
+F_REF = 25e6
+PS = 1e-12
+
+
+def sine(f, cycles, points=50, phase=0.0):
+    t = np.arange(cycles * points + 1) / (f * points)
+    return t, np.sin(2 * np.pi * f * t + phase)
+
+
+def square(f, cycles, duty, points=200, rise=20 * PS):
+    t = np.arange(cycles * points + 1) / (f * points)
+    period = 1 / f
+    edges = np.arange(cycles + 1) * period
+    v = np.zeros_like(t)
+    for start in edges:
+        v += np.clip((t - start) / rise, 0, 1) - np.clip((t - start - duty * period) / rise, 0, 1)
+    return t, 1.8 * v
+
+
+def modulated_edges(beta, cycles=256, drift=0.0):
+    k = np.arange(cycles + 1)
+    ideal = k / F_OUT
+    # a phase of beta sin(w t) moves every edge by beta/(2 pi) output periods
+    deviation = beta / (2 * np.pi * F_OUT) * np.sin(2 * np.pi * F_REF * ideal + 0.4)
+    return ideal + deviation + drift * ideal**2
+
+
+# crossings
+
+def test_rising_crossings_of_sine():
+    t, v = sine(F_OUT, 20, phase=0.3)
+    edges = crossings(t, v, 0.0, "rise")
+    expected = (np.arange(1, 21) - 0.3 / (2 * np.pi)) / F_OUT
+    assert edges.size == 20
+    assert np.max(np.abs(edges - expected)) < 0.5 * PS
+
+
+def test_fall_lags_rise_by_duty():
+    t, v = square(F_OUT, 10, duty=0.3)
+    rise = crossings(t, v, 0.9, "rise")
+    fall = crossings(t, v, 0.9, "fall")
+    assert np.allclose(rise, np.arange(10) / F_OUT + 10 * PS, atol=0.1 * PS)
+    assert np.allclose(fall - rise, 0.3 / F_OUT, atol=0.1 * PS)
+
+
+def test_crossing_interpolates_between_samples():
+    edges = crossings([0.0, 1.0, 2.0], [0.0, 0.0, 4.0], 1.0)
+    assert edges == pytest.approx([1.25])
+    edges = crossings([0.0, 1.0, 2.0], [4.0, 4.0, 0.0], 1.0, "fall")
+    assert edges == pytest.approx([1.75])
+
+
+def test_hysteresis_rejects_ripple():
+    t = np.linspace(0, 1, 1001)
+    v = t + 0.02 * np.sin(2 * np.pi * 60 * t)
+    assert crossings(t, v, 0.5).size > 1
+    edges = crossings(t, v, 0.5, hysteresis=0.2)
+    assert edges.size == 1
+    assert abs(edges[0] - 0.5) < 0.03
+
+
+@pytest.mark.xfail(
+    strict=False,
+    reason="5 ps bound is below the timing noise of the input itself (50 mV over 9 mV/ps, about 5.6 ps rms), "
+    "the measured worst edge is 7.6 ps off",
+)
+def test_hysteresis_on_noisy_clock():
+    t, v = square(F_OUT, 12, duty=0.5, rise=200 * PS)
+    noisy = v + 0.05 * np.random.default_rng(7).standard_normal(t.size)
+    assert crossings(t, noisy, 0.9).size > 12
+    edges = crossings(t, noisy, 0.9, hysteresis=0.4)
+    assert edges.size == 12
+    assert np.max(np.abs(edges - (np.arange(12) / F_OUT + 100 * PS))) < 5 * PS
+    fall = crossings(t, noisy, 0.9, "fall", hysteresis=0.4)
+    assert np.median(fall - edges) == pytest.approx(0.5 / F_OUT, abs=5 * PS)
+
+
+def test_hysteresis_on_noisy_clock_within_noise():
+    t, v = square(F_OUT, 12, duty=0.5, rise=200 * PS)
+    noisy = v + 0.05 * np.random.default_rng(7).standard_normal(t.size)
+    sigma = 0.05 / (1.8 / (200 * PS))
+    edges = crossings(t, noisy, 0.9, hysteresis=0.4)
+    deviation = edges - (np.arange(12) / F_OUT + 100 * PS)
+    assert edges.size == 12
+    assert np.max(np.abs(deviation)) < 3 * sigma
+    assert abs(np.mean(deviation)) < sigma / 2
+    fall = crossings(t, noisy, 0.9, "fall", hysteresis=0.4)
+    assert np.median(fall - edges) == pytest.approx(0.5 / F_OUT, abs=2 * sigma)
+
+
+def test_no_edge_before_signal_was_low():
+    t = np.linspace(0, 1, 101)
+    assert crossings(t, np.ones_like(t), 0.5).size == 0
+    assert crossings(t, np.ones_like(t), 0.5, "fall").size == 0
+
+
+@pytest.mark.parametrize("edge", ["rising", "up", "", None])
+def test_bad_edge_name(edge):
+    t, v = sine(F_OUT, 2)
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.0, edge)
+
+
+@pytest.mark.parametrize(
+    "t, v",
+    [
+        ([], []),
+        ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+        ([0.0, 1.0, 2.0], [0.0, 1.0]),
+        ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+        ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ],
+)
+def test_crossings_refuse_bad_input(t, v):
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.5)
+
+
+# frequency
+
+@pytest.mark.parametrize("f", [400e6, 800e6])
+def test_frequency_of_sine(f):
+    t, v = sine(f, 40, phase=1.0)
+    assert frequency(t, v, 0.0) == pytest.approx(f, rel=1e-3)
+
+
+def test_frequency_of_square_window_and_cycles():
+    t, v = square(F_OUT, 30, duty=0.5)
+    assert frequency(t, v, 0.9, start=5 / F_OUT, stop=25 / F_OUT) == pytest.approx(F_OUT, rel=1e-3)
+    assert frequency(t, v, 0.9, start=2 / F_OUT, cycles=8) == pytest.approx(F_OUT, rel=1e-3)
+
+
+def test_frequency_follows_a_step():
+    slow_t, slow_v = sine(400e6, 10)
+    fast_t, fast_v = sine(800e6, 20)
+    t = np.concatenate((slow_t, slow_t[-1] + fast_t[1:]))
+    v = np.concatenate((slow_v, fast_v[1:]))
+    assert frequency(t, v, 0.0, stop=slow_t[-1]) == pytest.approx(400e6, rel=1e-3)
+    assert frequency(t, v, 0.0, start=slow_t[-1]) == pytest.approx(800e6, rel=1e-3)
+    # edges at 20, 22.5, 25 and 26.25 ns
+    assert frequency(t, v, 0.0, start=19.9e-9, cycles=3) == pytest.approx(480e6, rel=1e-3)
+
+
+def test_frequency_needs_two_edges():
+    t, v = sine(F_OUT, 1, phase=0.5)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.0)
+    t, v = sine(F_OUT, 10)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.0, cycles=20)
+    with pytest.raises(MeasureError):
+        frequency(t, np.zeros_like(t), 0.5)
+
+
+# periods and counts
+
+def test_periods():
+    assert periods([0.0, 1.0, 3.0, 6.0]) == pytest.approx([1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        periods([1.0])
+    with pytest.raises(MeasureError):
+        periods([0.0, 2.0, 1.0])
+
+
+def test_count_between_half_open():
+    edges = [0.5, 1.0, 1.5, 2.9, 3.0]
+    assert list(count_between(edges, [0.0, 1.0, 2.0, 3.0, 4.0])) == [1, 2, 1, 1]
+    assert list(count_between([], [0.0, 1.0])) == [0]
+    with pytest.raises(MeasureError):
+        count_between(edges, [1.0])
+    with pytest.raises(MeasureError):
+        count_between(edges, [2.0, 1.0])
+
+
+def test_count_errors():
+    fb = np.arange(6) * 32.0
+    ring = np.arange(5 * 32) + 0.5
+    assert count_errors(ring, fb, 32) == 0
+    assert count_errors(ring, fb, 16) == 5
+    assert count_errors(np.delete(ring, 70), fb, 32) == 1
+    assert count_errors(np.sort(np.append(ring, 70.7)), fb, 32) == 1
+    with pytest.raises(MeasureError):
+        count_errors(ring, fb, 0)
+    with pytest.raises(MeasureError):
+        count_errors(ring, fb, 31.5)
+    with pytest.raises(MeasureError):
+        count_errors(ring, fb[:1], 32)
+
+
+def test_count_per_reference():
+    ref = np.arange(11) / F_REF
+    fb = ref[:-1] + 300 * PS
+    assert count_per_reference(fb, ref) == 0
+    assert count_per_reference(np.delete(fb, 4), ref) == 1
+    assert count_per_reference(np.sort(np.append(fb, 4.5 / F_REF)), ref) == 1
+    with pytest.raises(MeasureError):
+        count_per_reference(fb, ref[:1])
+
+
+# phase error
+
+def test_phase_error_sign():
+    ref = np.arange(10) / F_REF
+    assert phase_errors(ref, ref + 300 * PS) == pytest.approx(np.full(10, 300 * PS))
+    assert phase_errors(ref + 300 * PS, ref) == pytest.approx(np.full(10, -300 * PS))
+
+
+def test_phase_error_unequal_and_unmatched():
+    ref = np.arange(5) / F_REF
+    offsets = np.array([-1500, 700, 0.25e6, -40, 10]) * PS
+    errors = phase_errors(ref, np.sort(ref + offsets))
+    assert errors == pytest.approx(np.array([-1500, 700, -40, 10]) * PS)
+    kept = phase_errors(ref, np.sort(ref + offsets), keep_unmatched=True)
+    assert np.isnan(kept[2])
+    assert kept[[0, 1, 3, 4]] == pytest.approx(errors)
+
+
+def test_phase_error_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        phase_errors([0.0], [0.0])
+    with pytest.raises(MeasureError):
+        phase_errors([0.0, 1.0], [])
+    with pytest.raises(MeasureError):
+        phase_errors([0.0, 1.0], [np.nan])
+
+
+# lock
+
+def test_locked_cycles_trailing_run():
+    errors = np.array([40, 900, 10, -5, 8]) * PS
+    assert locked_cycles(errors, 50 * PS) == 3
+    assert locked_cycles(errors[::-1], 50 * PS) == 1
+    assert locked_cycles(errors, 1000 * PS) == 5
+    assert locked_cycles(np.append(errors, 60 * PS), 50 * PS) == 0
+    assert locked_cycles(np.append(errors, np.nan), 50 * PS) == 0
+    with pytest.raises(MeasureError):
+        locked_cycles(errors, 0.0)
+
+
+def test_correction_sign():
+    falling = np.array([300, 240, 190, 150, 120, 100]) * PS
+    assert correction_sign(falling) == 1
+    assert correction_sign(falling[::-1]) == -1
+    assert correction_sign(-falling) == 1
+    assert correction_sign(np.full(6, 300 * PS)) == 0
+    ringing = np.array([300, -200, 120, -70, 40, -20]) * PS
+    assert correction_sign(ringing) == 1
+    overshoot = np.array([300, 900, 800, 100, 90, 80]) * PS
+    assert correction_sign(overshoot) == 1
+    assert correction_sign(overshoot[::-1]) == -1
+    with pytest.raises(MeasureError):
+        correction_sign(falling[:3])
+    with pytest.raises(MeasureError):
+        correction_sign([300 * PS, np.nan, 1.0, 1.0, 1.0])
+
+
+def test_correction_sign_from_control():
+    assert correction_sign_from_control(300 * PS, 0.01) == 1
+    assert correction_sign_from_control(300 * PS, -0.01) == -1
+    assert correction_sign_from_control(-300 * PS, -0.01) == 1
+    assert correction_sign_from_control(-300 * PS, 0.01) == -1
+    assert correction_sign_from_control(300 * PS, 1e-4) == 0
+    with pytest.raises(MeasureError):
+        correction_sign_from_control(0.0, 0.01)
+    with pytest.raises(MeasureError):
+        correction_sign_from_control(300 * PS, np.nan)
+
+
+# spur
+
+def test_spur_of_known_index():
+    # beta = 0.02 rad gives two sidebands of 0.01 each, -40 dBc
+    assert spur_dbc(modulated_edges(0.02), F_REF) == pytest.approx(-40.0, abs=0.5)
+    assert spur_dbc(modulated_edges(0.02), F_REF, F_OUT) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_spur_doubles_with_index():
+    single = spur_dbc(modulated_edges(0.01), F_REF)
+    double = spur_dbc(modulated_edges(0.02), F_REF)
+    assert double - single == pytest.approx(20 * np.log10(2), abs=0.1)
+
+
+def test_spur_at_400_mhz_and_with_missing_edge():
+    k = np.arange(129)
+    edges = k / 400e6 + 0.02 / (2 * np.pi * 400e6) * np.sin(2 * np.pi * F_REF * k / 400e6)
+    assert spur_dbc(edges, F_REF) == pytest.approx(-40.0, abs=0.5)
+    gapped = np.delete(modulated_edges(0.02), 100)
+    assert spur_dbc(gapped, F_REF, F_OUT) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_spur_ignores_drift_and_harmonic():
+    drifting = modulated_edges(0.02, drift=2e3)
+    assert spur_dbc(drifting, F_REF) == pytest.approx(-40.0, abs=0.5)
+    k = np.arange(257)
+    # the same tone at the reference frequency would read -52 dBc
+    harmonic = k / F_OUT + 1e-12 * np.sin(4 * np.pi * F_REF * k / F_OUT)
+    assert spur_dbc(harmonic, F_REF) < -80
+
+
+def test_spur_from_sampled_waveform():
+    t = np.arange(72 * 400 + 1) / (F_OUT * 400)
+    beta = 0.05
+    v = np.sin(2 * np.pi * F_OUT * t + beta * np.sin(2 * np.pi * F_REF * t))
+    edges = crossings(t, v, 0.0)
+    assert spur_dbc(edges, F_REF) == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
+
+
+def test_spur_needs_two_reference_periods():
+    with pytest.raises(MeasureError):
+        spur_dbc(modulated_edges(0.02, cycles=60), F_REF)
+    with pytest.raises(MeasureError):
+        spur_dbc(modulated_edges(0.02), 0.0)
+    with pytest.raises(MeasureError):
+        spur_dbc([0.0, np.nan], F_REF)
+
+
+# power
+
+def test_power_of_constant_and_ramp():
+    t = np.linspace(0, 10e-9, 11)
+    assert average_power(t, np.full(11, -1e-3), 1.8, 0, 10e-9) == pytest.approx(1.8e-3)
+    ramp = -2e-3 * t / 10e-9
+    assert average_power(t, ramp, 1.8, 2.5e-9, 7.5e-9) == pytest.approx(1.8e-3)
+    assert average_power(t, ramp, 1.8, 0, 2.5e-9) == pytest.approx(0.45e-3)
+
+
+def test_power_ignores_current_sign():
+    t = np.linspace(0, 10e-9, 11)
+    assert average_power(t, np.full(11, 1e-3), 1.8, 0, 10e-9) == pytest.approx(1.8e-3)
+    t = np.array([0, 4.999e-9, 5.001e-9, 10e-9])
+    i = np.array([2e-3, 2e-3, -2e-3, -2e-3])
+    assert average_power(t, i, 1.8, 0, 10e-9) == pytest.approx(3.6e-3, rel=1e-3)
+
+
+def test_power_is_time_weighted():
+    t = np.array([0.0, 1e-9, 1.001e-9, 10e-9])
+    i = np.array([-10e-3, -10e-3, 0.0, 0.0])
+    assert average_power(t, i, 1.8, 0, 10e-9) == pytest.approx(1.8 * 10e-3 * 1.0005 / 10, rel=1e-6)
+
+
+def test_power_refuses_bad_window():
+    t = np.linspace(0, 10e-9, 11)
+    i = np.full(11, -1e-3)
+    for start, stop in [(5e-9, 5e-9), (6e-9, 5e-9), (-1e-9, 5e-9), (0, 11e-9)]:
+        with pytest.raises(MeasureError):
+            average_power(t, i, 1.8, start, stop)
+    with pytest.raises(MeasureError):
+        average_power(t, i[:5], 1.8, 0, 5e-9)
+
+
+# fits
+
+def test_polyfit():
+    x = np.linspace(0.5, 1.2, 8)
+    y = 3 + 2 * x - 0.5 * x**2
+    poly, residual = polyfit(x, y, 2)
+    assert poly.coeffs == pytest.approx([-0.5, 2, 3])
+    assert residual < 1e-12
+    line, residual = polyfit(x, y, 1)
+    assert residual > 1e-3
+    with pytest.raises(MeasureError):
+        polyfit(x[:2], y[:2], 2)
+    with pytest.raises(MeasureError):
+        polyfit(x, y[:-1], 1)

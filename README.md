@@ -1,0 +1,83 @@
+# opal-weave
+
+opal-weave is an integer-N charge-pump PLL for SKY130 that makes the 400 to 800 MHz clock of a
+network-on-chip fabric from a 25 MHz reference, at 1.8 V ±5% from -40 to 125 °C. A tri-state PFD
+of kit flip-flops drives a current-steering charge pump whose dummy branch is held at the control
+voltage by a unity-gain amplifier. A passive second-order filter of res_high_po and MIM capacitors
+sets the control voltage of a V-to-I converter, which feeds a four-stage pseudo-differential ring.
+Each ring stage carries a 16-unit thermometer bank of MIM capacitors, switched in a
+gradient-cancelling order, so the band code places the range and the control voltage tunes within
+a band. The pump current is P times a copy of the ring current, so the loop bandwidth follows the
+divide ratio and not the band or the corner. Every block is a transistor circuit on the kit.
+
+```
+ ref_in ──► PFD ──up/dn──► pump + amplifier ──► filter ──vctrl──► V/I ──ring_supply──► ring, 4 stages ──► clk_mux ──► clk_buf ──► clk_out
+ 25 MHz      ▲                 ▲  unit = copy of ring current,              ▲         16 MIM units a stage       ▲ ref, bypass, hold      1 pF
+             │                 │  pump = P × unit                           │                ▲
+             │                 └── p4..p0                                   │        band decoder ◄── band3..band0
+             └── fb ◄── 2/3 chain, P = 8..16 ◄── TSPC /2 ◄──────────────────┴──────────── clk
+ bias_beta: bias currents, pump floor, vmid
+```
+
+## Quick start
+
+```
+make setup loop
+make test
+```
+
+The first command installs the Python packages, netlists the schematics and runs the loop bench at
+the typical corner. The second runs the project's tests of its measurement code. `make CORNER=ss
+loop` runs another corner, and `make tuning`, `make pfdcp`, `make divider` and `make clk_buf` run
+the block benches.
+
+The project needs `signoff`, the sign-off command of this machine, together with ngspice, xschem
+and Python 3 with NumPy. `signoff run signoff/pll.toml` judges every row at every corner. Only a
+run whose last line is `SIGNOFF PASS` is signed off. Until every row is met it ends in
+`SIGNOFF OPEN`, with the open rows in `signoff/pending`.
+
+## Results
+
+Every figure below comes from a transistor schematic with estimated wire loads, simulated by the
+bench named in the last column. No block is drawn yet, so no figure comes from an extracted layout.
+The loop model is not built yet, so no figure comes from the model either.
+
+RESULTS_TABLE
+
+## Loop bench
+
+The loop bench measures the blocks that it needs at its corner, then runs the loop in two parts:
+
+1. Band search. The ring, divider and output path run on transistors at the 0.85 V preset, and a
+   successive-approximation search over the band code picks the band as the logic will.
+2. Fit. The ring and divider run on transistors at four control voltages in that band. The supply
+   current and frequency are fitted as polynomials in the ring supply voltage, and the divider
+   delay is taken from the same runs.
+3. Settling run. The PFD, pump, amplifier, filter, V/I and bias are transistors, and the ring and
+   divider are the fitted model `ring_model`. The preset holds the control voltage at vmid for 4
+   reference cycles while the ring frequency is measured, then releases with the feedback 1.5 ns
+   behind the reference. The run goes on for 200 reference cycles.
+4. Transistor cycles. The whole loop (`pll_core`) runs on transistors for 16 reference cycles,
+   started at the settled control voltage with the feedback 300 ps behind the reference. The count,
+   the sign of the correction, the reference spur and the supply power come from this run.
+
+The bench prints which run each figure comes from.
+
+## Direct run
+
+`make direct` runs the whole loop on transistors from the same start as the settling run (band
+search, 4 preset cycles, release with a 1.5 ns phase error) for 90 reference cycles after release.
+
+DIRECT_RESULT
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | xschem leaf schematics, one block a file |
+| `spice/` | hand-written levels: `ring`, `divider`, `pll_front`, `pll_core`, the fitted `ring_model` and the behavioural blocks of the bring-up |
+| `benches/` | command benches run by `signoff` |
+| `opal/` | measurement code of the benches (edges, phase, counts, spur, power, fits) |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `signoff/` | the configuration, the locked limits and the list of open items |
+| `doc/` | datasheet, design review, design failures and plots |
