@@ -5,7 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from opal.measure import average_power, crossings
+from opal.measure import (average_power, crossings, duty_cycle, min_pulse_width, runt_edges, transition_time,
+                          transitions, worst_levels)
 from opal.ngspice import instantiated, kit_cells, run, subcircuits
 
 ROOT = os.getcwd()
@@ -64,51 +65,34 @@ def steady():
         raise SystemExit(f"steady run: {rises.size} output cycles after 70 ns")
     start, stop = rises[0], rises[-1]
     inside = (t >= start) & (t <= stop)
-    highs, lows = [], []
-    for a, b in zip(rises[:-1], rises[1:]):
-        window = (t >= a) & (t <= b)
-        highs.append(out[window].max())
-        lows.append(out[window].min())
-    swing = (min(highs) - max(lows)) / VDD * 100
-
-    # 10-90 % edges, each low crossing paired with the next high crossing
-    def edges(first, second, kind):
-        a = crossings(t[inside], out[inside], first * VDD, kind)
-        b = crossings(t[inside], out[inside], second * VDD, kind)
-        j = np.searchsorted(b, a)
-        keep = j < b.size
-        return np.mean(b[j[keep]] - a[keep])
+    high, low = worst_levels(t, out, rises)
+    swing = (high - low) / VDD * 100
 
     falls = crossings(t[inside], out[inside], VDD / 2, "fall")
-    count = min(falls.size, rises.size - 1)
-    duty = np.mean(falls[:count] - rises[:count]) / PERIOD * 100
-    rise = edges(0.1, 0.9, "rise")
-    fall = edges(0.9, 0.1, "fall")
+    duty = duty_cycle(rises, falls, PERIOD) * 100
+
+    # 10-90 % edges
+    rise = transition_time(t[inside], out[inside], 0.1 * VDD, 0.9 * VDD, "rise")
+    fall = transition_time(t[inside], out[inside], 0.1 * VDD, 0.9 * VDD, "fall")
     return {"swing_pct": swing, "duty_pct": duty, "rise_ps": rise * 1e12, "fall_ps": fall * 1e12,
             "buffer_power_mw": average_power(t, -ibuf, VDD, start, stop) * 1e3,
-            "mux_power_mw": average_power(t, -imux, VDD, start, stop) * 1e3, "high_v": min(highs), "low_v": max(lows)}
+            "mux_power_mw": average_power(t, -imux, VDD, start, stop) * 1e3, "high_v": high, "low_v": low}
 
 
 def switching():
     # bypass toggled with the ring running, then hold, ring stopped mid-phase, bypass
     t, out, ibuf, imux = simulate("switching", 700, [(100, 1), (300, 0), (500, 1)], [(400, 1)], [(0, 1), (450.3, 0)])
-    marks = np.sort(np.concatenate([crossings(t, out, VDD / 2, "rise"), crossings(t, out, VDD / 2, "fall")]))
-    marks = marks[marks > 60e-9]
-    late = t > 60e-9
-    low_rises = crossings(t[late], out[late], 0.2 * VDD, "rise").size
-    high_rises = crossings(t[late], out[late], 0.8 * VDD, "rise").size
-    low_falls = crossings(t[late], out[late], 0.2 * VDD, "fall").size
-    high_falls = crossings(t[late], out[late], 0.8 * VDD, "fall").size
+    marks = transitions(t, out, VDD / 2, start=60e-9)
+    runts = runt_edges(t, out, 0.2 * VDD, 0.8 * VDD, start=60e-9)
     ref_seen = np.any(np.diff(marks[marks > 500e-9]) > 15e-9)
-    return {"mux_min_pulse_ps": np.min(np.diff(marks)) * 1e12,
-            "mux_runts": abs(low_rises - high_rises) + abs(low_falls - high_falls),
+    return {"mux_min_pulse_ps": min_pulse_width(marks) * 1e12, "mux_runts": runts,
             "mux_ref_after_stop": int(ref_seen)}
 
 
 def stranded():
     # the ring stops with its enable set, so only the clear from hold can hand over to the reference
     t, out, ibuf, imux = simulate("stranded", 500, [(300, 1)], [(250, 1)], [(0, 1), (200.3, 0)])
-    marks = np.sort(np.concatenate([crossings(t, out, VDD / 2, "rise"), crossings(t, out, VDD / 2, "fall")]))
+    marks = transitions(t, out, VDD / 2)
     return {"mux_ref_after_clear": int(np.sum(marks > 300e-9) >= 4)}
 
 

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from opal.measure import average_power, count_errors, crossings
+from opal.measure import average_power, count_errors, crossings, delays_after
 from opal.ngspice import instantiated, kit_cells, run, subcircuits
 
 ROOT = os.getcwd()
@@ -68,10 +68,9 @@ wrdata {name}.txt v(clk) v(fb) i(vdiv)
     if fb_edges.size < MEASURED:
         return {"errors": MEASURED, "delay": np.nan, "spread": np.nan, "power": np.nan}
     errors = count_errors(clk_edges, fb_edges, ratio)
-    before = clk_edges[np.searchsorted(clk_edges, fb_edges) - 1]
+    delays = delays_after(clk_edges, fb_edges)
     power = average_power(t, -current, VDD, fb_edges[0], fb_edges[-1])
-    return {"errors": errors, "delay": np.mean(fb_edges - before), "spread": np.ptp(fb_edges - before),
-            "power": power}
+    return {"errors": errors, "delay": np.mean(delays), "spread": np.ptp(delays), "power": power}
 
 
 # the ring's highest clock at this corner, a sweep above it, and a slow clock for leakage

@@ -14,6 +14,8 @@ xbfb fbin 0 0 dvdd dvdd fb sky130_fd_sc_hd__buf_2
 * static controls through kit buffers
 vpd pdsrc 0 0
 xbpd pdsrc 0 0 dvdd dvdd pd sky130_fd_sc_hd__buf_1
+vhold holdsrc 0 0
+xbhold holdsrc 0 0 dvdd dvdd hold sky130_fd_sc_hd__buf_1
 vpre presrc 0 0
 xbpre presrc 0 0 dvdd dvdd preset sky130_fd_sc_hd__buf_2
 xipre preset 0 0 dvdd dvdd presetb sky130_fd_sc_hd__inv_2

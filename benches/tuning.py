@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from opal.measure import MeasureError, average_power, crossings, frequency
+from opal.measure import (MeasureError, average_power, band_overlap, crossings, frequency, nearest, order_errors,
+                          slope_at)
 from opal.ngspice import SimulationError, instantiated, kit_cells, run, subcircuits
 from opal.waves import read_wrdata
 
@@ -111,10 +112,9 @@ def point(band, vctrl):
 
 def slope_near(results, target):
     # band whose mid-window point is nearest the target, slope of the two points around it
-    band = min(BANDS, key=lambda b: abs(results[b, 0.85]["f"] - target))
-    f = {v: results[band, v]["f"] for v in WINDOW}
-    low, high = (0.50, 0.85) if target < f[0.85] else (0.85, 1.20)
-    return band, (f[high] - f[low]) / (high - low)
+    band = BANDS[nearest([results[b, 0.85]["f"] for b in BANDS], target)]
+    controls = sorted(WINDOW)
+    return band, slope_at(controls, [results[band, v]["f"] for v in controls], target)
 
 
 def main():
@@ -137,29 +137,30 @@ def main():
                           "%.2f" % (r["current"] * 1e6), "%.4f" % (r["unit"] * 1e6)])
 
     f = {key: r["f"] for key, r in results.items()}
-    overlaps = [(f[b + 1, 1.20] - f[b, 0.50]) / f[b, 0.50] * 100 for b in BANDS[:-1]]
-    falling = sum(1 for b in BANDS if not f[b, 0.50] < f[b, 0.85] < f[b, 1.20])
-    ordered = sum(1 for b in BANDS[:-1] if not f[b + 1, 0.85] < f[b, 0.85])
-    nearest = min(results.values(), key=lambda r: abs(r["f"] - 800e6))
+    overlap, overlap_band = band_overlap([f[b, 0.50] for b in BANDS], [f[b, 1.20] for b in BANDS])
+    falling = sum(1 for b in BANDS if order_errors([f[b, 0.50], f[b, 0.85], f[b, 1.20]]))
+    ordered = order_errors([f[b, 0.85] for b in BANDS], rising=False)
+    points = list(results.values())
+    closest = points[nearest([r["f"] for r in points], 800e6)]
     band_800, kvco_800 = slope_near(results, 800e6)
     band_400, kvco_400 = slope_near(results, 400e6)
 
     print("fmin_mhz = %.2f" % (min(f.values()) / 1e6))
     print("fmax_mhz = %.2f" % (max(f.values()) / 1e6))
-    print("overlap_pct = %.2f" % min(overlaps))
-    print("overlap_worst_band = %d" % int(np.argmin(overlaps)))
+    print("overlap_pct = %.2f" % (overlap * 100))
+    print("overlap_worst_band = %d" % overlap_band)
     print("nonmonotonic_bands = %d" % falling)
     print("band_order_errors = %d" % ordered)
     for b in BANDS:
         for v in WINDOW:
             print("f_b%02d_v%03d_mhz = %.2f" % (b, round(v * 100), f[b, v] / 1e6))
-    print("ring_800_band = %d" % nearest["band"])
-    print("ring_800_vctrl = %.2f" % nearest["vctrl"])
-    print("ring_800_f_mhz = %.2f" % (nearest["f"] / 1e6))
-    print("ring_current_ua = %.1f" % (nearest["current"] * 1e6))
-    print("ring_power_mw = %.3f" % (nearest["current"] * VDD * 1e3))
-    print("iunit_ua = %.3f" % (nearest["unit"] * 1e6))
-    print("gamma = %.6f" % (nearest["unit"] / nearest["current"]))
+    print("ring_800_band = %d" % closest["band"])
+    print("ring_800_vctrl = %.2f" % closest["vctrl"])
+    print("ring_800_f_mhz = %.2f" % (closest["f"] / 1e6))
+    print("ring_current_ua = %.1f" % (closest["current"] * 1e6))
+    print("ring_power_mw = %.3f" % (closest["current"] * VDD * 1e3))
+    print("iunit_ua = %.3f" % (closest["unit"] * 1e6))
+    print("gamma = %.6f" % (closest["unit"] / closest["current"]))
     print("kvco_800_band = %d" % band_800)
     print("kvco_800_mhz_per_v = %.1f" % (kvco_800 / 1e6))
     print("kvco_400_band = %d" % band_400)

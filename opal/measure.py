@@ -239,3 +239,179 @@ def polyfit(x, y, degree):
         raise MeasureError(f"{x.size} x, {y.size} y points for degree {degree}")
     poly = np.poly1d(np.polyfit(x, y, degree))
     return poly, float(np.max(np.abs(poly(x) - y)))
+
+
+def sample(t, v, when):
+    """v at time when, linearly interpolated."""
+    t, v = _wave(t, v)
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"sample time {when:.3e} outside {t[0]:.3e}..{t[-1]:.3e}")
+    return float(np.interp(when, t, v))
+
+
+def transitions(t, v, level, start=None):
+    """Rising and falling crossings of level in time order, those after start only."""
+    marks = np.sort(np.concatenate((crossings(t, v, level, "rise"), crossings(t, v, level, "fall"))))
+    return marks if start is None else marks[marks > start]
+
+
+def min_pulse_width(marks):
+    """Shortest time between successive transitions."""
+    return float(np.min(periods(marks)))
+
+
+def runt_edges(t, v, low, high, start=None):
+    """Edges that cross one of low and high but not the other, after start.
+
+    A runt pulse gives two, one on each side. A window that opens between the levels counts the
+    edge in progress as a runt, so start must fall where v is settled.
+    """
+    t, v = _wave(t, v)
+    if not low < high:
+        raise MeasureError(f"low level {low} is not below high level {high}")
+    if start is not None:
+        late = t > start
+        t, v = t[late], v[late]
+    return sum(abs(crossings(t, v, low, edge).size - crossings(t, v, high, edge).size)
+               for edge in ("rise", "fall"))
+
+
+def worst_levels(t, v, edges):
+    """Lowest cycle maximum and highest cycle minimum over the cycles between edges."""
+    t, v = _wave(t, v)
+    edges = _edges("edges", edges, 2)
+    highs, lows = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        window = (t >= start) & (t <= stop)
+        if not window.any():
+            raise MeasureError(f"no sample between edges at {start:.3e} and {stop:.3e}")
+        highs.append(v[window].max())
+        lows.append(v[window].min())
+    return float(min(highs)), float(max(lows))
+
+
+def transition_time(t, v, low, high, edge="rise"):
+    """Mean time from low to high on rising edges, or from high to low on falling ones.
+
+    Each crossing of the first level is paired with the next crossing of the second.
+    """
+    if not low < high:
+        raise MeasureError(f"low level {low} is not below high level {high}")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    first, second = (low, high) if edge == "rise" else (high, low)
+    starts = crossings(t, v, first, edge)
+    ends = crossings(t, v, second, edge)
+    j = np.searchsorted(ends, starts)
+    keep = j < ends.size
+    if not keep.any():
+        raise MeasureError(f"no complete {edge} edge between {low} and {high}")
+    return float(np.mean(ends[j[keep]] - starts[keep]))
+
+
+def duty_cycle(rises, falls, period):
+    """Mean high time over period, each rise paired with the fall that follows it."""
+    rises = _edges("rises", rises, 2)
+    falls = _edges("falls", falls, 1)
+    if not period > 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    count = min(falls.size, rises.size - 1)
+    high = falls[:count] - rises[:count]
+    if np.any(high <= 0) or np.any(falls[:count] >= rises[1:count + 1]):
+        raise MeasureError("falls do not alternate with rises, first rise first")
+    return float(np.mean(high) / period)
+
+
+def delays_after(clock_edges, edges):
+    """Time from the last clock edge before each edge to that edge."""
+    clock_edges = _edges("clock_edges", clock_edges, 1)
+    edges = _edges("edges", edges, 1)
+    j = np.searchsorted(clock_edges, edges)
+    if np.any(j == 0):
+        raise MeasureError("an edge comes before the first clock edge")
+    return edges - clock_edges[j - 1]
+
+
+def band_overlap(lows, highs):
+    """Least relative overlap of adjacent bands' ranges, and the index of the first band of that pair.
+
+    The overlap of a pair is its shared range over the higher of the two lows, negative for a gap.
+    Bands may come in rising or falling order.
+    """
+    lows, highs = _series("lows", lows), _series("highs", highs)
+    if lows.size != highs.size or lows.size < 2:
+        raise MeasureError(f"{lows.size} lows and {highs.size} highs, at least 2 bands of each needed")
+    top = np.minimum(highs[:-1], highs[1:])
+    bottom = np.maximum(lows[:-1], lows[1:])
+    overlaps = (top - bottom) / bottom
+    worst = int(np.argmin(overlaps))
+    return float(overlaps[worst]), worst
+
+
+def order_errors(values, rising=True):
+    """Number of adjacent pairs of values that are not strictly rising, or falling."""
+    values = _series("values", values)
+    steps = np.diff(values) if rising else -np.diff(values)
+    return int(np.count_nonzero(~(steps > 0)))
+
+
+def nearest(values, target):
+    """Index of the value nearest target, the first one on a tie."""
+    values = _series("values", values)
+    if not np.isfinite(target):
+        raise MeasureError(f"target must be finite, not {target}")
+    return int(np.argmin(np.abs(values - target)))
+
+
+def slope_at(x, y, target):
+    """Slope of rising y(x) over the segment that holds y = target, an end segment beyond the ends."""
+    x, y = _series("x", x), _series("y", y)
+    if x.size != y.size or x.size < 2:
+        raise MeasureError(f"{x.size} x and {y.size} y points, at least 2 of each needed")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("x is not strictly increasing")
+    if not np.isfinite(target):
+        raise MeasureError(f"target must be finite, not {target}")
+    k = np.count_nonzero(y[1:-1] <= target)
+    return float((y[k + 1] - y[k]) / (x[k + 1] - x[k]))
+
+
+def pulse_overlap(t, a, b, level, start, stop):
+    """Time both a and b are above level, from their first pulses in (start, stop)."""
+    def first(edge, v):
+        times = crossings(t, v, level, edge)
+        times = times[(times > start) & (times < stop)]
+        if times.size == 0:
+            raise MeasureError(f"no {edge} edge in {start:.3e}..{stop:.3e}")
+        return times[0]
+
+    rises = [first("rise", v) for v in (a, b)]
+    falls = [first("fall", v) for v in (a, b)]
+    if falls[0] < rises[0] or falls[1] < rises[1]:
+        raise MeasureError("a pulse falls before it rises in the window")
+    return float(min(falls) - max(rises))
+
+
+def static_phase_error(zero, late, early, offset):
+    """Phase offset at which the drift per cycle is zero, from drifts at 0, +offset and -offset.
+
+    Drift is piecewise linear, so a negative drift at zero is met by the up slope (fb late, a positive
+    result) and a positive one by the down slope.
+    """
+    values = _series("drifts", [zero, late, early])
+    if not offset > 0:
+        raise MeasureError(f"offset must be positive, not {offset}")
+    zero, late, early = values
+    up_slope = (late - zero) / offset
+    down_slope = (zero - early) / offset
+    if not (up_slope > 0 and down_slope > 0):
+        raise MeasureError(f"drift does not rise with offset: {zero}, {late}, {early}")
+    return float(-zero / (up_slope if zero < 0 else down_slope))
+
+
+def mismatch(a, b):
+    """|a - b| over the mean of a and b."""
+    a, b = _series("values", [a, b])
+    if not a + b > 0:
+        raise MeasureError(f"mean of {a} and {b} is not positive")
+    return float(abs(a - b) / (0.5 * (a + b)))
