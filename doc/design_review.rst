@@ -87,3 +87,60 @@ First review
      - minor
      - Corrected; the model solves for the exact crossover.
      - Not built yet: model and its equation tests (``pll:spec:phase_margin``).
+
+Second review
+-------------
+
+A second reading of the plan gave five more cases. Each entry says whether the case held for the
+plan and what the design does about it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A restart of the band search at ff puts untested trial bands, up to about 1 GHz, on the live
+       fabric clock, because only the bypass bit selects the reference.
+     - serious
+     - The ring path of clk_mux is gated off without a glitch before every preset or search and
+       released only when locked is set, and stays gated after cal_fail. Bypass to the reference
+       stays available.
+     - Not built yet: logic (``fabric_gate_unlocked``).
+   * - S2
+     - A loop stuck 1 % off frequency still counts 16 edges in most 16-cycle windows, so locked
+       can be set while the phase slips.
+     - serious
+     - Lock detect also requires every feedback edge within a few ns of its reference edge, and
+       acquire applies the same test at its time-out. The logic bench gets a 1 % offset case.
+     - Not built yet: logic (``lock_phase_check``).
+   * - S3
+     - clk_mux has no input that says the ring is off, so hold must serve both as a synchronous
+       stop and as an asynchronous clear.
+     - minor
+     - hold clears the ring-side enable synchronously on the ring clock, and, retimed by two
+       reference flip-flops, clears it asynchronously. A stopped or stranded ring is therefore
+       released within two reference cycles, and a running ring has already stopped cleanly.
+       The logic must assert hold at power-up and before it stops the ring.
+     - ``clk_buf`` bench switching check (no runt, hand-over with the ring stopped). Power-up
+       with bypass set and the ring never started is not simulated (``clk_mux_power_up``).
+   * - S4
+     - Static phase error is measured on nominal devices only, while random mirror mismatch adds
+       about 40 ps at ss.
+     - minor
+     - pfdcp runs fixed-seed mismatch samples at the worst control voltages of each corner and
+       prints the largest absolute error.
+     - Not built yet (``pfdcp_mismatch``). The nominal figure stands at tt, ss and ff.
+   * - S5
+     - Equal band steps of 4 to 8 % force a high ring gain that breaks the jitter budget.
+     - serious
+     - Equal units on a fixed load of about six units give steps from 17 % at band 0 to 5 % at
+       band 15, so the bank supplies most of the range. The measured gain is 539 MHz/V near
+       800 MHz and 272 MHz/V near 400 MHz at tt (``tuning`` bench). With it the first-cut filter
+       gives a crossover near 0.65 MHz at N = 32 by hand; the model and the noise bench, which
+       recompute margin and jitter from it, are not built yet.
+     - ``tuning`` bench (``band_overlap``). Jitter not built yet (``pll:spec:jitter``).

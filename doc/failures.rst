@@ -25,3 +25,54 @@ Simulation set-up time grows with the square of the instance count
    transient started. *Cause:* ngspice's subcircuit and parameter expansion grows about as the
    square of the number of kit device instances (14 s for one ring, 57 s for two). *Fix:* the
    loop bench keeps each deck to one copy of the circuit and runs fewer, longer decks.
+
+Ring range too narrow
+   *Symptom:* in the first cut band 0 reached only 680 MHz at 1.2 V and band 15 ran near 80 MHz
+   at 0.5 V. *Cause:* L = 0.18 um delay devices, W = 2 um bank switches with about 40 fF of
+   off-state load, 29 fF units, and too wide a span of each band. *Fix:* L = 0.15 um, W = 1 um
+   switches, 10.5 fF units, an offset current in v2i and a larger Rvi.
+
+Pump unit ratio drifted over the window
+   *Symptom:* iunit moved from 1/102 to 1/193 of the ring current across the control window.
+   *Cause:* one narrow copy device against wide mirror devices. *Fix:* every mirror device in
+   v2i is the same W = 2 um, L = 1 um unit (1 : 64 : 512), which gives 1/503 within 0.3 %.
+
+Ring clock period drifted after start-up
+   *Symptom:* the period of clk drifted for about ten cycles while the ring nodes settled in
+   four. *Cause:* the feedback bias of ring_buffer at L = 8 um had a time constant near 10 ns.
+   *Fix:* feedback devices at L = 2 um, and the tuning bench skips five cycles before measuring.
+
+Replica branch below the control voltage
+   *Symptom:* the pump's dummy node sat 20 to 30 mV below vctrl and the static phase error was
+   100 to 120 ps at tt. *Cause:* the fold current sources of pump_amp were in triode because the
+   bias resistor dropped only 0.07 V. *Fix:* a 130 um bias resistor, cascodes sized at the bias
+   diode's current density and twice the tail current.
+
+Filter charge lost through a preset switch well
+   *Symptom:* at ss and 1.2 V the filter lost 0.25 mV a cycle and the static phase error read
+   3.5 ns. *Cause:* loop_filter has no vdd port, so the PMOS preset device had its n-well on
+   vmid and its drain at 1.2 V forward-biased that well at 125 C. *Fix:* NMOS-only preset
+   switches at L = 0.5 um with half-size dummies driven by presetb.
+
+Up current fell at high control voltage
+   *Symptom:* the up current fell by 26 % at 1.2 V at ss, and the down current exceeded it by
+   about 5 %. *Cause:* the steering PMOS dropped 0.34 V and pushed the up source into triode.
+   *Fix:* steering devices of W = 4 um, and sources and mirrors at L = 4 um. The mismatch is now
+   at most 3.2 %.
+
+Model fatal error in the bias start-up
+   *Symptom:* ngspice stopped with a negative Pclm at ss for a W = 0.42 um, L = 20 um PMOS.
+   *Cause:* the device lies outside the kit's binned range. *Fix:* the start-up pull-up is
+   W = 0.5 um, L = 10 um.
+
+Bias start-up stuck at ff
+   *Symptom:* at ff and -40 C the start-up node stayed at 1.3 V and the beta multiplier did not
+   release it. *Cause:* its pull-down was too weak. *Fix:* a W = 10 um, L = 0.5 um pull-down.
+
+Pump fought the preset
+   *Symptom:* the first settling run released with the feedback 1.18 ns ahead of the reference
+   instead of 1.5 ns behind it. *Cause:* during the preset the phase detector kept running, and
+   its pump pulses moved the control voltage through the preset switches and vmid (about
+   1 kohm), so the ring frequency during the preset depended on the reference phase. *Fix:* the
+   preset also holds the phase detector in reset (input hold of pfd), so the pump is off during
+   the preset as the start-up sequence intends.
