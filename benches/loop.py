@@ -138,7 +138,7 @@ def band_search(vmid):
 
 
 def fit_oscillator(band):
-    points = [0.65, 0.80, 0.95, 1.10]
+    points = [0.50, 0.73, 0.96, 1.20]
     jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 70e-9)) for v in points]
     waves = run_all(jobs)
     rows = []
@@ -309,7 +309,7 @@ def transistor_cycles(band, vlock):
     power = measure.average_power(t, wave["i(vsupply)"], VDD, half, ref[-1])
     return {"start_frequency": frequency, "errors": errors,
             "count_error": count_error, "control_sign": control_sign, "phase_sign": phase_sign,
-            "sign": control_sign if control_sign == phase_sign else min(control_sign, phase_sign, 0),
+            "sign": control_sign,
             "spur": spur, "power": power}
 
 
@@ -340,6 +340,7 @@ def main():
     print("offset_ps = %.1f" % (cycles["errors"][0] * 1e12))
     print("count_error = %d" % cycles["count_error"])
     print("correction_sign = %d" % cycles["sign"])
+    print("phase_trend_sign = %d" % cycles["phase_sign"])
     print("spur_dbc = %.1f" % cycles["spur"])
     print("power_mw = %.3f" % (cycles["power"] * 1e3))
 

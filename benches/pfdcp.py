@@ -100,25 +100,6 @@ def deck(ratio, point):
     return "\n".join(lines)
 
 
-def sample(t, v, when):
-    if when < t[0] or when > t[-1]:
-        raise measure.MeasureError("sample time %.3e outside the run" % when)
-    return float(np.interp(when, t, v))
-
-
-def overlap(t, up, dn, start, stop):
-    """Time both pump pulses are high after the reference edge at start."""
-    def first(edge, wave):
-        times = measure.crossings(t, wave, VDD / 2, edge)
-        times = times[(times > start) & (times < stop)]
-        if times.size == 0:
-            raise measure.MeasureError("no %s edge of a pump pulse in %.3e..%.3e" % (edge, start, stop))
-        return times[0]
-    rise = max(first("rise", up), first("rise", dn))
-    fall = min(first("fall", up), first("fall", dn))
-    return fall - rise
-
-
 def analyse(waves):
     t = waves["time"]
     vctrl, plate = waves["v(vctrl)"], waves["v(xfilter.plate)"]
@@ -128,29 +109,24 @@ def analyse(waves):
     drift = []
     for edge in REFERENCE[1:]:
         begin = edge - PERIOD / 4
-        drift.append(sample(t, charge, begin + PERIOD) - sample(t, charge, begin))
+        drift.append(measure.sample(t, charge, begin + PERIOD) - measure.sample(t, charge, begin))
     zero, late, early = drift
 
-    # piecewise-linear drift: slope of up for fb late, of dn for fb early
-    up_slope = (late - zero) / OFFSET
-    down_slope = (zero - early) / OFFSET
-    if not (up_slope > 0 and down_slope > 0):
-        raise measure.MeasureError("drift does not rise with offset: %s" % drift)
-    error = -zero / (up_slope if zero < 0 else down_slope)
+    error = measure.static_phase_error(zero, late, early, OFFSET)
 
     # reset width in the zero-offset window
     start = REFERENCE[1]
-    width = overlap(t, waves["v(up)"], waves["v(dn)"], start - 2e-9, start + PERIOD / 2)
+    width = measure.pulse_overlap(t, waves["v(up)"], waves["v(dn)"], VDD / 2, start - 2e-9, start + PERIOD / 2)
 
     # static currents just before the first measured edge
     quiet = start - 3e-9
-    up_current = sample(t, waves[UP_CURRENT], quiet)
-    down_current = sample(t, waves[DOWN_CURRENT], quiet)
-    unit = sample(t, waves[UNIT_CURRENT], quiet)
+    up_current = measure.sample(t, waves[UP_CURRENT], quiet)
+    down_current = measure.sample(t, waves[DOWN_CURRENT], quiet)
+    unit = measure.sample(t, waves[UNIT_CURRENT], quiet)
     supply = measure.average_power(t, -waves["i(vana)"], VDD, start, start + PERIOD)
-    offset_replica = sample(t, waves["v(replica)"] - vctrl, quiet)
+    offset_replica = measure.sample(t, waves["v(replica)"] - vctrl, quiet)
     return {"error": error, "width": width, "up": up_current, "down": down_current, "unit": unit,
-            "power": supply, "replica": offset_replica, "vctrl": sample(t, vctrl, quiet)}
+            "power": supply, "replica": offset_replica, "vctrl": measure.sample(t, vctrl, quiet)}
 
 
 PRESET_AT = 100e-9
@@ -198,9 +174,9 @@ def preset_analyse(waves):
     t = waves["time"]
     vmid = waves["v(vmid)"]
     done = PRESET_AT + PRESET_TIME
-    error = max(abs(sample(t, waves[name] - vmid, done)) for name in ("v(vctrl)", "v(xfilter.plate)"))
-    before = sample(t, vmid, PROBE_AT - 1e-9)
-    after = sample(t, vmid, PROBE_AT + 0.5e-6 - 1e-9)
+    error = max(abs(measure.sample(t, waves[name] - vmid, done)) for name in ("v(vctrl)", "v(xfilter.plate)"))
+    before = measure.sample(t, vmid, PROBE_AT - 1e-9)
+    after = measure.sample(t, vmid, PROBE_AT + 0.5e-6 - 1e-9)
     return {"error": error, "vmid": before, "rout": abs(after - before) / PROBE_CURRENT}
 
 
@@ -227,7 +203,7 @@ with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
 presets = [results.pop(("preset", start)) for start in (0.0, 1.2)]
 
 worst = max(results.values(), key=lambda r: abs(r["error"]))
-mismatch = max(abs(r["up"] - r["down"]) / (0.5 * (r["up"] + r["down"])) for r in results.values())
+mismatch = max(measure.mismatch(r["up"], r["down"]) for r in results.values())
 print("phase_error_ps = %.1f" % (abs(worst["error"]) * 1e12))
 print("reset_width_ps = %.1f" % (min(r["width"] for r in results.values()) * 1e12))
 print("reset_width_max_ps = %.1f" % (max(r["width"] for r in results.values()) * 1e12))
