@@ -29,7 +29,12 @@ clean:
 
 CORNER ?= tt
 
-.PHONY: loop bringup direct tuning pfdcp divider clk_buf
+.PHONY: loop bringup direct tuning pfdcp divider clk_buf plots
 
 loop bringup direct tuning pfdcp divider clk_buf: cells
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# datasheet plots from the last tt runs of the tuning and loop benches
+plots:
+	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
+		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt

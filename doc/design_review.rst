@@ -71,7 +71,8 @@ First review
      - minor
      - A hold input asserted before the ring stops, and an asynchronous clear of the ring-side
        enable.
-     - Not built yet as a signed-off bench (``clk_mux_switching``).
+     - ``clk_buf`` bench switching runs print ``mux_runts`` and ``mux_min_pulse_ps`` (no runt at
+       tt, ss and ff), with no row of their own yet.
    * - R10
      - The pfdcp bench needed an ideal current source, and never saw the lowest pump current.
      - minor

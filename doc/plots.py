@@ -20,16 +20,18 @@ VDD = 1.8
 
 def tuning(path, out):
     rows = list(csv.DictReader(open(path)))
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
-    for band in sorted({int(row["band"]) for row in rows}):
+    figure, axes = plt.subplots(figsize=(5.4, 4.0), dpi=110)
+    bands = sorted({int(row["band"]) for row in rows})
+    for band in bands:
         points = sorted((float(r["vctrl"]), float(r["f_mhz"])) for r in rows if int(r["band"]) == band)
         x, y = zip(*points)
-        axes.plot(x, y, marker="o", markersize=2.5, linewidth=1, label=str(band) if band % 3 == 0 else None)
+        axes.plot(x, y, marker="o", markersize=2.5, linewidth=1, color=plt.cm.viridis(band / max(bands)),
+                  label=str(band))
     axes.axhspan(400, 800, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (MHz)")
     axes.set_title("tuning, bands 0 to 15, schematic, tt", fontsize=9)
-    axes.legend(title="band", fontsize=7, title_fontsize=7, ncol=2)
+    axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="upper left")
     figure.tight_layout()
     figure.savefig(out)
 

@@ -68,7 +68,14 @@ The bench prints which run each figure comes from.
 `make direct` runs the whole loop on transistors from the same start as the settling run (band
 search, 4 preset cycles, release with a 1.5 ns phase error) for 90 reference cycles after release.
 
-DIRECT_RESULT
+The direct run has not been completed. It was started once at tt with `make direct`: the band
+search picked band 2, and the ngspice process of the whole run (3.79 us of simulated time, about
+1,000 transistors and 230 MIM capacitors) had used 23 CPU minutes in 33 minutes of wall time, on a
+machine shared with the other benches, when it was stopped unfinished to free the cores for the
+sign-off run. ngspice writes its waveforms only at the end, so the stopped run gave no figure. A
+6 ns piece of the same deck took 17.5 s of transient time, so the whole run needs about 3 CPU
+hours, well over the 30 minutes a corner under which it could replace the two-run form. No PNG
+of it is committed; the lock plot shows the settling run.
 
 ## Layout of the repository
 
