@@ -77,7 +77,7 @@ wrdata {name}.txt v(clk) v(fb) i(vdiv)
 jobs = [(800, 16), (800, 24), (800, 32), (TOP_MHZ, 16), (TOP_MHZ, 32), (LOW_MHZ, 32)]
 jobs += [(mhz, 30) for mhz in SWEEP_MHZ]
 jobs = list(dict.fromkeys(jobs))
-with ThreadPoolExecutor(2) as pool:
+with ThreadPoolExecutor(1) as pool:
     results = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs)))
 for (mhz, ratio), r in results.items():
     print(f"# {mhz} MHz n = {ratio}: {r['errors']} errors, fb delay {r['delay'] * 1e12:.1f} ps", file=sys.stderr)

@@ -139,7 +139,7 @@ def band_search(vmid):
 
 def fit_oscillator(band):
     points = [0.50, 0.73, 0.96, 1.20]
-    jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 70e-9)) for v in points]
+    jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 55e-9)) for v in points]
     waves = run_all(jobs)
     rows = []
     for (name, _), vctrl in zip(jobs, points):

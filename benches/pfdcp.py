@@ -19,7 +19,7 @@ RATIOS = (8, 16)
 POINTS = (0.50, 0.675, 0.85, 1.025, 1.20)
 BAND = 15
 C1_UNITS, C2_UNITS = 91, 7
-JOBS = int(os.environ.get("OPAL_JOBS", "2"))
+JOBS = int(os.environ.get("OPAL_JOBS", "1"))
 
 # one settling edge, then one cycle each: zero offset, fb late (up wider), fb early (dn wider)
 WINDOWS = (0.0, OFFSET, -OFFSET)
