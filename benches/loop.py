@@ -53,7 +53,7 @@ def deck(title, levels, body, analysis, vectors, options="reltol=1e-4"):
     lines += [".include " + SPICE[name] for name in levels]
     lines += [extra, body, ".options method=trap " + options,
               ".control", "set num_threads=1", analysis,
-              "set wr_singlescale", "set wr_vecnames",
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "wrdata wave.txt " + " ".join(vectors), "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

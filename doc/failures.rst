@@ -76,3 +76,16 @@ Pump fought the preset
    1 kohm), so the ring frequency during the preset depended on the reference phase. *Fix:* the
    preset also holds the phase detector in reset (input hold of pfd), so the pump is off during
    the preset as the start-up sequence intends.
+
+Repeated time stamps in the settling run at ff
+   *Symptom:* the waveform reader refused the ff settling run because its time column was not
+   strictly increasing. *Cause:* wrdata prints nine significant digits by default, which resolves
+   only 10 fs at 8 us, and ngspice took shorter steps than that near one edge. *Fix:* the loop
+   bench sets numdgt to 12 before it writes waveforms.
+
+Bench time-outs in a whole sign-off run
+   *Symptom:* in the first whole run on a clean clone, the tuning and pfdcp benches and the loop
+   bench were stopped by signoff before they printed. *Cause:* every bench and corner starts
+   together, so fourteen ngspice processes shared eight cores and each bench ran past the default
+   time-out of 30 minutes a command (60 for the loop bench). *Fix:* each bench sets its own
+   time-out near the CI limit, and pfdcp and divider run one ngspice process at a time.
