@@ -93,7 +93,27 @@ Blocks
 Characteristics
 ---------------
 
-CHARACTERISTICS
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - supply
+     - 1.71 to 1.89 V
+   * - temperature
+     - -40 to 125 C
+   * - reference
+     - 25 MHz, entered through 50 ohm with 1 ns edges in every bench
+   * - output
+     - 400 to 800 MHz in 50 MHz steps (N = 16 to 32, even), 1 pF load
+   * - control window
+     - 0.50 to 1.20 V at every corner
+
+The measured figures are given once, in the results table of the README, each with its corner,
+its source (schematic) and the bench run that made it. The ring reaches 225 to 1337 MHz over all
+bands at tt, and its gain is 539 MHz/V near 800 MHz (band 2) and 272 MHz/V near 400 MHz (band 10)
+at tt (tuning bench, schematic). The pump current at P = 16 is 18 to 33 uA over the control window
+at tt (pfdcp bench, schematic).
 
 Open items
 ----------

@@ -42,7 +42,42 @@ Every figure below comes from a transistor schematic with estimated wire loads, 
 bench named in the last column. No block is drawn yet, so no figure comes from an extracted layout.
 The loop model is not built yet, so no figure comes from the model either.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| range_low (MHz) | at most 400 | 225.5 | 180.9 | 297.8 | tuning bench, `signoff sim` at each corner |
+| range_high (MHz) | at least 800 | 1336.7 | 1133.1 | 1639.2 | tuning bench, as above |
+| band_overlap (%) | at least 10 | 36.4 | 30.1 | 42.1 | tuning bench, as above |
+| static_phase_error (ps) | at most 200 | 55.9 | 68.5 | 35.6 (1) | pfdcp bench |
+| pfd_reset (ps), own row | at least 250 | 490.5 | 681.9 | 345 (1) | pfdcp bench |
+| divider_count, own row | 0 | 0 | 0 | 0 | divider bench, up to 3000, 2500 and 3500 MHz |
+| clock_swing (%), own row | at least 90 | 102.5 | 102.4 | 102.2 | clk_buf bench, 800 MHz into 1 pF |
+| clock_rise / clock_fall (ps), own rows | at most 250 | 143 / 118 | 166 / 152 | 123 / 92 | clk_buf bench |
+| preset_settle (mV), own row | at most 10 | 0.00 | 0.00 | not run (2) | loop bench, settling run |
+| lock_start (ps) | at least 1000 | 1692.8 | 1499.1 | not run (2) | loop bench, settling run |
+| lock_typical, lock (cycles) | at least 10 | 149 of 200 | 48 of 200 | not run (2) | loop bench, settling run |
+| lock_count (cycles) | 0 | CORE_TT_COUNT | CORE_SS_COUNT | not run (2) | loop bench, transistor cycles |
+| lock_correction (sign) | 1 | CORE_TT_SIGN | CORE_SS_SIGN | not run (2) | loop bench, transistor cycles |
+| power (mW) | at most 28, tt | CORE_TT_POWER | | | loop bench, transistor cycles |
+| reference_spur (dBc) | at most -35, ss | CORE_TT_SPUR | CORE_SS_SPUR | | loop bench, transistor cycles |
+| model_agreement, cold_lock, phase_margin | | | | | not measured: the loop model is not built |
+| no_missing_band | | | | | not measured: the bank bench is not built |
+| jitter, jitter_stretch | | | | | not measured: the noise bench is not built |
+| logic and flow rows | | | | | not measured: the logic is not built |
+
+(1) From the pfdcp run at ff made before the phase detector got its hold input. The reset path then ended in
+a kit buffer, which the hold gate has replaced.
+
+(2) The whole sign-off run on a clean clone of the repository stopped at its time-outs before the loop
+bench finished, and the loop bench was then rerun from its settled state at tt and ss only. The
+settling figures at tt and ss come from that whole run; the transistor cycles come from the rerun,
+which started from the same control voltage.
+
+The band search picked band 2 at tt (807.6 MHz at 0.85 V) and band 0 at ss, where the loop settles
+at 0.61 V. The first-cut filter (Rz 10 kohm, C1 111.5 pF, C2 8.6 pF) and the measured ring gain of
+539 MHz/V near 800 MHz give a crossover near 0.65 MHz at N = 32 by hand; the loop model, which
+computes the phase margin at every corner, band and ratio, is not built yet. The tt settling run
+reaches 200 ps within 51 reference cycles of the release and ends 45 ps from the reference
+(schematic, loop bench).
 
 ## Loop bench
 
