@@ -52,9 +52,9 @@ The loop model is not built yet, so no figure comes from the model either.
 | divider_count, own row | 0 | 0 | 0 | 0 | divider bench, up to 3000, 2500 and 3500 MHz |
 | clock_swing (%), own row | at least 90 | 102.5 | 102.4 | 102.2 | clk_buf bench, 800 MHz into 1 pF |
 | clock_rise / clock_fall (ps), own rows | at most 250 | 143 / 118 | 166 / 152 | 123 / 92 | clk_buf bench |
-| preset_settle (mV), own row | at most 10 | 0.00 | 0.00 | not run (2) | loop bench, settling run |
-| lock_start (ps) | at least 1000 | 1692.8 | 1499.1 | not run (2) | loop bench, settling run |
-| lock_typical, lock (cycles) | at least 10 | 149 of 200 | 48 of 200 | not run (2) | loop bench, settling run |
+| preset_settle (mV), own row | at most 10 | 0.00 | 0.00 | 0.00 (2) | loop bench, settling run |
+| lock_start (ps) | at least 1000 | 1692.8 | 1499.1 | 1552.6 (2) | loop bench, settling run |
+| lock_typical, lock (cycles) | at least 10 | 149 of 200 | 48 of 200 | 133 of 200 (2) | loop bench, settling run |
 | lock_count (cycles) | 0 | CORE_TT_COUNT | CORE_SS_COUNT | not run (2) | loop bench, transistor cycles |
 | lock_correction (sign) | 1 | CORE_TT_SIGN | CORE_SS_SIGN | not run (2) | loop bench, transistor cycles |
 | power (mW) | at most 28, tt | CORE_TT_POWER | | | loop bench, transistor cycles |
@@ -68,9 +68,9 @@ The loop model is not built yet, so no figure comes from the model either.
 a kit buffer, which the hold gate has replaced.
 
 (2) The whole sign-off run on a clean clone of the repository stopped at its time-outs before the loop
-bench finished, and the loop bench was then rerun from its settled state at tt and ss only. The
-settling figures at tt and ss come from that whole run; the transistor cycles come from the rerun,
-which started from the same control voltage.
+bench finished. The settling figures at tt and ss come from that whole run. The loop bench was then
+rerun from its own functions: the transistor cycles at tt and ss from the settled control voltage of
+that run, and at ff the settling run and the transistor cycles from that run's band search and fit.
 
 The band search picked band 2 at tt (807.6 MHz at 0.85 V) and band 0 at ss, where the loop settles
 at 0.61 V. The first-cut filter (Rz 10 kohm, C1 111.5 pF, C2 8.6 pF) and the measured ring gain of
