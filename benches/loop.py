@@ -298,7 +298,8 @@ def transistor_cycles(band, vlock):
     clk = measure.crossings(t, wave["v(xcore.clk)"], VDD / 2)
     errors = measure.phase_errors(ref, fb, keep_unmatched=True)
     inside = fb[fb > switch]
-    count_error = measure.count_errors(clk, inside, N) + measure.count_per_reference(fb, ref)
+    # each reference period, centred on its edge, must hold exactly one feedback edge
+    count_error = measure.count_errors(clk, inside, N) + measure.count_per_reference(fb, ref - TREF / 2)
     vctrl = wave["v(xcore.vctrl)"]
     dv = np.interp(ref[4], t, vctrl) - np.interp(ref[0], t, vctrl)
     control_sign = measure.correction_sign_from_control(errors[0], dv, floor=1e-5)
