@@ -89,3 +89,9 @@ Bench time-outs in a whole sign-off run
    together, so fourteen ngspice processes shared eight cores and each bench ran past the default
    time-out of 30 minutes a command (60 for the loop bench). *Fix:* each bench sets its own
    time-out near the CI limit, and pfdcp and divider run one ngspice process at a time.
+
+Feedback count window on the reference edge
+   *Symptom:* the ss transistor cycles reported one count error although the divider counted 32
+   ring cycles in every feedback period. *Cause:* the reference windows ran from edge to edge,
+   so once the feedback drifted from 7 ps late to 56 ps early one window held two feedback
+   edges. *Fix:* each reference period is taken centred on its edge.
