@@ -55,10 +55,10 @@ The loop model is not built yet, so no figure comes from the model either.
 | preset_settle (mV), own row | at most 10 | 0.00 | 0.00 | 0.00 (2) | loop bench, settling run |
 | lock_start (ps) | at least 1000 | 1692.8 | 1499.1 | 1552.6 (2) | loop bench, settling run |
 | lock_typical, lock (cycles) | at least 10 | 149 of 200 | 48 of 200 | 133 of 200 (2) | loop bench, settling run |
-| lock_count (cycles) | 0 | CORE_TT_COUNT | CORE_SS_COUNT | not run (2) | loop bench, transistor cycles |
-| lock_correction (sign) | 1 | CORE_TT_SIGN | CORE_SS_SIGN | not run (2) | loop bench, transistor cycles |
-| power (mW) | at most 28, tt | CORE_TT_POWER | | | loop bench, transistor cycles |
-| reference_spur (dBc) | at most -35, ss | CORE_TT_SPUR | CORE_SS_SPUR | | loop bench, transistor cycles |
+| lock_count (cycles) | 0 | 0 (3) | 0 (3) | not run (2) | loop bench, transistor cycles |
+| lock_correction (sign) | 1 | 1 | 1 | not run (2) | loop bench, transistor cycles |
+| power (mW) | at most 28, tt | 5.78 | 4.93 | not run (2) | loop bench, transistor cycles |
+| reference_spur (dBc) | at most -35, ss | -54.4 | -53.6 | not run (2) | loop bench, transistor cycles |
 | model_agreement, cold_lock, phase_margin | | | | | not measured: the loop model is not built |
 | no_missing_band | | | | | not measured: the bank bench is not built |
 | jitter, jitter_stretch | | | | | not measured: the noise bench is not built |
@@ -70,7 +70,20 @@ a kit buffer, which the hold gate has replaced.
 (2) The whole sign-off run on a clean clone of the repository stopped at its time-outs before the loop
 bench finished. The settling figures at tt and ss come from that whole run. The loop bench was then
 rerun from its own functions: the transistor cycles at tt and ss from the settled control voltage of
-that run, and at ff the settling run and the transistor cycles from that run's band search and fit.
+that run, and at ff the settling run from that run's band search and fit. The ff transistor cycles
+were still running when these figures were written.
+
+(3) Recounted from the same waveforms after the count was corrected to take each reference period
+centred on its edge. The runs printed 1 at tt and ss, because with the period taken from edge to
+edge one window held two feedback edges once the feedback drifted from late to early. The divider
+counted 32 ring cycles in every feedback period of both runs.
+
+The transistor cycles started with the feedback 132 ps (tt) and 61 ps (ss) behind the reference
+instead of 300 ps, and the phase then drifted by about 50 ps a cycle, to -257 ps (tt) and -805 ps
+(ss) after 16 cycles, because the transistor ring ran about 0.1 % away from the fitted model at the
+settled control voltage. The pump corrected in the right direction in both runs (control voltage
+moving with the sign of the phase error over the first four cycles), and the loop is still well
+inside one reference period.
 
 The band search picked band 2 at tt (807.6 MHz at 0.85 V) and band 0 at ss, where the loop settles
 at 0.61 V. The first-cut filter (Rz 10 kohm, C1 111.5 pF, C2 8.6 pF) and the measured ring gain of
