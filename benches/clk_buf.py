@@ -8,6 +8,7 @@ sys.path.insert(0, os.getcwd())
 from opal.measure import (average_power, crossings, duty_cycle, min_pulse_width, runt_edges, transition_time,
                           transitions, worst_levels)
 from opal.ngspice import instantiated, kit_cells, run, subcircuits
+from opal.waves import read_wrdata
 
 ROOT = os.getcwd()
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -35,21 +36,21 @@ def level(name, changes):
     return f"v{name} {name}_ctl 0 pwl({' '.join(points)})\n" if points else f"v{name} {name}_ctl 0 0\n"
 
 
-def simulate(name, stop_ns, bypass, hold, ring_run):
+def simulate(name, stop_ns, bypass, hold, ring_run, extra=""):
     deck = f"""clock buffer into 1 pF, {name}
 .include {HEADER}
 .include {NETLIST}
 .include {KIT}
 .param period={PERIOD:.6g} edge={EDGE:.6g}
 .include {ROOT}/benches/clk_buf.cir
-{level('bypass', bypass)}{level('hold', hold)}{level('run', ring_run)}
-.options method=trap
+{level('bypass', bypass)}{level('hold', hold)}{level('run', ring_run)}{extra}
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {STEP:.6g} {stop_ns}n 0 {STEP:.6g}
-wrdata {name}.txt v(out) i(vbuf) i(vmux)
+wrdata {name}.txt v(out) i(vbuf) i(vmux) v(xmux.ring_en)
 .endc
 .end
 """
@@ -96,8 +97,28 @@ def stranded():
     return {"mux_ref_after_clear": int(np.sum(marks > 300e-9) >= 4)}
 
 
+def power_up():
+    # bypass set and the ring never started; the ring-side enable starts at 1, as a flip-flop may power up,
+    # and hold, which the logic asserts from reset, must clear it through the reference flip-flops
+    # the kit flip-flop's slave latch (a_1108_47#, a_1283_21#) and master latch (a_543_47#, a_761_289#)
+    # hold its state, so they start it: Q = 1 in x2 and x3 (ring side), Q = 0 in x6 and x7 (reference side)
+    lines = []
+    for flop, q in (("x2", 1), ("x3", 1), ("x6", 0), ("x7", 0)):
+        for node, value in (("a_1108_47#", q), ("a_1283_21#", 1 - q), ("a_543_47#", 1 - q), ("a_761_289#", q)):
+            lines.append(".ic v(xmux.%s.%s)=%g" % (flop, node, value * VDD))
+    start = "\n".join(lines)
+    t, out, ibuf, imux = simulate("power_up", 300, [(0, 1)], [(0, 1)], [], start)
+    wave = read_wrdata(os.path.join(FOLDER, "power_up.txt"))
+    enable = wave[list(wave)[4]]
+    if np.interp(0.5e-9, t, enable) < 0.9 * VDD:
+        raise SystemExit("power-up run: the ring-side enable did not start set, so the case was not made")
+    marks = transitions(t, out, VDD / 2)
+    return {"mux_enable_at_start_v": float(np.interp(0.5e-9, t, enable)),
+            "mux_ref_at_power_up": int(np.sum(marks > 200e-9) >= 4)}
+
+
 with ThreadPoolExecutor(2) as pool:
-    jobs = [pool.submit(steady), pool.submit(switching), pool.submit(stranded)]
+    jobs = [pool.submit(steady), pool.submit(switching), pool.submit(stranded), pool.submit(power_up)]
     figures = {}
     for job in jobs:
         figures.update(job.result())

@@ -50,7 +50,7 @@ def simulate(mhz, ratio):
 .param period={period:.6g} edge={edge:.6g}
 .param bit4={bits[4]} bit3={bits[3]} bit2={bits[2]} bit1={bits[1]} bit0={bits[0]}
 .include {ROOT}/benches/divider.cir
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,16 +24,7 @@ TRANSISTOR_CYCLES = 16
 JOBS = int(os.environ.get("OPAL_JOBS", "2"))
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit("loop bench: %s not set" % ", ".join(missing))
-    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
-
-
-HEADER, NETLIST, FOLDER, VDD = environment()
+HEADER, NETLIST, FOLDER, VDD = ngspice.environment("loop")
 SPICE = {name: os.path.join(ROOT, "spice", name + ".spice")
          for name in ("ring", "divider", "pll_front", "pll_core", "ring_model")}
 
@@ -51,7 +42,7 @@ def deck(title, levels, body, analysis, vectors, options="reltol=1e-4"):
     extra = ngspice.kit_cells(set().union(*(ngspice.instantiated(t) for t in texts + [body])), defined)
     lines = ["* " + title, ".include " + HEADER, ".include " + NETLIST]
     lines += [".include " + SPICE[name] for name in levels]
-    lines += [extra, body, ".options method=trap " + options,
+    lines += [extra, body, ".options method=trap klu " + options,
               ".control", "set num_threads=1", analysis,
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "wrdata wave.txt " + " ".join(vectors), "quit", ".endc", ".end", ""]
@@ -129,8 +120,8 @@ def band_search(vmid):
     band, trials = 0, []
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        wave = run_all([("search_b%02d" % trial, oscillator_deck(trial, vmid, 45e-9))])["search_b%02d" % trial]
-        _, frequency, _, _ = oscillator_figures(wave, 15e-9)
+        wave = run_all([("search_b%02d" % trial, oscillator_deck(trial, vmid, 30e-9))])["search_b%02d" % trial]
+        _, frequency, _, _ = oscillator_figures(wave, 12e-9)
         trials.append((trial, frequency))
         if frequency > N * FREF:
             band = trial
@@ -161,6 +152,22 @@ def fit_oscillator(band):
     return {"rows": rows, "current": current, "frequency": frequency, "control": control,
             "residual_ua": current_residual * 1e6, "residual_mhz": frequency_residual / 1e6,
             "tdiv": float(np.median(delays)), "vlow": rows[0, 1], "vhigh": rows[-1, 1]}
+
+
+def lock_control(band, vguess, step=5e-3):
+    """Control voltage at which the transistor ring runs at N times the reference.
+
+    The settling run finds the lock voltage through the fitted ring; two short transistor runs either
+    side of it remove the fit's residual, so that the transistor cycles start at the ring's own lock.
+    """
+    points = [vguess - step, vguess + step]
+    jobs = [("lock_v%d" % k, oscillator_deck(band, v, 40e-9)) for k, v in enumerate(points)]
+    waves = run_all(jobs)
+    frequencies = [oscillator_figures(waves[name], 15e-9)[1] for name, _ in jobs]
+    if frequencies[1] <= frequencies[0]:
+        raise measure.MeasureError("frequency does not rise with the control voltage near %.3f V" % vguess)
+    slope = (frequencies[1] - frequencies[0]) / (points[1] - points[0])
+    return points[0] + (N * FREF - frequencies[0]) / slope, frequencies, slope
 
 
 def reference_source(first_edge, switch=None):
@@ -233,7 +240,13 @@ def settling_run(band, fit, tag=""):
         raise measure.MeasureError("no feedback edge near the first reference edge after release")
     preset_error = abs(np.interp(release, t, wave["v(vctrl)"]) - np.interp(release, t, wave["v(vmid)"]))
     tail = t > t[-1] - 10 * TREF
+    # the reference reaches the phase detector through 50 ohm and the input buffer of pll_front
+    cycles = np.round((ref - first) / TREF)
+    ref_delay = float(np.median(ref - first - cycles * TREF))
+    if not 0 < ref_delay < 1e-9:
+        raise measure.MeasureError("reference input delay of %.0f ps" % (ref_delay * 1e12))
     return {
+        "ref_delay": ref_delay,
         "start_error": errors[0],
         "errors": errors,
         "locked": measure.locked_cycles(np.nan_to_num(errors, nan=1.0), LOCK_WINDOW),
@@ -265,18 +278,28 @@ def core_deck(band, vctrl, first_edge, switch, stop, release=None):
     return deck("transistor loop, band %d" % band, ["ring", "divider", "pll_front", "pll_core"],
                 "\n".join(body), analysis,
                 ["v(xcore.xfront.ref)", "v(xcore.fb)", "v(xcore.clk)", "v(xcore.vctrl)", "i(vsupply)"],
-                options="reltol=1e-3 bypass=1")
+                options="reltol=1e-3")
 
 
-def transistor_cycles(band, vlock):
+def check_start(wave, name, limit=50e-3):
+    """A false operating point shows as a supply current far above the loop's few mA at t = 0."""
+    try:
+        measure.start_current(wave["time"], wave["i(vsupply)"], limit)
+    except measure.MeasureError as error:
+        raise measure.MeasureError("%s: %s" % (name, error)) from None
+
+
+def transistor_cycles(band, vlock, ref_delay):
     """Sixteen reference cycles on transistors alone, started in lock with the feedback 300 ps late.
 
     Until the switch the reference follows the feedback, so the pump stays quiet while the ring and
     divider start; the alignment run finds the feedback edges, and the reference then leads the next
-    one by the offset.
+    one by the offset at the phase detector, its source edge earlier by the input delay measured in
+    the settling run.
     """
     switch = 2.5 * TREF
     probe = run_all([("core_align", core_deck(band, vlock, 1e-6, switch, switch + 1e-9))])["core_align"]
+    check_start(probe, "core_align")
     t = probe["time"]
     fb = measure.crossings(t, probe["v(xcore.fb)"], VDD / 2)
     clk = measure.crossings(t, probe["v(xcore.clk)"], VDD / 2)
@@ -285,11 +308,13 @@ def transistor_cycles(band, vlock):
     next_fb = fb[-1] + N / frequency
     while next_fb < switch + 2e-9:
         next_fb += N / frequency
-    first = next_fb - OFFSET
+    # the source edge leads the phase detector's reference edge by the input delay
+    first = next_fb - OFFSET - ref_delay
     while first - TREF > switch:
         first -= TREF
     stop = first + TRANSISTOR_CYCLES * TREF + 2e-9
     wave = run_all([("core", core_deck(band, vlock, first, switch, stop))])["core"]
+    check_start(wave, "core")
 
     t = wave["time"]
     ref = measure.crossings(t, wave["v(xcore.xfront.ref)"], VDD / 2)
@@ -334,8 +359,16 @@ def main():
     print("locked_cycles = %d" % settle["locked"])
     print("final_error_ps = %.1f" % (settle["final_error"] * 1e12))
     print("vlock_v = %.4f" % settle["vlock"])
+    print("reference_delay_ps = %.1f" % (settle["ref_delay"] * 1e12))
 
-    cycles = transistor_cycles(band, settle["vlock"])
+    vstart, frequencies, slope = lock_control(band, settle["vlock"])
+    print("# lock control: ring, divider and output path on transistors either side of the settled voltage")
+    for k, frequency in enumerate(frequencies):
+        print("lock_v%d_mhz = %.3f" % (k, frequency / 1e6))
+    print("ring_gain_mhz_per_v = %.1f" % (slope / 1e6))
+    print("start_control_v = %.4f" % vstart)
+
+    cycles = transistor_cycles(band, vstart, settle["ref_delay"])
     print("# transistor cycles: every block on transistors, 16 reference cycles from lock")
     print("start_ring_mhz = %.3f" % (cycles["start_frequency"] / 1e6))
     print("offset_ps = %.1f" % (cycles["errors"][0] * 1e12))

@@ -25,16 +25,7 @@ JOBS = int(os.environ.get("OPAL_JOBS", "1"))
 WINDOWS = (0.0, OFFSET, -OFFSET)
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit("pfdcp bench: %s not set" % ", ".join(missing))
-    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
-
-
-HEADER, NETLIST, FOLDER, VDD = environment()
+HEADER, NETLIST, FOLDER, VDD = ngspice.environment("pfdcp")
 CIRCUIT = os.path.join(ROOT, "benches", "pfdcp.cir")
 RING = os.path.join(ROOT, "spice", "ring.spice")
 REFERENCE = np.concatenate(([FIRST], FIRST + SETTLE + PERIOD * np.arange(len(WINDOWS))))
@@ -84,7 +75,7 @@ def deck(ratio, point):
         ".include " + CIRCUIT,
         "vrefsrc refsrc 0 " + pwl(ref),
         "vfbsrc fbsrc 0 " + pwl(fb),
-        ".options method=trap reltol=1e-4",
+        ".options method=trap klu reltol=1e-4",
         ".control",
         "set num_threads=1",
         "save " + " ".join(VECTORS),
@@ -157,7 +148,7 @@ def preset_deck(start):
         "xfilter 0 vctrl preset presetb vmid loop_filter",
         "iprobe 0 vmid pwl(0 0 %g 0 %g %g)" % (PROBE_AT, PROBE_AT + 10e-9, PROBE_CURRENT),
         ".ic v(vctrl)=%g v(xfilter.plate)=%g" % (start, start),
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "tran 2n %g" % (PROBE_AT + 0.5e-6),

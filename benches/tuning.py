@@ -81,7 +81,7 @@ def deck(kit):
 .include {ROOT}/spice/ring.spice
 .include {ROOT}/benches/tuning.cir
 * bypass skips unchanged devices, mostly the static select gates, and moves f by about 0.1 %
-.options method=trap bypass=1
+.options method=trap klu
 .save v(clk) i(vsense) i(vunit) v(ring_supply)
 .control
 set num_threads=1

@@ -53,7 +53,9 @@ Ports of pll_core
      - selects the reference onto clk_out
    * - hold
      - input
-     - stops the ring side of the clock multiplexer before the ring is stopped
+     - stops the ring side of the clock multiplexer before the ring is stopped, and clears it
+       through two reference flip-flops once the ring is off; asserted from reset, so that the
+       reference reaches clk_out in bypass before the ring has ever run
 
 Every logic input reaches the analog blocks through a kit buffer.
 

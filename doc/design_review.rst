@@ -127,8 +127,10 @@ plan and what the design does about it now.
        reference flip-flops, clears it asynchronously. A stopped or stranded ring is therefore
        released within two reference cycles, and a running ring has already stopped cleanly.
        The logic must assert hold at power-up and before it stops the ring.
-     - ``clk_buf`` bench switching check (no runt, hand-over with the ring stopped). Power-up
-       with bypass set and the ring never started is not simulated (``clk_mux_power_up``).
+     - ``clk_buf`` bench, own rows ``mux_runts``, ``mux_ref_after_stop``, ``mux_ref_after_clear``
+       and ``mux_ref_at_power_up``. The power-up case starts the ring-side flip-flops set, with
+       bypass and hold set and the ring never started, and the reference reaches the fabric clock.
+       That hold is asserted from reset is a rule for the logic, which is not built yet.
    * - S4
      - Static phase error is measured on nominal devices only, while random mirror mismatch adds
        about 40 ps at ss.

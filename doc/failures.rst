@@ -95,3 +95,25 @@ Feedback count window on the reference edge
    ring cycles in every feedback period. *Cause:* the reference windows ran from edge to edge,
    so once the feedback drifted from 7 ps late to 56 ps early one window held two feedback
    edges. *Fix:* each reference period is taken centred on its edge.
+
+False operating point under the transistor cycles
+   *Symptom:* in CI the tt transistor cycles printed a count error of 4, a correction sign of -1
+   and a reference spur of -15.6 dBc, and the ring ran at 588 MHz instead of 800 MHz. A rerun of
+   the loop bench at tt gave the same figures. *Cause:* the deck set ngspice's ``bypass=1``, which
+   lets Newton's method stop on devices whose evaluation it skipped. The operating point under
+   ``.ic v(xcore.vctrl)`` then ended with nearly every logic node near 0.84 V, even at the outputs
+   of the buffers of static inputs, and 352 mA from the supply. The run started from that state:
+   the phase detector came out of it pumping down, and the control voltage fell from 0.84 to
+   0.33 V before the reference switched over. The same deck without ``bypass`` finds the logic
+   at the rails and 1.2 mA from the supply, with both of ngspice's matrix solvers. An earlier run
+   of the same deck had found the right point by chance. *Fix:* no deck sets ``bypass``, and the
+   loop bench fails a transistor run whose supply current at t = 0 exceeds 50 mA.
+
+Transistor cycles started off lock
+   *Symptom:* with a right operating point the transistor cycles started 132 ps (tt) and 61 ps
+   (ss) from the reference instead of 300 ps, and the phase drifted by about 50 ps a cycle.
+   *Cause:* they started at the control voltage of the settling run, which reaches lock through
+   the fitted ring, whose fit leaves about 0.1 % of the frequency. *Fix:* two short transistor
+   runs of the ring, divider and output path, 5 mV either side of that voltage, give the voltage
+   at which the transistor ring itself runs at 32 times the reference, and the transistor cycles
+   start there.

@@ -181,7 +181,8 @@ def spur_dbc(edges, f_ref, f_out=None, drift=True):
 
     Ideal edges (with a quadratic drift term unless drift is False) and a tone at f_ref are fitted to
     the edge times over whole reference periods. The tone's phase amplitude A gives two sidebands of
-    A/2. With f_out, edges are numbered by rounding, so a missing edge is tolerated.
+    A/2. With f_out, the gap between neighbouring edges is rounded to whole periods of f_out, so a
+    missing edge is tolerated and an output a few per mille off f_out is still numbered right.
     """
     edges = _edges("edges", edges, 2)
     if not f_ref > 0:
@@ -197,9 +198,11 @@ def spur_dbc(edges, f_ref, f_out=None, drift=True):
     if f_out is None:
         index = np.arange(edges.size, dtype=float)
     else:
-        index = np.round((edges - edges[0]) * f_out)
-        if np.any(np.diff(index) < 1):
+        # each gap is rounded to whole periods, so a slow frequency offset does not pile up
+        gaps = np.round(np.diff(edges) * f_out)
+        if np.any(gaps < 1):
             raise MeasureError("edges closer than one period of f_out")
+        index = np.concatenate(([0.0], np.cumsum(gaps)))
 
     # ideal edges and the reference tone are fitted together, so the drift terms cannot absorb the tone
     span = max(index[-1], 1.0)
@@ -415,3 +418,19 @@ def mismatch(a, b):
     if not a + b > 0:
         raise MeasureError(f"mean of {a} and {b} is not positive")
     return float(abs(a - b) / (0.5 * (a + b)))
+
+
+def start_current(t, i, limit):
+    """|i| at the first time point, which must lie below limit.
+
+    A deck that starts from a false operating point draws far more than the circuit's normal
+    current at t = 0, whatever the sign convention of the source.
+    """
+    t, i = _wave(t, i)
+    if not limit > 0:
+        raise MeasureError(f"limit must be positive, not {limit}")
+    current = abs(float(i[0]))
+    if not current <= limit:
+        raise MeasureError(f"{current * 1e3:.1f} mA at t = {t[0]:g} s, above {limit * 1e3:.1f} mA: "
+                           "a false operating point")
+    return current

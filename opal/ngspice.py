@@ -69,3 +69,13 @@ def run(deck, folder, name, wave="wave.txt", timeout_steps=None):
                                                             "; ".join(bad[:5]) or "see " + log))
     data = os.path.join(folder, wave)
     return read_wrdata(data)
+
+
+def environment(bench):
+    """The header, netlist, run folder and supply that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit("%s bench: %s not set" % (bench, ", ".join(missing)))
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from opal import measure
 from opal.measure import (
     MeasureError,
     average_power,
@@ -309,6 +310,18 @@ def test_spur_at_400_mhz_and_with_missing_edge():
     assert spur_dbc(gapped, F_REF, F_OUT) == pytest.approx(-40.0, abs=0.5)
 
 
+def test_spur_with_output_off_its_nominal_frequency():
+    # 0.3 % fast: over 256 edges the edges run 0.77 periods ahead of f_out, which rounding
+    # from the first edge would number twice
+    k = np.arange(257)
+    fast = F_OUT * 1.003
+    edges = k / fast + 0.02 / (2 * np.pi * fast) * np.sin(2 * np.pi * F_REF * k / fast)
+    assert spur_dbc(edges, F_REF, F_OUT) == pytest.approx(-40.0, abs=0.5)
+    assert spur_dbc(np.delete(edges, 60), F_REF, F_OUT) == pytest.approx(-40.0, abs=0.5)
+    with pytest.raises(MeasureError):
+        spur_dbc(np.sort(np.append(edges, edges[50] + 0.2 / F_OUT)), F_REF, F_OUT)
+
+
 def test_spur_ignores_drift_and_harmonic():
     drifting = modulated_edges(0.02, drift=2e3)
     assert spur_dbc(drifting, F_REF) == pytest.approx(-40.0, abs=0.5)
@@ -383,3 +396,27 @@ def test_polyfit():
         polyfit(x[:2], y[:2], 2)
     with pytest.raises(MeasureError):
         polyfit(x, y[:-1], 1)
+
+
+def test_start_current_passes_a_normal_start():
+    t = np.array([0.0, 1e-9, 2e-9])
+    assert measure.start_current(t, np.array([-1.2e-3, -5e-3, -1e-3]), 50e-3) == pytest.approx(1.2e-3)
+
+
+def test_start_current_fails_a_false_operating_point():
+    # the first point decides, in either sign, even when later points are normal
+    t = np.array([0.0, 1e-9, 2e-9])
+    for first in (-0.352, 0.352):
+        with pytest.raises(measure.MeasureError, match="false operating point"):
+            measure.start_current(t, np.array([first, -1e-3, -1e-3]), 50e-3)
+    assert measure.start_current(t, np.array([-1e-3, -0.352, -0.352]), 50e-3) == pytest.approx(1e-3)
+
+
+def test_start_current_garbled_input_fails():
+    t = np.array([0.0, 1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.start_current(t, np.array([np.nan, 0.0]), 50e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.start_current(t, np.array([0.0]), 50e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.start_current(t, np.array([0.0, 0.0]), 0.0)

@@ -58,3 +58,25 @@ def test_run_fails_on_bad_deck(tmp_path):
 def test_run_fails_without_waves(tmp_path):
     with pytest.raises(Exception):
         ngspice.run(DECK.replace("wrdata wave.txt v(b)", "wrdata wave.txt v(nosuch)"), str(tmp_path), "novector")
+
+
+def test_environment_reads_signoff_values(monkeypatch):
+    for name, value in (("HEADER", "h.spice"), ("NETLIST", "n.spice"), ("DIR", "/tmp/run"), ("VDD", "1.71")):
+        monkeypatch.setenv("SIGNOFF_" + name, value)
+    assert ngspice.environment("loop") == ("h.spice", "n.spice", "/tmp/run", 1.71)
+
+
+def test_environment_missing_value_fails(monkeypatch):
+    for name in ("HEADER", "NETLIST", "DIR"):
+        monkeypatch.setenv("SIGNOFF_" + name, "x")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_VDD"):
+        ngspice.environment("loop")
+
+
+def test_environment_garbled_supply_fails(monkeypatch):
+    for name in ("HEADER", "NETLIST", "DIR"):
+        monkeypatch.setenv("SIGNOFF_" + name, "x")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
+    with pytest.raises(ValueError):
+        ngspice.environment("loop")

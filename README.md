@@ -105,11 +105,22 @@ The loop bench measures the blocks that it needs at its corner, then runs the lo
    divider are the fitted model `ring_model`. The preset holds the control voltage at vmid for 4
    reference cycles while the ring frequency is measured, then releases with the feedback 1.5 ns
    behind the reference. The run goes on for 200 reference cycles.
-4. Transistor cycles. The whole loop (`pll_core`) runs on transistors for 16 reference cycles,
-   started at the settled control voltage with the feedback 300 ps behind the reference. The count,
-   the sign of the correction, the reference spur and the supply power come from this run.
+4. Lock control. The ring, divider and output path run on transistors 5 mV either side of the
+   settled control voltage, and the voltage at which the transistor ring runs at 32 times the
+   reference is interpolated between them. This removes the fit's residual (about 0.1 %) from the
+   start of the next run.
+5. Transistor cycles. The whole loop (`pll_core`) runs on transistors for 16 reference cycles,
+   started at that voltage with the feedback 300 ps behind the reference at the phase detector.
+   Until 2.5 reference periods the reference follows the feedback, so that the ring and divider
+   start with the pump quiet; the source edge is then placed earlier by the reference input delay
+   (50 ohm and the input buffer, about 140 ps at tt) that the settling run measures. The count, the sign of the correction, the reference spur and the supply power come from
+   this run. A run whose supply current at t = 0 exceeds 50 mA started from a false operating point
+   and fails the bench.
 
-The bench prints which run each figure comes from.
+The bench prints which run each figure comes from. Every deck uses ngspice's KLU matrix solver.
+On a 15 ns run of the ring, divider and output path (band 8, 0.85 V, tt) it took 38 s against
+84 s for the default solver, with the same edge times to within 0.3 ps. No deck sets `bypass`,
+which let a transistor run start from a false operating point (see the design failures).
 
 ## Direct run
 
