@@ -19,10 +19,22 @@ STAGES = [
 ]
 
 
-def front(stage, behavioural):
+def v2i_parameters(fit):
+    """Transconductance and threshold of the behavioural V/I, from the ring current of the fit runs."""
+    vctrl, current = fit["rows"][:, 0], fit["rows"][:, 2]
+    line, _ = loop.measure.polyfit(vctrl, current, 1)
+    gm, offset = line.coeffs[0], line.coeffs[1]
+    if not gm > 0:
+        raise loop.measure.MeasureError("ring current does not rise with the control voltage")
+    # iunit is one 512th of the ring current, as in the mirror of v2i
+    return "gm=%g vt=%g gamma=%g" % (gm, -offset / gm, 1 / 512)
+
+
+def front(stage, behavioural, parameters):
     text = open(os.path.join(loop.ROOT, "spice", "pll_front.spice")).read()
     for instance in behavioural:
-        text = re.sub(r"^(%s\s.*\s)\S+$" % instance, r"\g<1>" + MODELS[instance], text, flags=re.M)
+        model = (MODELS[instance] + " " + parameters.get(instance, "")).strip()
+        text = re.sub(r"^(%s\s.*\s)\S+$" % instance, r"\g<1>" + model, text, flags=re.M)
     models = open(os.path.join(loop.ROOT, "spice", "bringup_models.spice")).read()
     path = os.path.join(loop.FOLDER, "front_%s.spice" % stage)
     with open(path, "w") as handle:
@@ -35,7 +47,7 @@ def main():
     fit = loop.fit_oscillator(band)
     print("band = %d" % band)
     for stage, behavioural in STAGES:
-        loop.SPICE["pll_front"] = front(stage, behavioural)
+        loop.SPICE["pll_front"] = front(stage, behavioural, {"xv2i": v2i_parameters(fit)})
         settle = loop.settling_run(band, fit, tag="_" + stage)
         print("# stage %s: behavioural %s" % (stage, " ".join(MODELS[i] for i in behavioural) or "none"))
         print("start_error_%s_ps = %.1f" % (stage, settle["start_error"] * 1e12))

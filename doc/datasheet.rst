@@ -112,9 +112,11 @@ Characteristics
      - 0.50 to 1.20 V at every corner
 
 The measured figures are given once, in the results table of the README, each with its corner,
-its source (schematic) and the bench run that made it. The ring reaches 225 to 1337 MHz over all
-bands at tt, and its gain is 539 MHz/V near 800 MHz (band 2) and 272 MHz/V near 400 MHz (band 10)
-at tt (tuning bench, schematic). The pump current at P = 16 is 18 to 33 uA over the control window
+its source (schematic) and the bench run that made it. The ring reaches 225.6 to 1340.3 MHz over
+all bands at tt (tuning bench, schematic, the whole sign-off run of commit 6e4fbb4). Its gain is
+539 MHz/V near 800 MHz (band 2) and 272 MHz/V near 400 MHz (band 10) at tt (tuning bench,
+schematic, an earlier run), and 572.5 MHz/V at the lock voltage of band 2 (loop bench, lock
+control runs, the same whole run). The pump current at P = 16 is 18 to 33 uA over the control window
 at tt (pfdcp bench, schematic).
 
 Open items

@@ -112,8 +112,14 @@ False operating point under the transistor cycles
 Transistor cycles started off lock
    *Symptom:* with a right operating point the transistor cycles started 132 ps (tt) and 61 ps
    (ss) from the reference instead of 300 ps, and the phase drifted by about 50 ps a cycle.
-   *Cause:* they started at the control voltage of the settling run, which reaches lock through
-   the fitted ring, whose fit leaves about 0.1 % of the frequency. *Fix:* two short transistor
-   runs of the ring, divider and output path, 5 mV either side of that voltage, give the voltage
-   at which the transistor ring itself runs at 32 times the reference, and the transistor cycles
-   start there.
+   *Cause:* two. They started at the control voltage of the settling run, which reaches lock
+   through the fitted ring, whose fit leaves about 0.1 % of the frequency. And the source edge of
+   the reference was placed 300 ps before the predicted feedback edge, while the phase detector
+   sees the reference about 140 ps (tt) later, through 50 ohm and the input buffer; with the first
+   fix alone the tt run still started at 137 ps. *Fix:* two short transistor runs of the ring,
+   divider and output path, 5 mV either side of that voltage, give the voltage at which the
+   transistor ring itself runs at 32 times the reference, and the transistor cycles start there;
+   the settling run measures the input delay, and the source edge is placed earlier by it. The
+   whole sign-off run then started the cycles at 282, 277 and 299 ps (tt, ss, ff). The ring still
+   drifts faster after the start, because it settles over hundreds of nanoseconds (see the
+   results in the README).

@@ -50,4 +50,6 @@ splate plate vmid preset vss bring_switch
 .subckt v2i_model vdd vss vctrl pd ring_supply iunit gm=2m vt=0.4 gamma=1e-3
 bring vdd ring_supply i = {gm} * max(v(vctrl) - {vt}, 0)
 bunit vdd iunit i = {gamma} * {gm} * max(v(vctrl) - {vt}, 0)
+* output resistance of the mirror, so that the ring supply node always has a conductance
+rout vdd ring_supply 200k
 .ends v2i_model

@@ -40,56 +40,55 @@ run whose last line is `SIGNOFF PASS` is signed off. Until every row is met it e
 
 Every figure below comes from a transistor schematic with estimated wire loads, simulated by the
 bench named in the last column. No block is drawn yet, so no figure comes from an extracted layout.
-The loop model is not built yet, so no figure comes from the model either.
+The loop model is not built yet, so no figure comes from the model either. All figures come from
+one whole sign-off run, `.ci/run` on a clean clone of commit 6e4fbb4 with an empty HOME (`signoff
+run signoff/pll.toml`, every bench at tt, ss and ff). It ended in SIGNOFF OPEN after 93 minutes on
+this machine's 8 cores, most of it the loop bench at ff, whose transistor cycles alone took about
+45 minutes; that is three times the 30 minutes that the specification aims at.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 225.5 | 180.9 | 297.8 | tuning bench, `signoff sim` at each corner |
-| range_high (MHz) | at least 800 | 1336.7 | 1133.1 | 1639.2 | tuning bench, as above |
-| band_overlap (%) | at least 10 | 36.4 | 30.1 | 42.1 | tuning bench, as above |
-| static_phase_error (ps) | at most 200 | 55.9 | 68.5 | 35.6 (1) | pfdcp bench |
-| pfd_reset (ps), own row | at least 250 | 490.5 | 681.9 | 345 (1) | pfdcp bench |
+| range_low (MHz) | at most 400 | 225.6 | 180.9 | 298.4 | tuning bench |
+| range_high (MHz) | at least 800 | 1340.3 | 1136.0 | 1644.3 | tuning bench |
+| band_overlap (%) | at least 10 | 36.3 | 29.2 | 42.4 | tuning bench |
+| static_phase_error (ps) | at most 200 | 52.8 | 68.3 | 36.6 | pfdcp bench, nominal devices |
+| pfd_reset (ps), own row | at least 250 | 489.9 | 679.1 | 370.0 | pfdcp bench |
 | divider_count, own row | 0 | 0 | 0 | 0 | divider bench, up to 3000, 2500 and 3500 MHz |
 | clock_swing (%), own row | at least 90 | 102.5 | 102.4 | 102.2 | clk_buf bench, 800 MHz into 1 pF |
-| clock_rise / clock_fall (ps), own rows | at most 250 | 143 / 118 | 166 / 152 | 123 / 92 | clk_buf bench |
-| preset_settle (mV), own row | at most 10 | 0.00 | 0.00 | 0.00 (2) | loop bench, settling run |
-| lock_start (ps) | at least 1000 | 1692.8 | 1499.1 | 1552.6 (2) | loop bench, settling run |
-| lock_typical, lock (cycles) | at least 10 | 149 of 200 | 48 of 200 | 133 of 200 (2) | loop bench, settling run |
-| lock_count (cycles) | 0 | 0 (3) | 0 (3) | not run (2) | loop bench, transistor cycles |
-| lock_correction (sign) | 1 | 1 | 1 | not run (2) | loop bench, transistor cycles |
-| power (mW) | at most 28, tt | 5.78 | 4.93 | not run (2) | loop bench, transistor cycles |
-| reference_spur (dBc) | at most -35, ss | -54.4 | -53.6 | not run (2) | loop bench, transistor cycles |
+| clock_rise / clock_fall (ps), own rows | at most 250 | 142.9 / 117.9 | 166.0 / 152.3 | 123.2 / 91.6 | clk_buf bench |
+| mux_runts, own row | 0 | 0 | 0 | 0 | clk_buf bench, bypass, hold and ring stop |
+| mux_ref_after_stop, mux_ref_after_clear, mux_ref_at_power_up, own rows | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | clk_buf bench |
+| preset_settle (mV), own row | at most 10 | 0.00 | 0.00 | 0.00 | loop bench, settling run |
+| lock_start (ps) | at least 1000 | 1730.6 | 1533.0 | 1546.5 | loop bench, settling run |
+| lock_typical, lock (cycles) | at least 10 | 149 of 200 | 48 of 200 | 133 of 200 | loop bench, settling run |
+| lock_count (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
+| lock_correction (sign) | 1 | 1 | 1 | 1 | loop bench, transistor cycles |
+| power (mW) | at most 28, tt | 5.78 | 4.94 | 6.51 | loop bench, transistor cycles |
+| reference_spur (dBc) | at most -35, ss | -50.9 | -45.9 | -53.3 | loop bench, transistor cycles |
 | model_agreement, cold_lock, phase_margin | | | | | not measured: the loop model is not built |
 | no_missing_band | | | | | not measured: the bank bench is not built |
 | jitter, jitter_stretch | | | | | not measured: the noise bench is not built |
 | logic and flow rows | | | | | not measured: the logic is not built |
 
-(1) From the pfdcp run at ff made before the phase detector got its hold input. The reset path then ended in
-a kit buffer, which the hold gate has replaced.
+The band search picked band 2 at tt (807.2 MHz at 0.85 V), band 0 at ss and band 4 at ff. The
+settling run locked at 0.836, 0.613 and 0.817 V. The transistor cycles started with the feedback
+282 ps (tt), 277 ps (ss) and 299 ps (ff) behind the reference at the phase detector, and
+the control voltage rose over the first four cycles in each. The phase then fell through zero
+and went on to lead, by 512 ps (tt), 1610 ps (ss) and 237 ps (ff) after 16 cycles, far inside
+the half-period window of the count: its slope reached 83 ps (tt), 167 ps (ss) and 62 ps (ff) a
+cycle, 0.2, 0.4 and 0.16 % of the reference period, more than the correction of a 300 ps offset
+accounts for. The transistor ring runs faster than the short runs that set the lock voltage see.
+A 400 ns run of the loop bench's oscillator deck (ring, divider and output path, made with the
+bench's own functions) at a fixed 0.8369 V (tt, band 2, the lock voltage of the transistor cycles)
+shows why: its frequency rose from 800.0 MHz between 20 and 40 ns to 802.4 MHz between 380 and 400 ns,
+while the ring supply stayed at 1.29 V, so the ring has not settled within the 40 ns of those
+runs. The figures of the transistor cycles hold with that drift. The loop model, which will
+compare the responses, is not built yet.
 
-(2) The whole sign-off run on a clean clone of the repository stopped at its time-outs before the loop
-bench finished. The settling figures at tt and ss come from that whole run. The loop bench was then
-rerun from its own functions: the transistor cycles at tt and ss from the settled control voltage of
-that run, and at ff the settling run from that run's band search and fit. The ff transistor cycles
-were still running when these figures were written.
-
-(3) Recounted from the same waveforms after the count was corrected to take each reference period
-centred on its edge. The runs printed 1 at tt and ss, because with the period taken from edge to
-edge one window held two feedback edges once the feedback drifted from late to early. The divider
-counted 32 ring cycles in every feedback period of both runs.
-
-The transistor cycles started with the feedback 132 ps (tt) and 61 ps (ss) behind the reference
-instead of 300 ps, and the phase then drifted by about 50 ps a cycle, to -257 ps (tt) and -805 ps
-(ss) after 16 cycles, because the transistor ring ran about 0.1 % away from the fitted model at the
-settled control voltage. The pump corrected in the right direction in both runs (control voltage
-moving with the sign of the phase error over the first four cycles), and the loop is still well
-inside one reference period.
-
-The band search picked band 2 at tt (807.6 MHz at 0.85 V) and band 0 at ss, where the loop settles
-at 0.61 V. The first-cut filter (Rz 10 kohm, C1 111.5 pF, C2 8.6 pF) and the measured ring gain of
-539 MHz/V near 800 MHz give a crossover near 0.65 MHz at N = 32 by hand; the loop model, which
+The first-cut filter (Rz 10 kohm, C1 111.5 pF, C2 8.6 pF) and the ring gain of 572 MHz/V measured
+at the tt lock voltage give a crossover near 0.65 MHz at N = 32 by hand; the loop model, which
 computes the phase margin at every corner, band and ratio, is not built yet. The tt settling run
-reaches 200 ps within 51 reference cycles of the release and ends 45 ps from the reference
+reaches 200 ps within 51 reference cycles of the release and ends 46 ps from the reference
 (schematic, loop bench).
 
 ## Loop bench
@@ -127,14 +126,17 @@ which let a transistor run start from a false operating point (see the design fa
 `make direct` runs the whole loop on transistors from the same start as the settling run (band
 search, 4 preset cycles, release with a 1.5 ns phase error) for 90 reference cycles after release.
 
-The direct run has not been completed. It was started once at tt with `make direct`: the band
-search picked band 2, and the ngspice process of the whole run (3.79 us of simulated time, about
-1,000 transistors and 230 MIM capacitors) had used 23 CPU minutes in 33 minutes of wall time, on a
-machine shared with the other benches, when it was stopped unfinished to free the cores for the
-sign-off run. ngspice writes its waveforms only at the end, so the stopped run gave no figure. A
-6 ns piece of the same deck took 17.5 s of transient time, so the whole run needs about 3 CPU
-hours, well over the 30 minutes a corner under which it could replace the two-run form. No PNG
-of it is committed; the lock plot shows the settling run.
+It was run once at tt (`signoff sim signoff/pll.toml direct --corner tt`, schematic, commit
+b6dc3f8 with the KLU solver added, so its transistor deck still set ngspice's `bypass`; its
+operating point was checked and held the logic at the rails and 1.2 mA from the supply). The band
+search picked band 2, and the loop locked: the feedback started 1532 ps behind the reference and
+the last 35 reference cycles lay within 200 ps, the last ten 76 ps behind on average, with no
+count error and the control voltage at 0.834 V. The run used 128.9 CPU minutes, 141 minutes of
+wall time on a machine shared with other runs, against the 30 minutes a corner under which it
+could replace the two-run form, so the two-run form stays the loop bench. `doc/lock.png` shows it
+beside the settling run of the same corner: it undershoots to about 1.6 ns ahead of the reference
+against 1.0 ns for the settling run, and ends 1.7 mV lower, as the transistor ring runs a
+little faster than its fit.
 
 ## Layout of the repository
 
