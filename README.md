@@ -121,6 +121,28 @@ On a 15 ns run of the ring, divider and output path (band 8, 0.85 V, tt) it took
 84 s for the default solver, with the same edge times to within 0.3 ps. No deck sets `bypass`,
 which let a transistor run start from a false operating point (see the design failures).
 
+## Bring-up
+
+`make bringup` closes the loop of the settling run with the front end's blocks behavioural
+(`spice/bringup_models.spice`) and swaps them to transistors one stage at a time, on the band
+search and fit of the loop bench. The behavioural V/I takes its transconductance and threshold from
+a line through the fit runs' ring current, and has a 200 kohm output resistance. It ran once at
+tt (`signoff sim signoff/pll.toml bringup --corner tt`, schematic, commit f5e4f96), and every stage
+locked:
+
+| Stage | Behavioural blocks | Start (ps) | Locked cycles of 200 | Final error (ps) | vctrl (V) |
+|---|---|---|---|---|---|
+| behavioural | bias, pfd, pump, amplifier, filter, V/I | 1794.9 | 118 | -4.6 | 0.8172 |
+| pfd | bias, pump, amplifier, filter, V/I | 1697.7 | 119 | 22.0 | 0.8172 |
+| pump | filter, V/I | 1729.2 | 127 | 44.6 | 0.8172 |
+| filter | V/I | 1728.5 | 126 | 44.5 | 0.8172 |
+| v2i | none, the loop bench's settling run | 1730.6 | 149 | 45.6 | 0.8361 |
+
+The last stage repeats the settling run of the whole sign-off run to the printed digit. The lock
+voltage moves by 19 mV at the V/I swap: the ring model is the same in every stage, so it locks at
+the same ring current, and the line through the four fit points gives that current at a control
+voltage 19 mV below the transistor V/I's.
+
 ## Direct run
 
 `make direct` runs the whole loop on transistors from the same start as the settling run (band
