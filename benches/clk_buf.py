@@ -109,7 +109,7 @@ def power_up():
     start = "\n".join(lines)
     t, out, ibuf, imux = simulate("power_up", 300, [(0, 1)], [(0, 1)], [], start)
     wave = read_wrdata(os.path.join(FOLDER, "power_up.txt"))
-    enable = wave[list(wave)[4]]
+    enable = wave["v(xmux.ring_en)"]
     if np.interp(0.5e-9, t, enable) < 0.9 * VDD:
         raise SystemExit("power-up run: the ring-side enable did not start set, so the case was not made")
     marks = transitions(t, out, VDD / 2)

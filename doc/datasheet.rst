@@ -68,7 +68,7 @@ Blocks
    * - Cell
      - Contents
    * - bias_beta
-     - beta multiplier with start-up, pump floor current, vmid buffer (0.84 V, 58 ohm at tt)
+     - beta multiplier with start-up, pump floor current, vmid buffer (0.842 V, 55 ohm at tt; pfdcp bench, schematic, whole sign-off run of 6e4fbb4)
    * - pfd
      - two kit flip-flops, reset through a NAND and a kit delay cell, held in reset by hold
    * - pump_amp
@@ -116,8 +116,8 @@ its source (schematic) and the bench run that made it. The ring reaches 225.6 to
 all bands at tt (tuning bench, schematic, the whole sign-off run of commit 6e4fbb4). Its gain is
 539 MHz/V near 800 MHz (band 2) and 272 MHz/V near 400 MHz (band 10) at tt (tuning bench,
 schematic, an earlier run), and 572.5 MHz/V at the lock voltage of band 2 (loop bench, lock
-control runs, the same whole run). The pump current at P = 16 is 18 to 33 uA over the control window
-at tt (pfdcp bench, schematic).
+control runs, the same whole run). The pump current at P = 16 is 18.4 to 32.5 uA over the control
+window at tt (pfdcp bench, schematic, the same whole run).
 
 Open items
 ----------

@@ -71,8 +71,8 @@ First review
      - minor
      - A hold input asserted before the ring stops, and an asynchronous clear of the ring-side
        enable.
-     - ``clk_buf`` bench switching runs print ``mux_runts`` and ``mux_min_pulse_ps`` (no runt at
-       tt, ss and ff), with no row of their own yet.
+     - ``clk_buf`` bench switching runs, own rows ``mux_runts`` and ``mux_ref_after_stop`` (no runt
+       at tt, ss and ff in the whole sign-off run of 6e4fbb4, schematic).
    * - R10
      - The pfdcp bench needed an ideal current source, and never saw the lowest pump current.
      - minor
@@ -143,7 +143,8 @@ plan and what the design does about it now.
      - serious
      - Equal units on a fixed load of about six units give steps from 17 % at band 0 to 5 % at
        band 15, so the bank supplies most of the range. The measured gain is 539 MHz/V near
-       800 MHz and 272 MHz/V near 400 MHz at tt (``tuning`` bench). With it the first-cut filter
+       800 MHz and 272 MHz/V near 400 MHz at tt (``tuning`` bench, schematic, a run before the
+       whole sign-off run of 6e4fbb4). With it the first-cut filter
        gives a crossover near 0.65 MHz at N = 32 by hand; the model and the noise bench, which
        recompute margin and jitter from it, are not built yet.
      - ``tuning`` bench (``band_overlap``). Jitter not built yet (``pll:spec:jitter``).

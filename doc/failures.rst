@@ -123,3 +123,26 @@ Transistor cycles started off lock
    whole sign-off run then started the cycles at 282, 277 and 299 ps (tt, ss, ff). The ring still
    drifts faster after the start, because it settles over hundreds of nanoseconds (see the
    results in the README).
+
+Spur fit refused the ss transistor cycles
+   *Symptom:* the reference spur measurement stopped with "edges closer than one period" on the
+   ss transistor cycles, whose count was 0. *Cause:* it numbered each ring edge by rounding its
+   distance from the first edge at 800 MHz, so a ring 0.3 % fast ran more than half a period
+   ahead over 256 edges and two edges got the same number. *Fix:* each gap between neighbouring
+   edges is rounded to whole periods and the numbers are summed; a test holds a 0.3 % fast
+   output with and without a missing edge.
+
+Power-up case of clk_mux not made
+   *Symptom:* the first power-up run printed the ring-side enable at 0 V at 0.5 ns, so the case
+   it meant to test (enable set at power-up) never happened. *Cause:* ``.ic`` on the kit
+   flip-flop's output only, which its own latches drove back within the first step. *Fix:* the
+   run sets both latches of each flip-flop, and the bench fails when the enable does not start
+   set.
+
+Bring-up stopped on a singular matrix
+   *Symptom:* ``make bringup`` stopped at its first, all-behavioural stage with "singular matrix:
+   check node ring_supply". *Cause:* the behavioural V/I is an ideal current source into the
+   ring supply, and the fitted ring load is flat above its fit window, so the node had no
+   conductance there; the V/I's default transconductance also did not match the transistor one.
+   *Fix:* the behavioural V/I takes its transconductance and threshold from the fit runs and has
+   a 200 kohm output resistance, as a mirror has; every stage then locked at tt.

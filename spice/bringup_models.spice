@@ -47,7 +47,7 @@ splate plate vmid preset vss bring_switch
 .model bring_switch sw(vt=0.9 vh=0.1 ron=200 roff=1e12)
 .ends loop_filter_model
 
-.subckt v2i_model vdd vss vctrl pd ring_supply iunit gm=2m vt=0.4 gamma=1e-3
+.subckt v2i_model vdd vss vctrl pd ring_supply iunit gm=2m vt=0.4 gamma=1.953e-3
 bring vdd ring_supply i = {gm} * max(v(vctrl) - {vt}, 0)
 bunit vdd iunit i = {gamma} * {gm} * max(v(vctrl) - {vt}, 0)
 * output resistance of the mirror, so that the ring supply node always has a conductance

@@ -112,12 +112,13 @@ The loop bench measures the blocks that it needs at its corner, then runs the lo
    started at that voltage with the feedback 300 ps behind the reference at the phase detector.
    Until 2.5 reference periods the reference follows the feedback, so that the ring and divider
    start with the pump quiet; the source edge is then placed earlier by the reference input delay
-   (50 ohm and the input buffer, about 140 ps at tt) that the settling run measures. The count, the sign of the correction, the reference spur and the supply power come from
+   (50 ohm and the input buffer) that the settling run measures: 142.2, 224.4 and 91.6 ps at tt,
+   ss and ff in the whole sign-off run of 6e4fbb4 (schematic). The count, the sign of the correction, the reference spur and the supply power come from
    this run. A run whose supply current at t = 0 exceeds 50 mA started from a false operating point
    and fails the bench.
 
 The bench prints which run each figure comes from. Every deck uses ngspice's KLU matrix solver.
-On a 15 ns run of the ring, divider and output path (band 8, 0.85 V, tt) it took 38 s against
+On a 15 ns run of the ring, divider and output path (schematic, band 8, 0.85 V, tt) it took 38 s against
 84 s for the default solver, with the same edge times to within 0.3 ps. No deck sets `bypass`,
 which let a transistor run start from a false operating point (see the design failures).
 
