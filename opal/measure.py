@@ -434,3 +434,38 @@ def start_current(t, i, limit):
         raise MeasureError(f"{current * 1e3:.1f} mA at t = {t[0]:g} s, above {limit * 1e3:.1f} mA: "
                            "a false operating point")
     return current
+
+
+def band_steps(frequencies):
+    """Nominal step of each adjacent pair of bands, falling from band 0, from a line through the periods.
+
+    The ring's period grows in proportion to the switched capacitance, so the line keeps the steps of
+    the bank as designed and spreads what a single unit adds or lacks over every band.
+    """
+    f = _series("frequencies", frequencies)
+    if f.size < 3:
+        raise MeasureError(f"{f.size} bands, at least 3 needed")
+    if not np.all(f > 0):
+        raise MeasureError("a band frequency is not positive")
+    codes = np.arange(f.size)
+    slope, offset = np.polyfit(codes, 1 / f, 1)
+    fitted = 1 / (offset + slope * codes)
+    if not (slope > 0 and np.all(fitted > 0)):
+        raise MeasureError("the period does not grow with the band code")
+    return -np.diff(fitted)
+
+
+def missing_bands(frequencies, steps):
+    """Count of bands not below the band before by at least half its nominal step, and the least
+    found step over nominal with the band that ends it."""
+    f = _series("frequencies", frequencies)
+    steps = _series("steps", steps)
+    if f.size < 2 or steps.size != f.size - 1:
+        raise MeasureError(f"{f.size} frequencies and {steps.size} steps, one step fewer than bands needed")
+    if not np.all(f > 0):
+        raise MeasureError("a band frequency is not positive")
+    if not np.all(steps > 0):
+        raise MeasureError("a nominal step is not positive")
+    ratios = -np.diff(f) / steps
+    worst = int(np.argmin(ratios))
+    return int(np.count_nonzero(~(ratios >= 0.5))), worst + 1, float(ratios[worst])

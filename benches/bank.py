@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+
+from opal import measure, ngspice  # noqa: E402
+from opal.waves import read_wrdata  # noqa: E402
+from opal.measure import MeasureError  # noqa: E402
+from opal.ngspice import SimulationError  # noqa: E402
+
+SEQUENCE = (12, 5, 9, 14, 3, 0, 2, 8, 13, 4, 1, 11, 15, 6, 10, 7)
+BANDS = range(16)
+GRADIENT = 0.02
+VCTRL = 0.85
+SETTLE = 2
+CYCLES = 4
+STEPS = 20
+SLACK = 1.15
+
+# the kit draws a MIM unit as (W + dw)(L + dw) with dw = 0.15 um
+MIM_DW = 0.15
+
+# band 0: step from a period short enough for the fastest corner, length from one long enough
+# for the slowest
+FIRST_PERIOD = 0.7e-9
+FIRST_LENGTH = 1.3e-9
+
+HEADER, NETLIST, FOLDER, VDD = ngspice.environment("bank")
+CIRCUIT = os.path.join(ROOT, "benches", "bank.cir")
+RING = os.path.join(ROOT, "spice", "ring.spice")
+
+
+def gradient(position):
+    """Relative capacitance of the unit at a position, 2 % from end to end, centred on the array."""
+    return 1 + GRADIENT * (position - 7.5) / 15
+
+
+def stage_block(text):
+    match = re.search(r"(?ims)^\.subckt\s+ring_stage\b.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise SimulationError("no ring_stage subcircuit in " + NETLIST)
+    return match
+
+
+def check_order(stage):
+    """Position of each unit from its select gate, which must follow the switching sequence."""
+    found = 0
+    for line in stage.splitlines():
+        match = re.match(r"(?i)xsel(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s", line)
+        if not match:
+            continue
+        position, first, second, carry = int(match.group(1)), *match.group(2, 3, 4)
+        if first.lower() == "vss":
+            code = len(SEQUENCE) - 1
+        else:
+            row = re.fullmatch(r"(?i)row(\d)", first)
+            column = re.fullmatch(r"(?i)col(\d)", second)
+            if not (row and column):
+                raise SimulationError("select gate %d has inputs %s %s %s" % (position, first, second, carry))
+            code = 4 * int(row.group(1)) + int(column.group(1))
+        if SEQUENCE[code] != position:
+            raise SimulationError("select gate %d is unit %d of the sequence, which sits at position %d"
+                                  % (position, code, SEQUENCE[code]))
+        found += 1
+    if found != len(SEQUENCE):
+        raise SimulationError("ring_stage has %d select gates, %d expected" % (found, len(SEQUENCE)))
+
+
+def graded_stage(stage):
+    """ring_stage with every MIM unit scaled by the gradient at its position."""
+    seen = []
+
+    def grade(match):
+        position, width, length = int(match.group(2)), float(match.group(4)), float(match.group(6))
+        seen.append(position)
+        area = (width + MIM_DW) * (length + MIM_DW) * gradient(position)
+        return "%sW=%s%sL=%.6f" % (match.group(1), match.group(4), match.group(5), area / (width + MIM_DW) - MIM_DW)
+
+    pattern = r"(?im)^(xxc[pn](\d+)\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+)(W=)(\S+)(\s+)L=(\S+)"
+    graded = re.sub(pattern, grade, stage)
+    if sorted(seen) != sorted(list(BANDS) * 2):
+        raise SimulationError("ring_stage holds MIM units at positions %s, two at each of 0 to 15 expected"
+                              % sorted(seen))
+    return graded
+
+
+def graded_netlist():
+    text = open(NETLIST).read()
+    block = stage_block(text)
+    check_order(block.group(0))
+    path = os.path.join(FOLDER, "cells_graded.spice")
+    with open(path, "w") as handle:
+        handle.write(text[:block.start()] + graded_stage(block.group(0)) + text[block.end():])
+    return path
+
+
+def control():
+    # each band's step and length come from the band before, scaled by the last ratio of periods,
+    # which only shrinks as units are added
+    lines = ["set period = %g" % FIRST_PERIOD, "set ratio = 1.25"]
+    for band in BANDS:
+        lines.append("")
+        for bit in range(4):
+            lines.append("alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0))
+        length = "%g" % FIRST_LENGTH if band == 0 else "$period * $ratio * %g" % SLACK
+        step = "$period / %d" % STEPS if band == 0 else "$period * $ratio / %d" % STEPS
+        lines += [
+            "let step = %s" % step,
+            "let stop = %d * %s" % (SETTLE + CYCLES + 2, length),
+            "tran $&step $&stop 0 $&step",
+            "wrdata b%02d.txt v(xring.p4) v(xring.n4)" % band,
+            "let swing = v(xring.p4) - v(xring.n4)",
+            "meas tran edge_a when swing=0 rise=%d" % SETTLE,
+            "meas tran edge_b when swing=0 rise=%d" % (SETTLE + 2),
+            "let measured = (edge_b - edge_a) / 2",
+        ]
+        if band:
+            lines += ["let growth = measured / $period", "set ratio = $&growth"]
+        lines += ["set period = $&measured", "destroy all"]
+    return "\n".join(lines)
+
+
+def deck(netlist, kit):
+    return f"""ring bands at mid-window, graded bank
+.include {HEADER}
+.include {netlist}
+.include {kit}
+.include {RING}
+.param window_mid={VCTRL}
+.include {CIRCUIT}
+.options method=trap klu
+.save v(xring.p4) v(xring.n4)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control()}
+quit
+.endc
+.end
+"""
+
+
+def band_frequency(band):
+    waves = read_wrdata(os.path.join(FOLDER, "b%02d.txt" % band))
+    t, swing = waves["time"], waves["v(xring.p4)"] - waves["v(xring.n4)"]
+    edges = measure.crossings(t, swing, 0.0, "rise", hysteresis=0.2)
+    if edges.size < SETTLE + CYCLES + 1:
+        raise MeasureError("band %d: %d ring cycles, %d needed" % (band, edges.size - 1, SETTLE + CYCLES))
+    return measure.frequency(t, swing, 0.0, start=edges[SETTLE], cycles=CYCLES, hysteresis=0.2)
+
+
+def main():
+    texts = [open(NETLIST).read(), open(RING).read(), open(CIRCUIT).read()]
+    kit = os.path.join(FOLDER, "bank_kit.spice")
+    try:
+        with open(kit, "w") as handle:
+            handle.write(ngspice.kit_cells(set().union(*map(ngspice.instantiated, texts)),
+                                           set().union(*map(ngspice.subcircuits, texts))))
+        ngspice.run(deck(graded_netlist(), kit), FOLDER, "bank", wave="b%02d.txt" % BANDS[-1])
+        f = np.array([band_frequency(band) for band in BANDS])
+        nominal = measure.band_steps(f)
+        missing, band, ratio = measure.missing_bands(f, nominal)
+    except (SimulationError, MeasureError, OSError) as error:
+        print("bank failed:", error, file=sys.stderr)
+        return 1
+
+    steps = -np.diff(f)
+    print("missing_bands = %d" % missing)
+    print("smallest_step_mhz = %.3f" % (steps.min() / 1e6))
+    print("smallest_step_band = %d" % (int(np.argmin(steps)) + 1))
+    print("least_step_ratio = %.4f" % ratio)
+    print("least_step_ratio_band = %d" % band)
+    for b in BANDS:
+        print("f_b%02d_mhz = %.3f" % (b, f[b] / 1e6))
+    for b in BANDS[1:]:
+        print("step_b%02d_pct = %.3f" % (b, 100 * steps[b - 1] / f[b - 1]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
