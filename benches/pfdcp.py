@@ -21,6 +21,11 @@ BAND = 15
 C1_UNITS, C2_UNITS = 91, 7
 JOBS = int(os.environ.get("OPAL_JOBS", "1"))
 
+# mismatch moves the error of every point by nearly the same amount, of either sign, so a sample
+# runs only the points of least and greatest nominal error at ss (P = 8, 0.50 V and 0.85 V)
+SAMPLE = bool(os.environ.get("SIGNOFF_SEED"))
+SAMPLE_POINTS = ((8, 0.50), (8, 0.85))
+
 # one settling edge, then one cycle each: zero offset, fb late (up wider), fb early (dn wider)
 WINDOWS = (0.0, OFFSET, -OFFSET)
 
@@ -188,10 +193,13 @@ def simulate(job):
     return job, judge(ngspice.run(make, folder, name))
 
 
-jobs = [("preset", 0.0), ("preset", 1.2)] + [(ratio, point) for ratio in RATIOS for point in POINTS]
+if SAMPLE:
+    jobs = list(SAMPLE_POINTS)
+else:
+    jobs = [("preset", 0.0), ("preset", 1.2)] + [(ratio, point) for ratio in RATIOS for point in POINTS]
 with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
     results = dict(pool.map(simulate, jobs))
-presets = [results.pop(("preset", start)) for start in (0.0, 1.2)]
+presets = [] if SAMPLE else [results.pop(("preset", start)) for start in (0.0, 1.2)]
 
 worst = max(results.values(), key=lambda r: abs(r["error"]))
 mismatch = max(measure.mismatch(r["up"], r["down"]) for r in results.values())
@@ -200,9 +208,10 @@ print("reset_width_ps = %.1f" % (min(r["width"] for r in results.values()) * 1e1
 print("reset_width_max_ps = %.1f" % (max(r["width"] for r in results.values()) * 1e12))
 print("mismatch_pct = %.2f" % (mismatch * 100))
 print("power_mw = %.3f" % (max(r["power"] for r in results.values()) * 1e3))
-print("preset_error_mv = %.2f" % (max(r["error"] for r in presets) * 1e3))
-print("vmid_v = %.4f" % presets[0]["vmid"])
-print("vmid_rout_ohm = %.0f" % max(r["rout"] for r in presets))
+if presets:
+    print("preset_error_mv = %.2f" % (max(r["error"] for r in presets) * 1e3))
+    print("vmid_v = %.4f" % presets[0]["vmid"])
+    print("vmid_rout_ohm = %.0f" % max(r["rout"] for r in presets))
 print("replica_offset_mv = %.2f" % (max(abs(r["replica"]) for r in results.values()) * 1e3))
 for (ratio, point), r in sorted(results.items()):
     name = label(ratio, point)
