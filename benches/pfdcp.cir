@@ -48,7 +48,7 @@ xfilter 0 vctrl preset presetb vmid loop_filter
 * v2i with its ring, the ring clock loaded by the divider's first stage
 xv2i rvdd 0 vctrl pd ring_supply iunit v2i
 xdecoder rvdd 0 band3 band2 band1 band0 row3 row2 row1 row0 col3 col2 col1 col0 band_decoder
-xring rvdd 0 ring_supply row3 row2 row1 row0 col3 col2 col1 col0 clk ring
+xring rvdd 0 ring_supply vmid row3 row2 row1 row0 col3 col2 col1 col0 clk ring
 xdiv2 rvdd 0 clk divq divqb div2_tspc
 
 * filter starts at the point under test

@@ -4,6 +4,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vctrl vctrl 0 dc 0.85
 
+* plate bias as bias_beta gives it
+vmidsrc vmidsrc 0 dc 0.85
+rmid vmidsrc vmid 1k
+
 * logic levels reach the core through kit buffers
 vpd pd_logic 0 dc 0
 vband3 band3_logic 0 dc 0
@@ -19,7 +23,7 @@ xdecoder vdd vss band3 band2 band1 band0 row3 row2 row1 row0 col3 col2 col1 col0
 
 xv2i vdd vss vctrl pd supply unit v2i
 vsense supply ring_supply 0
-xring vdd vss ring_supply row3 row2 row1 row0 col3 col2 col1 col0 clk ring
+xring vdd vss ring_supply vmid row3 row2 row1 row0 col3 col2 col1 col0 clk ring
 
 * pump unit input stand-in
 vunit unit unit_diode 0

@@ -19,7 +19,7 @@ xbp0 p0 vss vss vdd vdd pd0 sky130_fd_sc_hd__buf_1
 xbref ref_in vss vss vdd vdd refq sky130_fd_sc_hd__buf_2
 
 xdecoder vdd vss bb3 bb2 bb1 bb0 row3 row2 row1 row0 col3 col2 col1 col0 band_decoder
-xring vdd vss ring_supply row3 row2 row1 row0 col3 col2 col1 col0 clk ring
+xring vdd vss ring_supply vmid row3 row2 row1 row0 col3 col2 col1 col0 clk ring
 xdivider vdd vss clk pd4 pd3 pd2 pd1 pd0 fb divider
 xmux vdd vss clk refq bypassq holdq muxed clk_mux
 xbuffer vdd vss muxed clk_out clk_buf
