@@ -1,0 +1,54 @@
+`timescale 1ns/1fs
+module pump #(
+  parameter real LOW_LIMIT = 0.25,
+  parameter real HIGH_LIMIT = 1.55
+) (
+  input  logic       up,
+  input  logic       dn,
+  input  logic [4:0] p,
+  input  real        level,
+  input  real        slope,
+  input  real        decay,
+  input  real        tau,
+  input  real        start,
+  input  real        unit0,
+  input  real        unit1,
+  input  real        unit2,
+  input  real        unit3,
+  input  real        unit_low,
+  input  real        unit_high,
+  input  real        mismatch0,
+  input  real        mismatch1,
+  input  real        mismatch2,
+  input  real        mismatch3,
+  output real        current = 0.0,
+  output real        unit = 0.0
+);
+  import loop_pkg::*;
+
+  real vctrl, mismatch, source, sink;
+
+  // the unit is a copy of the ring current, so it is taken at the control voltage of the edge
+  always @(up or dn or p) begin
+    vctrl = segment(level, slope, decay, tau, start, $realtime * 1e-9);
+    unit = cubic(unit0, unit1, unit2, unit3, unit_low, unit_high, vctrl);
+    mismatch = cubic(mismatch0, mismatch1, mismatch2, mismatch3, unit_low, unit_high, vctrl);
+    source = p * unit * (1.0 + mismatch / 2.0);
+    sink = p * unit * (1.0 - mismatch / 2.0);
+
+    // the switches run out of headroom near the rails
+    if (vctrl > HIGH_LIMIT) source = 0.0;
+    if (vctrl < LOW_LIMIT) sink = 0.0;
+    current = (up ? source : 0.0) - (dn ? sink : 0.0);
+
+    if (up || dn) begin
+      assert (p >= 8 && p <= 16)
+        else fail($sformatf("pump: p = %0d outside 8 to 16", p));
+      assert (unit > 0.0)
+        else fail($sformatf("pump: unit current %.3g A at %.3f V", unit, vctrl));
+      assert (mismatch > -1.0 && mismatch < 1.0)
+        else fail($sformatf("pump: up/down mismatch %.3g at %.3f V", mismatch, vctrl));
+    end
+  end
+
+endmodule

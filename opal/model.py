@@ -1,0 +1,282 @@
+"""Runner of the SystemVerilog real-number loop model under Icarus, and its comparison with the transistor loop."""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from opal import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
+BENCHES = MODEL / "tb"
+RTL = ROOT / "rtl"
+BLOCKS = ["loop_pkg", "pfd", "pump", "loop_filter", "vi_ring", "divider", "loop_model"]
+
+FREF = 25e6
+TREF = 1 / FREF
+START_ERROR = 1.5e-9
+PRESET_CYCLES = 4
+LOCK_WINDOW = 400e-12
+SETTLED_CYCLES = 10
+BANDS = 16
+
+SCALARS = ["vmid", "rz", "c1", "c2", "pfd_delay", "pfd_reset", "divider_delay", "bias_start"]
+TIMEOUT = 600
+
+
+class ModelError(Exception):
+    pass
+
+
+def _number(name, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} must be a finite number, not {value!r}")
+    if positive and value <= 0:
+        raise ModelError(f"{name} must be positive, not {value}")
+    return float(value)
+
+
+def _table(name, table, column, rows=None):
+    """A measured table as (vctrl, values); values has one row per band when rows is given."""
+    if not isinstance(table, dict) or "vctrl" not in table or column not in table:
+        raise ModelError(f"{name} must hold 'vctrl' and '{column}'")
+    try:
+        vctrl = np.asarray(table["vctrl"], dtype=float)
+        values = np.asarray(table[column], dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds a value that is not a number") from None
+    if vctrl.ndim != 1 or vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
+        raise ModelError(f"{name}: vctrl must hold at least 2 rising points")
+    shape = (rows, vctrl.size) if rows else (vctrl.size,)
+    if values.shape != shape:
+        raise ModelError(f"{name}: {column} has shape {values.shape}, {shape} expected")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(values))):
+        raise ModelError(f"{name} holds NaN or inf")
+    return vctrl, values
+
+
+def _cubic(vctrl, values):
+    """Cubic coefficients c0..c3 (lowest first) of a least-squares fit of degree up to 3."""
+    degree = min(3, vctrl.size - 1)
+    coefficients = np.polyfit(vctrl, values, degree)[::-1]
+    return list(coefficients) + [0.0] * (3 - degree)
+
+
+def parameters_text(parameters, frequency_scale=1.0):
+    """The model's parameter file from the measured parameters of one corner.
+
+    Keys (SI units): vmid, window [low, high], rz, c1, c2, pfd_delay, pfd_reset, divider_delay,
+    vi_pole (Hz, null for none), bias_start, pump_unit {vctrl, current} (unit current of P = 1),
+    pump_mismatch (up minus down over their mean: a number or {vctrl, mismatch}) and
+    ring {vctrl, frequency} with one row of frequencies a band, band 0 first.
+    """
+    if not isinstance(parameters, dict):
+        raise ModelError("parameters must be a dict")
+    missing = [key for key in SCALARS + ["window", "vi_pole", "pump_unit", "pump_mismatch", "ring"]
+               if key not in parameters]
+    if missing:
+        raise ModelError("parameters lack " + ", ".join(missing))
+    values = {key: _number(key, parameters[key], positive=key in ("vmid", "rz", "c1", "c2", "pfd_reset",
+                                                                    "bias_start"))
+              for key in SCALARS}
+    for key in ("pfd_delay", "divider_delay"):
+        if values[key] < 0:
+            raise ModelError(f"{key} must not be negative")
+    window = parameters["window"]
+    if not isinstance(window, (list, tuple)) or len(window) != 2:
+        raise ModelError("window must be [low, high]")
+    low, high = (_number("window", v) for v in window)
+    if not low < values["vmid"] < high:
+        raise ModelError(f"vmid {values['vmid']} V lies outside the window {low} to {high} V")
+    pole = parameters["vi_pole"]
+    pole = 0.0 if pole is None or pole == math.inf else _number("vi_pole", pole, positive=True)
+    scale = _number("frequency_scale", frequency_scale, positive=True)
+
+    unit_v, unit = _table("pump_unit", parameters["pump_unit"], "current")
+    mismatch = parameters["pump_mismatch"]
+    if isinstance(mismatch, dict):
+        mismatch = _cubic(*_table("pump_mismatch", mismatch, "mismatch"))
+    else:
+        mismatch = [_number("pump_mismatch", mismatch), 0.0, 0.0, 0.0]
+    ring_v, ring = _table("ring", parameters["ring"], "frequency", rows=BANDS)
+
+    lines = ["vmid %.9e" % values["vmid"], "window %.9e %.9e" % (low, high)]
+    lines += ["%s %.9e" % (key, values[key]) for key in ("rz", "c1", "c2", "pfd_delay", "pfd_reset",
+                                                          "divider_delay")]
+    lines += ["vi_pole %.9e" % pole, "bias_start %.9e" % values["bias_start"]]
+    lines.append("pump_unit " + " ".join("%.9e" % c for c in _cubic(unit_v, unit))
+                 + " %.9e %.9e" % (unit_v[0], unit_v[-1]))
+    lines.append("pump_mismatch " + " ".join("%.9e" % c for c in mismatch))
+    for band in range(BANDS):
+        lines.append("ring %d " % band + " ".join("%.9e" % (c * scale) for c in _cubic(ring_v, ring[band]))
+                     + " %.9e %.9e" % (ring_v[0], ring_v[-1]))
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+def ring_frequency(parameters, band, vctrl):
+    """The model's ring frequency of one band at a control voltage, from the same cubic as the model."""
+    ring_v, ring = _table("ring", parameters["ring"], "frequency", rows=BANDS)
+    c0, c1, c2, c3 = _cubic(ring_v, ring[band])
+    x = min(max(vctrl, ring_v[0]), ring_v[-1])
+    return c0 + x * (c1 + x * (c2 + x * c3)) + (vctrl - x) * (c1 + x * (2 * c2 + 3 * c3 * x))
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read model parameters {path}: {error}") from None
+
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise ModelError(f"{name} is not installed")
+    return path
+
+
+def compile_bench(bench, folder, extra=()):
+    """Compile the model blocks, any extra sources and one testbench of model/tb with iverilog."""
+    sources = [str(MODEL / (block + ".sv")) for block in BLOCKS] + [str(s) for s in extra]
+    sources.append(str(BENCHES / (bench + ".sv")))
+    for source in sources:
+        if not os.path.isfile(source):
+            raise ModelError(f"missing source {source}")
+    executable = os.path.join(folder, bench + ".vvp")
+    result = subprocess.run([_tool("iverilog"), "-g2012", "-o", executable] + sources,
+                            capture_output=True, text=True, timeout=TIMEOUT)
+    if result.returncode != 0 or result.stderr.strip():
+        raise ModelError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")
+    return executable
+
+
+LINE = re.compile(r"^(?:(?P<name>[a-z_][a-z0-9_]*) = (?P<value>\S+)"
+                  r"|(?P<kind>ref|fb|lock) (?P<time>\S+)(?: (?P<extra>\S+))?"
+                  r"|check failed: (?P<failure>.*))$")
+
+
+def parse(text):
+    """Figures, edges and check failures of a model run; any other line, or a missing count, fails."""
+    figures, edges, failures = {}, {"ref": [], "fb": [], "lock": []}, []
+    controls = []
+    for number, line in enumerate(text.splitlines(), 1):
+        match = LINE.match(line.rstrip())
+        if not match:
+            raise ModelError(f"unparsed line {number}: {line!r}")
+        if match["failure"] is not None:
+            failures.append(match["failure"])
+            continue
+        try:
+            if match["name"]:
+                if match["name"] in figures:
+                    raise ModelError(f"{match['name']} printed twice")
+                figures[match["name"]] = float(match["value"])
+            else:
+                edges[match["kind"]].append(float(match["time"]))
+                if match["kind"] == "ref" and match["extra"] is not None:
+                    controls.append(float(match["extra"]))
+        except ValueError:
+            raise ModelError(f"garbled number on line {number}: {line!r}") from None
+    if failures:
+        raise ModelError("model checks failed:\n" + "\n".join(failures))
+    if "failures" not in figures:
+        raise ModelError("the run ended without its failure count")
+    if figures["failures"] != 0:
+        raise ModelError(f"the run counted {figures['failures']:.0f} failures")
+    return figures, {kind: np.array(times) for kind, times in edges.items()}, np.array(controls)
+
+
+def simulate(executable, arguments, folder):
+    result = subprocess.run([_tool("vvp"), "-n", executable] + arguments, cwd=folder,
+                            capture_output=True, text=True, timeout=TIMEOUT)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        log.write(result.stdout)
+    if result.returncode != 0 or result.stderr.strip():
+        raise ModelError(f"vvp exited with {result.returncode}:\n{result.stderr}")
+    return parse(result.stdout)
+
+
+def _folder(folder):
+    if folder is None:
+        return tempfile.mkdtemp(prefix="loop_model_")
+    os.makedirs(folder, exist_ok=True)
+    return folder
+
+
+def phase_step(parameters, band, n, cycles=200, start_error=START_ERROR, preset_frequency=None, folder=None):
+    """Release from the preset with the feedback start_error behind the reference, as the settling run does.
+
+    With preset_frequency every band's curve is scaled so that the model's ring starts at that
+    frequency at vmid. Returns the phase error (fb minus ref) at each reference edge after release.
+    """
+    if n % 2 or not 16 <= n <= 32:
+        raise ModelError(f"N = {n}: the divider makes even ratios from 16 to 32")
+    if not 0 <= band < BANDS:
+        raise ModelError(f"band {band} outside 0 to 15")
+    scale = 1.0
+    if preset_frequency is not None:
+        scale = _number("preset_frequency", preset_frequency, positive=True) / ring_frequency(
+            parameters, band, _number("vmid", parameters.get("vmid")))
+    folder = _folder(folder)
+    path = os.path.join(folder, "parameters.txt")
+    with open(path, "w") as handle:
+        handle.write(parameters_text(parameters, scale))
+    executable = compile_bench("step_tb", folder)
+    figures, edges, controls = simulate(executable, [
+        "+model_parameters=" + path, "+band=%d" % band, "+p=%d" % (n // 2), "+cycles=%d" % cycles,
+        "+start_error=%.6e" % start_error, "+preset_cycles=%d" % PRESET_CYCLES], folder)
+    for name in ("preset_frequency", "preset_control", "release"):
+        if name not in figures:
+            raise ModelError(f"the phase-step run printed no {name}")
+    if edges["ref"].size != cycles:
+        raise ModelError(f"{edges['ref'].size} reference edges, {cycles} expected")
+    errors = measure.phase_errors(edges["ref"], edges["fb"], keep_unmatched=True)
+    return {"errors": errors, "ref": edges["ref"], "fb": edges["fb"], "control": controls,
+            "preset_frequency": figures["preset_frequency"], "preset_control": figures["preset_control"],
+            "release": figures["release"], "frequency_scale": scale}
+
+
+def _response(name, errors, length):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < length:
+        raise ModelError(f"{name} holds {errors.size} cycles, {length} needed")
+    errors = errors[:length]
+    if not np.all(np.isfinite(errors)):
+        raise ModelError(f"{name} has an unmatched or non-finite cycle")
+    final = np.mean(errors[-SETTLED_CYCLES:])
+    step = errors[0] - final
+    if abs(step) < 1e-12:
+        raise ModelError(f"{name} starts at its final value, so it holds no step")
+    return (errors - final) / step
+
+
+def model_error_pct(model_errors, transistor_errors, cycles=None):
+    """Largest difference between two phase-step responses, in % of the step.
+
+    Each response is the phase error at every reference edge after release, taken about its own
+    final value (the mean of its last ten cycles) and divided by its own step, so static phase
+    error and the exact start error drop out and the shape remains. Both are compared over their
+    common length, or over the first cycles.
+    """
+    length = min(np.size(model_errors), np.size(transistor_errors)) if cycles is None else cycles
+    if length < 2 * SETTLED_CYCLES:
+        raise ModelError(f"{length} cycles compared, at least {2 * SETTLED_CYCLES} needed")
+    model = _response("model errors", model_errors, length)
+    transistor = _response("transistor errors", transistor_errors, length)
+    return float(100 * np.max(np.abs(model - transistor)))
+
+
+def block_check(bench, folder=None):
+    """One block's testbench in model/tb; its figures, after every check has passed."""
+    folder = _folder(folder)
+    executable = compile_bench(bench, folder)
+    figures, _, _ = simulate(executable, [], folder)
+    return figures
