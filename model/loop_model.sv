@@ -203,7 +203,7 @@ module loop_model (
     else waiting = 1'b1;
     if (loaded && pd === 1'b0)
       assert (!$isunknown(band) && !$isunknown(p) && !$isunknown(preset))
-        else fail("loop: band, p or preset unknown while powered up");
+        else fail($sformatf("loop: band %b, p %b, preset %b while powered up", band, p, preset));
   end
 
   always @(posedge fb) begin

@@ -274,6 +274,48 @@ def model_error_pct(model_errors, transistor_errors, cycles=None):
     return float(100 * np.max(np.abs(model - transistor)))
 
 
+def logic_sources():
+    """The logic of rtl/ with the stand-in for the kit delay cell, for a bench that closes the loop."""
+    sources = sorted(RTL.glob("*.sv"))
+    if not any(source.name == "pll_ctrl.sv" for source in sources):
+        raise ModelError(f"no pll_ctrl in {RTL}")
+    return sources + [ROOT / "benches" / "kit_delay.sv"]
+
+
+def cold_lock(parameters, n, stop=60e-6, hold_cycles=64, folder=None):
+    """The logic and the model from reset at divide ratio n: time from reset release to the locked flag.
+
+    The flag counts only with the phase error then within 400 ps, and the loop must stay locked
+    for hold_cycles reference cycles after it.
+    """
+    if n % 2 or not 16 <= n <= 32:
+        raise ModelError(f"N = {n}: the divider makes even ratios from 16 to 32")
+    folder = _folder(folder)
+    path = os.path.join(folder, "parameters.txt")
+    with open(path, "w") as handle:
+        handle.write(parameters_text(parameters))
+    executable = compile_bench("cold_tb", folder, logic_sources())
+    figures, _, _ = simulate(executable, [
+        "+model_parameters=" + path, "+n=%d" % n, "+stop_us=%d" % math.ceil(stop * 1e6),
+        "+hold_cycles=%d" % hold_cycles], folder)
+    if figures.get("lock_time") == -1:
+        raise ModelError("no lock within %.0f us at N = %d (cal_fail %s)"
+                         % (stop * 1e6, n, "%.0f" % figures["cal_fail"] if "cal_fail" in figures else "unknown"))
+    for name in ("lock_time", "lock_error", "lock_band", "lock_control", "lock_p", "held"):
+        if name not in figures:
+            raise ModelError(f"the cold-lock run printed no {name}")
+    if abs(figures["lock_error"]) > LOCK_WINDOW:
+        raise ModelError("locked flag at %.2f us with the phase error at %.0f ps"
+                         % (figures["lock_time"] * 1e6, figures["lock_error"] * 1e12))
+    if figures["lock_p"] != n // 2:
+        raise ModelError(f"locked with p = {figures['lock_p']:.0f}, not {n // 2}")
+    if figures["held"] != 1:
+        raise ModelError("the loop lost lock within %d cycles of the flag" % hold_cycles)
+    return {"lock_time": figures["lock_time"], "lock_error": figures["lock_error"],
+            "band": int(figures["lock_band"]), "control": figures["lock_control"],
+            "final_error": figures["final_error"]}
+
+
 def block_check(bench, folder=None):
     """One block's testbench in model/tb; its figures, after every check has passed."""
     folder = _folder(folder)
