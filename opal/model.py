@@ -151,7 +151,7 @@ def compile_bench(bench, folder, extra=()):
         if not os.path.isfile(source):
             raise ModelError(f"missing source {source}")
     executable = os.path.join(folder, bench + ".vvp")
-    result = subprocess.run([_tool("iverilog"), "-g2012", "-o", executable] + sources,
+    result = subprocess.run([_tool("iverilog"), "-g2012", "-s", bench, "-o", executable] + sources,
                             capture_output=True, text=True, timeout=TIMEOUT)
     if result.returncode != 0 or result.stderr.strip():
         raise ModelError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")
@@ -245,7 +245,10 @@ def phase_step(parameters, band, n, cycles=200, start_error=START_ERROR, preset_
 
 
 def _response(name, errors, length):
-    errors = np.asarray(errors, dtype=float)
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds a value that is not a number") from None
     if errors.ndim != 1 or errors.size < length:
         raise ModelError(f"{name} holds {errors.size} cycles, {length} needed")
     errors = errors[:length]
@@ -266,7 +269,12 @@ def model_error_pct(model_errors, transistor_errors, cycles=None):
     error and the exact start error drop out and the shape remains. Both are compared over their
     common length, or over the first cycles.
     """
-    length = min(np.size(model_errors), np.size(transistor_errors)) if cycles is None else cycles
+    if cycles is None:
+        length = min(np.size(model_errors), np.size(transistor_errors))
+    elif isinstance(cycles, (int, np.integer)) and not isinstance(cycles, bool):
+        length = int(cycles)
+    else:
+        raise ModelError(f"cycles must be a whole number, not {cycles!r}")
     if length < 2 * SETTLED_CYCLES:
         raise ModelError(f"{length} cycles compared, at least {2 * SETTLED_CYCLES} needed")
     model = _response("model errors", model_errors, length)
