@@ -39,7 +39,7 @@ module loop_model (
     code = $fscanf(fd, "%s", word);
     if (code != 1 || word != name) begin
       fail($sformatf("parameters: '%s' expected, '%s' found", name, word));
-      $finish;
+      $finish(0);
     end
   endtask
 
@@ -49,7 +49,7 @@ module loop_model (
     code = $fscanf(fd, "%f", value);
     if (code != 1) begin
       fail($sformatf("parameters: no number for '%s'", name));
-      $finish;
+      $finish(0);
     end
     return value;
   endfunction
@@ -59,7 +59,7 @@ module loop_model (
     fd = $fopen(path, "r");
     if (fd == 0) begin
       fail($sformatf("parameters: cannot open %s", path));
-      $finish;
+      $finish(0);
     end
     expect_word("vmid");           vmid = number("vmid");
     expect_word("window");         window_low = number("window"); window_high = number("window");
@@ -82,7 +82,7 @@ module loop_model (
       b = $rtoi(number("ring"));
       if (b != i) begin
         fail($sformatf("parameters: ring band %0d found where %0d was expected", b, i));
-        $finish;
+        $finish(0);
       end
       for (int k = 0; k < 4; k++) ring_c[4 * i + k] = number("ring");
       ring_low[i] = number("ring");
@@ -130,7 +130,7 @@ module loop_model (
     #0.001;
     if (!$value$plusargs("model_parameters=%s", path)) begin
       fail("parameters: no +model_parameters=FILE");
-      $finish;
+      $finish(0);
     end
     read_parameters(path);
     check_parameters();

@@ -1,0 +1,242 @@
+import copy
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from opal import model
+from opal.model import ModelError, model_error_pct
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+TREF = 40e-9
+
+
+@pytest.fixture(scope="module")
+def typed():
+    return model.load(CASES / "model_typed.json")
+
+
+def second_order(natural, zeta=0.7, cycles=200, start=1500 * PS, offset=0.0):
+    """Phase error of a type-2 loop after a phase step, sampled at the reference edges."""
+    t = np.arange(cycles) * TREF
+    w = 2 * np.pi * natural
+    wd = w * np.sqrt(1 - zeta**2)
+    shape = np.exp(-zeta * w * t) * (np.cos(wd * t) - zeta / np.sqrt(1 - zeta**2) * np.sin(wd * t))
+    return start * shape + offset
+
+
+# comparison figure
+
+def test_error_known_answer():
+    transistor = np.zeros(30)
+    transistor[0] = 1500 * PS
+    moved = transistor.copy()
+    moved[1] = 300 * PS
+    assert model_error_pct(moved, transistor) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_error_ignores_static_offset_and_start():
+    transistor = second_order(0.5e6)
+    shifted = second_order(0.5e6, start=1730 * PS, offset=46 * PS)
+    assert model_error_pct(shifted, transistor) < 0.5
+
+
+def test_error_both_orders():
+    a, b = second_order(0.5e6), second_order(0.6e6, zeta=0.6)
+    assert model_error_pct(a, b) == pytest.approx(model_error_pct(b, a), rel=1e-12)
+    assert model_error_pct(a, b) > 5
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_error_fails_bandwidth_factor_of_two(scale):
+    assert model_error_pct(second_order(0.5e6 * scale), second_order(0.5e6)) > 20
+    assert model_error_pct(second_order(0.5e6), second_order(0.5e6 * scale)) > 20
+
+
+@pytest.mark.parametrize("scale", [1.05, 0.95])
+def test_error_passes_few_percent(scale):
+    assert model_error_pct(second_order(0.5e6 * scale), second_order(0.5e6)) < 5
+
+
+def test_error_common_length():
+    long, short = second_order(0.5e6, cycles=200), second_order(0.5e6, cycles=150)
+    assert model_error_pct(long, short) == pytest.approx(model_error_pct(long[:150], short), abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", [
+    np.full(200, np.nan),
+    np.r_[second_order(0.5e6)[:50], np.nan, second_order(0.5e6)[51:]],
+    np.full(200, 40 * PS),
+    second_order(0.5e6)[:15],
+    ["a"] * 200,
+    [],
+])
+def test_error_refuses_garbled(bad):
+    with pytest.raises(ModelError):
+        model_error_pct(bad, second_order(0.5e6))
+    with pytest.raises(ModelError):
+        model_error_pct(second_order(0.5e6), bad)
+
+
+def test_error_refuses_bad_cycles():
+    with pytest.raises(ModelError):
+        model_error_pct(second_order(0.5e6), second_order(0.5e6), cycles=2.5)
+    with pytest.raises(ModelError):
+        model_error_pct(second_order(0.5e6), second_order(0.5e6), cycles=300)
+
+
+# output of a run
+
+GOOD = "preset_frequency = 8.0e8\nref 1.0e-06 0.85\nfb 1.0015e-06\nfailures = 0\n"
+
+
+def test_parse_good():
+    figures, edges, control = model.parse(GOOD)
+    assert figures == {"preset_frequency": 8.0e8, "failures": 0}
+    assert edges["ref"].tolist() == [1.0e-6] and edges["fb"].tolist() == [1.0015e-6]
+    assert control.tolist() == [0.85]
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("failures = 0\n", ""),
+    GOOD.replace("failures = 0", "failures = 2"),
+    GOOD + "check failed: loop: locked with control at 1.250 V\n",
+    GOOD.replace("8.0e8", "8.0e8x"),
+    GOOD + "VCD info: dumpfile wave.vcd opened\n",
+    GOOD + "preset_frequency = 8.1e8\n",
+    "",
+])
+def test_parse_refuses(text):
+    with pytest.raises(ModelError):
+        model.parse(text)
+
+
+# parameters
+
+def test_parameters_text(typed):
+    lines = model.parameters_text(typed).splitlines()
+    assert lines[0] == "vmid 8.500000000e-01" and lines[-1] == "end"
+    assert sum(line.startswith("ring ") for line in lines) == 16
+    band2 = [float(x) for x in lines[-15].split()[2:]]
+    assert lines[-15].startswith("ring 2 ")
+    assert np.polyval(band2[3::-1], 0.85) == pytest.approx(903e6 * 0.945**2, rel=1e-5)
+    assert band2[4:] == [0.4, 1.3]
+
+
+def test_ring_frequency_matches_table(typed):
+    assert model.ring_frequency(typed, 2, 0.85) == pytest.approx(903e6 * 0.945**2, rel=1e-6)
+    assert model.ring_frequency(typed, 15, 0.6) < model.ring_frequency(typed, 15, 0.9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("rz"),
+    lambda p: p.update(c1="111p"),
+    lambda p: p.update(c2=-1e-12),
+    lambda p: p.update(vmid=1.3),
+    lambda p: p.update(window=[0.5]),
+    lambda p: p["ring"]["frequency"].pop(),
+    lambda p: p["pump_unit"].update(vctrl=p["pump_unit"]["vctrl"][::-1]),
+    lambda p: p.update(pfd_delay=float("nan")),
+])
+def test_parameters_refuse_garbled(typed, change):
+    parameters = copy.deepcopy(typed)
+    change(parameters)
+    with pytest.raises(ModelError):
+        model.parameters_text(parameters)
+
+
+def test_model_refuses_band_out_of_order(typed, tmp_path):
+    parameters = copy.deepcopy(typed)
+    rows = parameters["ring"]["frequency"]
+    rows[3], rows[4] = rows[4], rows[3]
+    with pytest.raises(ModelError, match="not slower than band"):
+        model.phase_step(parameters, 2, 32, cycles=20, folder=tmp_path)
+
+
+def test_model_refuses_truncated_file(tmp_path):
+    (tmp_path / "parameters.txt").write_text("vmid 0.85\nwindow 0.5 1.2\nrz 1e4\n")
+    executable = model.compile_bench("step_tb", str(tmp_path))
+    with pytest.raises(ModelError, match="parameters"):
+        model.simulate(executable, ["+model_parameters=parameters.txt", "+band=2", "+p=16", "+cycles=20",
+                                    "+start_error=1.5e-9", "+preset_cycles=4"], str(tmp_path))
+
+
+# blocks
+
+def test_pfd_block(tmp_path):
+    figures = model.block_check("pfd_tb", tmp_path)
+    assert figures["lead_up_ps"] == pytest.approx(2490, abs=1e-3)
+    assert figures["lag_dn_ps"] == pytest.approx(1490, abs=1e-3)
+    assert figures["held_pulses"] == 0
+
+
+def test_pump_block(tmp_path):
+    figures = model.block_check("pump_tb", tmp_path)
+    assert figures["up_p16_ua"] == pytest.approx(2 * figures["up_p8_ua"], rel=1e-9)
+    assert figures["down_p16_ua"] < 0 < figures["up_p16_ua"]
+    assert figures["both_p16_ua"] == pytest.approx(figures["up_p16_ua"] + figures["down_p16_ua"], rel=1e-9)
+
+
+def test_filter_block(tmp_path):
+    figures = model.block_check("filter_tb", tmp_path)
+    assert figures["final_v"] == pytest.approx(0.85 + 5e-15 / 120.1e-12, abs=1e-9)
+
+
+def test_ring_block(tmp_path):
+    figures = model.block_check("ring_tb", tmp_path)
+    assert figures["period_ps"] == pytest.approx(40000, abs=0.01)
+    assert figures["wraps_in_power_down"] == 0
+
+
+def test_divider_block(tmp_path):
+    figures = model.block_check("divider_tb", tmp_path)
+    assert [figures["ratio_p%d" % p] for p in (8, 12, 16)] == [16, 24, 32]
+    assert figures["fb_delay_ps"] == pytest.approx(1200, abs=0.01)
+
+
+# closed loop
+
+@pytest.fixture(scope="module")
+def step(typed, tmp_path_factory):
+    return model.phase_step(typed, 2, 32, cycles=200, preset_frequency=800e6,
+                            folder=tmp_path_factory.mktemp("step"))
+
+
+def test_phase_step_starts_as_asked(step):
+    assert step["preset_frequency"] == pytest.approx(800e6, rel=1e-5)
+    assert step["preset_control"] == pytest.approx(0.85, abs=1e-9)
+    assert step["errors"][0] == pytest.approx(1.5e-9, abs=1 * PS)
+
+
+def test_phase_step_settles(step):
+    errors = step["errors"]
+    assert np.all(np.isfinite(errors))
+    assert np.all(np.abs(errors[-50:]) < 50 * PS)
+    # a late feedback edge must first raise the control voltage
+    assert step["control"][3] > 0.85
+
+
+def test_phase_step_bandwidth_is_caught(typed, step, tmp_path):
+    parameters = copy.deepcopy(typed)
+    parameters["pump_unit"]["current"] = [2 * c for c in parameters["pump_unit"]["current"]]
+    fast = model.phase_step(parameters, 2, 32, cycles=200, preset_frequency=800e6, folder=tmp_path)
+    assert model_error_pct(fast["errors"], step["errors"]) > 20
+
+
+def test_cold_lock(typed, tmp_path):
+    result = model.cold_lock(typed, 32, folder=tmp_path)
+    assert 5e-6 < result["lock_time"] < 25e-6
+    assert result["band"] == 2
+    assert 0.5 < result["control"] < 1.2
+
+
+def test_cold_lock_low_ratio(typed, tmp_path):
+    result = model.cold_lock(typed, 16, folder=tmp_path)
+    assert result["band"] == 14
+    assert abs(result["lock_error"]) <= 400 * PS
+
+
+def test_cold_lock_refuses_odd_ratio(typed, tmp_path):
+    with pytest.raises(ModelError):
+        model.cold_lock(typed, 31, folder=tmp_path)
