@@ -1,4 +1,3 @@
-"""Runner of the SystemVerilog real-number loop model under Icarus, and its comparison with the transistor loop."""
 import json
 import math
 import os
@@ -280,6 +279,21 @@ def model_error_pct(model_errors, transistor_errors, cycles=None):
     model = _response("model errors", model_errors, length)
     transistor = _response("transistor errors", transistor_errors, length)
     return float(100 * np.max(np.abs(model - transistor)))
+
+
+def agreement(settle, parameters, band, n, folder=None):
+    """The model's phase step from the settling run's own start, and model_error_pct against it.
+
+    settle is what the loop bench's settling_run returns: its phase errors after release, the
+    ring frequency measured at the preset and the start error at the first reference edge.
+    """
+    for key in ("errors", "preset_frequency", "start_error"):
+        if key not in settle:
+            raise ModelError(f"the settling run gives no {key}")
+    cycles = np.size(settle["errors"])
+    step = phase_step(parameters, band, n, cycles=cycles, start_error=settle["start_error"],
+                      preset_frequency=settle["preset_frequency"], folder=folder)
+    return model_error_pct(step["errors"], settle["errors"]), step
 
 
 def logic_sources():

@@ -240,3 +240,15 @@ def test_cold_lock_low_ratio(typed, tmp_path):
 def test_cold_lock_refuses_odd_ratio(typed, tmp_path):
     with pytest.raises(ModelError):
         model.cold_lock(typed, 31, folder=tmp_path)
+
+
+def test_agreement_with_own_response(typed, step, tmp_path):
+    settle = {"errors": step["errors"], "preset_frequency": 800e6, "start_error": step["errors"][0]}
+    figure, again = model.agreement(settle, typed, 2, 32, folder=tmp_path)
+    assert figure < 0.5
+    assert again["frequency_scale"] == pytest.approx(step["frequency_scale"], rel=1e-9)
+
+
+def test_agreement_refuses_missing_run(typed, tmp_path):
+    with pytest.raises(ModelError):
+        model.agreement({"errors": np.zeros(200)}, typed, 2, 32, folder=tmp_path)
