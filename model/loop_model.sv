@@ -182,12 +182,11 @@ module loop_model (
 
   // phase error at every reference edge, fb minus ref, from the nearest feedback edge
   real  phase_error = 0.0, ref_time = -1.0, fb_time = -1.0, period = 40e-9;
-  int   measured = 0, settled = 0;
+  int   settled = 0;
   logic waiting = 1'b0;
 
   task automatic record(input real error);
     phase_error = error;
-    measured = measured + 1;
     settled = (error < LOCK_WINDOW && error > -LOCK_WINDOW) ? settled + 1 : 0;
     if (settled >= LOCK_CYCLES && !hold)
       assert (control_voltage() >= window_low && control_voltage() <= window_high)

@@ -11,7 +11,7 @@ module pfd (
   import loop_pkg::*;
 
   real both_since = 0.0;
-  int  clears = 0;
+  int  clears = 0, armed = 0;
 
   // each edge sets its flip-flop after the clock-to-output delay
   always @(posedge ref_clk)
@@ -24,19 +24,23 @@ module pfd (
   always @(posedge up or posedge dn)
     if (up && dn) begin
       both_since = $realtime * 1e-9;
-      clears <= #(reset_delay * 1e9) clears + 1;
+      armed = armed + 1;
+      clears <= #(reset_delay * 1e9) armed;
     end
 
-  always @(clears) begin
-    assert ($realtime * 1e-9 - both_since <= reset_delay + 1e-15)
-      else fail($sformatf("pfd: up and dn overlap for %.1f ps", ($realtime * 1e-9 - both_since) * 1e12));
-    up = 1'b0;
-    dn = 1'b0;
-  end
+  // a reset still in flight when the hold clears the flip-flops is dropped
+  always @(clears)
+    if (clears == armed) begin
+      assert ($realtime * 1e-9 - both_since <= reset_delay + 1e-15)
+        else fail($sformatf("pfd: up and dn overlap for %.1f ps", ($realtime * 1e-9 - both_since) * 1e12));
+      up = 1'b0;
+      dn = 1'b0;
+    end
 
   // held in reset by the preset and power-down
   always @(hold or up or dn)
     if (hold) begin
+      armed = armed + 1;
       up = 1'b0;
       dn = 1'b0;
     end

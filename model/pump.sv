@@ -1,7 +1,8 @@
 `timescale 1ns/1fs
 module pump #(
   parameter real LOW_LIMIT = 0.25,
-  parameter real HIGH_LIMIT = 1.55
+  parameter real HIGH_LIMIT = 1.55,
+  parameter real RESAMPLE = 1e-9
 ) (
   input  logic       up,
   input  logic       dn,
@@ -26,11 +27,14 @@ module pump #(
 );
   import loop_pkg::*;
 
-  real vctrl, mismatch, source, sink;
+  real vctrl, mismatch, source, sink, now, next_sample = 0.0;
+  int  tick = 0;
 
-  // the unit is a copy of the ring current, so it is taken at the control voltage of the edge
-  always @(up or dn or p) begin
-    vctrl = segment(level, slope, decay, tau, start, $realtime * 1e-9);
+  // the unit is a copy of the ring current, so it follows the control voltage; a long pulse in
+  // acquisition moves it, so the current is taken again every RESAMPLE while the pump is on
+  always @(up or dn or p or tick) begin
+    now = $realtime * 1e-9;
+    vctrl = segment(level, slope, decay, tau, start, now);
     unit = cubic(unit0, unit1, unit2, unit3, unit_low, unit_high, vctrl);
     mismatch = cubic(mismatch0, mismatch1, mismatch2, mismatch3, unit_low, unit_high, vctrl);
     source = p * unit * (1.0 + mismatch / 2.0);
@@ -40,6 +44,10 @@ module pump #(
     if (vctrl > HIGH_LIMIT) source = 0.0;
     if (vctrl < LOW_LIMIT) sink = 0.0;
     current = (up ? source : 0.0) - (dn ? sink : 0.0);
+    if ((up || dn) && now >= next_sample) begin
+      next_sample = now + RESAMPLE;
+      tick <= #(RESAMPLE * 1e9) tick + 1;
+    end
 
     if (up || dn) begin
       assert (p >= 8 && p <= 16)

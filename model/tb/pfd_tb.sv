@@ -51,12 +51,21 @@ module pfd_tb;
     expect_near("equal_up_ps", up_fall - up_rise, 490e-12);
     expect_near("equal_dn_ps", dn_fall - dn_rise, 490e-12);
 
+    // a hold during the reset drops it, so a pulse set after the hold runs to its own reset
+    fork
+      begin #1.0 ref_clk = 1'b1; #0.5 ref_clk = 1'b0; #0.1 ref_clk = 1'b1; #5 ref_clk = 1'b0; end
+      begin #1.2 fb = 1'b1; #0.1 fb = 1'b0; #3.7 fb = 1'b1; #1 fb = 1'b0; end
+      begin #1.4 hold = 1'b1; #0.1 hold = 1'b0; end
+    join
+    #20;
+    expect_near("after_hold_up_ps", up_fall - up_rise, 3.4e-9 + 490e-12);
+
     // held: no pulse at all
     hold = 1'b1;
     edges(1.0, 3.0);
-    assert (up_pulses == 3 && dn_pulses == 3)
-      else fail($sformatf("pfd_tb: %0d up and %0d dn pulses while held", up_pulses - 3, dn_pulses - 3));
-    $display("held_pulses = %0d", up_pulses + dn_pulses - 6);
+    assert (up_pulses == 5 && dn_pulses == 5)
+      else fail($sformatf("pfd_tb: %0d up and %0d dn pulses while held", up_pulses - 5, dn_pulses - 5));
+    $display("held_pulses = %0d", up_pulses + dn_pulses - 10);
 
     $display("failures = %0d", failures);
     $finish(0);

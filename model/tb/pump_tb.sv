@@ -4,11 +4,11 @@ module pump_tb;
 
   logic       up = 1'b0, dn = 1'b0;
   logic [4:0] p = 5'd8;
-  real        level = 0.85, current, unit;
+  real        level = 0.85, slope = 0.0, start = 0.0, current, unit;
   real        unit0 = 0.0, unit1 = 0.0;
 
   pump dut (
-    .up(up), .dn(dn), .p(p), .level(level), .slope(0.0), .decay(0.0), .tau(0.0), .start(0.0),
+    .up(up), .dn(dn), .p(p), .level(level), .slope(slope), .decay(0.0), .tau(0.0), .start(start),
     .unit0(unit0), .unit1(unit1), .unit2(0.0), .unit3(0.0), .unit_low(0.4), .unit_high(1.3),
     .mismatch0(0.1), .mismatch1(0.0), .mismatch2(0.0), .mismatch3(0.0),
     .current(current), .unit(unit)
@@ -45,6 +45,18 @@ module pump_tb;
     // the switches stop at the rails
     expect_current("up_at_rail_ua", 1, 0, 16, 1.6, 0.0);
     expect_current("down_at_rail_ua", 0, 1, 16, 0.2, 0.0);
+
+    // during a long pulse the current follows the control voltage, 10 mV/ns here
+    level = 0.85;
+    slope = 1e7;
+    start = $realtime * 1e-9;
+    p = 16;
+    up = 1'b1;
+    #1.5;
+    $display("resampled_ua = %.6f", current * 1e6);
+    assert (current - 16 * 1.717e-6 * 1.05 < 1e-15 && 16 * 1.717e-6 * 1.05 - current < 1e-15)
+      else fail($sformatf("pump_tb: %.4f uA 1.5 ns into the pulse", current * 1e6));
+    up = 1'b0;
 
     $display("failures = %0d", failures);
     $finish(0);
