@@ -217,6 +217,36 @@ def test_phase_step_settles(step):
     assert step["control"][3] > 0.85
 
 
+def sampled_linear_loop(parameters, icp, kvco, n, cycles, start=1.5e-9, steps=400):
+    """Phase error of the linear loop whose pump delivers icp times the error as one charge at each reference edge."""
+    rz, c1, c2 = parameters["rz"], parameters["c1"], parameters["c2"]
+    tau = rz * c1 * c2 / (c1 + c2)
+    pole = 2 * np.pi * parameters["vi_pole"]
+    h = TREF / steps
+    charge = drop = vi = 0.0
+    error, errors = start, []
+    for k in range(cycles * steps):
+        if k % steps == 0:
+            errors.append(error)
+            charge += icp * error
+            drop += icp * error / c2
+        v = (charge + c1 * drop) / (c1 + c2)
+        drop -= h * drop / tau
+        vi += h * (v - vi) * pole
+        error -= h * kvco * vi * TREF / n
+    return np.array(errors)
+
+
+def test_phase_step_matches_linear_loop(typed, step):
+    vlock = np.mean(step["control"][-10:])
+    kvco = step["frequency_scale"] * (model.ring_frequency(typed, 2, vlock + 1e-3)
+                                      - model.ring_frequency(typed, 2, vlock - 1e-3)) / 2e-3
+    unit = np.interp(vlock, typed["pump_unit"]["vctrl"], typed["pump_unit"]["current"])
+    linear = sampled_linear_loop(typed, 16 * unit, kvco, 32, 200)
+    assert model_error_pct(step["errors"], linear) < 4
+    assert model_error_pct(step["errors"], sampled_linear_loop(typed, 32 * unit, kvco, 32, 200)) > 20
+
+
 def test_phase_step_bandwidth_is_caught(typed, step, tmp_path):
     parameters = copy.deepcopy(typed)
     parameters["pump_unit"]["current"] = [2 * c for c in parameters["pump_unit"]["current"]]
