@@ -344,3 +344,58 @@ def block_check(bench, folder=None):
     executable = compile_bench(bench, folder)
     figures, _, _ = simulate(executable, [], folder)
     return figures
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python3 -m opal.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    text = commands.add_parser("parameters", help="print the model's parameter file")
+    text.add_argument("json")
+    step = commands.add_parser("step", help="phase-step run")
+    step.add_argument("json")
+    step.add_argument("--band", type=int, required=True)
+    step.add_argument("--n", type=int, required=True)
+    step.add_argument("--cycles", type=int, default=200)
+    step.add_argument("--start-error", type=float, default=START_ERROR)
+    step.add_argument("--preset-frequency", type=float)
+    step.add_argument("--folder")
+    cold = commands.add_parser("cold", help="cold lock with the logic")
+    cold.add_argument("json")
+    cold.add_argument("--n", type=int, required=True)
+    cold.add_argument("--folder")
+    checks = commands.add_parser("checks", help="every block testbench")
+    checks.add_argument("--folder")
+    options = parser.parse_args(argv)
+
+    try:
+        if options.command == "parameters":
+            sys.stdout.write(parameters_text(load(options.json)))
+        elif options.command == "step":
+            result = phase_step(load(options.json), options.band, options.n, options.cycles, options.start_error,
+                                options.preset_frequency, options.folder)
+            print("preset_frequency_mhz = %.4f" % (result["preset_frequency"] / 1e6))
+            print("frequency_scale = %.6f" % result["frequency_scale"])
+            for cycle, error in enumerate(result["errors"]):
+                print("error_ps_%03d = %.2f" % (cycle, error * 1e12))
+        elif options.command == "cold":
+            result = cold_lock(load(options.json), options.n, folder=options.folder)
+            print("lock_time_us = %.3f" % (result["lock_time"] * 1e6))
+            print("lock_error_ps = %.1f" % (result["lock_error"] * 1e12))
+            print("band = %d" % result["band"])
+            print("lock_control_v = %.4f" % result["control"])
+        else:
+            for bench in ("pfd_tb", "pump_tb", "filter_tb", "ring_tb", "divider_tb"):
+                folder = os.path.join(options.folder, bench) if options.folder else None
+                for name, value in block_check(bench, folder).items():
+                    print("%s.%s = %g" % (bench, name, value))
+    except ModelError as error:
+        print("loop model: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -282,3 +282,10 @@ def test_agreement_with_own_response(typed, step, tmp_path):
 def test_agreement_refuses_missing_run(typed, tmp_path):
     with pytest.raises(ModelError):
         model.agreement({"errors": np.zeros(200)}, typed, 2, 32, folder=tmp_path)
+
+
+def test_command_line(capsys):
+    assert model.main(["parameters", str(CASES / "model_typed.json")]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "end"
+    assert model.main(["cold", str(CASES / "model_typed.json"), "--n", "25"]) == 1
+    assert "even ratios" in capsys.readouterr().err
