@@ -23,6 +23,8 @@ module vi_ring (
   import loop_pkg::*;
 
   localparam real PIECE = 4e-9;
+  localparam real HORIZON = 2e-6;
+  localparam real RETRY = 100e-9;
   localparam real PI = 3.141592653589793;
 
   // copies of the inputs, so the phase up to an event is integrated with what held before it
@@ -75,8 +77,9 @@ module vi_ring (
     c = phase;
     for (int i = 0; i < 40; i++) begin
       f = rate(t);
-      if (f <= 0.0 || t > last + 1e-3) return -1.0;
+      if (f <= 0.0) return -1.0;
       step = (target - c) / f;
+      if (t + step > last + HORIZON) return -1.0;
       c = c + advance(t, t + step);
       t = t + step;
       if (step < 1e-16 && step > -1e-16) return t;
@@ -119,7 +122,7 @@ module vi_ring (
     if (tp > 0.0) pk = vi_now - vi_at(now);
 
     // the ring runs once the bias has started
-    enabled = pd === 1'b0 && now - pd_low_since >= bias_start && bias_start > 0.0;
+    enabled = pd === 1'b0 && now - pd_low_since >= bias_start - 2e-15 && bias_start > 0.0;
     if (enabled && !running) begin
       phase = 0.0;
       target = ratio;
@@ -136,9 +139,13 @@ module vi_ring (
         else fail($sformatf("ring: frequency falls with control at %.3f V", vi));
 
     plan = plan + 1;
+    // a count already reached at this event fires at once; a ring too slow to finish its count
+    // within the horizon is planned again later
     if (running) begin
       due = crossing();
-      if (due >= now) fired <= #((due - now) * 1e9) plan;
+      if (due > now) fired <= #((due - now) * 1e9) plan;
+      else if (due >= 0.0) fired <= plan;
+      else wake <= #(RETRY * 1e9) wake + 1;
     end
   endtask
 

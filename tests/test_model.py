@@ -186,7 +186,8 @@ def test_filter_block(tmp_path):
 def test_ring_block(tmp_path):
     figures = model.block_check("ring_tb", tmp_path)
     assert figures["period_ps"] == pytest.approx(40000, abs=0.01)
-    assert figures["wraps_in_power_down"] == 0
+    assert figures["wraps_in_power_down"] == 0 and figures["wraps_stopped"] == 0
+    assert figures["slow_period_ps"] == pytest.approx(3.2e6, abs=0.01)
 
 
 def test_divider_block(tmp_path):

@@ -102,6 +102,20 @@ module ring_tb;
     for (int i = 0; i < 3; i++)
       expect_near($sformatf("ramp_wrap%0d_ps", i), wrap_time[first + i] - t0, time_of(32 * (i + 1) - done), 2e-15);
 
+    // below the threshold the ring stops, and a 10 MHz ring takes longer than one plan looks ahead
+    slope = 0.0;
+    level = -0.6;
+    #20;
+    first = wraps;
+    #1000;
+    assert (wraps == first)
+      else fail($sformatf("ring_tb: %0d wraps below the threshold", wraps - first));
+    $display("wraps_stopped = %0d", wraps - first);
+    level = (10e6 - FA) / FB;
+    wait (wraps == first + 3);
+    #1;
+    expect_near("slow_period_ps", wrap_time[first + 3] - wrap_time[first + 2], 32 / 10e6, 2e-15);
+
     // power-down stops it
     pd = 1'b1;
     first = wraps;
