@@ -18,6 +18,7 @@ module loop_model (
   real unit_c [0:3];
   real unit_low = 0.0, unit_high = 0.0;
   real mismatch_c [0:3];
+  real mismatch_low = 0.0, mismatch_high = 0.0;
   real ring_c [0:63];
   real ring_low [0:15];
   real ring_high [0:15];
@@ -77,6 +78,8 @@ module loop_model (
     unit_high = number("pump_unit");
     expect_word("pump_mismatch");
     for (int k = 0; k < 4; k++) mismatch_c[k] = number("pump_mismatch");
+    mismatch_low = number("pump_mismatch");
+    mismatch_high = number("pump_mismatch");
     for (int i = 0; i < 16; i++) begin
       expect_word("ring");
       b = $rtoi(number("ring"));
@@ -159,6 +162,7 @@ module loop_model (
     .unit0(unit_c[0]), .unit1(unit_c[1]), .unit2(unit_c[2]), .unit3(unit_c[3]),
     .unit_low(unit_low), .unit_high(unit_high),
     .mismatch0(mismatch_c[0]), .mismatch1(mismatch_c[1]), .mismatch2(mismatch_c[2]), .mismatch3(mismatch_c[3]),
+    .mismatch_low(mismatch_low), .mismatch_high(mismatch_high),
     .current(current), .unit(unit)
   );
 

@@ -22,6 +22,8 @@ module pump #(
   input  real        mismatch1,
   input  real        mismatch2,
   input  real        mismatch3,
+  input  real        mismatch_low,
+  input  real        mismatch_high,
   output real        current = 0.0,
   output real        unit = 0.0
 );
@@ -36,7 +38,7 @@ module pump #(
     now = $realtime * 1e-9;
     vctrl = segment(level, slope, decay, tau, start, now);
     unit = cubic(unit0, unit1, unit2, unit3, unit_low, unit_high, vctrl);
-    mismatch = cubic(mismatch0, mismatch1, mismatch2, mismatch3, unit_low, unit_high, vctrl);
+    mismatch = cubic(mismatch0, mismatch1, mismatch2, mismatch3, mismatch_low, mismatch_high, vctrl);
     source = p * unit * (1.0 + mismatch / 2.0);
     sink = p * unit * (1.0 - mismatch / 2.0);
 

@@ -100,9 +100,10 @@ def parameters_text(parameters, frequency_scale=1.0):
     unit_v, unit = _table("pump_unit", parameters["pump_unit"], "current")
     mismatch = parameters["pump_mismatch"]
     if isinstance(mismatch, dict):
-        mismatch = _cubic(*_table("pump_mismatch", mismatch, "mismatch"))
+        mismatch_v, mismatch = _table("pump_mismatch", mismatch, "mismatch")
+        mismatch = _cubic(mismatch_v, mismatch) + [mismatch_v[0], mismatch_v[-1]]
     else:
-        mismatch = [_number("pump_mismatch", mismatch), 0.0, 0.0, 0.0]
+        mismatch = [_number("pump_mismatch", mismatch), 0.0, 0.0, 0.0, unit_v[0], unit_v[-1]]
     ring_v, ring = _table("ring", parameters["ring"], "frequency", rows=BANDS)
 
     lines = ["vmid %.9e" % values["vmid"], "window %.9e %.9e" % (low, high)]

@@ -290,3 +290,18 @@ def test_command_line(capsys):
     assert capsys.readouterr().out.splitlines()[-1] == "end"
     assert model.main(["cold", str(CASES / "model_typed.json"), "--n", "25"]) == 1
     assert "even ratios" in capsys.readouterr().err
+
+
+def test_mismatch_table(typed, tmp_path):
+    parameters = copy.deepcopy(typed)
+    parameters["pump_mismatch"] = {"vctrl": [0.5, 0.85, 1.2], "mismatch": [0.05, 0.05, 0.05]}
+    line = [x for x in model.parameters_text(parameters).splitlines() if x.startswith("pump_mismatch")][0]
+    assert [float(x) for x in line.split()[1:]] == pytest.approx([0.05, 0, 0, 0, 0.5, 1.2], abs=1e-12)
+    again = model.phase_step(parameters, 2, 32, cycles=60, preset_frequency=800e6, folder=tmp_path)
+    assert np.all(np.isfinite(again["errors"]))
+
+
+def test_static_error_from_mismatch(step):
+    # in lock the up current over the reset overlap balances the down current over the overlap and the lead
+    expected = -490e-12 * 0.05 / (1 - 0.05 / 2)
+    assert np.mean(step["errors"][-10:]) == pytest.approx(expected, abs=1 * PS)

@@ -10,7 +10,7 @@ module pump_tb;
   pump dut (
     .up(up), .dn(dn), .p(p), .level(level), .slope(slope), .decay(0.0), .tau(0.0), .start(start),
     .unit0(unit0), .unit1(unit1), .unit2(0.0), .unit3(0.0), .unit_low(0.4), .unit_high(1.3),
-    .mismatch0(0.1), .mismatch1(0.0), .mismatch2(0.0), .mismatch3(0.0),
+    .mismatch0(0.1), .mismatch1(0.0), .mismatch2(0.0), .mismatch3(0.0), .mismatch_low(0.4), .mismatch_high(1.3),
     .current(current), .unit(unit)
   );
 
