@@ -17,8 +17,6 @@ BENCHES = MODEL / "tb"
 RTL = ROOT / "rtl"
 BLOCKS = ["loop_pkg", "pfd", "pump", "loop_filter", "vi_ring", "divider", "loop_model"]
 
-FREF = 25e6
-TREF = 1 / FREF
 START_ERROR = 1.5e-9
 PRESET_CYCLES = 4
 LOCK_WINDOW = 400e-12
@@ -337,6 +335,26 @@ def cold_lock(parameters, n, stop=60e-6, hold_cycles=64, folder=None):
     return {"lock_time": figures["lock_time"], "lock_error": figures["lock_error"],
             "band": int(figures["lock_band"]), "control": figures["lock_control"],
             "final_error": figures["final_error"]}
+
+
+def slowest(results):
+    """The ratio whose cold lock took longest, from {n: cold_lock result}."""
+    if not results:
+        raise ModelError("no cold-lock result to pick from")
+    times = {}
+    for n, result in results.items():
+        times[n] = _number("lock_time of N = %s" % n, result.get("lock_time") if isinstance(result, dict) else None,
+                           positive=True)
+    n = max(times, key=times.get)
+    return n, times[n]
+
+
+def cold_lock_all(parameters, ratios=range(16, 33, 2), folder=None):
+    """Cold lock at every ratio; returns the slowest ratio, its lock time, and every result."""
+    folder = _folder(folder)
+    results = {n: cold_lock(parameters, n, folder=os.path.join(folder, "n%d" % n)) for n in ratios}
+    n, time = slowest(results)
+    return n, time, results
 
 
 def block_check(bench, folder=None):

@@ -305,3 +305,16 @@ def test_static_error_from_mismatch(step):
     # in lock the up current over the reset overlap balances the down current over the overlap and the lead
     expected = -490e-12 * 0.05 / (1 - 0.05 / 2)
     assert np.mean(step["errors"][-10:]) == pytest.approx(expected, abs=1 * PS)
+
+
+def test_slowest_both_orders():
+    a, b = {"lock_time": 11e-6}, {"lock_time": 13e-6}
+    assert model.slowest({16: a, 32: b}) == (32, 13e-6)
+    assert model.slowest({16: b, 32: a}) == (16, 13e-6)
+    assert model.slowest({32: b, 16: a}) == (32, 13e-6)
+
+
+@pytest.mark.parametrize("bad", [{}, {16: {}}, {16: {"lock_time": float("nan")}}, {16: {"lock_time": -1}}, {16: None}])
+def test_slowest_refuses_missing(bad):
+    with pytest.raises(ModelError):
+        model.slowest(bad)
