@@ -107,7 +107,7 @@ module loop_model (
     assert (window_low < vmid && vmid < window_high)
       else fail($sformatf("parameters: vmid %.3f V outside the window", vmid));
     assert (pfd_delay >= 0.0 && pfd_reset > 0.0 && divider_delay >= 0.0 && vi_pole >= 0.0 && bias_start > 0.0)
-      else fail("parameters: a delay, the pole or the bias start-up time is negative");
+      else fail("parameters: a delay, the reset overlap, the pole or the bias start-up time is out of range");
     for (int i = 0; i <= 14; i++) begin
       v = window_low + i * (window_high - window_low) / 14.0;
       assert (cubic(unit_c[0], unit_c[1], unit_c[2], unit_c[3], unit_low, unit_high, v) > 0.0)
