@@ -65,9 +65,6 @@ module pll_ctrl #(
         .rewrite(rewrite)
     );
 
-    // p is half the divide ratio, and DIV accepts even ratios only
-    assign p = divide[5:1];
-
     // feedback edges and phase misses, counted on the feedback and read on the reference
     gray_count #(.WIDTH(9)) edge_counter (
         .edge_clock(fb),
@@ -102,9 +99,11 @@ module pll_ctrl #(
         .manual_code(manual_code),
         .restart(restart),
         .rewrite(rewrite),
+        .half_ratio(divide[5:1]),
         .edges(edges),
         .misses(misses),
         .band(band),
+        .p(p),
         .preset(preset),
         .pd(pd),
         .hold(hold),

@@ -17,11 +17,13 @@ module sequencer #(
     input  logic [3:0] manual_code,
     input  logic       restart,
     input  logic       rewrite,
+    input  logic [4:0] half_ratio,
 
     input  logic [8:0] edges,
     input  logic [8:0] misses,
 
     output logic [3:0] band,
+    output logic [4:0] p,
     output logic       preset,
     output logic       pd,
     output logic       hold,
@@ -69,6 +71,7 @@ module sequencer #(
             edges_start <= '0;
             misses_start <= '0;
             band <= 4'd8;
+            p <= 5'd16;
             preset <= 1'b1;
             pd <= 1'b1;
             hold <= 1'b1;
@@ -77,6 +80,8 @@ module sequencer #(
             lock_lost <= 1'b0;
         end else begin
             lock_lost <= 1'b0;
+            if (state == DOWN || state == BIAS)
+                p <= half_ratio;
             if (timer != '1)
                 timer <= timer + 1'b1;
 
@@ -199,6 +204,7 @@ module sequencer #(
                             end else begin
                                 state <= PRESET;
                                 preset <= 1'b1;
+                                p <= half_ratio;
                                 cal_fail <= 1'b0;
                                 band <= manual_band ? manual_code : 4'd8;
                                 bit_index <= 2'd3;

@@ -1,0 +1,462 @@
+`timescale 1ns / 1fs
+
+module logic_tb;
+    import loop_pkg::*;
+
+    localparam real PERIOD = 40.0;
+    localparam real LOCK_LIMIT_US = 25.0;
+    localparam real PHASE_LIMIT_NS = 0.4;
+    localparam logic [1:0] CTRL = 2'd0;
+    localparam logic [1:0] DIV = 2'd1;
+    localparam logic [1:0] BAND = 2'd2;
+    localparam logic [1:0] STATUS = 2'd3;
+    localparam logic [7:0] RUN = 8'b0000_0001;
+
+    logic ref_clk = 1'b0;
+    logic reset_n = 1'b1;
+    logic write = 1'b0;
+    logic [1:0] address = STATUS;
+    logic [7:0] write_data = '0;
+    logic [7:0] read_data;
+    logic [3:0] band;
+    logic [4:0] p;
+    logic preset;
+    logic pd;
+    logic bypass;
+    logic hold;
+    logic locked;
+    logic fb;
+    logic model_fb;
+    logic forced_fb = 1'b0;
+    logic forcing = 1'b0;
+
+    real forced_offset = 0.0;
+    real forced_ratio = 1.0;
+    real forced_jitter = 0.0;
+    int forced_skip = -1;
+
+    string suite;
+    string case_name;
+    int cases = 0;
+    int misses = 0;
+    int case_failures;
+
+    always #(PERIOD / 2.0) ref_clk = ~ref_clk;
+
+    pll_ctrl control (
+        .ref_clk(ref_clk),
+        .reset_n(reset_n),
+        .fb(fb),
+        .write(write),
+        .address(address),
+        .write_data(write_data),
+        .read_data(read_data),
+        .band(band),
+        .p(p),
+        .preset(preset),
+        .pd(pd),
+        .bypass(bypass),
+        .hold(hold),
+        .locked(locked)
+    );
+
+    loop_model loop (
+        .ref_clk(ref_clk),
+        .band(band),
+        .p(p),
+        .preset(preset),
+        .pd(pd),
+        .fb(model_fb)
+    );
+
+    assign fb = forcing ? forced_fb : model_fb;
+
+    // bench feedback: an edge every ratio times the reference period, placed from the reference
+    // edge, optionally alternating by the jitter either side, and with one edge left out
+    initial
+        forever begin
+            real next;
+            int count;
+            while (!forcing)
+                @(posedge ref_clk);
+            @(posedge ref_clk);
+            next = $realtime + forced_offset;
+            count = 0;
+            while (forcing) begin
+                real edge_at;
+                edge_at = next + ((count % 2) ? -forced_jitter : forced_jitter);
+                if (edge_at > $realtime)
+                    #(edge_at - $realtime);
+                if (count != forced_skip)
+                    forced_fb = 1'b1;
+                #(PERIOD * forced_ratio / 2.0) forced_fb = 1'b0;
+                next += PERIOD * forced_ratio;
+                count++;
+            end
+        end
+
+    // status through the register port
+    logic [7:0] status;
+    logic status_locked;
+    logic lost_lock;
+    logic cal_fail;
+    logic bad_write;
+    logic [3:0] band_found;
+    assign status = address == STATUS ? read_data : 8'hxx;
+    assign {band_found, bad_write, cal_fail, lost_lock, status_locked} = status;
+
+    // the fabric sees the ring only while locked, and nothing on the ring's side moves unless
+    // hold has been asserted for two reference cycles
+    logic [3:0] band_seen;
+    logic [2:0] pins_seen;
+    int gate_errors = 0;
+    int hold_age = 0;
+    always @(posedge ref_clk) begin
+        #1;
+        if (reset_n) begin
+            if (!hold && !locked)
+                gate_errors++;
+            if ((band !== band_seen || {preset, pd, p[0]} !== pins_seen) && hold_age < 2 && pins_seen !== 3'bxxx)
+                gate_errors++;
+        end
+        hold_age = hold ? hold_age + 1 : 0;
+        band_seen = band;
+        pins_seen = {preset, pd, p[0]};
+    end
+
+    // feedback edge minus the nearest reference edge
+    real last_ref_edge = 0.0;
+    real phase_ns = 0.0;
+    always @(posedge ref_clk)
+        last_ref_edge = $realtime;
+    always @(posedge fb) begin
+        phase_ns = $realtime - last_ref_edge;
+        if (phase_ns > PERIOD / 2.0)
+            phase_ns -= PERIOD;
+    end
+
+    task automatic check(input bit good, input string message);
+        if (!good) begin
+            case_failures++;
+            $display("  %s: %s at %0.3f us", case_name, message, $realtime / 1000.0);
+        end
+    endtask
+
+    task automatic write_register(input logic [1:0] where, input logic [7:0] value);
+        @(negedge ref_clk);
+        write = 1'b1;
+        address = where;
+        write_data = value;
+        @(negedge ref_clk);
+        write = 1'b0;
+        address = STATUS;
+        #1;
+    endtask
+
+    task automatic read_register(input logic [1:0] where, output logic [7:0] value);
+        @(negedge ref_clk);
+        address = where;
+        #1 value = read_data;
+        address = STATUS;
+        #1;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge ref_clk);
+        #2;
+    endtask
+
+    // reset pulsed so that every asynchronous reset sees its edge, then DIV written
+    task automatic start(input string name, input int ratio);
+        case_name = name;
+        case_failures = 0;
+        forcing = 1'b0;
+        forced_offset = 0.0;
+        forced_ratio = 1.0;
+        forced_jitter = 0.0;
+        forced_skip = -1;
+        @(negedge ref_clk);
+        reset_n = 1'b0;
+        cycles(3);
+        #(PERIOD / 4.0) reset_n = 1'b1;
+        gate_errors = 0;
+        cycles(4);
+        if (ratio != 32)
+            write_register(DIV, 8'(ratio));
+    endtask
+
+    task automatic finish();
+        check(gate_errors == 0, $sformatf("%0d fabric gate errors", gate_errors));
+        cases++;
+        if (case_failures != 0)
+            misses++;
+        $display("case %s %s", case_name, case_failures == 0 ? "pass" : "fail");
+    endtask
+
+    task automatic wait_lock(input real limit_us, output real taken_us);
+        real begun;
+        begun = $realtime;
+        fork : waiting
+            while (!locked)
+                @(posedge ref_clk);
+            #(limit_us * 1000.0);
+        join_any
+        disable waiting;
+        taken_us = ($realtime - begun) / 1000.0;
+    endtask
+
+    // locked within the limit, with the phase error within 400 ps then
+    task automatic expect_lock(input real limit_us, input int ratio, input bit tight = 1'b1);
+        real taken;
+        wait_lock(limit_us, taken);
+        check(locked, $sformatf("no lock within %0.1f us", limit_us));
+        if (locked) begin
+            @(posedge fb);
+            #1 check(!tight || (phase_ns < PHASE_LIMIT_NS && phase_ns > -PHASE_LIMIT_NS),
+                     $sformatf("phase %0.3f ns at lock", phase_ns));
+            check(p == ratio / 2, $sformatf("p %0d at N = %0d", p, ratio));
+            $display("  %s: band %0d, lock in %0.2f us, phase %0.3f ns", case_name, band, taken, phase_ns);
+        end
+    endtask
+
+    task automatic expect_held(input int windows);
+        repeat (windows * 16) begin
+            @(posedge ref_clk);
+            #1 check(locked && !lost_lock, "lock lost");
+            if (!locked)
+                break;
+        end
+    endtask
+
+    task automatic expect_no_lock(input real span_us);
+        real taken;
+        wait_lock(span_us, taken);
+        check(!locked, "locked");
+    endtask
+
+    task automatic cold(input string name, input int ratio, input int expect_band);
+        start(name, ratio);
+        expect_lock(LOCK_LIMIT_US, ratio);
+        if (expect_band >= 0)
+            check(band == expect_band, $sformatf("band %0d, expected %0d", band, expect_band));
+        check(band_found == band, "STATUS band differs from the band pins");
+        expect_held(20);
+        finish();
+    endtask
+
+    // a calibration that cannot succeed: no lock, cal_fail, band kept, hold kept
+    task automatic out_of_range(input string name, input int ratio);
+        logic [3:0] kept;
+        start(name, ratio);
+        expect_no_lock(30.0);
+        check(cal_fail, "cal_fail not set");
+        kept = band;
+        cycles(100);
+        check(cal_fail && !locked && hold && band == kept, "cal_fail state not kept");
+        $display("  %s: cal_fail %b in band %0d", case_name, cal_fail, band);
+        finish();
+    endtask
+
+    // bench feedback at the reference frequency, placed around the reference edge
+    task automatic placed(input string name, input real offset, input real jitter, input bit should_lock);
+        start(name, 32);
+        forced_offset = offset;
+        forced_jitter = jitter;
+        forcing = 1'b1;
+        if (should_lock) begin
+            expect_lock(LOCK_LIMIT_US, 32, 1'b0);
+            expect_held(40);
+        end else begin
+            expect_no_lock(30.0);
+            check(cal_fail, "cal_fail not set");
+        end
+        finish();
+    endtask
+
+    // loop of the model locked, then the feedback moved 1 % fast from the reference edge
+    task automatic slipping(input string name);
+        start(name, 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        forced_ratio = 1.0 / 1.01;
+        forcing = 1'b1;
+        cycles(3 * 16);
+        check(lost_lock && !locked, "1 % off not flagged within three windows");
+        forced_ratio = 1.0;
+        forcing = 1'b0;
+        finish();
+    endtask
+
+    task automatic refuse(input logic [7:0] ratio);
+        logic [7:0] value;
+        write_register(DIV, ratio);
+        read_register(DIV, value);
+        check(value == 8'd32, $sformatf("DIV reads %0d after a write of %0d", value, ratio));
+    endtask
+
+    task automatic suite_typical();
+        logic [7:0] value;
+        real taken;
+        real marks[3];
+
+        cold("cold_tt_n16", 16, -1);
+        cold("cold_tt_n32", 32, -1);
+
+        // stuck 1 % off frequency from reset: counts mostly right, phase never
+        start("offset_1pct_cold", 32);
+        forced_ratio = 1.0 / 1.01;
+        forcing = 1'b1;
+        expect_no_lock(30.0);
+        check(cal_fail, "cal_fail not set at the time-out");
+        finish();
+
+        slipping("offset_1pct_locked");
+
+        // one feedback edge lost while locked
+        start("missing_edge", 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        @(posedge ref_clk);
+        forced_offset = phase_ns;
+        forced_skip = 5;
+        forcing = 1'b1;
+        cycles(3 * 16);
+        check(lost_lock, "missing edge not flagged");
+        forcing = 1'b0;
+        expect_lock(LOCK_LIMIT_US, 32);
+        check(lost_lock, "lost_lock not sticky");
+        write_register(STATUS, 8'b0000_0010);
+        cycles(1);
+        check(!lost_lock, "lost_lock not cleared by writing one");
+        finish();
+
+        // writes while locked restart the sequence at the new ratio
+        start("div_write_locked", 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        write_register(DIV, 8'd30);
+        cycles(2);
+        check(!locked && hold, "still locked after the DIV write");
+        expect_lock(LOCK_LIMIT_US, 30);
+        expect_held(10);
+        finish();
+
+        start("div_plus2_locked", 30);
+        expect_lock(LOCK_LIMIT_US, 30);
+        write_register(DIV, 8'd32);
+        cycles(2);
+        check(!locked && hold, "still locked after DIV + 2");
+        expect_lock(LOCK_LIMIT_US, 32);
+        expect_held(10);
+        finish();
+
+        // refused ratios leave the loop alone
+        start("bad_div_write", 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        refuse(8'd17);
+        refuse(8'd34);
+        refuse(8'd14);
+        refuse(8'd0);
+        check(bad_write, "bad_write not set");
+        expect_held(4);
+        write_register(STATUS, 8'b0000_1000);
+        cycles(1);
+        check(!bad_write, "bad_write not cleared by writing one");
+        finish();
+
+        // feedback edges at, just before and just after the reference edge, and either side
+        placed("edge_at_reference", 0.0, 0.0, 1'b1);
+        placed("edge_before_reference", -0.2, 0.0, 1'b1);
+        placed("edge_after_reference", 0.2, 0.0, 1'b1);
+        placed("edge_either_side", 0.0, 0.2, 1'b1);
+        placed("edge_inside_window", 1.5, 0.0, 1'b1);
+        placed("edge_outside_window", 3.0, 0.0, 1'b0);
+
+        // manual band, search left out
+        start("manual_band", 16);
+        expect_lock(LOCK_LIMIT_US, 16);
+        write_register(CTRL, RUN | 8'b0000_1000);
+        write_register(BAND, 8'd11);
+        write_register(DIV, 8'd32);
+        write_register(BAND, 8'd2);
+        cycles(5);
+        fork : watch
+            forever begin
+                @(posedge ref_clk);
+                #1 check(band == 4'd2, $sformatf("band %0d under manual band 2", band));
+            end
+        join_none
+        expect_lock(LOCK_LIMIT_US, 32);
+        disable watch;
+        check(band == 4'd2 && band_found == 4'd2, "manual band not kept");
+        finish();
+
+        // bypass while locked
+        start("bypass_locked", 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        write_register(CTRL, RUN | 8'b0000_0010);
+        cycles(1);
+        check(bypass, "bypass not set");
+        expect_held(8);
+        write_register(CTRL, RUN);
+        cycles(1);
+        check(!bypass && locked, "bypass not cleared");
+        finish();
+
+        // power-down order, then wake-up and a whole sequence
+        start("power_down_wake", 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        write_register(CTRL, RUN | 8'b0000_0100);
+        fork
+            begin @(posedge hold); marks[0] = $realtime; end
+            begin @(posedge pd); marks[1] = $realtime; end
+            begin @(posedge preset); marks[2] = $realtime; end
+        join
+        check(marks[0] < marks[1] && marks[1] < marks[2], "power-down out of order");
+        $display("  %s: pd %0.0f ns and preset %0.0f ns after hold", case_name,
+                 marks[1] - marks[0], marks[2] - marks[0]);
+        cycles(50);
+        check(!locked && hold && pd && preset, "not powered down");
+        write_register(CTRL, RUN);
+        expect_lock(LOCK_LIMIT_US, 32);
+        expect_held(10);
+        finish();
+
+        // restart through CTRL
+        start("restart_locked", 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        write_register(CTRL, RUN | 8'b0001_0000);
+        cycles(2);
+        check(!locked && hold, "still locked after restart");
+        expect_lock(LOCK_LIMIT_US, 32);
+        finish();
+    endtask
+
+    initial begin
+        if (!$value$plusargs("suite=%s", suite)) begin
+            $display("logic_tb: +suite is needed");
+            $finish(1);
+        end
+        #10;
+
+        if (suite == "tt")
+            suite_typical();
+        else if (suite == "ss") begin
+            cold("cold_ss_n16", 16, -1);
+            cold("end_band_ss_n32", 32, 0);
+        end else if (suite == "ff") begin
+            cold("cold_ff_n16", 16, -1);
+            cold("cold_ff_n32", 32, -1);
+        end else if (suite == "top_band")
+            cold("end_band_top_n16", 16, 15);
+        else if (suite == "out_of_range")
+            out_of_range("cal_fail_above_range", 32);
+        else begin
+            $display("logic_tb: no suite %s", suite);
+            $finish(1);
+        end
+
+        $display("cases = %0d", cases);
+        $display("misses = %0d", misses);
+        $display("model_checks = %0d", failures);
+        $finish(0);
+    end
+
+endmodule
