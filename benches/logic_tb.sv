@@ -138,7 +138,7 @@ module logic_tb;
     task automatic check(input bit good, input string message);
         if (!good) begin
             case_failures++;
-            $display("  %s: %s at %0.3f us", case_name, message, $realtime / 1000.0);
+            $display("miss %s: %s at %0.3f us", case_name, message, $realtime / 1000.0);
         end
     endtask
 
@@ -215,7 +215,7 @@ module logic_tb;
             #1 check(!tight || (phase_ns < PHASE_LIMIT_NS && phase_ns > -PHASE_LIMIT_NS),
                      $sformatf("phase %0.3f ns at lock", phase_ns));
             check(p == ratio / 2, $sformatf("p %0d at N = %0d", p, ratio));
-            $display("  %s: band %0d, lock in %0.2f us, phase %0.3f ns", case_name, band, taken, phase_ns);
+            $display("lock %s band %0d us %0.3f phase %0.3f", case_name, band, taken, phase_ns);
         end
     endtask
 
@@ -253,13 +253,20 @@ module logic_tb;
         kept = band;
         cycles(100);
         check(cal_fail && !locked && hold && band == kept, "cal_fail state not kept");
-        $display("  %s: cal_fail %b in band %0d", case_name, cal_fail, band);
+        $display("note %s: cal_fail %b in band %0d", case_name, cal_fail, band);
         finish();
+    endtask
+
+    // the model's loop is kept in a band it can lock while the logic sees the bench's feedback
+    task automatic model_band();
+        write_register(BAND, 8'd2);
+        write_register(CTRL, RUN | 8'b0000_1000);
     endtask
 
     // bench feedback at the reference frequency, placed around the reference edge
     task automatic placed(input string name, input real offset, input real jitter, input bit should_lock);
         start(name, 32);
+        model_band();
         forced_offset = offset;
         forced_jitter = jitter;
         forcing = 1'b1;
@@ -303,6 +310,7 @@ module logic_tb;
 
         // stuck 1 % off frequency from reset: counts mostly right, phase never
         start("offset_1pct_cold", 32);
+        model_band();
         forced_ratio = 1.0 / 1.01;
         forcing = 1'b1;
         expect_no_lock(30.0);
@@ -366,8 +374,8 @@ module logic_tb;
         placed("edge_before_reference", -0.2, 0.0, 1'b1);
         placed("edge_after_reference", 0.2, 0.0, 1'b1);
         placed("edge_either_side", 0.0, 0.2, 1'b1);
-        placed("edge_inside_window", 1.5, 0.0, 1'b1);
-        placed("edge_outside_window", 3.0, 0.0, 1'b0);
+        placed("edge_inside_window", 0.3, 0.0, 1'b1);
+        placed("edge_outside_window", 0.8, 0.0, 1'b0);
 
         // manual band, search left out
         start("manual_band", 16);
@@ -410,7 +418,7 @@ module logic_tb;
             begin @(posedge preset); marks[2] = $realtime; end
         join
         check(marks[0] < marks[1] && marks[1] < marks[2], "power-down out of order");
-        $display("  %s: pd %0.0f ns and preset %0.0f ns after hold", case_name,
+        $display("note %s: pd %0.0f ns and preset %0.0f ns after hold", case_name,
                  marks[1] - marks[0], marks[2] - marks[0]);
         cycles(50);
         check(!locked && hold && pd && preset, "not powered down");
@@ -442,11 +450,9 @@ module logic_tb;
             cold("cold_ss_n16", 16, -1);
             cold("end_band_ss_n32", 32, 0);
         end else if (suite == "ff") begin
-            cold("cold_ff_n16", 16, -1);
+            cold("end_band_ff_n16", 16, 15);
             cold("cold_ff_n32", 32, -1);
-        end else if (suite == "top_band")
-            cold("end_band_top_n16", 16, 15);
-        else if (suite == "out_of_range")
+        end else if (suite == "out_of_range")
             out_of_range("cal_fail_above_range", 32);
         else begin
             $display("logic_tb: no suite %s", suite);

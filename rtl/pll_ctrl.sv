@@ -1,5 +1,5 @@
 module pll_ctrl #(
-    parameter int WINDOW_STAGES = 4
+    parameter int WINDOW_STAGES = 1
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,
