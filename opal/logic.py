@@ -140,5 +140,5 @@ def latches(statistics):
     """Latch cells in a Yosys stat report; a report with no cell count fails."""
     if not re.search(r"^\s+\d+\s+cells\s*$|Number of cells", statistics, re.M):
         raise LogicError("the synthesis report has no cell count")
-    return sum(int(count) for count, cell in re.findall(r"^\s+(\d+)\s+\$_?(?:DLATCH\w*|dlatch\w*)\s*$",
-                                                         statistics, re.M))
+    return sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_?(?:DLATCH\w*|dlatch\w*)\s*$",
+                                                  statistics, re.M))
