@@ -38,3 +38,9 @@ loop bringup direct tuning pfdcp divider clk_buf: cells
 plots:
 	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt
+
+# logic: the bench around the loop model, the Icarus reset test with its synthesis check
+.PHONY: logic reset
+
+logic reset:
+	signoff sim signoff/pll.toml $@ --corner tt
