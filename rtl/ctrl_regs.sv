@@ -17,7 +17,7 @@ module ctrl_regs (
     output logic       power_down,
     output logic       manual_band,
     output logic [3:0] manual_code,
-    output logic [5:0] divide,
+    output logic [4:0] half_ratio,
     output logic       restart,
     output logic       rewrite
 );
@@ -29,9 +29,9 @@ module ctrl_regs (
 
     logic lost_lock;
     logic bad_write;
-    logic divide_ok;
+    logic ratio_ok;
 
-    assign divide_ok = write_data[7:0] >= 8'd16 && write_data[7:0] <= 8'd32 && !write_data[0];
+    assign ratio_ok = write_data[7:0] >= 8'd16 && write_data[7:0] <= 8'd32 && !write_data[0];
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -40,21 +40,21 @@ module ctrl_regs (
             power_down <= 1'b0;
             manual_band <= 1'b0;
             manual_code <= 4'd0;
-            divide <= 6'd32;
+            half_ratio <= 5'd16;
             restart <= 1'b0;
             rewrite <= 1'b0;
             lost_lock <= 1'b0;
             bad_write <= 1'b0;
         end else begin
             restart <= write && address == CTRL && write_data[4];
-            rewrite <= write && (address == BAND || (address == DIV && divide_ok));
+            rewrite <= write && (address == BAND || (address == DIV && ratio_ok));
 
             if (write)
                 case (address)
                     CTRL: {manual_band, power_down, bypass, enable} <= write_data[3:0];
                     DIV:
-                        if (divide_ok)
-                            divide <= write_data[5:0];
+                        if (ratio_ok)
+                            half_ratio <= write_data[5:1];
                     BAND: manual_code <= write_data[3:0];
                     default: ;
                 endcase
@@ -65,7 +65,7 @@ module ctrl_regs (
             else if (write && address == STATUS && write_data[1])
                 lost_lock <= 1'b0;
 
-            if (write && address == DIV && !divide_ok)
+            if (write && address == DIV && !ratio_ok)
                 bad_write <= 1'b1;
             else if (write && address == STATUS && write_data[3])
                 bad_write <= 1'b0;
@@ -74,7 +74,7 @@ module ctrl_regs (
     always_comb
         case (address)
             CTRL: read_data = {4'd0, manual_band, power_down, bypass, enable};
-            DIV: read_data = {2'd0, divide};
+            DIV: read_data = {2'd0, half_ratio, 1'b0};
             BAND: read_data = {4'd0, manual_code};
             default: read_data = {band, bad_write, cal_fail, lost_lock, locked};
         endcase

@@ -25,7 +25,7 @@ module pll_ctrl #(
     logic power_down;
     logic manual_band;
     logic [3:0] manual_code;
-    logic [5:0] divide;
+    logic [4:0] half_ratio;
     logic restart;
     logic rewrite;
     logic cal_fail;
@@ -60,7 +60,7 @@ module pll_ctrl #(
         .power_down(power_down),
         .manual_band(manual_band),
         .manual_code(manual_code),
-        .divide(divide),
+        .half_ratio(half_ratio),
         .restart(restart),
         .rewrite(rewrite)
     );
@@ -99,7 +99,7 @@ module pll_ctrl #(
         .manual_code(manual_code),
         .restart(restart),
         .rewrite(rewrite),
-        .half_ratio(divide[5:1]),
+        .half_ratio(half_ratio),
         .edges(edges),
         .misses(misses),
         .band(band),
