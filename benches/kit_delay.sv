@@ -1,12 +1,21 @@
 `timescale 1ns / 1ps
 
-// simulation stand-in for the kit delay cell: 0.50 ns, the tt_025C_1v80 Liberty rise delay at
-// its smallest load
+// simulation stand-in for the kit delay cell: its Liberty rise delay at the smallest load, 0.50 ns
+// in tt_025C_1v80, unless +kit_delay_ns gives another corner's
 module sky130_fd_sc_hd__dlygate4sd3_1 (
     input  wire A,
-    output wire X
+    output reg  X
 );
 
-    assign #0.5 X = A;
+    real delay = 0.5;
+
+    initial
+        if ($value$plusargs("kit_delay_ns=%f", delay) && delay <= 0.0) begin
+            $display("kit delay cell: +kit_delay_ns must be positive");
+            $finish(1);
+        end
+
+    always @(A)
+        X <= #(delay) A;
 
 endmodule

@@ -16,6 +16,11 @@ OUT_OF_RANGE_MHZ = 700.0
 
 SUITES = ["tt", "ss", "ff", "out_of_range"]
 
+# rise delay of sky130_fd_sc_hd__dlygate4sd3_1 at its smallest load in the kit's Liberty files
+# tt_025C_1v80, ss_100C_1v60 (the nearest to 1.71 V, 125 C) and ff_n40C_1v95, which sets the width
+# of the lock detector's phase window at each corner
+KIT_DELAY_NS = {"tt": 0.50, "ss": 0.97, "ff": 0.35, "out_of_range": 0.50}
+
 
 def parameters():
     base = model.load(os.path.join(ROOT, "tests/cases/model_typed.json"))
@@ -47,7 +52,8 @@ def build():
 
 
 def run(executable, suite, path):
-    result = subprocess.run(["vvp", "-n", executable, "+model_parameters=" + path, "+suite=" + suite],
+    result = subprocess.run(["vvp", "-n", executable, "+model_parameters=" + path, "+suite=" + suite,
+                             "+kit_delay_ns=%.2f" % KIT_DELAY_NS[suite]],
                             cwd=FOLDER, capture_output=True, text=True, timeout=TIMEOUT)
     with open(os.path.join(FOLDER, f"logic_{suite}.log"), "w") as log:
         log.write(result.stdout + result.stderr)

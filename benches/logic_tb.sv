@@ -449,9 +449,12 @@ module logic_tb;
         else if (suite == "ss") begin
             cold("cold_ss_n16", 16, -1);
             cold("end_band_ss_n32", 32, 0);
+            slipping("offset_1pct_locked_ss");
         end else if (suite == "ff") begin
             cold("end_band_ff_n16", 16, 15);
             cold("cold_ff_n32", 32, -1);
+            slipping("offset_1pct_locked_ff");
+            placed("edge_either_side_ff", 0.0, 0.2, 1'b1);
         end else if (suite == "out_of_range")
             out_of_range("cal_fail_above_range", 32);
         else begin

@@ -37,14 +37,23 @@ def reset_test():
     return logic.reset_counts(call([tool("vvp"), "-n", executable]))
 
 
-# read_slang, the SystemVerilog front end built into this Yosys
+# read_slang is the SystemVerilog front end built into this Yosys; the kit's black boxes stand for
+# the delay cells, which synthesis must keep as they are
 def synthesis():
-    script = open(os.path.join(ROOT, "benches/synth.ys")).read()
-    script = script.replace("synth_stat.txt", os.path.join(FOLDER, "synth_stat.txt"))
-    path = os.path.join(FOLDER, "synth.ys")
-    open(path, "w").write(script)
-    call([tool("yosys"), "-q", "-s", path], cwd=ROOT)
-    return logic.latches(open(os.path.join(FOLDER, "synth_stat.txt")).read())
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox.v")
+    if not os.path.isfile(kit):
+        raise logic.LogicError(f"no kit black boxes at {kit}")
+    sources = sorted(glob(os.path.join(ROOT, "rtl", "*.sv")))
+    report = os.path.join(FOLDER, "synth_stat.txt")
+    script = os.path.join(FOLDER, "synth.ys")
+    with open(script, "w") as handle:
+        handle.write(f"read_verilog -lib {kit}\n")
+        handle.write("read_slang " + " ".join(sources) + " --top pll_ctrl\n")
+        handle.write("synth -top pll_ctrl\n")
+        handle.write(f"tee -o {report} stat\n")
+    call([tool("yosys"), "-q", "-s", script])
+    return logic.latches(open(report).read())
 
 
 def main():
