@@ -7,15 +7,15 @@ module sky130_fd_sc_hd__dlygate4sd3_1 (
     output reg  X
 );
 
-    real delay = 0.5;
+    real rise = 0.5;
 
     initial
-        if ($value$plusargs("kit_delay_ns=%f", delay) && delay <= 0.0) begin
+        if ($value$plusargs("kit_delay_ns=%f", rise) && rise <= 0.0) begin
             $display("kit delay cell: +kit_delay_ns must be positive");
             $finish(1);
         end
 
     always @(A)
-        X <= #(delay) A;
+        X <= #(rise) A;
 
 endmodule

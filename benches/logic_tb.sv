@@ -108,7 +108,7 @@ module logic_tb;
     // the fabric sees the ring only while locked, and nothing on the ring's side moves unless
     // hold has been asserted for two reference cycles
     logic [3:0] band_seen;
-    logic [2:0] pins_seen;
+    logic [6:0] pins_seen;
     int gate_errors = 0;
     int hold_age = 0;
     always @(posedge ref_clk) begin
@@ -116,12 +116,12 @@ module logic_tb;
         if (reset_n) begin
             if (!hold && !locked)
                 gate_errors++;
-            if ((band !== band_seen || {preset, pd, p[0]} !== pins_seen) && hold_age < 2 && pins_seen !== 3'bxxx)
+            if ((band !== band_seen || {preset, pd, p} !== pins_seen) && hold_age < 2 && (^pins_seen) !== 1'bx)
                 gate_errors++;
         end
         hold_age = hold ? hold_age + 1 : 0;
         band_seen = band;
-        pins_seen = {preset, pd, p[0]};
+        pins_seen = {preset, pd, p};
     end
 
     // feedback edge minus the nearest reference edge
