@@ -315,6 +315,11 @@ module logic_tb;
         forcing = 1'b1;
         expect_no_lock(30.0);
         check(cal_fail, "cal_fail not set at the time-out");
+        forcing = 1'b0;
+        write_register(CTRL, RUN | 8'b0001_1000);
+        cycles(6);
+        check(!cal_fail, "cal_fail kept after restart");
+        expect_lock(LOCK_LIMIT_US, 32);
         finish();
 
         slipping("offset_1pct_locked");
@@ -406,6 +411,28 @@ module logic_tb;
         write_register(CTRL, RUN);
         cycles(1);
         check(!bypass && locked, "bypass not cleared");
+        finish();
+
+        // bypass during the search, and the sequence stopped and started through enable
+        start("bypass_during_search", 32);
+        cycles(80);
+        write_register(CTRL, RUN | 8'b0000_0010);
+        cycles(1);
+        check(bypass && hold && !locked, "bypass not set during the search");
+        write_register(CTRL, RUN);
+        expect_lock(LOCK_LIMIT_US, 32);
+        check(!bypass, "bypass not cleared");
+        finish();
+
+        start("enable_cleared", 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        write_register(CTRL, 8'd0);
+        cycles(10);
+        check(!locked && hold && preset && !pd, "not waiting with the bias on and the preset closed");
+        cycles(100);
+        check(!locked && hold, "locked while disabled");
+        write_register(CTRL, RUN);
+        expect_lock(LOCK_LIMIT_US, 32);
         finish();
 
         // power-down order, then wake-up and a whole sequence
