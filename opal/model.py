@@ -65,13 +65,54 @@ def _cubic(vctrl, values):
     return list(coefficients) + [0.0] * (3 - degree)
 
 
+def _fitted(name, entry):
+    """A cubic already fitted by the model bench: {coefficients (lowest first), low, high}."""
+    try:
+        coefficients = [float(c) for c in entry["coefficients"]]
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"{name} needs a list of numeric coefficients") from None
+    if not 1 <= len(coefficients) <= 4 or not all(math.isfinite(c) for c in coefficients):
+        raise ModelError(f"{name} needs 1 to 4 finite coefficients, lowest first")
+    low, high = _number(f"{name} low", entry.get("low")), _number(f"{name} high", entry.get("high"))
+    if not low < high:
+        raise ModelError(f"{name}: low {low} V is not below high {high} V")
+    return coefficients + [0.0] * (4 - len(coefficients)), low, high
+
+
+def _curve(name, entry, column):
+    """(c0..c3, low, high) from a measured table {vctrl, column} or a fitted cubic {coefficients, low, high}."""
+    if isinstance(entry, dict) and "coefficients" in entry:
+        return _fitted(name, entry)
+    vctrl, values = _table(name, entry, column)
+    return _cubic(vctrl, values), float(vctrl[0]), float(vctrl[-1])
+
+
+def _ring(entry):
+    """Every band's (c0..c3, low, high), band 0 first."""
+    if isinstance(entry, list):
+        if len(entry) != BANDS or not all(isinstance(row, dict) for row in entry):
+            raise ModelError(f"ring must list {BANDS} bands")
+        rows = sorted(entry, key=lambda row: row.get("band", -1) if isinstance(row.get("band"), int) else -1)
+        if [row.get("band") for row in rows] != list(range(BANDS)):
+            raise ModelError(f"ring must hold bands 0 to {BANDS - 1} once each")
+        return [_fitted("ring band %d" % row["band"], row) for row in rows]
+    vctrl, frequency = _table("ring", entry, "frequency", rows=BANDS)
+    return [(_cubic(vctrl, row), float(vctrl[0]), float(vctrl[-1])) for row in frequency]
+
+
+def _line(label, coefficients, low, high, scale=1.0):
+    return label + " " + " ".join("%.9e" % (c * scale) for c in coefficients) + " %.9e %.9e" % (low, high)
+
+
 def parameters_text(parameters, frequency_scale=1.0):
     """The model's parameter file from the measured parameters of one corner.
 
     Keys (SI units): vmid, window [low, high], rz, c1, c2, pfd_delay, pfd_reset, divider_delay,
-    vi_pole (Hz, null for none), bias_start, pump_unit {vctrl, current} (unit current of P = 1),
-    pump_mismatch (up minus down over their mean: a number or {vctrl, mismatch}) and
-    ring {vctrl, frequency} with one row of frequencies a band, band 0 first.
+    vi_pole (Hz, null for none), bias_start, pump_unit (unit current of P = 1, a table
+    {vctrl, current}), pump_mismatch (up minus down over their mean: a number or a table
+    {vctrl, mismatch}) and ring (a table {vctrl, frequency} with one row a band, band 0 first).
+    Each table may instead be a cubic {coefficients (lowest first), low, high}, and ring a list of
+    16 of them, each with its band. Other keys are ignored.
     """
     if not isinstance(parameters, dict):
         raise ModelError("parameters must be a dict")
@@ -95,34 +136,29 @@ def parameters_text(parameters, frequency_scale=1.0):
     pole = 0.0 if pole is None or pole == math.inf else _number("vi_pole", pole, positive=True)
     scale = _number("frequency_scale", frequency_scale, positive=True)
 
-    unit_v, unit = _table("pump_unit", parameters["pump_unit"], "current")
+    unit = _curve("pump_unit", parameters["pump_unit"], "current")
     mismatch = parameters["pump_mismatch"]
     if isinstance(mismatch, dict):
-        mismatch_v, mismatch = _table("pump_mismatch", mismatch, "mismatch")
-        mismatch = _cubic(mismatch_v, mismatch) + [mismatch_v[0], mismatch_v[-1]]
+        mismatch = _curve("pump_mismatch", mismatch, "mismatch")
     else:
-        mismatch = [_number("pump_mismatch", mismatch), 0.0, 0.0, 0.0, unit_v[0], unit_v[-1]]
-    ring_v, ring = _table("ring", parameters["ring"], "frequency", rows=BANDS)
+        mismatch = ([_number("pump_mismatch", mismatch), 0.0, 0.0, 0.0], unit[1], unit[2])
 
     lines = ["vmid %.9e" % values["vmid"], "window %.9e %.9e" % (low, high)]
     lines += ["%s %.9e" % (key, values[key]) for key in ("rz", "c1", "c2", "pfd_delay", "pfd_reset",
                                                           "divider_delay")]
     lines += ["vi_pole %.9e" % pole, "bias_start %.9e" % values["bias_start"]]
-    lines.append("pump_unit " + " ".join("%.9e" % c for c in _cubic(unit_v, unit))
-                 + " %.9e %.9e" % (unit_v[0], unit_v[-1]))
-    lines.append("pump_mismatch " + " ".join("%.9e" % c for c in mismatch))
-    for band in range(BANDS):
-        lines.append("ring %d " % band + " ".join("%.9e" % (c * scale) for c in _cubic(ring_v, ring[band]))
-                     + " %.9e %.9e" % (ring_v[0], ring_v[-1]))
+    lines.append(_line("pump_unit", *unit))
+    lines.append(_line("pump_mismatch", *mismatch))
+    for band, curve in enumerate(_ring(parameters["ring"])):
+        lines.append(_line("ring %d" % band, *curve, scale=scale))
     lines.append("end")
     return "\n".join(lines) + "\n"
 
 
 def ring_frequency(parameters, band, vctrl):
     """The model's ring frequency of one band at a control voltage, from the same cubic as the model."""
-    ring_v, ring = _table("ring", parameters["ring"], "frequency", rows=BANDS)
-    c0, c1, c2, c3 = _cubic(ring_v, ring[band])
-    x = min(max(vctrl, ring_v[0]), ring_v[-1])
+    (c0, c1, c2, c3), low, high = _ring(parameters["ring"])[band]
+    x = min(max(vctrl, low), high)
     return c0 + x * (c1 + x * (c2 + x * c3)) + (vctrl - x) * (c1 + x * (2 * c2 + 3 * c3 * x))
 
 

@@ -318,3 +318,44 @@ def test_slowest_both_orders():
 def test_slowest_refuses_missing(bad):
     with pytest.raises(ModelError):
         model.slowest(bad)
+
+
+# parameters already fitted by the model bench
+
+@pytest.fixture(scope="module")
+def fitted():
+    return model.load(CASES / "model_fitted.json")
+
+
+def test_fitted_parameters_text(fitted):
+    lines = model.parameters_text(fitted).splitlines()
+    band2 = 806402e3
+    assert lines[-15] == "ring 2 %.9e %.9e %.9e %.9e %.9e %.9e" % (
+        band2 * (1 - 0.71 * 0.85), 0.71 * band2, 0, 0, 0.5, 1.2)
+    assert "pump_unit -3.400000000e-08 2.040000000e-06 0.000000000e+00 0.000000000e+00" in lines[10]
+    assert lines[11].split()[1:] == ["5.000000000e-02"] + ["0.000000000e+00"] * 3 + ["5.000000000e-01",
+                                                                                      "1.200000000e+00"]
+    assert model.ring_frequency(fitted, 2, 0.85) == pytest.approx(band2, rel=1e-12)
+    assert model.ring_frequency(fitted, 2, 1.3) == pytest.approx(band2 * (1 + 0.71 * 0.45), rel=1e-12)
+
+
+def test_fitted_and_table_forms_agree(fitted, step, tmp_path):
+    again = model.phase_step(fitted, 2, 32, cycles=200, preset_frequency=800e6, folder=tmp_path)
+    assert model_error_pct(again["errors"], step["errors"]) < 1
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p["ring"].pop(),
+    lambda p: p["ring"][3].update(band=4),
+    lambda p: p["ring"][3].update(coefficients=[1, 2, 3, 4, 5]),
+    lambda p: p["ring"][3].pop("low"),
+    lambda p: p["ring"][3].update(low=1.3),
+    lambda p: p["pump_unit"].update(coefficients=["a"]),
+    lambda p: p["pump_mismatch"].update(coefficients=[]),
+    lambda p: p.pop("bias_start"),
+])
+def test_fitted_parameters_refuse_garbled(fitted, change):
+    parameters = copy.deepcopy(fitted)
+    change(parameters)
+    with pytest.raises(ModelError):
+        model.parameters_text(parameters)
