@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from opal.measure import (MeasureError, average_power, band_overlap, crossings, frequency, nearest, order_errors,
-                          slope_at)
+from opal.measure import (MeasureError, average_power, band_overlap, crossings, frequency, frequency_drift, nearest,
+                          order_errors, slope_at)
 from opal.ngspice import SimulationError, instantiated, kit_cells, run, subcircuits
 from opal.waves import read_wrdata
 
@@ -27,6 +27,20 @@ SLACK = 1.15
 # enough for the slowest
 FIRST_PERIOD = 0.5e-9
 FIRST_LENGTH = 1.1e-9
+
+# drift run. band 0 leaves every unit off, so the most plates can move, and the early window opens
+# after the 100 ns a plate is given to settle after a band change
+DRIFT_BAND = 0
+DRIFT_VCTRL = 0.85
+DRIFT_STOP = 400e-9
+DRIFT_EARLY = (100e-9, 140e-9)
+DRIFT_LATE = (360e-9, 400e-9)
+
+# off plates of the first stage, read at the end of the drift run and of a run at the top of the window
+PLATES = ["v(xring.xstage1.botp0)", "v(xring.xstage1.botn0)"]
+PLATE_VCTRL = 1.20
+PLATE_STOP = 100e-9
+PLATE_TAIL = 40e-9
 
 
 def name(band, vctrl):
@@ -68,8 +82,28 @@ def control():
             else:
                 lines += ["let ratio = measured / $period_120",
                           "set ratio_%03d = $&ratio" % round(vctrl * 100)]
+            if (band, vctrl) == (DRIFT_BAND, DRIFT_VCTRL):
+                lines.append("set period_drift = $&measured")
+            if (band, vctrl) == (DRIFT_BAND, PLATE_VCTRL):
+                lines.append("set period_plates = $&measured")
             lines.append("destroy all")
         lines.append("set slack = %g" % SLACK)
+
+    lines.append("")
+    for bit in range(4):
+        lines.append("alter vband%d dc=%g" % (bit, VDD if DRIFT_BAND >> bit & 1 else 0))
+    lines += [
+        "alter vctrl dc=%g" % DRIFT_VCTRL,
+        "let step = $period_drift / %d" % STEPS,
+        "tran $&step %g 0 $&step" % DRIFT_STOP,
+        "wrdata drift.txt v(clk) %s" % " ".join(PLATES),
+        "destroy all",
+        "alter vctrl dc=%g" % PLATE_VCTRL,
+        "let step = $period_plates / %d" % STEPS,
+        "tran $&step %g 0 $&step" % PLATE_STOP,
+        "wrdata plates.txt v(clk) %s" % " ".join(PLATES),
+        "destroy all",
+    ]
     return "\n".join(lines)
 
 
@@ -82,7 +116,7 @@ def deck(kit):
 .include {ROOT}/benches/tuning.cir
 * bypass skips unchanged devices, mostly the static select gates, and moves f by about 0.1 %
 .options method=trap klu
-.save v(clk) i(vsense) i(vunit) v(ring_supply)
+.save v(clk) i(vsense) i(vunit) v(ring_supply) {" ".join(PLATES)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -110,6 +144,23 @@ def point(band, vctrl):
                 steps=steps)
 
 
+def drift_run():
+    waves = read_wrdata(os.path.join(FOLDER, "drift.txt"))
+    edges = crossings(waves["time"], waves["v(clk)"], VDD / 2, "rise", hysteresis=0.2 * VDD)
+    return frequency_drift(edges, DRIFT_EARLY, DRIFT_LATE)
+
+
+def plate_range(file):
+    """Lowest and highest off plate voltage over the last PLATE_TAIL of a run."""
+    waves = read_wrdata(os.path.join(FOLDER, file))
+    t = waves["time"]
+    tail = t >= t[-1] - PLATE_TAIL
+    if t[-1] - t[0] < 2 * PLATE_TAIL or np.count_nonzero(tail) < 100:
+        raise MeasureError("%s: too short for the plate range" % file)
+    plates = np.array([waves[name][tail] for name in PLATES])
+    return float(plates.min()), float(plates.max())
+
+
 def slope_near(results, target):
     # band whose mid-window point is nearest the target, slope of the two points around it
     band = BANDS[nearest([results[b, 0.85]["f"] for b in BANDS], target)]
@@ -123,8 +174,10 @@ def main():
     with open(kit, "w") as handle:
         handle.write(kit_cells(instantiated(circuit), subcircuits(open(NETLIST).read())))
     try:
-        run(deck(kit), FOLDER, "tuning", wave=name(BANDS[-1], WINDOW[-1]) + ".txt")
+        run(deck(kit), FOLDER, "tuning", wave="plates.txt")
         results = {(b, v): point(b, v) for b in BANDS for v in WINDOW}
+        drift = drift_run()
+        plates = {"085": plate_range("drift.txt"), "120": plate_range("plates.txt")}
     except (SimulationError, MeasureError) as error:
         print("tuning failed:", error, file=sys.stderr)
         return 1
@@ -165,6 +218,11 @@ def main():
     print("kvco_800_mhz_per_v = %.1f" % (kvco_800 / 1e6))
     print("kvco_400_band = %d" % band_400)
     print("kvco_400_mhz_per_v = %.1f" % (kvco_400 / 1e6))
+    print("drift_signed_pct = %.4f" % (drift * 100))
+    print("drift_pct = %.4f" % (abs(drift) * 100))
+    for level, (low, high) in plates.items():
+        print("plate_b00_v%s_min_v = %.3f" % (level, low))
+        print("plate_b00_v%s_max_v = %.3f" % (level, high))
     print("steps_per_cycle_min = %.1f" % min(r["steps"] for r in results.values()))
     return 0
 

@@ -434,3 +434,24 @@ def start_current(t, i, limit):
         raise MeasureError(f"{current * 1e3:.1f} mA at t = {t[0]:g} s, above {limit * 1e3:.1f} mA: "
                            "a false operating point")
     return current
+
+
+def frequency_drift(edges, early, late, cycles=8):
+    """Relative change of mean frequency from the early window to the late one, positive when it rises.
+
+    Each window is (start, stop) and must hold at least cycles whole periods between its edges.
+    """
+    edges = _edges("edges", edges, 2)
+    rates = []
+    for label, window in (("early", early), ("late", late)):
+        window = np.asarray(window, dtype=float)
+        if window.shape != (2,) or not np.all(np.isfinite(window)) or not window[0] < window[1]:
+            raise MeasureError(f"{label} window must be (start, stop) with start < stop")
+        inside = edges[(edges >= window[0]) & (edges <= window[1])]
+        if inside.size < cycles + 1:
+            raise MeasureError(f"{label} window {window[0]:.3e}..{window[1]:.3e} holds "
+                               f"{max(inside.size - 1, 0)} cycles, {cycles} needed")
+        rates.append((inside.size - 1) / (inside[-1] - inside[0]))
+    if not early[1] <= late[0]:
+        raise MeasureError("the early window must end before the late one starts")
+    return float(rates[1] / rates[0] - 1)

@@ -12,6 +12,7 @@ from opal.measure import (
     count_per_reference,
     crossings,
     frequency,
+    frequency_drift,
     locked_cycles,
     periods,
     phase_errors,
@@ -420,3 +421,54 @@ def test_start_current_garbled_input_fails():
         measure.start_current(t, np.array([0.0]), 50e-3)
     with pytest.raises(measure.MeasureError):
         measure.start_current(t, np.array([0.0, 0.0]), 0.0)
+
+
+def chirp_edges(f0, rate, stop):
+    """Rising edges of a clock whose frequency is f0 * (1 + rate * t)."""
+    n = np.arange(int(f0 * stop * (1 + rate * stop / 2)))
+    return (-1 + np.sqrt(1 + 2 * rate * n / f0)) / rate
+
+
+EARLY, LATE = (20e-9, 60e-9), (360e-9, 400e-9)
+
+
+@pytest.mark.parametrize("rate", [7.5e3, -7.5e3])
+def test_drift_of_chirped_clock(rate):
+    edges = chirp_edges(800e6, rate, 400e-9)
+    # mean frequency of a linear chirp over a window is its value at the window's middle
+    expected = (1 + rate * 380e-9) / (1 + rate * 40e-9) - 1
+    assert frequency_drift(edges, EARLY, LATE) == pytest.approx(expected, rel=0.01)
+    assert abs(expected) == pytest.approx(2.55e-3, rel=0.01)
+
+
+def test_drift_of_steady_clock_is_zero():
+    edges = np.arange(320) * 1.25e-9 + 0.3e-9
+    assert abs(frequency_drift(edges, EARLY, LATE)) < 1e-12
+
+
+def test_drift_refuses_late_window_first():
+    edges = chirp_edges(800e6, 7.5e3, 400e-9)
+    with pytest.raises(MeasureError):
+        frequency_drift(edges, LATE, EARLY)
+
+
+def test_drift_needs_edges_in_both_windows():
+    edges = chirp_edges(800e6, 7.5e3, 400e-9)
+    with pytest.raises(MeasureError):
+        frequency_drift(edges[edges < 300e-9], EARLY, LATE)
+    with pytest.raises(MeasureError):
+        frequency_drift(edges[(edges < 25e-9) | (edges > 300e-9)], EARLY, LATE)
+    with pytest.raises(MeasureError):
+        frequency_drift(edges, (20e-9, 24e-9), LATE)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [3e-9, 2e-9, 4e-9], [1e-9, np.nan, 3e-9]])
+def test_drift_refuses_garbled_edges(edges):
+    with pytest.raises(MeasureError):
+        frequency_drift(edges, EARLY, LATE)
+
+
+@pytest.mark.parametrize("window", [(60e-9, 20e-9), (20e-9,), (np.nan, 60e-9)])
+def test_drift_refuses_bad_window(window):
+    with pytest.raises(MeasureError):
+        frequency_drift(chirp_edges(800e6, 7.5e3, 400e-9), window, LATE)
