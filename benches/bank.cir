@@ -4,6 +4,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vctrl vctrl 0 dc {window_mid}
 
+* plate bias as bias_beta gives it
+vmidsrc vmidsrc 0 dc 0.85
+rmid vmidsrc vmid 1k
+
 * logic levels reach the core through kit buffers
 vpd pd_logic 0 dc 0
 vband3 band3_logic 0 dc 0
@@ -18,7 +22,7 @@ xband0 band0_logic vss vss vdd vdd band0 sky130_fd_sc_hd__buf_1
 xdecoder vdd vss band3 band2 band1 band0 row3 row2 row1 row0 col3 col2 col1 col0 band_decoder
 
 xv2i vdd vss vctrl pd ring_supply unit v2i
-xring vdd vss ring_supply row3 row2 row1 row0 col3 col2 col1 col0 clk ring
+xring vdd vss ring_supply vmid row3 row2 row1 row0 col3 col2 col1 col0 clk ring
 
 * pump unit input
 xunit unit unit vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
