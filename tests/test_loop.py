@@ -1,0 +1,130 @@
+import math
+
+import numpy as np
+import pytest
+
+from opal import loop
+
+# hand-worked loop: N = 24, 25 MHz, Icp 16 uA, Kvco 400 MHz/V, Rz 10 kohm, C1 160 pF, C2 = C1/15
+#   tau_zero = Rz C1 = 1.6 us; series C1 C2/(C1+C2) = 10 pF, so tau_pole = 100 ns
+#   at w = 1/sqrt(tau_zero tau_pole) = 2.5 Mrad/s the zero and pole factors are both sqrt(17/16)
+#   and cancel, so |Z| = Rz C1/(C1+C2) = 9375 ohm
+#   |G| = Icp/(2 pi) * 9375 * 2 pi Kvco / w / N = 16e-6 * 9375 * 160 / 24 = 1, so fc = 397.887 kHz
+#   phase = -180 + atan(4) - atan(1/4) - w T/2 = -180 + 75.9638 - 14.0362 - 2.8648 (0.05 rad)
+#   phase margin = 59.0627 deg
+HAND = dict(n=24, fref=25e6, icp=16e-6, kvco=400e6, rz=10e3, c1=160e-12, c2=160e-12 / 15,
+            delay=0.0, vi_pole=math.inf)
+HAND_CROSSOVER = 2.5e6 / (2 * math.pi)
+HAND_MARGIN = 59.0627
+
+
+def test_hand_case_crossover_and_margin():
+    assert loop.crossover(HAND) == pytest.approx(HAND_CROSSOVER, rel=1e-6)
+    assert abs(loop.open_loop(HAND_CROSSOVER, HAND)) == pytest.approx(1, rel=1e-6)
+    assert loop.phase_margin(HAND) == pytest.approx(HAND_MARGIN, abs=0.001)
+
+
+def test_hand_case_with_delay_and_vi_pole():
+    # 2 ns more lag: 2.5e6 * 22 ns = 0.055 rad = 3.1513 deg
+    # V/I pole at 10 MHz: atan(0.39789 / 10) = 2.2785 deg, and |G| falls by 1/sqrt(1 + 0.0015831),
+    # so fc falls by 0.0791 % / 1.1176 (the slope of |G| there, 19/17) = 0.0708 %, to 397.606 kHz
+    # the zero and pole terms are flat at the geometric mean, so only the lag and the V/I pole move:
+    # 61.9275 - 3.1513 * 0.99929 - 2.2769 = 56.5015 deg
+    p = dict(HAND, delay=2e-9, vi_pole=10e6)
+    assert loop.crossover(p) == pytest.approx(397606, rel=1e-5)
+    assert loop.phase_margin(p) == pytest.approx(56.5015, abs=0.003)
+
+
+def test_phase_matches_complex_open_loop():
+    p = dict(HAND, delay=2e-9, vi_pole=10e6)
+    for f in (1e3, 1e5, loop.crossover(p), 3e6):
+        assert math.radians(loop.phase(f, p)) == pytest.approx(
+            np.unwrap([-np.pi, np.angle(loop.open_loop(f, p))])[1], abs=1e-9)
+
+
+def closed_form(gamma, rz, rvi, n, fref, c1, c2):
+    return gamma * (rz / rvi) * (n / 2) * fref * c1 / (c1 + c2) / (2 * math.pi)
+
+
+def physical(gamma, rz, rvi, n, fref, c1, c2, iring=200e-6):
+    # pump = (N/2) gamma Iring; Kvco = f Gvi / Iring at f = N fref
+    return dict(n=n, fref=fref, icp=n / 2 * gamma * iring, kvco=n * fref / (rvi * iring), rz=rz,
+                c1=c1, c2=c2, delay=2e-9, vi_pole=math.inf)
+
+
+@pytest.mark.parametrize("n", [16, 32])
+@pytest.mark.parametrize("ratio", [13, 3])
+def test_crossover_closed_form(n, ratio):
+    # C1 is chosen so that the closed form lands on the geometric mean of zero and pole, where
+    # |Z| = Rz C1/(C1+C2) holds exactly; dropping N/2 is a factor 8 or 16, C1/(C1+C2) 7 % or 25 %
+    gamma, rz, rvi, fref = 0.5, 10e3, 400e3, 25e6
+    w = 2 * math.pi * closed_form(gamma, rz, rvi, n, fref, ratio, 1)
+    c1 = math.sqrt(1 + ratio) / (w * rz)
+    p = physical(gamma, rz, rvi, n, fref, c1, c1 / ratio)
+    assert loop.crossover(p) == pytest.approx(closed_form(gamma, rz, rvi, n, fref, c1, c1 / ratio),
+                                              rel=1e-6)
+
+
+def test_crossover_doubles_from_16_to_32():
+    # same filter for both ratios: the crossover rises by 2 to within the zero and pole factors
+    gamma, rz, rvi, fref, c1, c2 = 0.5, 10e3, 400e3, 25e6, 110e-12, 110e-12 / 13
+    f16 = loop.crossover(physical(gamma, rz, rvi, 16, fref, c1, c2))
+    f32 = loop.crossover(physical(gamma, rz, rvi, 32, fref, c1, c2))
+    assert 1.8 < f32 / f16 < 2.2
+
+
+def test_transfers_at_low_and_high_frequency():
+    p = HAND
+    fc = loop.crossover(p)
+    low, high = fc / 1e4, fc * 1e4
+    assert loop.reference_transfer(low, p) == pytest.approx(24, rel=1e-6)
+    assert abs(loop.reference_transfer(high, p)) < 1e-6
+    assert abs(loop.vco_transfer(low, p)) < 1e-6
+    assert loop.vco_transfer(high, p) == pytest.approx(1, abs=1e-6)
+
+    # pump: 2 pi N / Icp = 2 pi 24 / 16 uA = 9.4248e6 rad/A below the crossover
+    assert abs(loop.pump_transfer(low, p)) == pytest.approx(9.4248e6, rel=1e-4)
+
+    # Rz far above fc: 0.9375 / |1 + j w tau_pole| * 2 pi Kvco / w, w = 2.5e10 rad/s
+    # = 0.9375 / 2500 * 2 pi 4e8 / 2.5e10 = 3.7699e-5 rad/V
+    assert abs(loop.resistor_transfer(high, p)) == pytest.approx(3.7699e-5, rel=1e-3)
+
+
+def test_transfers_add_up():
+    p = dict(HAND, delay=2e-9, vi_pole=10e6)
+    for f in (1e4, 4e5, 2e6):
+        assert loop.vco_transfer(f, p) + loop.reference_transfer(f, p) / 24 == pytest.approx(1)
+        c = 160 / (160 + 160 / 15)
+        divider = c / (1 + 2j * math.pi * f * 100e-9)
+        assert loop.resistor_transfer(f, p) == pytest.approx(
+            loop.pump_transfer(f, p) * divider / loop.impedance(f, p))
+
+
+def test_resistor_noise_is_shaped_by_the_loop():
+    # below the zero the loop cancels a series voltage in proportion to f
+    p = HAND
+    ratio = abs(loop.resistor_transfer(2e3, p)) / abs(loop.resistor_transfer(1e3, p))
+    assert ratio == pytest.approx(2, rel=1e-2)
+
+
+def test_margin_falls_with_lag():
+    base = loop.phase_margin(HAND)
+    slower = loop.phase_margin(dict(HAND, fref=12.5e6))
+    assert base - slower == pytest.approx(2.8648, abs=0.001)
+
+
+@pytest.mark.parametrize("change", [
+    {"n": None}, {"c2": None}, {"rz": -10e3}, {"icp": 0.0}, {"kvco": float("nan")},
+    {"delay": -1e-9}, {"c1": "160p"}, {"vi_pole": 0.0}, {"fref": math.inf},
+])
+def test_bad_parameters_fail(change):
+    p = dict(HAND)
+    for key, value in change.items():
+        if value is None:
+            del p[key]
+        else:
+            p[key] = value
+    with pytest.raises(ValueError):
+        loop.phase_margin(p)
+    with pytest.raises(ValueError):
+        loop.pump_transfer(1e5, p)
