@@ -38,3 +38,7 @@ loop bringup direct tuning pfdcp divider clk_buf: cells
 plots:
 	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt
+
+.PHONY: model
+model: cells
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
