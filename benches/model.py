@@ -2,7 +2,6 @@
 """Model bench: block measurements at one corner and the phase margin from the loop equations."""
 import concurrent.futures
 import json
-import math
 import os
 import resource
 import sys
