@@ -227,7 +227,7 @@ def divider_deck(n, frequency):
     params = "\n".join([".include " + CIRCUITS["divider_level"],
                         ".param period=%.6g edge=%.6g" % (period, edge),
                         ".param " + " ".join("bit%d=%d" % (k, p_code >> k & 1) for k in range(5))])
-    stop = (DIVIDER_SETTLE + DIVIDER_MEASURED + 0.5) * n * period
+    stop = (DIVIDER_SETTLE + DIVIDER_MEASURED + 0.1) * n * period
     control = "\n".join(["save v(clk) v(fb)", "tran %.6g %.6g 0 %.6g" % (step, stop, step),
                          "wrdata divider.txt v(clk) v(fb)"])
     return deck("divider delay, n = %d" % n, ["divider"], ".options method=trap klu", control, params)
