@@ -42,3 +42,9 @@ plots:
 .PHONY: model
 model: cells
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# logic: the bench around the loop model, the Icarus reset test with its synthesis check
+.PHONY: logic reset
+
+logic reset:
+	signoff sim signoff/pll.toml $@ --corner tt
