@@ -11,7 +11,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from opal import margin, measure, ngspice  # noqa: E402
+from opal import margin, measure, model, ngspice  # noqa: E402
 from opal.waves import read_wrdata  # noqa: E402
 
 FREF = 25e6
@@ -28,6 +28,11 @@ POLE_AT = 1e6
 FILTER_AT = 0.5e6
 LOAD_BAND = 15
 JOBS = 2
+
+# the ring is taken to start at the end of the sequencer's bias step, the latest it may; the
+# start-up bench shows it settled within that step
+BIAS_STEP = 1.0e-6
+COLD_RATIOS = (16, 32)
 
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("model")
 CIRCUITS = {name: os.path.join(ROOT, path) for name, path in (
@@ -364,12 +369,23 @@ def main():
     print("worst_crossover_mhz = %.4f" % (worst["crossover"] / 1e6))
     print("loop_delay_ps = %.1f" % (common["delay"] * 1e12))
     print("phase_margin_deg = %.2f" % worst["margin"])
+
+    # cold start of the logic with the model from these parameters
+    print("# cold start: the logic with the real-number model, from reset")
+    print("bias_start_us = %.3f" % (BIAS_STEP * 1e6))
+    cold = {}
+    for n in COLD_RATIOS:
+        cold[n] = model.cold_lock(dict(parameters, bias_start=BIAS_STEP), n,
+                                  folder=os.path.join(FOLDER, "cold_n%d" % n))
+        print("lock_n%d_us = %.3f" % (n, cold[n]["lock_time"] * 1e6))
+        print("lock_n%d_band = %d" % (n, cold[n]["band"]))
+    print("lock_time_us = %.3f" % (max(result["lock_time"] for result in cold.values()) * 1e6))
     print("simulation_cpu_minutes = %.2f" % (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, ngspice.SimulationError) as error:
+    except (measure.MeasureError, ngspice.SimulationError, model.ModelError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
