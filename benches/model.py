@@ -155,7 +155,7 @@ def small_signal_deck():
     for p_code in P_CODES:
         for k in range(5):
             lines.append("alter vp%d dc=%g" % (k, VDD if p_code >> k & 1 else 0))
-        lines += ["dc vcontrol 0.45 1.25 0.05",
+        lines += ["dc vcontrol 0.45 1.25 0.1",
                   "wrdata pump_p%02d.txt v(vmid) %s" % (p_code, " ".join(PUMP_CURRENTS.values())),
                   "destroy all"]
     lines += ["save v(ring_supply) i(vfilter) v(xfilter_ac.plate)"]
