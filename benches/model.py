@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block measurements at one corner and the phase margin from the loop equations."""
 import concurrent.futures
 import json
 import os
