@@ -39,6 +39,10 @@ plots:
 	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt
 
+.PHONY: model
+model: cells
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
 # logic: the bench around the loop model, the Icarus reset test with its synthesis check
 .PHONY: logic reset
 
