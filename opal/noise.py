@@ -1,0 +1,233 @@
+import math
+
+import numpy as np
+
+from opal import loop
+from opal.measure import MeasureError
+
+BOLTZMANN = 1.380649e-23
+
+
+class NoiseError(MeasureError):
+    pass
+
+
+def _array(name, values, ndim=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != ndim or values.size == 0:
+        raise NoiseError("%s must be a non-empty %d-d array" % (name, ndim))
+    if not np.all(np.isfinite(values)):
+        raise NoiseError("%s holds NaN or inf" % name)
+    return values
+
+
+def _density(name, values, ndim=1):
+    values = _array(name, values, ndim)
+    if np.any(values < 0):
+        raise NoiseError("%s holds a negative noise density" % name)
+    return values
+
+
+def integrate(f, s, low, high):
+    """Integral of a one-sided density s(f) from low to high.
+
+    Between two points the density is taken as a power law, so a 1/f^2 density integrates
+    exactly on any grid.
+    """
+    f = _array("f", f)
+    s = _density("s", s)
+    if f.size != s.size or f.size < 2:
+        raise NoiseError("f and s must have the same length, at least 2")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise NoiseError("f must be positive and strictly increasing")
+    if not 0 < low < high or low < f[0] * (1 - 1e-9) or high > f[-1] * (1 + 1e-9):
+        raise NoiseError("band %g to %g Hz is not inside the data, %g to %g Hz" % (low, high, f[0], f[-1]))
+
+    inside = (f > low) & (f < high)
+    points = np.concatenate(([low], f[inside], [high]))
+    values = np.exp(np.interp(np.log(points), np.log(f), np.log(np.maximum(s, 1e-300))))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(points[:-1], points[1:], values[:-1], values[1:]):
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def jitter(f, s_phase, carrier, low, high):
+    """Rms jitter (s) of a one-sided phase noise density (rad^2/Hz) over low to high."""
+    if not carrier > 0:
+        raise NoiseError("carrier frequency must be positive")
+    return math.sqrt(integrate(f, s_phase, low, high)) / (2 * math.pi * carrier)
+
+
+def _fit_window(times, counts, families, after, kick=None):
+    """Least squares t = T n + a_family + step * after.
+
+    Given a first fit and the kick time, a curvature term about the kick takes up a slow drift of
+    the period, which would otherwise reach the step through the settling gap.
+    """
+    names = sorted(set(families.tolist()))
+    column = {name: k for k, name in enumerate(names)}
+    extra = 3 if kick is not None else 2
+    matrix = np.zeros((times.size, len(names) + extra))
+    for row, family in enumerate(families):
+        matrix[row, 1 + column[family]] = 1
+    matrix[:, len(names) + 1] = after
+    if kick is None:
+        matrix[:, 0] = counts
+    else:
+        # counts on one time axis, so the drift bends every family alike
+        period, offsets, time = kick
+        cycles = counts + np.array([(offsets[family] - time) / period for family in families])
+        matrix[:, 0] = cycles
+        matrix[:, -1] = 0.5 * cycles ** 2
+    solution, _, rank, _ = np.linalg.lstsq(matrix, times - times[0], rcond=None)
+    if rank < matrix.shape[1]:
+        raise NoiseError("kick window does not fix the period, offsets and step")
+    offsets = {name: solution[1 + column[name]] + times[0] for name in names}
+    return solution[0], offsets, solution[len(names) + 1]
+
+
+def kick_response(edges, families, kicks, start, settle, span=None, reference=0, least=6):
+    """Phase (cycles, on the reference family) and edge shift (s) of every kick, and the period.
+
+    edges are crossing times, families the crossing each belongs to (one family a node and a
+    direction), kicks the kick times. Edges closer than settle after a kick are left out, so the
+    amplitude disturbance has died away, and so are edges further than span from the kick, which
+    keeps a slow frequency drift out of the step. span defaults to the median kick spacing.
+    """
+    edges = _array("edges", edges)
+    families = np.asarray(families)
+    kicks = _array("kicks", kicks)
+    if families.shape != edges.shape:
+        raise NoiseError("edges and families differ in length")
+    if np.any(np.diff(kicks) <= 0):
+        raise NoiseError("kicks must be strictly increasing")
+    if not settle > 0:
+        raise NoiseError("settle must be positive")
+    if reference not in set(families.tolist()):
+        raise NoiseError("no edge of the reference family %r" % (reference,))
+
+    # every family counts its own cycles, so its offset takes up any skew between families
+    order = np.argsort(edges, kind="stable")
+    edges, families = edges[order], families[order]
+    counts = np.zeros(edges.size)
+    for family in set(families.tolist()):
+        mask = families == family
+        counts[mask] = np.arange(np.count_nonzero(mask))
+
+    if span is None:
+        span = float(np.median(np.diff(kicks))) if kicks.size > 1 else np.inf
+    bounds = np.concatenate(([start], kicks, [np.inf]))
+    phases, steps, periods = [], [], []
+    for k, kick in enumerate(kicks):
+        before = (edges > max(bounds[k] + (settle if k else 0), kick - span)) & (edges < kick)
+        after = (edges > kick + settle) & (edges < min(bounds[k + 2], kick + settle + span))
+        if np.count_nonzero(before) < least or np.count_nonzero(after) < least:
+            raise NoiseError("kick %d at %.4g s has %d settled edges before and %d after, %d needed"
+                             % (k, kick, np.count_nonzero(before), np.count_nonzero(after), least))
+        use = before | after
+        if reference not in set(families[before].tolist()):
+            raise NoiseError("kick %d: no reference edge before it" % k)
+        window = (edges[use], counts[use], families[use], after[use].astype(float))
+        period, offsets, _ = _fit_window(*window)
+        phase = ((kick - offsets[reference]) / period) % 1.0
+        period, _, step = _fit_window(*window, kick=(period, offsets, kick))
+        if not period > 0:
+            raise NoiseError("kick %d: no positive period" % k)
+        phases.append(phase)
+        steps.append(step)
+        periods.append(period)
+    return np.array(phases), np.array(steps), float(np.median(periods))
+
+
+def isf(steps, charges, period):
+    """Phase advance per injected charge (rad/C); a kick that moves the edges earlier advances."""
+    steps = _array("steps", steps)
+    charges = _array("charges", charges)
+    if steps.shape != charges.shape:
+        raise NoiseError("steps and charges differ in length")
+    if np.any(charges == 0) or not period > 0:
+        raise NoiseError("charges must be non-zero and the period positive")
+    return -2 * math.pi * steps / period / charges
+
+
+def periodic(x, values, grid):
+    """Linear interpolation over one cycle, wrapping at 1."""
+    x = _array("phases", x) % 1.0
+    values = _array("values", values)
+    if x.size != values.size:
+        raise NoiseError("phases and values differ in length")
+    if x.size < 2:
+        raise NoiseError("at least 2 phases are needed")
+    return np.interp(np.asarray(grid) % 1.0, x, values, period=1.0)
+
+
+def ring_phase_noise(f, isf_phase, isf_values, bias_phase, white, flicker, nodes, points=512):
+    """One-sided phase noise density (rad^2/Hz) of a free-running ring.
+
+    isf_values is the phase per charge (rad/C) of one node at isf_phase. white[d, j] (A^2/Hz) and
+    flicker[d, j, m] (A^2/Hz at f[m]) are the noise currents of device d into that node at
+    bias_phase[j]. Every one of the nodes is taken to be a time-shifted copy. White noise goes
+    through the ISF's rms value, flicker through its dc value, each with the noise's own
+    modulation over the cycle.
+    """
+    f = _array("f", f)
+    white = _density("white", white, 2)
+    flicker = _density("flicker", flicker, 3)
+    bias_phase = _array("bias phases", bias_phase)
+    if white.shape[1] != bias_phase.size or flicker.shape[:2] != white.shape or flicker.shape[2] != f.size:
+        raise NoiseError("noise arrays do not match the bias phases and frequencies")
+    if not nodes >= 1:
+        raise NoiseError("nodes must be at least 1")
+
+    grid = (np.arange(points) + 0.5) / points
+    gamma = periodic(isf_phase, isf_values, grid)
+    white_total = sum(periodic(bias_phase, row, grid) for row in white)
+    s_white = nodes * np.mean(gamma ** 2 * white_total)
+
+    s_flicker = np.zeros(f.size)
+    for device in flicker:
+        for m in range(f.size):
+            upconverted = np.mean(gamma * np.sqrt(np.maximum(periodic(bias_phase, device[:, m], grid), 0)))
+            s_flicker[m] += nodes * upconverted ** 2
+    w = 2 * np.pi * f
+    return (s_white + s_flicker) / w ** 2, s_white / w ** 2, s_flicker / w ** 2
+
+
+def output_noise(f, p, ring, pump, vi, vi_gain, temperature):
+    """Output phase noise (rad^2/Hz, one-sided) by source through the closed loop.
+
+    ring is the free-running phase noise, pump the pump's noise current into the filter (A^2/Hz),
+    vi the ring supply current's noise (A^2/Hz) with vi_gain its transconductance (A/V).
+    Rz gives 4kT Rz at the temperature (C).
+    """
+    f = _array("f", f)
+    ring = _density("ring", ring)
+    pump = _density("pump", pump)
+    vi = _density("vi", vi)
+    if not (ring.size == pump.size == vi.size == f.size):
+        raise NoiseError("source densities and frequencies differ in length")
+    if not vi_gain > 0 or not temperature > -273.15:
+        raise NoiseError("V/I gain must be positive and the temperature above absolute zero")
+    loop.check(p)
+    resistor = 4 * BOLTZMANN * (temperature + 273.15) * p["rz"]
+    return {
+        "ring": np.abs(loop.vco_transfer(f, p)) ** 2 * ring,
+        "pump": np.abs(loop.pump_transfer(f, p)) ** 2 * pump,
+        "vi": np.abs(loop.vco(f, p) * loop.vco_transfer(f, p) / vi_gain) ** 2 * vi,
+        "rz": np.abs(loop.resistor_transfer(f, p)) ** 2 * resistor,
+    }
+
+
+def worst(figures):
+    """Key of the largest figure."""
+    if not figures:
+        raise NoiseError("no figures to pick from")
+    for key, value in figures.items():
+        if not np.isfinite(value):
+            raise NoiseError("figure %r is not a number" % (key,))
+    return max(figures, key=lambda key: figures[key])

@@ -1,0 +1,185 @@
+import math
+
+import numpy as np
+import pytest
+
+from opal import noise
+
+LOW, HIGH = 10e3, 12.5e6
+
+
+def test_integral_of_inverse_square_is_closed_form():
+    f = np.logspace(3, 8, 11)
+    level = 1e-6
+    expected = level * (1 / LOW - 1 / HIGH)
+    assert noise.integrate(f, level / f ** 2, LOW, HIGH) == pytest.approx(expected, rel=1e-9)
+
+
+def test_jitter_of_inverse_square_phase_noise():
+    # L(1 MHz) = -100 dBc/Hz falling 20 dB a decade at 800 MHz
+    f = np.logspace(3, 8, 6)
+    s = 2 * 10 ** -10 * (1e6 / f) ** 2
+    expected = math.sqrt(2e-10 * 1e12 * (1 / LOW - 1 / HIGH)) / (2 * math.pi * 800e6)
+    assert expected == pytest.approx(28.124e-12, rel=1e-4)
+    assert noise.jitter(f, s, 800e6, LOW, HIGH) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flat_and_inverse_densities():
+    f = np.array([1e3, 1e5, 1e8])
+    assert noise.integrate(f, np.full(3, 2.0), LOW, HIGH) == pytest.approx(2 * (HIGH - LOW))
+    assert noise.integrate(f, 3.0 / f, LOW, HIGH) == pytest.approx(3 * math.log(HIGH / LOW))
+
+
+def test_band_outside_the_data_fails():
+    f = np.logspace(4.5, 8, 5)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(f, 1 / f ** 2, LOW, HIGH)
+
+
+@pytest.mark.parametrize("bad", [np.nan, -1e-20])
+def test_garbled_density_fails(bad):
+    f = np.logspace(3, 8, 6)
+    s = 1 / f ** 2
+    s[2] = bad
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(f, s, LOW, HIGH)
+
+
+def synthetic_ring(gamma, kicks, charge, period=2.5e-9, families=8, cycles=80, drift=0.0):
+    """Edge times of a ring whose phase moves by gamma(x) * charge at each kick."""
+    delays, shifts, phases = [], [], []
+    delay = 0.0
+    for kick in kicks:
+        cycles_done = (kick - delay) / period
+        if drift:
+            cycles_done = (math.sqrt(1 + 2 * drift * cycles_done) - 1) / drift
+        x = cycles_done % 1.0
+        phases.append(x)
+        shifts.append(gamma(x))
+        delay -= gamma(x) * charge * period / (2 * math.pi)
+        delays.append(delay)
+    times, names = [], []
+    for n in range(cycles):
+        for family in range(families):
+            ideal = (n + family / families) * period
+            ideal += 0.5 * drift * ideal ** 2 / period
+            done = np.searchsorted(kicks, ideal)
+            times.append(ideal + (delays[done - 1] if done else 0.0))
+            names.append(family)
+    return np.array(times), np.array(names), np.array(shifts), np.array(phases)
+
+
+def test_isf_from_synthetic_kicks():
+    period = 2.5e-9
+
+    def gamma(x):
+        return 4e12 * math.sin(2 * math.pi * x) + 1e12
+
+    phases = np.arange(24) / 24
+    kicks = (6 + 3 * np.arange(24) + phases + 0.013) * period
+    charge = 2e-15
+    edges, families, truth, true_phases = synthetic_ring(gamma, kicks, charge, period)
+    x, steps, measured_period = noise.kick_response(edges, families, kicks, 2 * period, 1.5 * period)
+    values = noise.isf(steps, np.full(24, charge), measured_period)
+    assert measured_period == pytest.approx(period, rel=1e-9)
+    assert x == pytest.approx(true_phases, abs=1e-9)
+    assert values == pytest.approx(truth, rel=1e-6, abs=1e6)
+
+    # a kick of the opposite charge gives the same ISF, a kick read with its sign swapped does not
+    negative = noise.isf(-steps, np.full(24, -charge), measured_period)
+    assert negative == pytest.approx(truth, rel=1e-6, abs=1e6)
+    assert noise.isf(-steps, np.full(24, charge), measured_period) == pytest.approx(-truth, rel=1e-6, abs=1e6)
+
+
+def test_isf_holds_through_a_slow_frequency_drift():
+    period = 2.5e-9
+
+    def gamma(x):
+        return 3e12 * math.cos(2 * math.pi * x)
+
+    kicks = (6.3 + 3 * np.arange(20) + np.arange(20) / 20) * period
+    edges, families, truth, true_phases = synthetic_ring(gamma, kicks, 3e-15, period, drift=2e-5)
+    x, steps, measured = noise.kick_response(edges, families, kicks, 2 * period, 1.5 * period)
+    values = noise.isf(steps, np.full(20, 3e-15), measured)
+    assert np.max(np.abs((x - true_phases + 0.5) % 1 - 0.5)) < 2e-3
+    assert np.max(np.abs(values - truth)) < 0.02 * np.max(np.abs(truth))
+
+
+def test_kick_without_settled_edges_fails():
+    period = 2.5e-9
+    kicks = np.array([6.2, 6.6, 9.3]) * period
+    edges, families, _, _ = synthetic_ring(lambda x: 1e12, kicks, 1e-15, period, cycles=12)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response(edges, families, kicks, 2 * period, 1.5 * period)
+
+
+def test_kick_response_rejects_garbled_edges():
+    edges = np.linspace(0, 1e-7, 200)
+    edges[50] = np.nan
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response(edges, np.zeros(200, dtype=int), [5e-8], 0, 1e-9)
+
+
+def test_ring_noise_of_a_flat_isf_and_flat_noise():
+    f = np.array([1e4, 1e6])
+    gamma, white = 2e12, 4e-24
+    phases = np.linspace(0, 1, 8, endpoint=False)
+    total, s_white, s_flicker = noise.ring_phase_noise(
+        f, phases, np.full(8, gamma), phases, np.full((1, 8), white), np.zeros((1, 8, 2)), nodes=8)
+    expected = 8 * gamma ** 2 * white / (2 * np.pi * f) ** 2
+    assert total == pytest.approx(expected, rel=1e-9)
+    assert s_flicker == pytest.approx(0)
+
+
+def test_flicker_goes_through_the_dc_of_the_isf():
+    # a pure sine ISF has no dc value, so flicker that does not change over the cycle is rejected,
+    # while flicker present in one half of the cycle only comes through
+    f = np.array([1e5])
+    phases = np.linspace(0, 1, 64, endpoint=False)
+    gamma = 1e12 * np.sin(2 * np.pi * phases)
+    steady = np.ones((1, 64, 1)) * 1e-20
+    half = steady * (phases < 0.5)[None, :, None]
+    _, _, rejected = noise.ring_phase_noise(f, phases, gamma, phases, np.zeros((1, 64)), steady, nodes=1)
+    _, _, passed = noise.ring_phase_noise(f, phases, gamma, phases, np.zeros((1, 64)), half, nodes=1)
+    assert rejected[0] < 1e-6 * passed[0]
+    assert passed[0] == pytest.approx((1e12 * 1e-10 / np.pi) ** 2 / (2 * np.pi * 1e5) ** 2, rel=0.01)
+
+
+def test_ring_noise_rejects_negative_device_noise():
+    phases = np.linspace(0, 1, 4, endpoint=False)
+    white = np.full((2, 4), 1e-24)
+    white[1, 2] = -1e-25
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_noise([1e6], phases, np.ones(4), phases, white, np.zeros((2, 4, 1)), nodes=8)
+
+
+def loop_parameters(n):
+    return dict(n=n, fref=25e6, icp=n / 2 * 1.6e-6, kvco=600e6, rz=10e3, c1=110e-12, c2=8.5e-12,
+                delay=2e-9, vi_pole=math.inf)
+
+
+def test_output_noise_shapes_each_source():
+    p = loop_parameters(32)
+    f = np.logspace(3, 9, 13)
+    shares = noise.output_noise(f, p, np.full(13, 1e-10), np.full(13, 1e-22), np.full(13, 1e-22), 1e-3, 27)
+
+    # ring noise is high-passed, Rz noise low-passed through the VCO's integration
+    assert shares["ring"][0] < 1e-3 * shares["ring"][-1]
+    assert shares["ring"][-1] == pytest.approx(1e-10, rel=0.01)
+    assert shares["rz"][-1] < 1e-3 * shares["rz"][5]
+
+    # Rz thermal noise at 1 GHz, where the VCO integrates the voltage on C2 alone
+    resistor = 4 * noise.BOLTZMANN * 300.15 * 10e3
+    w = 2 * np.pi * f[-1]
+    divider = 1 / (w * 10e3 * 110e-12 * 8.5e-12 / 118.5e-12) * 110e-12 / 118.5e-12
+    assert shares["rz"][-1] == pytest.approx(resistor * (divider * 2 * np.pi * 600e6 / w) ** 2, rel=0.02)
+
+
+def test_worst_picks_the_larger_in_either_order():
+    assert noise.worst({16: 14.0, 32: 9.0}) == 16
+    assert noise.worst({16: 9.0, 32: 14.0}) == 32
+    assert noise.worst({32: 14.0, 16: 9.0}) == 32
+    with pytest.raises(noise.NoiseError):
+        noise.worst({16: float("nan"), 32: 1.0})
+    with pytest.raises(noise.NoiseError):
+        noise.worst({})
