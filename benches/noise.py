@@ -1,0 +1,530 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+
+from opal import loop, measure, ngspice, noise  # noqa: E402
+from opal.waves import read_wrdata  # noqa: E402
+
+HEADER, NETLIST, FOLDER, VDD = ngspice.environment("noise")
+RING = os.path.join(ROOT, "spice", "ring.spice")
+OSCILLATOR = os.path.join(ROOT, "benches", "tuning.cir")
+STAGE = os.path.join(ROOT, "benches", "noise_stage.cir")
+FRONT = os.path.join(ROOT, "benches", "noise_front.cir")
+JOBS = int(os.environ.get("OPAL_JOBS", "1"))
+
+REFERENCE = 25e6
+RATIOS = (16, 32)
+LOW, HIGH = 10e3, 12.5e6
+PRESET = 0.85
+WINDOW = (0.50, 1.20)
+SWEEP = "dec 10 5e3 2e7"
+
+# band search runs
+SHORT_SETTLE = 4
+SHORT_CYCLES = 6
+SHORT_STEPS = 50
+
+# frequency bounds of the band ends at the preset over the corners, which set their step and length
+END_BOUNDS = {0: (550e6, 1.6e9), 15: (200e6, 600e6)}
+
+# kick run: kicks alternate between the first stage's outputs and walk once round the cycle
+KICKS = 24
+SLOT = 3
+WARM = 6
+SETTLE = 1.5
+CHARGE = 2e-15
+KICK_WIDTH = 1 / 50
+STEPS = 100
+BIAS_POINTS = 16
+
+# divider and PFD delay of the plan, not simulated here
+DELAY = 2e-9
+
+# the first stage's inputs and outputs in spice/ring.spice
+STAGE_NODES = {"inp": "xring.n4", "inn": "xring.p4", "outp": "xring.p1", "outn": "xring.n1"}
+OUTP_DEVICES = re.compile(r"^onoise\.m\.xstage\.(xmpp|xmnp|xmpkp|xmnkp|xmsp\d+)\.[^.]+$")
+
+
+def temperature():
+    match = re.search(r"^\s*\.temp\s+(\S+)", open(HEADER).read(), re.M | re.I)
+    if not match:
+        raise noise.NoiseError("no .temp line in " + HEADER)
+    return float(match.group(1))
+
+
+def kit_file():
+    texts = [open(NETLIST).read(), open(RING).read()] + [open(path).read() for path in (OSCILLATOR, STAGE, FRONT)]
+    texts.append(pfd_circuit())
+    defined = set().union(*(ngspice.subcircuits(text) for text in texts))
+    needed = set().union(*(ngspice.instantiated(text) for text in texts))
+    path = os.path.join(FOLDER, "noise_kit.spice")
+    with open(path, "w") as handle:
+        handle.write(ngspice.kit_cells(needed, defined))
+    return path
+
+
+def band_bits(band):
+    return ["alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0) for bit in range(4)]
+
+
+def simulate(name, text, wave):
+    folder = os.path.join(FOLDER, name)
+    os.makedirs(folder, exist_ok=True)
+    return ngspice.run(text, folder, name, wave=wave), folder
+
+
+# oscillator runs
+
+RING_VECTORS = ["v(clk)", "v(ring_supply)", "i(vsense)"] + ["v(xring.%s%d)" % (side, k)
+                                                            for k in range(1, 5) for side in "pn"]
+
+
+def ring_deck(title, band, vctrl, step, stop, sources=()):
+    return "\n".join([
+        title,
+        ".include " + HEADER,
+        ".include " + NETLIST,
+        ".include " + KIT,
+        ".include " + RING,
+        ".include " + OSCILLATOR,
+        *sources,
+        ".options method=trap klu",
+        ".save " + " ".join(RING_VECTORS),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *band_bits(band),
+        "alter vctrl dc=%.6f" % vctrl,
+        "tran %.6e %.6e 0 %.6e" % (step, stop, step),
+        "wrdata wave.txt " + " ".join(RING_VECTORS),
+        "quit",
+        ".endc",
+        ".end",
+        ""])
+
+
+def oscillate(band, vctrl, slowest, fastest):
+    """Frequency, ring current and supply of one short run; slowest and fastest bound its frequency."""
+    name = "ring_b%02d_v%04d" % (band, round(vctrl * 1000))
+    stop = (SHORT_SETTLE + SHORT_CYCLES + 2) / slowest
+    waves, _ = simulate(name, ring_deck("ring at band %d, %.4f V" % (band, vctrl), band, vctrl,
+                                        1 / fastest / SHORT_STEPS, stop), "wave.txt")
+    t, clk = waves["time"], waves["v(clk)"]
+    edges = measure.crossings(t, clk, VDD / 2, "rise", hysteresis=0.2 * VDD)
+    if edges.size < SHORT_SETTLE + SHORT_CYCLES + 1:
+        raise measure.MeasureError("%s: %d cycles, %d needed" % (name, edges.size - 1, SHORT_SETTLE + SHORT_CYCLES))
+    start, stop = edges[SHORT_SETTLE], edges[SHORT_SETTLE + SHORT_CYCLES]
+    return {"f": SHORT_CYCLES / (stop - start), "band": band, "vctrl": vctrl,
+            "current": measure.average_power(t, waves["i(vsense)"], 1.0, start, stop),
+            "supply": measure.average_power(t, waves["v(ring_supply)"], 1.0, start, stop)}
+
+
+def band_model(runs):
+    # the period grows in proportion to the switched capacitance
+    slope = (1 / runs[15]["f"] - 1 / runs[0]["f"]) / 15
+    return lambda band: 1 / (1 / runs[0]["f"] + slope * band), lambda f: (1 / f - 1 / runs[0]["f"]) / slope
+
+
+def lock_point(ratio, model):
+    """Band and control voltage at which the ring runs at ratio times the reference."""
+    frequency_of, band_of = model
+    target = ratio * REFERENCE
+    band = int(min(15, max(0, round(band_of(target)))))
+    for _ in range(3):
+        guess = frequency_of(band)
+        first = oscillate(band, PRESET, 0.6 * guess, 1.6 * guess)
+
+        # the gain is near 0.7 of the frequency per volt over the window
+        vctrl = min(WINDOW[1], max(WINDOW[0], PRESET + (target - first["f"]) / (0.7 * first["f"])))
+        second = oscillate(band, vctrl, 0.8 * min(first["f"], target), 1.2 * max(first["f"], target))
+        kvco = (second["f"] - first["f"]) / (second["vctrl"] - first["vctrl"])
+        if not kvco > 0:
+            raise measure.MeasureError("ring gain at band %d is not positive: %g Hz/V" % (band, kvco))
+        lock = second["vctrl"] + (target - second["f"]) / kvco
+        if WINDOW[0] <= lock <= WINDOW[1]:
+            return {"band": band, "vctrl": lock, "kvco": kvco, "runs": [first, second]}
+        band += 1 if lock < WINDOW[0] else -1
+        if not 0 <= band <= 15:
+            break
+    raise measure.MeasureError("no band locks %.0f MHz inside the control window" % (target / 1e6))
+
+
+def kick_sources(period, start):
+    """Triangular current kicks, alternately into the first stage's two outputs."""
+    width = KICK_WIDTH * period
+    peak = 2 * CHARGE / width
+    points = {"p": [(0.0, 0.0)], "n": [(0.0, 0.0)]}
+    times, nodes = [], []
+    for k in range(KICKS):
+        centre = start + (k * SLOT + k / KICKS) * period
+        side = "p" if k % 2 == 0 else "n"
+        points[side] += [(centre - width / 2, 0.0), (centre, peak), (centre + width / 2, 0.0)]
+        times.append(centre)
+        nodes.append(side)
+    lines = ["ikick_%s 0 xring.%s1 pwl(%s)" % (side, side, " ".join("%.9e %.6e" % point for point in points[side]))
+             for side in "pn"]
+    return lines, np.array(times), nodes
+
+
+def kick_run(ratio, lock):
+    target = ratio * REFERENCE
+    period = 1 / target
+    sources, kicks, nodes = kick_sources(period, WARM * period)
+    stop = (WARM + KICKS * SLOT + 2) * period
+    waves, _ = simulate("kick_n%d" % ratio, ring_deck(
+        "ring kicked at its lock point for N = %d" % ratio, lock["band"], lock["vctrl"], period / STEPS, stop,
+        sources), "wave.txt")
+    t = waves["time"]
+
+    # one family of edges a stage and direction, the first stage rising as reference
+    edges, families = [], []
+    for k in range(1, 5):
+        difference = waves["v(xring.p%d)" % k] - waves["v(xring.n%d)" % k]
+        for direction, edge in enumerate(("rise", "fall")):
+            found = measure.crossings(t, difference, 0.0, edge, hysteresis=0.2 * VDD)
+            edges.append(found)
+            families.append(np.full(found.size, 2 * (k - 1) + direction))
+    edges, families = np.concatenate(edges), np.concatenate(families)
+    phases, steps, measured = noise.kick_response(edges, families, kicks, (WARM - SLOT) * period,
+                                                  SETTLE * period, span=SLOT * period)
+    gammas = noise.isf(steps, np.full(KICKS, CHARGE), measured)
+
+    # an outn kick at x acts as an outp kick at x + 1/2 in the differential ring
+    phases = np.where(np.array(nodes) == "n", phases + 0.5, phases) % 1.0
+    order = np.argsort(phases)
+
+    # the stage's terminal voltages over the last whole cycle before the first kick
+    reference = np.sort(edges[(families == 0) & (edges < kicks[0] - 0.05 * period)])[-2:]
+    bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    when = reference[0] + bias_phases * (reference[1] - reference[0])
+    bias = {port: [measure.sample(t, waves["v(%s)" % node], w) for w in when] for port, node in STAGE_NODES.items()}
+    bias["supply"] = [measure.sample(t, waves["v(ring_supply)"], w) for w in when]
+
+    quiet = (reference[0], reference[1])
+    return {"period": measured, "f": 1 / measured, "phases": phases[order], "isf": gammas[order],
+            "bias_phases": bias_phases, "bias": bias,
+            "current": measure.average_power(t, waves["i(vsense)"], 1.0, *quiet),
+            "supply": measure.average_power(t, waves["v(ring_supply)"], 1.0, *quiet)}
+
+
+# device noise at the cycle's points
+
+def stage_deck(ratio, band, bias):
+    lines = [
+        "first ring stage at %d points of its cycle, N = %d" % (BIAS_POINTS, ratio),
+        ".include " + HEADER,
+        ".include " + NETLIST,
+        ".include " + KIT,
+        ".param " + " ".join("band%d=%d" % (bit, band >> bit & 1) for bit in range(4)),
+        ".include " + STAGE,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for j in range(BIAS_POINTS):
+        lines += ["alter vsupply dc=%.6f" % bias["supply"][j],
+                  "alter vinp dc=%.6f" % bias["inp"][j],
+                  "alter vinn dc=%.6f" % bias["inn"][j],
+                  "alter voutp dc=%.6f" % bias["outp"][j],
+                  "alter voutn dc=%.6f" % bias["outn"][j],
+                  "noise v(outp) iprobe %s 1" % SWEEP,
+                  "setplot noise1",
+                  "wrdata point%02d.txt all" % j,
+                  "destroy all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def device_noise(waves):
+    """Noise current densities (A^2/Hz) of each outp device, white and flicker, from one point."""
+    refer = (waves["inoise_spectrum"] / waves["onoise_spectrum"]) ** 2
+    white, flicker = {}, {}
+    for name in waves:
+        if not OUTP_DEVICES.match(name):
+            continue
+        total = waves[name] ** 2 * refer
+        low = waves[name + ".1overf"] ** 2 * refer if name + ".1overf" in waves else np.zeros_like(total)
+        if np.any(total < 0) or np.any(low < 0) or np.any(low > total * (1 + 1e-9)):
+            raise noise.NoiseError("%s: noise density is negative or flicker exceeds the total" % name)
+        device = name.split(".")[3]
+        white[device] = float(total[-1] - low[-1])
+        flicker[device] = low
+    if len(white) < 4:
+        raise noise.NoiseError("fewer than 4 devices at the stage output: %s" % ", ".join(sorted(white)))
+    return white, flicker
+
+
+def stage_noise(ratio, band, bias):
+    _, folder = simulate("stage_n%d" % ratio, stage_deck(ratio, band, bias), "point%02d.txt" % (BIAS_POINTS - 1))
+    points = [read_wrdata(os.path.join(folder, "point%02d.txt" % j)) for j in range(BIAS_POINTS)]
+    frequencies = points[0]["frequency"]
+    parsed = [device_noise(waves) for waves in points]
+    devices = sorted(parsed[0][0])
+    for white, _ in parsed:
+        if sorted(white) != devices:
+            raise noise.NoiseError("the stage's devices differ between points")
+    white = np.array([[parsed[j][0][d] for j in range(BIAS_POINTS)] for d in devices])
+    flicker = np.array([[parsed[j][1][d] for j in range(BIAS_POINTS)] for d in devices])
+    return frequencies, devices, white, flicker
+
+
+# pump, V/I and filter
+
+def front_deck(ratio, vlock, vsupply):
+    bits = [(ratio // 2) >> k & 1 for k in range(5)]
+    up = "@m.xpump.xmup.msky130_fd_pr__pfet_01v8_lvt[id]"
+    down = "@m.xpump.xmdn.msky130_fd_pr__nfet_01v8[id]"
+    return "\n".join([
+        "pump, V/I and filter at the lock point of N = %d" % ratio,
+        ".include " + HEADER,
+        ".include " + NETLIST,
+        ".include " + KIT,
+        ".param vlock=%.6f vsupply=%.6f" % (vlock, vsupply),
+        ".param " + " ".join("bit%d=%d" % (k, bits[k]) for k in range(5)),
+        ".include " + FRONT,
+        ".save all %s %s" % (up, down),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "print %s %s" % (up, down),
+        "destroy all",
+        "noise v(out) iout %s" % SWEEP,
+        "setplot noise1",
+        "wrdata pump.txt onoise_spectrum inoise_spectrum",
+        "destroy all",
+        "noise v(supply) isupply %s" % SWEEP,
+        "setplot noise1",
+        "wrdata vi.txt onoise_spectrum inoise_spectrum",
+        "destroy all",
+        "ac dec 20 1e3 1e9",
+        "let gain_re = real(i(vsense))",
+        "let gain_im = imag(i(vsense))",
+        "let filter_re = real(v(filter))",
+        "let filter_im = imag(v(filter))",
+        "wrdata ac.txt gain_re gain_im filter_re filter_im",
+        "quit",
+        ".endc",
+        ".end",
+        ""])
+
+
+def filter_values(f, z):
+    """Rz, C1 and C2 from the filter's impedance, Z = 1/(s C2) parallel with Rz + 1/(s C1)."""
+    w = 2 * np.pi * f
+    y = 1 / z
+    high = np.argmin(np.abs(f - 200e6))
+    middle = np.argmin(np.abs(f - 150e3))
+    c2, rz, c1 = np.imag(y[high]) / w[high], 0.0, math.inf
+    for _ in range(20):
+        branch = 1 / (y[middle] - 1j * w[middle] * c2)
+        rz = branch.real
+        c1 = -1 / (w[middle] * branch.imag)
+        c2 = np.imag(y[high] - 1 / (rz + 1 / (1j * w[high] * c1))) / w[high]
+    model = 1 / (1j * w * c2 + 1 / (rz + 1 / (1j * w * c1)))
+    band = (f >= 10e3) & (f <= 10e6)
+    error = float(np.max(np.abs(model[band] / z[band] - 1)))
+    if not (rz > 0 and c1 > 0 and c2 > 0) or error > 0.02:
+        raise measure.MeasureError("filter impedance does not fit Rz, C1, C2 (error %.3f)" % error)
+    return rz, c1, c2
+
+
+def front(ratio, vlock, vsupply):
+    name = "front_n%d" % ratio
+    _, folder = simulate(name, front_deck(ratio, vlock, vsupply), "ac.txt")
+    log = open(os.path.join(folder, name + ".log")).read()
+    currents = re.findall(r"^@m\.xpump\.xm(?:up|dn)\.\S+\s*=\s*(\S+)", log, re.M)
+    if len(currents) != 2:
+        raise measure.MeasureError("%s: pump currents not printed" % name)
+    up, down = (abs(float(value)) for value in currents)
+
+    pump = read_wrdata(os.path.join(folder, "pump.txt"))
+    vi = read_wrdata(os.path.join(folder, "vi.txt"))
+    ac = read_wrdata(os.path.join(folder, "ac.txt"))
+    f = ac["frequency"]
+    gain = np.abs(ac["gain_re"] + 1j * ac["gain_im"])
+    below = np.flatnonzero(gain < gain[0] / math.sqrt(2))
+    pole = math.inf if below.size == 0 else float(f[below[0]])
+    rz, c1, c2 = filter_values(f, ac["filter_re"] + 1j * ac["filter_im"])
+    return {"frequency": pump["frequency"], "pump": pump["inoise_spectrum"] ** 2,
+            "vi": vi["inoise_spectrum"] ** 2, "icp": 0.5 * (up + down), "up": up, "down": down,
+            "gvi": float(gain[0]), "vi_pole": pole, "rz": rz, "c1": c1, "c2": c2}
+
+
+# reset overlap of the phase detector, which sets the time the pump's noise reaches the filter
+
+def pfd_circuit():
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "rref edge ref_in 50",
+        "xbref ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "rfb edge fb_in 50",
+        "xbfb fb_in vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+        "vpd pd_logic 0 dc 0",
+        "xpd pd_logic vss vss vdd vdd pd sky130_fd_sc_hd__buf_1",
+        "vp4 p4 0 dc {vdd}",
+        "vp0 p0 0 dc 0",
+        "xbias vdd vss pd nbias pbias ifloor vmid bias_beta",
+        "xpfd vdd vss ref fb up upb dn dnb pfd",
+        "vctrl vctrl 0 dc {vlock}",
+        "xv2i vdd vss vctrl pd supply iunit v2i",
+        "vsupply supply 0 dc {vsupply}",
+        "xpump vdd vss up upb dn dnb iunit ifloor p4 p0 p0 p0 p0 out replica pump",
+        "vout out 0 dc {vlock}",
+        "vreplica replica 0 dc {vlock}",
+        ""])
+
+
+def reset_overlap(vlock, vsupply):
+    edges = [5e-9, 5e-9 + 1 / REFERENCE]
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 1e-9, VDD), (edge + 20e-9, VDD), (edge + 21e-9, 0.0)]
+    text = "\n".join([
+        "phase detector reset overlap with the pump as load",
+        ".include " + HEADER,
+        ".include " + NETLIST,
+        ".include " + KIT,
+        ".param vlock=%.6f vsupply=%.6f" % (vlock, vsupply),
+        pfd_circuit(),
+        "vedge edge 0 pwl(%s)" % " ".join("%.6e %.4g" % point for point in points),
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "tran 5p %.6e 0 20p" % (edges[-1] + 10e-9),
+        "wrdata wave.txt v(up) v(dn)",
+        "quit",
+        ".endc",
+        ".end",
+        ""])
+    waves, _ = simulate("reset", text, "wave.txt")
+    t = waves["time"]
+    return measure.pulse_overlap(t, waves["v(up)"], waves["v(dn)"], VDD / 2, edges[-1] - 1e-9, edges[-1] + 10e-9)
+
+
+# budget
+
+def budget(ratio, lock, kicked, stage, frontend, overlap, celsius):
+    f_stage, devices, white, flicker = stage
+    if not np.allclose(f_stage, frontend["frequency"], rtol=1e-6):
+        raise noise.NoiseError("noise sweeps differ between the stage and the front end")
+    f = f_stage
+    ring, ring_white, ring_flicker = noise.ring_phase_noise(
+        f, kicked["phases"], kicked["isf"], kicked["bias_phases"], white, flicker, nodes=8)
+    duty = overlap * REFERENCE
+    p = {"n": ratio, "fref": REFERENCE, "icp": frontend["icp"], "kvco": lock["kvco"], "rz": frontend["rz"],
+         "c1": frontend["c1"], "c2": frontend["c2"], "delay": DELAY, "vi_pole": frontend["vi_pole"]}
+    shares = noise.output_noise(f, p, ring, frontend["pump"] * duty, frontend["vi"], frontend["gvi"], celsius)
+    total = sum(shares.values())
+    carrier = kicked["f"]
+    jitters = {source: noise.jitter(f, s, carrier, LOW, HIGH) for source, s in shares.items()}
+    jitters["total"] = noise.jitter(f, total, carrier, LOW, HIGH)
+    return {"f": f, "p": p, "ring": ring, "ring_white": ring_white, "ring_flicker": ring_flicker,
+            "shares": shares, "total": total, "jitter": jitters, "duty": duty, "devices": devices}
+
+
+def dbc(s):
+    return 10 * math.log10(s / 2)
+
+
+def at(f, s, where):
+    return float(np.exp(np.interp(math.log(where), np.log(f), np.log(s))))
+
+
+def main():
+    celsius = temperature()
+
+    # band ends at the preset, then a lock point for each ratio
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        ends = dict(zip((0, 15), pool.map(lambda band: oscillate(band, PRESET, *END_BOUNDS[band]), (0, 15))))
+    model = band_model(ends)
+
+    def chain(ratio):
+        lock = lock_point(ratio, model)
+        kicked = kick_run(ratio, lock)
+        stage = stage_noise(ratio, lock["band"], kicked["bias"])
+        frontend = front(ratio, lock["vctrl"], kicked["supply"])
+        return ratio, lock, kicked, stage, frontend
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        chains = list(pool.map(chain, RATIOS))
+    overlap = reset_overlap(chains[-1][1]["vctrl"], chains[-1][2]["supply"])
+
+    results = {}
+    for ratio, lock, kicked, stage, frontend in chains:
+        results[ratio] = (lock, kicked, frontend, budget(ratio, lock, kicked, stage, frontend, overlap, celsius))
+
+    worst = noise.worst({ratio: r[3]["jitter"]["total"] for ratio, r in results.items()})
+    print("jitter_ps = %.2f" % (results[worst][3]["jitter"]["total"] * 1e12))
+    print("jitter_worst_n = %d" % worst)
+    print("temperature_c = %g" % celsius)
+    print("reset_overlap_ps = %.1f" % (overlap * 1e12))
+    record = {"temperature": celsius, "worst": worst, "ratios": {}}
+    for ratio, (lock, kicked, frontend, result) in sorted(results.items()):
+        tag = "n%d" % ratio
+        p = result["p"]
+        power = kicked["current"] * VDD
+        f = result["f"]
+        l_1mhz = dbc(at(f, result["ring"], 1e6))
+        isf_rms = math.sqrt(np.mean(noise.periodic(kicked["phases"], kicked["isf"], np.arange(512) / 512) ** 2))
+        isf_dc = float(np.mean(noise.periodic(kicked["phases"], kicked["isf"], np.arange(512) / 512)))
+        for source in ("total", "ring", "pump", "vi", "rz"):
+            print("%s_jitter_%s_ps = %.3f" % (tag, source, result["jitter"][source] * 1e12))
+        print("%s_band = %d" % (tag, lock["band"]))
+        print("%s_vctrl_v = %.4f" % (tag, lock["vctrl"]))
+        print("%s_ring_f_mhz = %.2f" % (tag, kicked["f"] / 1e6))
+        print("%s_ring_power_mw = %.3f" % (tag, power * 1e3))
+        print("%s_kvco_mhz_per_v = %.1f" % (tag, lock["kvco"] / 1e6))
+        print("%s_icp_ua = %.3f" % (tag, p["icp"] * 1e6))
+        print("%s_rz_kohm = %.3f" % (tag, p["rz"] / 1e3))
+        print("%s_c1_pf = %.2f" % (tag, p["c1"] * 1e12))
+        print("%s_c2_pf = %.3f" % (tag, p["c2"] * 1e12))
+        print("%s_gvi_us = %.1f" % (tag, frontend["gvi"] * 1e6))
+        print("%s_vi_pole_mhz = %.1f" % (tag, frontend["vi_pole"] / 1e6 if math.isfinite(frontend["vi_pole"]) else -1))
+        print("%s_crossover_mhz = %.4f" % (tag, loop.crossover(p) / 1e6))
+        print("%s_phase_margin_deg = %.1f" % (tag, loop.phase_margin(p)))
+        print("%s_isf_rms_rad_per_fc = %.4f" % (tag, isf_rms * 1e-15))
+        print("%s_isf_dc_rad_per_fc = %.4f" % (tag, isf_dc * 1e-15))
+        print("%s_ring_l_1mhz_dbc = %.1f" % (tag, l_1mhz))
+        print("%s_ring_l_100khz_dbc = %.1f" % (tag, dbc(at(f, result["ring"], 1e5))))
+        print("%s_ring_fom_dbc = %.1f" % (tag, l_1mhz - 20 * math.log10(kicked["f"] / 1e6) + 10 * math.log10(power / 1e-3)))
+        print("%s_ring_flicker_corner_khz = %.0f" % (tag, corner(f, result["ring_white"], result["ring_flicker"]) / 1e3))
+        record["ratios"][tag] = {
+            "f": f.tolist(), "carrier": kicked["f"], "jitter_ps": {k: v * 1e12 for k, v in result["jitter"].items()},
+            "ring_free": result["ring"].tolist(),
+            "shares": {k: v.tolist() for k, v in result["shares"].items()}, "total": result["total"].tolist(),
+            "isf_phase": kicked["phases"].tolist(), "isf": kicked["isf"].tolist(),
+            "loop": {k: (v if math.isfinite(v) else None) for k, v in p.items()}, "band": lock["band"],
+            "vctrl": lock["vctrl"], "devices": result["devices"]}
+    with open(os.path.join(FOLDER, "noise.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+    return 0
+
+
+def corner(f, white, flicker):
+    above = np.flatnonzero(flicker < white)
+    return float(f[above[0]]) if above.size else float(f[-1])
+
+
+KIT = kit_file()
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print("noise failed:", error, file=sys.stderr)
+        sys.exit(1)
