@@ -38,3 +38,12 @@ loop bringup direct tuning pfdcp divider clk_buf: cells
 plots:
 	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt
+
+.PHONY: noise phase_noise
+
+noise: cells
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# phase noise by source from the last noise run at CORNER
+phase_noise:
+	python3 doc/phase_noise.py build/signoff/pll.sim.noise/spec/noise/$(CORNER)/noise.json --corner $(CORNER)

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import resource
 import sys
 
 import numpy as np
@@ -37,13 +38,13 @@ SHORT_STEPS = 50
 END_BOUNDS = {0: (550e6, 1.6e9), 15: (200e6, 600e6)}
 
 # kick run: kicks alternate between the first stage's outputs and walk once round the cycle
-KICKS = 24
+KICKS = 20
 SLOT = 3
 WARM = 6
 SETTLE = 1.5
 CHARGE = 2e-15
 KICK_WIDTH = 1 / 50
-STEPS = 100
+STEPS = 70
 BIAS_POINTS = 16
 
 # divider and PFD delay of the plan, not simulated here
@@ -51,7 +52,7 @@ DELAY = 2e-9
 
 # the first stage's inputs and outputs in spice/ring.spice
 STAGE_NODES = {"inp": "xring.n4", "inn": "xring.p4", "outp": "xring.p1", "outn": "xring.n1"}
-OUTP_DEVICES = re.compile(r"^onoise\.m\.xstage\.(xmpp|xmnp|xmpkp|xmnkp|xmsp\d+)\.[^.]+$")
+OUTP_DEVICES = re.compile(r"^(xmpp|xmnp|xmpkp|xmnkp|xmsp\d+)$")
 
 
 def temperature():
@@ -166,8 +167,10 @@ def kick_sources(period, start):
     points = {"p": [(0.0, 0.0)], "n": [(0.0, 0.0)]}
     times, nodes = [], []
     for k in range(KICKS):
-        centre = start + (k * SLOT + k / KICKS) * period
         side = "p" if k % 2 == 0 else "n"
+
+        # an outn kick lands half a cycle away, so that it reads outp's ISF at k / KICKS as well
+        centre = start + (k * SLOT + (k / KICKS + (0.5 if side == "n" else 0.0)) % 1.0) * period
         points[side] += [(centre - width / 2, 0.0), (centre, peak), (centre + width / 2, 0.0)]
         times.append(centre)
         nodes.append(side)
@@ -184,6 +187,10 @@ def kick_run(ratio, lock):
     waves, _ = simulate("kick_n%d" % ratio, ring_deck(
         "ring kicked at its lock point for N = %d" % ratio, lock["band"], lock["vctrl"], period / STEPS, stop,
         sources), "wave.txt")
+    return kick_analyse(waves, period, kicks, nodes)
+
+
+def kick_analyse(waves, period, kicks, nodes):
     t = waves["time"]
 
     # one family of edges a stage and direction, the first stage rising as reference
@@ -219,7 +226,24 @@ def kick_run(ratio, lock):
 
 # device noise at the cycle's points
 
+def stage_devices():
+    """Noise vectors of the devices that drive the stage's outp, from the netlist's ring_stage."""
+    text = open(NETLIST).read()
+    body = re.search(r"^\s*\.subckt\s+ring_stage\b.*?^\s*\.ends", text, re.M | re.I | re.S)
+    if not body:
+        raise noise.NoiseError("no ring_stage in " + NETLIST)
+    vectors = {}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) > 5 and OUTP_DEVICES.match(words[0].lower()) and words[5].startswith("sky130_fd_pr__"):
+            vectors[words[0].lower()] = "onoise.m.xstage.%s.m%s" % (words[0].lower(), words[5].lower())
+    if len(vectors) < 4:
+        raise noise.NoiseError("fewer than 4 devices drive the stage's outp: " + ", ".join(sorted(vectors)))
+    return vectors
+
+
 def stage_deck(ratio, band, bias):
+    names = " ".join(name + suffix for name in stage_devices().values() for suffix in ("", ".1overf"))
     lines = [
         "first ring stage at %d points of its cycle, N = %d" % (BIAS_POINTS, ratio),
         ".include " + HEADER,
@@ -240,7 +264,7 @@ def stage_deck(ratio, band, bias):
                   "alter voutn dc=%.6f" % bias["outn"][j],
                   "noise v(outp) iprobe %s 1" % SWEEP,
                   "setplot noise1",
-                  "wrdata point%02d.txt all" % j,
+                  "wrdata point%02d.txt onoise_spectrum inoise_spectrum %s" % (j, names),
                   "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
@@ -249,18 +273,15 @@ def device_noise(waves):
     """Noise current densities (A^2/Hz) of each outp device, white and flicker, from one point."""
     refer = (waves["inoise_spectrum"] / waves["onoise_spectrum"]) ** 2
     white, flicker = {}, {}
-    for name in waves:
-        if not OUTP_DEVICES.match(name):
-            continue
+    for device, name in stage_devices().items():
+        if name not in waves or name + ".1overf" not in waves:
+            raise noise.NoiseError("noise of %s not written" % device)
         total = waves[name] ** 2 * refer
-        low = waves[name + ".1overf"] ** 2 * refer if name + ".1overf" in waves else np.zeros_like(total)
-        if np.any(total < 0) or np.any(low < 0) or np.any(low > total * (1 + 1e-9)):
-            raise noise.NoiseError("%s: noise density is negative or flicker exceeds the total" % name)
-        device = name.split(".")[3]
+        low = waves[name + ".1overf"] ** 2 * refer
+        if np.any(low > total * (1 + 1e-9)):
+            raise noise.NoiseError("%s: flicker noise exceeds the total" % device)
         white[device] = float(total[-1] - low[-1])
         flicker[device] = low
-    if len(white) < 4:
-        raise noise.NoiseError("fewer than 4 devices at the stage output: %s" % ", ".join(sorted(white)))
     return white, flicker
 
 
@@ -355,7 +376,11 @@ def front(ratio, vlock, vsupply):
     f = ac["frequency"]
     gain = np.abs(ac["gain_re"] + 1j * ac["gain_im"])
     below = np.flatnonzero(gain < gain[0] / math.sqrt(2))
-    pole = math.inf if below.size == 0 else float(f[below[0]])
+    pole = math.inf
+    if below.size:
+        k = below[0]
+        pole = float(np.exp(np.interp(math.log(gain[0] / math.sqrt(2)), np.log(gain[[k, k - 1]]),
+                                      np.log(f[[k, k - 1]]))))
     rz, c1, c2 = filter_values(f, ac["filter_re"] + 1j * ac["filter_im"])
     return {"frequency": pump["frequency"], "pump": pump["inoise_spectrum"] ** 2,
             "vi": vi["inoise_spectrum"] ** 2, "icp": 0.5 * (up + down), "up": up, "down": down,
@@ -377,7 +402,7 @@ def pfd_circuit():
         "vp4 p4 0 dc {vdd}",
         "vp0 p0 0 dc 0",
         "xbias vdd vss pd nbias pbias ifloor vmid bias_beta",
-        "xpfd vdd vss ref fb up upb dn dnb pfd",
+        "xpfd vdd vss ref fb up upb dn dnb vss pfd",
         "vctrl vctrl 0 dc {vlock}",
         "xv2i vdd vss vctrl pd supply iunit v2i",
         "vsupply supply 0 dc {vsupply}",
@@ -510,6 +535,8 @@ def main():
             "isf_phase": kicked["phases"].tolist(), "isf": kicked["isf"].tolist(),
             "loop": {k: (v if math.isfinite(v) else None) for k, v in p.items()}, "band": lock["band"],
             "vctrl": lock["vctrl"], "devices": result["devices"]}
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_minutes = %.1f" % ((used.ru_utime + used.ru_stime) / 60))
     with open(os.path.join(FOLDER, "noise.json"), "w") as handle:
         json.dump(record, handle, indent=1)
     return 0
