@@ -533,6 +533,8 @@ def main():
             "ring_free": result["ring"].tolist(),
             "shares": {k: v.tolist() for k, v in result["shares"].items()}, "total": result["total"].tolist(),
             "isf_phase": kicked["phases"].tolist(), "isf": kicked["isf"].tolist(),
+            "pump": (frontend["pump"] * result["duty"]).tolist(), "vi": frontend["vi"].tolist(),
+            "gvi": frontend["gvi"], "ring_current": kicked["current"],
             "loop": {k: (v if math.isfinite(v) else None) for k, v in p.items()}, "band": lock["band"],
             "vctrl": lock["vctrl"], "devices": result["devices"]}
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
