@@ -114,9 +114,18 @@ def ring_deck(title, band, vctrl, step, stop, sources=()):
         ""])
 
 
+SHORT_RUNS = {}
+
+
 def oscillate(band, vctrl, slowest, fastest):
     """Frequency, ring current and supply of one short run; slowest and fastest bound its frequency."""
     name = "ring_b%02d_v%04d" % (band, round(vctrl * 1000))
+    if name not in SHORT_RUNS:
+        SHORT_RUNS[name] = short_run(name, band, vctrl, slowest, fastest)
+    return SHORT_RUNS[name]
+
+
+def short_run(name, band, vctrl, slowest, fastest):
     stop = (SHORT_SETTLE + SHORT_CYCLES + 2) / slowest
     waves, _ = simulate(name, ring_deck("ring at band %d, %.4f V" % (band, vctrl), band, vctrl,
                                         1 / fastest / SHORT_STEPS, stop), "wave.txt")
@@ -534,7 +543,7 @@ def main():
             "shares": {k: v.tolist() for k, v in result["shares"].items()}, "total": result["total"].tolist(),
             "isf_phase": kicked["phases"].tolist(), "isf": kicked["isf"].tolist(),
             "pump": (frontend["pump"] * result["duty"]).tolist(), "vi": frontend["vi"].tolist(),
-            "gvi": frontend["gvi"], "ring_current": kicked["current"],
+            "gvi": frontend["gvi"], "ring_current": kicked["current"], "ring_supply": kicked["supply"],
             "loop": {k: (v if math.isfinite(v) else None) for k, v in p.items()}, "band": lock["band"],
             "vctrl": lock["vctrl"], "devices": result["devices"]}
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
