@@ -52,7 +52,7 @@ DELAY = 2e-9
 
 # the first stage's inputs and outputs in spice/ring.spice
 STAGE_NODES = {"inp": "xring.n4", "inn": "xring.p4", "outp": "xring.p1", "outn": "xring.n1"}
-OUTP_DEVICES = re.compile(r"^(xmpp|xmnp|xmpkp|xmnkp|xmsp\d+)$")
+OUTP_DEVICES = re.compile(r"^(xmpp|xmnp|xmpkp|xmnkp|xmsp\d+|xmhp\d+)$")
 
 
 def temperature():

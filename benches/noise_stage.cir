@@ -14,6 +14,10 @@ xband1 band1_logic vss vss vdd vdd band1 sky130_fd_sc_hd__buf_1
 xband0 band0_logic vss vss vdd vdd band0 sky130_fd_sc_hd__buf_1
 xdecoder vdd vss band3 band2 band1 band0 row3 row2 row1 row0 col3 col2 col1 col0 band_decoder
 
+* off plates held at vmid, as in the block benches
+vmidsrc vmidsrc 0 dc 0.85
+rmid vmidsrc vmid 1k
+
 * terminal voltages of the point, set by alter
 vsupply supply 0 dc 1.3
 vinp inp 0 dc 0.9
@@ -27,4 +31,4 @@ loutp outp_point outp 1e6
 loutn outn_point outn 1e6
 iprobe 0 outp dc 0 ac 1
 
-xstage vdd vss supply inp inn outp outn row3 row2 row1 row0 col3 col2 col1 col0 ring_stage
+xstage vdd vss supply vmid inp inn outp outn row3 row2 row1 row0 col3 col2 col1 col0 ring_stage
