@@ -30,9 +30,18 @@ WINDOW = (0.50, 1.20)
 SWEEP = "dec 10 5e3 2e7"
 
 # band search runs
-SHORT_SETTLE = 4
+SHORT_SETTLE = 6
 SHORT_CYCLES = 6
 SHORT_STEPS = 50
+
+# ring supply at which every short run starts, and the change of supply with the control voltage
+SUPPLY = 1.2
+SUPPLY_SLOPE = 0.6
+
+
+def second_supply_step(first, vctrl):
+    return SUPPLY_SLOPE * (vctrl - first["vctrl"])
+
 
 # frequency bounds of the band ends at the preset over the corners, which set their step and length
 END_BOUNDS = {0: (550e6, 1.6e9), 15: (200e6, 600e6)}
@@ -40,7 +49,7 @@ END_BOUNDS = {0: (550e6, 1.6e9), 15: (200e6, 600e6)}
 # kick run: kicks alternate between the first stage's outputs and walk once round the cycle
 KICKS = 20
 SLOT = 3
-WARM = 6
+WARM = 8
 SETTLE = 1.5
 CHARGE = 2e-15
 KICK_WIDTH = 1 / 50
@@ -89,7 +98,7 @@ RING_VECTORS = ["v(clk)", "v(ring_supply)", "i(vsense)"] + ["v(xring.%s%d)" % (s
                                                             for k in range(1, 5) for side in "pn"]
 
 
-def ring_deck(title, band, vctrl, step, stop, sources=()):
+def ring_deck(title, band, vctrl, step, stop, supply, sources=()):
     return "\n".join([
         title,
         ".include " + HEADER,
@@ -98,6 +107,9 @@ def ring_deck(title, band, vctrl, step, stop, sources=()):
         ".include " + RING,
         ".include " + OSCILLATOR,
         *sources,
+        # the ring supply settles over tens of cycles from the operating point, so it starts at
+        # the value an earlier run measured
+        ".ic v(ring_supply)=%.4f" % supply,
         ".options method=trap klu",
         ".save " + " ".join(RING_VECTORS),
         ".control",
@@ -117,18 +129,18 @@ def ring_deck(title, band, vctrl, step, stop, sources=()):
 SHORT_RUNS = {}
 
 
-def oscillate(band, vctrl, slowest, fastest):
+def oscillate(band, vctrl, slowest, fastest, supply=SUPPLY):
     """Frequency, ring current and supply of one short run; slowest and fastest bound its frequency."""
     name = "ring_b%02d_v%04d" % (band, round(vctrl * 1000))
     if name not in SHORT_RUNS:
-        SHORT_RUNS[name] = short_run(name, band, vctrl, slowest, fastest)
+        SHORT_RUNS[name] = short_run(name, band, vctrl, slowest, fastest, supply)
     return SHORT_RUNS[name]
 
 
-def short_run(name, band, vctrl, slowest, fastest):
+def short_run(name, band, vctrl, slowest, fastest, supply):
     stop = (SHORT_SETTLE + SHORT_CYCLES + 2) / slowest
     waves, _ = simulate(name, ring_deck("ring at band %d, %.4f V" % (band, vctrl), band, vctrl,
-                                        1 / fastest / SHORT_STEPS, stop), "wave.txt")
+                                        1 / fastest / SHORT_STEPS, stop, supply), "wave.txt")
     t, clk = waves["time"], waves["v(clk)"]
     edges = measure.crossings(t, clk, VDD / 2, "rise", hysteresis=0.2 * VDD)
     if edges.size < SHORT_SETTLE + SHORT_CYCLES + 1:
@@ -142,27 +154,31 @@ def short_run(name, band, vctrl, slowest, fastest):
 def band_model(runs):
     # the period grows in proportion to the switched capacitance
     slope = (1 / runs[15]["f"] - 1 / runs[0]["f"]) / 15
-    return lambda band: 1 / (1 / runs[0]["f"] + slope * band), lambda f: (1 / f - 1 / runs[0]["f"]) / slope
+    return (lambda band: 1 / (1 / runs[0]["f"] + slope * band), lambda f: (1 / f - 1 / runs[0]["f"]) / slope,
+            0.5 * (runs[0]["supply"] + runs[15]["supply"]))
 
 
 def lock_point(ratio, model):
     """Band and control voltage at which the ring runs at ratio times the reference."""
-    frequency_of, band_of = model
+    frequency_of, band_of, _ = model
     target = ratio * REFERENCE
     band = int(min(15, max(0, round(band_of(target)))))
     for _ in range(3):
         guess = frequency_of(band)
-        first = oscillate(band, PRESET, 0.6 * guess, 1.6 * guess)
+        first = oscillate(band, PRESET, 0.6 * guess, 1.6 * guess, supply=model[2])
 
         # the gain is near 0.7 of the frequency per volt over the window
         vctrl = min(WINDOW[1], max(WINDOW[0], PRESET + (target - first["f"]) / (0.7 * first["f"])))
-        second = oscillate(band, vctrl, 0.8 * min(first["f"], target), 1.2 * max(first["f"], target))
+        second = oscillate(band, vctrl, 0.8 * min(first["f"], target), 1.2 * max(first["f"], target),
+                           supply=first["supply"] + (second_supply_step(first, vctrl)))
         kvco = (second["f"] - first["f"]) / (second["vctrl"] - first["vctrl"])
         if not kvco > 0:
             raise measure.MeasureError("ring gain at band %d is not positive: %g Hz/V" % (band, kvco))
         lock = second["vctrl"] + (target - second["f"]) / kvco
         if WINDOW[0] <= lock <= WINDOW[1]:
-            return {"band": band, "vctrl": lock, "kvco": kvco, "runs": [first, second]}
+            supply = second["supply"] + (first["supply"] - second["supply"]) * (lock - second["vctrl"]) / (
+                first["vctrl"] - second["vctrl"])
+            return {"band": band, "vctrl": lock, "kvco": kvco, "supply": supply, "runs": [first, second]}
         band += 1 if lock < WINDOW[0] else -1
         if not 0 <= band <= 15:
             break
@@ -195,7 +211,7 @@ def kick_run(ratio, lock):
     stop = (WARM + KICKS * SLOT + 2) * period
     waves, _ = simulate("kick_n%d" % ratio, ring_deck(
         "ring kicked at its lock point for N = %d" % ratio, lock["band"], lock["vctrl"], period / STEPS, stop,
-        sources), "wave.txt")
+        lock["supply"], sources), "wave.txt")
     return kick_analyse(waves, period, kicks, nodes)
 
 
@@ -211,9 +227,13 @@ def kick_analyse(waves, period, kicks, nodes):
             edges.append(found)
             families.append(np.full(found.size, 2 * (k - 1) + direction))
     edges, families = np.concatenate(edges), np.concatenate(families)
-    phases, steps, measured = noise.kick_response(edges, families, kicks, (WARM - SLOT) * period,
+    phases, steps, measured, residuals = noise.kick_response(edges, families, kicks, (WARM - SLOT) * period,
                                                   SETTLE * period, span=SLOT * period)
     gammas = noise.isf(steps, np.full(KICKS, CHARGE), measured)
+    unsettled = np.flatnonzero(residuals > 0.1 * np.median(np.abs(steps)))
+    if unsettled.size:
+        raise noise.NoiseError("kicks %s: edge fit residual above a tenth of the typical step, so the ring "
+                               "had not settled" % ", ".join(str(k) for k in unsettled))
 
     # an outn kick at x acts as an outp kick at x + 1/2 in the differential ring
     phases = np.where(np.array(nodes) == "n", phases + 0.5, phases) % 1.0
@@ -228,6 +248,7 @@ def kick_analyse(waves, period, kicks, nodes):
 
     quiet = (reference[0], reference[1])
     return {"period": measured, "f": 1 / measured, "phases": phases[order], "isf": gammas[order],
+            "residual": float(np.max(residuals)), "steps": np.abs(steps),
             "bias_phases": bias_phases, "bias": bias,
             "current": measure.average_power(t, waves["i(vsense)"], 1.0, *quiet),
             "supply": measure.average_power(t, waves["v(ring_supply)"], 1.0, *quiet)}
@@ -532,6 +553,7 @@ def main():
         print("%s_crossover_mhz = %.4f" % (tag, loop.crossover(p) / 1e6))
         print("%s_phase_margin_deg = %.1f" % (tag, loop.phase_margin(p)))
         print("%s_isf_rms_rad_per_fc = %.4f" % (tag, isf_rms * 1e-15))
+        print("%s_kick_fit_residual_fs = %.1f" % (tag, kicked["residual"] * 1e15))
         print("%s_isf_dc_rad_per_fc = %.4f" % (tag, isf_dc * 1e-15))
         print("%s_ring_l_1mhz_dbc = %.1f" % (tag, l_1mhz))
         print("%s_ring_l_100khz_dbc = %.1f" % (tag, dbc(at(f, result["ring"], 1e5))))

@@ -88,14 +88,15 @@ def _fit_window(times, counts, families, after, kick=None):
     if rank < matrix.shape[1]:
         raise NoiseError("kick window does not fix the period, offsets and step")
     offsets = {name: solution[1 + column[name]] + times[0] for name in names}
-    return solution[0], offsets, solution[len(names) + 1]
+    residual = float(np.sqrt(np.mean((matrix @ solution - (times - times[0])) ** 2)))
+    return solution[0], offsets, solution[len(names) + 1], residual
 
 
 def kick_response(edges, families, kicks, start, settle, span=None, reference=0, least=6):
-    """Phase (cycles, on the reference family) and edge shift (s) of every kick, and the period.
+    """Phase (cycles), edge shift (s) and fit residual (s) of every kick, and the period.
 
-    edges are crossing times, families the crossing each belongs to (one family a node and a
-    direction), kicks the kick times. Edges closer than settle after a kick are left out, so the
+    The phase is read on the reference family. edges are crossing times, families the crossing each
+    belongs to (one family a node and a direction), kicks the kick times. Edges closer than settle after a kick are left out, so the
     amplitude disturbance has died away, and so are edges further than span from the kick, which
     keeps a slow frequency drift out of the step. span defaults to the median kick spacing.
     """
@@ -122,7 +123,7 @@ def kick_response(edges, families, kicks, start, settle, span=None, reference=0,
     if span is None:
         span = float(np.median(np.diff(kicks))) if kicks.size > 1 else np.inf
     bounds = np.concatenate(([start], kicks, [np.inf]))
-    phases, steps, periods = [], [], []
+    phases, steps, periods, residuals = [], [], [], []
     for k, kick in enumerate(kicks):
         before = (edges > max(bounds[k] + (settle if k else 0), kick - span)) & (edges < kick)
         after = (edges > kick + settle) & (edges < min(bounds[k + 2], kick + settle + span))
@@ -133,15 +134,16 @@ def kick_response(edges, families, kicks, start, settle, span=None, reference=0,
         if reference not in set(families[before].tolist()):
             raise NoiseError("kick %d: no reference edge before it" % k)
         window = (edges[use], counts[use], families[use], after[use].astype(float))
-        period, offsets, _ = _fit_window(*window)
+        period, offsets, _, _ = _fit_window(*window)
         phase = ((kick - offsets[reference]) / period) % 1.0
-        period, _, step = _fit_window(*window, kick=(period, offsets, kick))
+        period, _, step, residual = _fit_window(*window, kick=(period, offsets, kick))
         if not period > 0:
             raise NoiseError("kick %d: no positive period" % k)
         phases.append(phase)
         steps.append(step)
         periods.append(period)
-    return np.array(phases), np.array(steps), float(np.median(periods))
+        residuals.append(residual)
+    return np.array(phases), np.array(steps), float(np.median(periods)), np.array(residuals)
 
 
 def isf(steps, charges, period):

@@ -79,9 +79,10 @@ def test_isf_from_synthetic_kicks():
     kicks = (6 + 3 * np.arange(24) + phases + 0.013) * period
     charge = 2e-15
     edges, families, truth, true_phases = synthetic_ring(gamma, kicks, charge, period)
-    x, steps, measured_period = noise.kick_response(edges, families, kicks, 2 * period, 1.5 * period)
+    x, steps, measured_period, residuals = noise.kick_response(edges, families, kicks, 2 * period, 1.5 * period)
     values = noise.isf(steps, np.full(24, charge), measured_period)
     assert measured_period == pytest.approx(period, rel=1e-9)
+    assert np.max(residuals) < 1e-18
     assert x == pytest.approx(true_phases, abs=1e-9)
     assert values == pytest.approx(truth, rel=1e-6, abs=1e6)
 
@@ -99,7 +100,7 @@ def test_isf_holds_through_a_slow_frequency_drift():
 
     kicks = (6.3 + 3 * np.arange(20) + np.arange(20) / 20) * period
     edges, families, truth, true_phases = synthetic_ring(gamma, kicks, 3e-15, period, drift=2e-5)
-    x, steps, measured = noise.kick_response(edges, families, kicks, 2 * period, 1.5 * period)
+    x, steps, measured, _ = noise.kick_response(edges, families, kicks, 2 * period, 1.5 * period)
     values = noise.isf(steps, np.full(20, 3e-15), measured)
     assert np.max(np.abs((x - true_phases + 0.5) % 1 - 0.5)) < 2e-3
     assert np.max(np.abs(values - truth)) < 0.02 * np.max(np.abs(truth))
