@@ -49,11 +49,11 @@ END_BOUNDS = {0: (550e6, 1.6e9), 15: (200e6, 600e6)}
 # kick run: kicks alternate between the first stage's outputs and walk once round the cycle
 KICKS = 20
 SLOT = 3
-WARM = 8
+WARM = 14
 SETTLE = 1.5
 CHARGE = 2e-15
 KICK_WIDTH = 1 / 50
-STEPS = 70
+STEPS = 64
 BIAS_POINTS = 16
 
 # divider and PFD delay of the plan, not simulated here
