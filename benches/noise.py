@@ -49,7 +49,7 @@ END_BOUNDS = {0: (550e6, 1.6e9), 15: (200e6, 600e6)}
 # kick run: kicks alternate between the first stage's outputs and walk once round the cycle
 KICKS = 20
 SLOT = 3
-WARM = 14
+WARM = 20
 SETTLE = 1.5
 CHARGE = 2e-15
 KICK_WIDTH = 1 / 50
@@ -228,7 +228,8 @@ def kick_analyse(waves, period, kicks, nodes):
             families.append(np.full(found.size, 2 * (k - 1) + direction))
     edges, families = np.concatenate(edges), np.concatenate(families)
     phases, steps, measured, residuals = noise.kick_response(edges, families, kicks, (WARM - SLOT) * period,
-                                                  SETTLE * period, span=SLOT * period)
+                                                  SETTLE * period, span=SLOT * period,
+                                                  guard=KICK_WIDTH * period)
     gammas = noise.isf(steps, np.full(KICKS, CHARGE), measured)
     unsettled = np.flatnonzero(residuals > 0.1 * np.median(np.abs(steps)))
     if unsettled.size:

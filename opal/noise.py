@@ -92,13 +92,15 @@ def _fit_window(times, counts, families, after, kick=None):
     return solution[0], offsets, solution[len(names) + 1], residual
 
 
-def kick_response(edges, families, kicks, start, settle, span=None, reference=0, least=6):
+def kick_response(edges, families, kicks, start, settle, span=None, guard=0.0, reference=0, least=6):
     """Phase (cycles), edge shift (s) and fit residual (s) of every kick, and the period.
 
     The phase is read on the reference family. edges are crossing times, families the crossing each
     belongs to (one family a node and a direction), kicks the kick times. Edges closer than settle after a kick are left out, so the
     amplitude disturbance has died away, and so are edges further than span from the kick, which
-    keeps a slow frequency drift out of the step. span defaults to the median kick spacing.
+    keeps a slow frequency drift out of the step. span defaults to the median kick spacing. Edges
+    within guard before a kick are left out of both windows that end there, since the kick's own
+    rise reaches them.
     """
     edges = _array("edges", edges)
     families = np.asarray(families)
@@ -125,8 +127,8 @@ def kick_response(edges, families, kicks, start, settle, span=None, reference=0,
     bounds = np.concatenate(([start], kicks, [np.inf]))
     phases, steps, periods, residuals = [], [], [], []
     for k, kick in enumerate(kicks):
-        before = (edges > max(bounds[k] + (settle if k else 0), kick - span)) & (edges < kick)
-        after = (edges > kick + settle) & (edges < min(bounds[k + 2], kick + settle + span))
+        before = (edges > max(bounds[k] + (settle if k else 0), kick - span)) & (edges < kick - guard)
+        after = (edges > kick + settle) & (edges < min(bounds[k + 2] - guard, kick + settle + span))
         if np.count_nonzero(before) < least or np.count_nonzero(after) < least:
             raise NoiseError("kick %d at %.4g s has %d settled edges before and %d after, %d needed"
                              % (k, kick, np.count_nonzero(before), np.count_nonzero(after), least))
