@@ -55,3 +55,12 @@ SAMPLES ?= 20
 .PHONY: bank
 bank: cells
 	signoff sim signoff/pll.toml $@ --corner $(CORNER) --samples $(SAMPLES)
+
+.PHONY: noise phase_noise
+
+noise: cells
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# phase noise by source from the last noise run at CORNER
+phase_noise:
+	python3 doc/phase_noise.py build/signoff/pll.sim.noise/spec/noise/$(CORNER)/noise.json --corner $(CORNER)
