@@ -38,3 +38,17 @@ loop bringup direct tuning pfdcp divider clk_buf: cells
 plots:
 	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt
+
+# planted bug on a copy: with the pump disabled the loop bench must miss its phase rows at tt
+PUMP_FAULT := build/pump_fault
+
+.PHONY: pump_fault
+
+pump_fault:
+	rm -rf $(PUMP_FAULT) && mkdir -p $(PUMP_FAULT)
+	git ls-files -z | xargs -0 cp --parents -t $(PUMP_FAULT)
+	patch -d $(PUMP_FAULT) -p1 < tests/faults/pump_disabled.patch
+	$(MAKE) -C $(PUMP_FAULT) cells
+	-cd $(PUMP_FAULT) && signoff sim signoff/pll.toml loop --corner tt > loop.out 2>&1
+	cat $(PUMP_FAULT)/loop.out
+	python3 tests/faults/missed_rows.py $(PUMP_FAULT)/loop.out lock_phase_end lock_phase_slope

@@ -3,6 +3,8 @@
 import concurrent.futures
 import os
 import sys
+import time
+import tomllib
 
 import numpy as np
 
@@ -20,7 +22,10 @@ START_ERROR = 1.5e-9
 OFFSET = 300e-12
 PRESET_CYCLES = 4
 SETTLE_CYCLES = 200
-TRANSISTOR_CYCLES = 16
+FOLLOW_CYCLES = 1.5
+TRANSISTOR_CYCLES = 10
+TAIL = 5
+SEARCH_STOP = 20e-9
 JOBS = int(os.environ.get("OPAL_JOBS", "2"))
 
 
@@ -33,8 +38,11 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def deck(title, levels, body, analysis, vectors, options="reltol=1e-4"):
-    """A plain ngspice deck: models and cells, the levels above them, the circuit, and a control block."""
+def deck(title, levels, body, analysis, vectors, options="reltol=1e-4", session=False):
+    """A plain ngspice deck: models and cells, the levels above them, the circuit, and a control block.
+
+    Only the vectors read are saved. A session deck leaves ngspice waiting for commands after the analysis.
+    """
     texts = [open(NETLIST).read()] + [open(SPICE[name]).read() for name in levels]
     defined = set()
     for text in texts:
@@ -43,19 +51,25 @@ def deck(title, levels, body, analysis, vectors, options="reltol=1e-4"):
     lines = ["* " + title, ".include " + HEADER, ".include " + NETLIST]
     lines += [".include " + SPICE[name] for name in levels]
     lines += [extra, body, ".options method=trap klu " + options,
-              ".control", "set num_threads=1", analysis,
-              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-              "wrdata wave.txt " + " ".join(vectors), "quit", ".endc", ".end", ""]
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "save " + " ".join(vectors), analysis]
+    if not session:
+        lines += ["wrdata wave.txt " + " ".join(vectors), "quit"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def folder_of(name):
+    folder = os.path.join(FOLDER, name)
+    os.makedirs(folder, exist_ok=True)
+    return folder
 
 
 def run_all(jobs):
     """Run (name, deck) pairs, each in its own folder, and return their waveforms by name."""
     def one(job):
         name, text = job
-        folder = os.path.join(FOLDER, name)
-        os.makedirs(folder, exist_ok=True)
-        return name, ngspice.run(text, folder, name)
+        return name, ngspice.run(text, folder_of(name), name)
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         return dict(pool.map(one, jobs))
 
@@ -70,7 +84,7 @@ def supplies(band, p):
 
 
 # ring, divider and output path at a fixed control voltage
-def oscillator_deck(band, vctrl, stop):
+def oscillator_deck(band, vctrl, stop, session=False):
     body = supplies(band, P) + [
         "vcontrol vctrl 0 %g" % vctrl,
         "vpd pd 0 0",
@@ -92,8 +106,10 @@ def oscillator_deck(band, vctrl, stop):
     ] + ring_kick("xring")
     analysis = "tran 10p %g 0 20p" % stop
     return deck("oscillator at band %d, vctrl %.3f V" % (band, vctrl),
-                ["ring", "divider"], "\n".join(body), analysis,
-                ["v(clk)", "v(fb)", "v(ring_supply)", "i(vsense)"])
+                ["ring", "divider"], "\n".join(body), analysis, OSCILLATOR_VECTORS, session=session)
+
+
+OSCILLATOR_VECTORS = ["v(clk)", "v(fb)", "v(ring_supply)", "i(vsense)"]
 
 
 def ring_kick(instance):
@@ -101,11 +117,11 @@ def ring_kick(instance):
     return [".ic v(%s.p1)=%g v(%s.n1)=0" % (instance, VDD / 2, instance)]
 
 
-def oscillator_figures(wave, start):
+def oscillator_figures(wave, start, least=5):
     t = wave["time"]
     clk = measure.crossings(t, wave["v(clk)"], VDD / 2)
     clk = clk[clk >= start]
-    if clk.size < 5:
+    if clk.size < least:
         raise measure.MeasureError("ring did not run: %d edges" % clk.size)
     span = (clk[0], clk[-1])
     window = (t >= span[0]) & (t <= span[1])
@@ -116,15 +132,28 @@ def oscillator_figures(wave, start):
 
 
 def band_search(vmid):
-    """Successive approximation over the band code, as the logic does it at the preset."""
+    """Successive approximation over the band code, as the logic does it at the preset.
+
+    One ngspice process runs every trial, the band inputs altered between them, so the netlist is
+    read once. The ring settles within a few cycles, so 14 ns after a 6 ns start hold at least two
+    periods of the slowest band.
+    """
     band, trials = 0, []
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        wave = run_all([("search_b%02d" % trial, oscillator_deck(trial, vmid, 30e-9))])["search_b%02d" % trial]
-        _, frequency, _, _ = oscillator_figures(wave, 12e-9)
-        trials.append((trial, frequency))
-        if frequency > N * FREF:
-            band = trial
+    session = ngspice.Session(oscillator_deck(8, vmid, SEARCH_STOP, session=True), folder_of("search"), "search")
+    try:
+        for bit in (3, 2, 1, 0):
+            trial = band | (1 << bit)
+            if trial != 8:
+                for k, value in zip((3, 2, 1, 0), bits(trial, 4)):
+                    session.command("alter vband%d = %g" % (k, value * VDD))
+                session.command("tran 10p %g 0 20p" % SEARCH_STOP)
+            wave = session.wave(OSCILLATOR_VECTORS, "b%02d.txt" % trial)
+            _, frequency, _, _ = oscillator_figures(wave, 6e-9, least=3)
+            trials.append((trial, frequency))
+            if frequency > N * FREF:
+                band = trial
+    finally:
+        session.close()
     return band, trials
 
 
@@ -151,14 +180,15 @@ def fit_oscillator(band):
         raise measure.MeasureError("no feedback edge in the fit runs")
     return {"rows": rows, "current": current, "frequency": frequency, "control": control,
             "residual_ua": current_residual * 1e6, "residual_mhz": frequency_residual / 1e6,
-            "tdiv": float(np.median(delays)), "vlow": rows[0, 1], "vhigh": rows[-1, 1]}
+            "tdiv": float(np.median(delays)), "vlow": rows[0, 1], "vhigh": rows[-1, 1],
+            "lock": measure.rising_root(control, N * FREF, points[0], points[-1])}
 
 
 def lock_control(band, vguess, step=5e-3):
     """Control voltage at which the transistor ring runs at N times the reference.
 
-    The settling run finds the lock voltage through the fitted ring; two short transistor runs either
-    side of it remove the fit's residual, so that the transistor cycles start at the ring's own lock.
+    Two short transistor runs either side of the fit's lock voltage remove the fit's residual, so
+    that the transistor cycles start at the ring's own lock.
     """
     points = [vguess - step, vguess + step]
     jobs = [("lock_v%d" % k, oscillator_deck(band, v, 40e-9)) for k, v in enumerate(points)]
@@ -171,14 +201,20 @@ def lock_control(band, vguess, step=5e-3):
 
 
 def reference_source(first_edge, switch=None):
-    """Reference through 50 ohm with 1 ns edges; before switch it follows the feedback."""
+    """Reference through 50 ohm with 1 ns edges; before switch it follows the feedback.
+
+    The follower is slew-limited to the same 1 ns edge, because the input buffer's delay depends on
+    the edge rate and the delay measured on the follower places the reference.
+    """
     delay = first_edge - 0.5e-9
     lines = ["vpulse refpulse 0 pulse(0 %g %g 1n 1n %g %g)" % (VDD, delay, TREF / 2 - 1e-9, TREF)]
     if switch is None:
         lines.append("rref refpulse ref_in 50")
     else:
         lines += ["vswitch follow 0 pwl(0 1 %g 1 %g 0)" % (switch, switch + 10e-12),
-                  "bref refsrc 0 v = v(follow)*v(fbcopy) + (1 - v(follow))*v(refpulse)",
+                  "bslew 0 fbslow i = %g * tanh((v(fbcopy) - v(fbslow)) / 0.01)" % (VDD * 1e-3),
+                  "cslew fbslow 0 1p",
+                  "bref refsrc 0 v = v(follow)*v(fbslow) + (1 - v(follow))*v(refpulse)",
                   "rref refsrc ref_in 50"]
     return lines
 
@@ -223,7 +259,11 @@ def align(make, name, ref_vector, fb_vector, rounds=1):
 
 
 def settling_run(band, fit, tag=""):
-    """Preset for four reference cycles, release with the feedback 1.5 ns late, run until settled."""
+    """Preset for four reference cycles, release with the feedback 1.5 ns late, run until settled.
+
+    The result holds the waveform with the release time, the preset ring frequency and the start
+    error, which is what a comparison with the loop model starts from.
+    """
     first = align(lambda first, name: settle_deck(band, fit, first, first + PRESET_CYCLES * TREF + 25e-9),
                   "settle_probe" + tag, "v(xfront.ref)", "v(fb)", rounds=1)
     stop = first + (PRESET_CYCLES + SETTLE_CYCLES) * TREF + 2e-9
@@ -240,13 +280,9 @@ def settling_run(band, fit, tag=""):
         raise measure.MeasureError("no feedback edge near the first reference edge after release")
     preset_error = abs(np.interp(release, t, wave["v(vctrl)"]) - np.interp(release, t, wave["v(vmid)"]))
     tail = t > t[-1] - 10 * TREF
-    # the reference reaches the phase detector through 50 ohm and the input buffer of pll_front
-    cycles = np.round((ref - first) / TREF)
-    ref_delay = float(np.median(ref - first - cycles * TREF))
-    if not 0 < ref_delay < 1e-9:
-        raise measure.MeasureError("reference input delay of %.0f ps" % (ref_delay * 1e12))
     return {
-        "ref_delay": ref_delay,
+        "release": release,
+        "ref_edges": after,
         "start_error": errors[0],
         "errors": errors,
         "locked": measure.locked_cycles(np.nan_to_num(errors, nan=1.0), LOCK_WINDOW),
@@ -258,7 +294,11 @@ def settling_run(band, fit, tag=""):
     }
 
 
-def core_deck(band, vctrl, first_edge, switch, stop, release=None):
+CORE_VECTORS = ["v(xcore.xfront.ref)", "v(xcore.fb)", "v(xcore.clk)", "v(xcore.vctrl)", "i(vsupply)",
+                "v(refsrc)"]
+
+
+def core_deck(band, vctrl, first_edge, switch, stop, release=None, pause=None):
     if release is None:
         preset = ["vpreset preset 0 0", ".ic v(xcore.vctrl)=%g" % vctrl]
     else:
@@ -275,10 +315,11 @@ def core_deck(band, vctrl, first_edge, switch, stop, release=None):
         "cfeedback fb_out 0 5f",
     ] + ring_kick("xcore.xring")
     analysis = "tran 10p %g 0 25p" % stop
+    if pause is not None:
+        analysis = "stop when time > %g\n" % pause + analysis
+    vectors = CORE_VECTORS if switch is not None else CORE_VECTORS[:-1]
     return deck("transistor loop, band %d" % band, ["ring", "divider", "pll_front", "pll_core"],
-                "\n".join(body), analysis,
-                ["v(xcore.xfront.ref)", "v(xcore.fb)", "v(xcore.clk)", "v(xcore.vctrl)", "i(vsupply)"],
-                options="reltol=1e-3")
+                "\n".join(body), analysis, vectors, options="reltol=1e-3", session=pause is not None)
 
 
 def check_start(wave, name, limit=50e-3):
@@ -289,21 +330,41 @@ def check_start(wave, name, limit=50e-3):
         raise measure.MeasureError("%s: %s" % (name, error)) from None
 
 
-def transistor_cycles(band, vlock, ref_delay):
-    """Sixteen reference cycles on transistors alone, started in lock with the feedback 300 ps late.
+def reference_delay(wave, start, stop):
+    """Median time from the 50 % point of the source edge to the phase detector's reference edge."""
+    t = wave["time"]
+    source = measure.crossings(t, wave["v(refsrc)"], VDD / 2)
+    source = source[(source > start) & (source < stop)]
+    arrived = measure.crossings(t, wave["v(xcore.xfront.ref)"], VDD / 2)
+    arrived = arrived[arrived > source[0]] if source.size else arrived[:0]
+    arrived = arrived[arrived < stop]
+    if source.size == 0 or arrived.size == 0:
+        raise measure.MeasureError("no reference edge between %.1f and %.1f ns" % (start * 1e9, stop * 1e9))
+    delay = float(np.median(measure.delays_after(source, arrived)))
+    if not 0 < delay < 1e-9:
+        raise measure.MeasureError("reference input delay of %.0f ps" % (delay * 1e12))
+    return delay
 
-    Until the switch the reference follows the feedback, so the pump stays quiet while the ring and
-    divider start; the alignment run finds the feedback edges, and the reference then leads the next
-    one by the offset at the phase detector, its source edge earlier by the input delay measured in
-    the settling run.
-    """
-    switch = 2.5 * TREF
-    probe = run_all([("core_align", core_deck(band, vlock, 1e-6, switch, switch + 1e-9))])["core_align"]
-    check_start(probe, "core_align")
+
+def phase_limits():
+    """The limits of the phase rows, which also decide which cycles the spur is taken from."""
+    with open(os.path.join(ROOT, "signoff", "pll.toml"), "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    try:
+        return rows["lock_phase_end"]["max"], rows["lock_phase_slope"]["max"] * 1e-12
+    except KeyError as error:
+        raise measure.MeasureError("row %s missing from signoff/pll.toml" % error) from None
+
+
+def place_reference(probe, switch):
+    """Source edge time that puts the reference the offset ahead of the next feedback edge."""
     t = probe["time"]
+    ref_delay = reference_delay(probe, 0, switch)
     fb = measure.crossings(t, probe["v(xcore.fb)"], VDD / 2)
     clk = measure.crossings(t, probe["v(xcore.clk)"], VDD / 2)
     clk = clk[clk > switch - TREF]
+    if fb.size == 0 or clk.size < 5:
+        raise measure.MeasureError("ring or divider not running at the switch")
     frequency = (clk.size - 1) / (clk[-1] - clk[0])
     next_fb = fb[-1] + N / frequency
     while next_fb < switch + 2e-9:
@@ -312,9 +373,36 @@ def transistor_cycles(band, vlock, ref_delay):
     first = next_fb - OFFSET - ref_delay
     while first - TREF > switch:
         first -= TREF
-    stop = first + TRANSISTOR_CYCLES * TREF + 2e-9
-    wave = run_all([("core", core_deck(band, vlock, first, switch, stop))])["core"]
-    check_start(wave, "core")
+    return first, frequency, ref_delay
+
+
+def transistor_cycles(band, vlock):
+    """Ten reference cycles on transistors alone, started in lock with the feedback 300 ps late.
+
+    Until the switch the reference follows the feedback, so the pump stays quiet while the ring and
+    divider start. The run pauses just after the switch; the feedback edges so far and the reference
+    input delay measured on the follower place the reference source, which is then altered so that
+    it leads the next feedback edge by the offset at the phase detector, and the run resumes.
+    """
+    switch = FOLLOW_CYCLES * TREF
+    stop = switch + (TRANSISTOR_CYCLES + 1) * TREF + 4e-9
+    session = ngspice.Session(core_deck(band, vlock, 1e-6, switch, stop, pause=switch + 1e-9),
+                              folder_of("core"), "core")
+    try:
+        probe = session.wave(CORE_VECTORS, "align.txt")
+        check_start(probe, "core")
+        first, frequency, ref_delay = place_reference(probe, switch)
+        end = first + TRANSISTOR_CYCLES * TREF + 2e-9
+        session.command("alter @vpulse[pulse] = [ 0 %g %g 1e-09 1e-09 %g %g ]"
+                        % (VDD, first - 0.5e-9, TREF / 2 - 1e-9, TREF))
+        session.command("delete all")
+        session.command("stop when time > %g" % end)
+        session.command("resume")
+        wave = session.wave(CORE_VECTORS)
+    finally:
+        session.close()
+    if wave["time"][-1] < end:
+        raise measure.MeasureError("transistor cycles ended at %.1f ns" % (wave["time"][-1] * 1e9))
 
     t = wave["time"]
     ref = measure.crossings(t, wave["v(xcore.xfront.ref)"], VDD / 2)
@@ -329,29 +417,70 @@ def transistor_cycles(band, vlock, ref_delay):
     dv = np.interp(ref[4], t, vctrl) - np.interp(ref[0], t, vctrl)
     control_sign = measure.correction_sign_from_control(errors[0], dv, floor=1e-5)
     phase_sign = measure.correction_sign(errors[np.isfinite(errors)])
-    half = ref[len(ref) // 2]
-    steady = clk[clk > half]
-    spur = measure.spur_dbc(steady, FREF, N * FREF)
-    power = measure.average_power(t, wave["i(vsupply)"], VDD, half, ref[-1])
-    return {"start_frequency": frequency, "errors": errors,
-            "count_error": count_error, "control_sign": control_sign, "phase_sign": phase_sign,
-            "sign": control_sign,
-            "spur": spur, "power": power}
+    result = {"start_frequency": frequency, "ref_delay": ref_delay, "errors": errors,
+              "pulse_delay": reference_delay(wave, switch + 1e-9, t[-1]),
+              "count_error": count_error, "control_sign": control_sign, "phase_sign": phase_sign,
+              "power": measure.average_power(t, wave["i(vsupply)"], VDD, ref[len(ref) // 2], ref[-1])}
+
+    # the spur comes only from the judged tail, and only when it meets both phase rows
+    try:
+        result["remaining"] = measure.remaining_fraction(errors, TAIL)
+        result["slope"] = abs(measure.phase_trend(errors, TAIL)[1])
+    except measure.MeasureError as error:
+        result["phase_note"] = str(error)
+        return result
+    most_remaining, steepest = phase_limits()
+    if result["remaining"] <= most_remaining and result["slope"] <= steepest:
+        # one output period of slack at each end keeps every whole reference period of the tail
+        slack = 1.2 / (N * FREF)
+        tail = clk[(clk >= ref[-TAIL] - slack) & (clk <= ref[-1] + slack)]
+        result["spur"] = measure.spur_dbc(tail, FREF, N * FREF)
+    return result
+
+
+def transistor_chain(band, fit):
+    """Lock control, then the transistor cycles, with wall time by stage."""
+    started = time.monotonic()
+    lock = lock_control(band, fit["lock"])
+    middle = time.monotonic()
+    cycles = transistor_cycles(band, lock[0])
+    WALL["lock"] = middle - started
+    WALL["core"] = time.monotonic() - middle
+    return lock, cycles
+
+
+def timed(name, function, *args):
+    started = time.monotonic()
+    result = function(*args)
+    WALL[name] = time.monotonic() - started
+    return result
+
+
+WALL = {}
+STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "lock": ("lock_",), "core": ("core",)}
 
 
 def main():
+    started = time.monotonic()
     vmid = 0.85
-    band, trials = band_search(vmid)
+    band, trials = timed("search", band_search, vmid)
     for trial, frequency in trials:
         print("search_b%02d_mhz = %.2f" % (trial, frequency / 1e6))
     print("band = %d" % band)
-    fit = fit_oscillator(band)
+    fit = timed("fit", fit_oscillator, band)
     for vctrl, supply, current, frequency, delay in fit["rows"]:
         print("fit_v%03d_mhz = %.2f" % (round(vctrl * 100), frequency / 1e6))
     print("fit_residual_mhz = %.3f" % fit["residual_mhz"])
     print("divider_delay_ps = %.1f" % (fit["tdiv"] * 1e12))
+    print("fit_lock_v = %.4f" % fit["lock"])
 
-    settle = settling_run(band, fit)
+    # the settling run and the transistor chain share nothing after the fit
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(timed, "settle", settling_run, band, fit)
+        chain = pool.submit(transistor_chain, band, fit)
+        settle = settling.result()
+        (vstart, frequencies, slope), cycles = chain.result()
+
     print("# settling run: transistor pfd, pump, amplifier, filter, v2i and bias; ring and divider fitted")
     print("preset_ring_mhz = %.2f" % (settle["preset_frequency"] / 1e6))
     print("preset_error_mv = %.2f" % (settle["preset_error"] * 1e3))
@@ -359,24 +488,41 @@ def main():
     print("locked_cycles = %d" % settle["locked"])
     print("final_error_ps = %.1f" % (settle["final_error"] * 1e12))
     print("vlock_v = %.4f" % settle["vlock"])
-    print("reference_delay_ps = %.1f" % (settle["ref_delay"] * 1e12))
 
-    vstart, frequencies, slope = lock_control(band, settle["vlock"])
-    print("# lock control: ring, divider and output path on transistors either side of the settled voltage")
+    print("# lock control: ring, divider and output path on transistors either side of the fit's lock voltage")
     for k, frequency in enumerate(frequencies):
         print("lock_v%d_mhz = %.3f" % (k, frequency / 1e6))
     print("ring_gain_mhz_per_v = %.1f" % (slope / 1e6))
     print("start_control_v = %.4f" % vstart)
 
-    cycles = transistor_cycles(band, vstart, settle["ref_delay"])
-    print("# transistor cycles: every block on transistors, 16 reference cycles from lock")
+    print("# transistor cycles: every block on transistors, %d reference cycles from lock" % TRANSISTOR_CYCLES)
+    print("reference_delay_ps = %.1f" % (cycles["ref_delay"] * 1e12))
+    print("reference_delay_pulse_ps = %.1f" % (cycles["pulse_delay"] * 1e12))
     print("start_ring_mhz = %.3f" % (cycles["start_frequency"] / 1e6))
     print("offset_ps = %.1f" % (cycles["errors"][0] * 1e12))
     print("count_error = %d" % cycles["count_error"])
-    print("correction_sign = %d" % cycles["sign"])
+    print("correction_sign = %d" % cycles["control_sign"])
     print("phase_trend_sign = %d" % cycles["phase_sign"])
-    print("spur_dbc = %.1f" % cycles["spur"])
+    if "phase_note" in cycles:
+        print("# no phase figures: %s" % cycles["phase_note"])
+    else:
+        print("phase_end_ratio = %.3f" % cycles["remaining"])
+        print("phase_slope_ps = %.1f" % (cycles["slope"] * 1e12))
+    print("end_error_ps = %.1f" % (cycles["errors"][-1] * 1e12))
+    if "spur" in cycles:
+        print("spur_dbc = %.1f" % cycles["spur"])
+    else:
+        print("# no spur: the last cycles are not locked by phase")
     print("power_mw = %.3f" % (cycles["power"] * 1e3))
+
+    # time by stage, judged by no row
+    WALL["total"] = time.monotonic() - started
+    for stage, prefixes in STAGES.items():
+        cpu = sum(seconds for name, seconds in ngspice.CPU_SECONDS.items() if name.startswith(prefixes))
+        print("stage_%s_wall_s = %.0f" % (stage, WALL[stage]))
+        print("stage_%s_cpu_s = %.0f" % (stage, cpu))
+    print("stage_total_wall_s = %.0f" % WALL["total"])
+    print("stage_total_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
 
 
 if __name__ == "__main__":

@@ -434,3 +434,38 @@ def start_current(t, i, limit):
         raise MeasureError(f"{current * 1e3:.1f} mA at t = {t[0]:g} s, above {limit * 1e3:.1f} mA: "
                            "a false operating point")
     return current
+
+
+def phase_trend(errors, tail):
+    """Value at the last point and slope per cycle of the least-squares line through the last tail errors."""
+    errors = _series("errors", errors)
+    if not float(tail).is_integer() or tail < 2:
+        raise MeasureError(f"tail must be an integer of at least 2, not {tail}")
+    tail = int(tail)
+    if errors.size < tail:
+        raise MeasureError(f"{errors.size} errors, at least {tail} needed")
+    index = np.arange(tail, dtype=float)
+    slope, intercept = np.polyfit(index, errors[-tail:], 1)
+    return float(intercept + slope * (tail - 1)), float(slope)
+
+
+def remaining_fraction(errors, tail):
+    """|end of the trend line through the last tail errors| over |first error|."""
+    errors = _series("errors", errors)
+    if errors[0] == 0:
+        raise MeasureError("the first error is zero, so no fraction of it can remain")
+    end, _ = phase_trend(errors, tail)
+    return abs(end) / abs(errors[0])
+
+
+def rising_root(poly, target, low, high):
+    """The one x in [low, high] where the rising polynomial poly reaches target."""
+    if not (np.isfinite(target) and np.isfinite(low) and np.isfinite(high) and low < high):
+        raise MeasureError(f"target {target} and window {low}..{high} must be finite and ordered")
+    poly = np.poly1d(poly)
+    roots = (poly - target).roots
+    real = roots[np.abs(roots.imag) < 1e-9 * (1 + np.abs(roots.real))].real
+    inside = [x for x in real if low <= x <= high and poly.deriv()(x) > 0]
+    if len(inside) != 1:
+        raise MeasureError(f"{len(inside)} rising crossings of {target:g} in {low}..{high}")
+    return float(inside[0])
