@@ -177,14 +177,29 @@ def fit_oscillator(band):
     current, current_residual = measure.polyfit(rows[:, 1], rows[:, 2], 2)
     frequency, frequency_residual = measure.polyfit(rows[:, 1], rows[:, 3], 2)
     control, _ = measure.polyfit(rows[:, 0], rows[:, 3], 2)
-    lock = measure.rising_root(control, N * FREF, points[0], points[-1])
     delays = rows[:, 4][np.isfinite(rows[:, 4])]
     if delays.size == 0:
         raise measure.MeasureError("no feedback edge in the fit runs")
     return {"rows": rows, "current": current, "frequency": frequency, "control": control,
             "residual_ua": current_residual * 1e6, "residual_mhz": frequency_residual / 1e6,
             "tdiv": float(np.median(delays)), "vlow": rows[0, 1], "vhigh": rows[-1, 1],
-            "lock": lock, "gain": float(control.deriv()(lock))}
+            "lock": measure.rising_root(control, N * FREF, points[0], points[-1])}
+
+
+def lock_control(band, vguess, step=5e-3):
+    """Control voltage at which the transistor ring runs at N times the reference.
+
+    Two short transistor runs either side of the fit's lock voltage remove the fit's residual, so
+    that the transistor cycles start at the ring's own lock.
+    """
+    points = [vguess - step, vguess + step]
+    jobs = [("lock_v%d" % k, oscillator_deck(band, v, 40e-9)) for k, v in enumerate(points)]
+    waves = run_all(jobs)
+    frequencies = [oscillator_figures(waves[name], 15e-9)[1] for name, _ in jobs]
+    if frequencies[1] <= frequencies[0]:
+        raise measure.MeasureError("frequency does not rise with the control voltage near %.3f V" % vguess)
+    slope = (frequencies[1] - frequencies[0]) / (points[1] - points[0])
+    return points[0] + (N * FREF - frequencies[0]) / slope, frequencies, slope
 
 
 def reference_source(first_edge, switch=None):
@@ -425,6 +440,17 @@ def transistor_cycles(band, vlock):
     return result
 
 
+def transistor_chain(band, fit):
+    """Lock control, then the transistor cycles, with wall time by stage."""
+    started = time.monotonic()
+    lock = lock_control(band, fit["lock"])
+    middle = time.monotonic()
+    cycles = transistor_cycles(band, lock[0])
+    WALL["lock"] = middle - started
+    WALL["core"] = time.monotonic() - middle
+    return lock, cycles
+
+
 def timed(name, function, *args):
     started = time.monotonic()
     result = function(*args)
@@ -433,7 +459,7 @@ def timed(name, function, *args):
 
 
 WALL = {}
-STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "core": ("core",)}
+STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "lock": ("lock_",), "core": ("core",)}
 
 
 def main():
@@ -448,15 +474,14 @@ def main():
         print("fit_v%03d_mhz = %.2f" % (round(vctrl * 100), frequency / 1e6))
     print("fit_residual_mhz = %.3f" % fit["residual_mhz"])
     print("divider_delay_ps = %.1f" % (fit["tdiv"] * 1e12))
-    print("ring_gain_mhz_per_v = %.1f" % (fit["gain"] / 1e6))
-    print("start_control_v = %.4f" % fit["lock"])
+    print("fit_lock_v = %.4f" % fit["lock"])
 
-    # the settling run and the transistor cycles share nothing after the fit
+    # the settling run and the transistor chain share nothing after the fit
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(timed, "settle", settling_run, band, fit)
-        transistors = pool.submit(timed, "core", transistor_cycles, band, fit["lock"])
+        chain = pool.submit(transistor_chain, band, fit)
         settle = settling.result()
-        cycles = transistors.result()
+        (vstart, frequencies, slope), cycles = chain.result()
 
     print("# settling run: transistor pfd, pump, amplifier, filter, v2i and bias; ring and divider fitted")
     print("preset_ring_mhz = %.2f" % (settle["preset_frequency"] / 1e6))
@@ -465,6 +490,12 @@ def main():
     print("locked_cycles = %d" % settle["locked"])
     print("final_error_ps = %.1f" % (settle["final_error"] * 1e12))
     print("vlock_v = %.4f" % settle["vlock"])
+
+    print("# lock control: ring, divider and output path on transistors either side of the fit's lock voltage")
+    for k, frequency in enumerate(frequencies):
+        print("lock_v%d_mhz = %.3f" % (k, frequency / 1e6))
+    print("ring_gain_mhz_per_v = %.1f" % (slope / 1e6))
+    print("start_control_v = %.4f" % vstart)
 
     print("# transistor cycles: every block on transistors, %d reference cycles from lock" % TRANSISTOR_CYCLES)
     print("reference_delay_ps = %.1f" % (cycles["ref_delay"] * 1e12))
