@@ -64,3 +64,17 @@ noise: cells
 # phase noise by source from the last noise run at CORNER
 phase_noise:
 	python3 doc/phase_noise.py build/signoff/pll.sim.noise/spec/noise/$(CORNER)/noise.json --corner $(CORNER)
+
+# planted bug on a copy: with the pump disabled the loop bench must miss its phase rows at tt
+PUMP_FAULT := build/pump_fault
+
+.PHONY: pump_fault
+
+pump_fault:
+	rm -rf $(PUMP_FAULT) && mkdir -p $(PUMP_FAULT)
+	git ls-files -z | xargs -0 cp --parents -t $(PUMP_FAULT)
+	patch -d $(PUMP_FAULT) -p1 < tests/faults/pump_disabled.patch
+	$(MAKE) -C $(PUMP_FAULT) cells
+	-cd $(PUMP_FAULT) && signoff sim signoff/pll.toml loop --corner tt > loop.out 2>&1
+	cat $(PUMP_FAULT)/loop.out
+	python3 tests/faults/missed_rows.py $(PUMP_FAULT)/loop.out lock_phase_end lock_phase_slope
