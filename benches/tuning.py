@@ -1,3 +1,4 @@
+import concurrent.futures
 import csv
 import os
 import sys
@@ -33,6 +34,7 @@ FIRST_LENGTH = 1.1e-9
 DRIFT_BAND = 0
 DRIFT_VCTRL = 0.85
 DRIFT_STOP = 400e-9
+DRIFT_STEP = 15e-12
 DRIFT_EARLY = (100e-9, 140e-9)
 DRIFT_LATE = (360e-9, 400e-9)
 
@@ -82,8 +84,6 @@ def control():
             else:
                 lines += ["let ratio = measured / $period_120",
                           "set ratio_%03d = $&ratio" % round(vctrl * 100)]
-            if (band, vctrl) == (DRIFT_BAND, DRIFT_VCTRL):
-                lines.append("set period_drift = $&measured")
             if (band, vctrl) == (DRIFT_BAND, PLATE_VCTRL):
                 lines.append("set period_plates = $&measured")
             lines.append("destroy all")
@@ -93,11 +93,6 @@ def control():
     for bit in range(4):
         lines.append("alter vband%d dc=%g" % (bit, VDD if DRIFT_BAND >> bit & 1 else 0))
     lines += [
-        "alter vctrl dc=%g" % DRIFT_VCTRL,
-        "let step = $period_drift / %d" % STEPS,
-        "tran $&step %g 0 $&step" % DRIFT_STOP,
-        "wrdata drift.txt v(clk) %s" % " ".join(PLATES),
-        "destroy all",
         "alter vctrl dc=%g" % PLATE_VCTRL,
         "let step = $period_plates / %d" % STEPS,
         "tran $&step %g 0 $&step" % PLATE_STOP,
@@ -107,24 +102,33 @@ def control():
     return "\n".join(lines)
 
 
-def deck(kit):
-    return f"""ring tuning over every band and the control window
+def deck(kit, title, control_text):
+    return f"""{title}
 .include {HEADER}
 .include {NETLIST}
 .include {kit}
 .include {ROOT}/spice/ring.spice
 .include {ROOT}/benches/tuning.cir
-* bypass skips unchanged devices, mostly the static select gates, and moves f by about 0.1 %
 .options method=trap klu
 .save v(clk) i(vsense) i(vunit) v(ring_supply) {" ".join(PLATES)}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{control()}
+{control_text}
 .endc
 .end
 """
+
+
+def drift_control():
+    # its own process beside the sweep; the fixed step gives 55 steps a cycle at the fastest corner's
+    # band 0 and more elsewhere
+    lines = ["alter vband%d dc=%g" % (bit, VDD if DRIFT_BAND >> bit & 1 else 0) for bit in range(4)]
+    lines += ["alter vctrl dc=%g" % DRIFT_VCTRL,
+              "tran %g %g 0 %g" % (DRIFT_STEP, DRIFT_STOP, DRIFT_STEP),
+              "wrdata drift.txt v(clk) %s" % " ".join(PLATES)]
+    return "\n".join(lines)
 
 
 def point(band, vctrl):
@@ -174,7 +178,11 @@ def main():
     with open(kit, "w") as handle:
         handle.write(kit_cells(instantiated(circuit), subcircuits(open(NETLIST).read())))
     try:
-        run(deck(kit), FOLDER, "tuning", wave="plates.txt")
+        decks = [(deck(kit, "ring tuning over every band and the control window", control()), "tuning", "plates.txt"),
+                 (deck(kit, "ring drift at a fixed control voltage", drift_control()), "drift", "drift.txt")]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            for job in [pool.submit(run, text, FOLDER, title, wave=wave) for text, title, wave in decks]:
+                job.result()
         results = {(b, v): point(b, v) for b in BANDS for v in WINDOW}
         drift = drift_run()
         plates = {"085": plate_range("drift.txt"), "120": plate_range("plates.txt")}
