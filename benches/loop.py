@@ -2,6 +2,7 @@
 """Loop bench: block measurements, the settling run and the transistor cycles at one corner."""
 import concurrent.futures
 import os
+import subprocess
 import sys
 import time
 import tomllib
@@ -11,7 +12,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from opal import measure, ngspice  # noqa: E402
+from opal import measure, model, ngspice, parameters as blocks  # noqa: E402
 
 FREF = 25e6
 TREF = 1 / FREF
@@ -451,6 +452,29 @@ def transistor_chain(band, fit):
     return lock, cycles
 
 
+def model_comparison(band, settle):
+    """The loop model's phase step from the settling run's start, on parameters measured at this corner.
+
+    A failure here is returned as its reason rather than raised, so that only the agreement row fails.
+    """
+    started = time.monotonic()
+    try:
+        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure()
+        parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""))
+        error_pct, step = model.agreement(settle, parameters, band, N, folder=folder_of("model_step"))
+    except (model.ModelError, measure.MeasureError, ngspice.SimulationError, OSError,
+            subprocess.SubprocessError) as error:
+        return {"failure": str(error)}
+    finally:
+        WALL["model"] = time.monotonic() - started
+    return {"error_pct": error_pct, "final_error": float(np.mean(step["errors"][-10:]))}
+
+
+def settle_and_compare(band, fit):
+    settle = timed("settle", settling_run, band, fit)
+    return settle, model_comparison(band, settle)
+
+
 def timed(name, function, *args):
     started = time.monotonic()
     result = function(*args)
@@ -459,7 +483,8 @@ def timed(name, function, *args):
 
 
 WALL = {}
-STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "lock": ("lock_",), "core": ("core",)}
+STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "lock": ("lock_",), "core": ("core",),
+          "model": ("ring_b", "small_signal", "pfd", "divider_n")}
 
 
 def main():
@@ -476,11 +501,12 @@ def main():
     print("divider_delay_ps = %.1f" % (fit["tdiv"] * 1e12))
     print("fit_lock_v = %.4f" % fit["lock"])
 
-    # the settling run and the transistor chain share nothing after the fit
+    # the settling run, then the model's block decks, beside the transistor chain; they share nothing
+    # after the fit, and the block decks run one at a time to keep the chain's share of the machine
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(timed, "settle", settling_run, band, fit)
+        settling = pool.submit(settle_and_compare, band, fit)
         chain = pool.submit(transistor_chain, band, fit)
-        settle = settling.result()
+        settle, comparison = settling.result()
         (vstart, frequencies, slope), cycles = chain.result()
 
     print("# settling run: transistor pfd, pump, amplifier, filter, v2i and bias; ring and divider fitted")
@@ -490,6 +516,13 @@ def main():
     print("locked_cycles = %d" % settle["locked"])
     print("final_error_ps = %.1f" % (settle["final_error"] * 1e12))
     print("vlock_v = %.4f" % settle["vlock"])
+
+    print("# loop model: the same phase step on the real-number model, parameters measured at this corner")
+    if "failure" in comparison:
+        print("loop bench: no model comparison: %s" % comparison["failure"], file=sys.stderr)
+    else:
+        print("model_final_error_ps = %.1f" % (comparison["final_error"] * 1e12))
+        print("model_error_pct = %.2f" % comparison["error_pct"])
 
     print("# lock control: ring, divider and output path on transistors either side of the fit's lock voltage")
     for k, frequency in enumerate(frequencies):

@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from opal import margin, model, parameters
+from opal.measure import MeasureError
+
+VDD = 1.8
+UNIT, MISMATCH = 2.5e-6, 0.04
+
+
+def blocks(up_delay=60e-12, down_delay=90e-12, dividers=(400e-12, 700e-12), poles=(30e6, 20e6, 40e6)):
+    vctrl = np.round(np.arange(0.45, 1.26, 0.1), 3)
+    pumps = {p: {"vctrl": vctrl, "up": np.full(vctrl.size, p * UNIT * (1 + MISMATCH / 2)),
+                 "down": np.full(vctrl.size, p * UNIT * (1 - MISMATCH / 2)), "unit": np.full(vctrl.size, UNIT)}
+             for p in parameters.P_CODES}
+    controls = list(parameters.CONTROLS)
+    curves = {b: margin.Curve(controls, [(300e6 + 40e6 * b) * (1 + 0.6 * (v - 0.5)) for v in controls])
+              for b in parameters.BANDS}
+    points = {(b, v): {"frequency": float(curves[b](v)), "current": 1e-4, "unit": 1e-5, "supply": 1.0}
+              for b in parameters.BANDS for v in controls}
+    return {"points": points, "curves": curves, "pumps": pumps, "vmid": 0.85, "poles": list(poles),
+            "filter": {"rz": 10e3, "c1": 110e-12, "c2": 9e-12},
+            "pfd": {"up_delay": up_delay, "down_delay": down_delay, "reset": 150e-12},
+            "divider_delays": dict(zip((16, 32), dividers))}
+
+
+def test_pump_unit_and_mismatch():
+    values = parameters.model_parameters(blocks())
+    unit = values["pump_unit"]["coefficients"]
+    mismatch = values["pump_mismatch"]["coefficients"]
+    assert unit[0] == pytest.approx(UNIT, rel=1e-6)
+    assert mismatch[0] == pytest.approx(MISMATCH, rel=1e-6)
+    assert np.allclose(unit[1:], 0, atol=1e-12) and np.allclose(mismatch[1:], 0, atol=1e-9)
+
+
+def test_swapped_down_and_up_flip_the_mismatch():
+    measured = blocks()
+    for sweep in measured["pumps"].values():
+        sweep["up"], sweep["down"] = sweep["down"], sweep["up"]
+    assert parameters.model_parameters(measured)["pump_mismatch"]["coefficients"][0] == pytest.approx(-MISMATCH)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_delays_and_pole_in_both_orders(order):
+    values = parameters.model_parameters(blocks(*(60e-12, 90e-12)[::order], dividers=(400e-12, 700e-12)[::order],
+                                                poles=(30e6, 20e6, 40e6)[::order]))
+    assert values["pfd_delay"] == pytest.approx(90e-12)
+    assert values["divider_delay"] == pytest.approx(700e-12)
+    assert values["vi_pole"] == pytest.approx(20e6)
+
+
+def test_bias_start_default_and_measured():
+    assert parameters.model_parameters(blocks())["bias_start"] == pytest.approx(1e-6)
+    assert parameters.model_parameters(blocks(), bias_start=0.4e-6)["bias_start"] == pytest.approx(0.4e-6)
+
+
+def test_model_reads_the_parameters():
+    values = parameters.model_parameters(blocks(), "tt")
+    text = model.parameters_text(values)
+    assert text.startswith("vmid 8.5") and text.count("\nring ") == 16
+    assert model.ring_frequency(values, 3, 0.85) == pytest.approx(420e6 * (1 + 0.6 * 0.35), rel=1e-6)
+
+
+def test_missing_block_fails():
+    measured = blocks()
+    del measured["pfd"]
+    with pytest.raises(KeyError):
+        parameters.model_parameters(measured)
+
+
+def write_pfd(path, up_delay, down_delay, reset):
+    t = np.arange(0, 12e-9, 5e-12)
+
+    def pulse(rise, fall):
+        return VDD * np.clip(0.5 + (t - rise) / 20e-12, 0, 1) * np.clip(0.5 + (fall - t) / 20e-12, 0, 1)
+
+    ref, fb = parameters.PFD_EDGE, parameters.PFD_EDGE + parameters.PFD_LATE
+    up_rise, down_rise = ref + up_delay, fb + down_delay
+    end = down_rise + reset
+    columns = [t, pulse(ref, ref + 3e-9), pulse(fb, fb + 3e-9), pulse(up_rise, end), pulse(down_rise, end)]
+    with open(path / "pfd.txt", "w") as handle:
+        handle.write("time v(ref) v(fb) v(up) v(dn)\n")
+        np.savetxt(handle, np.column_stack(columns))
+
+
+@pytest.mark.parametrize("up, down", [(80e-12, 120e-12), (120e-12, 80e-12)])
+def test_pfd_figures_known_delays(tmp_path, up, down):
+    write_pfd(tmp_path, up, down, 200e-12)
+    figures = parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path))
+    assert figures["up_delay"] == pytest.approx(up, abs=2e-12)
+    assert figures["down_delay"] == pytest.approx(down, abs=2e-12)
+    assert figures["reset"] == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_pfd_figures_missing_wave_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path))
