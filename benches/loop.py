@@ -286,6 +286,7 @@ def settling_run(band, fit, tag=""):
     return {
         "release": release,
         "ref_edges": after,
+        "fb_edges": fb,
         "start_error": errors[0],
         "errors": errors,
         "locked": measure.locked_cycles(np.nan_to_num(errors, nan=1.0), LOCK_WINDOW),
@@ -467,7 +468,7 @@ def model_comparison(band, settle):
         return {"failure": str(error)}
     finally:
         WALL["model"] = time.monotonic() - started
-    return {"error_pct": error_pct, "final_error": float(np.mean(step["errors"][-10:]))}
+    return {"error_pct": error_pct, "final_error": float(np.mean(step["sequential"][-10:]))}
 
 
 def settle_and_compare(band, fit):

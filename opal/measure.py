@@ -117,6 +117,19 @@ def phase_errors(ref_edges, fb_edges, keep_unmatched=False):
     return errors[matched]
 
 
+def sequential_errors(ref_edges, fb_edges):
+    """fb - ref for the k-th reference and k-th feedback edge, counted from the pair nearest at the first.
+
+    Unlike phase_errors the result does not wrap at half a reference period, so a phase step that
+    passes it stays whole. A cycle slip shows as a whole period that stays.
+    """
+    ref_edges = _edges("ref_edges", ref_edges, 2)
+    fb_edges = _edges("fb_edges", fb_edges, 1)
+    first = int(np.argmin(np.abs(fb_edges - ref_edges[0])))
+    count = min(ref_edges.size, fb_edges.size - first)
+    return fb_edges[first:first + count] - ref_edges[:count]
+
+
 def _ratio(ratio):
     if not float(ratio).is_integer() or ratio < 1:
         raise MeasureError(f"ratio must be a positive integer, not {ratio}")

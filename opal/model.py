@@ -319,16 +319,25 @@ def model_error_pct(model_errors, transistor_errors, cycles=None):
 def agreement(settle, parameters, band, n, folder=None):
     """The model's phase step from the settling run's own start, and model_error_pct against it.
 
-    settle is what the loop bench's settling_run returns: its phase errors after release, the
-    ring frequency measured at the preset and the start error at the first reference edge.
+    settle is what the loop bench's settling_run returns: its reference edges after release and
+    feedback edges, the ring frequency measured at the preset and the start error at the first
+    reference edge. Both responses are taken edge by edge, not wrapped at half a reference period,
+    because a ring preset well off its lock frequency carries the error past it.
     """
-    for key in ("errors", "preset_frequency", "start_error"):
+    for key in ("ref_edges", "fb_edges", "preset_frequency", "start_error"):
         if key not in settle:
             raise ModelError(f"the settling run gives no {key}")
-    cycles = np.size(settle["errors"])
-    step = phase_step(parameters, band, n, cycles=cycles, start_error=settle["start_error"],
+    try:
+        transistor = measure.sequential_errors(settle["ref_edges"], settle["fb_edges"])
+    except measure.MeasureError as error:
+        raise ModelError(f"settling run: {error}") from None
+    step = phase_step(parameters, band, n, cycles=np.size(settle["ref_edges"]), start_error=settle["start_error"],
                       preset_frequency=settle["preset_frequency"], folder=folder)
-    return model_error_pct(step["errors"], settle["errors"]), step
+    try:
+        errors = measure.sequential_errors(step["ref"], step["fb"])
+    except measure.MeasureError as error:
+        raise ModelError(f"model run: {error}") from None
+    return model_error_pct(errors, transistor), dict(step, sequential=errors)
 
 
 def logic_sources():

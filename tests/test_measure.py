@@ -472,3 +472,27 @@ def test_drift_refuses_garbled_edges(edges):
 def test_drift_refuses_bad_window(window):
     with pytest.raises(MeasureError):
         frequency_drift(chirp_edges(800e6, 7.5e3, 400e-9), window, LATE)
+
+
+def test_sequential_errors_pass_half_a_period():
+    period = 40e-9
+    ref = np.arange(10) * period + 1e-6
+    errors = np.array([1.5, -10, -18, -21, -22, -19, -12, -5, -1, 0.2]) * 1e-9
+    assert np.allclose(measure.sequential_errors(ref, ref + errors), errors)
+    assert np.allclose(measure.sequential_errors(ref, ref - errors), -errors)
+    wrapped = measure.phase_errors(ref, ref + errors, keep_unmatched=True)
+    assert not np.allclose(np.nan_to_num(wrapped), errors)
+
+
+def test_sequential_errors_start_at_the_nearest_feedback_edge():
+    period = 40e-9
+    ref = np.arange(5) * period + 1e-6
+    fb = np.concatenate([ref[:1] - 3 * period / 4, ref + 2e-9])
+    assert np.allclose(measure.sequential_errors(ref, fb), 2e-9)
+
+
+def test_sequential_errors_refuse_missing_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.sequential_errors([1e-6], [1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.sequential_errors([1e-6, 1.04e-6], [])

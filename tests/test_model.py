@@ -274,7 +274,8 @@ def test_cold_lock_refuses_odd_ratio(typed, tmp_path):
 
 
 def test_agreement_with_own_response(typed, step, tmp_path):
-    settle = {"errors": step["errors"], "preset_frequency": 800e6, "start_error": step["errors"][0]}
+    settle = {"ref_edges": step["ref"], "fb_edges": step["fb"], "preset_frequency": 800e6,
+              "start_error": step["errors"][0]}
     figure, again = model.agreement(settle, typed, 2, 32, folder=tmp_path)
     assert figure < 0.5
     assert again["frequency_scale"] == pytest.approx(step["frequency_scale"], rel=1e-9)
