@@ -5,6 +5,10 @@ class MeasureError(Exception):
     pass
 
 
+class UnsettledError(MeasureError):
+    pass
+
+
 def _series(name, values):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size == 0:
@@ -434,3 +438,60 @@ def start_current(t, i, limit):
         raise MeasureError(f"{current * 1e3:.1f} mA at t = {t[0]:g} s, above {limit * 1e3:.1f} mA: "
                            "a false operating point")
     return current
+
+
+def running_mean(t, v, window):
+    """Mean of v over the window that ends at each time point, from the first whole window on."""
+    t, v = _wave(t, v)
+    if not window > 0 or window > t[-1] - t[0]:
+        raise MeasureError(f"window {window:g} s is not positive or longer than the wave")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    ends = t[t >= t[0] + window]
+    means = (np.interp(ends, t, area) - np.interp(ends - window, t, area)) / window
+    return ends, means
+
+
+def settled_value(t, v, tail, drift):
+    """Mean of v over the last tail seconds, which must move by less than drift between its halves."""
+    t, v = _wave(t, v)
+    if not 0 < tail < t[-1] - t[0] or not drift > 0:
+        raise MeasureError(f"tail {tail:g} s must lie inside the wave and drift {drift:g} be positive")
+    stop = t[-1]
+    middle = stop - tail / 2
+
+    def mean(begin, end):
+        inside = (t > begin) & (t < end)
+        times = np.concatenate(([begin], t[inside], [end]))
+        values = np.interp(times, t, v)
+        return np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - begin)
+
+    first, second = mean(stop - tail, middle), mean(middle, stop)
+    if abs(second - first) >= drift:
+        raise UnsettledError(f"still moving at the end: {first:.6g} then {second:.6g} over the last {tail:g} s")
+    return (first + second) / 2
+
+
+def settling_time(t, v, final, tolerance, start, hold):
+    """Time from start until v enters final +- tolerance and stays there to the end.
+
+    v must have stayed inside for at least hold before the wave ends, or it is taken as unsettled.
+    """
+    t, v = _wave(t, v)
+    if not tolerance > 0 or not hold > 0 or not np.isfinite(final):
+        raise MeasureError("tolerance and hold must be positive and final finite")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:.3e} outside {t[0]:.3e}..{t[-1]:.3e}")
+    error = np.abs(v - final) - tolerance
+    error[t < start] = -1.0
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k == t.size - 1:
+        raise UnsettledError(f"outside {final:.6g} +- {tolerance:.3g} at the end of the wave")
+
+    # the last way in, interpolated on the distance from the band
+    entered = t[k] + error[k] * (t[k + 1] - t[k]) / (error[k] - error[k + 1])
+    if t[-1] - entered < hold:
+        raise UnsettledError(f"inside the band for {t[-1] - entered:.3e} s at the end, {hold:.3e} s needed")
+    return float(max(entered, start) - start)
