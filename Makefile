@@ -29,12 +29,23 @@ clean:
 
 CORNER ?= tt
 
-.PHONY: loop bringup direct tuning pfdcp divider clk_buf plots
+.PHONY: loop bringup direct tuning pfdcp divider clk_buf startup plots
 
-loop bringup direct tuning pfdcp divider clk_buf: cells
+loop bringup direct tuning pfdcp divider clk_buf startup: cells
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # datasheet plots from the last tt runs of the tuning and loop benches
 plots:
 	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt
+
+# once, outside CI: the shortest bench of each block at the specification's crossings
+CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc
+CROSSING_BENCHES ?= divider clk_buf startup pfdcp tuning
+
+.PHONY: crossings
+
+crossings: cells
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/pll.crossings.toml $$bench --corner $$corner || status=1; \
+	done; done; exit $$status

@@ -230,7 +230,8 @@ def simulate(header, netlist, folder, vdd, root=None):
 
     waves = ngspice.run(start_deck(header, netlist, kit, root, vdd), _folder(folder, "start"), "start")
     figures = analyse_start(waves, vdd)
-    state = state_at(waves, RELEASE + EDGE / 2 + BIAS_STEP)
+    # the ring run's averaging window is centred on the end of the bias step
+    state = state_at(waves, RELEASE + EDGE / 2 + BIAS_STEP - RING_LENGTH + RING_AVERAGE / 2)
 
     rings = {}
     for name, start in (("step", state), ("settled", None)):
