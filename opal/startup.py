@@ -18,7 +18,7 @@ VMID_WINDOW = 0.05
 CURRENT_TOLERANCE = 0.02
 POWER_DOWN_LIMIT = 2e-3
 
-# ring runs: 55 steps a cycle at the fastest band-8 corner, current averaged after the ring has started
+# ring runs: 65 steps a cycle at band 8 and ff, current averaged once the ring has started
 RING_LENGTH = 40e-9
 RING_AVERAGE = 20e-9
 RING_STEP = 25e-12

@@ -170,3 +170,30 @@ def test_missing_probe_fails():
 def test_garbled_wave_file_fails():
     with pytest.raises(MeasureError):
         read_wrdata("tests/cases/wrdata_garbled.txt")
+
+
+def ring_waves(mhz, current=-670e-6):
+    t = np.linspace(0, startup.RING_LENGTH, 4001)
+    clk = np.zeros_like(t) if mhz == 0 else 0.9 + 0.9 * np.sin(2 * np.pi * mhz * 1e6 * t)
+    ripple = current * (1 + 0.3 * np.sin(2 * np.pi * 2 * mhz * 1e6 * t))
+    return {"time": t, "v(clk)": clk, "i(vsense)": ripple, "i(vfront)": np.full_like(t, -60e-6),
+            "i(vosc)": np.full_like(t, -700e-6), startup.UNIT: np.full_like(t, current / 500)}
+
+
+def test_ring_run_has_the_known_answer():
+    ring = startup.analyse_ring(ring_waves(450), 1.8)
+    assert ring["frequency"] == pytest.approx(450e6, rel=0.01)
+    assert ring["current"] == pytest.approx(670e-6, rel=0.01)
+    assert ring["current"] / ring["unit"] == pytest.approx(500, rel=1e-3)
+
+
+def test_stopped_ring_reads_zero():
+    assert startup.analyse_ring(ring_waves(0), 1.8)["frequency"] == 0.0
+
+
+def test_ring_instance_follows_the_ports():
+    nets = {name: name.upper() for name in ("vdd", "vss", "ring_supply", "vmid", "clk")}
+    text = ".subckt ring vdd vss ring_supply vmid clk\n.ends\n"
+    assert startup._ring_instance(text, nets) == "xring VDD VSS RING_SUPPLY VMID CLK ring"
+    with pytest.raises(Exception, match="extra"):
+        startup._ring_instance(".subckt ring vdd extra\n", nets)
