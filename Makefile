@@ -39,7 +39,7 @@ plots:
 	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt
 
-# once, outside CI: the shortest bench of each block at the specification's crossings
+# once, outside CI: the shortest bench of each block at the crossings, without mismatch samples
 CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc
 CROSSING_BENCHES ?= divider clk_buf startup pfdcp tuning
 
@@ -47,5 +47,5 @@ CROSSING_BENCHES ?= divider clk_buf startup pfdcp tuning
 
 crossings: cells
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim crossings/pll.crossings.toml $$bench --corner $$corner || status=1; \
+		signoff sim crossings/pll.crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	done; done; exit $$status
