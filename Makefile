@@ -29,9 +29,9 @@ clean:
 
 CORNER ?= tt
 
-.PHONY: loop bringup direct tuning pfdcp divider clk_buf plots
+.PHONY: loop bringup direct tuning pfdcp divider clk_buf startup plots
 
-loop bringup direct tuning pfdcp divider clk_buf: cells
+loop bringup direct tuning pfdcp divider clk_buf startup: cells
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # datasheet plots from the last tt runs of the tuning and loop benches
@@ -78,3 +78,14 @@ pump_fault:
 	-cd $(PUMP_FAULT) && signoff sim signoff/pll.toml loop --corner tt > loop.out 2>&1
 	cat $(PUMP_FAULT)/loop.out
 	python3 tests/faults/missed_rows.py $(PUMP_FAULT)/loop.out lock_phase_end lock_phase_slope
+
+# once, outside CI: the shortest bench of each block at the crossings, without mismatch samples
+CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc
+CROSSING_BENCHES ?= divider clk_buf startup pfdcp tuning
+
+.PHONY: crossings
+
+crossings: cells
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/pll.crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
+	done; done; exit $$status
