@@ -9,7 +9,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from opal import margin, measure, model, ngspice, parameters as blocks  # noqa: E402
+from opal import margin, measure, model, ngspice, parameters as blocks, startup  # noqa: E402
 
 FREF = 25e6
 RATIOS = range(16, 33, 2)
@@ -24,7 +24,10 @@ def main():
     curves, pumps, poles = measured["curves"], measured["pumps"], measured["poles"]
     filter_values, pfd, vmid = measured["filter"], measured["pfd"], measured["vmid"]
     divider_delays = measured["divider_delays"]
-    parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""))
+
+    # the ring starts once vmid and the v2i unit current have settled, as the start-up run measures it
+    bias = startup.simulate(HEADER, NETLIST, os.path.join(FOLDER, "startup"), VDD, ROOT)
+    parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""), bias["settle_us"] * 1e-6)
     pfd_delay = parameters["pfd_delay"]
     divider_delay = parameters["divider_delay"]
 

@@ -21,8 +21,7 @@ POLE_AT = 1e6
 FILTER_AT = 0.5e6
 LOAD_BAND = 15
 
-# the ring is taken to start at the end of the sequencer's bias step, the latest it may; the
-# start-up bench shows it settled within that step
+# without a start-up run the ring is taken to start at the end of the sequencer's bias step
 BIAS_STEP = 1.0e-6
 
 CIRCUITS = {name: str(ROOT / path) for name, path in (
