@@ -23,7 +23,9 @@ First review
      - serious
      - The range is placed by the corners, an end band still goes on to acquire, and cal_fail
        needs a wrong count at the end of acquire.
-     - Not built yet: logic bench and model (``pll:spec:logic_cases``, ``pll:spec:cold_lock``).
+     - Logic bench cases ``end_band_ss_n32`` (search ends on band 0 and locks),
+       ``end_band_ff_n16`` (band 15) and ``cal_fail_above_range`` (cal_fail, band and hold kept).
+       Row ``cold_lock`` from the model bench at ss and ff.
    * - R2
      - A kit multiplexer drives 1 pF at 800 MHz with 2.5 ns edges at ss, so clk_out never
        reaches the rails.
@@ -44,17 +46,23 @@ First review
      - serious
      - Windows on the falling reference edge, Gray-coded count, exact counts, restart on any
        count error or DIV write.
-     - Not built yet: logic bench (``pll:spec:logic_bench``).
+     - Logic bench cases with feedback edges at, 0.2 ns before and 0.2 ns after the reference
+       edge, a DIV write of +2 and of -2 while locked, and one lost feedback edge (row
+       ``logic_bench``).
    * - R5
      - Phase margin fell to 49.9 degrees at ff, N = 16, once Rz and C1 move together.
      - serious
      - C1/C2 = 13, zero at 0.145 MHz, margin computed from filter values measured at the corner.
-     - Not built yet: model bench (``pll:spec:phase_margin``).
+     - Row ``phase_margin`` from the model bench, which measures Rz, C1, C2, the pump current,
+       the ring gain, the loop delay and the V/I pole at its corner, over every band that locks
+       each even N. ``tests/test_loop.py`` holds a hand-worked case and ``tests/test_margin.py``
+       the measurements. The fault ``pump_unit_doubled`` fails the row.
    * - R6
      - The jitter budget was set at 800 MHz tt, but N = 16 at ss is worse (15.6 ps).
      - serious
      - Budget allocated at N = 16 ss, Rz near 10 kohm.
-     - Not built yet: noise bench (``pll:spec:jitter``).
+     - Row ``jitter`` from the noise bench at N = 16 and 32 at every corner. N = 16 is the worse
+       ratio at every corner, and the row is missed (see the third review, F4).
    * - R7
      - A 250 to 400 ps reset window cannot be met by kit cells, which spread about 3:1.
      - minor
@@ -87,7 +95,9 @@ First review
      - The crossover formula left out N/2 and C1/(C1+C2).
      - minor
      - Corrected; the model solves for the exact crossover.
-     - Not built yet: model and its equation tests (``pll:spec:phase_margin``).
+     - ``tests/test_loop.py::test_crossover_closed_form`` compares the exact crossover with
+       gamma (Rz/Rvi)(N/2) fref C1/(C1+C2) at N = 16 and 32, C1/C2 = 13 and 3; with N/2 or
+       C1/(C1+C2) left out it fails.
 
 Second review
 -------------
@@ -111,14 +121,18 @@ plan and what the design does about it now.
      - The ring path of clk_mux is gated off without a glitch before every preset or search and
        released only when locked is set, and stays gated after cal_fail. Bypass to the reference
        stays available.
-     - Not built yet: logic (``fabric_gate_unlocked``).
+     - Logic bench: every case checks that hold is asserted whenever locked is clear and that
+       band, p, preset and pd change only after hold; cases for bypass while locked and during the
+       search, and hold kept after cal_fail.
    * - S2
      - A loop stuck 1 % off frequency still counts 16 edges in most 16-cycle windows, so locked
        can be set while the phase slips.
      - serious
      - Lock detect also requires every feedback edge within a few ns of its reference edge, and
        acquire applies the same test at its time-out. The logic bench gets a 1 % offset case.
-     - Not built yet: logic (``lock_phase_check``).
+     - Logic bench cases with a loop 1 % off frequency from reset (never locked, cal_fail) and
+       after lock at tt, ss and ff (lost_lock within three windows), and feedback 0.3 ns late
+       (locks) and 0.8 ns late (never locks).
    * - S3
      - clk_mux has no input that says the ring is off, so hold must serve both as a synchronous
        stop and as an asynchronous clear.
@@ -130,14 +144,15 @@ plan and what the design does about it now.
      - ``clk_buf`` bench, own rows ``mux_runts``, ``mux_ref_after_stop``, ``mux_ref_after_clear``
        and ``mux_ref_at_power_up``. The power-up case starts the ring-side flip-flops set, with
        bypass and hold set and the ring never started, and the reference reaches the fabric clock.
-       That hold is asserted from reset is a rule for the logic, which is not built yet.
+       The logic asserts hold from reset, which the logic bench checks in every case.
    * - S4
      - Static phase error is measured on nominal devices only, while random mirror mismatch adds
        about 40 ps at ss.
      - minor
      - pfdcp runs fixed-seed mismatch samples at the worst control voltages of each corner and
        prints the largest absolute error.
-     - Not built yet (``pfdcp_mismatch``). The nominal figure stands at tt, ss and ff.
+     - Row ``static_phase_error_mismatch``: the ``pfdcp`` bench under 8 fixed-seed samples at
+       ss, at P = 8, 0.50 V and 0.85 V, the points of least and greatest nominal error.
    * - S5
      - Equal band steps of 4 to 8 % force a high ring gain that breaks the jitter budget.
      - serious
@@ -145,6 +160,121 @@ plan and what the design does about it now.
        band 15, so the bank supplies most of the range. The measured gain is 539 MHz/V near
        800 MHz and 272 MHz/V near 400 MHz at tt (``tuning`` bench, schematic, a run before the
        whole sign-off run of 6e4fbb4). With it the first-cut filter
-       gives a crossover near 0.65 MHz at N = 32 by hand; the model and the noise bench, which
-       recompute margin and jitter from it, are not built yet.
-     - ``tuning`` bench (``band_overlap``). Jitter not built yet (``pll:spec:jitter``).
+       gives a crossover near 0.65 MHz at N = 32 by hand. The model bench and the noise bench
+       now recompute margin and jitter from the gain measured at each lock point.
+     - ``tuning`` bench (``band_overlap``), model bench (``phase_margin``) and noise bench
+       (``jitter``, missed, see F4).
+
+Third review: the first loop
+----------------------------
+
+The first transistor loop was read as netlists, benches and waveforms, and each finding was
+checked with a short run of its own. The jitter estimate of the plan is F4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - An off bank unit's bottom plate floats, swings below ground with the ring and charges up
+       through its off switch, so the ring creeps faster at a fixed control voltage (+0.29 % in
+       200 ns at tt, band 2, ring supply held at 1.29 V).
+     - serious
+     - A minimum-size pfet gated by the unit's select ties every off plate, the dummy's too, to
+       vmid, which ring_stage now takes as a port.
+     - Own row ``ring_drift`` (tuning bench, band 0 at 0.85 V, 400 ns, every corner). The
+       plate's trough still falls below ground by up to 0.29 V, which the open item
+       ``ring_plate_trough`` keeps.
+   * - F2
+     - Lock on transistors was judged by count alone, which passes a loop 3 % off frequency over
+       16 cycles; at ss the cycles ended 1610 ps off with lock_count 0, and the spur came from
+       them.
+     - serious
+     - Own rows ``lock_phase_end`` (the phase error left at the end, over the start offset) and
+       ``lock_phase_slope`` (its slope over the last four cycles), and the spur from those
+       cycles only when both are met.
+     - Those rows at every corner, ``tests/test_lock_phase.py``, and ``make pump_fault``, which
+       disables the pump on a copy and must miss both rows.
+   * - F3
+     - In power-down vctrl, the C1 plate and vmid float, and ring_buffer parks clk near 0.62 V.
+     - serious
+     - The logic asserts hold, then pd, then the preset, in that order. The transistor repair is
+       part of the power-down work.
+     - Logic bench case ``power_down_wake``. The transistor side is open
+       (``ring_buffer_power_down``, ``power_down_nodes``).
+   * - F4
+     - A minimum-length ring of about 1 mW, high-passed at a 0.35 MHz crossover, was read at 12 to
+       25 ps at N = 16, ss, against the 13 ps that the budget gives the ring.
+     - serious
+     - The noise bench runs before the drawing. It puts the ring alone inside its allocation, but
+       the V/I converter, which the budget left out, above it, so the resize must take the V/I
+       with the ring.
+     - Row ``jitter`` (noise bench), missed and listed with its figures; ``tests/test_noise.py``.
+   * - F5
+     - The CI run took 81 to 93 minutes, nearly all of it the ff loop bench.
+     - minor
+     - One paused transistor run for alignment and cycles, ten cycles, ``save`` lines, the band
+       search in one process, and the settling run beside the transistor chain.
+     - The whole CI run's wall and CPU time, recorded in the README.
+   * - F6
+     - The V/I input device is in triode at the top of the window.
+     - minor
+     - None; the ring current still rises with vctrl.
+     - The range rows and the gain that the model bench measures at each lock point.
+
+Review of the plan for the rest of the specification
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - After the listed savings the ff loop bench alone stayed near 54 minutes, and new benches,
+       samples and faults compete for the same cores.
+     - serious
+     - The settling run runs beside the transistor chain, the drift row sits in the tuning bench
+       in a process of its own, and the pump-disabled case is a make target, not a fault.
+     - The whole CI run's wall and CPU time, recorded in the README.
+   * - G2
+     - Every deck held pd low from t = 0, so the bias step, cold lock and wake-up were taken on
+       trust.
+     - serious
+     - A start-up bench releases pd from a checked power-down operating point into bias_beta,
+       v2i and the filter preset.
+     - Own rows ``startup_settle``, ``startup_vmid`` and ``startup_ring_current`` at every
+       corner; the fault ``startup_gate``. The bias misses the 1 us step (see the design
+       failures), so the rows are listed as open.
+   * - G3
+     - A mux row requiring no ring edge while hold is asserted would fail the correct clk_mux.
+     - serious
+     - No ring edge later than two ring cycles after hold rises.
+     - Part of the power-down and bypass work, not built yet.
+   * - G4
+     - The crossings would not see the ring that ships.
+     - serious
+     - The ring's crossing benches run again on the extracted stage.
+     - Part of the drawn stage, not built yet.
+   * - G5
+     - The stage could have been drawn outside Magic.
+     - serious
+     - The layout script is Magic Tcl with the kit's device generators.
+     - Part of the drawn stage, not built yet.
+   * - B1
+     - A band could merge with its neighbour under unit mismatch and a gradient across the array.
+     - minor
+     - Units switched in the gradient-cancelling order, one unit a band on a fixed load of about
+       six units.
+     - Row ``no_missing_band``: the bank bench under 20 fixed-seed samples at tt with a 2 %
+       gradient along the unit positions, applied to a copy of the netlist.
+

@@ -146,3 +146,98 @@ Bring-up stopped on a singular matrix
    conductance there; the V/I's default transconductance also did not match the transistor one.
    *Fix:* the behavioural V/I takes its transconductance and threshold from the fit runs and has
    a 200 kohm output resistance, as a mirror has; every stage then locked at tt.
+
+Off bank plates charged up with the ring
+   *Symptom:* at a fixed control voltage the ring ran faster the longer it ran: 1091.6 to
+   1095.1 MHz over 200 ns at tt, band 0 (short runs of the tuning deck, commit 14d1d50), and the
+   transistor cycles of the loop drifted 0.2 to 0.4 % fast. *Cause:* the bottom plate of an off
+   unit was tied only to its MIM and its off switch. It swung about 0.6 V either side of its mean,
+   below ground on every low half-cycle, where the off switch conducted backwards and pumped
+   charge onto the plate, so the off units' capacitance moved with the plate's mean. *Fix:* a
+   minimum-size pfet gated by the unit's select ties every off plate, the dummy's too, to vmid.
+   A long lvt device (L 4 um) held the plate but loaded the bank through its gate (band 0 18 %
+   slower at tt), and a standard L 0.25 um device is nearly off at vmid when cold, so the plate
+   still crept after 140 ns at ff. With L 0.15 um (0.09 to 0.29 Mohm at vmid) the plate settles
+   in 40 ns and the drift row reads 0.0004 % at tt (tuning bench, schematic, commit a1b31e9). The
+   pfet conducts mostly at the top of the plate's swing, so the trough still falls to -0.29 V at
+   ff, 1.20 V; that is listed as an open item.
+
+Reference delay measured on fast edges
+   *Symptom:* placing the transistor cycles' reference from a delay measured on the feedback
+   follower would have put it about 100 ps off. *Cause:* the input buffer's delay depends on the
+   input edge: a kit buf_2 pair behind 50 ohm took 199 ps from a 1 ns edge and 98 ps from a 50 ps
+   edge (tt, a short deck of two buf_2 with 10 fF loads). *Fix:* the follower is slew-limited to
+   the reference's 1 ns edge; the same deck then gave 199.3 ps against 199.1 ps for the pulse.
+
+Fit no longer predicts the transistor ring's lock
+   *Symptom:* with the bank plates held, the fit's lock voltage left the transistor ring 0.52 %
+   slow at tt (792.83 and 798.89 MHz at 5 mV either side), and a loop bench run that started
+   there (commit 2bd7c9c) ended 1275 ps off and missed the phase row. *Cause:* not established;
+   the fit runs feed vmid from a bench source, the transistor loop from bias_beta. *Fix:* lock
+   control (two 40 ns transistor runs either side of the fitted voltage) stays in the loop bench.
+
+The V/I converter's noise sets the jitter
+   *Symptom:* the noise bench misses the jitter row at every corner (22.9 ps at ss, N = 16), and
+   the V/I's share is larger than the ring's at both ratios. *Cause:* the ring's frequency follows
+   its supply current, and the V/I mirror (64 diode units to 512 output units) multiplies the
+   thermal noise of its diode-connected input by 64 in power. A per-device ``.noise`` run at the ss
+   lock point of N = 16 puts 74 % of the V/I's output noise in that diode (commit 5337468). *Fix:*
+   not made yet. The plan's budget left the V/I out; the resize must take it with the ring.
+
+Ring not settled when the charge kicks began
+   *Symptom:* in the first noise bench runs single points of the impulse sensitivity were 3 to 10
+   times their neighbours, and the ss lock run of N = 32 ran at 816.8 MHz instead of 800 MHz.
+   *Cause:* from its operating point the ring supply takes 10 to 20 cycles to settle, and an edge
+   inside a kick's own rise fell into the window before it. *Fix:* every ring run starts at a ring
+   supply measured by an earlier run, the kick run settles 20 cycles before the first kick, edges
+   within a kick width before a kick are left out, and a kick whose fit residual exceeds a tenth of
+   the typical step fails the bench.
+
+Bias too slow for the bias step
+   *Symptom:* vmid and the ring's unit current settle 1.10 (ff) to 1.47 us (ss) after pd falls,
+   over the sequencer's 1 us bias step, and the ring current is 15.9 % (tt) and 24.1 % (ss) short
+   at its end (start-up bench, schematic, commit 064e8a4). *Cause:* in power-down the vmid
+   amplifier's output is pulled to the supply; after release it slews down on about 1 uA into
+   its 0.4 pF Miller capacitor, and vmid then rises slew-limited while it charges the preset's
+   120 pF. *Fix:* see the open items.
+
+Bias never started when slow and cold
+   *Symptom:* at the crossing ss, 1.71 V, -40 C vmid was still 0.062 V 2 us after pd fell, and
+   reached 0.84 V only after about 12 us in a 20 us trial. *Cause:* the start-up injector's
+   release device (msk, gated by nbias) cannot pull its gate low there, so the injector stays on
+   with pbias and nbias both near 0.57 V and the multiplier sits at a few nA. *Fix:* see the open
+   items.
+
+Logic moved p in the cycle that hold rose
+   *Symptom:* the logic bench's fabric-gate check counted one error in the DIV-write cases.
+   *Cause:* p came straight from the DIV register, so the divider and pump changed while the
+   fabric still saw the ring. *Fix:* p is a register of the sequencer, loaded in the bias step and
+   at each restart after hold has been asserted for three cycles.
+
+Lock flagged 489 ps off
+   *Symptom:* a cold start at tt, N = 16, set locked with the feedback 0.489 ns ahead of the
+   reference, against the 400 ps that cold-start lock allows. *Cause:* a phase window of four kit
+   delay cells a side (about 2 ns at tt) passed a loop still settling. *Fix:* one cell a side
+   (0.50 ns at tt, 0.97 ns at ss, 0.35 ns at ff from the cell's Liberty delay).
+
+Asynchronous reset never seen in Icarus
+   *Symptom:* the model's cold-lock bench returned an unknown band code from the search.
+   *Cause:* the bench started with reset_n already low, so no ``negedge reset_n`` occurred and the
+   logic's feedback counters stayed unknown. *Fix:* every bench starts reset_n high and pulses it.
+
+Model comparison moved by its start
+   *Symptom:* two runs of the same model's phase step differed by 13 % of the step. *Cause:* the
+   ring's start frequency differed by 0.1 % between them (806.4 against 807.2 MHz). *Fix:* the
+   model's phase step scales every band to the settling run's measured preset frequency.
+
+Ring gain read from three control voltages
+   *Symptom:* the gain from a quadratic through 0.50, 0.85 and 1.20 V differed from a cubic through
+   four points by up to 12 % near the window's edges (685 against 642 MHz/V at 0.50 V, band 0, tt,
+   before the plate repair). *Cause:* the frequency flattens at both ends of the window. *Fix:*
+   four control voltages and a cubic in every band.
+
+Pump sweeps slow to converge
+   *Symptom:* the model bench's DC sweep of the pump currents took about 15 s a setting, with gmin
+   stepping at most points. *Cause:* the ring sits at its balance point in DC, and the PFD's
+   flip-flops add more states. *Fix:* the bench sweeps P = 8 and 16 only, at 0.1 V steps, and takes
+   the settings between them per unit of P.
