@@ -77,9 +77,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 460 0 0 {name=msi W=1 L=1 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 430 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 1580 460 0 0 {name=l37 lab=st}
-C {lab_pin.sym} 1620 490 0 0 {name=l38 lab=nbias}
+C {lab_pin.sym} 1620 490 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1620 460 0 0 {name=l39 lab=vss}
-T {kicks both gates at start} 1540 530 0 0 0.2 0.2 {}
+T {pulls pbias to ground until msk releases it, so no second stable state} 1540 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 460 0 0 {name=mpdi W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2020 490 0 0 {name=l40 lab=pdb}
@@ -132,13 +132,13 @@ C {lab_pin.sym} 0 950 0 0 {name=l67 lab=vref}
 C {lab_pin.sym} 0 1010 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} -20 980 0 0 {name=l69 lab=vss}
 T {ratio sets 0.85 V at tt} -60 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 980 0 0 {name=mot W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 980 0 0 {name=mot W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 950 0 0 {name=l70 lab=otail}
 C {lab_pin.sym} 380 980 0 0 {name=l71 lab=nbias}
 C {lab_pin.sym} 420 1010 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 420 980 0 0 {name=l73 lab=vss}
-T {one unit, OTA tail} 340 1050 0 0 0.2 0.2 {}
+T {four units, slews 120 pF preset within the bias step} 340 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 980 0 0 {name=mo1 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 950 0 0 {name=l74 lab=od}
@@ -153,27 +153,27 @@ C {lab_pin.sym} 1180 980 0 0 {name=l79 lab=vref}
 C {lab_pin.sym} 1220 1010 0 0 {name=l80 lab=otail}
 C {lab_pin.sym} 1220 980 0 0 {name=l81 lab=vss}
 T {matched to mo1} 1140 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 980 0 0 {name=mol1 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 980 0 0 {name=mol1 W=4 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1010 0 0 {name=l82 lab=od}
 C {lab_pin.sym} 1580 980 0 0 {name=l83 lab=od}
 C {lab_pin.sym} 1620 950 0 0 {name=l84 lab=vdd}
 C {lab_pin.sym} 1620 980 0 0 {name=l85 lab=vdd}
-T {mirror load diode} 1540 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 980 0 0 {name=mol2 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {mirror load diode, 4x keeps od level with the 4x tail} 1540 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 980 0 0 {name=mol2 W=4 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2020 1010 0 0 {name=l86 lab=og}
 C {lab_pin.sym} 1980 980 0 0 {name=l87 lab=od}
 C {lab_pin.sym} 2020 950 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 2020 980 0 0 {name=l89 lab=vdd}
 T {mirror load, matched} 1940 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1240 0 0 {name=mdrv W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1240 0 0 {name=mdrv W=8 L=0.5 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1270 0 0 {name=l90 lab=vmid}
 C {lab_pin.sym} -20 1240 0 0 {name=l91 lab=og}
 C {lab_pin.sym} 20 1210 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 20 1240 0 0 {name=l93 lab=vdd}
-T {pull-up, charges C1 in preset} -60 1310 0 0 0.2 0.2 {}
+T {pull-up, 3x charges the 120 pF preset at about 10 V/us} -60 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1240 0 0 {name=msink W=4 L=2 nf=1 mult=30 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 1210 0 0 {name=l94 lab=vmid}
