@@ -18,10 +18,14 @@ C {opin.sym} -1200 -1000 0 0 {name=p11 lab=col3}
 C {opin.sym} -1200 -980 0 0 {name=p12 lab=col2}
 C {opin.sym} -1200 -960 0 0 {name=p13 lab=col1}
 C {opin.sym} -1200 -940 0 0 {name=p14 lab=col0}
-C {sky130_stdcells/conb_1.sym} -400 -600 0 0 {name=xtie VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -340 -620 0 0 {name=l1 lab=row0}
-C {lab_pin.sym} -340 -580 0 0 {name=l2 lab=col3}
-T {row0 always on, col3 always off} -350 -680 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} -400 -600 0 0 {name=xrow0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -440 -600 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -360 -600 0 0 {name=l2 lab=row0}
+C {sky130_stdcells/buf_1.sym} 0 -600 0 0 {name=xcol3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 -600 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 40 -600 0 0 {name=l20 lab=col3}
+T {row0 always on, col3 always off, each from a buffer; the kit's tie cell is a 0.045 um poly resistor,
+and its mismatch model can draw a negative value that makes the line unstable} -350 -720 0 0 0.2 0.2 {}
 C {sky130_stdcells/or2_1.sym} -400 -400 0 0 {name=xrow1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -460 -420 0 0 {name=l3 lab=band3}
 C {lab_pin.sym} -460 -380 0 0 {name=l4 lab=band2}
