@@ -59,11 +59,39 @@ C {lab_pin.sym} -280 -270 0 0 {name=l26 lab=src}
 C {lab_pin.sym} -320 -300 0 0 {name=l27 lab=vctrl}
 C {lab_pin.sym} -280 -300 0 0 {name=l28 lab=vss}
 T {lvt follower, conducts at the bottom of the window} -250 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} -280 -100 0 0 {name=RVI L=7.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} -280 -130 0 0 {name=l29 lab=src}
-C {lab_pin.sym} -280 -70 0 0 {name=l30 lab=rbot}
-C {lab_pin.sym} -300 -100 0 0 {name=l31 lab=vss}
-T {Rvi, sets the converter gain. Width rather than mult, which the kit model ignores.} -230 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -280 -100 0 0 {name=RVI1 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -280 -130 0 0 {name=lrvia1 lab=src}
+C {lab_pin.sym} -280 -70 0 0 {name=lrvib1 lab=rbot}
+C {lab_pin.sym} -300 -100 0 0 {name=lrvic1 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -400 -100 0 0 {name=RVI2 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -400 -130 0 0 {name=lrvia2 lab=src}
+C {lab_pin.sym} -400 -70 0 0 {name=lrvib2 lab=rbot}
+C {lab_pin.sym} -420 -100 0 0 {name=lrvic2 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -520 -100 0 0 {name=RVI3 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -520 -130 0 0 {name=lrvia3 lab=src}
+C {lab_pin.sym} -520 -70 0 0 {name=lrvib3 lab=rbot}
+C {lab_pin.sym} -540 -100 0 0 {name=lrvic3 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -640 -100 0 0 {name=RVI4 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -640 -130 0 0 {name=lrvia4 lab=src}
+C {lab_pin.sym} -640 -70 0 0 {name=lrvib4 lab=rbot}
+C {lab_pin.sym} -660 -100 0 0 {name=lrvic4 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -760 -100 0 0 {name=RVI5 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -760 -130 0 0 {name=lrvia5 lab=src}
+C {lab_pin.sym} -760 -70 0 0 {name=lrvib5 lab=rbot}
+C {lab_pin.sym} -780 -100 0 0 {name=lrvic5 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -880 -100 0 0 {name=RVI6 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -880 -130 0 0 {name=lrvia6 lab=src}
+C {lab_pin.sym} -880 -70 0 0 {name=lrvib6 lab=rbot}
+C {lab_pin.sym} -900 -100 0 0 {name=lrvic6 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1000 -100 0 0 {name=RVI7 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -1000 -130 0 0 {name=lrvia7 lab=src}
+C {lab_pin.sym} -1000 -70 0 0 {name=lrvib7 lab=rbot}
+C {lab_pin.sym} -1020 -100 0 0 {name=lrvic7 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1120 -100 0 0 {name=RVI8 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -1120 -130 0 0 {name=lrvia8 lab=src}
+C {lab_pin.sym} -1120 -70 0 0 {name=lrvib8 lab=rbot}
+C {lab_pin.sym} -1140 -100 0 0 {name=lrvic8 lab=vss}
+T {Rvi, eight strips in parallel, sets the converter gain. Repeated because the kit model ignores mult.} -230 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MEN W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -280 70 0 0 {name=l32 lab=rbot}
@@ -78,11 +106,39 @@ C {lab_pin.sym} 420 -270 0 0 {name=l37 lab=osrc}
 C {lab_pin.sym} 380 -300 0 0 {name=l38 lab=pdb}
 C {lab_pin.sym} 420 -300 0 0 {name=l39 lab=vss}
 T {offset current, ring runs at 0.50 V at ss} 450 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 420 -100 0 0 {name=ROFF L=10.3 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 -130 0 0 {name=l40 lab=osrc}
-C {lab_pin.sym} 420 -70 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 400 -100 0 0 {name=l42 lab=vss}
-T {sets the offset current, about 400 uA} 470 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 100 0 0 {name=ROFF1 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 70 0 0 {name=lroffa1 lab=osrc}
+C {lab_pin.sym} 420 130 0 0 {name=lroffb1 lab=vss}
+C {lab_pin.sym} 400 100 0 0 {name=lroffc1 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 540 100 0 0 {name=ROFF2 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 540 70 0 0 {name=lroffa2 lab=osrc}
+C {lab_pin.sym} 540 130 0 0 {name=lroffb2 lab=vss}
+C {lab_pin.sym} 520 100 0 0 {name=lroffc2 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 660 100 0 0 {name=ROFF3 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 660 70 0 0 {name=lroffa3 lab=osrc}
+C {lab_pin.sym} 660 130 0 0 {name=lroffb3 lab=vss}
+C {lab_pin.sym} 640 100 0 0 {name=lroffc3 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 100 0 0 {name=ROFF4 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 780 70 0 0 {name=lroffa4 lab=osrc}
+C {lab_pin.sym} 780 130 0 0 {name=lroffb4 lab=vss}
+C {lab_pin.sym} 760 100 0 0 {name=lroffc4 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 100 0 0 {name=ROFF5 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 70 0 0 {name=lroffa5 lab=osrc}
+C {lab_pin.sym} 900 130 0 0 {name=lroffb5 lab=vss}
+C {lab_pin.sym} 880 100 0 0 {name=lroffc5 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1020 100 0 0 {name=ROFF6 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 70 0 0 {name=lroffa6 lab=osrc}
+C {lab_pin.sym} 1020 130 0 0 {name=lroffb6 lab=vss}
+C {lab_pin.sym} 1000 100 0 0 {name=lroffc6 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 100 0 0 {name=ROFF7 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 70 0 0 {name=lroffa7 lab=osrc}
+C {lab_pin.sym} 1140 130 0 0 {name=lroffb7 lab=vss}
+C {lab_pin.sym} 1120 100 0 0 {name=lroffc7 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 100 0 0 {name=ROFF8 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 70 0 0 {name=lroffa8 lab=osrc}
+C {lab_pin.sym} 1260 130 0 0 {name=lroffb8 lab=vss}
+C {lab_pin.sym} 1240 100 0 0 {name=lroffc8 lab=vss}
+T {eight strips, set the offset current, about 400 uA} 470 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MPULL W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -330 0 0 {name=l43 lab=ring_supply}
