@@ -199,14 +199,20 @@ Bias too slow for the bias step
    at its end (start-up bench, schematic, commit 064e8a4). *Cause:* in power-down the vmid
    amplifier's output is pulled to the supply; after release it slews down on about 1 uA into
    its 0.4 pF Miller capacitor, and vmid then rises slew-limited while it charges the preset's
-   120 pF. *Fix:* see the open items.
+   120 pF. *Fix:* the tail is four units, its mirror loads four times as wide (so the offset holds),
+   and the vmid pull-up three devices, which source about 1 mA. vmid then settles in 0.35 us at
+   tt, 0.57 us at ss and 0.22 us at ff (start-up bench, schematic, commit 97550bf), and vmid moves
+   by 3 to 4 mV. Without the preset load a 20 uA step now undershoots about 10 mV, which is listed.
 
 Bias never started when slow and cold
    *Symptom:* at the crossing ss, 1.71 V, -40 C vmid was still 0.062 V 2 us after pd fell, and
    reached 0.84 V only after about 12 us in a 20 us trial. *Cause:* the start-up injector's
    release device (msk, gated by nbias) cannot pull its gate low there, so the injector stays on
-   with pbias and nbias both near 0.57 V and the multiplier sits at a few nA. *Fix:* see the open
-   items.
+   with pbias and nbias both near 0.57 V and the multiplier sits at a few nA. The injector tied
+   pbias to nbias, which puts the two diode-connected devices in series across the supply, a
+   stable state of its own when both thresholds are high. *Fix:* the injector pulls pbias towards
+   vss instead, so nbias rises until the release device turns the injector off; at that crossing
+   the bias then settles in 0.58 us (start-up bench, schematic, commit 97550bf).
 
 Logic moved p in the cycle that hold rose
    *Symptom:* the logic bench's fabric-gate check counted one error in the DIV-write cases.
@@ -241,3 +247,23 @@ Pump sweeps slow to converge
    stepping at most points. *Cause:* the ring sits at its balance point in DC, and the PFD's
    flip-flops add more states. *Fix:* the bench sweeps P = 8 and 16 only, at 0.1 V steps, and takes
    the settings between them per unit of P.
+
+Tie cell under mismatch
+   *Symptom:* sample 1 of the pfdcp bench at ss stopped with "timestep too small" in the ring,
+   after 10 CPU minutes, while the phase detector and pump were idle. *Cause:* the band decoder
+   took its two constant lines from the kit's tie cell, two tiny poly resistors of about 6 ohm
+   whose mismatch sigma is about 82 %; that seed drew -3.28 ohm on col3, an unstable pole of a
+   fraction of a picosecond that grew until the step collapsed. About one sample in five draws a
+   negative resistor. *Fix:* the two lines come from kit buffers with their inputs on the rails.
+   All 8 samples at ss then ran to the end (141 ps worst, commit 806ae53).
+
+V/I mirror gain multiplied its own noise
+   *Symptom:* see "The V/I converter's noise sets the jitter". *Attempt 1:* the mirror is 1:1
+   (512 diode units), with the input branch eight times wider and carrying eight times the
+   current, so the ring current, the V/I gain and the pump's unit ratio stay within 0.01 %. The
+   V/I pole rises from 25 to 124 MHz at ss, and the V/I draws 1.08 mW more at tt. The noise
+   bench then gave 15.48 ps at ss and 13.24 ps at tt, both at N = 16 (commit d12ffee), against
+   22.0 ps at ss before on the same checkout: the V/I share fell from 17.5 to 7.8 ps and the ring
+   (12.8 ps) is now the largest. The row is still missed at ss. On the way, the kit's
+   res_high_po_0p35 was found to ignore ``mult``, so the old Rvi drawn with mult 2 was simulated
+   as one strip; Rvi is now eight repeated strips.
