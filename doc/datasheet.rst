@@ -11,9 +11,11 @@ capacitor bands selected by a band code, and the control voltage tunes within a 
 current is programmed with the divide ratio and tracks the ring current, so the loop bandwidth
 is set by N and by resistor ratios.
 
-This release is a first cut at schematic level. Every block is a transistor circuit with
-estimated wire loads. No block is drawn, and the logic and the loop model are not built, so the
-band code, divide ratio and preset are driven from outside in every bench.
+This release is at schematic level. Every analog block is a transistor circuit with estimated
+wire loads, and no block is drawn yet. The control logic is synthesisable SystemVerilog on the
+reference clock, and a real-number model of the loop closes the logic's loops in simulation. The
+transistor benches drive the band code, divide ratio and preset from their own sources; the logic
+acts on the model only.
 
 Ports of pll_core
 -----------------
@@ -68,7 +70,10 @@ Blocks
    * - Cell
      - Contents
    * - bias_beta
-     - beta multiplier with start-up, pump floor current, vmid buffer (0.842 V, 55 ohm at tt; pfdcp bench, schematic, whole sign-off run of 6e4fbb4)
+     - beta multiplier with a start-up injector that pulls pbias low until the multiplier conducts,
+       pump floor current, vmid amplifier with a four-unit tail and three pull-up devices, so that
+       vmid charges the 120 pF of the preset within the bias step (vmid 0.845 V and 21 to 28 ohm
+       at tt, short runs of the start-up deck, schematic, commit 97550bf)
    * - pfd
      - two kit flip-flops, reset through a NAND and a kit delay cell, held in reset by hold
    * - pump_amp
@@ -78,11 +83,17 @@ Blocks
    * - loop_filter
      - Rz = 10 kohm (res_high_po), C1 = 111.5 pF and C2 = 8.6 pF (cap_mim_m3_1), NMOS preset switches
    * - v2i
-     - source follower on an lvt device into Rvi, PMOS mirror 1 : 64 : 512 to ring_supply and iunit
+     - source follower on an lvt device into Rvi (eight repeated res_high_po strips, because the
+       kit's resistor ignores mult), PMOS mirror 512 : 512 to ring_supply and 1 unit to iunit; the
+       1:1 mirror keeps the diode's noise out of the ring current
    * - band_decoder
-     - kit cells, band code to 4 rows and 4 columns of thermometer code
+     - kit cells, band code to 4 rows and 4 columns of thermometer code; the two constant lines
+       come from kit buffers with their inputs on the rails, not from the tie cell, whose
+       resistors can be drawn negative under the kit's mismatch
    * - ring_stage
-     - pseudo-differential inverters on ring_supply with cross-coupled keepers, 16 switched MIM units a side
+     - pseudo-differential inverters on ring_supply with cross-coupled keepers, 16 switched MIM
+       units a side; a minimum-size pfet gated by each unit's select ties the bottom plate of an
+       off unit to vmid (port vmid), so that the plate cannot charge up with the ring
    * - ring_buffer
      - AC-coupled self-biased converter from the ring swing to a full-swing clock
    * - div2_tspc, div23_cell
@@ -91,6 +102,165 @@ Blocks
      - glitch-free multiplexer of kit cells with falling-edge synchronisers and hold
    * - clk_buf
      - four tapered inverters into the 1 pF fabric load
+
+Control logic
+-------------
+
+The control logic (``rtl/``, top module ``pll_ctrl``) runs on the 25 MHz reference. It starts the
+loop, searches the band, acquires, detects lock and loss of lock, gates the fabric clock and holds
+four registers. It drives the mode and code pins of pll_core and reads the divided clock.
+
+.. list-table:: Ports of pll_ctrl
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ref_clk
+     - input
+     - 1
+     - 25 MHz reference, the clock of the sequencer and the registers
+   * - reset_n
+     - input
+     - 1
+     - asynchronous reset, active low, released through two flip-flops
+   * - fb
+     - input
+     - 1
+     - divided ring clock from pll_core (fb_out)
+   * - write, address, write_data
+     - input
+     - 1, 2, 8
+     - register write, sampled on the rising reference edge
+   * - read_data
+     - output
+     - 8
+     - contents of the addressed register
+   * - band, p
+     - output
+     - 4, 5
+     - band code and P = N/2 to pll_core
+   * - preset, pd, bypass, hold
+     - output
+     - 1 each
+     - mode pins of pll_core
+   * - locked
+     - output
+     - 1
+     - copy of STATUS.locked
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Meaning
+   * - 0
+     - CTRL
+     - 0 enable, 1 bypass, 2 power_down, 3 manual_band, 4 restart
+     - 1, 0, 0, 0, 0
+     - run the sequence; reference onto clk_out; power-down (clearing it wakes the loop); use BAND
+       and leave out the search; restart from the preset (reads 0)
+   * - 1
+     - DIV
+     - 5:0
+     - 32
+     - divide ratio N, even values 16 to 32; other values are refused and set bad_write
+   * - 2
+     - BAND
+     - 3:0
+     - 0
+     - band code used when manual_band is set
+   * - 3
+     - STATUS
+     - 0 locked, 1 lost_lock, 2 cal_fail, 3 bad_write, 7:4 band
+     - 0, 0, 0, 0, 8
+     - read only; lost_lock and bad_write are sticky and cleared by writing 1
+
+A write takes effect at the next rising reference edge. Registers ignore writes for two reference
+cycles after reset release. A DIV or BAND write while the sequence runs restarts it from the
+preset, as does the restart bit; the new ratio reaches p only after hold has been asserted.
+
+.. list-table:: Sequence
+   :header-rows: 1
+
+   * - Step
+     - Length
+     - pd, preset, hold
+     - Action
+   * - bias
+     - 25 cycles (1.0 us)
+     - 0, 1, 1
+     - bias_beta starts; vmid charges the filter through the preset
+   * - preset
+     - 25 cycles (1.0 us)
+     - 0, 1, 1
+     - vctrl and the C1 plate held at vmid, ring running
+   * - search
+     - 4 trials of 3 + 32 cycles (5.6 us)
+     - 0, 1, 1
+     - binary search from band 8; a trial counting 32 or more feedback edges keeps its bit
+   * - acquire
+     - up to 15 windows of 16 cycles (9.6 us)
+     - 0, 0, 1
+     - pump on; an end band (0 or 15) acquires like any other
+   * - locked
+     - windows of 16 cycles
+     - 0, 0, 0
+     - fabric gate open; any bad window sets lost_lock and restarts from the preset
+   * - cal_fail
+     - until restart, a write or power-down
+     - 0, 0, 1
+     - a window after the acquire time-out was bad; band kept, lock never claimed
+
+A window is good when it counts exactly 16 feedback edges and every edge lies within one kit delay
+cell of its reference edge (about 0.50 ns at tt, 0.97 ns at ss, 0.35 ns at ff, from the cell's
+Liberty delay). Four good windows in a row set locked. The feedback count crosses into the
+reference domain in Gray code and the windows open and close on the falling reference edge. The
+skew between the logic's ref_clk and fb pins adds to the phase that the window sees, so it must be
+held well below 0.35 ns where the logic is placed, and the window's sampling flip-flops and the
+Gray-code crossings are asynchronous paths for timing. Power-down asserts hold, sets pd three cycles
+later and the preset one cycle after pd; clearing power_down runs the whole sequence. bypass comes
+straight from CTRL in every state.
+
+Loop model
+----------
+
+The loop model (``model/``) is a set of SystemVerilog real-number blocks run in Icarus, with the
+same ports as the pins that pll_ctrl drives and reads. Its parameters are measured at each corner
+by the model bench and the loop bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Model
+     - Parameters
+   * - PFD
+     - a reference edge sets up and a feedback edge sets dn after the clock-to-output delay; both
+       clear a reset delay after both are set
+     - PFD delay and reset width
+   * - pump
+     - I_up = P I_unit(v)(1 + m(v)/2), I_dn = P I_unit(v)(1 - m(v)/2), taken again every 1 ns
+       while a pulse lasts; the source stops above 1.55 V and the sink below 0.25 V (assumed)
+     - unit current and mismatch against the control voltage
+   * - filter
+     - Rz in series with C1, C2 across; the state is advanced exactly between events
+     - Rz, C1, C2 at the corner
+   * - V/I and ring
+     - one pole from vctrl to the V/I output, then a cubic frequency curve per band; the ring is
+       carried as a phase and starts after the measured bias time
+     - ring frequency per band at four control voltages, V/I pole, bias start-up time
+   * - divider
+     - fb rises a divider delay after N = 2P ring cycles
+     - divider delay
+
+The loop equations (``opal/loop.py``) give the open-loop gain of the third-order loop with the
+reference's sampling lag (T/2), the loop delay and the V/I pole, its exact crossover and phase
+margin, and the closed-loop transfers of each noise source to the output phase.
 
 Characteristics
 ---------------
@@ -112,17 +282,19 @@ Characteristics
      - 0.50 to 1.20 V at every corner
 
 The measured figures are given once, in the results table of the README, each with its corner,
-its source (schematic) and the bench run that made it. The ring reaches 225.6 to 1340.3 MHz over
-all bands at tt (tuning bench, schematic, the whole sign-off run of commit 6e4fbb4). Its gain is
-539 MHz/V near 800 MHz (band 2) and 272 MHz/V near 400 MHz (band 10) at tt (tuning bench,
-schematic, an earlier run), and 572.5 MHz/V at the lock voltage of band 2 (loop bench, lock
-control runs, the same whole run). The pump current at P = 16 is 18.4 to 32.5 uA over the control
-window at tt (pfdcp bench, schematic, the same whole run).
+its source (schematic or model) and the bench run that made it. The ring reaches 224.7 to
+1232.7 MHz over all bands at tt, 179.1 to 1011.4 MHz at ss and 297.8 to 1530.8 MHz at ff, with at
+least 37.9 % overlap between adjacent bands (tuning bench, schematic, the whole sign-off run of
+commit bc51f23). At the worst lock points of the model bench the ring gain is 569 MHz/V at tt
+(N = 32, band 1, 0.868 V) and 330 MHz/V at ff (N = 16, band 10, 0.562 V), the pump current
+25.3 uA and 11.5 uA, and the crossover 0.65 MHz and 0.34 MHz, which give a phase margin of at
+least 50.95 deg (model bench, loop equations on the schematic's measured blocks, the same run).
 
 Open items
 ----------
 
 Every row of the specification that is not met, and every part not built, is listed with its
-reason in the project's list of open items (``signoff/pending``). The main ones are the logic, the
-loop model (cold-start lock, phase margin, model agreement), the noise bench (jitter), the bank
-bench under mismatch, the drawn ring stage and the four planted faults.
+reason in the project's list of open items (``signoff/pending``). The main ones are the jitter
+estimate at ss, which needs the ring and V/I resized together, the model's agreement with the
+transistor loop, the drawn ring stage with its layout fault, the OpenROAD flow of the logic, and
+power-down on transistors.

@@ -188,8 +188,9 @@ checked with a short run of its own. The jitter estimate of the plan is F4.
      - A minimum-size pfet gated by the unit's select ties every off plate, the dummy's too, to
        vmid, which ring_stage now takes as a port.
      - Own row ``ring_drift`` (tuning bench, band 0 at 0.85 V, 400 ns, every corner). The
-       plate's trough still falls below ground by up to 0.29 V, which the open item
-       ``ring_plate_trough`` keeps.
+       plate's trough still falls below ground by up to 0.29 V (open item ``ring_plate_trough``),
+       and the hold device couples the off units so strongly that the ring follows vmid by about
+       0.43 MHz/mV at ss (open item ``ring_vmid_start``), so the fix is not final.
    * - F2
      - Lock on transistors was judged by count alone, which passes a loop 3 % off frequency over
        16 cycles; at ss the cycles ended 1610 ps off with lock_count 0, and the spur came from

@@ -267,3 +267,15 @@ V/I mirror gain multiplied its own noise
    (12.8 ps) is now the largest. The row is still missed at ss. On the way, the kit's
    res_high_po_0p35 was found to ignore ``mult``, so the old Rvi drawn with mult 2 was simulated
    as one strip; Rvi is now eight repeated strips.
+
+Ring follows vmid through the plate holds
+   *Symptom:* in the whole sign-off run of commit bc51f23 the ss transistor cycles started at
+   826 MHz, 3 % above the 800 MHz that lock control had found at the same control voltage, ran
+   406 ps a cycle fast and corrected with the wrong sign. *Cause:* lock control feeds the off
+   plates' vmid from a 0.85 V bench source, the transistor loop from bias_beta, which gives
+   0.80 V at ss. The lock-control deck of that run with vmid at 0.80 V instead of 0.85 V ran at
+   815.8 MHz instead of 794.5 MHz (ss, band 0, 0.778 V, schematic): the hold pfets (0.1 to
+   0.3 Mohm) couple the off units enough that their share of the load follows the plate's level.
+   *Fix:* not made yet. The oscillator decks must take vmid at the corner's level, and the hold
+   device must couple the off units far less, or vmid's noise and drift reach the ring as strongly
+   as the control voltage's.
