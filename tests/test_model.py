@@ -303,7 +303,7 @@ def test_mismatch_table(typed, tmp_path):
 
 
 def test_static_error_from_mismatch(step):
-    # in lock the up current over the reset overlap balances the down current over the overlap and the lead
+    # in lock the up current over the reset overlap balances the down current over the overlap and the phase lead
     expected = -490e-12 * 0.05 / (1 - 0.05 / 2)
     assert np.mean(step["errors"][-10:]) == pytest.approx(expected, abs=1 * PS)
 
