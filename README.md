@@ -147,9 +147,12 @@ expected to take about 95 minutes.
 
 The three faults of that run's configuration are `unreset_bypass` (logic, row logic_reset),
 `startup_gate` (bias_beta, row startup_vmid) and `pump_unit_doubled` (v2i, row phase_margin). The
-first two were caught in the whole run. The third was caught on the earlier V/I at tt (42.97 deg,
-model bench on a patched copy of commit 12e74cb); its patch was remade for the 1:1 V/I after the
-whole run.
+first two were caught in the whole run. The third's patch no longer applied to the 1:1 V/I in that
+run, which signoff counted as a fault not planted; it was remade after the run, and
+`signoff run signoff/pll.toml --only faults` on commit 76001f9 then planted it and the model bench
+on the patched copy read 44.41 deg at tt and 39.57 deg at ss (schematic, loop equations), against
+the 50 deg of phase_margin. That faults run was stopped there, before its clean runs of every
+bench, so its own verdict was not reached.
 
 ## Loop bench
 
