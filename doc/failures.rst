@@ -279,3 +279,19 @@ Ring follows vmid through the plate holds
    *Fix:* not made yet. The oscillator decks must take vmid at the corner's level, and the hold
    device must couple the off units far less, or vmid's noise and drift reach the ring as strongly
    as the control voltage's.
+
+ff loop bench stopped at the follower node
+   *Symptom:* in the whole sign-off run of commit bc51f23 the ff loop bench stopped before it
+   printed a figure, with "singular matrix: check node fbslow" from the transistor run. *Cause:*
+   at ff the operating point of the whole loop needed source stepping after both gmin methods
+   failed, and source stepping passed through a singular matrix at the slew-limited reference
+   follower, a behavioural current into 1 pF with no other DC path. ngspice recovered, but the
+   bench stops on any singular-matrix line, as it must. *Fix:* not made yet; the node needs a DC
+   path (a large resistor to the follower's input), and the ff loop bench then a rerun.
+
+Model comparison wrapped at half a reference period
+   *Symptom:* the model's comparison with the settling run refused to run at tt, with an
+   unmatched cycle. *Cause:* the preset ring runs about 10 % fast at tt, so the phase error
+   reaches about -22 ns, past half a reference period, and pairing each reference edge with its
+   nearest feedback edge wrapped it. *Fix:* the comparison pairs the k-th feedback edge with the
+   k-th reference edge.
