@@ -29,14 +29,6 @@ xbp3 p3src 0 0 dvdd dvdd p3 sky130_fd_sc_hd__buf_1
 xbp2 p2src 0 0 dvdd dvdd p2 sky130_fd_sc_hd__buf_1
 xbp1 p1src 0 0 dvdd dvdd p1 sky130_fd_sc_hd__buf_1
 xbp0 p0src 0 0 dvdd dvdd p0 sky130_fd_sc_hd__buf_1
-vb3 b3src 0 {vdd*band3}
-vb2 b2src 0 {vdd*band2}
-vb1 b1src 0 {vdd*band1}
-vb0 b0src 0 {vdd*band0}
-xbb3 b3src 0 0 dvdd dvdd band3 sky130_fd_sc_hd__buf_1
-xbb2 b2src 0 0 dvdd dvdd band2 sky130_fd_sc_hd__buf_1
-xbb1 b1src 0 0 dvdd dvdd band1 sky130_fd_sc_hd__buf_1
-xbb0 b0src 0 0 dvdd dvdd band0 sky130_fd_sc_hd__buf_1
 
 * front end under test
 xbias avdd 0 pd nbias pbias ifloor vmid bias_beta
@@ -45,11 +37,12 @@ xamp avdd 0 nbias vctrl replica pump_amp
 xpump avdd 0 up upb dn dnb iunit ifloor p4 p3 p2 p1 p0 vctrl replica pump
 xfilter 0 vctrl preset presetb vmid loop_filter
 
-* v2i with its ring, the ring clock loaded by the divider's first stage
+* v2i, whose ring is added by the ring decks
 xv2i rvdd 0 vctrl pd ring_supply iunit v2i
-xdecoder rvdd 0 band3 band2 band1 band0 row3 row2 row1 row0 col3 col2 col1 col0 band_decoder
-xring rvdd 0 ring_supply vmid row3 row2 row1 row0 col3 col2 col1 col0 clk ring
-xdiv2 rvdd 0 clk divq divqb div2_tspc
 
-* filter starts at the point under test
-.ic v(vctrl)={vpoint} v(xfilter.plate)={vpoint}
+* both filter plates held at the point under test until release, so a deck can run several points
+vset setsrc 0 {vpoint}
+vsetctl setctl 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+sset vctrl setsrc setctl 0 preset_switch
+ssetplate xfilter.plate setsrc setctl 0 preset_switch
+.model preset_switch sw vt={vdd/2} ron=0.1 roff=1e15

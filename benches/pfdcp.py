@@ -9,32 +9,49 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
 from opal import measure, ngspice  # noqa: E402
+from opal.waves import read_wrdata  # noqa: E402
 
 PERIOD = 40e-9
 EDGE = 1e-9
 FIRST = 5e-9
 SETTLE = 20e-9
+RELEASE = 1e-9
 OFFSET = 300e-12
 RATIOS = (8, 16)
 POINTS = (0.50, 0.675, 0.85, 1.025, 1.20)
 BAND = 15
 C1_UNITS, C2_UNITS = 91, 7
-JOBS = int(os.environ.get("OPAL_JOBS", "1"))
+JOBS = int(os.environ.get("OPAL_JOBS", "2"))
 
-# mismatch moves the error of every point by nearly the same amount, of either sign, so a sample
-# runs only the points of least and greatest nominal error at ss (P = 8, 0.50 V and 0.85 V)
+# the ring costs nearly all of a point's time and moves its error by about the run-to-run scatter
+# of a few ps, so every point runs without it and the ring decks repeat some of them with it
+RING_POINTS = ((8, 0.50), (8, 0.85), (8, 1.20))
+
+# mismatch moves the errors of the points apart by up to 82 ps (seed 7), so a sample runs every
+# control voltage at P = 8, and the ring at the cheapest of them
 SAMPLE = bool(os.environ.get("SIGNOFF_SEED"))
-SAMPLE_POINTS = ((8, 0.50), (8, 0.85))
+SAMPLE_POINTS = tuple((8, point) for point in POINTS)
+SAMPLE_RING_POINTS = ((8, 0.50),)
 
-# one settling edge, then one cycle each: zero offset, fb late (up wider), fb early (dn wider)
-WINDOWS = (0.0, OFFSET, -OFFSET)
+# one settling edge, then the zero-offset edge with a whole reference cycle for the pump's leakage,
+# then fb late (up wider) and fb early (dn wider)
+# the late and early edges need only the pump's charge, so they take short windows and the zero
+# edge's drift over a short window of the same placement is subtracted from theirs
+LEAD = 10e-9
+SLOPE_LEAD = 3e-9
+SLOPE_WINDOW = 10e-9
 
 
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("pfdcp")
 CIRCUIT = os.path.join(ROOT, "benches", "pfdcp.cir")
+RING_CIRCUIT = os.path.join(ROOT, "benches", "pfdcp_ring.cir")
 RING = os.path.join(ROOT, "spice", "ring.spice")
-REFERENCE = np.concatenate(([FIRST], FIRST + SETTLE + PERIOD * np.arange(len(WINDOWS))))
-STOP = REFERENCE[-1] + 0.75 * PERIOD + 2e-9
+ZERO = FIRST + SETTLE
+LATE = ZERO + PERIOD - LEAD + SLOPE_LEAD
+EARLY = LATE + SLOPE_WINDOW
+STOP = EARLY - SLOPE_LEAD + SLOPE_WINDOW + 2e-9
+REFERENCE = np.array([FIRST, ZERO, LATE, EARLY])
+FEEDBACK = REFERENCE + np.array([0.0, 0.0, OFFSET, -OFFSET])
 
 UP_CURRENT = "@m.xpump.xmup.msky130_fd_pr__pfet_01v8_lvt[id]"
 DOWN_CURRENT = "@m.xpump.xmdn.msky130_fd_pr__nfet_01v8[id]"
@@ -44,7 +61,7 @@ VECTORS = ["v(vctrl)", "v(xfilter.plate)", "v(up)", "v(dn)", "v(replica)", "v(vm
 
 
 def kit_text():
-    texts = [open(NETLIST).read(), open(RING).read(), open(CIRCUIT).read()]
+    texts = [open(path).read() for path in (NETLIST, RING, CIRCUIT, RING_CIRCUIT)]
     defined = set().union(*(ngspice.subcircuits(t) for t in texts))
     needed = set().union(*(ngspice.instantiated(t) for t in texts))
     return ngspice.kit_cells(needed, defined)
@@ -58,41 +75,52 @@ with open(KIT, "w") as handle:
 def pwl(rises):
     points = [(0.0, 0.0)]
     for rise in rises:
-        fall = rise + SETTLE / 2
+        fall = rise + min(SETTLE, SLOPE_WINDOW) / 2
         points += [(rise, 0.0), (rise + EDGE, VDD), (fall, VDD), (fall + EDGE, 0.0)]
     return "pwl(" + " ".join("%.6e %.4g" % point for point in points) + ")"
 
 
-def deck(ratio, point):
-    bits = [(ratio >> k) & 1 for k in range(5)]
+def label(ratio, point):
+    return "p%d_v%03d" % (ratio, round(point * 100))
+
+
+def deck(points, ring):
+    """One deck for a chain of (ratio, vctrl) points, a transient each, the circuit expanded once."""
     band = [(BAND >> k) & 1 for k in range(4)]
-    ref = REFERENCE
-    fb = REFERENCE + np.concatenate(([0.0], WINDOWS))
     lines = [
-        "pfd and charge pump, p = %d, vctrl = %.3f V" % (ratio, point),
+        "pfd and charge pump%s, %d points from p = %d, vctrl = %.3f V"
+        % (" with the ring" if ring else "", len(points), *points[0]),
         ".include " + HEADER,
         ".include " + NETLIST,
         ".include " + KIT,
         ".include " + RING,
-        ".param vpoint=%g" % point,
-        ".param " + " ".join("bit%d=%d" % (k, bits[k]) for k in range(5)),
+        ".param vpoint=%g release=%g" % (points[0][1], RELEASE),
+        ".param " + " ".join("bit%d=0" % k for k in range(5)),
         ".param " + " ".join("band%d=%d" % (k, band[k]) for k in range(4)),
         ".include " + CIRCUIT,
-        "vrefsrc refsrc 0 " + pwl(ref),
-        "vfbsrc fbsrc 0 " + pwl(fb),
+    ]
+    if ring:
+        lines.append(".include " + RING_CIRCUIT)
+    lines += [
+        "vrefsrc refsrc 0 " + pwl(REFERENCE),
+        "vfbsrc fbsrc 0 " + pwl(FEEDBACK),
         ".options method=trap klu reltol=1e-4",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(VECTORS),
-        "tran 100p %.6e" % STOP,
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata wave.txt " + " ".join(VECTORS),
-        "quit",
-        ".endc",
-        ".end",
-        "",
+        "save " + " ".join(VECTORS),
     ]
+    for ratio, point in points:
+        bits = [(ratio >> k) & 1 for k in range(5)]
+        lines += ["alter vp%d dc=%g" % (k, VDD * bits[k]) for k in range(5)]
+        lines += [
+            "alter vset dc=%g" % point,
+            "tran 100p %.6e" % STOP,
+            "wrdata %s.txt %s" % (label(ratio, point), " ".join(VECTORS)),
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -100,26 +128,23 @@ def analyse(waves):
     t = waves["time"]
     vctrl, plate = waves["v(vctrl)"], waves["v(xfilter.plate)"]
 
-    # filter charge over its total capacitance, sampled between pulses
+    # filter charge over its total capacitance
     charge = (C1_UNITS * plate + C2_UNITS * vctrl) / (C1_UNITS + C2_UNITS)
-    drift = []
-    for edge in REFERENCE[1:]:
-        begin = edge - PERIOD / 4
-        drift.append(measure.sample(t, charge, begin + PERIOD) - measure.sample(t, charge, begin))
-    zero, late, early = drift
 
+    zero = measure.window_drift(t, charge, ZERO, LEAD, PERIOD)
+    short = [measure.window_drift(t, charge, edge, SLOPE_LEAD, SLOPE_WINDOW) for edge in (ZERO, LATE, EARLY)]
+    late, early = measure.offset_drifts(zero, *short)
     error = measure.static_phase_error(zero, late, early, OFFSET)
 
     # reset width in the zero-offset window
-    start = REFERENCE[1]
-    width = measure.pulse_overlap(t, waves["v(up)"], waves["v(dn)"], VDD / 2, start - 2e-9, start + PERIOD / 2)
+    width = measure.pulse_overlap(t, waves["v(up)"], waves["v(dn)"], VDD / 2, ZERO - 2e-9, ZERO + PERIOD / 2)
 
-    # static currents just before the first measured edge
-    quiet = start - 3e-9
+    # static currents just before the zero-offset edge
+    quiet = ZERO - 3e-9
     up_current = measure.sample(t, waves[UP_CURRENT], quiet)
     down_current = measure.sample(t, waves[DOWN_CURRENT], quiet)
     unit = measure.sample(t, waves[UNIT_CURRENT], quiet)
-    supply = measure.average_power(t, -waves["i(vana)"], VDD, start, start + PERIOD)
+    supply = measure.average_power(t, -waves["i(vana)"], VDD, ZERO - LEAD, ZERO - LEAD + PERIOD)
     offset_replica = measure.sample(t, waves["v(replica)"] - vctrl, quiet)
     return {"error": error, "width": width, "up": up_current, "down": down_current, "unit": unit,
             "power": supply, "replica": offset_replica, "vctrl": measure.sample(t, vctrl, quiet)}
@@ -176,34 +201,41 @@ def preset_analyse(waves):
     return {"error": error, "vmid": before, "rout": abs(after - before) / PROBE_CURRENT}
 
 
-def label(ratio, point):
-    return "p%d_v%03d" % (ratio, round(point * 100))
-
-
 def simulate(job):
-    kind, point = job
+    kind, points = job
     if kind == "preset":
-        name = "preset_v%03d" % round(point * 100)
-        make, judge = preset_deck(point), preset_analyse
-    else:
-        name = label(kind, point)
-        make, judge = deck(kind, point), analyse
+        name = "preset_v%03d" % round(points * 100)
+        folder = os.path.join(FOLDER, name)
+        os.makedirs(folder, exist_ok=True)
+        return {("preset", points): preset_analyse(ngspice.run(preset_deck(points), folder, name))}
+    ring = kind == "ring"
+    name = kind + "_" + label(*points[0])
     folder = os.path.join(FOLDER, name)
     os.makedirs(folder, exist_ok=True)
-    return job, judge(ngspice.run(make, folder, name))
+    ngspice.run(deck(points, ring), folder, name, wave=label(*points[-1]) + ".txt")
+    return {(kind, *point): analyse(read_wrdata(os.path.join(folder, label(*point) + ".txt"))) for point in points}
 
 
+# the ring chain is the long one, so it starts first and the rest share the other process
 if SAMPLE:
-    jobs = list(SAMPLE_POINTS)
+    jobs = [("ring", SAMPLE_RING_POINTS), ("front", SAMPLE_POINTS)]
 else:
-    jobs = [("preset", 0.0), ("preset", 1.2)] + [(ratio, point) for ratio in RATIOS for point in POINTS]
+    jobs = [("ring", RING_POINTS), ("front", tuple((ratio, point) for ratio in RATIOS for point in POINTS)),
+            ("preset", 0.0), ("preset", 1.2)]
+results = {}
 with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-    results = dict(pool.map(simulate, jobs))
-presets = [] if SAMPLE else [results.pop(("preset", start)) for start in (0.0, 1.2)]
+    for part in pool.map(simulate, jobs):
+        results.update(part)
+presets = [results.pop(("preset", start)) for start in (0.0, 1.2) if ("preset", start) in results]
+for name, seconds in sorted(ngspice.CPU_SECONDS.items()):
+    print("# %s: %.0f cpu s" % (name, seconds), file=sys.stderr)
 
 worst = max(results.values(), key=lambda r: abs(r["error"]))
 mismatch = max(measure.mismatch(r["up"], r["down"]) for r in results.values())
+ring_effect = max(abs(r["error"] - results[("front", *key[1:])]["error"]) for key, r in results.items()
+                  if key[0] == "ring")
 print("phase_error_ps = %.1f" % (abs(worst["error"]) * 1e12))
+print("ring_effect_ps = %.1f" % (ring_effect * 1e12))
 print("reset_width_ps = %.1f" % (min(r["width"] for r in results.values()) * 1e12))
 print("reset_width_max_ps = %.1f" % (max(r["width"] for r in results.values()) * 1e12))
 print("mismatch_pct = %.2f" % (mismatch * 100))
@@ -213,8 +245,8 @@ if presets:
     print("vmid_v = %.4f" % presets[0]["vmid"])
     print("vmid_rout_ohm = %.0f" % max(r["rout"] for r in presets))
 print("replica_offset_mv = %.2f" % (max(abs(r["replica"]) for r in results.values()) * 1e3))
-for (ratio, point), r in sorted(results.items()):
-    name = label(ratio, point)
+for (kind, ratio, point), r in sorted(results.items()):
+    name = ("ring_" if kind == "ring" else "") + label(ratio, point)
     print("spe_%s_ps = %.1f" % (name, r["error"] * 1e12))
     print("iup_%s_ua = %.3f" % (name, r["up"] * 1e6))
     print("idn_%s_ua = %.3f" % (name, r["down"] * 1e6))

@@ -412,6 +412,23 @@ def pulse_overlap(t, a, b, level, start, stop):
     return float(min(falls) - max(rises))
 
 
+def window_drift(t, v, edge, lead, length):
+    """Change of v over a window of length that opens lead before edge."""
+    if not length > 0 or not 0 <= lead < length:
+        raise MeasureError(f"window of {length:g} s opening {lead:g} s before its edge")
+    return sample(t, v, edge - lead + length) - sample(t, v, edge - lead)
+
+
+def offset_drifts(zero, zero_short, late_short, early_short):
+    """Drifts of whole cycles at +offset and -offset from short windows.
+
+    The short windows share their placement and length, so the leakage in each is the same and the
+    difference from the zero edge's short window is the pump's charge alone.
+    """
+    zero, zero_short, late_short, early_short = _series("drifts", [zero, zero_short, late_short, early_short])
+    return float(zero + late_short - zero_short), float(zero + early_short - zero_short)
+
+
 def static_phase_error(zero, late, early, offset):
     """Phase offset at which the drift per cycle is zero, from drifts at 0, +offset and -offset.
 

@@ -10,6 +10,7 @@ from opal.measure import (
     min_pulse_width,
     mismatch,
     nearest,
+    offset_drifts,
     order_errors,
     pulse_overlap,
     runt_edges,
@@ -18,6 +19,7 @@ from opal.measure import (
     static_phase_error,
     transition_time,
     transitions,
+    window_drift,
     worst_levels,
 )
 
@@ -397,3 +399,38 @@ def test_mismatch():
         mismatch(1.0, -1.0)
     with pytest.raises(MeasureError):
         mismatch(np.nan, 1.0)
+
+
+def pump_charge(edges, offsets, current=10e-6, leak=2e-9, width=0.5e-9, stop=100e-9):
+    """Filter charge of a pump leaking at leak and pulsing up for width + offset at each edge."""
+    t = np.arange(0, stop, 10 * PS)
+    q = -leak * t
+    for edge, offset in zip(edges, offsets):
+        q += current * np.clip(t - edge, 0, width + offset) - current * np.clip(t - edge, 0, width)
+    return t, q
+
+
+def test_window_drift_counts_pulse_and_leakage():
+    t, q = pump_charge([20e-9], [100 * PS])
+    assert window_drift(t, q, 20e-9, 10e-9, 40e-9) == pytest.approx(10e-6 * 100 * PS - 2e-9 * 40e-9)
+    assert window_drift(t, q, 20e-9, 3e-9, 10e-9) == pytest.approx(10e-6 * 100 * PS - 2e-9 * 10e-9)
+    with pytest.raises(MeasureError):
+        window_drift(t, q, 20e-9, 10e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        window_drift(t, q, 95e-9, 3e-9, 10e-9)
+
+
+@pytest.mark.parametrize("error", [40 * PS, -40 * PS])
+def test_short_windows_give_the_whole_cycle_error(error):
+    # leakage of 2 nA over 40 ns is 8 ps of a 10 uA pump, so a long window holds -8 ps on top of error
+    edges = np.array([20e-9, 63e-9, 73e-9])
+    t, q = pump_charge(edges, [-error, 300 * PS - error, -300 * PS - error])
+    zero = window_drift(t, q, edges[0], 10e-9, 40e-9)
+    late, early = offset_drifts(zero, *(window_drift(t, q, edge, 3e-9, 10e-9) for edge in edges))
+    assert late - zero == pytest.approx(10e-6 * 300 * PS)
+    assert static_phase_error(zero, late, early, 300 * PS) == pytest.approx(error + 8 * PS, abs=0.05 * PS)
+
+
+def test_offset_drifts_refuse_garbled():
+    with pytest.raises(MeasureError):
+        offset_drifts(1.0, np.nan, 2.0, 3.0)

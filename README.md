@@ -287,9 +287,27 @@ every MIM unit of a copy of the ring stage by a linear 2 % gradient along the un
 15 that the switching order numbers. A band is missing when it is not below its neighbour by at
 least half the nominal step, taken from a straight line through the 16 periods.
 
-In a mismatch sample the pfdcp bench runs P = 8 at 0.50 and 0.85 V, the points of least and
-greatest nominal error at ss. The band decoder drives its two constant lines from kit buffers,
-because the kit tie cell's resistors can be drawn negative under mismatch.
+The pfdcp bench measures the static phase error at P = 8 and 16 and five control voltages from
+0.50 to 1.20 V. Each point is a transient of its own, started with both filter plates held at the
+point by switches until 1 ns, and the points of one deck share its netlist expansion. A settling
+edge is followed by an edge at zero offset, whose drift of filter charge over one whole reference
+cycle holds the pump's leakage, and by edges with the feedback 300 ps late and early. These two
+take 10 ns windows, and the zero edge's drift over a window of the same placement is subtracted
+from theirs, so that the leakage cancels and the difference is the pump's charge per offset. The
+error is the offset at which the whole cycle's drift is zero.
+
+The ring makes nearly all of a deck's cost but hardly touches the pump, whose unit current comes
+from its own branch of the V/I mirror. Every point therefore runs with the V/I alone, and a second
+deck runs P = 8 at 0.50, 0.85 and 1.20 V with the ring at band 15 on the V/I's output, its clock
+loaded by the divider's first stage. The figure is the worst of both decks, and `ring_effect_ps`
+is the largest difference between a ring point and the same point without the ring. Two runs of
+one deck differ by up to 4 ps, since the operating point differs in the last digits and the time
+steps follow it.
+
+In a mismatch sample the pfdcp bench runs P = 8 at all five control voltages, because mismatch
+moved the errors of the points apart by up to 82 ps (seed 7), and the ring at 0.50 V. The band
+decoder drives its two constant lines from kit buffers, because the kit tie cell's resistors can
+be drawn negative under mismatch.
 
 ## Start-up bench
 
