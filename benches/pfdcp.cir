@@ -30,6 +30,17 @@ xbp2 p2src 0 0 dvdd dvdd p2 sky130_fd_sc_hd__buf_1
 xbp1 p1src 0 0 dvdd dvdd p1 sky130_fd_sc_hd__buf_1
 xbp0 p0src 0 0 dvdd dvdd p0 sky130_fd_sc_hd__buf_1
 
+* band lines for the ring decks, kept ahead of the front end in every deck because kit devices
+* draw their mismatch in netlist order, so a seed gives the same front end with or without the ring
+vb3 b3src 0 {vdd*band3}
+vb2 b2src 0 {vdd*band2}
+vb1 b1src 0 {vdd*band1}
+vb0 b0src 0 {vdd*band0}
+xbb3 b3src 0 0 dvdd dvdd band3 sky130_fd_sc_hd__buf_1
+xbb2 b2src 0 0 dvdd dvdd band2 sky130_fd_sc_hd__buf_1
+xbb1 b1src 0 0 dvdd dvdd band1 sky130_fd_sc_hd__buf_1
+xbb0 b0src 0 0 dvdd dvdd band0 sky130_fd_sc_hd__buf_1
+
 * front end under test
 xbias avdd 0 pd nbias pbias ifloor vmid bias_beta
 xpfd dvdd 0 ref fb up upb dn dnb 0 pfd

@@ -23,8 +23,8 @@ BAND = 15
 C1_UNITS, C2_UNITS = 91, 7
 JOBS = int(os.environ.get("OPAL_JOBS", "2"))
 
-# the ring costs nearly all of a point's time and moves its error by about the run-to-run scatter
-# of a few ps, so every point runs without it and the ring decks repeat some of them with it
+# the ring costs nearly all of a point's time but hardly reaches the pump, whose unit current has
+# its own branch of the V/I mirror, so every point runs without it and a ring deck repeats three
 RING_POINTS = ((8, 0.50), (8, 0.85), (8, 1.20))
 
 # mismatch moves the errors of the points apart by up to 82 ps (seed 7), so a sample runs every
@@ -93,14 +93,13 @@ def deck(points, ring):
         ".include " + HEADER,
         ".include " + NETLIST,
         ".include " + KIT,
-        ".include " + RING,
         ".param vpoint=%g release=%g" % (points[0][1], RELEASE),
         ".param " + " ".join("bit%d=0" % k for k in range(5)),
         ".param " + " ".join("band%d=%d" % (k, band[k]) for k in range(4)),
         ".include " + CIRCUIT,
     ]
     if ring:
-        lines.append(".include " + RING_CIRCUIT)
+        lines += [".include " + RING, ".include " + RING_CIRCUIT]
     lines += [
         "vrefsrc refsrc 0 " + pwl(REFERENCE),
         "vfbsrc fbsrc 0 " + pwl(FEEDBACK),

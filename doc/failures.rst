@@ -295,3 +295,11 @@ Model comparison wrapped at half a reference period
    reaches about -22 ns, past half a reference period, and pairing each reference edge with its
    nearest feedback edge wrapped it. *Fix:* the comparison pairs the k-th feedback edge with the
    k-th reference edge.
+
+Mismatch samples moved with the deck
+   *Symptom:* once the pfdcp points ran without the ring, sample 1 at ss read -41.4 and -4.4 ps at
+   0.50 and 0.85 V against 38.6 and 63.3 ps before, with an up current of 7.49 uA at 0.50 V
+   instead of 7.96 uA. *Cause:* kit devices draw their mismatch in netlist order. The band-line
+   buffers, which had come ahead of the front end, went into the ring deck with the ring, so
+   every device of the front end drew another deviation and the seed gave another pump. *Fix:*
+   the band lines stay ahead of the front end in every deck; sample 1 then read 37.7 and 64.6 ps.

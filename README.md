@@ -300,14 +300,19 @@ The ring makes nearly all of a deck's cost but hardly touches the pump, whose un
 from its own branch of the V/I mirror. Every point therefore runs with the V/I alone, and a second
 deck runs P = 8 at 0.50, 0.85 and 1.20 V with the ring at band 15 on the V/I's output, its clock
 loaded by the divider's first stage. The figure is the worst of both decks, and `ring_effect_ps`
-is the largest difference between a ring point and the same point without the ring. Two runs of
-one deck differ by up to 4 ps, since the operating point differs in the last digits and the time
-steps follow it.
+is the largest difference between a ring point and the same point without the ring: 2.8 ps at tt
+and 9.1 ps at ss, where the ring lowered the error (schematic, commit 2889c35). The same point
+run as the only one of a deck and as the first of a chain gave 7.6 and 3.4 ps at tt, because
+the operating point differs in its last digits and the time steps follow it, so figures that
+differ by a few ps are the same.
 
 In a mismatch sample the pfdcp bench runs P = 8 at all five control voltages, because mismatch
-moved the errors of the points apart by up to 82 ps (seed 7), and the ring at 0.50 V. The band
-decoder drives its two constant lines from kit buffers, because the kit tie cell's resistors can
-be drawn negative under mismatch.
+moved the errors of the points apart by up to 82 ps (seed 7), and the ring at 0.50 V. Kit devices
+draw their mismatch in netlist order, so a deck that drops or moves an instance ahead of the front
+end gives every sample another pump. The band lines therefore stay ahead of the front end in both
+decks, and sample 1 at ss gave 37.7 and 64.6 ps at 0.50 and 0.85 V, against 38.6 and 63.3 ps from
+the deck of one point with the ring (schematic). The band decoder drives its two constant lines
+from kit buffers, because the kit tie cell's resistors can be drawn negative under mismatch.
 
 ## Start-up bench
 
