@@ -310,8 +310,8 @@ In a mismatch sample the pfdcp bench runs P = 8 at all five control voltages, be
 moved the errors of the points apart by up to 82 ps (seed 7), and the ring at 0.50 V. Kit devices
 draw their mismatch in netlist order, so a deck that drops or moves an instance ahead of the front
 end gives every sample another pump. The band lines therefore stay ahead of the front end in both
-decks, and sample 1 at ss gave 37.7 and 64.6 ps at 0.50 and 0.85 V, against 38.6 and 63.3 ps from
-the deck of one point with the ring (schematic). The band decoder drives its two constant lines
+decks, and sample 1 at ss gave -87.2 and -46.8 ps at 0.50 and 0.85 V, against -89.3 and -51.0 ps
+from the earlier deck of one point with the ring (schematic, commit e822b36). The band decoder drives its two constant lines
 from kit buffers, because the kit tie cell's resistors can be drawn negative under mismatch.
 
 ## Start-up bench
