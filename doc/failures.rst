@@ -299,8 +299,9 @@ Model comparison wrapped at half a reference period
 Mismatch samples moved with the deck
    *Symptom:* once the pfdcp points ran without the ring, sample 1 at ss read -41.4 and -4.4 ps at
    0.50 and 0.85 V against -89.3 and -51.0 ps from the earlier deck, with an up current of
-   7.49 uA at 0.50 V instead of 7.44 uA. *Cause:* kit devices draw their mismatch in netlist order. The band-line
-   buffers, which had come ahead of the front end, went into the ring deck with the ring, so
-   every device of the front end drew another deviation and the seed gave another pump. *Fix:*
+   7.49 uA at 0.50 V instead of 7.44 uA. *Cause:* kit devices draw their mismatch in netlist
+   order. The band-line buffers, which had come ahead of the front end, went into the ring deck
+   with the ring, so every device of the front end drew another deviation and the seed gave
+   another pump. *Fix:*
    the band lines stay ahead of the front end in every deck; sample 1 then read -87.2 and -46.8 ps
    (commit e822b36).
