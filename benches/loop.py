@@ -460,7 +460,9 @@ def model_comparison(band, settle):
     """
     started = time.monotonic()
     try:
-        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure()
+        # the band in use is run itself; the others only fill the model's band table
+        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure(
+            bands=blocks.RING_BANDS + (band,), ratios=(N,))
         parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""))
         error_pct, step = model.agreement(settle, parameters, band, N, folder=folder_of("model_step"))
     except (model.ModelError, measure.MeasureError, ngspice.SimulationError, OSError,
@@ -485,7 +487,7 @@ def timed(name, function, *args):
 
 WALL = {}
 STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "lock": ("lock_",), "core": ("core",),
-          "model": ("ring_b", "small_signal", "pfd", "divider_n")}
+          "model": ("ring_v", "small_signal", "pfd", "divider_n")}
 
 
 def main():

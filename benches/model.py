@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import json
 import os
-import resource
 import sys
 
 import numpy as np
@@ -19,6 +18,21 @@ JOBS = 2
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("model")
 
 
+def bias_time():
+    """Settling time of vmid and the unit current after power-down, from the start-up bench's first run.
+
+    Its ring runs judge the start-up bench's own row and are not needed here.
+    """
+    folder = os.path.join(FOLDER, "startup")
+    os.makedirs(os.path.join(folder, "start"), exist_ok=True)
+    kit = os.path.join(folder, "startup_kit.spice")
+    with open(kit, "w") as handle:
+        handle.write(startup.kit_text(NETLIST, ROOT))
+    waves = ngspice.run(startup.start_deck(HEADER, NETLIST, kit, ROOT, VDD), os.path.join(folder, "start"), "start")
+    figures = startup.analyse_start(waves, VDD)
+    return max(figures["vmid_us"], figures["unit_us"]) * 1e-6
+
+
 def main():
     measured = blocks.Corner(HEADER, NETLIST, FOLDER, VDD, JOBS).measure()
     curves, pumps, poles = measured["curves"], measured["pumps"], measured["poles"]
@@ -26,8 +40,7 @@ def main():
     divider_delays = measured["divider_delays"]
 
     # the ring starts once vmid and the v2i unit current have settled, as the start-up run measures it
-    bias = startup.simulate(HEADER, NETLIST, os.path.join(FOLDER, "startup"), VDD, ROOT)
-    parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""), bias["settle_us"] * 1e-6)
+    parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""), bias_time())
     pfd_delay = parameters["pfd_delay"]
     divider_delay = parameters["divider_delay"]
 
@@ -52,6 +65,8 @@ def main():
     print("pfd_up_delay_ps = %.1f" % (pfd["up_delay"] * 1e12))
     print("pfd_down_delay_ps = %.1f" % (pfd["down_delay"] * 1e12))
     print("pfd_reset_ps = %.1f" % (pfd["reset"] * 1e12))
+    print("pfd_static_ps = %.1f" % (pfd["static"] * 1e12))
+    print("ring_vmid_v = %.4f" % measured["ring_vmid"])
     for n, delay in divider_delays.items():
         print("divider_delay_n%d_ps = %.1f" % (n, delay * 1e12))
     for v, f in zip(blocks.POLE_CONTROLS, poles):
@@ -86,7 +101,7 @@ def main():
         print("lock_n%d_us = %.3f" % (n, cold[n]["lock_time"] * 1e6))
         print("lock_n%d_band = %d" % (n, cold[n]["band"]))
     print("lock_time_us = %.3f" % (max(result["lock_time"] for result in cold.values()) * 1e6))
-    print("simulation_cpu_minutes = %.2f" % (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60))
+    print("simulation_cpu_minutes = %.2f" % (sum(ngspice.CPU_SECONDS.values()) / 60))
 
 
 if __name__ == "__main__":

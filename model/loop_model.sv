@@ -14,8 +14,9 @@ module loop_model (
 
   real vmid = 0.0, window_low = 0.0, window_high = 0.0;
   real rz = 0.0, c1 = 0.0, c2 = 0.0;
-  real pfd_delay = 0.0, pfd_reset = 0.0, divider_delay = 0.0, vi_pole = 0.0, bias_start = 0.0;
+  real pfd_delay = 0.0, pfd_skew = 0.0, pfd_reset = 0.0, divider_delay = 0.0, vi_pole = 0.0, bias_start = 0.0;
   real unit_c [0:3];
+  real base_c [0:3];
   real unit_low = 0.0, unit_high = 0.0;
   real mismatch_c [0:3];
   real mismatch_low = 0.0, mismatch_high = 0.0;
@@ -68,6 +69,7 @@ module loop_model (
     expect_word("c1");             c1 = number("c1");
     expect_word("c2");             c2 = number("c2");
     expect_word("pfd_delay");      pfd_delay = number("pfd_delay");
+    expect_word("pfd_skew");       pfd_skew = number("pfd_skew");
     expect_word("pfd_reset");      pfd_reset = number("pfd_reset");
     expect_word("divider_delay");  divider_delay = number("divider_delay");
     expect_word("vi_pole");        vi_pole = number("vi_pole");
@@ -76,6 +78,8 @@ module loop_model (
     for (int k = 0; k < 4; k++) unit_c[k] = number("pump_unit");
     unit_low = number("pump_unit");
     unit_high = number("pump_unit");
+    expect_word("pump_base");
+    for (int k = 0; k < 4; k++) base_c[k] = number("pump_base");
     expect_word("pump_mismatch");
     for (int k = 0; k < 4; k++) mismatch_c[k] = number("pump_mismatch");
     mismatch_low = number("pump_mismatch");
@@ -106,12 +110,15 @@ module loop_model (
       else fail($sformatf("parameters: rz %g, c1 %g, c2 %g must be positive", rz, c1, c2));
     assert (window_low < vmid && vmid < window_high)
       else fail($sformatf("parameters: vmid %.3f V outside the window", vmid));
-    assert (pfd_delay >= 0.0 && pfd_reset > 0.0 && divider_delay >= 0.0 && vi_pole >= 0.0 && bias_start > 0.0)
+    assert (pfd_delay >= 0.0 && pfd_skew <= pfd_delay && -pfd_skew <= pfd_delay && pfd_reset > 0.0 && divider_delay >= 0.0 && vi_pole >= 0.0 && bias_start > 0.0)
       else fail("parameters: a delay, the reset overlap, the pole or the bias start-up time is out of range");
     for (int i = 0; i <= 14; i++) begin
       v = window_low + i * (window_high - window_low) / 14.0;
       assert (cubic(unit_c[0], unit_c[1], unit_c[2], unit_c[3], unit_low, unit_high, v) > 0.0)
         else fail($sformatf("parameters: pump unit current not positive at %.3f V", v));
+      assert (8.0 * cubic(unit_c[0], unit_c[1], unit_c[2], unit_c[3], unit_low, unit_high, v)
+              + cubic(base_c[0], base_c[1], base_c[2], base_c[3], unit_low, unit_high, v) > 0.0)
+        else fail($sformatf("parameters: pump current at p = 8 not positive at %.3f V", v));
       for (int b = 0; b < 16; b++) begin
         if (i > 0)
           assert (ring_frequency(b, v) > ring_frequency(b, v - (window_high - window_low) / 14.0))
@@ -128,6 +135,7 @@ module loop_model (
     string path;
     for (int k = 0; k < 4; k++) begin
       unit_c[k] = 0.0;
+      base_c[k] = 0.0;
       mismatch_c[k] = 0.0;
     end
     #0.001;
@@ -153,13 +161,14 @@ module loop_model (
   assign hold = preset | pd;
 
   pfd phase_detector (
-    .ref_clk(ref_clk), .fb(fb), .hold(hold), .delay(pfd_delay), .reset_delay(pfd_reset), .up(up), .dn(dn)
+    .ref_clk(ref_clk), .fb(fb), .hold(hold), .delay(pfd_delay), .skew(pfd_skew), .reset_delay(pfd_reset), .up(up), .dn(dn)
   );
 
   pump charge_pump (
     .up(up), .dn(dn), .p(p),
     .level(level), .slope(slope), .decay(decay), .tau(tau), .start(start),
     .unit0(unit_c[0]), .unit1(unit_c[1]), .unit2(unit_c[2]), .unit3(unit_c[3]),
+    .base0(base_c[0]), .base1(base_c[1]), .base2(base_c[2]), .base3(base_c[3]),
     .unit_low(unit_low), .unit_high(unit_high),
     .mismatch0(mismatch_c[0]), .mismatch1(mismatch_c[1]), .mismatch2(mismatch_c[2]), .mismatch3(mismatch_c[3]),
     .mismatch_low(mismatch_low), .mismatch_high(mismatch_high),

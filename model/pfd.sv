@@ -4,6 +4,7 @@ module pfd (
   input  logic fb,
   input  logic hold,
   input  real  delay,
+  input  real  skew,
   input  real  reset_delay,
   output logic up = 1'b0,
   output logic dn = 1'b0
@@ -13,12 +14,13 @@ module pfd (
   real both_since = 0.0;
   int  clears = 0, armed = 0;
 
-  // each edge sets its flip-flop after the clock-to-output delay
+  // each edge sets its flip-flop after its clock-to-output delay; skew is the dn path's delay
+  // less the up path's, and the slower path takes delay
   always @(posedge ref_clk)
-    if (!hold && !up) up <= #(delay * 1e9) 1'b1;
+    if (!hold && !up) up <= #((skew > 0.0 ? delay - skew : delay) * 1e9) 1'b1;
 
   always @(posedge fb)
-    if (!hold && !dn) dn <= #(delay * 1e9) 1'b1;
+    if (!hold && !dn) dn <= #((skew < 0.0 ? delay + skew : delay) * 1e9) 1'b1;
 
   // both set starts the reset, which clears them after the reset delay
   always @(posedge up or posedge dn)

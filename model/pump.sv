@@ -16,6 +16,10 @@ module pump #(
   input  real        unit1,
   input  real        unit2,
   input  real        unit3,
+  input  real        base0,
+  input  real        base1,
+  input  real        base2,
+  input  real        base3,
   input  real        unit_low,
   input  real        unit_high,
   input  real        mismatch0,
@@ -29,7 +33,7 @@ module pump #(
 );
   import loop_pkg::*;
 
-  real vctrl, mismatch, source, sink, now, next_sample = 0.0;
+  real vctrl, base, mismatch, source, sink, now, next_sample = 0.0;
   int  tick = 0;
 
   // the unit is a copy of the ring current, so it follows the control voltage; a long pulse in
@@ -38,9 +42,10 @@ module pump #(
     now = $realtime * 1e-9;
     vctrl = segment(level, slope, decay, tau, start, now);
     unit = cubic(unit0, unit1, unit2, unit3, unit_low, unit_high, vctrl);
+    base = cubic(base0, base1, base2, base3, unit_low, unit_high, vctrl);
     mismatch = cubic(mismatch0, mismatch1, mismatch2, mismatch3, mismatch_low, mismatch_high, vctrl);
-    source = p * unit * (1.0 + mismatch / 2.0);
-    sink = p * unit * (1.0 - mismatch / 2.0);
+    source = (p * unit + base) * (1.0 + mismatch / 2.0);
+    sink = (p * unit + base) * (1.0 - mismatch / 2.0);
 
     // the switches run out of headroom near the rails
     if (vctrl > HIGH_LIMIT) source = 0.0;
@@ -54,8 +59,8 @@ module pump #(
     if (up || dn) begin
       assert (p >= 8 && p <= 16)
         else fail($sformatf("pump: p = %0d outside 8 to 16", p));
-      assert (unit > 0.0)
-        else fail($sformatf("pump: unit current %.3g A at %.3f V", unit, vctrl));
+      assert (unit > 0.0 && p * unit + base > 0.0)
+        else fail($sformatf("pump: unit current %.3g A and base %.3g A at %.3f V", unit, base, vctrl));
       assert (mismatch > -1.0 && mismatch < 1.0)
         else fail($sformatf("pump: up/down mismatch %.3g at %.3f V", mismatch, vctrl));
     end

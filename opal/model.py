@@ -107,9 +107,11 @@ def _line(label, coefficients, low, high, scale=1.0):
 def parameters_text(parameters, frequency_scale=1.0):
     """The model's parameter file from the measured parameters of one corner.
 
-    Keys (SI units): vmid, window [low, high], rz, c1, c2, pfd_delay, pfd_reset, divider_delay,
+    Keys (SI units): vmid, window [low, high], rz, c1, c2, pfd_delay (the slower of the PFD's two
+    paths), pfd_skew (dn path less up path, 0 when missing), pfd_reset, divider_delay,
     vi_pole (Hz, null for none), bias_start, pump_unit (unit current of P = 1, a table
-    {vctrl, current}), pump_mismatch (up minus down over their mean: a number or a table
+    {vctrl, current}), pump_base (the current at P that P times the unit leaves, a number or a table
+    {vctrl, current} taken over pump_unit's range, 0 when missing), pump_mismatch (up minus down over their mean: a number or a table
     {vctrl, mismatch}) and ring (a table {vctrl, frequency} with one row a band, band 0 first).
     Each table may instead be a cubic {coefficients (lowest first), low, high}, and ring a list of
     16 of them, each with its band. Other keys are ignored.
@@ -135,8 +137,16 @@ def parameters_text(parameters, frequency_scale=1.0):
     pole = parameters["vi_pole"]
     pole = 0.0 if pole is None or pole == math.inf else _number("vi_pole", pole, positive=True)
     scale = _number("frequency_scale", frequency_scale, positive=True)
+    skew = _number("pfd_skew", parameters.get("pfd_skew", 0.0))
+    if abs(skew) > values["pfd_delay"]:
+        raise ModelError(f"pfd_skew {skew} s is longer than pfd_delay {values['pfd_delay']} s")
 
     unit = _curve("pump_unit", parameters["pump_unit"], "current")
+    base = parameters.get("pump_base", 0.0)
+    if isinstance(base, dict):
+        base = _curve("pump_base", base, "current")[0]
+    else:
+        base = [_number("pump_base", base), 0.0, 0.0, 0.0]
     mismatch = parameters["pump_mismatch"]
     if isinstance(mismatch, dict):
         mismatch = _curve("pump_mismatch", mismatch, "mismatch")
@@ -144,10 +154,12 @@ def parameters_text(parameters, frequency_scale=1.0):
         mismatch = ([_number("pump_mismatch", mismatch), 0.0, 0.0, 0.0], unit[1], unit[2])
 
     lines = ["vmid %.9e" % values["vmid"], "window %.9e %.9e" % (low, high)]
-    lines += ["%s %.9e" % (key, values[key]) for key in ("rz", "c1", "c2", "pfd_delay", "pfd_reset",
-                                                          "divider_delay")]
+    lines += ["%s %.9e" % (key, values[key]) for key in ("rz", "c1", "c2", "pfd_delay")]
+    lines.append("pfd_skew %.9e" % skew)
+    lines += ["%s %.9e" % (key, values[key]) for key in ("pfd_reset", "divider_delay")]
     lines += ["vi_pole %.9e" % pole, "bias_start %.9e" % values["bias_start"]]
     lines.append(_line("pump_unit", *unit))
+    lines.append("pump_base " + " ".join("%.9e" % c for c in base))
     lines.append(_line("pump_mismatch", *mismatch))
     for band, curve in enumerate(_ring(parameters["ring"])):
         lines.append(_line("ring %d" % band, *curve, scale=scale))

@@ -1,5 +1,7 @@
 import concurrent.futures
+import json
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,12 +15,22 @@ P_CODES = (8, 16)
 BANDS = range(16)
 WINDOW = (0.50, 1.20)
 CONTROLS = tuple(np.round(np.linspace(WINDOW[1], WINDOW[0], 4), 4))
+RING_BANDS = (0, 3, 6, 9, 12, 15)
+RING_VECTORS = ["v(xring.p4)", "v(xring.n4)", "i(vsense)", "i(vunit)", "v(ring_supply)"]
+RING_SETTLE = 25e-9
+RING_CYCLES = 4
+RING_PROBE = 4
+RING_SPEEDUP = 0.85
+RING_EXTENSIONS = 12
+RING_TOLERANCE = 5e-4
+RING_LIMIT = 2e-6
+# periods of band 0 bracketing the corners, and the rough ratio from one band to the next
+RING_FASTEST, RING_SLOWEST, RING_BAND_RATIO = 0.6e-9, 2.0e-9, 1.08
 POLE_CONTROLS = (0.50, 0.85, 1.20)
 STEPS = 40
-FIRST_RISE, LAST_RISE = 2, 3
-HALVES = (range(0, 8), range(8, 16))
 POLE_AT = 1e6
 FILTER_AT = 0.5e6
+FILTER_CONTROL = 0.85
 LOAD_BAND = 15
 
 # without a start-up run the ring is taken to start at the end of the sequencer's bias step
@@ -32,10 +44,44 @@ PUMP_CURRENTS = {"up": "@m.xpump.xmup.msky130_fd_pr__pfet_01v8_lvt[id]",
                  "down": "@m.xpump.xmdn.msky130_fd_pr__nfet_01v8[id]",
                  "unit": "@m.xpump.xmref.msky130_fd_pr__nfet_01v8[id]"}
 
-PFD_FIRST, PFD_EDGE, PFD_LATE, PFD_HIGH = 2e-9, 8e-9, 300e-12, 3e-9
+# a settling pair of edges, then pairs with the feedback on time, late and early, 6 ns apart
+PFD_FIRST, PFD_SPACING, PFD_LATE, PFD_HIGH = 2e-9, 6e-9, 300e-12, 3e-9
+PFD_OFFSETS = (0.0, PFD_LATE, -PFD_LATE)
+PFD_CONTROL = 0.85
 
 DIVIDER_RUNS = ((16, 400e6), (32, 800e6))
 DIVIDER_SETTLE, DIVIDER_MEASURED = 1.0, 2
+
+
+def printed(text, name):
+    """The value of one vector that ngspice's print wrote as 'name = value'."""
+    match = re.search(r"^\s*%s\s*=\s*(\S+)\s*$" % re.escape(name), text, re.M)
+    try:
+        return float(match.group(1))
+    except (AttributeError, ValueError):
+        raise measure.MeasureError("no value of %s in %r" % (name, text[-200:])) from None
+
+
+def band_points(points, bands=BANDS):
+    """Every band's frequency at each control voltage from the bands measured there.
+
+    The period grows with the switched capacitance, so at each control voltage it is fitted as a
+    polynomial in the band code; a band measured keeps its own points.
+    """
+    result = {}
+    for vctrl in sorted({v for _, v in points}):
+        measured = sorted(b for b, v in points if v == vctrl)
+        if len(measured) < 3 or measured[0] > min(bands) or measured[-1] < max(bands):
+            raise measure.MeasureError("bands %s at %.3f V do not span the bands" % (measured, vctrl))
+        periods = [1 / points[b, vctrl]["frequency"] for b in measured]
+        fitted = np.polynomial.polynomial.polyfit(measured, periods, min(4, len(measured) - 2))
+        for band in bands:
+            if (band, vctrl) in points:
+                result[band, vctrl] = dict(points[band, vctrl], measured=True)
+            else:
+                period = np.polynomial.polynomial.polyval(band, fitted)
+                result[band, vctrl] = {"frequency": float(1 / period), "measured": False}
+    return result
 
 
 def point_name(band, vctrl):
@@ -63,12 +109,13 @@ class Corner:
             defined |= ngspice.subcircuits(text)
         return ngspice.kit_cells(set().union(*(ngspice.instantiated(t) for t in texts)), defined)
 
-    def deck(self, title, names, body, control, params=""):
+    def deck(self, title, names, body, control, params="", session=False):
         lines = ["* " + title, ".include " + self.header, ".include " + self.netlist, self.kit_text(names, body)]
         lines += [params] if params else []
         lines += [".include " + CIRCUITS[name] for name in names]
-        lines += [body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control,
-                  "quit", ".endc", ".end", ""]
+        lines += [body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control]
+        lines += [] if session else ["quit"]
+        lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
     def run(self, job):
@@ -78,63 +125,97 @@ class Corner:
         ngspice.run(text, folder, name, wave=wave)
         return name, folder
 
-    # ring frequency, ring current and pump unit over every band and the control window
-    def ring_control(self, bands):
-        # each run takes its step and length from the period just measured, scaled by the ratio seen in
-        # the band before; values that outlive a run are variables, because every tran opens a new plot.
-        # the first run takes its step from a fast corner and its length from a slow one
-        fast, slow = 0.5e-9 * 1.07 ** bands[0], 1.1e-9 * 1.07 ** bands[0]
-        lines = ["set band_ratio = 1.1", "set slack = 1.5"]
-        lines += ["set step_ratio_%d = 1.3" % k for k in range(1, len(CONTROLS))]
-        for band in bands:
+    # ring frequency, ring current and pump unit: one run a control voltage, the bands switched in
+    # rising order. The off units' plates settle over tens of nanoseconds from the operating point,
+    # which a unit switched on leaves alone, so only the first band waits that long.
+    def ring_sweep_deck(self, vctrl, bands):
+        body = "\n".join([
+            ".options method=trap klu",
+            ".save " + " ".join(RING_VECTORS) + " v(bias_vmid)",
+            "* vmid at the corner's own level, from the bias",
+            "xbias vdd vss pd bias_nbias bias_pbias bias_floor bias_vmid bias_beta",
+            "vfloor bias_floor 0 %g" % (self.vdd / 2),
+        ])
+        title = "ring at %.3f V, bands %s" % (vctrl, " ".join(str(b) for b in bands))
+        return self.deck(title, ["ring", "tuning"], body, "", session=True)
+
+    def ring_sweep(self, vctrl, bands):
+        """Every band of bands at one control voltage; their points and the vmid used."""
+        name = "ring_v%03d" % round(vctrl * 1000)
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        session = ngspice.Session(self.ring_sweep_deck(vctrl, bands), folder, name)
+        try:
+            session.command("op")
+            vmid = printed(session.command("print v(bias_vmid)"), "v(bias_vmid)")
+            if not WINDOW[0] < vmid < WINDOW[1]:
+                raise measure.MeasureError("vmid from the bias at %.3f V" % vmid)
+            session.command("alter vmidsrc dc=%.6g" % vmid)
+            session.command("alter vctrl dc=%g" % vctrl)
+            windows = []
+
+            # a short run on the fastest corner's step gives the first band's period, and so the step
             for bit in range(4):
-                lines.append("alter vband%d dc=%g" % (bit, self.vdd if band >> bit & 1 else 0))
-            for k, vctrl in enumerate(CONTROLS):
-                first = band == bands[0] and k == 0
+                session.command("alter vband%d dc=%g" % (bit, self.vdd if bands[0] >> bit & 1 else 0))
+            step = RING_FASTEST * RING_BAND_RATIO ** bands[0] / STEPS
+            session.command("tran %g %g 0 %g" % (step, RING_PROBE * RING_SLOWEST * RING_BAND_RATIO ** bands[0], step))
+            rises = self.ring_rises(session.wave(RING_VECTORS[:2], "check.txt"))
+            if rises.size < 3:
+                raise measure.MeasureError("band %d at %.3f V: %d ring cycles in the first run"
+                                           % (bands[0], vctrl, rises.size))
+            period = (rises[-1] - rises[-3]) / 2
+            # the ring speeds up by about a seventh while its plates settle
+            step = RING_SPEEDUP * period / STEPS
+            session.command("destroy all")
+            switched = 0.0
+            for k, band in enumerate(bands):
+                for bit in range(4 if k else 0):
+                    session.command("alter vband%d dc=%g" % (bit, self.vdd if band >> bit & 1 else 0))
+                wait = RING_SETTLE if k == 0 else RING_CYCLES * period
                 if k == 0:
-                    estimate = "%g" % slow if first else "$top_period * $band_ratio"
+                    session.command("stop when time > %g" % wait)
+                    session.command("tran %g %g 0 %g" % (step, RING_LIMIT, step))
                 else:
-                    estimate = "$period * $step_ratio_%d" % k
-                lines += [
-                    "alter vctrl dc=%g" % vctrl,
-                    "let estimate = %s" % estimate,
-                    "let step = %s / %d" % ("%g" % fast if first else "estimate", STEPS),
-                    "let stop = %g * estimate * $slack" % (LAST_RISE + 0.3),
-                    "tran $&step $&stop 0 $&step",
-                    "wrdata %s.txt v(xring.p4) v(xring.n4) i(vsense) i(vunit) v(ring_supply)"
-                    % point_name(band, vctrl),
-                    "meas tran edge_a when v(xring.p4)=v(xring.n4) rise=%d" % FIRST_RISE,
-                    "meas tran edge_b when v(xring.p4)=v(xring.n4) rise=%d" % LAST_RISE,
-                    "let measured = (edge_b - edge_a) / %d" % (LAST_RISE - FIRST_RISE),
-                ]
-                if k == 0:
-                    if band != bands[0]:
-                        lines += ["let ratio = measured / $top_period", "set band_ratio = $&ratio"]
-                    lines.append("set top_period = $&measured")
+                    session.command("delete all")
+                    session.command("stop when time > %g" % (switched + wait))
+                    session.command("resume")
+                for _ in range(RING_EXTENSIONS):
+                    wave = session.wave(RING_VECTORS[:2], "check.txt")
+                    rises = self.ring_rises(wave)
+                    rises = rises[rises > switched]
+                    settled = rises.size >= 5 and abs(
+                        (rises[-1] - rises[-3]) / (rises[-3] - rises[-5]) - 1) < RING_TOLERANCE
+                    if settled:
+                        break
+                    if rises.size > 2:
+                        period = (rises[-1] - rises[-3]) / 2
+                    session.command("delete all")
+                    session.command("stop when time > %g" % (wave["time"][-1] + 3 * period))
+                    session.command("resume")
                 else:
-                    lines += ["let ratio = measured / $period", "set step_ratio_%d = $&ratio" % k]
-                lines += ["set period = $&measured", "destroy all"]
-            lines.append("set slack = 1.15")
-        return "\n".join(lines)
+                    raise measure.MeasureError("band %d at %.3f V: the ring did not settle within %.0f ns"
+                                               % (band, vctrl, (wave["time"][-1] - switched) * 1e9))
+                period = (rises[-1] - rises[-3]) / 2
+                windows.append((band, rises[-3], rises[-1]))
+                switched = wave["time"][-1]
+            wave = session.wave(RING_VECTORS, "ring.txt")
+        finally:
+            session.close()
+        with open(os.path.join(folder, "windows.json"), "w") as handle:
+            json.dump({"vmid": vmid, "windows": windows}, handle)
 
-    def ring_deck(self, bands):
-        body = "\n".join([".options method=trap klu",
-                          ".save v(xring.p4) v(xring.n4) i(vsense) i(vunit) v(ring_supply)"])
-        return self.deck("ring, bands %d to %d over the control window" % (bands[0], bands[-1]), ["ring", "tuning"],
-                         body, self.ring_control(bands))
+        t = wave["time"]
+        points = {}
+        for band, start, stop in windows:
+            points[band] = {"frequency": 2 / (stop - start),
+                            **{key: measure.average_power(t, wave[vector], 1.0, start, stop)
+                               for key, vector in (("current", "i(vsense)"), ("unit", "i(vunit)"),
+                                                   ("supply", "v(ring_supply)"))}}
+        return vctrl, vmid, points
 
-    def ring_point(self, folder, band, vctrl):
-        waves = read_wrdata(os.path.join(folder, point_name(band, vctrl) + ".txt"))
-        t = waves["time"]
-        rises = measure.crossings(t, waves["v(xring.p4)"] - waves["v(xring.n4)"], 0.0, "rise",
-                                  hysteresis=0.2 * self.vdd)
-        if rises.size < LAST_RISE:
-            raise measure.MeasureError("band %d at %.3f V: %d ring cycles" % (band, vctrl, rises.size))
-        start, stop = rises[FIRST_RISE - 1], rises[LAST_RISE - 1]
-        return {"frequency": (LAST_RISE - FIRST_RISE) / (stop - start),
-                "current": measure.average_power(t, waves["i(vsense)"], 1.0, start, stop),
-                "unit": measure.average_power(t, waves["i(vunit)"], 1.0, start, stop),
-                "supply": measure.average_power(t, waves["v(ring_supply)"], 1.0, start, stop)}
+    def ring_rises(self, wave):
+        return measure.crossings(wave["time"], wave["v(xring.p4)"] - wave["v(xring.n4)"], 0.0, "rise",
+                                 hysteresis=0.2 * self.vdd)
 
     # pump currents, V/I pole and filter: DC and AC around the front end of the pfdcp bench
     def small_signal_deck(self):
@@ -143,9 +224,6 @@ class Corner:
             "vfbsrc fbsrc 0 0",
             "* the pump output and the V/I input are held at the control voltage",
             "vcontrol vctrl 0 dc 0.85 ac 1",
-            "* a second filter, alone on its own source",
-            "vfilter filter_in 0 dc 0.85 ac 0",
-            "xfilter_ac 0 filter_in preset presetb vmid loop_filter",
             ".options klu",
         ])
         lines = ["save v(vmid) " + " ".join(PUMP_CURRENTS.values())]
@@ -155,16 +233,16 @@ class Corner:
             lines += ["dc vcontrol 0.45 1.25 0.1",
                       "wrdata pump_p%02d.txt v(vmid) %s" % (p_code, " ".join(PUMP_CURRENTS.values())),
                       "destroy all"]
-        lines += ["save v(ring_supply) i(vfilter) v(xfilter_ac.plate)"]
+
+        # the filter is read at vctrl itself, so the pump, amplifier and V/I input count in C2
+        lines += ["save v(ring_supply) i(vcontrol) v(xfilter.plate)"]
         for vctrl in POLE_CONTROLS:
             lines += ["alter vcontrol dc=%g" % vctrl, "ac dec 10 10k 100meg",
                       "let re = real(v(ring_supply))", "let im = imag(v(ring_supply))",
-                      "wrdata pole_v%03d.txt re im" % round(vctrl * 100), "destroy all"]
-        lines += ["alter vcontrol dc=0.85", "alter @vcontrol[acmag]=0", "alter @vfilter[acmag]=1",
-                  "ac dec 10 10k 100meg",
-                  "let y_re = -real(i(vfilter))", "let y_im = -imag(i(vfilter))",
-                  "let plate_re = real(v(xfilter_ac.plate))", "let plate_im = imag(v(xfilter_ac.plate))",
-                  "wrdata filter.txt y_re y_im plate_re plate_im"]
+                      "let y_re = -real(i(vcontrol))", "let y_im = -imag(i(vcontrol))",
+                      "let plate_re = real(v(xfilter.plate))", "let plate_im = imag(v(xfilter.plate))",
+                      "wrdata pole_v%03d.txt re im y_re y_im plate_re plate_im" % round(vctrl * 100),
+                      "destroy all"]
         return self.deck("pump currents, V/I pole and filter", ["ring", "pfdcp"], body, "\n".join(lines),
                          edge_params(16, LOAD_BAND, 0.85))
 
@@ -175,20 +253,31 @@ class Corner:
             points += [(rise, 0.0), (rise + edge, self.vdd), (rise + high, self.vdd), (rise + high + edge, 0.0)]
         return "pwl(" + " ".join("%.6e %.4g" % point for point in points) + ")"
 
+    def pfd_edges(self):
+        ref = [PFD_FIRST + k * PFD_SPACING for k in range(len(PFD_OFFSETS) + 1)]
+        fb = [ref[0]] + [edge + offset for edge, offset in zip(ref[1:], PFD_OFFSETS)]
+        return ref, fb
+
     def pfd_deck(self):
+        ref, fb = self.pfd_edges()
         body = "\n".join([
-            "vrefsrc refsrc 0 " + self.pwl([PFD_FIRST, PFD_EDGE]),
-            "vfbsrc fbsrc 0 " + self.pwl([PFD_FIRST, PFD_EDGE + PFD_LATE]),
+            "vrefsrc refsrc 0 " + self.pwl(ref),
+            "vfbsrc fbsrc 0 " + self.pwl(fb),
             ".options method=trap klu reltol=1e-4",
         ])
-        control = "\n".join(["save v(ref) v(fb) v(up) v(dn)", "tran 20p %g 0 20p" % (PFD_EDGE + 4e-9),
-                             "wrdata pfd.txt v(ref) v(fb) v(up) v(dn)"])
-        return self.deck("pfd delay and reset", ["ring", "pfdcp"], body, control, edge_params(16, LOAD_BAND, 0.85))
+        vectors = "v(ref) v(fb) v(up) v(dn) v(vctrl) v(xfilter.plate)"
+        control = "\n".join(["save " + vectors, "tran 20p %g 0 20p" % (ref[-1] + PFD_SPACING),
+                             "wrdata pfd.txt " + vectors])
+        return self.deck("pfd delay, reset and static phase offset", ["ring", "pfdcp"], body, control,
+                         edge_params(16, LOAD_BAND, PFD_CONTROL))
 
-    def pfd_figures(self, folder):
+    def pfd_figures(self, folder, filter_values):
+        """Delays and reset on the late pair; the static phase error from the charge of each pair."""
         waves = read_wrdata(os.path.join(folder, "pfd.txt"))
         t = waves["time"]
-        window = (PFD_EDGE - 1e-9, PFD_EDGE + 4e-9)
+        ref, _ = self.pfd_edges()
+        late = ref[1 + PFD_OFFSETS.index(PFD_LATE)]
+        window = (late - 1e-9, late + 4e-9)
 
         def first(vector, edge="rise"):
             times = measure.crossings(t, waves[vector], self.vdd / 2, edge)
@@ -203,7 +292,15 @@ class Corner:
         if not (0 < up_delay < 2e-9 and 0 < down_delay < 2e-9 and reset > 0):
             raise measure.MeasureError("pfd delays %.0f and %.0f ps, reset %.0f ps"
                                        % (up_delay * 1e12, down_delay * 1e12, reset * 1e12))
-        return {"up_delay": up_delay, "down_delay": down_delay, "reset": reset}
+
+        # charge on the filter between the pairs, where no pulse is active
+        charge = filter_values["c1"] * waves["v(xfilter.plate)"] + filter_values["c2"] * waves["v(vctrl)"]
+        quiet = [edge - 1e-9 for edge in ref[1:]] + [ref[-1] + PFD_SPACING - 1e-9]
+        levels = [measure.sample(t, charge, when) for when in quiet]
+        zero, late_drift, early = np.diff(levels)
+        static = measure.static_phase_error(zero, late_drift, early, PFD_LATE)
+        return {"up_delay": up_delay, "down_delay": down_delay, "reset": reset, "static": static,
+                "charges": [float(zero), float(late_drift), float(early)]}
 
     # divider delay from the clock edge to fb, at the two ends of the range
     def divider_deck(self, n, frequency):
@@ -231,20 +328,27 @@ class Corner:
             raise measure.MeasureError("divider n = %d miscounts at %.0f MHz" % (n, frequency / 1e6))
         return float(np.mean(measure.delays_after(clk, fb)))
 
-    def measure(self):
-        """Every block deck, and the figures read from them: ring curves, pump sweeps, V/I pole, filter, delays."""
-        jobs = [("ring_b%02d" % bands[0], self.ring_deck(bands), point_name(bands[-1], CONTROLS[-1]) + ".txt")
-                for bands in HALVES]
-        jobs += [("small_signal", self.small_signal_deck(), "filter.txt"),
-                 ("pfd", self.pfd_deck(), "pfd.txt")]
-        jobs += [("divider_n%d" % n, self.divider_deck(n, f), "divider.txt") for n, f in DIVIDER_RUNS]
+    def measure(self, bands=RING_BANDS, ratios=(16, 32)):
+        """Every block deck, and the figures read from them: ring curves, pump sweeps, V/I pole, filter, delays.
+
+        The ring runs the given bands, and the others are filled in from them.
+        """
+        bands = tuple(sorted(set(bands)))
+        dividers = [(n, f) for n, f in DIVIDER_RUNS if n in ratios]
+        jobs = [("small_signal", self.small_signal_deck(), "pole_v%03d.txt" % round(POLE_CONTROLS[-1] * 100)),
+                ("pfd", self.pfd_deck(), "pfd.txt")]
+        jobs += [("divider_n%d" % n, self.divider_deck(n, f), "divider.txt") for n, f in dividers]
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            folders = dict(pool.map(self.run, jobs))
+            sweeps = [pool.submit(self.ring_sweep, v, bands) for v in CONTROLS]
+            others = [pool.submit(self.run, job) for job in jobs]
+            sweeps = [future.result() for future in sweeps]
+            folders = dict(future.result() for future in others)
 
         # ring
-        points = {(b, v): self.ring_point(folders["ring_b%02d" % bands[0]], b, v)
-                  for bands in HALVES for b in bands for v in CONTROLS}
+        measured = {(b, v): point for v, _, found in sweeps for b, point in found.items()}
+        points = band_points(measured)
         curves = {b: margin.Curve(list(CONTROLS), [points[b, v]["frequency"] for v in CONTROLS]) for b in BANDS}
+        ring_vmid = float(np.mean([vmid for _, vmid, _ in sweeps]))
 
         # pump
         small = folders["small_signal"]
@@ -261,18 +365,18 @@ class Corner:
             waves = read_wrdata(os.path.join(small, "pole_v%03d.txt" % round(vctrl * 100)))
             poles.append(margin.single_pole(waves["frequency"], complex_wave(waves, "re", "im"), POLE_AT))
 
-        # filter at the AC point nearest the crossovers
-        waves = read_wrdata(os.path.join(small, "filter.txt"))
+        # filter at the AC point nearest the crossovers, at the control voltage nearest the lock points
+        waves = read_wrdata(os.path.join(small, "pole_v%03d.txt" % round(FILTER_CONTROL * 100)))
         k = int(np.argmin(np.abs(np.log(waves["frequency"] / FILTER_AT))))
         filter_values = margin.filter_values(waves["frequency"][k], complex_wave(waves, "y_re", "y_im")[k],
                                              complex_wave(waves, "plate_re", "plate_im")[k])
 
         # delays
-        pfd = self.pfd_figures(folders["pfd"])
-        divider_delays = {n: self.divider_figures(folders["divider_n%d" % n], n, f) for n, f in DIVIDER_RUNS}
+        pfd = self.pfd_figures(folders["pfd"], filter_values)
+        divider_delays = {n: self.divider_figures(folders["divider_n%d" % n], n, f) for n, f in dividers}
 
-        return {"points": points, "curves": curves, "pumps": pumps, "vmid": vmid, "poles": poles,
-                "filter": filter_values, "pfd": pfd, "divider_delays": divider_delays}
+        return {"points": points, "curves": curves, "pumps": pumps, "vmid": vmid, "ring_vmid": ring_vmid,
+                "poles": poles, "filter": filter_values, "pfd": pfd, "divider_delays": divider_delays}
 
 
 def edge_params(p_code, band, vpoint):
@@ -286,21 +390,31 @@ def model_parameters(blocks, corner="", bias_start=BIAS_STEP):
     pumps, curves, pfd = blocks["pumps"], blocks["curves"], blocks["pfd"]
     inside = (pumps[16]["vctrl"] >= WINDOW[0] - 0.05) & (pumps[16]["vctrl"] <= WINDOW[1] + 0.05)
     grid = pumps[16]["vctrl"][inside]
-    units = np.mean([(pumps[p]["up"] + pumps[p]["down"])[inside] / (2 * p) for p in P_CODES], axis=0)
+    # the pump is P units and a small base current, so the two settings give both exactly
+    low, high = P_CODES
+    means = {p: (pumps[p]["up"] + pumps[p]["down"])[inside] / 2 for p in P_CODES}
+    units = (means[high] - means[low]) / (high - low)
+    bases = means[low] - low * units
     mismatches = np.mean([2 * (pumps[p]["up"] - pumps[p]["down"])[inside]
                           / (pumps[p]["up"] + pumps[p]["down"])[inside] for p in P_CODES], axis=0)
+    # the model's own static phase error is -skew - mismatch x reset, so skew takes the rest of the
+    # measured error (charge injection and path skew)
+    mismatch_fit = fit(grid, mismatches)
+    skew = -(pfd["static"] + np.polynomial.polynomial.polyval(PFD_CONTROL, mismatch_fit) * pfd["reset"])
     return {
         "corner": corner,
         "vmid": blocks["vmid"],
         "window": list(WINDOW),
         "rz": blocks["filter"]["rz"], "c1": blocks["filter"]["c1"], "c2": blocks["filter"]["c2"],
         "pfd_delay": max(pfd["up_delay"], pfd["down_delay"]),
+        "pfd_skew": skew,
         "pfd_reset": pfd["reset"],
         "divider_delay": max(blocks["divider_delays"].values()),
         "vi_pole": min(blocks["poles"]),
         "bias_start": bias_start,
         "pump_unit": {"coefficients": fit(grid, units), "low": WINDOW[0], "high": WINDOW[1]},
-        "pump_mismatch": {"coefficients": fit(grid, mismatches), "low": WINDOW[0], "high": WINDOW[1]},
+        "pump_base": {"coefficients": fit(grid, bases), "low": WINDOW[0], "high": WINDOW[1]},
+        "pump_mismatch": {"coefficients": mismatch_fit, "low": WINDOW[0], "high": WINDOW[1]},
         "ring": [{"band": b, "coefficients": [float(c) for c in curves[b].coefficients],
                   "low": curves[b].low, "high": curves[b].high} for b in BANDS],
         "points": {
@@ -310,5 +424,6 @@ def model_parameters(blocks, corner="", bias_start=BIAS_STEP):
             "vi_pole": [[v, f] for v, f in zip(POLE_CONTROLS, blocks["poles"])],
             "divider_delay": {str(n): d for n, d in blocks["divider_delays"].items()},
             "pfd": pfd,
+            "ring_vmid": blocks.get("ring_vmid"),
         },
     }

@@ -293,6 +293,25 @@ def test_command_line(capsys):
     assert "even ratios" in capsys.readouterr().err
 
 
+def test_pfd_skew_moves_the_static_error(typed, step, tmp_path):
+    # a faster dn path must be met by a later feedback edge
+    late, early = copy.deepcopy(typed), copy.deepcopy(typed)
+    late["pfd_skew"], early["pfd_skew"] = -40 * PS, 40 * PS
+    base = np.mean(step["errors"][-10:])
+    finals = [np.mean(model.phase_step(p, 2, 32, cycles=200, preset_frequency=800e6,
+                                       folder=tmp_path / name)["errors"][-10:])
+              for name, p in (("late", late), ("early", early))]
+    assert finals[0] - base == pytest.approx(40 * PS, abs=5 * PS)
+    assert finals[1] - base == pytest.approx(-40 * PS, abs=5 * PS)
+
+
+def test_pfd_skew_longer_than_the_delay_is_refused(typed):
+    parameters = copy.deepcopy(typed)
+    parameters["pfd_skew"] = 2 * parameters["pfd_delay"]
+    with pytest.raises(ModelError):
+        model.parameters_text(parameters)
+
+
 def test_mismatch_table(typed, tmp_path):
     parameters = copy.deepcopy(typed)
     parameters["pump_mismatch"] = {"vctrl": [0.5, 0.85, 1.2], "mismatch": [0.05, 0.05, 0.05]}
@@ -333,8 +352,10 @@ def test_fitted_parameters_text(fitted):
     band2 = 806402e3
     assert lines[-15] == "ring 2 %.9e %.9e %.9e %.9e %.9e %.9e" % (
         band2 * (1 - 0.71 * 0.85), 0.71 * band2, 0, 0, 0.5, 1.2)
-    assert "pump_unit -3.400000000e-08 2.040000000e-06 0.000000000e+00 0.000000000e+00" in lines[10]
-    assert lines[11].split()[1:] == ["5.000000000e-02"] + ["0.000000000e+00"] * 3 + ["5.000000000e-01",
+    assert lines[6] == "pfd_skew 0.000000000e+00"
+    assert "pump_unit -3.400000000e-08 2.040000000e-06 0.000000000e+00 0.000000000e+00" in lines[11]
+    assert lines[12] == "pump_base" + " 0.000000000e+00" * 4
+    assert lines[13].split()[1:] == ["5.000000000e-02"] + ["0.000000000e+00"] * 3 + ["5.000000000e-01",
                                                                                       "1.200000000e+00"]
     assert model.ring_frequency(fitted, 2, 0.85) == pytest.approx(band2, rel=1e-12)
     assert model.ring_frequency(fitted, 2, 1.3) == pytest.approx(band2 * (1 + 0.71 * 0.45), rel=1e-12)

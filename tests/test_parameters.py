@@ -8,7 +8,7 @@ VDD = 1.8
 UNIT, MISMATCH = 2.5e-6, 0.04
 
 
-def blocks(up_delay=60e-12, down_delay=90e-12, dividers=(400e-12, 700e-12), poles=(30e6, 20e6, 40e6)):
+def blocks(up_delay=60e-12, down_delay=90e-12, dividers=(400e-12, 700e-12), poles=(30e6, 20e6, 40e6), static=0.0):
     vctrl = np.round(np.arange(0.45, 1.26, 0.1), 3)
     pumps = {p: {"vctrl": vctrl, "up": np.full(vctrl.size, p * UNIT * (1 + MISMATCH / 2)),
                  "down": np.full(vctrl.size, p * UNIT * (1 - MISMATCH / 2)), "unit": np.full(vctrl.size, UNIT)}
@@ -20,7 +20,7 @@ def blocks(up_delay=60e-12, down_delay=90e-12, dividers=(400e-12, 700e-12), pole
               for b in parameters.BANDS for v in controls}
     return {"points": points, "curves": curves, "pumps": pumps, "vmid": 0.85, "poles": list(poles),
             "filter": {"rz": 10e3, "c1": 110e-12, "c2": 9e-12},
-            "pfd": {"up_delay": up_delay, "down_delay": down_delay, "reset": 150e-12},
+            "pfd": {"up_delay": up_delay, "down_delay": down_delay, "reset": 150e-12, "static": static},
             "divider_delays": dict(zip((16, 32), dividers))}
 
 
@@ -31,6 +31,23 @@ def test_pump_unit_and_mismatch():
     assert unit[0] == pytest.approx(UNIT, rel=1e-6)
     assert mismatch[0] == pytest.approx(MISMATCH, rel=1e-6)
     assert np.allclose(unit[1:], 0, atol=1e-12) and np.allclose(mismatch[1:], 0, atol=1e-9)
+
+
+def test_pump_base_from_two_settings():
+    measured = blocks()
+    for p_code, sweep in measured["pumps"].items():
+        for key in ("up", "down"):
+            sweep[key] = sweep[key] + 0.3e-6
+    values = parameters.model_parameters(measured)
+    assert values["pump_unit"]["coefficients"][0] == pytest.approx(UNIT, rel=1e-6)
+    assert values["pump_base"]["coefficients"][0] == pytest.approx(0.3e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("static", [30e-12, -30e-12])
+def test_pfd_skew_takes_the_static_error(static):
+    # the up current is 4 % above the down current, which alone puts the feedback 6 ps early
+    skew = parameters.model_parameters(blocks(static=static))["pfd_skew"]
+    assert skew == pytest.approx(-(static + MISMATCH * 150e-12), abs=1e-15)
 
 
 def test_swapped_down_and_up_flip_the_mismatch():
@@ -68,30 +85,87 @@ def test_missing_block_fails():
         parameters.model_parameters(measured)
 
 
-def write_pfd(path, up_delay, down_delay, reset):
-    t = np.arange(0, 12e-9, 5e-12)
+FILTER = {"rz": 10e3, "c1": 110e-12, "c2": 9e-12}
+
+
+def write_pfd(path, up_delay, down_delay, reset, static=40e-12, current=20e-6):
+    """Pulses of every pair, and the filter charge of a pump whose static phase error is known."""
+    t = np.arange(0, 28e-9, 5e-12)
 
     def pulse(rise, fall):
         return VDD * np.clip(0.5 + (t - rise) / 20e-12, 0, 1) * np.clip(0.5 + (fall - t) / 20e-12, 0, 1)
 
-    ref, fb = parameters.PFD_EDGE, parameters.PFD_EDGE + parameters.PFD_LATE
-    up_rise, down_rise = ref + up_delay, fb + down_delay
-    end = down_rise + reset
-    columns = [t, pulse(ref, ref + 3e-9), pulse(fb, fb + 3e-9), pulse(up_rise, end), pulse(down_rise, end)]
+    refs, fbs = parameters.Corner("header", "netlist", str(path), VDD).pfd_edges()
+    columns = {name: np.zeros(t.size) for name in ("v(ref)", "v(fb)", "v(up)", "v(dn)")}
+    charge = np.zeros(t.size)
+    for ref, fb in zip(refs, fbs):
+        up_rise, down_rise = ref + up_delay, fb + down_delay
+        end = max(up_rise, down_rise) + reset
+        columns["v(ref)"] += pulse(ref, ref + 3e-9)
+        columns["v(fb)"] += pulse(fb, fb + 3e-9)
+        columns["v(up)"] += pulse(up_rise, end)
+        columns["v(dn)"] += pulse(down_rise, end)
+        if ref > refs[0]:
+            charge += current * (fb - ref - static) * (t > end + 0.5e-9)
+    level = 0.85 + charge / (FILTER["c1"] + FILTER["c2"])
     with open(path / "pfd.txt", "w") as handle:
-        handle.write("time v(ref) v(fb) v(up) v(dn)\n")
-        np.savetxt(handle, np.column_stack(columns))
+        handle.write("time v(ref) v(fb) v(up) v(dn) v(vctrl) v(xfilter.plate)\n")
+        np.savetxt(handle, np.column_stack([t] + list(columns.values()) + [level, level]))
 
 
 @pytest.mark.parametrize("up, down", [(80e-12, 120e-12), (120e-12, 80e-12)])
 def test_pfd_figures_known_delays(tmp_path, up, down):
     write_pfd(tmp_path, up, down, 200e-12)
-    figures = parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path))
+    figures = parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path), FILTER)
     assert figures["up_delay"] == pytest.approx(up, abs=2e-12)
     assert figures["down_delay"] == pytest.approx(down, abs=2e-12)
     assert figures["reset"] == pytest.approx(200e-12, abs=2e-12)
 
 
+@pytest.mark.parametrize("static", [40e-12, -25e-12])
+def test_pfd_figures_known_static_error(tmp_path, static):
+    write_pfd(tmp_path, 100e-12, 100e-12, 200e-12, static=static)
+    figures = parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path), FILTER)
+    assert figures["static"] == pytest.approx(static, abs=1e-12)
+
+
 def test_pfd_figures_missing_wave_fails(tmp_path):
     with pytest.raises(MeasureError):
-        parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path))
+        parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path), FILTER)
+
+
+def test_band_points_fill_the_bands_between():
+    # period linear in the band code and in the control voltage, so the fill is exact
+    def period(band, vctrl):
+        return (1 + 0.08 * band) / (900e6 * (1 + 0.6 * (vctrl - 0.5)))
+
+    points = {(b, v): {"frequency": 1 / period(b, v), "current": 1e-4} for b in parameters.RING_BANDS
+              for v in parameters.CONTROLS}
+    filled = parameters.band_points(points)
+    for b in parameters.BANDS:
+        for v in parameters.CONTROLS:
+            assert filled[b, v]["frequency"] == pytest.approx(1 / period(b, v), rel=1e-9)
+            assert filled[b, v]["measured"] == (b in parameters.RING_BANDS)
+    assert filled[3, parameters.CONTROLS[0]]["current"] == 1e-4
+
+
+def test_band_points_keep_a_measured_band():
+    points = {(b, 0.85): {"frequency": 1e9 / (1 + 0.08 * b)} for b in (0, 1, 3, 6, 9, 12, 15)}
+    points[1, 0.85]["frequency"] *= 1.01
+    filled = parameters.band_points(points)
+    assert filled[1, 0.85]["frequency"] == points[1, 0.85]["frequency"]
+
+
+@pytest.mark.parametrize("bands", [(0, 15), (3, 6, 9, 12, 15), (0, 3, 6, 9, 12)])
+def test_band_points_refuse_a_short_span(bands):
+    with pytest.raises(MeasureError):
+        parameters.band_points({(b, 0.85): {"frequency": 1e9 / (1 + 0.08 * b)} for b in bands})
+
+
+def test_printed_value():
+    text = "ngspice 12 -> print v(bias_vmid)\nv(bias_vmid) = 8.449551e-01\n"
+    assert parameters.printed(text, "v(bias_vmid)") == pytest.approx(0.8449551)
+    with pytest.raises(MeasureError):
+        parameters.printed("v(bias_vmid) = garbled\n", "v(bias_vmid)")
+    with pytest.raises(MeasureError):
+        parameters.printed("", "v(bias_vmid)")

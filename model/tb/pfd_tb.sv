@@ -4,11 +4,11 @@ module pfd_tb;
 
   logic ref_clk = 1'b0, fb = 1'b0, hold = 1'b0;
   logic up, dn;
-  real  delay = 0.0, reset_delay = 0.0;
+  real  delay = 0.0, skew = 0.0, reset_delay = 0.0;
   real  up_rise, up_fall, dn_rise, dn_fall, ref_time, fb_time;
   int   up_pulses = 0, dn_pulses = 0;
 
-  pfd dut (.ref_clk(ref_clk), .fb(fb), .hold(hold), .delay(delay), .reset_delay(reset_delay), .up(up), .dn(dn));
+  pfd dut (.ref_clk(ref_clk), .fb(fb), .hold(hold), .delay(delay), .skew(skew), .reset_delay(reset_delay), .up(up), .dn(dn));
 
   always @(posedge up) begin up_rise = $realtime * 1e-9; up_pulses++; end
   always @(negedge up) up_fall = $realtime * 1e-9;
@@ -60,12 +60,23 @@ module pfd_tb;
     #20;
     expect_near("after_hold_up_ps", up_fall - up_rise, 3.4e-9 + 490e-12);
 
+    // a slower dn path: dn keeps the delay, up comes 40 ps sooner, so equal edges leave up 40 ps wider
+    skew = 40e-12;
+    edges(1.0, 1.0);
+    expect_near("skew_up_delay_ps", up_rise - ref_time, 110e-12);
+    expect_near("skew_dn_delay_ps", dn_rise - fb_time, 150e-12);
+    expect_near("skew_up_ps", up_fall - up_rise, 530e-12);
+    skew = -40e-12;
+    edges(1.0, 1.0);
+    expect_near("skew_dn_ps", dn_fall - dn_rise, 530e-12);
+    skew = 0.0;
+
     // held: no pulse at all
     hold = 1'b1;
     edges(1.0, 3.0);
-    assert (up_pulses == 5 && dn_pulses == 5)
-      else fail($sformatf("pfd_tb: %0d up and %0d dn pulses while held", up_pulses - 5, dn_pulses - 5));
-    $display("held_pulses = %0d", up_pulses + dn_pulses - 10);
+    assert (up_pulses == 7 && dn_pulses == 7)
+      else fail($sformatf("pfd_tb: %0d up and %0d dn pulses while held", up_pulses - 7, dn_pulses - 7));
+    $display("held_pulses = %0d", up_pulses + dn_pulses - 14);
 
     $display("failures = %0d", failures);
     $finish(0);

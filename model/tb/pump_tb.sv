@@ -5,11 +5,12 @@ module pump_tb;
   logic       up = 1'b0, dn = 1'b0;
   logic [4:0] p = 5'd8;
   real        level = 0.85, slope = 0.0, start = 0.0, current, unit;
-  real        unit0 = 0.0, unit1 = 0.0;
+  real        unit0 = 0.0, unit1 = 0.0, base0 = 0.0;
 
   pump dut (
     .up(up), .dn(dn), .p(p), .level(level), .slope(slope), .decay(0.0), .tau(0.0), .start(start),
-    .unit0(unit0), .unit1(unit1), .unit2(0.0), .unit3(0.0), .unit_low(0.4), .unit_high(1.3),
+    .unit0(unit0), .unit1(unit1), .unit2(0.0), .unit3(0.0), .base0(base0), .base1(0.0), .base2(0.0),
+    .base3(0.0), .unit_low(0.4), .unit_high(1.3),
     .mismatch0(0.1), .mismatch1(0.0), .mismatch2(0.0), .mismatch3(0.0), .mismatch_low(0.4), .mismatch_high(1.3),
     .current(current), .unit(unit)
   );
@@ -41,6 +42,12 @@ module pump_tb;
     expect_current("both_p16_ua", 1, 1, 16, 0.85, 16 * 1.7e-6 * 0.1);
     expect_current("up_p16_high_ua", 1, 0, 16, 1.15, 16 * 2.21e-6 * 1.05);
     expect_current("idle_ua", 0, 0, 16, 0.85, 0.0);
+
+    // a base current adds once to every setting
+    base0 = 0.3e-6;
+    expect_current("base_p8_ua", 1, 0, 8, 0.85, (8 * 1.7e-6 + 0.3e-6) * 1.05);
+    expect_current("base_p16_ua", 0, 1, 16, 0.85, -(16 * 1.7e-6 + 0.3e-6) * 0.95);
+    base0 = 0.0;
 
     // the switches stop at the rails
     expect_current("up_at_rail_ua", 1, 0, 16, 1.6, 0.0);
