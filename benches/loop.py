@@ -460,9 +460,10 @@ def model_comparison(band, settle):
     """
     started = time.monotonic()
     try:
-        # the band in use is run itself; the others only fill the model's band table
-        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure(
-            bands=blocks.RING_BANDS + (band,), ratios=(N,))
+        # the phase step runs in the band in use alone; the two end bands only complete the model's
+        # band table, which must fall with the band code
+        ends = (0, band, blocks.BANDS[-1]) if 0 < band < blocks.BANDS[-1] else (0, 7, blocks.BANDS[-1])
+        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure(bands=ends, ratios=(N,))
         parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""))
         error_pct, step = model.agreement(settle, parameters, band, N, folder=folder_of("model_step"))
     except (model.ModelError, measure.MeasureError, ngspice.SimulationError, OSError,

@@ -295,3 +295,33 @@ Model comparison wrapped at half a reference period
    reaches about -22 ns, past half a reference period, and pairing each reference edge with its
    nearest feedback edge wrapped it. *Fix:* the comparison pairs the k-th feedback edge with the
    k-th reference edge.
+
+Model ring read before its plates settled
+   *Symptom:* the model's ring ran 724 MHz at 0.733 V in band 1 at tt, against 800 MHz in the loop
+   bench's fit of the same band and voltage (loop bench, tt, commit 7138457); the fast bands read
+   about 10 % slow and band 15 read right. *Cause:* each point was one period taken after two
+   cycles from the operating point, where every off unit's plate sits at vmid. Running, the
+   plates settle through their hold devices with a time constant of about 5 ns, and the ring
+   speeds up by about a seventh until they have (0.1 % after 25 ns). *Fix:* the model's ring runs
+   each control voltage once, waits 25 ns in its first band and then switches the bands on in
+   rising order, which leaves the other plates settled, and takes each band's frequency once two
+   successive pairs of periods agree within 0.05 %. Five bands are run and the others filled in
+   from their periods, within 0.09 % of the bands run between them at tt; the loop bench runs the
+   band in use itself.
+
+Model comparison set by parameters the loop does not see
+   *Symptom:* model_error_pct was 54.6 % at tt. The settling run's phase error reaches about
+   -19 ns before it recovers from the preset's 9 % frequency error, about 12 times the 1.5 ns
+   step by which both responses are divided, so a 1 % error in charge or gain moves the figure
+   by about 15 %. *Cause:* besides the ring above, C2 was read on a filter of its own and missed
+   the V/I input and pump output at the control node (8.62 against 9.27 pF), the pump unit was
+   the mean of P = 8 and P = 16 per unit, and the model had no static phase error (1.8 ps against
+   the settling run's 38.7 ps), which changes the step that each response is divided by. *Fix:*
+   C2 is read at the control node with its loads, the pump is P units plus a base current taken
+   from both settings, and the PFD deck measures the static phase offset of the PFD and pump from
+   the charge of three pulse pairs, which the model carries as a skew of its two paths. On the
+   same settling run the figure is 11.0 % (tt, model against commit bc51f23's settling run).
+
+PFD deck stopped by its own title
+   *Symptom:* the model's PFD deck failed with exit 0. *Cause:* its title held the word "error",
+   which ngspice echoes and the failure filter matches. *Fix:* deck titles avoid the filter's words.

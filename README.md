@@ -170,8 +170,13 @@ side by side:
    control voltage at vmid for 4 reference cycles while the ring frequency is measured, then
    releases with the feedback 1.5 ns behind the reference, for 200 reference cycles. The same
    thread then measures the loop model's parameters at the corner (`opal/parameters.py`, the model
-   bench's decks), runs the model's phase step from the settling run's own start and prints
-   `model_error_pct`. If the model cannot run, only that figure is missing.
+   bench's decks, with the ring run in the band in use and the two end bands only, which complete
+   the model's band table, and the divider at N = 32 only), runs the
+   model's phase step from the settling run's own start and prints `model_error_pct`. If the
+   model cannot run, only that figure is missing. Both responses are divided by their own step
+   of 1.5 ns less the final error, while the preset's frequency error carries the phase error to
+   about 12 times that step, so the figure fails a model 10 % off in pump current as well as one
+   with twice or half the bandwidth.
 4. Lock control and transistor cycles, beside the settling run. Two 40 ns transistor runs of the
    ring, divider and output path, 5 mV either side of the fit's lock voltage, give the voltage at
    which the transistor ring runs at 32 times the reference. The whole loop (`pll_core`) then runs
@@ -213,10 +218,21 @@ carries the ring as a phase, so 25 us of cold start with the logic take about a 
 checks its own assertions (the control voltage stays in the window in lock, the pump follows P, the
 frequency rises with control and falls with band code), and a failed check fails the run.
 
-The model bench (`benches/model.py`) measures the blocks at its corner through the corner's models:
-the ring with its V/I at four control voltages in every band, the pump's unit current and mismatch,
-Rz, C1 and C2 by a small AC run of the filter, the PFD and divider delays, the V/I pole, and the
-bias start-up time from the start-up bench's simulation (`opal/startup.py`). It then prints:
+The model bench (`benches/model.py`) measures the blocks at its corner through the corner's models
+(`opal/parameters.py`), and takes the bias start-up time from the first deck of the start-up
+bench's simulation (`opal/startup.py`):
+
+| Block | Deck | Parameters |
+|---|---|---|
+| ring with its V/I | one run at each of four control voltages, vmid from bias_beta; 25 ns in band 0, then bands 3, 6, 12 and 15 switched on in turn, each read once two successive pairs of periods agree within 0.05 % | frequency against control voltage in every band, the bands between filled in from their periods |
+| pump | DC sweeps at P = 8 and 16 | unit current, base current and mismatch against control voltage |
+| filter and V/I | AC at the control node with the pump, amplifier, V/I and filter on it | Rz, C1, C2 at 0.5 MHz, V/I pole at 0.50, 0.85 and 1.20 V |
+| PFD | pulse pairs with the feedback on time, 300 ps late and 300 ps early, into the pump and filter | delays, reset width, and the static phase offset from each pair's charge, carried as a skew of the two paths |
+| divider | N = 16 at 400 MHz and N = 32 at 800 MHz | delay from the clock edge to fb |
+
+The off units' plates settle through their hold devices over about 25 ns from the operating
+point, and the ring runs up to 10 % slow until they have, so the ring is never read straight from
+the operating point. It then prints:
 
 - `phase_margin_deg`, the least phase margin of the loop equations (`opal/loop.py`) over every band
   that can lock each even N from 16 to 32 at that corner;
