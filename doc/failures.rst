@@ -319,8 +319,10 @@ Model comparison set by parameters the loop does not see
    the settling run's 38.7 ps), which changes the step that each response is divided by. *Fix:*
    C2 is read at the control node with its loads, the pump is P units plus a base current taken
    from both settings, and the PFD deck measures the static phase offset of the PFD and pump from
-   the charge of three pulse pairs, which the model carries as a skew of its two paths. On the
-   same settling run the figure is 11.0 % (tt, model against commit bc51f23's settling run).
+   the charge of three pulse pairs, which the model carries as a skew of its two paths. The
+   figure is then 11.0 % at tt (the model of commit 9c3500c against the settling run of the loop
+   bench at tt on commit 7138457) and 16.4 % at ss (loop bench at ss, commit 9c3500c), both
+   schematic.
 
 PFD deck stopped by its own title
    *Symptom:* the model's PFD deck failed with exit 0. *Cause:* its title held the word "error",

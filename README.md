@@ -105,6 +105,11 @@ The bank bench found no missing band in any of its 20 samples at tt, and the pfd
 and band 3 at ff. The settling runs locked at 0.730 V (tt) and 0.784 V (ss). The model's phase
 step stayed within 20 % of the settling run at neither corner (54.6 % at tt, 22.5 % at ss): the
 preset ring runs 9 % fast at tt, so the response is mostly the pull-in of that frequency error.
+The model's ring had been read before the bank's off plates settled, and its C2, pump current and
+static phase error were not those the loop sees (design failures). With those measured as the loop
+sees them, the loop bench at ss gave 15.96 % (schematic, commit 9c3500c), and the same model
+against the tt settling run of commit 7138457 gave 11.0 %. The ff loop bench still stops before it
+prints the figure.
 
 The jitter estimate is 13.3 ps at tt, 15.5 ps at ss and 12.0 ps at ff (N = 16 at each), with the V/I mirror at
 1:1. Before that change the V/I's noise dominated (22.9 ps at ss, noise bench, commit a469083);
