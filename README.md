@@ -237,7 +237,19 @@ bench's simulation (`opal/startup.py`):
 
 The off units' plates settle through their hold devices over about 25 ns from the operating
 point, and the ring runs up to 10 % slow until they have, so the ring is never read straight from
-the operating point. It then prints:
+the operating point. With the settled ring the fast bands' gain rose by about 10 %, and the model
+bench of commit e1960b9 gave these figures (schematic), against the whole run of bc51f23:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| cold_lock (us), bc51f23 | 14.73 | 16.01 | 13.45 |
+| cold_lock (us), e1960b9 | 14.09 | 15.37 | 12.81 |
+| phase_margin (deg), bc51f23 | 54.11 | 51.73 | 50.95 |
+| phase_margin (deg), e1960b9 | 53.11 | 52.36 | 50.55 |
+| CPU minutes, e1960b9 | 8.6 | 9.3 | 11.6 |
+
+The cold-lock times move in steps of 0.64 us (16 reference cycles of a lock window). The bench
+printed:
 
 - `phase_margin_deg`, the least phase margin of the loop equations (`opal/loop.py`) over every band
   that can lock each even N from 16 to 32 at that corner;
