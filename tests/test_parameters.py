@@ -169,3 +169,15 @@ def test_printed_value():
         parameters.printed("v(bias_vmid) = garbled\n", "v(bias_vmid)")
     with pytest.raises(MeasureError):
         parameters.printed("", "v(bias_vmid)")
+
+
+@pytest.mark.parametrize("bands", [(0, 1, 15), (0, 7, 15), (0, 14, 15)])
+def test_band_points_from_three_bands_keep_the_order(bands):
+    points = {(b, v): {"frequency": 1e9 * (1 + 0.6 * (v - 0.5)) / (1 + 0.08 * b)} for b in bands
+              for v in parameters.CONTROLS}
+    filled = parameters.band_points(points)
+    for v in parameters.CONTROLS:
+        frequencies = [filled[b, v]["frequency"] for b in parameters.BANDS]
+        assert np.all(np.diff(frequencies) < 0)
+        for b in bands:
+            assert filled[b, v]["frequency"] == points[b, v]["frequency"]
