@@ -460,7 +460,10 @@ def model_comparison(band, settle):
     """
     started = time.monotonic()
     try:
-        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure()
+        # the phase step runs in the band in use alone; the two end bands only complete the model's
+        # band table, which must fall with the band code
+        ends = (0, band, blocks.BANDS[-1]) if 0 < band < blocks.BANDS[-1] else (0, 7, blocks.BANDS[-1])
+        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure(bands=ends, ratios=(N,))
         parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""))
         error_pct, step = model.agreement(settle, parameters, band, N, folder=folder_of("model_step"))
     except (model.ModelError, measure.MeasureError, ngspice.SimulationError, OSError,
@@ -485,7 +488,7 @@ def timed(name, function, *args):
 
 WALL = {}
 STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "lock": ("lock_",), "core": ("core",),
-          "model": ("ring_b", "small_signal", "pfd", "divider_n")}
+          "model": ("ring_v", "small_signal", "pfd", "divider_n")}
 
 
 def main():
