@@ -13,7 +13,7 @@ DIRECT_CYCLES = 90
 
 
 def main():
-    band, _ = loop.band_search(0.85)
+    band, _, _ = loop.band_search()
     print("band = %d" % band)
     first = loop.align(lambda first, name: loop.core_deck(band, 0, first, None, first + PRESET_CYCLES * TREF + 25e-9,
                                                           first + (PRESET_CYCLES - 0.5) * TREF),

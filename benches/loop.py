@@ -23,10 +23,19 @@ START_ERROR = 1.5e-9
 OFFSET = 300e-12
 PRESET_CYCLES = 4
 SETTLE_CYCLES = 200
-FOLLOW_CYCLES = 1.5
+FOLLOW_QUIET = 3e-9
+HOLD_START = 30e-9
+HOLD_STEP = 14e-9
+HOLD_WINDOW = 12e-9
+HOLD_TOLERANCE = 5e-4
+HOLD_STEADY = 2
+HOLD_MOVE = 30e-3
+HOLD_LONGEST = 300e-9
+HOLD_MISS = 1e-3
 TRANSISTOR_CYCLES = 10
 TAIL = 5
 SEARCH_STOP = 20e-9
+VMID_RANGE = (0.6, 1.1)
 JOBS = int(os.environ.get("OPAL_JOBS", "2"))
 
 
@@ -84,10 +93,11 @@ def supplies(band, p):
     return lines
 
 
-# ring, divider and output path at a fixed control voltage
+# ring, divider and output path at a fixed control voltage, or at vmid as in the preset
 def oscillator_deck(band, vctrl, stop, session=False):
+    control = "vcontrol vctrl vmid 0" if vctrl is None else "vcontrol vctrl 0 %g" % vctrl
     body = supplies(band, P) + [
-        "vcontrol vctrl 0 %g" % vctrl,
+        control,
         "vpd pd 0 0",
         "xv2i vdd vss vctrl pd ring_in iunit v2i",
         "vsense ring_in ring_supply 0",
@@ -97,8 +107,8 @@ def oscillator_deck(band, vctrl, stop, session=False):
         "xbb1 band1 vss vss vdd vdd bb1 sky130_fd_sc_hd__buf_1",
         "xbb0 band0 vss vss vdd vdd bb0 sky130_fd_sc_hd__buf_1",
         "xdecoder vdd vss bb3 bb2 bb1 bb0 row3 row2 row1 row0 col3 col2 col1 col0 band_decoder",
-        "vplate plate_bias 0 0.85",
-        "rplate plate_bias vmid 1k",
+        # the ring's frequency follows vmid through the off plates' holds, so vmid comes from the bias cell
+        "xbias vdd vss pd nbias pbias ifloor vmid bias_beta",
         "xring vdd vss ring_supply vmid row3 row2 row1 row0 col3 col2 col1 col0 clk ring",
         "xdivider vdd vss clk p4 p3 p2 p1 p0 fb divider",
         "xfbload fb vss vss vdd vdd fbq sky130_fd_sc_hd__buf_1",
@@ -108,11 +118,12 @@ def oscillator_deck(band, vctrl, stop, session=False):
         "cfabric clk_out 0 1p",
     ] + ring_kick("xring")
     analysis = "tran 10p %g 0 20p" % stop
-    return deck("oscillator at band %d, vctrl %.3f V" % (band, vctrl),
+    level = "vmid" if vctrl is None else "%.3f V" % vctrl
+    return deck("oscillator at band %d, vctrl %s" % (band, level),
                 ["ring", "divider"], "\n".join(body), analysis, OSCILLATOR_VECTORS, session=session)
 
 
-OSCILLATOR_VECTORS = ["v(clk)", "v(fb)", "v(ring_supply)", "i(vsense)"]
+OSCILLATOR_VECTORS = ["v(clk)", "v(fb)", "v(ring_supply)", "i(vsense)", "v(vmid)"]
 
 
 def ring_kick(instance):
@@ -134,15 +145,16 @@ def oscillator_figures(wave, start, least=5):
     return clk, frequency, supply, current
 
 
-def band_search(vmid):
+def band_search():
     """Successive approximation over the band code, as the logic does it at the preset.
 
-    One ngspice process runs every trial, the band inputs altered between them, so the netlist is
-    read once. The ring settles within a few cycles, so 14 ns after a 6 ns start hold at least two
-    periods of the slowest band.
+    The control voltage is held at vmid, which the bias cell sets at the corner. One ngspice process
+    runs every trial, the band inputs altered between them, so the netlist is read once. The ring
+    settles within a few cycles, so 14 ns after a 6 ns start hold at least two periods of the
+    slowest band.
     """
-    band, trials = 0, []
-    session = ngspice.Session(oscillator_deck(8, vmid, SEARCH_STOP, session=True), folder_of("search"), "search")
+    band, trials, levels = 0, [], []
+    session = ngspice.Session(oscillator_deck(8, None, SEARCH_STOP, session=True), folder_of("search"), "search")
     try:
         for bit in (3, 2, 1, 0):
             trial = band | (1 << bit)
@@ -153,11 +165,14 @@ def band_search(vmid):
             wave = session.wave(OSCILLATOR_VECTORS, "b%02d.txt" % trial)
             _, frequency, _, _ = oscillator_figures(wave, 6e-9, least=3)
             trials.append((trial, frequency))
+            levels.append(float(np.mean(wave["v(vmid)"][wave["time"] >= 6e-9])))
+            if not VMID_RANGE[0] < levels[-1] < VMID_RANGE[1]:
+                raise measure.MeasureError("vmid at %.3f V in the band search: the bias did not start" % levels[-1])
             if frequency > N * FREF:
                 band = trial
     finally:
         session.close()
-    return band, trials
+    return band, trials, float(np.mean(levels))
 
 
 def fit_oscillator(band):
@@ -187,36 +202,22 @@ def fit_oscillator(band):
             "lock": measure.rising_root(control, N * FREF, points[0], points[-1])}
 
 
-def lock_control(band, vguess, step=5e-3):
-    """Control voltage at which the transistor ring runs at N times the reference.
-
-    Two short transistor runs either side of the fit's lock voltage remove the fit's residual, so
-    that the transistor cycles start at the ring's own lock.
-    """
-    points = [vguess - step, vguess + step]
-    jobs = [("lock_v%d" % k, oscillator_deck(band, v, 40e-9)) for k, v in enumerate(points)]
-    waves = run_all(jobs)
-    frequencies = [oscillator_figures(waves[name], 15e-9)[1] for name, _ in jobs]
-    if frequencies[1] <= frequencies[0]:
-        raise measure.MeasureError("frequency does not rise with the control voltage near %.3f V" % vguess)
-    slope = (frequencies[1] - frequencies[0]) / (points[1] - points[0])
-    return points[0] + (N * FREF - frequencies[0]) / slope, frequencies, slope
-
-
-def reference_source(first_edge, switch=None):
-    """Reference through 50 ohm with 1 ns edges; before switch it follows the feedback.
+def reference_source(first_edge, follow=False):
+    """Reference through 50 ohm with 1 ns edges; while follow is high it copies the feedback.
 
     The follower is slew-limited to the same 1 ns edge, because the input buffer's delay depends on
-    the edge rate and the delay measured on the follower places the reference.
+    the edge rate and the delay measured on the follower places the reference. Its capacitor gets a
+    DC path through 1 Mohm, or source stepping can meet a singular matrix there.
     """
     delay = first_edge - 0.5e-9
     lines = ["vpulse refpulse 0 pulse(0 %g %g 1n 1n %g %g)" % (VDD, delay, TREF / 2 - 1e-9, TREF)]
-    if switch is None:
+    if not follow:
         lines.append("rref refpulse ref_in 50")
     else:
-        lines += ["vswitch follow 0 pwl(0 1 %g 1 %g 0)" % (switch, switch + 10e-12),
+        lines += ["vswitch follow 0 pulse(1 0 1 10p 10p 1 2)",
                   "bslew 0 fbslow i = %g * tanh((v(fbcopy) - v(fbslow)) / 0.01)" % (VDD * 1e-3),
                   "cslew fbslow 0 1p",
+                  "rslew fbcopy fbslow 1meg",
                   "bref refsrc 0 v = v(follow)*v(fbslow) + (1 - v(follow))*v(refpulse)",
                   "rref refsrc ref_in 50"]
     return lines
@@ -298,17 +299,26 @@ def settling_run(band, fit, tag=""):
     }
 
 
+PLATE = "xcore.xfront.xfilter.plate"
 CORE_VECTORS = ["v(xcore.xfront.ref)", "v(xcore.fb)", "v(xcore.clk)", "v(xcore.vctrl)", "i(vsupply)",
-                "v(refsrc)"]
+                "v(%s)" % PLATE, "v(refsrc)"]
 
 
-def core_deck(band, vctrl, first_edge, switch, stop, release=None, pause=None):
+def core_deck(band, vctrl, first_edge, follow, stop, release=None, pause=None):
     if release is None:
         preset = ["vpreset preset 0 0", ".ic v(xcore.vctrl)=%g" % vctrl]
     else:
         preset = ["vpreset presetsrc 0 pwl(0 %g %g %g %g 0)" % (VDD, release, VDD, release + 1e-9),
                   "rpreset presetsrc preset 50"]
-    body = supplies(band, P) + reference_source(first_edge, switch) + preset + [
+    if follow:
+        # while the reference follows, its edge lags the feedback's and the pump pulls vctrl down a
+        # few mV an edge, so vctrl is held at the target through 10 ohm until the follower lets go;
+        # C1 is held as well, or it would pull vctrl back towards the start through Rz after release
+        preset += ["vtarget target 0 %g" % vctrl,
+                   "bhold xcore.vctrl 0 i = v(follow) * (v(xcore.vctrl) - v(target)) * 0.1",
+                   "bplate %s 0 i = v(follow) * (v(%s) - v(target)) * 0.1" % (PLATE, PLATE),
+                   ".ic v(%s)=%g" % (PLATE, vctrl)]
+    body = supplies(band, P) + reference_source(first_edge, follow) + preset + [
         "efollow fbcopy 0 fb_out 0 1",
         "vpd pd 0 0",
         "vbypass bypass 0 0",
@@ -321,7 +331,7 @@ def core_deck(band, vctrl, first_edge, switch, stop, release=None, pause=None):
     analysis = "tran 10p %g 0 25p" % stop
     if pause is not None:
         analysis = "stop when time > %g\n" % pause + analysis
-    vectors = CORE_VECTORS if switch is not None else CORE_VECTORS[:-1]
+    vectors = CORE_VECTORS if follow else CORE_VECTORS[:-1]
     return deck("transistor loop, band %d" % band, ["ring", "divider", "pll_front", "pll_core"],
                 "\n".join(body), analysis, vectors, options="reltol=1e-3", session=pause is not None)
 
@@ -360,43 +370,83 @@ def phase_limits():
         raise measure.MeasureError("row %s missing from signoff/pll.toml" % error) from None
 
 
-def place_reference(probe, switch):
-    """Source edge time that puts the reference the offset ahead of the next feedback edge."""
+def place_reference(probe, pause):
+    """Follower release and source edge that put the reference the offset ahead of a feedback edge.
+
+    The next feedback edge is counted out on the ring's own edges from the last one seen. The
+    follower lets go a few ns after the feedback edge before it, when the pump is quiet.
+    """
     t = probe["time"]
-    ref_delay = reference_delay(probe, 0, switch)
+    ref_delay = reference_delay(probe, 0, pause)
     fb = measure.crossings(t, probe["v(xcore.fb)"], VDD / 2)
     clk = measure.crossings(t, probe["v(xcore.clk)"], VDD / 2)
-    clk = clk[clk > switch - TREF]
-    if fb.size == 0 or clk.size < 5:
-        raise measure.MeasureError("ring or divider not running at the switch")
-    frequency = (clk.size - 1) / (clk[-1] - clk[0])
-    next_fb = fb[-1] + N / frequency
-    while next_fb < switch + 2e-9:
-        next_fb += N / frequency
+    if fb.size == 0 or np.count_nonzero(clk > fb[-1] - TREF) < 5:
+        raise measure.MeasureError("ring or divider not running at %.1f ns" % (pause * 1e9))
+    recent = clk[clk > fb[-1] - TREF][-N:]
+    frequency = (recent.size - 1) / (recent[-1] - recent[0])
     # the source edge leads the phase detector's reference edge by the input delay
+    next_fb = measure.next_divided_edge(recent, fb[-1], N, pause + OFFSET + ref_delay + 2e-9)
     first = next_fb - OFFSET - ref_delay
-    while first - TREF > switch:
-        first -= TREF
-    return first, frequency, ref_delay
+    switch = max(pause, fb[-1] + FOLLOW_QUIET, next_fb - N / frequency + FOLLOW_QUIET)
+    return switch, first, frequency, ref_delay
 
 
-def transistor_cycles(band, vlock):
+def held_frequency(wave, since):
+    clk = measure.crossings(wave["time"], wave["v(xcore.clk)"], VDD / 2)
+    clk = clk[clk >= since]
+    if clk.size < 5:
+        raise measure.MeasureError("ring not running at %.1f ns: %d edges" % (since * 1e9, clk.size))
+    return (clk.size - 1) / (clk[-1] - clk[0])
+
+
+def hold_lock(session, vstart, gain):
+    """Steer the held control voltage until the ring runs at N times the reference and stays there.
+
+    The ring follows vmid, and vmid settles from its operating point for 100 ns or more after the
+    ring starts, so the lock voltage is found in the whole loop itself while the follower runs.
+    Each step measures the frequency at its end and moves the target by the fit's gain.
+    """
+    pause, vhold, history = HOLD_START, vstart, []
+    while True:
+        probe = session.wave(CORE_VECTORS, "hold.txt")
+        if not history:
+            check_start(probe, "core")
+        frequency = held_frequency(probe, pause - HOLD_WINDOW)
+        error = frequency / (N * FREF) - 1
+        history.append((pause, vhold, frequency))
+        close = [abs(f / (N * FREF) - 1) < HOLD_TOLERANCE for _, _, f in history[-HOLD_STEADY:]]
+        if len(close) == HOLD_STEADY and all(close) or pause + HOLD_STEP > HOLD_LONGEST:
+            return probe, pause, history
+        vhold -= float(np.clip(error * N * FREF / gain, -HOLD_MOVE, HOLD_MOVE))
+        pause += HOLD_STEP
+        session.command("alter vtarget = %g" % vhold)
+        session.command("delete all")
+        session.command("stop when time > %g" % pause)
+        session.command("resume")
+
+
+def transistor_cycles(band, vguess, gain):
     """Ten reference cycles on transistors alone, started in lock with the feedback 300 ps late.
 
-    Until the switch the reference follows the feedback, so the pump stays quiet while the ring and
-    divider start. The run pauses just after the switch; the feedback edges so far and the reference
-    input delay measured on the follower place the reference source, which is then altered so that
-    it leads the next feedback edge by the offset at the phase detector, and the run resumes.
+    Until the switch the reference follows the feedback and vctrl is held, so the pump stays quiet
+    while the ring, divider and vmid settle and the held voltage is steered to lock. The follower's
+    edges and the reference input delay measured on it then place the switch and the reference
+    source, which are altered so that the reference leads the next feedback edge by the offset at
+    the phase detector, and the run resumes.
     """
-    switch = FOLLOW_CYCLES * TREF
-    stop = switch + (TRANSISTOR_CYCLES + 1) * TREF + 4e-9
-    session = ngspice.Session(core_deck(band, vlock, 1e-6, switch, stop, pause=switch + 1e-9),
+    stop = HOLD_LONGEST + (TRANSISTOR_CYCLES + 2) * TREF + 4e-9
+    session = ngspice.Session(core_deck(band, vguess, 1e-6, True, stop, pause=HOLD_START),
                               folder_of("core"), "core")
     try:
-        probe = session.wave(CORE_VECTORS, "align.txt")
-        check_start(probe, "core")
-        first, frequency, ref_delay = place_reference(probe, switch)
+        probe, pause, history = hold_lock(session, vguess, gain)
+        vlock = history[-1][1]
+        held = [probe[name][-1] - vlock for name in ("v(xcore.vctrl)", "v(%s)" % PLATE)]
+        if max(abs(v) for v in held) > HOLD_MISS:
+            raise measure.MeasureError("vctrl and C1 held %.2f and %.2f mV from the target"
+                                       % (held[0] * 1e3, held[1] * 1e3))
+        switch, first, frequency, ref_delay = place_reference(probe, pause)
         end = first + TRANSISTOR_CYCLES * TREF + 2e-9
+        session.command("alter @vswitch[pulse] = [ 1 0 %g 1e-11 1e-11 1 2 ]" % switch)
         session.command("alter @vpulse[pulse] = [ 0 %g %g 1e-09 1e-09 %g %g ]"
                         % (VDD, first - 0.5e-9, TREF / 2 - 1e-9, TREF))
         session.command("delete all")
@@ -421,7 +471,9 @@ def transistor_cycles(band, vlock):
     dv = np.interp(ref[4], t, vctrl) - np.interp(ref[0], t, vctrl)
     control_sign = measure.correction_sign_from_control(errors[0], dv, floor=1e-5)
     phase_sign = measure.correction_sign(errors[np.isfinite(errors)])
-    result = {"start_frequency": frequency, "ref_delay": ref_delay, "errors": errors,
+    result = {"start_frequency": frequency, "ref_delay": ref_delay, "errors": errors, "switch": switch,
+              "hold": history, "vlock": vlock,
+              "start_kick": float(np.interp(ref[0], t, vctrl)) - vlock,
               "pulse_delay": reference_delay(wave, switch + 1e-9, t[-1]),
               "count_error": count_error, "control_sign": control_sign, "phase_sign": phase_sign,
               "power": measure.average_power(t, wave["i(vsupply)"], VDD, ref[len(ref) // 2], ref[-1])}
@@ -440,17 +492,6 @@ def transistor_cycles(band, vlock):
         tail = clk[(clk >= ref[-TAIL] - slack) & (clk <= ref[-1] + slack)]
         result["spur"] = measure.spur_dbc(tail, FREF, N * FREF)
     return result
-
-
-def transistor_chain(band, fit):
-    """Lock control, then the transistor cycles, with wall time by stage."""
-    started = time.monotonic()
-    lock = lock_control(band, fit["lock"])
-    middle = time.monotonic()
-    cycles = transistor_cycles(band, lock[0])
-    WALL["lock"] = middle - started
-    WALL["core"] = time.monotonic() - middle
-    return lock, cycles
 
 
 def model_comparison(band, settle):
@@ -484,16 +525,16 @@ def timed(name, function, *args):
 
 
 WALL = {}
-STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "lock": ("lock_",), "core": ("core",),
+STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "core": ("core",),
           "model": ("ring_b", "small_signal", "pfd", "divider_n")}
 
 
 def main():
     started = time.monotonic()
-    vmid = 0.85
-    band, trials = timed("search", band_search, vmid)
+    band, trials, vmid = timed("search", band_search)
     for trial, frequency in trials:
         print("search_b%02d_mhz = %.2f" % (trial, frequency / 1e6))
+    print("search_vmid_v = %.4f" % vmid)
     print("band = %d" % band)
     fit = timed("fit", fit_oscillator, band)
     for vctrl, supply, current, frequency, delay in fit["rows"]:
@@ -502,13 +543,15 @@ def main():
     print("divider_delay_ps = %.1f" % (fit["tdiv"] * 1e12))
     print("fit_lock_v = %.4f" % fit["lock"])
 
-    # the settling run, then the model's block decks, beside the transistor chain; they share nothing
-    # after the fit, and the block decks run one at a time to keep the chain's share of the machine
+    gain = float(fit["control"].deriv()(fit["lock"]))
+
+    # the settling run, then the model's block decks, beside the transistor cycles; they share nothing
+    # after the fit, and the block decks run one at a time, so the bench keeps to two processes
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settle_and_compare, band, fit)
-        chain = pool.submit(transistor_chain, band, fit)
+        chain = pool.submit(timed, "core", transistor_cycles, band, fit["lock"], gain)
         settle, comparison = settling.result()
-        (vstart, frequencies, slope), cycles = chain.result()
+        cycles = chain.result()
 
     print("# settling run: transistor pfd, pump, amplifier, filter, v2i and bias; ring and divider fitted")
     print("preset_ring_mhz = %.2f" % (settle["preset_frequency"] / 1e6))
@@ -525,16 +568,21 @@ def main():
         print("model_final_error_ps = %.1f" % (comparison["final_error"] * 1e12))
         print("model_error_pct = %.2f" % comparison["error_pct"])
 
-    print("# lock control: ring, divider and output path on transistors either side of the fit's lock voltage")
-    for k, frequency in enumerate(frequencies):
-        print("lock_v%d_mhz = %.3f" % (k, frequency / 1e6))
-    print("ring_gain_mhz_per_v = %.1f" % (slope / 1e6))
-    print("start_control_v = %.4f" % vstart)
+    print("# lock control: the whole loop on transistors with vctrl held and steered until the ring runs at lock")
+    for when, vhold, frequency in cycles["hold"]:
+        print("# hold at %.0f ns: %.4f V, %.3f MHz" % (when * 1e9, vhold, frequency / 1e6))
+    print("ring_gain_mhz_per_v = %.1f" % (gain / 1e6))
+    print("hold_steps = %d" % len(cycles["hold"]))
+    print("hold_ns = %.0f" % (cycles["hold"][-1][0] * 1e9))
+    print("hold_error_ppm = %.0f" % ((cycles["hold"][-1][2] / (N * FREF) - 1) * 1e6))
+    print("start_control_v = %.4f" % cycles["vlock"])
 
     print("# transistor cycles: every block on transistors, %d reference cycles from lock" % TRANSISTOR_CYCLES)
     print("reference_delay_ps = %.1f" % (cycles["ref_delay"] * 1e12))
     print("reference_delay_pulse_ps = %.1f" % (cycles["pulse_delay"] * 1e12))
     print("start_ring_mhz = %.3f" % (cycles["start_frequency"] / 1e6))
+    print("switch_ns = %.2f" % (cycles["switch"] * 1e9))
+    print("start_kick_mv = %.2f" % (cycles["start_kick"] * 1e3))
     print("offset_ps = %.1f" % (cycles["errors"][0] * 1e12))
     print("count_error = %d" % cycles["count_error"])
     print("correction_sign = %d" % cycles["control_sign"])

@@ -276,9 +276,9 @@ Ring follows vmid through the plate holds
    0.80 V at ss. The lock-control deck of that run with vmid at 0.80 V instead of 0.85 V ran at
    815.8 MHz instead of 794.5 MHz (ss, band 0, 0.778 V, schematic): the hold pfets (0.1 to
    0.3 Mohm) couple the off units enough that their share of the load follows the plate's level.
-   *Fix:* not made yet. The oscillator decks must take vmid at the corner's level, and the hold
-   device must couple the off units far less, or vmid's noise and drift reach the ring as strongly
-   as the control voltage's.
+   *Fix:* the loop bench's oscillator decks take vmid from bias_beta (0.813 V at ss in the band
+   search). The hold device must still couple the off units far less, or vmid's noise and drift
+   reach the ring as strongly as the control voltage's.
 
 ff loop bench stopped at the follower node
    *Symptom:* in the whole sign-off run of commit bc51f23 the ff loop bench stopped before it
@@ -286,8 +286,8 @@ ff loop bench stopped at the follower node
    at ff the operating point of the whole loop needed source stepping after both gmin methods
    failed, and source stepping passed through a singular matrix at the slew-limited reference
    follower, a behavioural current into 1 pF with no other DC path. ngspice recovered, but the
-   bench stops on any singular-matrix line, as it must. *Fix:* not made yet; the node needs a DC
-   path (a large resistor to the follower's input), and the ff loop bench then a rerun.
+   bench stops on any singular-matrix line, as it must. *Fix:* the node has a 1 Mohm path to the
+   follower's input, which moves its slew current by 0.1 %.
 
 Model comparison wrapped at half a reference period
    *Symptom:* the model's comparison with the settling run refused to run at tt, with an
@@ -295,3 +295,22 @@ Model comparison wrapped at half a reference period
    reaches about -22 ns, past half a reference period, and pairing each reference edge with its
    nearest feedback edge wrapped it. *Fix:* the comparison pairs the k-th feedback edge with the
    k-th reference edge.
+
+Lock control measured while vmid settled
+   *Symptom:* with vmid from bias_beta, the ss fit ran 799.4 MHz at 0.73 V (band 0, 20 to 55 ns),
+   but the same deck run for 250 ns settled at 789.4 MHz only after about 140 ns, and passed
+   through 803.8 and 781.2 MHz on the way. *Cause:* at the operating point the ring is still and
+   the off plates sit at vmid (0.89 V); once it runs their mean falls and their charge pulls vmid
+   down to 0.74 V, and the bias cell's amplifier brings it back to 0.80 V with a slow overshoot.
+   Through the plate holds the ring follows. Lock control's two 40 ns runs saw the same swing.
+   *Fix:* lock control is done in the transistor loop itself: vctrl is held and steered until the
+   ring stays within 0.05 % of lock, and the cycles start from there.
+
+Pump pulled vctrl while the reference followed
+   *Symptom:* the transistor cycles started 3.4 to 3.9 mV below the lock-control voltage, and at
+   tt with the feedback 462 ps late instead of 300 ps (whole sign-off run of commit bc51f23).
+   *Cause:* the follower's 1 ns edge reaches the phase detector about 0.7 ns after the feedback,
+   so the pump pulled vctrl down about 2 mV at each feedback edge, and the slower ring then let the
+   feedback drift later before the first placed reference edge. *Fix:* vctrl is held through
+   10 ohm until the follower lets go, a few ns after a feedback edge when the pump is quiet, and
+   the next feedback edge is counted out on the ring's edges.

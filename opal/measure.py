@@ -599,3 +599,29 @@ def settling_time(t, v, final, tolerance, start, hold):
     if t[-1] - entered < hold:
         raise UnsettledError(f"inside the band for {t[-1] - entered:.3e} s at the end, {hold:.3e} s needed")
     return float(max(entered, start) - start)
+
+
+def next_divided_edge(clock_edges, divided_edge, ratio, after):
+    """Time of the first divided edge later than after, from the last divided edge and the clock.
+
+    The divided edge follows the clock edge before it by a fixed delay, so the next one comes ratio
+    clock periods later. Clock edges not yet seen are extended at the mean period of the last ratio
+    clock edges, or of all of them when fewer were seen.
+    """
+    clock_edges = _edges("clock_edges", clock_edges, 3)
+    ratio = _ratio(ratio)
+    if not np.isfinite(divided_edge) or not np.isfinite(after):
+        raise MeasureError("divided edge and after must be finite")
+    j = int(np.searchsorted(clock_edges, divided_edge)) - 1
+    if j < 0:
+        raise MeasureError("the divided edge comes before the first clock edge")
+    recent = clock_edges[-min(ratio, clock_edges.size):]
+    period = (recent[-1] - recent[0]) / (recent.size - 1)
+    delay = divided_edge - clock_edges[j]
+    k = j + ratio
+    while True:
+        last = clock_edges.size - 1
+        edge = (clock_edges[k] if k <= last else clock_edges[-1] + (k - last) * period) + delay
+        if edge > after:
+            return float(edge)
+        k += ratio

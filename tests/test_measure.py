@@ -496,3 +496,35 @@ def test_sequential_errors_refuse_missing_edges():
         measure.sequential_errors([1e-6], [1e-6])
     with pytest.raises(measure.MeasureError):
         measure.sequential_errors([1e-6, 1.04e-6], [])
+
+
+def test_next_divided_edge_counts_clock_edges():
+    from opal.measure import next_divided_edge
+    clk = np.arange(40) * 1.25e-9 + 0.3e-9
+    # a divided edge 0.4 ns after clock edge 3; its successors come 8 clock edges later
+    fb = clk[3] + 0.4e-9
+    assert next_divided_edge(clk, fb, 8, fb) == pytest.approx(clk[11] + 0.4e-9, abs=1e-15)
+    assert next_divided_edge(clk, fb, 8, clk[30]) == pytest.approx(clk[35] + 0.4e-9, abs=1e-15)
+    # past the last clock edge the period of the last edges carries on
+    assert next_divided_edge(clk, fb, 8, clk[-1]) == pytest.approx(clk[3] + 40 * 1.25e-9 + 0.4e-9, abs=1e-15)
+
+
+def test_next_divided_edge_uses_the_recent_period():
+    from opal.measure import next_divided_edge
+    # the clock slows from 1.0 to 1.25 ns; only the later period may carry on
+    clk = np.concatenate([np.arange(20) * 1.0e-9, 19e-9 + np.arange(1, 21) * 1.25e-9])
+    fb = clk[36] + 0.2e-9
+    assert next_divided_edge(clk, fb, 8, fb) == pytest.approx(clk[-1] + 5 * 1.25e-9 + 0.2e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("clk, fb, ratio", [
+    ([1e-9, 2e-9], 1.5e-9, 8),
+    ([1e-9, 2e-9, 3e-9], 0.5e-9, 8),
+    ([1e-9, 3e-9, 2e-9], 2.5e-9, 8),
+    ([1e-9, 2e-9, 3e-9], 2.5e-9, 2.5),
+    ([1e-9, 2e-9, 3e-9], np.nan, 8),
+])
+def test_next_divided_edge_refuses_garbled_input(clk, fb, ratio):
+    from opal.measure import next_divided_edge
+    with pytest.raises(MeasureError):
+        next_divided_edge(clk, fb, ratio, 0.0)

@@ -159,9 +159,11 @@ bench, so its own verdict was not reached.
 The loop bench measures the blocks that it needs at its corner, then runs the loop in two parts
 side by side:
 
-1. Band search. The ring, divider and output path run on transistors at the 0.85 V preset, and a
-   successive-approximation search over the band code picks the band as the logic will. One
-   ngspice process runs the four 20 ns trials, with the band inputs altered between them.
+1. Band search. The ring, divider, output path and bias cell run on transistors with the control
+   voltage tied to vmid, as the preset holds it, and a successive-approximation search over the
+   band code picks the band as the logic will. One ngspice process runs the four 20 ns trials,
+   with the band inputs altered between them. Every oscillator deck takes vmid from bias_beta,
+   because the ring's frequency follows vmid through the off plates' holds.
 2. Fit. The ring and divider run on transistors at four control voltages in that band. The supply
    current and frequency are fitted as polynomials in the ring supply voltage, and the divider
    delay is taken from the same runs.
@@ -172,15 +174,20 @@ side by side:
    thread then measures the loop model's parameters at the corner (`opal/parameters.py`, the model
    bench's decks), runs the model's phase step from the settling run's own start and prints
    `model_error_pct`. If the model cannot run, only that figure is missing.
-4. Lock control and transistor cycles, beside the settling run. Two 40 ns transistor runs of the
-   ring, divider and output path, 5 mV either side of the fit's lock voltage, give the voltage at
-   which the transistor ring runs at 32 times the reference. The whole loop (`pll_core`) then runs
-   on transistors from there. For 1.5 reference periods the reference follows the feedback through
-   a source with the reference's 1 ns edge, so that the ring and divider start with the pump quiet,
-   and the reference input delay is measured on it. The run pauses just after the switch, the
-   bench places the reference source so that it leads the next feedback edge by 300 ps at the
-   phase detector, alters the source and resumes for ten reference cycles. A run whose supply
-   current at t = 0 exceeds 50 mA started from a false operating point and fails the bench.
+4. Lock control and transistor cycles, beside the settling run. The whole loop (`pll_core`) runs
+   on transistors from the fit's lock voltage. Until the switch the reference follows the
+   feedback through a source with the reference's 1 ns edge, and vctrl is held through 10 ohm to
+   a target, so that the pump's pulses at the follower's late edges cannot move it. Every 14 ns
+   the run pauses, the ring frequency of the last 12 ns is measured and the target is moved by
+   the fit's gain, until two windows in a row are within 0.05 % of 32 times the reference or the
+   run reaches 300 ns. The hold is needed because the ring's frequency follows vmid, and vmid
+   settles for 100 ns or more after the ring starts: at the operating point the ring is still and
+   the off plates sit at vmid, and once it runs their charge moves vmid, which the bias cell's
+   amplifier restores slowly. The bench then counts out the next feedback edge on the ring's own
+   edges, lets the follower and the hold go a few ns after the feedback edge before it, places
+   the reference source so that it leads that feedback edge by 300 ps at the phase detector, and
+   resumes for ten reference cycles. A run whose supply current at t = 0 exceeds 50 mA started
+   from a false operating point and fails the bench.
 
 The transistor cycles are judged by count and by phase. The count accepts a feedback edge anywhere
 in a reference period centred on its reference edge, which a loop 3 % off frequency passes for 16
