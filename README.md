@@ -204,6 +204,24 @@ power, the count and the sign of the correction come from the transistor cycles.
 prints its wall and CPU time (`stage_*`), which no row judges. Every deck saves only the vectors
 the bench reads and uses ngspice's KLU solver; no deck sets `bypass`.
 
+The loop bench alone at ss (commit 91b9b42, schematic, OPAL_JOBS=2 on a shared machine) picked
+band 0, held vctrl for 212 ns and started the cycles at 0.7494 V with the ring at 799.58 MHz.
+The fit had put lock at 0.7275 V, because it measures while vmid still settles. The cycles
+started 281.9 ps off and ended with phase_end_ratio 0.135 and phase_slope_ps 22.9, correction
+sign 1, no count error and a spur of -70.6 dBc, at 5.92 mW.
+
+| Stage | Wall (s) | CPU (s) |
+|---|---|---|
+| band search | 142 | 141 |
+| fit | 255 | 466 |
+| transistor loop, hold and cycles | 1177 | 1117 |
+| settling run, beside the loop | 199 | 173 |
+| model's block decks, beside the loop | 421 | 385 |
+| whole bench | 1574 | 2283 |
+
+The transistor loop is the longest path. Most of its time goes into the 400 ns of cycles, at
+about 1.8 s of wall time a simulated ns, and the rest into the hold while vmid settles.
+
 `make pump_fault` copies the tracked files to `build/pump_fault`, applies
 `tests/faults/pump_disabled.patch` (the pump's switch inputs held at the phase detector's rest
 state), runs the loop bench at tt on the copy and fails unless a phase row is missed. It ran once
