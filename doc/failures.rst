@@ -287,7 +287,8 @@ ff loop bench stopped at the follower node
    failed, and source stepping passed through a singular matrix at the slew-limited reference
    follower, a behavioural current into 1 pF with no other DC path. ngspice recovered, but the
    bench stops on any singular-matrix line, as it must. *Fix:* the node has a 1 Mohm path to the
-   follower's input, which moves its slew current by 0.1 %.
+   follower's input, which moves its slew current by 0.1 %. The ff loop bench then reached its
+   operating point by gmin stepping and ran to the end (commit 91b9b42, schematic).
 
 Model comparison wrapped at half a reference period
    *Symptom:* the model's comparison with the settling run refused to run at tt, with an
@@ -309,8 +310,8 @@ Lock control measured while vmid settled
 Pump pulled vctrl while the reference followed
    *Symptom:* the transistor cycles started 3.4 to 3.9 mV below the lock-control voltage, and at
    tt with the feedback 462 ps late instead of 300 ps (whole sign-off run of commit bc51f23).
-   *Cause:* the follower's 1 ns edge reaches the phase detector about 0.7 ns after the feedback,
-   so the pump pulled vctrl down about 2 mV at each feedback edge, and the slower ring then let the
+   *Cause:* the follower's 1 ns edge reaches the phase detector some hundreds of ps after the
+   feedback, so the pump pulled vctrl down about 2 mV at each feedback edge, and the slower ring then let the
    feedback drift later before the first placed reference edge. *Fix:* vctrl is held through
    10 ohm until the follower lets go, a few ns after a feedback edge when the pump is quiet, and
    the next feedback edge is counted out on the ring's edges.

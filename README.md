@@ -219,6 +219,11 @@ sign 1, no count error and a spur of -70.6 dBc, at 5.92 mW.
 | model's block decks, beside the loop | 421 | 385 |
 | whole bench | 1574 | 2283 |
 
+At ff (same commit) the search picked band 3, the hold took 156 ns and the cycles started at
+0.7501 V, 301.4 ps off, and ended with phase_end_ratio 0.022, phase_slope_ps 24.0, correction
+sign 1, no count error and -58.3 dBc, at 7.63 mW. The ff bench took 1822 s of wall time and
+2741 s of CPU (search 311 s, fit 363 s, transistor loop 1148 s).
+
 The transistor loop is the longest path. Most of its time goes into the 400 ns of cycles, at
 about 1.8 s of wall time a simulated ns, and the rest into the hold while vmid settles.
 
