@@ -164,9 +164,11 @@ bench, so its own verdict was not reached.
 The loop bench measures the blocks that it needs at its corner, then runs the loop in two parts
 side by side:
 
-1. Band search. The ring, divider and output path run on transistors at the 0.85 V preset, and a
-   successive-approximation search over the band code picks the band as the logic will. One
-   ngspice process runs the four 20 ns trials, with the band inputs altered between them.
+1. Band search. The ring, divider, output path and bias cell run on transistors with the control
+   voltage tied to vmid, as the preset holds it, and a successive-approximation search over the
+   band code picks the band as the logic will. One ngspice process runs the four 20 ns trials,
+   with the band inputs altered between them. Every oscillator deck takes vmid from bias_beta,
+   because the ring's frequency follows vmid through the off plates' holds.
 2. Fit. The ring and divider run on transistors at four control voltages in that band. The supply
    current and frequency are fitted as polynomials in the ring supply voltage, and the divider
    delay is taken from the same runs.
@@ -182,15 +184,20 @@ side by side:
    of 1.5 ns less the final error, while the preset's frequency error carries the phase error to
    about 12 times that step, so the figure fails a model 10 % off in pump current as well as one
    with twice or half the bandwidth.
-4. Lock control and transistor cycles, beside the settling run. Two 40 ns transistor runs of the
-   ring, divider and output path, 5 mV either side of the fit's lock voltage, give the voltage at
-   which the transistor ring runs at 32 times the reference. The whole loop (`pll_core`) then runs
-   on transistors from there. For 1.5 reference periods the reference follows the feedback through
-   a source with the reference's 1 ns edge, so that the ring and divider start with the pump quiet,
-   and the reference input delay is measured on it. The run pauses just after the switch, the
-   bench places the reference source so that it leads the next feedback edge by 300 ps at the
-   phase detector, alters the source and resumes for ten reference cycles. A run whose supply
-   current at t = 0 exceeds 50 mA started from a false operating point and fails the bench.
+4. Lock control and transistor cycles, beside the settling run. The whole loop (`pll_core`) runs
+   on transistors from the fit's lock voltage. Until the switch the reference follows the
+   feedback through a source with the reference's 1 ns edge, and vctrl is held through 10 ohm to
+   a target, so that the pump's pulses at the follower's late edges cannot move it. Every 14 ns
+   the run pauses, the ring frequency of the last 12 ns is measured and the target is moved by
+   the fit's gain, until two windows in a row are within 0.05 % of 32 times the reference or the
+   run reaches 300 ns. The hold is needed because the ring's frequency follows vmid, and vmid
+   settles for 100 ns or more after the ring starts: at the operating point the ring is still and
+   the off plates sit at vmid, and once it runs their charge moves vmid, which the bias cell's
+   amplifier restores slowly. The bench then counts out the next feedback edge on the ring's own
+   edges, lets the follower and the hold go a few ns after the feedback edge before it, places
+   the reference source so that it leads that feedback edge by 300 ps at the phase detector, and
+   resumes for ten reference cycles. A run whose supply current at t = 0 exceeds 50 mA started
+   from a false operating point and fails the bench.
 
 The transistor cycles are judged by count and by phase. The count accepts a feedback edge anywhere
 in a reference period centred on its reference edge, which a loop 3 % off frequency passes for 16
@@ -206,6 +213,29 @@ The reference spur is taken from the same four cycles, and only when they meet b
 power, the count and the sign of the correction come from the transistor cycles. Each stage
 prints its wall and CPU time (`stage_*`), which no row judges. Every deck saves only the vectors
 the bench reads and uses ngspice's KLU solver; no deck sets `bypass`.
+
+The loop bench alone at ss (commit 91b9b42, schematic, OPAL_JOBS=2 on a shared machine) picked
+band 0, held vctrl for 212 ns and started the cycles at 0.7494 V with the ring at 799.58 MHz.
+The fit had put lock at 0.7275 V, because it measures while vmid still settles. The cycles
+started 281.9 ps off and ended with phase_end_ratio 0.135 and phase_slope_ps 22.9, correction
+sign 1, no count error and a spur of -70.6 dBc, at 5.92 mW.
+
+| Stage | Wall (s) | CPU (s) |
+|---|---|---|
+| band search | 142 | 141 |
+| fit | 255 | 466 |
+| transistor loop, hold and cycles | 1177 | 1117 |
+| settling run, beside the loop | 199 | 173 |
+| model's block decks, beside the loop | 421 | 385 |
+| whole bench | 1574 | 2283 |
+
+At ff (same commit) the search picked band 3, the hold took 156 ns and the cycles started at
+0.7501 V, 301.4 ps off, and ended with phase_end_ratio 0.022, phase_slope_ps 24.0, correction
+sign 1, no count error and -58.3 dBc, at 7.63 mW. The ff bench took 1822 s of wall time and
+2741 s of CPU (search 311 s, fit 363 s, transistor loop 1148 s).
+
+The transistor loop is the longest path. Most of its time goes into the 400 ns of cycles, at
+about 1.8 s of wall time a simulated ns, and the rest into the hold while vmid settles.
 
 `make pump_fault` copies the tracked files to `build/pump_fault`, applies
 `tests/faults/pump_disabled.patch` (the pump's switch inputs held at the phase detector's rest
