@@ -4,9 +4,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vctrl vctrl 0 dc {window_mid}
 
-* plate bias as bias_beta gives it
-vmidsrc vmidsrc 0 dc 0.85
-rmid vmidsrc vmid 1k
+* plate bias from the product's bias block, which follows the corner's supply
+xbias vdd vss pd nbias pbias ifloor vmid bias_beta
 
 * logic levels reach the core through kit buffers
 vpd pd_logic 0 dc 0

@@ -20,7 +20,7 @@ VCTRL = 0.85
 SETTLE = 2
 CYCLES = 4
 STEPS = 20
-SLACK = 1.15
+SLACK = 1.05
 
 # the kit draws a MIM unit as (W + dw)(L + dw) with dw = 0.15 um
 MIM_DW = 0.15
@@ -107,11 +107,13 @@ def control():
         lines.append("")
         for bit in range(4):
             lines.append("alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0))
-        length = "%g" % FIRST_LENGTH if band == 0 else "$period * $ratio * %g" % SLACK
-        step = "$period / %d" % STEPS if band == 0 else "$period * $ratio / %d" % STEPS
+        if band == 0:
+            step, stop = "$period / %d" % STEPS, "%g" % ((SETTLE + CYCLES + 2) * FIRST_LENGTH)
+        else:
+            step, stop = "$period * $ratio / %d" % STEPS, "%d * $period * $ratio * %g" % (SETTLE + CYCLES + 1, SLACK)
         lines += [
             "let step = %s" % step,
-            "let stop = %d * %s" % (SETTLE + CYCLES + 2, length),
+            "let stop = %s" % stop,
             "tran $&step $&stop 0 $&step",
             "wrdata b%02d.txt v(xring.p4) v(xring.n4)" % band,
             "let swing = v(xring.p4) - v(xring.n4)",

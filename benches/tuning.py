@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from opal.measure import (MeasureError, average_power, band_overlap, crossings, frequency, frequency_drift, nearest,
                           order_errors, slope_at)
-from opal.ngspice import SimulationError, instantiated, kit_cells, run, subcircuits
+from opal.ngspice import CPU_SECONDS, SimulationError, instantiated, kit_cells, run, subcircuits
 from opal.waves import read_wrdata
 
 ROOT = os.getcwd()
@@ -21,20 +21,28 @@ BANDS = range(16)
 WINDOW = (1.20, 0.85, 0.50)
 SETTLE = 5
 CYCLES = 8
-STEPS = 55
-SLACK = 1.15
+# the chain's estimates run up to 4 % long, so 52 keeps at least 50 steps a cycle
+STEPS = 52
+SLACK = 1.05
+JOBS = int(os.environ.get("OPAL_JOBS", "2"))
 
 # band 0 at 1.20 V: step from a period short enough for the fastest corner, length from one long
-# enough for the slowest
+# enough for the slowest. Lower control voltages scale them by the least and the most slowing seen
+# over the corners
 FIRST_PERIOD = 0.5e-9
 FIRST_LENGTH = 1.1e-9
+FIRST_STEP_RATIO = {1.20: 1.0, 0.85: 1.2, 0.50: 1.5}
+FIRST_LENGTH_RATIO = {1.20: 1.0, 0.85: 1.6, 0.50: 2.4}
+
+# period ratio of band 1 to band 0, before the chain has measured one
+FIRST_GROWTH = 1.15
+GROWTH_SLACK = 1.15
 
 # drift run. band 0 leaves every unit off, so the most plates can move, and the early window opens
 # after the 100 ns a plate is given to settle after a band change
 DRIFT_BAND = 0
 DRIFT_VCTRL = 0.85
 DRIFT_STOP = 400e-9
-DRIFT_STEP = 15e-12
 DRIFT_EARLY = (100e-9, 140e-9)
 DRIFT_LATE = (360e-9, 400e-9)
 
@@ -44,61 +52,81 @@ PLATE_VCTRL = 1.20
 PLATE_STOP = 100e-9
 PLATE_TAIL = 40e-9
 
+POINT_VECTORS = ["v(clk)", "i(vsense)", "i(vunit)", "v(ring_supply)"]
+
 
 def name(band, vctrl):
     return "b%02d_v%03d" % (band, round(vctrl * 100))
 
 
-def control():
-    # each run takes its step and length from the period just measured, scaled by the ratios seen
-    # in the band before, so every run holds about STEPS steps a cycle and the same cycle count.
-    # values that outlive a run are kept as variables, because every tran opens a new plot
-    lines = ["set period = %g" % FIRST_PERIOD, "set period_120 = %g" % FIRST_PERIOD, "set ratio_band = 1",
-             "set ratio_085 = 1.25", "set ratio_050 = 1.6", "set slack = 1.6"]
-    level = VDD / 2
-    for band in BANDS:
-        lines.append("")
-        for bit in range(4):
-            lines.append("alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0))
-        for vctrl in WINDOW:
-            estimate = {1.20: "$period * $ratio_band", 0.85: "$period_120 * $ratio_085",
-                        0.50: "$period_120 * $ratio_050"}[vctrl]
-            length = "%g" % FIRST_LENGTH if (band, vctrl) == (0, 1.20) else "estimate * $slack"
-            lines += [
-                "alter vctrl dc=%g" % vctrl,
-                "let estimate = %s" % estimate,
-                "let step = estimate / %d" % STEPS,
-                "let stop = %d * %s" % (SETTLE + CYCLES + 2, length),
-                "tran $&step $&stop 0 $&step",
-                "wrdata %s.txt v(clk) i(vsense) i(vunit) v(ring_supply)" % name(band, vctrl),
-                "meas tran edge_a when v(clk)=%g rise=%d" % (level, SETTLE),
-                "meas tran edge_b when v(clk)=%g rise=%d" % (level, SETTLE + 2),
-                "let measured = (edge_b - edge_a) / 2",
-            ]
-            if vctrl == 1.20:
-                if band:
-                    lines += ["let ratio = measured / $period", "set ratio_band = $&ratio"]
-                else:
-                    lines.append("set ratio_band = 1.2")
-                lines += ["set period = $&measured", "set period_120 = $&measured"]
-            else:
-                lines += ["let ratio = measured / $period_120",
-                          "set ratio_%03d = $&ratio" % round(vctrl * 100)]
-            if (band, vctrl) == (DRIFT_BAND, PLATE_VCTRL):
-                lines.append("set period_plates = $&measured")
-            lines.append("destroy all")
-        lines.append("set slack = %g" % SLACK)
+def band_bits(band):
+    return ["alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0) for bit in range(4)]
 
-    lines.append("")
-    for bit in range(4):
-        lines.append("alter vband%d dc=%g" % (bit, VDD if DRIFT_BAND >> bit & 1 else 0))
-    lines += [
-        "alter vctrl dc=%g" % PLATE_VCTRL,
-        "let step = $period_plates / %d" % STEPS,
-        "tran $&step %g 0 $&step" % PLATE_STOP,
-        "wrdata plates.txt v(clk) %s" % " ".join(PLATES),
-        "destroy all",
+
+def point_lines(band, vctrl, estimate, slack, extra=""):
+    """One sweep point from the operating point, its period kept as $period."""
+    level = VDD / 2
+    return band_bits(band) + [
+        "alter vctrl dc=%g" % vctrl,
+        "let estimate = %s" % estimate,
+        "let step = estimate / %d" % STEPS,
+        "let stop = %d * estimate * %g" % (SETTLE + CYCLES + 2, slack),
+        "tran $&step $&stop 0 $&step",
+        "wrdata %s.txt %s%s" % (name(band, vctrl), " ".join(POINT_VECTORS), extra),
+        "meas tran edge_a when v(clk)=%g rise=%d" % (level, SETTLE),
+        "meas tran edge_b when v(clk)=%g rise=%d" % (level, SETTLE + 2),
+        "let measured = (edge_b - edge_a) / 2",
     ]
+
+
+def first_lines(band, vctrl):
+    # the step comes from the fast guess and the length from the slow one, so their ratio is the slack
+    estimate = FIRST_PERIOD * FIRST_STEP_RATIO[vctrl]
+    return point_lines(band, vctrl, "%g" % estimate, FIRST_LENGTH * FIRST_LENGTH_RATIO[vctrl] / estimate)
+
+
+def level_control(vctrl, bands):
+    """A chain over the bands at one control voltage. Each run takes its step and length from the
+    period before, scaled by the last growth of the period from band to band, so every run holds
+    about STEPS steps a cycle and the same cycle count. Values that outlive a run are kept as
+    variables, because every tran opens a new plot."""
+    lines = []
+    for index, band in enumerate(bands):
+        lines.append("")
+        if index == 0:
+            lines += first_lines(band, vctrl)
+        elif index == 1:
+            lines += point_lines(band, vctrl, "$period * %g" % FIRST_GROWTH, GROWTH_SLACK)
+        else:
+            lines += point_lines(band, vctrl, "$period * $growth", SLACK)
+        if index:
+            lines += ["let ratio = measured / $period", "set growth = $&ratio"]
+        lines += ["set period = $&measured"]
+        if index == 0:
+            lines.append("set period_first = $&measured")
+        lines.append("destroy all")
+    return lines
+
+
+def sweep_control(vctrl, bands):
+    lines = level_control(vctrl, bands)
+    if vctrl == PLATE_VCTRL and bands[0] == DRIFT_BAND:
+        lines += [""] + band_bits(DRIFT_BAND) + [
+            "alter vctrl dc=%g" % PLATE_VCTRL,
+            "let step = $period_first / %d" % STEPS,
+            "tran $&step %g 0 $&step" % PLATE_STOP,
+            "wrdata plates.txt v(clk) %s" % " ".join(PLATES),
+            "destroy all",
+        ]
+    return "\n".join(lines)
+
+
+def drift_control():
+    # the drift band's own sweep point comes first and gives the drift run its step
+    lines = first_lines(DRIFT_BAND, DRIFT_VCTRL)
+    lines += ["let step = measured / %d" % STEPS, "set drift_step = $&step", "destroy all",
+              "tran $drift_step %g 0 $drift_step" % DRIFT_STOP,
+              "wrdata drift.txt v(clk) v(vmid) %s" % " ".join(PLATES)]
     return "\n".join(lines)
 
 
@@ -110,7 +138,7 @@ def deck(kit, title, control_text):
 .include {ROOT}/spice/ring.spice
 .include {ROOT}/benches/tuning.cir
 .options method=trap klu
-.save v(clk) i(vsense) i(vunit) v(ring_supply) {" ".join(PLATES)}
+.save {" ".join(POINT_VECTORS)} v(vmid) {" ".join(PLATES)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -121,14 +149,15 @@ set wr_vecnames
 """
 
 
-def drift_control():
-    # its own process beside the sweep; the fixed step gives 55 steps a cycle at the fastest corner's
-    # band 0 and more elsewhere
-    lines = ["alter vband%d dc=%g" % (bit, VDD if DRIFT_BAND >> bit & 1 else 0) for bit in range(4)]
-    lines += ["alter vctrl dc=%g" % DRIFT_VCTRL,
-              "tran %g %g 0 %g" % (DRIFT_STEP, DRIFT_STOP, DRIFT_STEP),
-              "wrdata drift.txt v(clk) %s" % " ".join(PLATES)]
-    return "\n".join(lines)
+def decks(kit):
+    """Every deck of the bench, longest first: the drift run and one chain for each control level."""
+    out = [(deck(kit, "ring drift at a fixed control voltage", drift_control()), "drift", "drift.txt")]
+    for vctrl in WINDOW:
+        bands = [b for b in BANDS if (b, vctrl) != (DRIFT_BAND, DRIFT_VCTRL)]
+        title = "ring tuning over the bands at %.2f V" % vctrl
+        last = "plates.txt" if vctrl == PLATE_VCTRL else name(bands[-1], vctrl) + ".txt"
+        out.append((deck(kit, title, sweep_control(vctrl, bands)), "tuning_v%03d" % round(vctrl * 100), last))
+    return out
 
 
 def point(band, vctrl):
@@ -149,9 +178,10 @@ def point(band, vctrl):
 
 
 def drift_run():
+    """Frequency drift of the drift run, and vmid at its start."""
     waves = read_wrdata(os.path.join(FOLDER, "drift.txt"))
     edges = crossings(waves["time"], waves["v(clk)"], VDD / 2, "rise", hysteresis=0.2 * VDD)
-    return frequency_drift(edges, DRIFT_EARLY, DRIFT_LATE)
+    return frequency_drift(edges, DRIFT_EARLY, DRIFT_LATE), float(waves["v(vmid)"][0])
 
 
 def plate_range(file):
@@ -178,13 +208,11 @@ def main():
     with open(kit, "w") as handle:
         handle.write(kit_cells(instantiated(circuit), subcircuits(open(NETLIST).read())))
     try:
-        decks = [(deck(kit, "ring tuning over every band and the control window", control()), "tuning", "plates.txt"),
-                 (deck(kit, "ring drift at a fixed control voltage", drift_control()), "drift", "drift.txt")]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            for job in [pool.submit(run, text, FOLDER, title, wave=wave) for text, title, wave in decks]:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+            for job in [pool.submit(run, text, FOLDER, title, wave=wave) for text, title, wave in decks(kit)]:
                 job.result()
         results = {(b, v): point(b, v) for b in BANDS for v in WINDOW}
-        drift = drift_run()
+        drift, vmid = drift_run()
         plates = {"085": plate_range("drift.txt"), "120": plate_range("plates.txt")}
     except (SimulationError, MeasureError) as error:
         print("tuning failed:", error, file=sys.stderr)
@@ -226,12 +254,14 @@ def main():
     print("kvco_800_mhz_per_v = %.1f" % (kvco_800 / 1e6))
     print("kvco_400_band = %d" % band_400)
     print("kvco_400_mhz_per_v = %.1f" % (kvco_400 / 1e6))
+    print("vmid_v = %.4f" % vmid)
     print("drift_signed_pct = %.4f" % (drift * 100))
     print("drift_pct = %.4f" % (abs(drift) * 100))
     for level, (low, high) in plates.items():
         print("plate_b00_v%s_min_v = %.3f" % (level, low))
         print("plate_b00_v%s_max_v = %.3f" % (level, high))
     print("steps_per_cycle_min = %.1f" % min(r["steps"] for r in results.values()))
+    print("ngspice_cpu_s = %.0f" % sum(CPU_SECONDS.values()))
     return 0
 
 

@@ -275,10 +275,30 @@ source from the last noise run as `doc/phase_noise.png`.
 
 ## Tuning, bank and mismatch benches
 
-The tuning bench runs every band at the window's ends and middle, and in a second ngspice process
-band 0 (every unit off) for 400 ns at 0.85 V, whose frequency change from 100-140 ns to
-360-400 ns is the own row ring_drift. It also prints the lowest and highest voltage of the first
-stage's off plates.
+The tuning bench runs every band at the window's ends and middle, and band 0 (every unit off) for
+400 ns at 0.85 V, whose frequency change from 100-140 ns to 360-400 ns is the own row ring_drift.
+It also prints the lowest and highest voltage of the first stage's off plates. Both benches take
+vmid from bias_beta at the corner, as the loop does, and the tuning bench prints it (`vmid_v`).
+
+Each point of the sweep starts from the operating point and counts cycles 5 to 13 at about 50
+steps a cycle. The bench is split into four ngspice decks, run `OPAL_JOBS` at a time (default 2):
+one chain over the bands at each control voltage, whose step and length come from the period of
+the band before, and the drift deck, which runs its own point of the sweep (band 0 at 0.85 V)
+first and takes the drift run's step from it. The chain at 1.20 V ends with the 100 ns plate run.
+Its figures stay within 0.11 % of the single-process bench's at tt with vmid from the 0.85 V
+source (the largest differences are the first points of the drift deck and of the 0.85 V chain,
+which run at 85 and 97 steps a cycle), the plate figures are unchanged and ring_drift read
+0.0014 % instead of 0.0003 %, because the drift run takes 50 steps a cycle instead of 65. The
+sweep's frequencies are the mean of a transient, as the design failures describe.
+
+| Run at tt (schematic) | Accepted time points | ngspice CPU (s) | Wall (min:s) |
+|---|---|---|---|
+| one sweep process and the drift process, commit 7138457 | 82,110 | 1516 | 18:39 |
+| four decks, two at a time, vmid from the 0.85 V source | 71,049 | 1467 | 13:57 |
+| four decks, two at a time, vmid from bias_beta | 70,393 | 1516 | 14:03 |
+
+The machine carried a load of 8 to 9 other processes on 8 cores during these runs, so the CPU time
+of a time point varied from 18.5 to 21.5 ms; the count of time points is the steadier measure.
 
 The bank bench (`benches/bank.py`) runs the 16 band codes at 0.85 V in one deck per mismatch
 sample. signoff loads the kit's mismatch models with a fixed seed, so every kit device in the ring,
@@ -286,6 +306,14 @@ its bank, its select gates, the V/I and the decoder draws its own deviation, and
 every MIM unit of a copy of the ring stage by a linear 2 % gradient along the unit positions 0 to
 15 that the switching order numbers. A band is missing when it is not below its neighbour by at
 least half the nominal step, taken from a straight line through the 16 periods.
+
+A code's run stops one cycle after its last counted edge (7 estimated cycles and 5 % slack
+instead of 8 and 15 %), which leaves every figure of the first three samples at tt unchanged and
+took 265 s of CPU for the three against 299 s. About 25 s of each sample is the expansion of the
+mismatch netlist, and each code's run takes about five Newton iterations a time point. With vmid
+from bias_beta, which draws its own mismatch, the three samples took 314 s, band 0 read 1.9 % to
+3.7 % lower and band 15 from 0.7 % lower to 1.0 % higher, and no band was missing (least step ratio 0.960 to
+0.961 against 0.949 to 0.976).
 
 In a mismatch sample the pfdcp bench runs P = 8 at 0.50 and 0.85 V, the points of least and
 greatest nominal error at ss. The band decoder drives its two constant lines from kit buffers,
