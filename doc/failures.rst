@@ -300,20 +300,21 @@ Tuning sweep read the ring before it had settled
    *Symptom:* band 0 at 0.85 V read 1001.84 MHz in the tuning sweep but 1016.40 MHz in the
    100-140 ns window of the drift run (tuning bench at tt, commit 7138457, schematic, vmid from a
    0.85 V source), and 1232.66 MHz at 1.20 V against 1249.8 MHz after 40 ns of one run of the same
-   deck at 15 ps steps. *Cause:* every
-   point starts from the operating point, where the ring supply sits 50 mV below its running level
-   (1.334 V against 1.384 V) and the off plates near 0.59 V against 0.37 V. Both settle with a time
-   constant of about 4 ns, so of cycles 5 to 13, which the sweep counts, the first runs 1.4 %
-   slower than their mean and the last 0.9 % faster. A step of the control voltage settles as slowly, a band
-   change at a fixed control voltage within two cycles. *Fix:* not made yet. Every sweep figure is
-   a mean over that transient, low by up to 1.4 % in band 0 and by less in the higher bands.
+   deck at 15 ps steps. *Cause:* every point starts from the operating point, where the ring supply
+   sits 50 mV below its running level (1.334 V against 1.384 V) and the off plates near 0.59 V
+   against 0.37 V. Both settle with a time constant of about 4 ns, so of cycles 5 to 13, which the
+   sweep counts, the first runs 1.4 % slower than their mean and the last 0.9 % faster. A step of
+   the control voltage settles as slowly, a band change at a fixed control voltage within two
+   cycles. *Fix:* not made yet. Every sweep figure is a mean over that transient, low by up to
+   1.4 % in band 0 and by less in the higher bands.
 
 Bias block's vmid rings when the ring starts
-   *Symptom:* with vmid taken from bias_beta instead of a 0.85 V source, ring_drift read 0.0256 %
-   (limit 0.01 %) and band 0 read 1.6 % to 1.8 % lower in the sweep (tuning bench at tt,
-   schematic). *Cause:* the start of the ring kicks vmid through the off plates from its operating
-   point of 0.845 V to 0.94 V, after which it swings down to 0.77 V at 20 ns and reaches 0.8450 V
-   only after about 140 ns, so the early drift window (100-140 ns) still sees vmid 3 mV high. The
-   sweep counts its cycles while vmid is still 30 to 70 mV off. *Fix:* not made yet. The hold
-   devices' coupling to vmid must fall, or the bias block must hold vmid against the plates'
-   charge; the drift row stays as it is.
+   *Symptom:* with vmid taken from bias_beta instead of a 0.85 V source, ring_drift read 0.0243 %
+   at tt, 0.0469 % at ss and 0.0113 % at ff (limit 0.01 %), and band 0 read 1.6 % to 1.8 % lower in
+   the sweep at tt (tuning bench, commit 531c199, schematic). *Cause:* the start of the ring kicks
+   vmid through the off plates. At tt it rises from its operating point of 0.845 V to 0.94 V,
+   swings down to 0.77 V at 20 ns and reaches 0.8450 V only after about 140 ns, so the early drift
+   window (100-140 ns) still sees vmid up to 3 mV high; at ss it swings from 0.90 V to 0.74 V and
+   settles at 0.8027 V after about 150 ns. The sweep counts its cycles while vmid still swings by
+   about 30 mV either way. *Fix:* not made yet. The hold devices' coupling to vmid must fall, or
+   the bias block must hold vmid against the plates' charge; the drift row stays as it is.

@@ -280,25 +280,40 @@ The tuning bench runs every band at the window's ends and middle, and band 0 (ev
 It also prints the lowest and highest voltage of the first stage's off plates. Both benches take
 vmid from bias_beta at the corner, as the loop does, and the tuning bench prints it (`vmid_v`).
 
-Each point of the sweep starts from the operating point and counts cycles 5 to 13 at about 50
-steps a cycle. The bench is split into four ngspice decks, run `OPAL_JOBS` at a time (default 2):
+Each point of the sweep starts from the operating point and counts cycles 5 to 13 at 50 steps a
+cycle or more. The bench is split into four ngspice decks, run `OPAL_JOBS` at a time (default 2):
 one chain over the bands at each control voltage, whose step and length come from the period of
 the band before, and the drift deck, which runs its own point of the sweep (band 0 at 0.85 V)
 first and takes the drift run's step from it. The chain at 1.20 V ends with the 100 ns plate run.
-Its figures stay within 0.11 % of the single-process bench's at tt with vmid from the 0.85 V
-source (the largest differences are the first points of the drift deck and of the 0.85 V chain,
-which run at 85 and 97 steps a cycle), the plate figures are unchanged and ring_drift read
-0.0014 % instead of 0.0003 %, because the drift run takes 50 steps a cycle instead of 65. The
-sweep's frequencies are the mean of a transient, as the design failures describe.
+With vmid still from the 0.85 V source, its figures at tt stay within 0.11 % of the
+single-process bench's (the largest differences are the first points of the drift deck and of the
+0.85 V chain, which run at 85 and 97 steps a cycle), the plate figures are unchanged, and
+ring_drift read 0.0014 % instead of 0.0003 %, because the drift run takes 50 steps a cycle
+instead of 65. The sweep's frequencies are the mean of a transient, as the design failures
+describe.
 
-| Run at tt (schematic) | Accepted time points | ngspice CPU (s) | Wall (min:s) |
+| Run (schematic) | Time points | ngspice CPU (s) | Wall (min:s) |
 |---|---|---|---|
-| one sweep process and the drift process, commit 7138457 | 82,110 | 1516 | 18:39 |
-| four decks, two at a time, vmid from the 0.85 V source | 71,049 | 1467 | 13:57 |
-| four decks, two at a time, vmid from bias_beta | 70,393 | 1516 | 14:03 |
+| tt, one sweep process beside the drift process, commit 7138457 | 82,110 | 1516 | 18:39 |
+| tt, as commit 531c199 but vmid from the 0.85 V source and 50 steps a cycle | 71,049 | 1467 | 13:57 |
+| tt, four decks, vmid from bias_beta, commit 531c199 | 72,956 | 1379 | 12:31 |
+| ss, four decks, vmid from bias_beta, commit 531c199 | 68,537 | 1300 | 12:10 |
+| ff, four decks, vmid from bias_beta, commit 531c199 | 80,241 | 1935 | 17:57 |
 
-The machine carried a load of 8 to 9 other processes on 8 cores during these runs, so the CPU time
-of a time point varied from 18.5 to 21.5 ms; the count of time points is the steadier measure.
+The four-deck runs took two decks at a time. The machine carried 8 to 9 other processes on its 8
+cores during these runs, so the CPU time of a time point varied from 18.5 to 24 ms, and the count
+of time points is the steadier measure. The drift run alone is about 20,000 time points.
+
+With vmid from bias_beta the ring drift row is missed at every corner, because vmid rings for
+about 140 ns after the ring starts (design failures):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vmid_v | 0.8450 | 0.8026 | 0.8873 |
+| range_low (MHz) | 224.77 | 179.82 | 297.28 |
+| range_high (MHz) | 1209.99 | 1004.99 | 1495.74 |
+| band_overlap (%) | 37.64 | 32.47 | 43.34 |
+| ring_drift (%) | 0.0243 | 0.0469 | 0.0113 |
 
 The bank bench (`benches/bank.py`) runs the 16 band codes at 0.85 V in one deck per mismatch
 sample. signoff loads the kit's mismatch models with a fixed seed, so every kit device in the ring,
