@@ -7,7 +7,8 @@ voltage by a unity-gain amplifier. A passive second-order filter of res_high_po 
 sets the control voltage of a V-to-I converter, which feeds a four-stage pseudo-differential ring.
 Each ring stage carries a 16-unit thermometer bank of MIM capacitors, switched in a
 gradient-cancelling order, so the band code places the range and the control voltage tunes within
-a band; a small pfet ties the bottom plate of every unit that is off to vmid. The pump current is P times a copy of the ring current, so the loop bandwidth follows the
+a band; a 200 kohm resistor and a minimum transmission gate tie the bottom plate of every unit that
+is off to vmid. The pump current is P times a copy of the ring current, so the loop bandwidth follows the
 divide ratio and not the band or the corner. Every block is a transistor circuit on the kit.
 The control logic (`rtl/`) starts the loop, searches the band, detects lock and gates the fabric
 clock, and a real-number model of the loop (`model/`) closes the logic's loops in simulation.
@@ -256,9 +257,12 @@ bench estimates the random jitter from simulated sensitivities and device noise,
 N = 32 at its corner, and prints the worse as `jitter_ps`. No jitter figure in this project is the
 jitter of a noiseless transient.
 
-1. Lock point: short oscillator runs place the bands, and two runs in the nearest band give the
-   ring gain and the control voltage at N × 25 MHz.
-2. Impulse sensitivity: one transient at the lock point injects 20 charge kicks of 2 fC, alternately
+1. Lock point: short oscillator runs place the bands. In the nearest band two runs 25 mV either
+   side of the estimated lock voltage, with the run at the preset when it lies within 75 mV, give
+   the control voltage at N × 25 MHz and the ring gain as the slope there of a line or quadratic
+   through them; a lock outside the pair gets a run of its own. Every ring and stage deck takes
+   vmid from bias_beta at the corner, as the loop does.
+2. Impulse sensitivity: one transient at the lock point injects 20 charge kicks of 8 fC, alternately
    into the first stage's outputs, three cycles apart, so that they step round the cycle. The shift
    of the edges across each kick, over its charge, gives the impulse sensitivity function.
 3. Device noise: the first stage is held at its terminal voltages at 16 points of the cycle and
