@@ -276,9 +276,9 @@ Ring follows vmid through the plate holds
    0.80 V at ss. The lock-control deck of that run with vmid at 0.80 V instead of 0.85 V ran at
    815.8 MHz instead of 794.5 MHz (ss, band 0, 0.778 V, schematic): the hold pfets (0.1 to
    0.3 Mohm) couple the off units enough that their share of the load follows the plate's level.
-   *Fix:* not made yet. The oscillator decks must take vmid at the corner's level, and the hold
-   device must couple the off units far less, or vmid's noise and drift reach the ring as strongly
-   as the control voltage's.
+   *Fix:* the hold is now a resistor and a transmission gate (see "Off plates rectified by their
+   hold pfets"), and the ring follows vmid by 0.017 MHz/mV at ss. The noise bench's decks take
+   vmid from bias_beta; the lock-control and tuning decks still take it from a 0.85 V source.
 
 ff loop bench stopped at the follower node
    *Symptom:* in the whole sign-off run of commit bc51f23 the ff loop bench stopped before it
@@ -295,3 +295,71 @@ Model comparison wrapped at half a reference period
    reaches about -22 ns, past half a reference period, and pairing each reference edge with its
    nearest feedback edge wrapped it. *Fix:* the comparison pairs the k-th feedback edge with the
    k-th reference edge.
+
+Off plates rectified by their hold pfets
+   *Symptom:* the off plates settled with their mean at 0.3 to 0.5 V instead of vmid and their
+   trough at -0.29 V (ff, band 0, 1.20 V), forward-biasing the off switch's drain junction, and
+   the ring followed vmid by about 0.43 MHz/mV at ss (see "Ring follows vmid through the plate
+   holds"). *Cause:* the hold pfet has its gate at vss and its source at vmid, so it is barely on
+   at vmid and conducts hard only while the plate swings above vmid. The plate's mean falls until
+   both halves of the swing carry equal charge, and the pfet's resistance moves steeply with vmid:
+   a DC sweep of the pfet alone at ss gives 133 kohm at vmid 0.80 V and 63 kohm at 0.90 V, and a
+   mean of 0.45 to 0.61 V for a 0.55 V swing. *Attempt 1:* a transmission gate on the select and
+   its inverse, both devices W = 0.42 um and L = 1 um. Its mean sat 0.19 V above vmid, and near
+   the top and bottom of the swing one of its devices is strongly on, so it still loaded the off
+   units: band 0 ran at 807 MHz against 945 MHz with an ideal 10 Mohm hold, and the ring followed
+   vmid by 0.062 MHz/mV (ss, 0.78 V, scratch deck of the enlarged stage below, schematic).
+   *Attempt 2:* the same gate with L = 10 um. Its gates add about 60 fF to every plate, and band 0
+   fell to 451 MHz. *Fix:* a 200 kohm xhigh_po resistor (L = 35 um) from the plate to a minimum
+   transmission gate to vmid. The resistor is linear, so the plate stays centred on vmid at any
+   swing, and the gate sees only the small swing left at the resistor's far end, where its few
+   kohm, which still move with vmid, add little to the resistor. What then remained was the
+   switch's drain junction, whose capacitance follows the plate's level: 0.037 MHz/mV with the
+   switch as one 4 um finger, 0.030 MHz/mV with two fingers sharing the plate's diffusion, and
+   0.017 MHz/mV with two fingers of 1 um (1029.95 MHz at vmid 0.801 V, 1030.78 MHz at 0.851 V, ss,
+   band 0, 0.78 V), against about 0.64 MHz/mV of control gain there. From 10 ns after the start the off
+   plates stay between 0.08 and 1.50 V at ss and between 0.19 and 1.63 V at ff (band 0, 1.20 V),
+   their mean within 12 mV of vmid (scratch decks of commit 86355a7, schematic). The
+   narrower switch leaves an on unit's plate bouncing to -0.33 V at ss (band 1, 1.20 V), where the
+   junction carries no measurable charge.
+
+Ring sized for jitter
+   *Symptom:* the noise bench gave 15.48 ps at ss (N = 16) with the ring's share 12.8 ps, the
+   V/I's 7.8 ps, Rz 3.4 ps and the pump 1.8 ps (commit 7138457, schematic). *Cause:* the
+   first-cut ring draws about 1 mW at 400 MHz, and a ring's phase noise at a given frequency
+   falls only with the power that it burns. *Attempt 1:* every device of the stage, the MIM units
+   (W = L = 4.35 um, four times the capacitance), the switches and the output and supply wire
+   loads four times as large, and the V/I's ring mirror at 512 : 2048, so that the ring current
+   and capacitance rise together and the bands, the ring gain and the pump current stay where
+   they were. With the old pfet holds the bench failed at ss: kick 0 had not settled, because
+   2 fC into four times the capacitance leaves a step near the fit's residual. The kicks are now
+   8 fC. *Attempt 2:* the same with the resistor holds above (switch 4 um in two fingers): 9.99 ps
+   at ss, N = 16, with the ring at 5.25 ps, the V/I 7.28 ps, Rz 3.88 ps and the pump 1.99 ps, and
+   7.29 ps at N = 32 (noise bench, ss, working tree after commit 7138457, schematic). The
+   ring draws 3.98 mW at 400 MHz and 3.91 mW at 800 MHz at ss, and the V/I's pole falls from
+   124 MHz to 44 MHz at ss. *Final:* the stage of commit 86355a7, whose
+   switches are 2 um in two fingers: 10.29 ps at ss, N = 16, with the ring at 5.65 ps, the V/I
+   7.38 ps, Rz 3.93 ps and the pump 1.99 ps, and 6.65 ps at N = 32 (noise bench, ss, commit
+   86355a7, schematic). The ring draws 3.86 mW at 400 MHz and 4.50 mW at 800 MHz at ss. Longer
+   devices (L = 0.25 to 0.3 um) were not tried. The V/I's share is now the largest.
+
+Ring gain read over 3 mV
+   *Symptom:* the noise bench read the ring gain at ss, N = 16, as 215 to 381 MHz/V for nearly the
+   same ring, which moved the jitter by about 1 ps, and the N = 32 run locked 814.7 MHz instead of
+   800 MHz. *Cause:* the gain was the secant between the preset run and a second run that often
+   landed 2 to 3 mV away, so each run's period error went straight into it. *Fix:* two runs 25 mV
+   either side of the estimated lock voltage, with the preset run when it lies within 75 mV, and a
+   line or quadratic through them solved for the lock voltage and its slope there. Points that
+   span less than 47.5 mV are refused. The N = 32 lock then ran at 800.2 MHz (noise bench, ss,
+   commit 86355a7, schematic).
+
+False operating point through the hold resistors
+   *Symptom:* the noise bench at tt stopped with "kick window does not fix the period, offsets and
+   step" (commit 86355a7). Three of its eleven ring decks (band 3, N = 32) had started from an
+   operating point with vmid at -0.709 V and the off plates at -0.491 V, and ran at 590 and
+   612 MHz where the curve through the others gave about 700 MHz. A scratch deck at tt met the
+   same state with vmid fed from a 0.85 V source through 1 kohm (vmid -0.78 V), which no real
+   circuit can reach, since nothing in the deck sinks current below ground. *Cause:* the hold's
+   kit resistor. With its xhigh_po model replaced by a linear 200 kohm the same deck found vmid at
+   0.845 V. *Fix:* not made yet. Until it is, every bench that simulates the ring must check vmid
+   and the off plates at its operating point and fail a deck that starts below ground.

@@ -114,6 +114,30 @@ must be resized (more current and capacitance in proportion, or longer devices) 
 is drawn. The what-if with ring_stage's wire loads doubled put band 0 at 894.0 MHz at ss and
 1.20 V (tuning bench on a copy, schematic), above 800 MHz, so the stage needs no widening for it.
 
+After that run the ring stage was resized for jitter and its off-plate holds were replaced, as the
+design failures "Off plates rectified by their hold pfets" and "Ring sized for jitter" describe.
+Every device of the stage, the MIM units and the wire loads on its outputs and supply are four times
+as large, the V/I's ring mirror is 512 : 2048, and each off plate is held at vmid through a 200 kohm
+xhigh_po resistor and a minimum transmission gate. The noise bench then gave the figures below
+(commit 86355a7, schematic, estimate, worst ratio N = 16 at each corner). The tuning, bank, pfdcp,
+model and loop benches were not rerun on that commit.
+
+| Corner | jitter (ps) | ring (ps) | V/I (ps) | Rz (ps) | pump (ps) | ring power at 400 MHz (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| ss | 10.29 | 5.65 | 7.38 | 3.93 | 1.99 | 3.86 | 19.1 |
+| tt | not measured | | | | | | |
+| ff | 8.05 | 4.52 | 5.84 | 2.89 | 1.36 | 5.86 | 21.8 |
+
+At tt the bench stopped: three of its ring decks started from a false operating point with vmid
+below ground, which the design failure "False operating point through the hold resistors"
+describes. At ss the bench took 19.1 CPU minutes against 6.8 before the resize (15.48 ps on commit
+7138457) and the budget's 8, because each ring deck costs about 1.65 times as much (43 against
+71 CPU seconds for 20 ns of the ring at ss) and the gain now takes one more run a ratio. The range
+was checked with scratch decks of the same netlist, not the tuning bench: band 15 at 0.50 V runs
+at 190.1 MHz (ss), 228.8 MHz (tt) and 290.2 MHz (ff), band 0 at 1.20 V at 1300.5 MHz (ss) and
+1838.1 MHz (ff), and bands 0 and 1 overlap by 27.1 % (ss) and 39.5 % (ff). With the wire loads on the stage's outputs and supply
+doubled, band 0 runs at 1118.4 MHz at ss and 1.20 V (scratch deck, vmid from bias_beta).
+
 ### CI time
 
 The whole `.ci/run` of commit bc51f23 (clean clone, empty HOME, this machine's 8 cores) took
