@@ -106,6 +106,10 @@ def ring_deck(title, band, vctrl, step, stop, supply, sources=()):
         ".include " + KIT,
         ".include " + RING,
         ".include " + OSCILLATOR,
+        # plates held at the preset level, because the ring's start kicks the bias's vmid for
+        # over 100 ns
+        "vplate_hold plate_hold 0 dc 0.85",
+        "rplate_hold plate_hold vmid 1e-3",
         *sources,
         # the ring supply settles over tens of cycles from the operating point, so it starts at
         # the value an earlier run measured

@@ -53,7 +53,7 @@ xv2i rvdd 0 vctrl pd ring_supply iunit v2i
 
 * both filter plates held at the point under test until release, so a deck can run several points
 vset setsrc 0 {vpoint}
-vsetctl setctl 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+vsetctl setctl 0 pwl(0 {vdd*hold} {release} {vdd*hold} {release+100p} 0)
 sset vctrl setsrc setctl 0 preset_switch
 ssetplate xfilter.plate setsrc setctl 0 preset_switch
 .model preset_switch sw vt={vdd/2} ron=0.1 roff=1e15

@@ -93,7 +93,7 @@ def deck(points, ring):
         ".include " + HEADER,
         ".include " + NETLIST,
         ".include " + KIT,
-        ".param vpoint=%g release=%g" % (points[0][1], RELEASE),
+        ".param vpoint=%g release=%g hold=1" % (points[0][1], RELEASE),
         ".param " + " ".join("bit%d=0" % k for k in range(5)),
         ".param " + " ".join("band%d=%d" % (k, band[k]) for k in range(4)),
         ".include " + CIRCUIT,

@@ -254,8 +254,8 @@ Review of the plan for the rest of the specification
      - A start-up bench releases pd from a checked power-down operating point into bias_beta,
        v2i and the filter preset.
      - Own rows ``startup_settle``, ``startup_vmid`` and ``startup_ring_current`` at every
-       corner; the fault ``startup_gate``. The bias misses the 1 us step (see the design
-       failures), so the rows are listed as open.
+       corner; the fault ``startup_gate``. The bias first missed the 1 us step at ss (see the
+       design failures) and meets it since its repair.
    * - G3
      - A mux row requiring no ring edge while hold is asserted would fail the correct clk_mux.
      - serious

@@ -380,3 +380,37 @@ Bias block's vmid rings when the ring starts
    settles at 0.8027 V after about 150 ns. The sweep counts its cycles while vmid still swings by
    about 30 mV either way. *Fix:* not made yet. The hold devices' coupling to vmid must fall, or
    the bias block must hold vmid against the plates' charge; the drift row stays as it is.
+
+Ring sized for jitter, with resistor plate holds
+   *Symptom:* the noise bench gave 15.48 ps at ss (N = 16), with the ring's share 12.8 ps, the
+   V/I's 7.8 ps, Rz 3.4 ps and the pump 1.8 ps (whole sign-off run of commit bc51f23, schematic).
+   *Cause:* the first-cut ring draws about 1 mW at 400 MHz, and a ring's phase noise at a given
+   frequency falls only with the power that it burns. *Attempt 1:* every device of the stage, the
+   MIM units (W = L = 4.35 um), the switches and the wire loads four times as large, with the V/I's
+   ring mirror at 512 : 2048, so that current and capacitance rise together and the bands, the
+   ring gain and the pump current stay where they were. With the pfet holds the noise bench's
+   first kick did not settle, and the kicks were raised from 2 to 8 fC. *Attempt 2:* the same
+   stage with each off plate held through a 200 kohm xhigh_po resistor and a minimum transmission
+   gate to vmid, and the switch as two fingers of 1 um: 10.29 ps at ss and 8.05 ps at ff (N = 16,
+   ring 5.65 ps and V/I 7.38 ps at ss), the off plates between 0.08 and 1.50 V at ss, and the ring
+   following vmid by 0.017 MHz/mV at ss instead of 0.43 (noise bench and scratch decks, commit
+   86355a7, schematic). At tt three of the noise bench's eleven ring decks started from an
+   operating point with vmid at -0.71 V and the off plates at -0.49 V, a state that no real circuit
+   reaches, and ran about 15 % slow; with the kit resistor replaced by a linear 200 kohm the same
+   deck found vmid at 0.845 V. Each ring deck also costs about 1.65 times as much with the 256
+   resistors. *Fix:* not made yet. Commit 86355a7 is kept in the history but not applied: the
+   stage needs a hold without the kit resistor's false operating point, or an operating-point
+   check of vmid and the plates in every ring deck, and then every bench on the resized ring.
+
+Shared bench circuits changed under their other users
+   *Symptom:* in the whole sign-off run of commit 5cea13e the model bench stopped at every corner
+   ("device already exists" for xbias, then an undefined parameter release), the loop bench lost
+   its model comparison and with it every printed figure, and the noise bench stopped on its first
+   kick ("the ring had not settled"). *Cause:* benches/tuning.cir began to take vmid from its own
+   bias_beta, whose vmid the ring's start kicks for over 100 ns, and benches/pfdcp.cir began to
+   hold its filter plates through switches released at a parameter; the model's and the noise
+   bench's decks include both circuits and had not followed. *Fix:* the model's ring deck reads
+   the bias's level from a second, unloaded bias and then holds the plates there through 1 mohm,
+   the noise bench's ring decks hold them at the 0.85 V preset level as before, and the model's
+   pfdcp decks set the release and leave the switches open in their AC and DC analyses (model
+   bench at tt: 14.09 us and 53.12 deg, as before the change).

@@ -37,7 +37,8 @@ LOAD_BAND = 15
 BIAS_STEP = 1.0e-6
 
 CIRCUITS = {name: str(ROOT / path) for name, path in (
-    ("tuning", "benches/tuning.cir"), ("pfdcp", "benches/pfdcp.cir"), ("divider", "benches/divider.cir"),
+    ("tuning", "benches/tuning.cir"), ("pfdcp", "benches/pfdcp.cir"), ("pfdcp_ring", "benches/pfdcp_ring.cir"),
+    ("divider", "benches/divider.cir"),
     ("ring", "spice/ring.spice"), ("divider_level", "spice/divider.spice"))}
 
 PUMP_CURRENTS = {"up": "@m.xpump.xmup.msky130_fd_pr__pfet_01v8_lvt[id]",
@@ -48,6 +49,7 @@ PUMP_CURRENTS = {"up": "@m.xpump.xmup.msky130_fd_pr__pfet_01v8_lvt[id]",
 PFD_FIRST, PFD_SPACING, PFD_LATE, PFD_HIGH = 2e-9, 6e-9, 300e-12, 3e-9
 PFD_OFFSETS = (0.0, PFD_LATE, -PFD_LATE)
 PFD_CONTROL = 0.85
+PLATE_RELEASE = 1e-9
 
 DIVIDER_RUNS = ((16, 400e6), (32, 800e6))
 DIVIDER_SETTLE, DIVIDER_MEASURED = 1.0, 2
@@ -132,9 +134,12 @@ class Corner:
         body = "\n".join([
             ".options method=trap klu",
             ".save " + " ".join(RING_VECTORS) + " v(bias_vmid)",
-            "* vmid at the corner's own level, from the bias",
-            "xbias vdd vss pd bias_nbias bias_pbias bias_floor bias_vmid bias_beta",
+            "* vmid at the corner's own level, read from a second, unloaded bias",
+            "xlevel vdd vss pd bias_nbias bias_pbias bias_floor bias_vmid bias_beta",
             "vfloor bias_floor 0 %g" % (self.vdd / 2),
+            "* the ring's start kicks the bias's vmid for over 100 ns, so the plates are held",
+            "vplate_hold plate_hold 0 dc 0.85",
+            "rplate_hold plate_hold vmid 1e12",
         ])
         title = "ring at %.3f V, bands %s" % (vctrl, " ".join(str(b) for b in bands))
         return self.deck(title, ["ring", "tuning"], body, "", session=True)
@@ -150,7 +155,8 @@ class Corner:
             vmid = printed(session.command("print v(bias_vmid)"), "v(bias_vmid)")
             if not WINDOW[0] < vmid < WINDOW[1]:
                 raise measure.MeasureError("vmid from the bias at %.3f V" % vmid)
-            session.command("alter vmidsrc dc=%.6g" % vmid)
+            session.command("alter vplate_hold dc=%.6g" % vmid)
+            session.command("alter rplate_hold resistance=1e-3")
             session.command("alter vctrl dc=%g" % vctrl)
             windows = []
 
@@ -243,8 +249,8 @@ class Corner:
                       "let plate_re = real(v(xfilter.plate))", "let plate_im = imag(v(xfilter.plate))",
                       "wrdata pole_v%03d.txt re im y_re y_im plate_re plate_im" % round(vctrl * 100),
                       "destroy all"]
-        return self.deck("pump currents, V/I pole and filter", ["ring", "pfdcp"], body, "\n".join(lines),
-                         edge_params(16, LOAD_BAND, 0.85))
+        return self.deck("pump currents, V/I pole and filter", ["ring", "pfdcp", "pfdcp_ring"], body,
+                         "\n".join(lines), edge_params(16, LOAD_BAND, 0.85, hold=False))
 
     # pfd delay and reset width, with the pump, filter and V/I of the pfdcp bench as its load
     def pwl(self, rises, high=PFD_HIGH, edge=1e-9):
@@ -268,8 +274,8 @@ class Corner:
         vectors = "v(ref) v(fb) v(up) v(dn) v(vctrl) v(xfilter.plate)"
         control = "\n".join(["save " + vectors, "tran 20p %g 0 20p" % (ref[-1] + PFD_SPACING),
                              "wrdata pfd.txt " + vectors])
-        return self.deck("pfd delay, reset and static phase offset", ["ring", "pfdcp"], body, control,
-                         edge_params(16, LOAD_BAND, PFD_CONTROL))
+        return self.deck("pfd delay, reset and static phase offset", ["ring", "pfdcp", "pfdcp_ring"], body,
+                         control, edge_params(16, LOAD_BAND, PFD_CONTROL, hold=True))
 
     def pfd_figures(self, folder, filter_values):
         """Delays and reset on the late pair; the static phase error from the charge of each pair."""
@@ -379,10 +385,13 @@ class Corner:
                 "poles": poles, "filter": filter_values, "pfd": pfd, "divider_delays": divider_delays}
 
 
-def edge_params(p_code, band, vpoint):
+def edge_params(p_code, band, vpoint, hold=True):
+    # hold: the filter plates start at vpoint, held by the bench's switches until PLATE_RELEASE;
+    # an AC or DC deck leaves them open
     bits = " ".join("bit%d=%d" % (k, p_code >> k & 1) for k in range(5))
     bands = " ".join("band%d=%d" % (k, band >> k & 1) for k in range(4))
-    return "\n".join([".param vpoint=%g" % vpoint, ".param " + bits, ".param " + bands])
+    return "\n".join([".param vpoint=%g release=%g hold=%d" % (vpoint, PLATE_RELEASE, hold),
+                      ".param " + bits, ".param " + bands])
 
 
 def model_parameters(blocks, corner="", bias_start=BIAS_STEP):
