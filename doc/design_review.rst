@@ -187,10 +187,13 @@ checked with a short run of its own. The jitter estimate of the plan is F4.
      - serious
      - A minimum-size pfet gated by the unit's select ties every off plate, the dummy's too, to
        vmid, which ring_stage now takes as a port.
-     - Own row ``ring_drift`` (tuning bench, band 0 at 0.85 V, 400 ns, every corner). The
-       plate's trough still falls below ground by up to 0.29 V (open item ``ring_plate_trough``),
-       and the hold device couples the off units so strongly that the ring follows vmid by about
-       0.43 MHz/mV at ss (open item ``ring_vmid_start``), so the fix is not final.
+     - Own row ``ring_drift`` (tuning bench, band 0 at 0.85 V, 400 ns, every corner), missed
+       since the bench takes vmid from bias_beta, because the ring's start kicks vmid through the
+       holds. The plate's trough still falls below ground by up to 0.30 V
+       (``ring_plate_trough``), and the ring follows vmid by about 0.43 MHz/mV at ss
+       (``ring_vmid_start``), so the fix is not final. A 200 kohm resistor and a transmission gate
+       in place of the pfet cut that to 0.017 MHz/mV but gave a false operating point at tt
+       (``ring_resize``).
    * - F2
      - Lock on transistors was judged by count alone, which passes a loop 3 % off frequency over
        16 cycles; at ss the cycles ended 1610 ps off with lock_count 0, and the spur came from
@@ -215,7 +218,8 @@ checked with a short run of its own. The jitter estimate of the plan is F4.
      - The noise bench runs before the drawing. It puts the ring alone inside its allocation, but
        the V/I converter, which the budget left out, above it, so the resize must take the V/I
        with the ring.
-     - Row ``jitter`` (noise bench), missed and listed with its figures; ``tests/test_noise.py``.
+     - Row ``jitter`` (noise bench), missed at ss and listed with its figures and both resize
+       attempts; ``tests/test_noise.py``.
    * - F5
      - The CI run took 81 to 93 minutes, nearly all of it the ff loop bench.
      - minor
