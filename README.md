@@ -49,8 +49,7 @@ named in the last column. No block is drawn, so no figure comes from an extracte
 cold_lock and phase_margin figures come from the model bench: the loop model and the loop
 equations with every parameter measured on the schematic at that corner. The jitter figures are
 estimates from simulated sensitivities and device noise, not the jitter of a transient. A figure
-marked "not run" under ff in the loop rows had not been printed when this was written, because
-the ff loop bench was still in its transistor cycles.
+marked "not run" was not printed by that run; the open items say why.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -72,16 +71,16 @@ the ff loop bench was still in its transistor cycles.
 | startup_ring_current (%), own row | at most 2 | 0.01078 | 0.3267 | 8.445e-05 | start-up bench |
 | cold_lock (us) | at most 25 | 14.090 | 15.370 | 12.810 | model bench, logic with the model, worse of N = 16 and 32 |
 | phase_margin (deg) | at least 50 | 53.12 | 52.36 | 50.55 | model bench, loop equations, every band and even N |
-| preset_settle (mV), own row | at most 10 | 0.00 | 0.00 | not run | loop bench, settling run |
-| lock_start (ps) | at least 1000 | 1528.9 | 1512.5 | not run | loop bench, settling run |
-| lock_typical, lock (cycles) | at least 10 | 93 | 76 | not run | loop bench, settling run, of 200 |
-| model_agreement (%) | at most 20 | 21.79 | 29.40 | not run | loop bench, model against the settling run |
-| lock_count (cycles) | 0 | 0 | 0 | not run | loop bench, transistor cycles |
-| lock_correction (sign) | 1 | 1 | 1 | not run | loop bench, transistor cycles |
-| lock_phase_end (ratio), own row | at most 0.5 | 0.041 | 0.135 | not run | loop bench, transistor cycles |
-| lock_phase_slope (ps a cycle), own row | at most 40 | 23.8 | 22.9 | not run | loop bench, transistor cycles |
-| reference_spur (dBc) | at most -35, ss | -62.6 | -70.6 | not run | loop bench, transistor cycles locked by phase |
-| power (mW) | at most 28, tt | 6.617 | 5.921 | not run | loop bench, transistor cycles |
+| preset_settle (mV), own row | at most 10 | 0.00 | 0.00 | 0.00 | loop bench, settling run |
+| lock_start (ps) | at least 1000 | 1528.9 | 1512.5 | 1501.5 | loop bench, settling run |
+| lock_typical, lock (cycles) | at least 10 | 93 | 76 | 123 | loop bench, settling run, of 200 |
+| model_agreement (%) | at most 20 | 21.79 | 29.40 | 17.23 | loop bench, model against the settling run |
+| lock_count (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
+| lock_correction (sign) | 1 | 1 | 1 | 1 | loop bench, transistor cycles |
+| lock_phase_end (ratio), own row | at most 0.5 | 0.041 | 0.135 | 0.022 | loop bench, transistor cycles |
+| lock_phase_slope (ps a cycle), own row | at most 40 | 23.8 | 22.9 | 24.0 | loop bench, transistor cycles |
+| reference_spur (dBc) | at most -35, ss | -62.6 | -70.6 | -58.3 | loop bench, transistor cycles locked by phase |
+| power (mW) | at most 28, tt | 6.617 | 5.921 | 7.628 | loop bench, transistor cycles |
 | jitter (ps) | at most 15 | 12.21 | 17.07 | 11.87 | noise bench, estimate, worse of N = 16 and 32 |
 | jitter_stretch (ps) | at most 12, gates nothing | 12.21 | 17.07 | 11.87 | noise bench, estimate |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, logic with the model |
@@ -93,16 +92,16 @@ The loop bench now takes vmid from bias_beta in its search and fit decks, and ho
 10 ohm until the transistor ring stays within 0.05 % of 800 MHz before it lets the reference go,
 because the ring's start kicks vmid for 140 to 150 ns and the ring follows vmid through its plate
 holds (open items `ring_vmid_start` and `vmid_start_settling`). The reference follower's node has a
-DC path, so the ff transistor loop no longer passes through a singular matrix. The transistor cycles met every lock row at tt and ss, and the count, phase and spur rows are
+DC path, so the ff transistor loop no longer passes through a singular matrix. The transistor cycles met every lock row at tt, ss and ff, and the count, phase and spur rows are
 taken from them: the reference was placed 296.9 ps (tt) and 281.9 ps (ss) ahead of the feedback,
 the phase error ended at 0.041 and 0.135 of that offset, moving 23.8 and 22.9 ps a cycle, and the
 spur at ss is -70.6 dBc. The band search picked band 1 at tt, band 0 at ss and band 3 at ff, with
-vmid at 0.836, 0.813 and 0.860 V in the search. At ff the run had not printed its transistor figures when this was written; the same bench at ff (commit 91b9b42, run alone) met every lock row, with the phase error ending at 0.022 of its offset and moving 24.0 ps a cycle.
+vmid at 0.836, 0.813 and 0.860 V in the search. At ff the phase error ended at 0.022 of its 301.4 ps offset, moving 24.0 ps a cycle.
 
 The model's ring is read once its plates have settled and at the bias block's own vmid, its C2 at
 the control node with its loads, its pump as P units plus a base current, and its PFD with the
 static phase offset of the PFD and pump (design failures). The model's phase step then stayed within 21.79 % of the settling run at tt and 29.40 % at ss,
-(ff not yet printed) against the 20 % of model_agreement, which stays open: the fit and the settling run's ring
+and 17.23 % at ff, against the 20 % of model_agreement, which stays open: the fit and the settling run's ring
 model are now measured while vmid still swings after the ring's start, which moves the preset
 ring frequency that the model starts from (open item `vmid_start_settling`).
 
@@ -122,9 +121,9 @@ table. The what-if with ring_stage's wire loads doubled put band 0 at 894.0 MHz 
 
 ### CI time
 
-The whole `.ci/run` of commit 71b70eb (clean clone, empty HOME, this machine's 8 cores) was still
-in its ff transistor cycles and its faults after 70 minutes when this was written, so its whole
-time is not recorded here. That is still over the 45 minutes that CI must keep
+The whole `.ci/run` of commit 71b70eb (clean clone, empty HOME, this machine's 8 cores) ended
+its spec check about 73 minutes in (the ff loop bench was the last run) and was still in its
+faults when this was written, so its whole time and CPU are not recorded here. That is still over the 45 minutes that CI must keep
 to and the 4 hours of CPU aimed at, so `ci_time` stays open. The run before it, of commit 5cea13e,
 took 3809 s (63.5 minutes) and 5.55 hours of CPU, against 101 minutes in the landing run of commit
 7138457 and 9.6 hours in the whole run of bc51f23. The tuning bench now runs one chain of bands for
@@ -139,7 +138,7 @@ of each bench run, from the start of the sign-off run (minutes, run of commit 71
 | tuning | 28.0 | 26.0 | 35.3 | at 0.0 to 0.0 |
 | bank, 20 samples at tt | 3.8 a sample at most, 13.9 in all | | | at 0.0 to 10.7 |
 | model | 13.1 | 12.8 | 15.0 | at 12.5 to 12.5 |
-| loop | 43.2 | 40.9 | 18.4 | at 12.7 to 25.4 |
+| loop | 43.2 | 40.9 | 46.3 | at 12.7 to 25.4 |
 | pfdcp | 7.1 | 5.7 | 8.8 | at 25.6 to 27.5 |
 | pfdcp, 8 samples at ss | | 1.8 a sample at most, 7.7 in all | | at 28.0 to 34.2 |
 | noise | 12.3 | 11.1 | 14.3 | at 34.3 to 35.3 |
@@ -254,7 +253,7 @@ bench's simulation (`opal/startup.py`):
 
 | Block | Deck | Parameters |
 |---|---|---|
-| ring with its V/I | one run at each of four control voltages, vmid held through 1 mohm at the level of an unloaded bias_beta; 25 ns in band 0, then bands 3, 6, 12 and 15 switched on in turn, each read once two successive pairs of periods agree within 0.05 % | frequency against control voltage in every band, the bands between filled in from their periods |
+| ring with its V/I | one run at each of four control voltages, vmid from bias_beta; 25 ns in band 0, then bands 3, 6, 12 and 15 switched on in turn, each read once two successive pairs of periods agree within 0.05 % | frequency against control voltage in every band, the bands between filled in from their periods |
 | pump | DC sweeps at P = 8 and 16 | unit current, base current and mismatch against control voltage |
 | filter and V/I | AC at the control node with the pump, amplifier, V/I and filter on it | Rz, C1, C2 at 0.5 MHz, V/I pole at 0.50, 0.85 and 1.20 V |
 | PFD | pulse pairs with the feedback on time, 300 ps late and 300 ps early, into the pump and filter | delays, reset width, and the static phase offset from each pair's charge, carried as a skew of the two paths |
@@ -315,8 +314,7 @@ N = 32 at its corner, and prints the worse as `jitter_ps`. No jitter figure in t
 jitter of a noiseless transient.
 
 1. Lock point: short oscillator runs place the bands, and two runs in the nearest band give the
-   ring gain and the control voltage at N × 25 MHz. These decks hold vmid at the 0.85 V preset
-   level through 1 mohm, because the ring's start kicks the bias block's vmid for over 100 ns.
+   ring gain and the control voltage at N × 25 MHz.
 2. Impulse sensitivity: one transient at the lock point injects 20 charge kicks of 2 fC, alternately
    into the first stage's outputs, three cycles apart, so that they step round the cycle. The shift
    of the edges across each kick, over its charge, gives the impulse sensitivity function.
