@@ -121,9 +121,11 @@ table. The what-if with ring_stage's wire loads doubled put band 0 at 894.0 MHz 
 
 ### CI time
 
-The whole `.ci/run` of commit 71b70eb (clean clone, empty HOME, this machine's 8 cores) ended
-its spec check about 73 minutes in (the ff loop bench was the last run) and was still in its
-faults when this was written, so its whole time and CPU are not recorded here. That is still over the 45 minutes that CI must keep
+The whole `.ci/run` of commit 71b70eb (clean clone, empty HOME, this machine's 8 cores) took
+4903 s (82 minutes) of wall time: its spec check ended about 73 minutes in (the ff loop bench was
+the last run) and its faults took 583 s. Its CPU time was not recorded. Its verdict was SIGNOFF
+FAIL only because the list of open items committed with it still held eight loop rows that it
+met and did not yet hold ring_drift; the list was corrected after the run. That is still over the 45 minutes that CI must keep
 to and the 4 hours of CPU aimed at, so `ci_time` stays open. The run before it, of commit 5cea13e,
 took 3809 s (63.5 minutes) and 5.55 hours of CPU, against 101 minutes in the landing run of commit
 7138457 and 9.6 hours in the whole run of bc51f23. The tuning bench now runs one chain of bands for
