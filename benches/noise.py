@@ -34,6 +34,10 @@ SHORT_SETTLE = 6
 SHORT_CYCLES = 6
 SHORT_STEPS = 50
 
+# the gain is read over twice this span about the lock, since a few millivolts carry each short
+# run's period error into it
+GAIN_SPAN = 0.025
+
 # ring supply at which every short run starts, and the change of supply with the control voltage
 SUPPLY = 1.2
 SUPPLY_SLOPE = 0.6
@@ -46,12 +50,13 @@ def second_supply_step(first, vctrl):
 # frequency bounds of the band ends at the preset over the corners, which set their step and length
 END_BOUNDS = {0: (550e6, 1.6e9), 15: (200e6, 600e6)}
 
-# kick run: kicks alternate between the first stage's outputs and walk once round the cycle
+# kick run: kicks alternate between the first stage's outputs and walk once round the cycle; the
+# charge moves an output by about 10 mV, small beside the swing and large beside the fit's residual
 KICKS = 20
 SLOT = 3
 WARM = 20
 SETTLE = 1.5
-CHARGE = 2e-15
+CHARGE = 8e-15
 KICK_WIDTH = 1 / 50
 STEPS = 64
 BIAS_POINTS = 16
@@ -61,7 +66,7 @@ DELAY = 2e-9
 
 # the first stage's inputs and outputs in spice/ring.spice
 STAGE_NODES = {"inp": "xring.n4", "inn": "xring.p4", "outp": "xring.p1", "outn": "xring.n1"}
-OUTP_DEVICES = re.compile(r"^(xmpp|xmnp|xmpkp|xmnkp|xmsp\d+|xmhp\d+)$")
+OUTP_DEVICES = re.compile(r"^(xmpp|xmnp|xmpkp|xmnkp|xmsp\d+|xmhp\d+|xmnhp\d+)$")
 
 
 def temperature():
@@ -172,17 +177,24 @@ def lock_point(ratio, model):
         first = oscillate(band, PRESET, 0.6 * guess, 1.6 * guess, supply=model[2])
 
         # the gain is near 0.7 of the frequency per volt over the window
-        vctrl = min(WINDOW[1], max(WINDOW[0], PRESET + (target - first["f"]) / (0.7 * first["f"])))
-        second = oscillate(band, vctrl, 0.8 * min(first["f"], target), 1.2 * max(first["f"], target),
-                           supply=first["supply"] + (second_supply_step(first, vctrl)))
-        kvco = (second["f"] - first["f"]) / (second["vctrl"] - first["vctrl"])
-        if not kvco > 0:
-            raise measure.MeasureError("ring gain at band %d is not positive: %g Hz/V" % (band, kvco))
-        lock = second["vctrl"] + (target - second["f"]) / kvco
+        centre = PRESET + (target - first["f"]) / (0.7 * first["f"])
+        centre = min(WINDOW[1] - GAIN_SPAN, max(WINDOW[0] + GAIN_SPAN, centre))
+        slowest, fastest = 0.8 * min(first["f"], target), 1.2 * max(first["f"], target)
+        low, high = (oscillate(band, vctrl, slowest, fastest,
+                               supply=first["supply"] + second_supply_step(first, vctrl))
+                     for vctrl in (centre - GAIN_SPAN, centre + GAIN_SPAN))
+        runs = [low, high] + ([first] if abs(PRESET - centre) <= 3 * GAIN_SPAN else [])
+        lock, kvco = noise.lock_gain([(run["vctrl"], run["f"]) for run in runs], target, 1.9 * GAIN_SPAN)
+
+        # a lock well outside the pair gets a run of its own, and the fit takes it in
+        if WINDOW[0] <= lock <= WINDOW[1] and abs(lock - centre) > 2 * GAIN_SPAN:
+            runs.append(oscillate(band, lock, slowest, fastest,
+                                  supply=first["supply"] + second_supply_step(first, lock)))
+            lock, kvco = noise.lock_gain([(run["vctrl"], run["f"]) for run in runs], target, 1.9 * GAIN_SPAN)
         if WINDOW[0] <= lock <= WINDOW[1]:
-            supply = second["supply"] + (first["supply"] - second["supply"]) * (lock - second["vctrl"]) / (
-                first["vctrl"] - second["vctrl"])
-            return {"band": band, "vctrl": lock, "kvco": kvco, "supply": supply, "runs": [first, second]}
+            supply = low["supply"] + (high["supply"] - low["supply"]) * (lock - low["vctrl"]) / (
+                high["vctrl"] - low["vctrl"])
+            return {"band": band, "vctrl": lock, "kvco": kvco, "supply": supply, "runs": runs}
         band += 1 if lock < WINDOW[0] else -1
         if not 0 <= band <= 15:
             break

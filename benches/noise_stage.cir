@@ -14,9 +14,10 @@ xband1 band1_logic vss vss vdd vdd band1 sky130_fd_sc_hd__buf_1
 xband0 band0_logic vss vss vdd vdd band0 sky130_fd_sc_hd__buf_1
 xdecoder vdd vss band3 band2 band1 band0 row3 row2 row1 row0 col3 col2 col1 col0 band_decoder
 
-* off plates held at vmid, as in the block benches
-vmidsrc vmidsrc 0 dc 0.85
-rmid vmidsrc vmid 1k
+* off plates held at bias_beta's vmid, as in the loop
+vpd pd_logic 0 dc 0
+xpd pd_logic vss vss vdd vdd pd sky130_fd_sc_hd__buf_1
+xbias vdd vss pd nbias pbias ifloor vmid bias_beta
 
 * terminal voltages of the point, set by alter
 vsupply supply 0 dc 1.3

@@ -235,3 +235,41 @@ def worst(figures):
         if not np.isfinite(value):
             raise NoiseError("figure %r is not a number" % (key,))
     return max(figures, key=lambda key: figures[key])
+
+
+def lock_gain(points, target, least_span):
+    """Control voltage at which the ring runs at target, and the ring gain (Hz/V) there.
+
+    points are (control voltage, frequency) pairs of one band. A straight line through two points,
+    or a quadratic through three or more, is solved for target; the gain is its slope there. The
+    points must span at least least_span volts, because a secant over a few millivolts carries the
+    period error of each short run straight into the gain.
+    """
+    points = sorted((float(v), float(f)) for v, f in points)
+    if len(points) < 2:
+        raise NoiseError("at least 2 points are needed for the ring gain")
+    volts = _array("control voltages", [v for v, _ in points])
+    frequencies = _array("frequencies", [f for _, f in points])
+    if np.any(np.diff(volts) <= 0):
+        raise NoiseError("control voltages must differ")
+    if not least_span > 0 or volts[-1] - volts[0] < least_span:
+        raise NoiseError("points span %.1f mV, at least %.1f mV needed for the ring gain"
+                         % ((volts[-1] - volts[0]) * 1e3, least_span * 1e3))
+    if not target > 0:
+        raise NoiseError("target frequency must be positive")
+
+    # a fit on a centred axis keeps the quadratic well conditioned
+    centre = float(np.mean(volts))
+    order = 2 if len(points) >= 3 else 1
+    coefficients = np.polyfit(volts - centre, frequencies, order)
+    slope = np.polyder(coefficients)
+    roots = np.roots(coefficients - np.array([0.0] * order + [target]))
+    real = [r.real + centre for r in roots if abs(r.imag) < 1e-12 * max(1.0, abs(r.real))
+            and np.polyval(slope, r.real) > 0]
+    if not real:
+        raise NoiseError("no rising part of the fit reaches %.4g Hz" % target)
+    lock = min(real, key=lambda v: abs(v - centre))
+    gain = float(np.polyval(slope, lock - centre))
+    if not gain > 0:
+        raise NoiseError("ring gain is not positive: %g Hz/V" % gain)
+    return float(lock), gain

@@ -184,3 +184,29 @@ def test_worst_picks_the_larger_in_either_order():
         noise.worst({16: float("nan"), 32: 1.0})
     with pytest.raises(noise.NoiseError):
         noise.worst({})
+
+
+def test_lock_gain_of_a_line_and_a_quadratic():
+    line = [(0.80, 700e6 + 500e6 * 0.0), (0.85, 725e6)]
+    lock, gain = noise.lock_gain(line, 712.5e6, 0.04)
+    assert lock == pytest.approx(0.825, abs=1e-9)
+    assert gain == pytest.approx(500e6, rel=1e-9)
+
+    # f = 400 MHz + 300 MHz/V (v - 0.8) + 400 MHz/V^2 (v - 0.8)^2, so the slope at 0.85 V is 340 MHz/V
+    def f(v):
+        return 400e6 + 300e6 * (v - 0.8) + 400e6 * (v - 0.8) ** 2
+    points = [(0.85, f(0.85)), (0.80, f(0.80)), (0.90, f(0.90))]
+    lock, gain = noise.lock_gain(points, f(0.85), 0.04)
+    assert lock == pytest.approx(0.85, abs=1e-9)
+    assert gain == pytest.approx(340e6, rel=1e-6)
+
+
+def test_lock_gain_refuses_a_narrow_or_garbled_span():
+    with pytest.raises(noise.NoiseError, match="span"):
+        noise.lock_gain([(0.850, 400e6), (0.853, 400.7e6)], 400.5e6, 0.04)
+    with pytest.raises(noise.NoiseError):
+        noise.lock_gain([(0.85, 400e6)], 400e6, 0.04)
+    with pytest.raises(noise.NoiseError):
+        noise.lock_gain([(0.80, 400e6), (0.85, float("nan"))], 400e6, 0.04)
+    with pytest.raises(noise.NoiseError, match="rising"):
+        noise.lock_gain([(0.80, 420e6), (0.85, 400e6)], 410e6, 0.04)
