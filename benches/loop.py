@@ -27,7 +27,8 @@ FOLLOW_QUIET = 3e-9
 HOLD_START = 30e-9
 HOLD_STEP = 14e-9
 HOLD_WINDOW = 12e-9
-HOLD_TOLERANCE = 5e-4
+# a ring 350 ppm off at the switch adds 14 ps a cycle that the loop must first absorb
+HOLD_TOLERANCE = 2e-4
 HOLD_STEADY = 2
 HOLD_MOVE = 30e-3
 HOLD_LONGEST = 300e-9

@@ -84,16 +84,17 @@ Blocks
      - Rz = 10 kohm (res_high_po), C1 = 111.5 pF and C2 = 8.6 pF (cap_mim_m3_1), NMOS preset switches
    * - v2i
      - source follower on an lvt device into Rvi (eight repeated res_high_po strips, because the
-       kit's resistor ignores mult), PMOS mirror 512 : 512 to ring_supply and 1 unit to iunit; the
-       1:1 mirror keeps the diode's noise out of the ring current
+       kit's resistor ignores mult), PMOS mirror 512 : 2048 to ring_supply and 1 unit to iunit,
+       so the ring's share of the diode's noise stays that of a 1:1 mirror
    * - band_decoder
      - kit cells, band code to 4 rows and 4 columns of thermometer code; the two constant lines
        come from kit buffers with their inputs on the rails, not from the tie cell, whose
        resistors can be drawn negative under the kit's mismatch
    * - ring_stage
-     - pseudo-differential inverters on ring_supply with cross-coupled keepers, 16 switched MIM
-       units a side; a minimum-size pfet gated by each unit's select ties the bottom plate of an
-       off unit to vmid (port vmid), so that the plate cannot charge up with the ring
+     - pseudo-differential inverters on ring_supply (32/16 um) with cross-coupled keepers
+       (12/6 um), 16 switched MIM units of 4.35 um a side; a transmission gate (nfet 0.42/4 um,
+       pfet 0.42/0.5 um) gated by each unit's select ties the bottom plate of an off unit to vmid
+       (port vmid), so that the plate's mean stays at vmid while the ring runs
    * - ring_buffer
      - AC-coupled self-biased converter from the ring swing to a full-swing clock
    * - div2_tspc, div23_cell

@@ -232,6 +232,55 @@ checked with a short run of its own. The jitter estimate of the plan is F4.
      - None; the ring current still rises with vctrl.
      - The range rows and the gain that the model bench measures at each lock point.
 
+Review of the resized ring stage
+--------------------------------
+
+The stage four times wider, with the 512 : 2048 ring mirror, the unit select as a21oi and an
+inverter, and a transmission gate on each off plate (commit c923ab9), was read as a netlist
+against the requirements before any bench judged it, and each finding below was checked with
+scratch decks of its own (schematic). The sel and selb polarity of every unit, the dummy at
+position 7, the switching order through the decoder and the symmetry of the two banks were
+checked by script and found as intended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The gate's two devices balance only near tt. The plates' mean sits 63 mV (ss, 125 °C) and
+       95 mV (ff, 125 °C) below vmid and 69 mV above it at ff, -40 °C, so the ring's start
+       moves about 0.8 pC into vmid at the hot corners, and bias_beta alone swings from 0.80 to
+       1.05 V and back to 0.73 V at ss, 125 °C.
+     - moderate
+     - None in the stage. In the product the preset holds C1 (about 120 pF) on vmid while the
+       ring starts, which the tuning bench leaves out.
+     - Own row ``ring_drift`` at tt, ss and ff (tuning bench, vmid from bias_beta); open item
+       ``vmid_start_settling``.
+   * - H2
+     - The nfet of L = 4 um leaves 4.2 fF of charge per edge on the output from an off unit,
+       against 3.7 fF with both devices at L = 2 um and 1.8 fF with the old minimum pfet, so band
+       0 runs 5.9 % slower at tt than on the commit before (1170.8 against 1244.6 MHz at 1.20 V).
+     - moderate
+     - None needed for range: band 0 at ss, 125 °C runs at 926.9 MHz at 1.05 V.
+     - Rows ``range_high`` and ``band_overlap`` (tuning bench, every corner).
+   * - H3
+     - The ring still follows vmid, by 0.017 to 0.092 MHz/mV over the corners and crossings (a
+       20 mV step on vmid), 5 to 25 times less than through the pfet hold.
+     - minor
+     - None. vmid's own noise reaches the ring through this path.
+     - Open item ``ring_vmid_start``; the noise bench's stage decks take vmid from bias_beta.
+   * - H4
+     - The 512 : 2048 mirror lowers the V/I pole from 124 to 45 MHz (v2i alone, ss, 125 °C), about
+       0.6 degrees more lag at the crossover.
+     - minor
+     - None.
+     - Row ``phase_margin`` (model bench, every corner).
+
 Review of the plan for the rest of the specification
 ----------------------------------------------------
 

@@ -378,8 +378,14 @@ Bias block's vmid rings when the ring starts
    swings down to 0.77 V at 20 ns and reaches 0.8450 V only after about 140 ns, so the early drift
    window (100-140 ns) still sees vmid up to 3 mV high; at ss it swings from 0.90 V to 0.74 V and
    settles at 0.8027 V after about 150 ns. The sweep counts its cycles while vmid still swings by
-   about 30 mV either way. *Fix:* not made yet. The hold devices' coupling to vmid must fall, or
-   the bias block must hold vmid against the plates' charge; the drift row stays as it is.
+   about 30 mV either way. *Fix:* the off plates are held by a transmission gate whose two
+   devices pass equal mean current over the plate's swing (see "Ring sized for jitter, with
+   resistor plate holds", attempt 3), so a plate's mean stays at vmid and the ring's start draws
+   almost no charge from it. With both hold devices at L = 2 um the nfet side was the stronger,
+   the plates' mean sat 0.24 V above vmid, vmid swung from 0.80 to 0.90 V and ring_drift read
+   0.0108 % at tt. With the nfet at L = 4 um and the pfet at L = 0.5 um the plates' mean sits
+   within 12 mV of vmid, vmid is within 3 mV of its final value after 60 ns and ring_drift reads
+   0.0003 % at tt (tuning bench, commit c923ab9, schematic).
 
 Ring sized for jitter, with resistor plate holds
    *Symptom:* the noise bench gave 15.48 ps at ss (N = 16), with the ring's share 12.8 ps, the
@@ -398,9 +404,15 @@ Ring sized for jitter, with resistor plate holds
    operating point with vmid at -0.71 V and the off plates at -0.49 V, a state that no real circuit
    reaches, and ran about 15 % slow; with the kit resistor replaced by a linear 200 kohm the same
    deck found vmid at 0.845 V. Each ring deck also costs about 1.65 times as much with the 256
-   resistors. *Fix:* not made yet. Commit 86355a7 is kept in the history but not applied: the
-   stage needs a hold without the kit resistor's false operating point, or an operating-point
-   check of vmid and the plates in every ring deck, and then every bench on the resized ring.
+   resistors. *Attempt 3:* the stage of attempt 2 without the resistors. Each off plate is held
+   by a transmission gate alone, its nfet (W = 0.42 um, L = 4 um) on the inverted select and its
+   pfet (W = 0.42 um, L = 0.5 um) on the select. A scratch transient of the gate driven by a
+   1 GHz sine about 0.845 V gave a mean current of at most 0.46 uA for swings of 0.35 to 0.75 V
+   at tt, ss and ff, against 3.1 uA with both devices at L = 2 um, and a small-signal resistance
+   of 157 to 240 kohm at vmid. The noise bench then gave 8.24 ps at tt and 9.76 ps at ss (N = 16,
+   ring 5.24 ps and V/I 7.06 ps at ss), and the tuning bench found no operating point off its
+   bias (schematic, commit b0abba9 with both hold devices at L = 2 um, and c923ab9). *Fix:*
+   attempt 3 is the stage; the whole run that judged every row on it is in the README.
 
 Shared bench circuits changed under their other users
    *Symptom:* in the whole sign-off run of commit 5cea13e the model bench stopped at every corner

@@ -7,8 +7,9 @@ voltage by a unity-gain amplifier. A passive second-order filter of res_high_po 
 sets the control voltage of a V-to-I converter, which feeds a four-stage pseudo-differential ring.
 Each ring stage carries a 16-unit thermometer bank of MIM capacitors, switched in a
 gradient-cancelling order, so the band code places the range and the control voltage tunes within
-a band; a small pfet ties the bottom plate of every unit that is off to vmid. The pump current is P times a copy of the ring current, so the loop bandwidth follows the
-divide ratio and not the band or the corner. Every block is a transistor circuit on the kit.
+a band. A long transmission gate ties the bottom plate of every unit that is off to vmid. The
+pump current is P times a copy of the ring current, so the loop bandwidth follows the divide ratio
+and not the band or the corner. Every block is a transistor circuit on the kit.
 The control logic (`rtl/`) starts the loop, searches the band, detects lock and gates the fabric
 clock, and a real-number model of the loop (`model/`) closes the logic's loops in simulation.
 
