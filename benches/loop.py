@@ -22,6 +22,7 @@ LOCK_WINDOW = 200e-12
 START_ERROR = 1.5e-9
 OFFSET = 300e-12
 PRESET_CYCLES = 4
+PRESET_AGREEMENT = 2e-3
 SETTLE_CYCLES = 200
 FOLLOW_QUIET = 3e-9
 HOLD_START = 30e-9
@@ -234,7 +235,7 @@ def settle_deck(band, fit, first_edge, stop):
         "vstart start 0 pwl(0 0 10p 1)",
         "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid pll_front",
         "xring vdd vss ring_supply fb start ring_model n=%d fref=%g tdiv=%g csup=1p "
-        "i0=%g i1=%g i2=%g f0=%g f1=%g f2=%g vlow=%g vhigh=%g"
+        "i0=%g i1=%g i2=%g f0=%.9g f1=%.9g f2=%.9g vlow=%.9g vhigh=%.9g"
         % (N, FREF, fit["tdiv"], current[0], current[1], current[2],
            frequency[0], frequency[1], frequency[2], fit["vlow"], fit["vhigh"]),
     ]
@@ -283,6 +284,17 @@ def settling_run(band, fit, tag=""):
     if np.isnan(errors[0]):
         raise measure.MeasureError("no feedback edge near the first reference edge after release")
     preset_error = abs(np.interp(release, t, wave["v(vctrl)"]) - np.interp(release, t, wave["v(vmid)"]))
+
+    # fb is a source that the time step does not follow, so its edges scatter by tens of ps and four
+    # of them read the preset ring up to 0.05 % off; the model's polynomial at its supply is exact
+    if before.size < 2:
+        raise measure.MeasureError("%d feedback edges in the preset" % before.size)
+    preset_frequency = measure.supply_frequency(t, wave["v(ring_supply)"], before[0], release, fit["frequency"],
+                                                fit["vlow"], fit["vhigh"])
+    counted = N * (before.size - 1) / (before[-1] - before[0])
+    if abs(counted / preset_frequency - 1) > PRESET_AGREEMENT:
+        raise measure.MeasureError("preset ring at %.2f MHz by its edges, %.2f MHz by its supply"
+                                   % (counted / 1e6, preset_frequency / 1e6))
     tail = t > t[-1] - 10 * TREF
     return {
         "release": release,
@@ -292,7 +304,7 @@ def settling_run(band, fit, tag=""):
         "errors": errors,
         "locked": measure.locked_cycles(np.nan_to_num(errors, nan=1.0), LOCK_WINDOW),
         "preset_error": preset_error,
-        "preset_frequency": N * (before.size - 1) / (before[-1] - before[0]),
+        "preset_frequency": preset_frequency,
         "vlock": float(np.mean(wave["v(vctrl)"][tail])),
         "final_error": float(np.nanmean(errors[-10:])),
         "wave": wave,

@@ -252,6 +252,25 @@ def average_power(t, i, vdd, start, stop):
     return energy / (stop - start)
 
 
+def supply_frequency(t, supply, start, stop, poly, low, high):
+    """Mean frequency over [start, stop] of a ring modelled as a polynomial in its supply voltage.
+
+    The supply is clamped to low..high and the frequency to zero or more, as ring_model does.
+    """
+    t, supply = _wave(t, supply)
+    if not (np.isfinite(low) and np.isfinite(high) and low < high):
+        raise MeasureError(f"supply range {low}..{high} must be finite and ordered")
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start}..{stop} is empty or outside {t[0]}..{t[-1]}")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    frequency = np.maximum(np.poly1d(poly)(np.clip(np.interp(times, t, supply), low, high)), 0.0)
+    mean = np.sum(np.diff(times) * (frequency[1:] + frequency[:-1]) / 2) / (stop - start)
+    if not mean > 0:
+        raise MeasureError("the ring model stood still over the window")
+    return float(mean)
+
+
 def polyfit(x, y, degree):
     """Least-squares polynomial as numpy.poly1d, with its largest absolute residual."""
     x, y = _series("x", x), _series("y", y)

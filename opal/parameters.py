@@ -45,8 +45,10 @@ PUMP_CURRENTS = {"up": "@m.xpump.xmup.msky130_fd_pr__pfet_01v8_lvt[id]",
                  "down": "@m.xpump.xmdn.msky130_fd_pr__nfet_01v8[id]",
                  "unit": "@m.xpump.xmref.msky130_fd_pr__nfet_01v8[id]"}
 
-# a settling pair of edges, then pairs with the feedback on time, late and early, 6 ns apart
-PFD_FIRST, PFD_SPACING, PFD_LATE, PFD_HIGH = 2e-9, 6e-9, 300e-12, 3e-9
+# a settling pair of edges, then pairs with the feedback on time, late and early, 6 ns apart; the
+# pairs wait until the deck's ring has started, and one spacing before them must hold its charge
+PFD_FIRST, PFD_SPACING, PFD_LATE, PFD_HIGH = 40e-9, 6e-9, 300e-12, 3e-9
+PFD_STILL = 0.01
 PFD_OFFSETS = (0.0, PFD_LATE, -PFD_LATE)
 PFD_CONTROL = 0.85
 PLATE_RELEASE = 1e-9
@@ -304,6 +306,13 @@ class Corner:
         quiet = [edge - 1e-9 for edge in ref[1:]] + [ref[-1] + PFD_SPACING - 1e-9]
         levels = [measure.sample(t, charge, when) for when in quiet]
         zero, late_drift, early = np.diff(levels)
+
+        # the ring leaves its operating point a few ns in and moves the filter's charge for about 15 ns
+        # through the v2i, which a pair in that time counts as its own
+        before = measure.sample(t, charge, ref[0] - 1e-9) - measure.sample(t, charge, ref[0] - 1e-9 - PFD_SPACING)
+        if abs(before) > PFD_STILL * (late_drift - early):
+            raise measure.MeasureError("filter charge moved %.3f fC in the spacing before the pairs"
+                                       % (before * 1e15))
         static = measure.static_phase_error(zero, late_drift, early, PFD_LATE)
         return {"up_delay": up_delay, "down_delay": down_delay, "reset": reset, "static": static,
                 "charges": [float(zero), float(late_drift), float(early)]}

@@ -18,6 +18,7 @@ from opal.measure import (
     phase_errors,
     polyfit,
     spur_dbc,
+    supply_frequency,
 )
 
 F_OUT = 800e6
@@ -528,3 +529,52 @@ def test_next_divided_edge_refuses_garbled_input(clk, fb, ratio):
     from opal.measure import next_divided_edge
     with pytest.raises(MeasureError):
         next_divided_edge(clk, fb, ratio, 0.0)
+
+
+# ring model of 800 MHz at 1.2 V and 600 MHz/V, on a supply that steps from 1.2 to 1.3 V at 10 ns
+RING_POLY = [600e6, 80e6]
+
+
+def stepped_supply():
+    t = np.linspace(0, 20e-9, 2001)
+    return t, np.where(t < 10e-9, 1.2, 1.3)
+
+
+def test_supply_frequency_of_a_held_supply():
+    t, supply = stepped_supply()
+    assert supply_frequency(t, supply, 1e-9, 9e-9, RING_POLY, 1.0, 1.4) == pytest.approx(800e6, rel=1e-9)
+
+
+def test_supply_frequency_weights_time():
+    # three quarters of the window at 1.2 V and a quarter at 1.3 V
+    t, supply = stepped_supply()
+    assert supply_frequency(t, supply, 4e-9, 12e-9, RING_POLY, 1.0, 1.4) == pytest.approx(815e6, rel=1e-4)
+
+
+def test_supply_frequency_clamps_the_supply():
+    t, supply = stepped_supply()
+    assert supply_frequency(t, supply, 11e-9, 19e-9, RING_POLY, 1.0, 1.25) == pytest.approx(830e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop, low, high", [(9e-9, 1e-9, 1.0, 1.4), (1e-9, 25e-9, 1.0, 1.4),
+                                                    (1e-9, 9e-9, 1.4, 1.0), (1e-9, 9e-9, 1.0, np.nan)])
+def test_supply_frequency_refuses_a_bad_window(start, stop, low, high):
+    t, supply = stepped_supply()
+    with pytest.raises(MeasureError):
+        supply_frequency(t, supply, start, stop, RING_POLY, low, high)
+
+
+def test_supply_frequency_refuses_garbled_supply():
+    t, supply = stepped_supply()
+    supply[500] = np.nan
+    with pytest.raises(MeasureError):
+        supply_frequency(t, supply, 1e-9, 9e-9, RING_POLY, 1.0, 1.4)
+    with pytest.raises(MeasureError):
+        supply_frequency(t, supply[:-1], 1e-9, 9e-9, RING_POLY, 1.0, 1.4)
+
+
+def test_supply_frequency_refuses_a_stopped_ring():
+    t, supply = stepped_supply()
+    with pytest.raises(MeasureError):
+        supply_frequency(t, supply, 1e-9, 9e-9, [-600e6, 80e6], 1.0, 1.4)
+

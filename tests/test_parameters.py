@@ -88,16 +88,21 @@ def test_missing_block_fails():
 FILTER = {"rz": 10e3, "c1": 110e-12, "c2": 9e-12}
 
 
-def write_pfd(path, up_delay, down_delay, reset, static=40e-12, current=20e-6):
-    """Pulses of every pair, and the filter charge of a pump whose static phase error is known."""
-    t = np.arange(0, 28e-9, 5e-12)
+def write_pfd(path, up_delay, down_delay, reset, static=40e-12, current=20e-6, start_charge=0.0):
+    """Pulses of every pair, and the filter charge of a pump whose static phase error is known.
+
+    start_charge is moved onto the filter over the spacing before the first pair, as a ring that
+    has not yet settled would.
+    """
+    refs, fbs = parameters.Corner("header", "netlist", str(path), VDD).pfd_edges()
+    t = np.arange(0, refs[-1] + 8e-9, 5e-12)
 
     def pulse(rise, fall):
         return VDD * np.clip(0.5 + (t - rise) / 20e-12, 0, 1) * np.clip(0.5 + (fall - t) / 20e-12, 0, 1)
 
-    refs, fbs = parameters.Corner("header", "netlist", str(path), VDD).pfd_edges()
     columns = {name: np.zeros(t.size) for name in ("v(ref)", "v(fb)", "v(up)", "v(dn)")}
-    charge = np.zeros(t.size)
+    spacing = refs[1] - refs[0]
+    charge = start_charge * np.clip((t - refs[0] + spacing + 1e-9) / (spacing - 1e-9), 0, 1)
     for ref, fb in zip(refs, fbs):
         up_rise, down_rise = ref + up_delay, fb + down_delay
         end = max(up_rise, down_rise) + reset
@@ -127,6 +132,25 @@ def test_pfd_figures_known_static_error(tmp_path, static):
     write_pfd(tmp_path, 100e-12, 100e-12, 200e-12, static=static)
     figures = parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path), FILTER)
     assert figures["static"] == pytest.approx(static, abs=1e-12)
+
+
+@pytest.mark.parametrize("start_charge", [0.2e-15, -0.2e-15])
+def test_pfd_figures_refuse_charge_moving_before_the_pairs(tmp_path, start_charge):
+    # the pairs' 600 ps of offset move 12 fC, of which 1 %, 0.12 fC, may move before them
+    write_pfd(tmp_path, 100e-12, 100e-12, 200e-12, start_charge=start_charge)
+    with pytest.raises(MeasureError):
+        parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path), FILTER)
+
+
+def test_pfd_figures_pass_a_small_settling_charge(tmp_path):
+    write_pfd(tmp_path, 100e-12, 100e-12, 200e-12, start_charge=0.08e-15)
+    figures = parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_figures(str(tmp_path), FILTER)
+    assert figures["static"] == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_pfd_pairs_start_after_the_ring_settles(tmp_path):
+    refs, _ = parameters.Corner("header", "netlist", str(tmp_path), VDD).pfd_edges()
+    assert refs[0] - parameters.PFD_SPACING - 1e-9 >= 30e-9
 
 
 def test_pfd_figures_missing_wave_fails(tmp_path):
