@@ -414,3 +414,23 @@ Shared bench circuits changed under their other users
    the noise bench's ring decks hold them at the 0.85 V preset level as before, and the model's
    pfdcp decks set the release and leave the switches open in their AC and DC analyses (model
    bench at tt: 14.09 us and 53.12 deg, as before the change).
+
+Model comparison read the PFD deck's start and the preset's edges
+   *Symptom:* model_error_pct was 29.38 % at tt (loop bench at tt on commit b0abba9, schematic). The
+   model settled at 18.9 ps of phase error against the settling run's 40.2 ps, and its control
+   voltage fell up to 1 mV lower than the settling run's between cycles 12 and 20. *Cause:* two
+   readings. The PFD deck ran its pairs from 2 ns, but its ring leaves the operating point at about
+   5 ns and, through the v2i, moves 0.9 fC on the filter that comes back over the next 15 ns. The
+   same deck without pairs showed 0.56 fC of it inside the window of the pair with the feedback on
+   time, so the static phase offset read 24.1 ps instead of 44.4 ps with the pairs 40 ns later.
+   Besides, the settling run took the preset ring from four feedback edges. The model's feedback
+   is a behavioural source whose edges the time step does not follow, so its periods scattered by
+   36 ps and gave 863.12 MHz, while the ring model ran at 863.49 MHz at the supply it held. The
+   model's phase step on the same settling run gave 20.3 % with the offset put right, 23.2 % with
+   the frequency put right and 15.7 % with both. *Fix:* the PFD deck starts its pairs at 40 ns and
+   fails if the filter's charge moves by more than 1 % of the pairs' swing in the spacing before
+   them, and the settling run reads the preset ring from the ring model's polynomial at its supply,
+   which the edges must confirm within 0.2 % (commit 226a12c). The loop bench at tt then gave
+   16.63 %, with the static offset at 44.6 ps, the model settling at 39.4 ps against 40.2 ps and
+   the preset ring at 863.49 MHz, and at ss 16.97 % with the static offset at 64.2 ps (each bench
+   alone on commit 226a12c, schematic). The ff corner was not run again.

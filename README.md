@@ -101,9 +101,10 @@ vmid at 0.836, 0.813 and 0.860 V in the search. At ff the phase error ended at 0
 The model's ring is read once its plates have settled and at the bias block's own vmid, its C2 at
 the control node with its loads, its pump as P units plus a base current, and its PFD with the
 static phase offset of the PFD and pump (design failures). The model's phase step then stayed within 21.79 % of the settling run at tt and 29.40 % at ss,
-and 17.23 % at ff, against the 20 % of model_agreement, which stays open: the fit and the settling run's ring
-model are now measured while vmid still swings after the ring's start, which moves the preset
-ring frequency that the model starts from (open item `vmid_start_settling`).
+and 17.23 % at ff, against the 20 % of model_agreement. The PFD deck had counted part of its own
+ring's start as pump charge, and the settling run had read its preset ring from feedback edges
+that scatter. With both read again (commit 226a12c) the loop bench alone gave 16.63 % at tt and
+16.97 % at ss (schematic), and the row stays open until a whole run confirms it at every corner.
 
 ring_drift is missed at every corner since the tuning bench takes vmid from bias_beta: the ring's
 start kicks vmid through the off plates' hold pfets, and vmid is still settling in the early
@@ -170,8 +171,11 @@ side by side:
    delay is taken from the same runs.
 3. Settling run, in a thread of its own. The PFD, pump, amplifier, filter, V/I and bias are
    transistors, and the ring and divider are the fitted model `ring_model`. The preset holds the
-   control voltage at vmid for 4 reference cycles while the ring frequency is measured, then
-   releases with the feedback 1.5 ns behind the reference, for 200 reference cycles. The same
+   control voltage at vmid for 4 reference cycles, then releases with the feedback 1.5 ns behind
+   the reference, for 200 reference cycles. The ring's frequency in the preset is the fit's
+   polynomial at the ring supply that the run holds there, and must agree with the feedback edges
+   within 0.2 %. The edges alone scatter by tens of ps, because the time step does not follow the
+   model's feedback source. The same
    thread then measures the loop model's parameters at the corner (`opal/parameters.py`, the model
    bench's decks, with the ring run in the band in use and the two end bands only, which complete
    the model's band table, and the divider at N = 32 only), runs the
@@ -258,7 +262,7 @@ bench's simulation (`opal/startup.py`):
 | ring with its V/I | one run at each of four control voltages, vmid from bias_beta; 25 ns in band 0, then bands 3, 6, 12 and 15 switched on in turn, each read once two successive pairs of periods agree within 0.05 % | frequency against control voltage in every band, the bands between filled in from their periods |
 | pump | DC sweeps at P = 8 and 16 | unit current, base current and mismatch against control voltage |
 | filter and V/I | AC at the control node with the pump, amplifier, V/I and filter on it | Rz, C1, C2 at 0.5 MHz, V/I pole at 0.50, 0.85 and 1.20 V |
-| PFD | pulse pairs with the feedback on time, 300 ps late and 300 ps early, into the pump and filter | delays, reset width, and the static phase offset from each pair's charge, carried as a skew of the two paths |
+| PFD | pulse pairs with the feedback on time, 300 ps late and 300 ps early, into the pump and filter, from 40 ns on, once the deck's ring has started and settled | delays, reset width, and the static phase offset from each pair's charge, carried as a skew of the two paths |
 | divider | N = 16 at 400 MHz and N = 32 at 800 MHz | delay from the clock edge to fb |
 
 The off units' plates settle through their hold devices over about 25 ns from the operating
