@@ -446,3 +446,14 @@ Model comparison read the PFD deck's start and the preset's edges
    16.63 %, with the static offset at 44.6 ps, the model settling at 39.4 ps against 40.2 ps and
    the preset ring at 863.49 MHz, and at ss 16.97 % with the static offset at 64.2 ps (each bench
    alone on commit 226a12c, schematic). The ff corner was not run again.
+
+Transistor cycles started with the ring 350 ppm slow
+   *Symptom:* in the whole sign-off run of commit aaf89a5 the ss transistor cycles ended at 0.506
+   of their 301.1 ps offset (lock_phase_end, at most 0.5), so no spur was taken at ss. The phase
+   error stayed near 300 ps for the first three cycles and then fell about 19 ps a cycle
+   (schematic). *Cause:* lock control let the reference go once two 12 ns windows were within
+   0.05 % of 800 MHz, and the last window read 799.72 MHz (-350 ppm). At ss the resized ring still
+   moves by up to 0.08 % between windows in its first 100 ns, as vmid settles after the start, so
+   the tolerance let a slow ring through, and its 14 ps a cycle had to be absorbed by the loop
+   before the offset could fall. *Fix:* lock control now holds until two windows in a row are
+   within 0.02 %.
