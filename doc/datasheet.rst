@@ -283,19 +283,18 @@ Characteristics
      - 0.50 to 1.20 V at every corner
 
 The measured figures are given once, in the results table of the README, each with its corner,
-its source (schematic or model) and the bench run that made it. The ring reaches 224.7 to
-1232.7 MHz over all bands at tt, 179.1 to 1011.4 MHz at ss and 297.8 to 1530.8 MHz at ff, with at
-least 37.9 % overlap between adjacent bands (tuning bench, schematic, the whole sign-off run of
-commit bc51f23). At the worst lock points of the model bench the ring gain is 569 MHz/V at tt
-(N = 32, band 1, 0.868 V) and 330 MHz/V at ff (N = 16, band 10, 0.562 V), the pump current
-25.3 uA and 11.5 uA, and the crossover 0.65 MHz and 0.34 MHz, which give a phase margin of at
-least 50.95 deg (model bench, loop equations on the schematic's measured blocks, the same run).
+its source (schematic or model) and the bench run that made it. In the whole sign-off run of
+commit f58082f (tuning bench, schematic) the ring reaches 227.1 to 1173.1 MHz over all bands at
+tt, 188.8 to 1000.7 MHz at ss and 288.3 to 1414.6 MHz at ff, with at least 35.7 % overlap between
+adjacent bands. At the worst lock points of the model bench in the same run the ring gain is
+527.5 MHz/V at tt (N = 32, band 2, 0.980 V) and 339.7 MHz/V at ff (N = 16, band 9, 0.544 V), the
+pump current 27.8 uA and 11.3 uA, and the crossover 0.65 MHz and 0.34 MHz, which give a phase
+margin of at least 50.19 deg (loop equations on the schematic's measured blocks).
 
 Open items
 ----------
 
 Every row of the specification that is not met, and every part not built, is listed with its
-reason in the project's list of open items (``signoff/pending``). The main ones are the jitter
-estimate at ss, which needs the ring and V/I resized together, the model's agreement with the
-transistor loop, the drawn ring stage with its layout fault, the OpenROAD flow of the logic, and
-power-down on transistors.
+reason in the project's list of open items (``signoff/pending``). The main ones are the drawn
+ring stage with its layout fault, the OpenROAD flow of the logic, power-down on transistors, the
+pfdcp and tuning benches at the corner crossings, and the time of the whole sign-off run.

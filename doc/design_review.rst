@@ -185,15 +185,14 @@ checked with a short run of its own. The jitter estimate of the plan is F4.
        through its off switch, so the ring creeps faster at a fixed control voltage (+0.29 % in
        200 ns at tt, band 2, ring supply held at 1.29 V).
      - serious
-     - A minimum-size pfet gated by the unit's select ties every off plate, the dummy's too, to
-       vmid, which ring_stage now takes as a port.
-     - Own row ``ring_drift`` (tuning bench, band 0 at 0.85 V, 400 ns, every corner), missed
-       since the bench takes vmid from bias_beta, because the ring's start kicks vmid through the
-       holds. The plate's trough still falls below ground by up to 0.30 V
-       (``ring_plate_trough``), and the ring follows vmid by about 0.43 MHz/mV at ss
-       (``ring_vmid_start``), so the fix is not final. A 200 kohm resistor and a transmission gate
-       in place of the pfet cut that to 0.017 MHz/mV but gave a false operating point at tt
-       (``ring_resize``).
+     - A transmission gate gated by the unit's select ties every off plate, the dummy's too, to
+       vmid, which ring_stage takes as a port. Its nfet (L = 4 um) and pfet (L = 0.5 um) pass
+       equal mean current over the swing, so the plate's mean stays near vmid. A minimum pfet
+       came first and left the trough 0.30 V below ground; a resistor hold gave a false
+       operating point at tt (design failures).
+     - Own row ``ring_drift`` (tuning bench, band 0 at 0.85 V, 400 ns, every corner, vmid from
+       bias_beta), met at every corner since the gate (see H1). The tuning bench prints the off
+       plates' lowest voltage, 0.16 V at ss.
    * - F2
      - Lock on transistors was judged by count alone, which passes a loop 3 % off frequency over
        16 cycles; at ss the cycles ended 1610 ps off with lock_count 0, and the spur came from
@@ -218,8 +217,9 @@ checked with a short run of its own. The jitter estimate of the plan is F4.
      - The noise bench runs before the drawing. It puts the ring alone inside its allocation, but
        the V/I converter, which the budget left out, above it, so the resize must take the V/I
        with the ring.
-     - Row ``jitter`` (noise bench), missed at ss and listed with its figures and both resize
-       attempts; ``tests/test_noise.py``.
+     - Row ``jitter`` (noise bench), met at every corner on the stage four times wider with the
+       V/I's ring mirror at 512 : 2048 (9.52 ps at ss in the whole run of commit f58082f);
+       ``tests/test_noise.py``.
    * - F5
      - The CI run took 81 to 93 minutes, nearly all of it the ff loop bench.
      - minor
@@ -259,7 +259,8 @@ checked by script and found as intended.
      - moderate
      - None in the stage. In the product the preset holds C1 (about 120 pF) on vmid while the
        ring starts, which the tuning bench leaves out.
-     - Own row ``ring_drift`` at tt, ss and ff (tuning bench, vmid from bias_beta); open item
+     - Own row ``ring_drift`` at tt, ss and ff (tuning bench, vmid from bias_beta), met at
+       0.0003, 0.0032 and 0.0008 % in the whole run of commit f58082f; open item
        ``vmid_start_settling``.
    * - H2
      - The nfet of L = 4 um leaves 4.2 fF of charge per edge on the output from an off unit,
@@ -267,7 +268,8 @@ checked by script and found as intended.
        0 runs 5.9 % slower at tt than on the commit before (1170.8 against 1244.6 MHz at 1.20 V).
      - moderate
      - None needed for range: band 0 at ss, 125 °C runs at 926.9 MHz at 1.05 V.
-     - Rows ``range_high`` and ``band_overlap`` (tuning bench, every corner).
+     - Rows ``range_high`` and ``band_overlap`` (tuning bench, every corner): 1000.66 MHz and
+       35.66 % at ss in the whole run of commit f58082f.
    * - H3
      - The ring still follows vmid, by 0.017 to 0.092 MHz/mV over the corners and crossings (a
        20 mV step on vmid), 5 to 25 times less than through the pfet hold.
@@ -279,7 +281,8 @@ checked by script and found as intended.
        0.6 degrees more lag at the crossover.
      - minor
      - None.
-     - Row ``phase_margin`` (model bench, every corner).
+     - Row ``phase_margin`` (model bench, every corner): 50.19 deg at ff in the whole run of
+       commit f58082f, 0.36 deg less than before the resize.
 
 Review of the plan for the rest of the specification
 ----------------------------------------------------

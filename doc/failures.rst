@@ -457,3 +457,12 @@ Transistor cycles started with the ring 350 ppm slow
    the tolerance let a slow ring through, and its 14 ps a cycle had to be absorbed by the loop
    before the offset could fall. *Fix:* lock control now holds until two windows in a row are
    within 0.02 %.
+
+Ring gain read over a few millivolts
+   *Symptom:* the noise bench read the ring gain at ss, N = 16 as 215 to 381 MHz/V in runs of
+   nearly the same ring, and the jitter estimate moved with it by 1 to 2 ps (whole sign-off runs
+   of commits bc51f23 and 71b70eb, schematic). *Cause:* the gain was the secant of two short
+   oscillator runs whose control voltages the search had placed 2 to 3 mV apart, so each run's
+   period error went straight into it. *Fix:* the gain and the lock voltage come from runs 25 mV
+   either side of the expected lock, with a line or a quadratic through them
+   (``opal.noise.lock_gain``, which refuses points closer than 47.5 mV).

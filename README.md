@@ -44,7 +44,7 @@ is signed off. Until every row is met it ends in `SIGNOFF OPEN`, with the open r
 ## Results
 
 Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit
-71b70eb with an empty HOME (`signoff run signoff/pll.toml`, every bench at tt, ss and ff). The
+f58082f with an empty HOME (`signoff run signoff/pll.toml`, every bench at tt, ss and ff). The
 circuit figures come from transistor schematics with estimated wire loads, simulated by the bench
 named in the last column. No block is drawn, so no figure comes from an extracted layout. The
 cold_lock and phase_margin figures come from the model bench: the loop model and the loop
@@ -54,106 +54,106 @@ marked "not run" was not printed by that run; the open items say why.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 224.77 | 179.82 | 297.28 | tuning bench |
-| range_high (MHz) | at least 800 | 1209.99 | 1004.99 | 1495.74 | tuning bench |
-| band_overlap (%) | at least 10 | 37.64 | 32.47 | 43.34 | tuning bench |
+| range_low (MHz) | at most 400 | 227.07 | 188.84 | 288.28 | tuning bench |
+| range_high (MHz) | at least 800 | 1173.11 | 1000.66 | 1414.62 | tuning bench |
+| band_overlap (%) | at least 10 | 42.94 | 35.66 | 49.51 | tuning bench |
 | no_missing_band (bands) | 0 | 0 (worst of 20) | | | bank bench, 20 fixed-seed samples at tt, 2 % gradient |
-| ring_drift (%), own row | at most 0.01 | 0.0243 | 0.0469 | 0.0113 | tuning bench, band 0 at 0.85 V, 400 ns, vmid from bias_beta |
-| static_phase_error (ps) | at most 200 | 53.3 | 75.2 | 38.4 | pfdcp bench, nominal devices |
+| ring_drift (%), own row | at most 0.01 | 0.0003 | 0.0032 | 0.0008 | tuning bench, band 0 at 0.85 V, 400 ns, vmid from bias_beta |
+| static_phase_error (ps) | at most 200 | 53.3 | 75.1 | 38.4 | pfdcp bench, nominal devices |
 | static_phase_error_mismatch (ps) | at most 200, ss | | 152.8 (worst of 8) | | pfdcp bench, 8 fixed-seed samples at ss |
-| pfd_reset (ps), own row | at least 250 | 489.5 | 685.1 | 371.3 | pfdcp bench |
+| pfd_reset (ps), own row | at least 250 | 489.5 | 685.2 | 371.3 | pfdcp bench |
 | divider_count, own row | 0 | 0 | 0 | 0 | divider bench |
 | clock_swing (%), own row | at least 90 | 102.5 | 102.4 | 102.2 | clk_buf bench, 800 MHz into 1 pF |
 | clock_rise (ps), own row | at most 250 | 142.9 | 166 | 123.2 | clk_buf bench |
 | clock_fall (ps), own row | at most 250 | 117.9 | 152.3 | 91.6 | clk_buf bench |
 | mux_runts, own row | 0 | 0 | 0 | 0 | clk_buf bench, bypass, hold and ring stop |
-| startup_settle (us), own row | at most 1 | 0.3534 | 0.5696 | 0.2194 | start-up bench |
+| startup_settle (us), own row | at most 1 | 0.3521 | 0.5719 | 0.2254 | start-up bench |
 | startup_vmid (V), own row | 0.78 to 0.92 | 0.845 | 0.8026 | 0.8873 | start-up bench |
-| startup_ring_current (%), own row | at most 2 | 0.01078 | 0.3267 | 8.445e-05 | start-up bench |
-| cold_lock (us) | at most 25 | 14.090 | 15.370 | 12.810 | model bench, logic with the model, worse of N = 16 and 32 |
-| phase_margin (deg) | at least 50 | 53.12 | 52.36 | 50.55 | model bench, loop equations, every band and even N |
-| preset_settle (mV), own row | at most 10 | 0.00 | 0.00 | 0.00 | loop bench, settling run |
-| lock_start (ps) | at least 1000 | 1528.9 | 1512.5 | 1501.5 | loop bench, settling run |
-| lock_typical, lock (cycles) | at least 10 | 93 | 76 | 123 | loop bench, settling run, of 200 |
-| model_agreement (%) | at most 20 | 21.79 | 29.40 | 17.23 | loop bench, model against the settling run |
+| startup_ring_current (%), own row | at most 2 | 0.02025 | 0.2785 | 0.0001804 | start-up bench |
+| cold_lock (us) | at most 25 | 14.09 | 14.09 | 13.45 | model bench, logic with the model, worse of N = 16 and 32 |
+| phase_margin (deg) | at least 50 | 52.32 | 51.9 | 50.19 | model bench, loop equations, every band and even N |
+| preset_settle (mV), own row | at most 10 | 0 | 0 | 0 | loop bench, settling run |
+| lock_start (ps) | at least 1000 | 1640.7 | 1680 | 1631.6 | loop bench, settling run |
+| lock_typical, lock (cycles) | at least 10 | 117 | 138 | 136 | loop bench, settling run, of 200 |
+| model_agreement (%) | at most 20 | 10.51 | 5.71 | 13.72 | loop bench, model against the settling run |
 | lock_count (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
 | lock_correction (sign) | 1 | 1 | 1 | 1 | loop bench, transistor cycles |
-| lock_phase_end (ratio), own row | at most 0.5 | 0.041 | 0.135 | 0.022 | loop bench, transistor cycles |
-| lock_phase_slope (ps a cycle), own row | at most 40 | 23.8 | 22.9 | 24.0 | loop bench, transistor cycles |
-| reference_spur (dBc) | at most -35, ss | -62.6 | -70.6 | -58.3 | loop bench, transistor cycles locked by phase |
-| power (mW) | at most 28, tt | 6.617 | 5.921 | 7.628 | loop bench, transistor cycles |
-| jitter (ps) | at most 15 | 12.21 | 17.07 | 11.87 | noise bench, estimate, worse of N = 16 and 32 |
-| jitter_stretch (ps) | at most 12, gates nothing | 12.21 | 17.07 | 11.87 | noise bench, estimate |
+| lock_phase_end (ratio), own row | at most 0.5 | 0.165 | 0.236 | 0.039 | loop bench, transistor cycles |
+| lock_phase_slope (ps a cycle), own row | at most 40 | 22.8 | 23 | 23.6 | loop bench, transistor cycles |
+| reference_spur (dBc) | at most -35, ss | -62.0 | -67.4 | -60.8 | loop bench, transistor cycles locked by phase |
+| power (mW) | at most 28, tt | 10.321 | 8.993 | 12.325 | loop bench, transistor cycles |
+| jitter (ps) | at most 15 | 8.76 | 9.52 | 7.83 | noise bench, estimate, worse of N = 16 and 32 |
+| jitter_stretch (ps) | at most 12, gates nothing | 8.76 | 9.52 | 7.83 | noise bench, estimate |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, logic with the model |
 | logic_cases | at least 6 | 28 |  |  | logic bench |
 | logic_reset (outputs) | 0 | 0 |  |  | reset bench, Icarus |
 | flow_setup, flow_hold, flow_violations | | | | | not measured: the OpenROAD flow script is not written |
 
-The loop bench now takes vmid from bias_beta in its search and fit decks, and holds vctrl through
-10 ohm until the transistor ring stays within 0.05 % of 800 MHz before it lets the reference go,
-because the ring's start kicks vmid for 140 to 150 ns and the ring follows vmid through its plate
-holds (open items `ring_vmid_start` and `vmid_start_settling`). The reference follower's node has a
-DC path, so the ff transistor loop no longer passes through a singular matrix. The transistor cycles met every lock row at tt, ss and ff, and the count, phase and spur rows are
-taken from them: the reference was placed 296.9 ps (tt) and 281.9 ps (ss) ahead of the feedback,
-the phase error ended at 0.041 and 0.135 of that offset, moving 23.8 and 22.9 ps a cycle, and the
-spur at ss is -70.6 dBc. The band search picked band 1 at tt, band 0 at ss and band 3 at ff, with
-vmid at 0.836, 0.813 and 0.860 V in the search. At ff the phase error ended at 0.022 of its 301.4 ps offset, moving 24.0 ps a cycle.
+The ring stage is four times as wide as the first cut, with the V/I's ring mirror at 512 : 2048,
+so current and capacitance rise together and the bands, the ring gain and the pump current stay
+near where they were. Each off unit's bottom plate is held at vmid by a transmission gate whose
+nfet (L = 4 um) and pfet (L = 0.5 um) pass equal mean current over the plate's swing, so the
+plate's mean stays near vmid and the ring's start draws little charge from it. The jitter
+estimate fell from 17.07 to 9.52 ps at ss (N = 16, with the V/I's share 6.86 ps, the ring's
+5.14 ps, Rz 3.65 ps and the pump 1.93 ps), and ring_drift is met at every corner with vmid from
+bias_beta. The off plates stay between 0.16 and 1.57 V at every corner (band 0, tuning bench),
+so no junction forward-biases. The gate's nfet slows band 0 by about 6 % at tt, and range_high
+keeps 200 MHz of margin at ss. The ring draws about four times its first power, so the loop
+draws 10.3 mW at tt. The ring changes the pfdcp bench's static phase error by up to 46.2 ps at
+ss (`ring_effect_ps`, at P = 8 and 0.50, 0.85 and 1.20 V).
 
-The model's ring is read once its plates have settled and at the bias block's own vmid, its C2 at
-the control node with its loads, its pump as P units plus a base current, and its PFD with the
-static phase offset of the PFD and pump (design failures). The model's phase step then stayed within 21.79 % of the settling run at tt and 29.40 % at ss,
-and 17.23 % at ff, against the 20 % of model_agreement. The PFD deck had counted part of its own
-ring's start as pump charge, and the settling run had read its preset ring from feedback edges
-that scatter. With both read again (commit 226a12c) the loop bench alone gave 16.63 % at tt and
-16.97 % at ss (schematic), and the row stays open until a whole run confirms it at every corner.
+The loop bench takes vmid from bias_beta in its search and fit decks, and holds vctrl through
+10 ohm until two 12 ns windows in a row read the transistor ring within 0.02 % of 800 MHz before
+it lets the reference go (0.05 % before: in the whole run of commit aaf89a5 the ss cycles started
+350 ppm slow and ended at 0.506 of their offset, missing lock_phase_end and with it the spur).
+The band search picked band 1 at tt, band 0 at ss and band 3 at ff, with vmid at 0.829, 0.802
+and 0.892 V in the search. The hold ended after 86 ns at tt and 142 ns at ss, 116 ppm slow at
+both, and the phase error ended at 0.165 (tt) and 0.236 (ss) of its 302.4 and 297.8 ps offset,
+moving 22.8 and 23.0 ps a cycle. The spur at ss is -67.4 dBc. At ff the hold ended after 58 ns, 143 ppm fast, and the phase error ended at 0.039 of its
+306.0 ps offset, moving 23.6 ps a cycle.
 
-ring_drift is missed at every corner since the tuning bench takes vmid from bias_beta: the ring's
-start kicks vmid through the off plates' hold pfets, and vmid is still settling in the early
-window (100 to 140 ns). With a stiff 0.85 V source the same row read 0.0003 % at tt. The jitter
-estimate is missed at ss. A second resize, the stage four times wider with each off plate held
-through a 200 kohm resistor and a transmission gate, gave 10.29 ps at ss and 8.05 ps at ff and
-cut the ring's dependence on vmid from 0.43 to 0.017 MHz/mV (noise bench and short decks, commit
-86355a7, schematic), but at tt ngspice found an operating point with vmid at -0.71 V through the
-kit resistor, so that stage is kept in the history and not applied (open item `ring_resize`).
+The model's PFD deck now fires its pulse pairs from 40 ns, once the filter charge that its own
+ring's start moves through the V/I has come back (it is checked to stay within 1 % of the pairs'
+swing in the spacing before them), because a pair inside that charge read the static offset about
+20 ps low. The settling run takes its preset ring frequency from the fitted ring polynomial at the
+supply it holds, because the model's feedback edges scatter by tens of ps (checked against the
+edges within 0.2 %). With the balanced plate holds and both corrections the model's phase step
+stays within 10.51 % of the settling run at tt, 5.71 % at ss and 13.72 % at ff, against the 20 %
+of model_agreement. Its final error is 43.9 ps against the settling run's 43.7 ps at tt.
 
-The bank bench found no missing band in any of its 20 samples at tt. A pfdcp mismatch sample now
+The bank bench found no missing band in any of its 20 samples at tt. A pfdcp mismatch sample
 runs P = 8 at all five control voltages, and the worst of the 8 samples at ss is given in the
-table. The what-if with ring_stage's wire loads doubled put band 0 at 894.0 MHz at ss and 1.20 V
-(tuning bench on a copy, schematic, commit bc51f23), above 800 MHz.
+table.
 
 ### CI time
 
-The whole `.ci/run` of commit 71b70eb (clean clone, empty HOME, this machine's 8 cores) took
-4903 s (82 minutes) of wall time: its spec check ended about 73 minutes in (the ff loop bench was
-the last run) and its faults took 583 s. Its CPU time was not recorded. Its verdict was SIGNOFF
-FAIL only because the list of open items committed with it still held eight loop rows that it
-met and did not yet hold ring_drift; the list was corrected after the run. That is still over the 45 minutes that CI must keep
-to and the 4 hours of CPU aimed at, so `ci_time` stays open. The run before it, of commit 5cea13e,
-took 3809 s (63.5 minutes) and 5.55 hours of CPU, against 101 minutes in the landing run of commit
-7138457 and 9.6 hours in the whole run of bc51f23. The tuning bench now runs one chain of bands for
-each control voltage and the drift run as four decks, two at a time; the pfdcp bench runs its
-points as transients of one deck without the ring, with the ring at three points; the divider
-bench counts three periods at 30 steps a cycle; the loop bench steers the held transistor loop to
-lock instead of running separate lock-control decks, and runs at most two processes. The wall time
-of each bench run, from the start of the sign-off run (minutes, run of commit 71b70eb):
+The whole `.ci/run` of commit f58082f (clean clone, empty HOME, this machine's 8 cores, with one
+other loop bench run sharing them for its first 17 minutes) took 4134 s (68.9 minutes) of wall
+time and 7.1 hours of CPU. Its spec check took 3757 s (62.6 minutes, the ff loop bench was the
+last run) and its faults 359 s (3 of 3 caught). Its verdict was SIGNOFF OPEN, with only the flow
+rows open. That is over the 45 minutes that CI must keep to and the 4 hours of CPU aimed at, so `ci_time` stays open. signoff
+starts the bench runs in the order of the rows, and the bank's 20 samples, each up to 4.6 minutes,
+hold the loop bench back until 15 to 25 minutes in. `make loop` at tt took 27 minutes of
+wall time (commit b0abba9, with other bench runs sharing the cores). An earlier whole run of commit
+aaf89a5, with other runs sharing the cores, took 5071 s and 7.1 hours of CPU. The wall time of
+each bench run, from the start of the sign-off run (minutes, run of commit f58082f):
 
 | Bench | tt | ss | ff | Starts |
 |---|---|---|---|---|
-| tuning | 28.0 | 26.0 | 35.3 | at 0.0 to 0.0 |
-| bank, 20 samples at tt | 3.8 a sample at most, 13.9 in all | | | at 0.0 to 10.7 |
-| model | 13.1 | 12.8 | 15.0 | at 12.5 to 12.5 |
-| loop | 43.2 | 40.9 | 46.3 | at 12.7 to 25.4 |
-| pfdcp | 7.1 | 5.7 | 8.8 | at 25.6 to 27.5 |
-| pfdcp, 8 samples at ss | | 1.8 a sample at most, 7.7 in all | | at 28.0 to 34.2 |
-| noise | 12.3 | 11.1 | 14.3 | at 34.3 to 35.3 |
-| divider | 5.6 | 5.8 | 5.7 | at 36.4 to 42.0 |
-| clk_buf | 2.8 | 3.1 | 2.8 | at 42.3 to 45.6 |
-| startup | 1.9 | 1.8 | 2.4 | at 46.7 to 48.2 |
-| logic, reset (no corners) | 0.8, 0.1 | | | at 35.7 |
+| tuning | 26.3 | 24.7 | 31.7 | at 0.0 |
+| bank, 20 samples at tt | 4.6 a sample at most, 15.6 in all | | | at 0.0 to 12.3 |
+| model | 10.6 | 11.0 | 12.3 | at 14.7 to 15.2 |
+| loop | 36.9 | 35.6 | 38.0 | at 15.4 to 24.7 |
+| pfdcp | 6.7 | 5.0 | 8.8 | at 25.3 to 26.3 |
+| pfdcp, 8 samples at ss | | 1.6 a sample at most, 6.5 in all | | at 27.6 to 34.1 |
+| noise | 14.9 | 12.9 | 17.8 | at 33.2 to 33.5 |
+| divider | 5.5 | 5.4 | 5.0 | at 34.9 to 40.4 |
+| clk_buf | 2.3 | 2.3 | 2.6 | at 40.5 to 45.0 |
+| startup | 2.6 | 2.1 | 2.4 | at 45.4 to 47.6 |
+| logic, reset (no corners) | 0.7, 0.0 | | | at 34.1 |
 
-signoff starts the bench runs in the order of the rows, so the tuning and bank benches take the
-cores first and the loop bench, the longest chain (its transistor run alone 22 to 25 minutes of
-wall time), starts 13 to 25 minutes in and ends last. The faults rerun their rows' benches:
+The loop bench is the longest chain: its transistor run took 18.5 to 22.2 minutes of wall time,
+and its search, fit and settling run the rest. The faults rerun their rows' benches:
 `unreset_bypass` (logic, row logic_reset), `startup_gate` (bias_beta, row startup_vmid) and
 `pump_unit_doubled` (v2i, row phase_margin, three model bench runs).
 
@@ -190,8 +190,9 @@ side by side:
    feedback through a source with the reference's 1 ns edge, and vctrl is held through 10 ohm to
    a target, so that the pump's pulses at the follower's late edges cannot move it. Every 14 ns
    the run pauses, the ring frequency of the last 12 ns is measured and the target is moved by
-   the fit's gain, until two windows in a row are within 0.05 % of 32 times the reference or the
-   run reaches 300 ns. The hold is needed because the ring's frequency follows vmid, and vmid
+   the fit's gain, until two windows in a row are within 0.02 % of 32 times the reference or the
+   run reaches 300 ns. A ring 350 ppm slow at the switch adds 14 ps a cycle that the loop must
+   first absorb, which alone took lock_phase_end past its limit at ss. The hold is needed because the ring's frequency follows vmid, and vmid
    settles for 100 ns or more after the ring starts: at the operating point the ring is still and
    the off plates sit at vmid, and once it runs their charge moves vmid, which the bias cell's
    amplifier restores slowly. The bench then counts out the next feedback edge on the ring's own
@@ -320,9 +321,11 @@ bench estimates the random jitter from simulated sensitivities and device noise,
 N = 32 at its corner, and prints the worse as `jitter_ps`. No jitter figure in this project is the
 jitter of a noiseless transient.
 
-1. Lock point: short oscillator runs place the bands, and two runs in the nearest band give the
-   ring gain and the control voltage at N × 25 MHz.
-2. Impulse sensitivity: one transient at the lock point injects 20 charge kicks of 2 fC, alternately
+1. Lock point: short oscillator runs place the bands, and runs 25 mV either side of the expected
+   lock in the nearest band, with the preset run where it lies near, give the ring gain and the
+   control voltage at N × 25 MHz from a line or a quadratic through them. A secant over a few
+   millivolts carried each short run's period error into the gain.
+2. Impulse sensitivity: one transient at the lock point injects 20 charge kicks of 8 fC, alternately
    into the first stage's outputs, three cycles apart, so that they step round the cycle. The shift
    of the edges across each kick, over its charge, gives the impulse sensitivity function.
 3. Device noise: the first stage is held at its terminal voltages at 16 points of the cycle and
@@ -486,10 +489,13 @@ search picked band 2, and the loop locked: the feedback started 1532 ps behind t
 the last 35 reference cycles lay within 200 ps, the last ten 76 ps behind on average, with no
 count error and the control voltage at 0.834 V. The run used 128.9 CPU minutes, 141 minutes of
 wall time on a machine shared with other runs, against the 30 minutes a corner under which it
-could replace the two-run form, so the two-run form stays the loop bench. `doc/lock.png` shows it
-beside the settling run of the same corner: it undershoots to about 1.6 ns ahead of the reference
-against 1.0 ns for the settling run, and ends 1.7 mV lower, as the transistor ring runs a
-little faster than its fit.
+could replace the two-run form, so the two-run form stays the loop bench. Beside the settling run
+of the same commit it undershot to about 1.6 ns ahead of the reference against 1.0 ns, and ended
+1.7 mV lower, as the transistor ring ran a little faster than its fit. That run was made on the
+first ring and its waveforms were not kept. `doc/lock.png` now shows the settling run alone and
+`doc/tuning.png` the tuning curves, both at tt from the whole run of commit f58082f (schematic, written by
+`doc/plots.py`), and `doc/phase_noise.png` the noise bench's ss record of the same run (written by
+`doc/phase_noise.py`).
 
 ## Layout of the repository
 
