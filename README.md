@@ -449,11 +449,15 @@ and cap, ff at -40 C with high res and cap). Each was run once with `signoff sim
 | divider | met | met | met | met | commit 064e8a4 |
 | clk_buf | met | met | met | met | commit 064e8a4 |
 | startup, settle_us | 0.583 | 0.394 | 0.503 | 0.311 | commit 97550bf, after the bias repair |
-| pfdcp | not run | not run | not run | not run | about 2 hours a crossing |
-| tuning | not run | not run | not run | not run | |
+| pfdcp, static phase error ps | stopped | 46.6 | 73.4 | 43.2 | commit c4f1cbe, resized ring, no mismatch samples |
+| tuning, fmin / fmax MHz, overlap %, drift % | 127.8 / 908.4, 63.35, 0.0025 | 314.2 / 1286.8, 36.08, 0.0007 | 277.9 / 1164.6, 39.56, 0.0003 | 183.8 / 1164.0, 45.98, 0.0002 | commit c4f1cbe, resized ring |
 
 Before the bias repair the start-up bench missed its row at every crossing, and at slow and cold
-the bias never started within 2 us (commit 064e8a4); the design failures describe both.
+the bias never started within 2 us (commit 064e8a4); the design failures describe both. At slow
+and cold the pfdcp bench stopped at P = 8 and 0.50 V, where the filter's charge after the late
+pair fell below that after the on-time pair ("drift does not rise with offset"), so no figure was
+taken there; the cause is not known yet (open item `corner_crossings`). The tuning and pfdcp
+crossings ran in about 10 minutes each.
 
 ## Bring-up
 
