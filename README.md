@@ -89,18 +89,19 @@ marked "not run" was not printed by that run; the open items say why.
 | logic_reset (outputs) | 0 | 0 |  |  | reset bench, Icarus |
 | flow_setup, flow_hold, flow_violations | | | | | not measured: the OpenROAD flow script is not written |
 
-The ring stage is four times as wide as the first cut, with the V/I's ring mirror at 512 : 2048,
-so current and capacitance rise together and the bands, the ring gain and the pump current stay
-near where they were. Each off unit's bottom plate is held at vmid by a transmission gate whose
-nfet (L = 4 um) and pfet (L = 0.5 um) pass equal mean current over the plate's swing, so the
-plate's mean stays near vmid and the ring's start draws little charge from it. The jitter
-estimate fell from 17.07 to 9.52 ps at ss (N = 16, with the V/I's share 6.86 ps, the ring's
-5.14 ps, Rz 3.65 ps and the pump 1.93 ps), and ring_drift is met at every corner with vmid from
-bias_beta. The off plates stay between 0.16 and 1.57 V at every corner (band 0, tuning bench),
-so no junction forward-biases. The gate's nfet slows band 0 by about 6 % at tt, and range_high
-keeps 200 MHz of margin at ss. The ring draws about four times its first power, so the loop
-draws 10.3 mW at tt. The ring changes the pfdcp bench's static phase error by up to 46.2 ps at
-ss (`ring_effect_ps`, at P = 8 and 0.50, 0.85 and 1.20 V).
+The ring stage is four times as wide as the first cut, with the V/I's ring mirror at 512 : 2048, so
+current and capacitance rise together and the bands, the ring gain and the pump current stay near
+where they were. Each off unit's bottom plate is held at vmid by a transmission gate whose nfet (L =
+4 um) and pfet (L = 0.5 um) pass equal mean current over the plate's swing, so the plate's mean
+stays near vmid and the ring's start draws little charge from it. In the run of commit f58082f
+(schematic) the jitter estimate fell from 17.07 (run of 71b70eb) to 9.52 ps at ss (N = 16, with the
+V/I's share 6.86 ps, the ring's 5.14 ps, Rz 3.65 ps and the pump 1.93 ps), and ring_drift is met at
+every corner with vmid from bias_beta. The off plates stay between 0.16 and 1.57 V at every corner
+(band 0, tuning bench), so no junction forward-biases. The gate's nfet slows band 0 by 5.9 % at tt
+against the same gate at L = 2 um (scratch decks of the stage's review, commits c923ab9 and b0abba9,
+schematic), and range_high keeps 200 MHz of margin at ss. The ring draws about four times its first
+power, so the loop draws 10.3 mW at tt. The ring changes the pfdcp bench's static phase error by up
+to 46.2 ps at ss (`ring_effect_ps`, at P = 8 and 0.50, 0.85 and 1.20 V).
 
 The loop bench takes vmid from bias_beta in its search and fit decks, and holds vctrl through
 10 ohm until two 12 ns windows in a row read the transistor ring within 0.02 % of 800 MHz before
