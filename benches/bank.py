@@ -21,6 +21,8 @@ SETTLE = 2
 CYCLES = 4
 STEPS = 20
 SLACK = 1.05
+# periods a run lasts: the last counted rising edge comes about 6.45 periods after the start
+LENGTH = SETTLE + CYCLES + 0.5
 
 # the kit draws a MIM unit as (W + dw)(L + dw) with dw = 0.15 um
 MIM_DW = 0.15
@@ -108,9 +110,9 @@ def control():
         for bit in range(4):
             lines.append("alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0))
         if band == 0:
-            step, stop = "$period / %d" % STEPS, "%g" % ((SETTLE + CYCLES + 2) * FIRST_LENGTH)
+            step, stop = "$period / %d" % STEPS, "%g" % (LENGTH * FIRST_LENGTH * SLACK)
         else:
-            step, stop = "$period * $ratio / %d" % STEPS, "%d * $period * $ratio * %g" % (SETTLE + CYCLES + 1, SLACK)
+            step, stop = "$period * $ratio / %d" % STEPS, "%g * $period * $ratio" % (LENGTH * SLACK)
         lines += [
             "let step = %s" % step,
             "let stop = %s" % stop,
@@ -135,7 +137,7 @@ def deck(netlist, kit):
 .include {RING}
 .param window_mid={VCTRL}
 .include {CIRCUIT}
-.options method=trap klu
+.options method=trap klu noopiter
 .save v(xring.p4) v(xring.n4)
 .control
 set num_threads=1
@@ -182,6 +184,7 @@ def main():
         print("f_b%02d_mhz = %.3f" % (b, f[b] / 1e6))
     for b in BANDS[1:]:
         print("step_b%02d_pct = %.3f" % (b, 100 * steps[b - 1] / f[b - 1]))
+    print("ngspice_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
     return 0
 
 

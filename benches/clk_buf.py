@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from opal.measure import (average_power, crossings, duty_cycle, min_pulse_width, runt_edges, transition_time,
                           transitions, worst_levels)
-from opal.ngspice import instantiated, kit_cells, run, subcircuits
+from opal.ngspice import CPU_SECONDS, instantiated, kit_cells, run, subcircuits
 from opal.waves import read_wrdata
 
 ROOT = os.getcwd()
@@ -15,6 +15,7 @@ HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 FOLDER = os.environ["SIGNOFF_DIR"]
 VDD = float(os.environ["SIGNOFF_VDD"])
+JOBS = int(os.environ.get("OPAL_JOBS", "2"))
 
 PERIOD = 1.25e-9
 EDGE = 100e-12
@@ -117,10 +118,11 @@ def power_up():
             "mux_ref_at_power_up": int(np.sum(marks > 200e-9) >= 4)}
 
 
-with ThreadPoolExecutor(2) as pool:
+with ThreadPoolExecutor(max(1, JOBS)) as pool:
     jobs = [pool.submit(steady), pool.submit(switching), pool.submit(stranded), pool.submit(power_up)]
     figures = {}
     for job in jobs:
         figures.update(job.result())
 for name, value in figures.items():
     print(f"{name} = {value:.4g}")
+print(f"ngspice_cpu_s = {sum(CPU_SECONDS.values()):.0f}")

@@ -14,3 +14,4 @@ except (ngspice.SimulationError, measure.MeasureError) as error:
 
 for name, value in figures.items():
     print("%s = %.4g" % (name, value))
+print("ngspice_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))

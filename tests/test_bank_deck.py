@@ -26,10 +26,16 @@ def test_every_code_runs_once_in_order(bank):
 
 def test_runs_reach_the_last_counted_edge(bank):
     stops = re.findall(r"^let stop = (.+)$", bank.control(), re.M)
-    assert float(stops[0]) == pytest.approx((bank.SETTLE + bank.CYCLES + 2) * bank.FIRST_LENGTH)
-    later = "%d * $period * $ratio * %g" % (bank.SETTLE + bank.CYCLES + 1, bank.SLACK)
-    assert set(stops[1:]) == {later}
-    assert (bank.SETTLE + bank.CYCLES + 1) * bank.SLACK > bank.SETTLE + bank.CYCLES + 0.5
+    assert float(stops[0]) == pytest.approx(bank.LENGTH * bank.FIRST_LENGTH * bank.SLACK)
+    assert set(stops[1:]) == {"%g * $period * $ratio" % (bank.LENGTH * bank.SLACK)}
+    # the first rising edge comes 0.45 of a period after the start, so the last counted one
+    # about 6.45 periods after it at tt
+    last = bank.SETTLE + bank.CYCLES + 0.45
+    assert last * 1.03 < bank.LENGTH * bank.SLACK < last * 1.15
+
+
+def test_operating_point_goes_straight_to_gmin_stepping(bank):
+    assert re.search(r"(?m)^\.options method=trap klu noopiter$", bank.deck("cells.spice", "kit.spice"))
 
 
 def test_bands_switch_by_their_bits(bank):
