@@ -1,8 +1,16 @@
 * divider bench circuit, parameters set by benches/divider.py
 
 * ring clock through a kit inverter
+* a pulse source's four breakpoints a cycle hold ngspice to steps of a few ps for half of every
+* run, so runs that only count edges take the same pulse as an expression (vsmooth 1, vrate the
+* clock in GHz, vedge the edge as a share of the period) and the pulse source is held at 0, while
+* the runs that time fb and its supply current keep the pulse source (vsmooth 0)
 vdrv drv 0 {vdd}
-vsrc src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+vsrc pulsed 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+vsmooth smooth 0 0
+vrate rate 0 {1e-9/period}
+vedge edge_share 0 {edge/period}
+bsrc src 0 v=v(pulsed)+v(smooth)*{vdd}*min(1, max(0, min((time*1e9*v(rate)-floor(time*1e9*v(rate)))/v(edge_share), (0.5+v(edge_share)-(time*1e9*v(rate)-floor(time*1e9*v(rate))))/v(edge_share))))
 xdrv src 0 0 drv drv clk sky130_fd_sc_hd__inv_2
 
 * divider on its own supply

@@ -53,6 +53,11 @@ def measured(mhz, ratio):
     return SWEEP_MEASURED if ratio == 30 else MEASURED
 
 
+def timed(mhz, ratio):
+    # the runs that give fb_delay_ps, its spread and divider_power_mw
+    return mhz == DELAY_MHZ and ratio != 30
+
+
 def name(mhz, ratio):
     return f"div_{ratio}_{mhz}"
 
@@ -78,7 +83,13 @@ def deck(jobs):
         p = ratio // 2
         stop = (SETTLE + measured(mhz, ratio) + 0.5) * ratio * period
         lines += [f"alter vp{k} dc={VDD * ((p >> k) & 1):g}" for k in range(5)]
-        lines += [f"alter @vsrc[pulse] = [ 0 {VDD:g} 0 {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g} ]",
+        if timed(mhz, ratio):
+            lines += [f"alter @vsrc[pulse] = [ 0 {VDD:g} 0 {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g} ]",
+                      "alter vsmooth dc=0"]
+        else:
+            lines += ["alter @vsrc[pulse] = [ 0 0 0 1e-09 1e-09 1 2 ]", "alter vsmooth dc=1"]
+        lines += [f"alter vrate dc={1e-9 / period:.12g}",
+                  f"alter vedge dc={edge / period:.12g}",
                   f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
                   f"wrdata {name(mhz, ratio)}.txt v(clk) v(fb) i(vdiv)",
                   "destroy all"]
@@ -139,3 +150,4 @@ print(f"fmax_ok_mhz = {fmax}")
 print(f"fb_delay_ps = {nominal[32]['delay'] * 1e12:.1f}")
 print(f"fb_delay_spread_ps = {max(r['spread'] for r in nominal.values()) * 1e12:.2f}")
 print(f"divider_power_mw = {nominal[32]['power'] * 1e3:.3f}")
+print(f"ngspice_cpu_s = {sum(CPU_SECONDS.values()):.0f}")
