@@ -3,6 +3,7 @@ import concurrent.futures
 import json
 import math
 import os
+import queue
 import re
 import resource
 import sys
@@ -33,6 +34,9 @@ SWEEP = "dec 10 5e3 2e7"
 SHORT_SETTLE = 6
 SHORT_CYCLES = 6
 SHORT_STEPS = 50
+
+# lowest frequency, as a fraction of the expected one, that a run's first and shorter stop allows
+EARLY_MARGIN = 0.92
 
 # the gain is read over twice this span about the lock, since a few millivolts carry each short
 # run's period error into it
@@ -103,7 +107,8 @@ RING_VECTORS = ["v(clk)", "v(ring_supply)", "i(vsense)"] + ["v(xring.%s%d)" % (s
                                                             for k in range(1, 5) for side in "pn"]
 
 
-def ring_deck(title, band, vctrl, step, stop, supply, sources=()):
+def ring_deck(title):
+    """The oscillator for a session of runs, each run's band, control, start supply and kicks set by alter."""
     return "\n".join([
         title,
         ".include " + HEADER,
@@ -115,49 +120,82 @@ def ring_deck(title, band, vctrl, step, stop, supply, sources=()):
         # over 100 ns
         "vplate_hold plate_hold 0 dc 0.85",
         "rplate_hold plate_hold vmid 1e-3",
-        *sources,
+
         # the ring supply settles over tens of cycles from the operating point, so it starts at
-        # the value an earlier run measured
-        ".ic v(ring_supply)=%.4f" % supply,
+        # the value an earlier run measured; a switch holds it there through the operating point
+        # and lets go within the first picosecond, since an .ic could not be altered between runs
+        "vsupply_start supply_start 0 dc %.4f" % SUPPLY,
+        "vsupply_release supply_release 0 pwl(0 1 1e-12 0)",
+        "ssupply_start ring_supply supply_start supply_release 0 supply_hold",
+        ".model supply_hold sw vt=0.5 ron=1e-3 roff=1e15",
+        *kick_sources_idle(),
         ".options method=trap klu",
         ".save " + " ".join(RING_VECTORS),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        *band_bits(band),
-        "alter vctrl dc=%.6f" % vctrl,
-        "tran %.6e %.6e 0 %.6e" % (step, stop, step),
-        "wrdata wave.txt " + " ".join(RING_VECTORS),
-        "quit",
         ".endc",
         ".end",
         ""])
 
 
+class RingSession:
+    """One ngspice process that runs the oscillator again and again, so the ring is expanded once."""
+
+    def __init__(self, name):
+        self.folder = os.path.join(FOLDER, name)
+        os.makedirs(self.folder, exist_ok=True)
+        self.session = ngspice.Session(ring_deck("ring oscillator, " + name), self.folder, name)
+
+    def run(self, name, band, vctrl, step, stop, supply, kicks=None):
+        command = self.session.command
+        for line in band_bits(band) + ["alter vctrl dc=%.6f" % vctrl, "alter vsupply_start dc=%.4f" % supply]:
+            command(line)
+        for side, points in (kicks or IDLE_KICKS).items():
+            command("alter @ikick_%s[pwl] = [ %s ]" % (side, " ".join("%.9e %.6e" % point for point in points)))
+        command("tran %.6e %.6e 0 %.6e" % (step, stop, step))
+        waves = self.session.wave(RING_VECTORS, name + ".txt")
+        command("destroy all")
+        return waves
+
+    def close(self):
+        self.session.close()
+
+
 SHORT_RUNS = {}
 
 
-def oscillate(band, vctrl, slowest, fastest, supply=SUPPLY):
+def oscillate(session, band, vctrl, slowest, fastest, supply=SUPPLY, expected=None):
     """Frequency, ring current and supply of one short run; slowest and fastest bound its frequency."""
     name = "ring_b%02d_v%04d" % (band, round(vctrl * 1000))
     if name not in SHORT_RUNS:
-        SHORT_RUNS[name] = short_run(name, band, vctrl, slowest, fastest, supply)
+        SHORT_RUNS[name] = short_run(session, name, band, vctrl, slowest, fastest, supply, expected)
     return SHORT_RUNS[name]
 
 
-def short_run(name, band, vctrl, slowest, fastest, supply):
+def short_run(session, name, band, vctrl, slowest, fastest, supply, expected):
+    needed = SHORT_SETTLE + SHORT_CYCLES + 1
     stop = (SHORT_SETTLE + SHORT_CYCLES + 2) / slowest
-    waves, _ = simulate(name, ring_deck("ring at band %d, %.4f V" % (band, vctrl), band, vctrl,
-                                        1 / fastest / SHORT_STEPS, stop, supply), "wave.txt")
-    t, clk = waves["time"], waves["v(clk)"]
-    edges = measure.crossings(t, clk, VDD / 2, "rise", hysteresis=0.2 * VDD)
-    if edges.size < SHORT_SETTLE + SHORT_CYCLES + 1:
+    step = 1 / fastest / SHORT_STEPS
+
+    # a run with an expected frequency first stops a little past its last edge, which takes the
+    # same steps as the whole run up to its final point
+    early = (needed + 1) / (EARLY_MARGIN * expected) if expected else 0.0
+    waves = noise.run_to_edges(lambda end: session.run(name, band, vctrl, step, end, supply), clock_edges,
+                               needed, early, stop)
+    t = waves["time"]
+    edges = clock_edges(waves)
+    if edges.size < needed:
         raise measure.MeasureError("%s: %d cycles, %d needed" % (name, edges.size - 1, SHORT_SETTLE + SHORT_CYCLES))
     start, stop = edges[SHORT_SETTLE], edges[SHORT_SETTLE + SHORT_CYCLES]
     return {"f": SHORT_CYCLES / (stop - start), "band": band, "vctrl": vctrl,
             "current": measure.average_power(t, waves["i(vsense)"], 1.0, start, stop),
             "supply": measure.average_power(t, waves["v(ring_supply)"], 1.0, start, stop)}
+
+
+def clock_edges(waves):
+    return measure.crossings(waves["time"], waves["v(clk)"], VDD / 2, "rise", hysteresis=0.2 * VDD)
 
 
 def band_model(runs):
@@ -167,29 +205,35 @@ def band_model(runs):
             0.5 * (runs[0]["supply"] + runs[15]["supply"]))
 
 
-def lock_point(ratio, model):
+def expected(first, vctrl):
+    return first["f"] * (1 + 0.7 * (vctrl - first["vctrl"]))
+
+
+def lock_point(session, ratio, model):
     """Band and control voltage at which the ring runs at ratio times the reference."""
     frequency_of, band_of, _ = model
     target = ratio * REFERENCE
     band = int(min(15, max(0, round(band_of(target)))))
     for _ in range(3):
         guess = frequency_of(band)
-        first = oscillate(band, PRESET, 0.6 * guess, 1.6 * guess, supply=model[2])
+        first = oscillate(session, band, PRESET, 0.6 * guess, 1.6 * guess, supply=model[2], expected=guess)
 
         # the gain is near 0.7 of the frequency per volt over the window
         centre = PRESET + (target - first["f"]) / (0.7 * first["f"])
         centre = min(WINDOW[1] - GAIN_SPAN, max(WINDOW[0] + GAIN_SPAN, centre))
         slowest, fastest = 0.8 * min(first["f"], target), 1.2 * max(first["f"], target)
-        low, high = (oscillate(band, vctrl, slowest, fastest,
-                               supply=first["supply"] + second_supply_step(first, vctrl))
+        low, high = (oscillate(session, band, vctrl, slowest, fastest,
+                               supply=first["supply"] + second_supply_step(first, vctrl),
+                               expected=expected(first, vctrl))
                      for vctrl in (centre - GAIN_SPAN, centre + GAIN_SPAN))
         runs = [low, high] + ([first] if abs(PRESET - centre) <= 3 * GAIN_SPAN else [])
         lock, kvco = noise.lock_gain([(run["vctrl"], run["f"]) for run in runs], target, 1.9 * GAIN_SPAN)
 
         # a lock well outside the pair gets a run of its own, and the fit takes it in
         if WINDOW[0] <= lock <= WINDOW[1] and abs(lock - centre) > 2 * GAIN_SPAN:
-            runs.append(oscillate(band, lock, slowest, fastest,
-                                  supply=first["supply"] + second_supply_step(first, lock)))
+            runs.append(oscillate(session, band, lock, slowest, fastest,
+                                  supply=first["supply"] + second_supply_step(first, lock),
+                                  expected=expected(first, lock)))
             lock, kvco = noise.lock_gain([(run["vctrl"], run["f"]) for run in runs], target, 1.9 * GAIN_SPAN)
         if WINDOW[0] <= lock <= WINDOW[1]:
             supply = low["supply"] + (high["supply"] - low["supply"]) * (lock - low["vctrl"]) / (
@@ -215,19 +259,26 @@ def kick_sources(period, start):
         points[side] += [(centre - width / 2, 0.0), (centre, peak), (centre + width / 2, 0.0)]
         times.append(centre)
         nodes.append(side)
-    lines = ["ikick_%s 0 xring.%s1 pwl(%s)" % (side, side, " ".join("%.9e %.6e" % point for point in points[side]))
-             for side in "pn"]
-    return lines, np.array(times), nodes
+    return points, np.array(times), nodes
 
 
-def kick_run(ratio, lock):
+# the kick sources hold as many points between runs, all at zero and long after any run ends
+IDLE_KICKS = {side: [(0.0, 0.0)] + [(1.0 + k * 1e-3, 0.0) for k in range(len(points) - 1)]
+              for side, points in kick_sources(1e-9, 0.0)[0].items()}
+
+
+def kick_sources_idle():
+    return ["ikick_%s 0 xring.%s1 pwl(%s)" % (side, side, " ".join("%.9e %.6e" % point for point in points))
+            for side, points in IDLE_KICKS.items()]
+
+
+def kick_run(session, ratio, lock):
     target = ratio * REFERENCE
     period = 1 / target
     sources, kicks, nodes = kick_sources(period, WARM * period)
     stop = (WARM + KICKS * SLOT + 2) * period
-    waves, _ = simulate("kick_n%d" % ratio, ring_deck(
-        "ring kicked at its lock point for N = %d" % ratio, lock["band"], lock["vctrl"], period / STEPS, stop,
-        lock["supply"], sources), "wave.txt")
+    waves = session.run("kick_n%d" % ratio, lock["band"], lock["vctrl"], period / STEPS, stop, lock["supply"],
+                        kicks=sources)
     return kick_analyse(waves, period, kicks, nodes)
 
 
@@ -520,20 +571,40 @@ def at(f, s, where):
 def main():
     celsius = temperature()
 
-    # band ends at the preset, then a lock point for each ratio
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        ends = dict(zip((0, 15), pool.map(lambda band: oscillate(band, PRESET, *END_BOUNDS[band]), (0, 15))))
-    model = band_model(ends)
+    # ring runs share one session per process, so the ring is expanded once in each
+    sessions = queue.Queue()
+    for k in range(max(1, min(JOBS, len(RATIOS)))):
+        sessions.put(RingSession("ring_%d" % (k + 1)))
 
-    def chain(ratio):
-        lock = lock_point(ratio, model)
-        kicked = kick_run(ratio, lock)
-        stage = stage_noise(ratio, lock["band"], kicked["bias"])
-        frontend = front(ratio, lock["vctrl"], kicked["supply"])
-        return ratio, lock, kicked, stage, frontend
+    def in_session(work):
+        session = sessions.get()
+        try:
+            return work(session)
+        finally:
+            sessions.put(session)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        chains = list(pool.map(chain, RATIOS))
+    try:
+        # band ends at the preset, then a lock point for each ratio
+        with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+            ends = dict(zip((0, 15), pool.map(
+                lambda band: in_session(lambda session: oscillate(session, band, PRESET, *END_BOUNDS[band])),
+                (0, 15))))
+        model = band_model(ends)
+
+        def chain(ratio):
+            def ring_runs(session):
+                lock = lock_point(session, ratio, model)
+                return lock, kick_run(session, ratio, lock)
+            lock, kicked = in_session(ring_runs)
+            stage = stage_noise(ratio, lock["band"], kicked["bias"])
+            frontend = front(ratio, lock["vctrl"], kicked["supply"])
+            return ratio, lock, kicked, stage, frontend
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+            chains = list(pool.map(chain, RATIOS))
+    finally:
+        while not sessions.empty():
+            sessions.get().close()
     overlap = reset_overlap(chains[-1][1]["vctrl"], chains[-1][2]["supply"])
 
     results = {}
@@ -587,6 +658,9 @@ def main():
             "vctrl": lock["vctrl"], "devices": result["devices"]}
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cpu_minutes = %.1f" % ((used.ru_utime + used.ru_stime) / 60))
+    print("ngspice_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
+    for name, seconds in sorted(ngspice.CPU_SECONDS.items()):
+        print("# %s: %.0f cpu s" % (name, seconds), file=sys.stderr)
     with open(os.path.join(FOLDER, "noise.json"), "w") as handle:
         json.dump(record, handle, indent=1)
     return 0

@@ -49,7 +49,10 @@ RING = os.path.join(ROOT, "spice", "ring.spice")
 ZERO = FIRST + SETTLE
 LATE = ZERO + PERIOD - LEAD + SLOPE_LEAD
 EARLY = LATE + SLOPE_WINDOW
-STOP = EARLY - SLOPE_LEAD + SLOPE_WINDOW + 2e-9
+
+# the run ends five of its longest steps after the last window closes, since only the final steps
+# see the stop
+STOP = EARLY - SLOPE_LEAD + SLOPE_WINDOW + 0.5e-9
 REFERENCE = np.array([FIRST, ZERO, LATE, EARLY])
 FEEDBACK = REFERENCE + np.array([0.0, 0.0, OFFSET, -OFFSET])
 
@@ -228,6 +231,7 @@ with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
 presets = [results.pop(("preset", start)) for start in (0.0, 1.2) if ("preset", start) in results]
 for name, seconds in sorted(ngspice.CPU_SECONDS.items()):
     print("# %s: %.0f cpu s" % (name, seconds), file=sys.stderr)
+print("ngspice_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
 
 worst = max(results.values(), key=lambda r: abs(r["error"]))
 mismatch = max(measure.mismatch(r["up"], r["down"]) for r in results.values())

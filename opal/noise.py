@@ -273,3 +273,19 @@ def lock_gain(points, target, least_span):
     if not gain > 0:
         raise NoiseError("ring gain is not positive: %g Hz/V" % gain)
     return float(lock), gain
+
+
+def run_to_edges(run, edges_of, needed, early, stop):
+    """Waveforms of a run that needs a count of edges, cut short where they come early enough.
+
+    run(stop) simulates to stop and edges_of(waves) finds the edges. A run to early is taken
+    without its final point, whose step the early stop alone shaped, so that what is left matches
+    the whole run. A run to early that comes short of the edges goes again to stop.
+    """
+    if not 0 < stop or not needed >= 1:
+        raise NoiseError("a run needs a positive stop and at least one edge")
+    if 0 < early < stop:
+        waves = {name: np.asarray(values)[:-1] for name, values in run(early).items()}
+        if edges_of(waves).size >= needed:
+            return waves
+    return run(stop)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from opal import noise
+from opal import measure, noise
 
 LOW, HIGH = 10e3, 12.5e6
 
@@ -210,3 +210,49 @@ def test_lock_gain_refuses_a_narrow_or_garbled_span():
         noise.lock_gain([(0.80, 400e6), (0.85, float("nan"))], 400e6, 0.04)
     with pytest.raises(noise.NoiseError, match="rising"):
         noise.lock_gain([(0.80, 420e6), (0.85, 400e6)], 410e6, 0.04)
+
+
+def clock_run(frequency, calls):
+    """A sine clock to the stop asked for, its final point spoilt as a stop-shaped step would be."""
+    def run(stop):
+        calls.append(stop)
+        t = np.linspace(0.0, stop, int(round(stop * frequency * 50)) + 1)
+        v = np.sin(2 * np.pi * frequency * t)
+        v[-1] = 99.0
+        return {"time": t, "v(clk)": v}
+    return run
+
+
+def rising(waves):
+    return measure.crossings(waves["time"], waves["v(clk)"], 0.0, "rise", hysteresis=0.2)
+
+
+def test_early_run_with_its_edges_is_kept_without_its_final_point():
+    calls = []
+    frequency = 400e6
+    waves = noise.run_to_edges(clock_run(frequency, calls), rising, 13, 14 / frequency, 30 / frequency)
+    assert calls == [14 / frequency]
+    assert np.max(waves["v(clk)"]) < 1.01
+    assert waves["time"][-1] < 14 / frequency
+    assert rising(waves)[:13] == pytest.approx(np.arange(1, 14) / frequency, rel=1e-3)
+
+
+def test_early_run_short_of_edges_goes_again_to_the_stop():
+    calls = []
+    frequency = 400e6
+    waves = noise.run_to_edges(clock_run(frequency, calls), rising, 13, 10 / frequency, 30 / frequency)
+    assert calls == [10 / frequency, 30 / frequency]
+    assert waves["time"][-1] == pytest.approx(30 / frequency)
+
+
+@pytest.mark.parametrize("early", [0.0, 30 / 400e6, 40 / 400e6])
+def test_no_early_stop_before_the_whole_run(early):
+    calls = []
+    noise.run_to_edges(clock_run(400e6, calls), rising, 13, early, 30 / 400e6)
+    assert calls == [30 / 400e6]
+
+
+@pytest.mark.parametrize("needed, stop", [(13, 0.0), (0, 1e-7)])
+def test_run_to_edges_refuses_a_bad_request(needed, stop):
+    with pytest.raises(noise.NoiseError):
+        noise.run_to_edges(clock_run(400e6, []), rising, needed, 1e-8, stop)
