@@ -13,7 +13,7 @@ from opal import margin, measure, model, ngspice, parameters as blocks, startup 
 FREF = 25e6
 RATIOS = range(16, 33, 2)
 COLD_RATIOS = (16, 32)
-JOBS = 2
+JOBS = int(os.environ.get("OPAL_JOBS", "2"))
 
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("model")
 
@@ -102,6 +102,7 @@ def main():
         print("lock_n%d_band = %d" % (n, cold[n]["band"]))
     print("lock_time_us = %.3f" % (max(result["lock_time"] for result in cold.values()) * 1e6))
     print("simulation_cpu_minutes = %.2f" % (sum(ngspice.CPU_SECONDS.values()) / 60))
+    print("ngspice_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
 
 
 if __name__ == "__main__":

@@ -21,13 +21,15 @@ RING_SETTLE = 25e-9
 RING_CYCLES = 4
 RING_PROBE = 4
 RING_SPEEDUP = 0.85
-RING_EXTENSIONS = 12
+RING_EXTENSIONS = 36
 RING_TOLERANCE = 5e-4
 RING_LIMIT = 2e-6
 # periods of band 0 bracketing the corners, and the rough ratio from one band to the next
 RING_FASTEST, RING_SLOWEST, RING_BAND_RATIO = 0.6e-9, 2.0e-9, 1.08
 POLE_CONTROLS = (0.50, 0.85, 1.20)
 STEPS = 40
+# the probe only sets the step, on half the steps a cycle
+PROBE_STEPS = 20
 POLE_AT = 1e6
 FILTER_AT = 0.5e6
 FILTER_CONTROL = 0.85
@@ -162,10 +164,10 @@ class Corner:
             session.command("alter vctrl dc=%g" % vctrl)
             windows = []
 
-            # a short run on the fastest corner's step gives the first band's period, and so the step
+            # a short run on a step for the fastest corner gives the first band's period, and so the step
             for bit in range(4):
                 session.command("alter vband%d dc=%g" % (bit, self.vdd if bands[0] >> bit & 1 else 0))
-            step = RING_FASTEST * RING_BAND_RATIO ** bands[0] / STEPS
+            step = RING_FASTEST * RING_BAND_RATIO ** bands[0] / PROBE_STEPS
             session.command("tran %g %g 0 %g" % (step, RING_PROBE * RING_SLOWEST * RING_BAND_RATIO ** bands[0], step))
             rises = self.ring_rises(session.wave(RING_VECTORS[:2], "check.txt"))
             if rises.size < 3:
@@ -198,7 +200,7 @@ class Corner:
                     if rises.size > 2:
                         period = (rises[-1] - rises[-3]) / 2
                     session.command("delete all")
-                    session.command("stop when time > %g" % (wave["time"][-1] + 3 * period))
+                    session.command("stop when time > %g" % (wave["time"][-1] + period))
                     session.command("resume")
                 else:
                     raise measure.MeasureError("band %d at %.3f V: the ring did not settle within %.0f ns"
