@@ -514,10 +514,9 @@ def model_comparison(band, settle):
     """
     started = time.monotonic()
     try:
-        # the phase step runs in the band in use alone; the two end bands only complete the model's
-        # band table, which must fall with the band code
-        ends = (0, band, blocks.BANDS[-1]) if 0 < band < blocks.BANDS[-1] else (0, 7, blocks.BANDS[-1])
-        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure(bands=ends, ratios=(N,))
+        # the phase step stays in the band in use, so the ring runs that band alone and the model's
+        # other bands are copies of it that only complete its table
+        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure(bands=(band,), ratios=(N,))
         parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""))
         error_pct, step = model.agreement(settle, parameters, band, N, folder=folder_of("model_step"))
     except (model.ModelError, measure.MeasureError, ngspice.SimulationError, OSError,

@@ -90,6 +90,26 @@ def band_points(points, bands=BANDS):
     return result
 
 
+def band_copies(points, band, bands=BANDS):
+    """Every band's frequency from one band measured at each control voltage, for a run that stays in it.
+
+    The other bands are that band's curve with its period scaled by RING_BAND_RATIO a code, which
+    only gives the model a table that falls with the band code.
+    """
+    measured = {b for b, _ in points}
+    if measured != {band}:
+        raise measure.MeasureError("bands %s measured, band %d alone expected" % (sorted(measured), band))
+    result = {}
+    for vctrl in sorted({v for _, v in points}):
+        for other in bands:
+            if other == band:
+                result[other, vctrl] = dict(points[band, vctrl], measured=True)
+            else:
+                frequency = points[band, vctrl]["frequency"] / RING_BAND_RATIO ** (other - band)
+                result[other, vctrl] = {"frequency": float(frequency), "measured": False}
+    return result
+
+
 def point_name(band, vctrl):
     return "b%02d_v%03d" % (band, round(vctrl * 1000))
 
@@ -348,7 +368,8 @@ class Corner:
     def measure(self, bands=RING_BANDS, ratios=(16, 32)):
         """Every block deck, and the figures read from them: ring curves, pump sweeps, V/I pole, filter, delays.
 
-        The ring runs the given bands, and the others are filled in from them.
+        The ring runs the given bands, and the others are filled in from them, or copied from a band
+        measured alone.
         """
         bands = tuple(sorted(set(bands)))
         dividers = [(n, f) for n, f in DIVIDER_RUNS if n in ratios]
@@ -363,7 +384,7 @@ class Corner:
 
         # ring
         measured = {(b, v): point for v, _, found in sweeps for b, point in found.items()}
-        points = band_points(measured)
+        points = band_points(measured) if len(bands) > 1 else band_copies(measured, bands[0])
         curves = {b: margin.Curve(list(CONTROLS), [points[b, v]["frequency"] for v in CONTROLS]) for b in BANDS}
         ring_vmid = float(np.mean([vmid for _, vmid, _ in sweeps]))
 

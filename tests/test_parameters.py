@@ -205,3 +205,23 @@ def test_band_points_from_three_bands_keep_the_order(bands):
         assert np.all(np.diff(frequencies) < 0)
         for b in bands:
             assert filled[b, v]["frequency"] == points[b, v]["frequency"]
+
+
+def test_band_copies_from_one_band():
+    points = {(5, v): {"frequency": 6e8 * (1 + v), "current": 1e-4} for v in parameters.CONTROLS}
+    filled = parameters.band_copies(points, 5)
+    ratio = parameters.RING_BAND_RATIO
+    for v in parameters.CONTROLS:
+        assert filled[5, v] == dict(points[5, v], measured=True)
+        assert filled[4, v]["frequency"] == pytest.approx(6e8 * (1 + v) * ratio, rel=1e-12)
+        assert filled[7, v]["frequency"] == pytest.approx(6e8 * (1 + v) / ratio ** 2, rel=1e-12)
+        assert not filled[0, v]["measured"]
+        frequencies = [filled[b, v]["frequency"] for b in parameters.BANDS]
+        assert np.all(np.diff(frequencies) < 0)
+
+
+@pytest.mark.parametrize("bands", [(4,), (5, 6), ()])
+def test_band_copies_refuse_another_band(bands):
+    points = {(b, 0.85): {"frequency": 6e8} for b in bands}
+    with pytest.raises(MeasureError):
+        parameters.band_copies(points, 5)
