@@ -103,6 +103,7 @@ def main():
     print("lock_time_us = %.3f" % (max(result["lock_time"] for result in cold.values()) * 1e6))
     print("simulation_cpu_minutes = %.2f" % (sum(ngspice.CPU_SECONDS.values()) / 60))
     print("ngspice_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
+    print("# ngspice cpu by run (s): " + ", ".join("%s %.1f" % item for item in sorted(ngspice.CPU_SECONDS.items())))
 
 
 if __name__ == "__main__":

@@ -254,7 +254,8 @@ class Corner:
             "vfbsrc fbsrc 0 0",
             "* the pump output and the V/I input are held at the control voltage",
             "vcontrol vctrl 0 dc 0.85 ac 1",
-            ".options klu",
+            "* every point of these sweeps needs gmin stepping, so the direct attempt is skipped",
+            ".options klu noopiter",
         ])
         lines = ["save v(vmid) " + " ".join(PUMP_CURRENTS.values())]
         for p_code in P_CODES:
