@@ -151,10 +151,11 @@ class Corner:
         ngspice.run(text, folder, name, wave=wave)
         return name, folder
 
-    # ring frequency, ring current and pump unit: one run a control voltage, the bands switched in
-    # rising order. The off units' plates settle over tens of nanoseconds from the operating point,
-    # which a unit switched on leaves alone, so only the first band waits that long.
-    def ring_sweep_deck(self, vctrl, bands):
+    # ring frequency, ring current and pump unit: each control voltage from its own operating point,
+    # the bands switched in rising order. The off units' plates settle over tens of nanoseconds from
+    # the operating point, which a unit switched on leaves alone, so only the first band waits that
+    # long. A process runs several control voltages in turn and reads the netlist once.
+    def ring_sweep_deck(self, vctrls, bands):
         body = "\n".join([
             ".options method=trap klu",
             ".save " + " ".join(RING_VECTORS) + " v(bias_vmid)",
@@ -165,15 +166,16 @@ class Corner:
             "vplate_hold plate_hold 0 dc 0.85",
             "rplate_hold plate_hold vmid 1e12",
         ])
-        title = "ring at %.3f V, bands %s" % (vctrl, " ".join(str(b) for b in bands))
+        title = "ring at %s V, bands %s" % (" ".join("%.3f" % v for v in vctrls), " ".join(str(b) for b in bands))
         return self.deck(title, ["ring", "tuning"], body, "", session=True)
 
-    def ring_sweep(self, vctrl, bands):
-        """Every band of bands at one control voltage; their points and the vmid used."""
-        name = "ring_v%03d" % round(vctrl * 1000)
+    def ring_sweep(self, vctrls, bands):
+        """Every band of bands at each control voltage in turn, in one process; (vctrl, vmid, points) for each."""
+        name = "ring_" + "_".join("v%03d" % round(vctrl * 1000) for vctrl in vctrls)
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
-        session = ngspice.Session(self.ring_sweep_deck(vctrl, bands), folder, name)
+        session = ngspice.Session(self.ring_sweep_deck(vctrls, bands), folder, name)
+        results, record = [], {}
         try:
             session.command("op")
             vmid = printed(session.command("print v(bias_vmid)"), "v(bias_vmid)")
@@ -181,67 +183,75 @@ class Corner:
                 raise measure.MeasureError("vmid from the bias at %.3f V" % vmid)
             session.command("alter vplate_hold dc=%.6g" % vmid)
             session.command("alter rplate_hold resistance=1e-3")
-            session.command("alter vctrl dc=%g" % vctrl)
-            windows = []
-
-            # a short run on a step for the fastest corner gives the first band's period, and so the step
-            for bit in range(4):
-                session.command("alter vband%d dc=%g" % (bit, self.vdd if bands[0] >> bit & 1 else 0))
-            step = RING_FASTEST * RING_BAND_RATIO ** bands[0] / PROBE_STEPS
-            session.command("tran %g %g 0 %g" % (step, RING_PROBE * RING_SLOWEST * RING_BAND_RATIO ** bands[0], step))
-            rises = self.ring_rises(session.wave(RING_VECTORS[:2], "check.txt"))
-            if rises.size < 3:
-                raise measure.MeasureError("band %d at %.3f V: %d ring cycles in the first run"
-                                           % (bands[0], vctrl, rises.size))
-            period = (rises[-1] - rises[-3]) / 2
-            # the ring speeds up by about a seventh while its plates settle
-            step = RING_SPEEDUP * period / STEPS
-            session.command("destroy all")
-            switched = 0.0
-            for k, band in enumerate(bands):
-                for bit in range(4 if k else 0):
-                    session.command("alter vband%d dc=%g" % (bit, self.vdd if band >> bit & 1 else 0))
-                wait = RING_SETTLE if k == 0 else RING_CYCLES * period
-                if k == 0:
-                    session.command("stop when time > %g" % wait)
-                    session.command("tran %g %g 0 %g" % (step, RING_LIMIT, step))
-                else:
-                    session.command("delete all")
-                    session.command("stop when time > %g" % (switched + wait))
-                    session.command("resume")
-                for _ in range(RING_EXTENSIONS):
-                    wave = session.wave(RING_VECTORS[:2], "check.txt")
-                    rises = self.ring_rises(wave)
-                    rises = rises[rises > switched]
-                    settled = rises.size >= 5 and abs(
-                        (rises[-1] - rises[-3]) / (rises[-3] - rises[-5]) - 1) < RING_TOLERANCE
-                    if settled:
-                        break
-                    if rises.size > 2:
-                        period = (rises[-1] - rises[-3]) / 2
-                    session.command("delete all")
-                    session.command("stop when time > %g" % (wave["time"][-1] + period))
-                    session.command("resume")
-                else:
-                    raise measure.MeasureError("band %d at %.3f V: the ring did not settle within %.0f ns"
-                                               % (band, vctrl, (wave["time"][-1] - switched) * 1e9))
-                period = (rises[-1] - rises[-3]) / 2
-                windows.append((band, rises[-3], rises[-1]))
-                switched = wave["time"][-1]
-            wave = session.wave(RING_VECTORS, "ring.txt")
+            for vctrl in vctrls:
+                windows, wave = self.ring_bands(session, vctrl, bands)
+                session.command("destroy all")
+                record["%.4f" % vctrl] = windows
+                t = wave["time"]
+                points = {}
+                for band, start, stop in windows:
+                    points[band] = {"frequency": 2 / (stop - start),
+                                    **{key: measure.average_power(t, wave[vector], 1.0, start, stop)
+                                       for key, vector in (("current", "i(vsense)"), ("unit", "i(vunit)"),
+                                                           ("supply", "v(ring_supply)"))}}
+                results.append((vctrl, vmid, points))
         finally:
             session.close()
         with open(os.path.join(folder, "windows.json"), "w") as handle:
-            json.dump({"vmid": vmid, "windows": windows}, handle)
+            json.dump({"vmid": vmid, "windows": record}, handle)
+        return results
 
-        t = wave["time"]
-        points = {}
-        for band, start, stop in windows:
-            points[band] = {"frequency": 2 / (stop - start),
-                            **{key: measure.average_power(t, wave[vector], 1.0, start, stop)
-                               for key, vector in (("current", "i(vsense)"), ("unit", "i(vunit)"),
-                                                   ("supply", "v(ring_supply)"))}}
-        return vctrl, vmid, points
+    def ring_bands(self, session, vctrl, bands):
+        """One control voltage's bands in a paused session: the read windows and the waveform."""
+        session.command("alter vctrl dc=%g" % vctrl)
+        windows = []
+
+        # a short run on a step for the fastest corner gives the first band's period, and so the step
+        for bit in range(4):
+            session.command("alter vband%d dc=%g" % (bit, self.vdd if bands[0] >> bit & 1 else 0))
+        step = RING_FASTEST * RING_BAND_RATIO ** bands[0] / PROBE_STEPS
+        session.command("tran %g %g 0 %g" % (step, RING_PROBE * RING_SLOWEST * RING_BAND_RATIO ** bands[0], step))
+        rises = self.ring_rises(session.wave(RING_VECTORS[:2], "check.txt"))
+        if rises.size < 3:
+            raise measure.MeasureError("band %d at %.3f V: %d ring cycles in the first run"
+                                       % (bands[0], vctrl, rises.size))
+        period = (rises[-1] - rises[-3]) / 2
+        # the ring speeds up by about a seventh while its plates settle
+        step = RING_SPEEDUP * period / STEPS
+        session.command("destroy all")
+        switched = 0.0
+        for k, band in enumerate(bands):
+            for bit in range(4 if k else 0):
+                session.command("alter vband%d dc=%g" % (bit, self.vdd if band >> bit & 1 else 0))
+            wait = RING_SETTLE if k == 0 else RING_CYCLES * period
+            if k == 0:
+                session.command("stop when time > %g" % wait)
+                session.command("tran %g %g 0 %g" % (step, RING_LIMIT, step))
+            else:
+                session.command("delete all")
+                session.command("stop when time > %g" % (switched + wait))
+                session.command("resume")
+            for _ in range(RING_EXTENSIONS):
+                wave = session.wave(RING_VECTORS[:2], "check.txt")
+                rises = self.ring_rises(wave)
+                rises = rises[rises > switched]
+                settled = rises.size >= 5 and abs(
+                    (rises[-1] - rises[-3]) / (rises[-3] - rises[-5]) - 1) < RING_TOLERANCE
+                if settled:
+                    break
+                if rises.size > 2:
+                    period = (rises[-1] - rises[-3]) / 2
+                session.command("delete all")
+                session.command("stop when time > %g" % (wave["time"][-1] + period))
+                session.command("resume")
+            else:
+                raise measure.MeasureError("band %d at %.3f V: the ring did not settle within %.0f ns"
+                                           % (band, vctrl, (wave["time"][-1] - switched) * 1e9))
+            period = (rises[-1] - rises[-3]) / 2
+            windows.append((band, rises[-3], rises[-1]))
+            switched = wave["time"][-1]
+        session.command("delete all")
+        return windows, session.wave(RING_VECTORS, "ring_v%03d.txt" % round(vctrl * 1000))
 
     def ring_rises(self, wave):
         return measure.crossings(wave["time"], wave["v(xring.p4)"] - wave["v(xring.n4)"], 0.0, "rise",
@@ -378,9 +388,10 @@ class Corner:
                 ("pfd", self.pfd_deck(), "pfd.txt")]
         jobs += [("divider_n%d" % n, self.divider_deck(n, f), "divider.txt") for n, f in dividers]
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            sweeps = [pool.submit(self.ring_sweep, v, bands) for v in CONTROLS]
+            size = -(-len(CONTROLS) // max(1, self.jobs))
+            sweeps = [pool.submit(self.ring_sweep, CONTROLS[k:k + size], bands) for k in range(0, len(CONTROLS), size)]
             others = [pool.submit(self.run, job) for job in jobs]
-            sweeps = [future.result() for future in sweeps]
+            sweeps = [result for future in sweeps for result in future.result()]
             folders = dict(future.result() for future in others)
 
         # ring
