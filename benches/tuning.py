@@ -1,6 +1,9 @@
+import collections
 import concurrent.futures
 import csv
+import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -8,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from opal.measure import (MeasureError, average_power, band_overlap, crossings, frequency, frequency_drift, nearest,
                           order_errors, slope_at)
-from opal.ngspice import CPU_SECONDS, SimulationError, instantiated, kit_cells, run, subcircuits
+from opal.ngspice import CPU_SECONDS, Session, SimulationError, instantiated, kit_cells, subcircuits
 from opal.waves import read_wrdata
 
 ROOT = os.getcwd()
@@ -19,12 +22,21 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 
 BANDS = range(16)
 WINDOW = (1.20, 0.85, 0.50)
-SETTLE = 5
+SETTLE = 3
 CYCLES = 8
 # the chain's estimates run up to 4 % long, so 52 keeps at least 50 steps a cycle
 STEPS = 52
 SLACK = 1.05
 JOBS = int(os.environ.get("OPAL_JOBS", "2"))
+
+# the period that sets the next band's step is read over these rises of the clock
+PERIOD_RISES = (5, 7)
+
+# a point's run pauses near its last needed clock edge and is resumed until it holds it
+EDGES = SETTLE + CYCLES + 1
+PAUSE_LEAD = 0.5
+PAUSE_MARGIN = 0.2
+EXTENSIONS = 12
 
 # band 0 at 1.20 V: step from a period short enough for the fastest corner, length from one long
 # enough for the slowest. Lower control voltages scale them by the least and the most slowing seen
@@ -63,7 +75,11 @@ def band_bits(band):
     return ["alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0) for bit in range(4)]
 
 
-def point_lines(band, vctrl, estimate, slack, extra=""):
+# a transient that pauses once it holds the edges a point needs
+Run = collections.namedtuple("Run", "command edges")
+
+
+def point_lines(band, vctrl, estimate, slack):
     """One sweep point from the operating point, its period kept as $period."""
     level = VDD / 2
     return band_bits(band) + [
@@ -71,10 +87,10 @@ def point_lines(band, vctrl, estimate, slack, extra=""):
         "let estimate = %s" % estimate,
         "let step = estimate / %d" % STEPS,
         "let stop = %d * estimate * %g" % (SETTLE + CYCLES + 2, slack),
-        "tran $&step $&stop 0 $&step",
-        "wrdata %s.txt %s%s" % (name(band, vctrl), " ".join(POINT_VECTORS), extra),
-        "meas tran edge_a when v(clk)=%g rise=%d" % (level, SETTLE),
-        "meas tran edge_b when v(clk)=%g rise=%d" % (level, SETTLE + 2),
+        Run("tran $&step $&stop 0 $&step", EDGES),
+        "wrdata %s.txt %s" % (name(band, vctrl), " ".join(POINT_VECTORS)),
+        "meas tran edge_a when v(clk)=%g rise=%d" % (level, PERIOD_RISES[0]),
+        "meas tran edge_b when v(clk)=%g rise=%d" % (level, PERIOD_RISES[1]),
         "let measured = (edge_b - edge_a) / 2",
     ]
 
@@ -118,7 +134,7 @@ def sweep_control(vctrl, bands):
             "wrdata plates.txt v(clk) %s" % " ".join(PLATES),
             "destroy all",
         ]
-    return "\n".join(lines)
+    return lines
 
 
 def drift_control():
@@ -126,11 +142,11 @@ def drift_control():
     lines = first_lines(DRIFT_BAND, DRIFT_VCTRL)
     lines += ["let step = measured / %d" % STEPS, "set drift_step = $&step", "destroy all",
               "tran $drift_step %g 0 $drift_step" % DRIFT_STOP,
-              "wrdata drift.txt v(clk) v(vmid) %s" % " ".join(PLATES)]
-    return "\n".join(lines)
+              "wrdata drift.txt v(clk) v(vmid) %s" % " ".join(PLATES), "destroy all"]
+    return lines
 
 
-def deck(kit, title, control_text):
+def deck(kit, title):
     return f"""{title}
 .include {HEADER}
 .include {NETLIST}
@@ -143,21 +159,98 @@ def deck(kit, title, control_text):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{control_text}
 .endc
 .end
 """
 
 
-def decks(kit):
-    """Every deck of the bench, longest first: the drift run and one chain for each control level."""
-    out = [(deck(kit, "ring drift at a fixed control voltage", drift_control()), "drift", "drift.txt")]
+# nominal ngspice time points of each sequence at tt, in thousands, for sharing them among processes
+WEIGHTS = {"drift": 21, "tuning_v120": 17, "tuning_v050": 11, "tuning_v085": 10}
+
+
+def sequences():
+    """Every sequence of the bench: the drift run and one chain for each control level."""
+    out = [("drift", drift_control())]
     for vctrl in WINDOW:
         bands = [b for b in BANDS if (b, vctrl) != (DRIFT_BAND, DRIFT_VCTRL)]
-        title = "ring tuning over the bands at %.2f V" % vctrl
-        last = "plates.txt" if vctrl == PLATE_VCTRL else name(bands[-1], vctrl) + ".txt"
-        out.append((deck(kit, title, sweep_control(vctrl, bands)), "tuning_v%03d" % round(vctrl * 100), last))
+        out.append(("tuning_v%03d" % round(vctrl * 100), sweep_control(vctrl, bands)))
     return out
+
+
+def shares(jobs):
+    """The sequences split among at most jobs processes, longest first onto the least loaded."""
+    count = max(1, min(jobs, len(WEIGHTS)))
+    loads, out = [0] * count, [[] for _ in range(count)]
+    for label, items in sorted(sequences(), key=lambda item: -WEIGHTS[item[0]]):
+        k = loads.index(min(loads))
+        loads[k] += WEIGHTS[label]
+        out[k].append((label, items))
+    return out
+
+
+def printed(text, vector):
+    match = re.search(r"^\s*%s\s*=\s*(\S+)\s*$" % re.escape(vector), text, re.M)
+    try:
+        return float(match.group(1))
+    except (AttributeError, ValueError):
+        raise MeasureError("no value of %s in %r" % (vector, text[-200:])) from None
+
+
+def paused(text):
+    return "condition met" in text
+
+
+def clock_edges(session):
+    wave = session.wave(["v(clk)"], session.name + "_check.txt")
+    t = wave["time"]
+    return t.size, t[-1], crossings(t, wave["v(clk)"], VDD / 2, "rise", hysteresis=0.2 * VDD)
+
+
+def resume_at(edges, end, needed, estimate):
+    """Time at which a paused run holding edges up to end should pause next to hold needed edges."""
+    period = (edges[-1] - edges[0]) / (edges.size - 1) if edges.size >= 2 else estimate
+    last = edges[-1] if edges.size else end
+    return max(end, last + (needed - edges.size + PAUSE_MARGIN) * period)
+
+
+def execute(session, run):
+    """A point's transient, paused near its last needed edge and resumed until it holds it.
+
+    The pauses count time points (stop after) rather than time, because a pause at a time sets a
+    breakpoint that moves every later step, and so the period that the next runs take their step from.
+    """
+    estimate = printed(session.command("print estimate"), "estimate")
+    step = printed(session.command("print step"), "step")
+    session.command("delete all")
+    session.command("stop after %d" % math.ceil(estimate * (run.edges - PAUSE_LEAD) / step))
+    text = session.command(run.command)
+    for _ in range(EXTENSIONS):
+        points, end, edges = clock_edges(session)
+        if edges.size >= run.edges:
+            session.command("delete all")
+            return
+        if not paused(text):
+            raise MeasureError("the run ended at %.3g s with %d clock edges, %d needed"
+                               % (end, edges.size, run.edges))
+        wait = math.ceil((resume_at(edges, end, run.edges, estimate) - end) / step)
+        session.command("delete all")
+        session.command("stop after %d" % (points + max(1, wait)))
+        text = session.command("resume")
+    raise MeasureError("%d clock edges not reached after %d resumes" % (run.edges, EXTENSIONS))
+
+
+def run_share(kit, index, share):
+    title = "ring tuning: " + ", ".join(label for label, _ in share)
+    session = Session(deck(kit, title), FOLDER, "tuning_%d" % index)
+    try:
+        for _, items in share:
+            for item in items:
+                if isinstance(item, Run):
+                    execute(session, item)
+                elif item:
+                    session.command(item)
+    finally:
+        session.close()
 
 
 def point(band, vctrl):
@@ -209,7 +302,7 @@ def main():
         handle.write(kit_cells(instantiated(circuit), subcircuits(open(NETLIST).read())))
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
-            for job in [pool.submit(run, text, FOLDER, title, wave=wave) for text, title, wave in decks(kit)]:
+            for job in [pool.submit(run_share, kit, k, share) for k, share in enumerate(shares(JOBS))]:
                 job.result()
         results = {(b, v): point(b, v) for b in BANDS for v in WINDOW}
         drift, vmid = drift_run()
