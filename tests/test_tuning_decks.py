@@ -215,3 +215,11 @@ def test_point_measures_a_known_clock(tuning, tmp_path):
     result = tuning.point(3, 0.85)
     assert result["f"] == pytest.approx(1e9, rel=1e-4)
     assert result["current"] == pytest.approx(1e-4, rel=1e-3)
+
+
+def test_printed_reads_a_value_and_refuses_a_missing_one(tuning):
+    assert tuning.printed("estimate = 5.000000e-10\n", "estimate") == pytest.approx(5e-10)
+    with pytest.raises(MeasureError):
+        tuning.printed("Error: no such vector estimate\n", "estimate")
+    with pytest.raises(MeasureError):
+        tuning.printed("estimate = nan-ish\n", "estimate")
