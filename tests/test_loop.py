@@ -128,3 +128,75 @@ def test_bad_parameters_fail(change):
         loop.phase_margin(p)
     with pytest.raises(ValueError):
         loop.pump_transfer(1e5, p)
+
+
+# loop bench: search and fit decks
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    import importlib.util
+    import os
+
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    for key, value in {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist),
+                       "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(key, value)
+    spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(root, "benches", "loop.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    monkeypatch.setattr(module.ngspice, "kit_cells", lambda needed, defined: "")
+    return module
+
+
+def test_search_and_fit_tolerances(bench):
+    search = bench.oscillator_deck(8, None, bench.SEARCH_STOP, session=True, options="reltol=1e-3")
+    fit = bench.oscillator_deck(1, 0.96, bench.FIT_STOP)
+    assert ".options method=trap klu reltol=1e-3" in search and "tran 10p 2e-08 0 20p" in search
+    assert ".options method=trap klu reltol=1e-4" in fit and "tran 10p 4e-08 0 20p" in fit
+
+
+def ring_wave(frequency, fb_edges, stop=40e-9, step=1e-12):
+    """A sine ring at the given frequency, fb rising a given delay after the ring edge before each mark."""
+    t = np.arange(0, stop + step / 2, step)
+    clk = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)
+    fb = np.zeros_like(t)
+    for mark, delay in fb_edges:
+        edge = np.floor(mark * frequency) / frequency + delay
+        fb = np.maximum(fb, np.clip((t - edge) / 20e-12 + 0.5, 0, 1) * 1.8 * (t < edge + 5e-9))
+    supply = np.full_like(t, 0.5 + frequency / 1e9)
+    return {"time": t, "v(clk)": clk, "v(fb)": fb, "v(ring_supply)": supply,
+            "i(vsense)": 1e-4 * supply ** 2, "v(vmid)": np.full_like(t, 0.85)}
+
+
+def fit_with(bench, monkeypatch, marks):
+    # 750, 865, 980 and 1100 MHz at 0.50, 0.73, 0.96 and 1.20 V, so lock at 0.60 V
+    def run_all(jobs):
+        return {name: ring_wave(500e6 + 500e6 * int(name[5:]) / 100, marks.get(name, [])) for name, _ in jobs}
+    monkeypatch.setattr(bench, "run_all", run_all)
+    return bench.fit_oscillator(1)
+
+
+# edges in the ring's start read 900 ps, settled ones 460 ps
+EARLY, SETTLED = 900e-12, 460e-12
+
+
+def test_fit_known_ring(bench, monkeypatch):
+    marks = {"fit_v050": [(3e-9, EARLY)], "fit_v073": [(10e-9, SETTLED)], "fit_v096": [(33e-9, SETTLED)],
+             "fit_v120": [(2e-9, EARLY)]}
+    fit = fit_with(bench, monkeypatch, marks)
+    assert fit["rows"][:, 3] == pytest.approx([750e6, 865e6, 980e6, 1100e6], rel=1e-5)
+    assert fit["tdiv"] == pytest.approx(SETTLED, abs=1e-12)
+    assert fit["lock"] == pytest.approx(0.60, abs=1e-4)
+
+
+def test_fit_takes_feedback_edges_before_the_window(bench, monkeypatch):
+    marks = {"fit_v050": [(3e-9, EARLY)], "fit_v073": [(10e-9, SETTLED)]}
+    assert fit_with(bench, monkeypatch, marks)["tdiv"] == pytest.approx(SETTLED, abs=1e-12)
+
+
+def test_fit_without_feedback_edge_fails(bench, monkeypatch):
+    marks = {"fit_v050": [(3e-9, EARLY)], "fit_v096": [(5e-9, EARLY)]}
+    with pytest.raises(bench.measure.MeasureError, match="no feedback edge"):
+        fit_with(bench, monkeypatch, marks)
