@@ -37,9 +37,6 @@ HOLD_MISS = 1e-3
 TRANSISTOR_CYCLES = 10
 TAIL = 5
 SEARCH_STOP = 20e-9
-RING_START = 6e-9
-FIT_START = 20e-9
-FIT_STOP = 40e-9
 VMID_RANGE = (0.6, 1.1)
 JOBS = int(os.environ.get("OPAL_JOBS", "2"))
 
@@ -170,9 +167,9 @@ def band_search():
                     session.command("alter vband%d = %g" % (k, value * VDD))
                 session.command("tran 10p %g 0 20p" % SEARCH_STOP)
             wave = session.wave(OSCILLATOR_VECTORS, "b%02d.txt" % trial)
-            _, frequency, _, _ = oscillator_figures(wave, RING_START, least=3)
+            _, frequency, _, _ = oscillator_figures(wave, 6e-9, least=3)
             trials.append((trial, frequency))
-            levels.append(float(np.mean(wave["v(vmid)"][wave["time"] >= RING_START])))
+            levels.append(float(np.mean(wave["v(vmid)"][wave["time"] >= 6e-9])))
             if not VMID_RANGE[0] < levels[-1] < VMID_RANGE[1]:
                 raise measure.MeasureError("vmid at %.3f V in the band search: the bias did not start" % levels[-1])
             if frequency > N * FREF:
@@ -183,22 +180,15 @@ def band_search():
 
 
 def fit_oscillator(band):
-    """Ring frequency and supply current at four control voltages, and the divider delay.
-
-    Frequency and supply are averaged from 20 ns to the end of each 40 ns run. That window holds a
-    feedback edge in only some of the runs, so the divider delay is taken from every feedback edge
-    after the ring has started.
-    """
     points = [0.50, 0.73, 0.96, 1.20]
-    jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, FIT_STOP)) for v in points]
+    jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 55e-9)) for v in points]
     waves = run_all(jobs)
     rows = []
     for (name, _), vctrl in zip(jobs, points):
         wave = waves[name]
-        _, frequency, supply, current = oscillator_figures(wave, FIT_START)
-        clk = measure.crossings(wave["time"], wave["v(clk)"], VDD / 2)
+        clk, frequency, supply, current = oscillator_figures(wave, 20e-9)
         fb = measure.crossings(wave["time"], wave["v(fb)"], VDD / 2)
-        fb = fb[fb > RING_START]
+        fb = fb[fb > clk[0]]
         delays = [edge - clk[clk < edge][-1] for edge in fb if np.any(clk < edge)]
         rows.append((vctrl, supply, current, frequency, np.median(delays) if delays else np.nan))
     rows = np.array(rows)

@@ -152,12 +152,12 @@ def bench(tmp_path, monkeypatch):
 
 def test_search_and_fit_tolerances(bench):
     search = bench.oscillator_deck(8, None, bench.SEARCH_STOP, session=True, options="reltol=1e-3")
-    fit = bench.oscillator_deck(1, 0.96, bench.FIT_STOP)
+    fit = bench.oscillator_deck(1, 0.96, 55e-9)
     assert ".options method=trap klu reltol=1e-3" in search and "tran 10p 2e-08 0 20p" in search
-    assert ".options method=trap klu reltol=1e-4" in fit and "tran 10p 4e-08 0 20p" in fit
+    assert ".options method=trap klu reltol=1e-4" in fit and "tran 10p 5.5e-08 0 20p" in fit
 
 
-def ring_wave(frequency, fb_edges, stop=40e-9, step=1e-12):
+def ring_wave(frequency, fb_edges, stop=55e-9, step=1e-12):
     """A sine ring at the given frequency, fb rising a given delay after the ring edge before each mark."""
     t = np.arange(0, stop + step / 2, step)
     clk = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)
@@ -178,12 +178,12 @@ def fit_with(bench, monkeypatch, marks):
     return bench.fit_oscillator(1)
 
 
-# edges in the ring's start read 900 ps, settled ones 460 ps
+# edges before the fit window read 900 ps, those inside it 460 ps
 EARLY, SETTLED = 900e-12, 460e-12
 
 
 def test_fit_known_ring(bench, monkeypatch):
-    marks = {"fit_v050": [(3e-9, EARLY)], "fit_v073": [(10e-9, SETTLED)], "fit_v096": [(33e-9, SETTLED)],
+    marks = {"fit_v050": [(12e-9, EARLY)], "fit_v073": [(25e-9, SETTLED)], "fit_v096": [(48e-9, SETTLED)],
              "fit_v120": [(2e-9, EARLY)]}
     fit = fit_with(bench, monkeypatch, marks)
     assert fit["rows"][:, 3] == pytest.approx([750e6, 865e6, 980e6, 1100e6], rel=1e-5)
@@ -191,12 +191,7 @@ def test_fit_known_ring(bench, monkeypatch):
     assert fit["lock"] == pytest.approx(0.60, abs=1e-4)
 
 
-def test_fit_takes_feedback_edges_before_the_window(bench, monkeypatch):
-    marks = {"fit_v050": [(3e-9, EARLY)], "fit_v073": [(10e-9, SETTLED)]}
-    assert fit_with(bench, monkeypatch, marks)["tdiv"] == pytest.approx(SETTLED, abs=1e-12)
-
-
-def test_fit_without_feedback_edge_fails(bench, monkeypatch):
-    marks = {"fit_v050": [(3e-9, EARLY)], "fit_v096": [(5e-9, EARLY)]}
+def test_fit_without_feedback_edge_in_the_window_fails(bench, monkeypatch):
+    marks = {"fit_v050": [(3e-9, EARLY)], "fit_v096": [(15e-9, EARLY)]}
     with pytest.raises(bench.measure.MeasureError, match="no feedback edge"):
         fit_with(bench, monkeypatch, marks)
