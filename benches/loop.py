@@ -625,6 +625,7 @@ def main():
         print("stage_%s_cpu_s = %.0f" % (stage, cpu))
     print("stage_total_wall_s = %.0f" % WALL["total"])
     print("stage_total_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
+    print("ngspice_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
 
 
 if __name__ == "__main__":
