@@ -153,8 +153,8 @@ def band_search():
     The control voltage is held at vmid, which the bias cell sets at the corner. One ngspice process
     runs every trial, the band inputs altered between them, so the netlist is read once. The ring
     settles within a few cycles, so 14 ns after a 6 ns start hold at least two periods of the
-    slowest band. The trials only decide the band, so their time step is set by the 20 ps limit alone
-    (reltol 1e-3), which moves a trial's frequency by less than 0.02 %.
+    slowest band. The trials only decide the band, so their time step is left to the 20 ps limit
+    (reltol 1e-3).
     """
     band, trials, levels = 0, [], []
     session = ngspice.Session(oscillator_deck(8, None, SEARCH_STOP, session=True, options="reltol=1e-3"),
