@@ -96,7 +96,7 @@ def supplies(band, p):
 
 
 # ring, divider and output path at a fixed control voltage, or at vmid as in the preset
-def oscillator_deck(band, vctrl, stop, session=False):
+def oscillator_deck(band, vctrl, stop, session=False, options="reltol=1e-4"):
     control = "vcontrol vctrl vmid 0" if vctrl is None else "vcontrol vctrl 0 %g" % vctrl
     body = supplies(band, P) + [
         control,
@@ -122,7 +122,7 @@ def oscillator_deck(band, vctrl, stop, session=False):
     analysis = "tran 10p %g 0 20p" % stop
     level = "vmid" if vctrl is None else "%.3f V" % vctrl
     return deck("oscillator at band %d, vctrl %s" % (band, level),
-                ["ring", "divider"], "\n".join(body), analysis, OSCILLATOR_VECTORS, session=session)
+                ["ring", "divider"], "\n".join(body), analysis, OSCILLATOR_VECTORS, options, session)
 
 
 OSCILLATOR_VECTORS = ["v(clk)", "v(fb)", "v(ring_supply)", "i(vsense)", "v(vmid)"]
@@ -153,10 +153,12 @@ def band_search():
     The control voltage is held at vmid, which the bias cell sets at the corner. One ngspice process
     runs every trial, the band inputs altered between them, so the netlist is read once. The ring
     settles within a few cycles, so 14 ns after a 6 ns start hold at least two periods of the
-    slowest band.
+    slowest band. The trials only decide the band, so their time step is left to the 20 ps limit
+    (reltol 1e-3).
     """
     band, trials, levels = 0, [], []
-    session = ngspice.Session(oscillator_deck(8, None, SEARCH_STOP, session=True), folder_of("search"), "search")
+    session = ngspice.Session(oscillator_deck(8, None, SEARCH_STOP, session=True, options="reltol=1e-3"),
+                              folder_of("search"), "search")
     try:
         for bit in (3, 2, 1, 0):
             trial = band | (1 << bit)
@@ -622,6 +624,7 @@ def main():
         print("stage_%s_cpu_s = %.0f" % (stage, cpu))
     print("stage_total_wall_s = %.0f" % WALL["total"])
     print("stage_total_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
+    print("ngspice_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
 
 
 if __name__ == "__main__":
