@@ -348,40 +348,32 @@ The tuning bench runs every band at the window's ends and middle, and band 0 (ev
 It also prints the lowest and highest voltage of the first stage's off plates. Both benches take
 vmid from bias_beta at the corner, as the loop does, and the tuning bench prints it (`vmid_v`).
 
-Each point of the sweep starts from the operating point and counts cycles 5 to 13 at 50 steps a
-cycle or more. The bench is split into four ngspice decks, run `OPAL_JOBS` at a time (default 2):
-one chain over the bands at each control voltage, whose step and length come from the period of
-the band before, and the drift deck, which runs its own point of the sweep (band 0 at 0.85 V)
-first and takes the drift run's step from it. The chain at 1.20 V ends with the 100 ns plate run.
-With vmid still from the 0.85 V source, its figures at tt stay within 0.11 % of the
-single-process bench's (the largest differences are the first points of the drift deck and of the
-0.85 V chain, which run at 85 and 97 steps a cycle), the plate figures are unchanged, and
-ring_drift read 0.0014 % instead of 0.0003 %, because the drift run takes 50 steps a cycle
-instead of 65. The sweep's frequencies are the mean of a transient, as the design failures
-describe.
+Each point of the sweep starts from the operating point and counts cycles 3 to 11 at 50 steps a
+cycle or more. Its transient pauses on a count of time points close to the last edge it needs and
+is resumed until it holds that edge, so no point runs past its measurement. A pause on a simulated
+time would set a breakpoint and move every later step, and with it the periods from which the next
+points take their steps. The bench runs four sequences: one chain over the bands at each control
+voltage, whose step and length come from the period of the band before, and the drift run, which
+runs its own point of the sweep (band 0 at 0.85 V) first and takes its step from it. The chain at
+1.20 V ends with the 100 ns plate run. The sequences share `OPAL_JOBS` ngspice sessions (default
+2), so each session expands the netlist once. ngspice prints "Too many iterations without
+convergence" where a paused run stops, and the run resumed from there matches an uninterrupted one.
+
+Against the bench of commit aa37af9 (points of 15 estimated cycles with 5 for settling), every
+frequency of commit a88b8f4 at tt lies within 0.065 % and at ff within 0.071 %, and the drift,
+vmid and plate figures are unchanged (schematic):
 
 | Run (schematic) | Time points | ngspice CPU (s) | Wall (min:s) |
 |---|---|---|---|
-| tt, one sweep process beside the drift process, commit 7138457 | 82,110 | 1516 | 18:39 |
-| tt, as commit 531c199 but vmid from the 0.85 V source and 50 steps a cycle | 71,049 | 1467 | 13:57 |
-| tt, four decks, vmid from bias_beta, commit 531c199 | 72,956 | 1379 | 12:31 |
-| ss, four decks, vmid from bias_beta, commit 531c199 | 68,537 | 1300 | 12:10 |
-| ff, four decks, vmid from bias_beta, commit 531c199 | 80,241 | 1935 | 17:57 |
+| tt, commit aa37af9, two processes | 72,645 | 883 | 8:13 |
+| tt, commit a88b8f4, two processes | 59,272 | 693 | 5:53 |
+| tt, commit a88b8f4, one process | 59,272 | 700 | 11:41 |
+| ff, commit aa37af9, two processes | 78,991 | 1368 | 11:51 |
+| ff, commit a88b8f4, two processes | 64,249 | 1232 | 10:27 |
 
-The four-deck runs took two decks at a time. The machine carried 8 to 9 other processes on its 8
-cores during these runs, so the CPU time of a time point varied from 18.5 to 24 ms, and the count
-of time points is the steadier measure. The drift run alone is about 20,000 time points.
-
-With vmid from bias_beta the ring drift row is missed at every corner, because vmid rings for
-about 140 ns after the ring starts (design failures):
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| vmid_v | 0.8450 | 0.8026 | 0.8873 |
-| range_low (MHz) | 224.77 | 179.82 | 297.28 |
-| range_high (MHz) | 1209.99 | 1004.99 | 1495.74 |
-| band_overlap (%) | 37.64 | 32.47 | 43.34 |
-| ring_drift (%) | 0.0243 | 0.0469 | 0.0113 |
+A point read from its operating point at 52 steps a cycle lies about 0.08 % below the same band run
+for 150 cycles at 104 steps a cycle (band 8 at 1.20 V, tt), and band 0 about 0.1 % above its
+settled value, so the sweep's figures carry that much error against a settled ring.
 
 The bank bench (`benches/bank.py`) runs the 16 band codes at 0.85 V in one deck per mismatch
 sample. signoff loads the kit's mismatch models with a fixed seed, so every kit device in the ring,
@@ -390,14 +382,20 @@ every MIM unit of a copy of the ring stage by a linear 2 % gradient along the un
 15 that the switching order numbers. A band is missing when it is not below its neighbour by at
 least half the nominal step, taken from a straight line through the 16 periods.
 
-A code's run stops one cycle after its last counted edge (7 estimated cycles and 5 % slack
-instead of 8 and 15 %), which leaves every figure of the first three samples at tt unchanged and
-took 265 s of CPU for the three against 299 s. About 25 s of each sample is the expansion of the
-mismatch netlist, and each code's run takes about five Newton iterations a time point. With vmid
-from bias_beta, which draws its own mismatch, the three samples took 314 s, band 0 read 1.9 % to
-3.7 % lower and band 15 from 0.7 % lower to 1.0 % higher, and no band was missing (least step ratio 0.960 to
-0.961 against 0.949 to 0.976).
+A code's run stops half a period after its last counted edge, and its operating point skips
+ngspice's direct Newton attempt (`noopiter`), which failed at 13 or 14 of the 16 codes of every
+sample and fell back to stepping. On the first three samples at tt every band frequency and step
+of commit 526ca13 equals that of commit aa37af9 to the printed digit, and the ring's time points
+fell by 7.4 %. A sample takes about 75 s of ngspice CPU, of which about 21 s is the expansion of
+the mismatch netlist, 9 s the 16 operating points and 44 s the transients.
 
+A measure without oscillation was tried and dropped: each stage's output capacitance by `.ac` at
+300, 600 and 900 MHz with the ring's nodes held, one operating point a code. It cost 16 to 25 s a
+sample, but its step ratios differed from the oscillating bench's by up to 0.041 on the same
+samples, falling less at the high codes, and no calibration of period against capacitance on two
+to four oscillating bands came within 0.1 % of the band frequencies (scratch decks, commit
+aa37af9, schematic). Part of the difference is the oscillating bench's own: it counts four cycles
+just after the operating point, while band 0's period still moves by 0.5 % inside the window.
 
 The pfdcp bench measures the static phase error at P = 8 and 16 and five control voltages from
 0.50 to 1.20 V. Each point is a transient of its own, started with both filter plates held at the
