@@ -179,8 +179,9 @@ side by side:
    within 0.2 %. The edges alone scatter by tens of ps, because the time step does not follow the
    model's feedback source. The same
    thread then measures the loop model's parameters at the corner (`opal/parameters.py`, the model
-   bench's decks, with the ring run in the band in use and the two end bands only, which complete
-   the model's band table, and the divider at N = 32 only), runs the
+   bench's decks, with the ring run in the band in use alone and the divider at N = 32 only; the
+   model's other bands are that band's curve scaled by 1.08 in period a code, which only completes
+   its band table and takes no part in the step), runs the
    model's phase step from the settling run's own start and prints `model_error_pct`. If the
    model cannot run, only that figure is missing. Both responses are divided by their own step
    of 1.5 ns less the final error, while the preset's frequency error carries the phase error to
@@ -262,7 +263,7 @@ bench's simulation (`opal/startup.py`):
 
 | Block | Deck | Parameters |
 |---|---|---|
-| ring with its V/I | one run at each of four control voltages, vmid from bias_beta; 25 ns in band 0, then bands 3, 6, 12 and 15 switched on in turn, each read once two successive pairs of periods agree within 0.05 % | frequency against control voltage in every band, the bands between filled in from their periods |
+| ring with its V/I | one run at each of four control voltages, `OPAL_JOBS` processes taking the voltages in turn, vmid from bias_beta; 25 ns in band 0, then bands 3, 6, 12 and 15 switched on in turn, each read at the first period at which two successive pairs of periods agree within 0.05 % | frequency against control voltage in every band, the bands between filled in from their periods |
 | pump | DC sweeps at P = 8 and 16 | unit current, base current and mismatch against control voltage |
 | filter and V/I | AC at the control node with the pump, amplifier, V/I and filter on it | Rz, C1, C2 at 0.5 MHz, V/I pole at 0.50, 0.85 and 1.20 V |
 | PFD | pulse pairs with the feedback on time, 300 ps late and 300 ps early, into the pump and filter, from 40 ns on, once the deck's ring has started and settled | delays, reset width, and the static phase offset from each pair's charge, carried as a skew of the two paths |
