@@ -367,8 +367,12 @@ Tuning sweep read the ring before it had settled
    against 0.37 V. Both settle with a time constant of about 4 ns, so of cycles 5 to 13, which the
    sweep counts, the first runs 1.4 % slower than their mean and the last 0.9 % faster. A step of
    the control voltage settles as slowly, a band change at a fixed control voltage within two
-   cycles. *Fix:* not made yet. Every sweep figure is a mean over that transient, low by up to
-   1.4 % in band 0 and by less in the higher bands.
+   cycles. *Fix:* none was needed on the resized ring, whose plates are held at vmid by
+   transmission gates. There band 0 from its operating point reads about 0.1 % above its settled
+   value (1171.79 against 1170.67 MHz at 1.20 V, 945.20 against 944.13 MHz at 0.85 V), and band 8
+   at 1.20 V at 52 steps a cycle reads 0.08 % below a 150-cycle run at 104 steps a cycle (542.53
+   against 542.96 MHz), so the sweep counts cycles 3 to 11 (tuning bench and scratch runs at tt,
+   commit a88b8f4, schematic).
 
 Bias block's vmid rings when the ring starts
    *Symptom:* with vmid taken from bias_beta instead of a 0.85 V source, ring_drift read 0.0243 %
