@@ -13,7 +13,8 @@ from opal import margin, measure, model, ngspice, parameters as blocks, startup 
 FREF = 25e6
 RATIOS = range(16, 33, 2)
 COLD_RATIOS = (16, 32)
-JOBS = int(os.environ.get("OPAL_JOBS", "2"))
+# the bench's own pool, so that CI's one process a bench can be raised for this bench alone
+JOBS = int(os.environ.get("OPAL_MODEL_JOBS") or os.environ.get("OPAL_JOBS") or "2")
 
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("model")
 
@@ -34,13 +35,13 @@ def bias_time():
 
 
 def main():
-    measured = blocks.Corner(HEADER, NETLIST, FOLDER, VDD, JOBS).measure()
+    measured = blocks.Corner(HEADER, NETLIST, FOLDER, VDD, JOBS).measure(extra={"bias": bias_time})
     curves, pumps, poles = measured["curves"], measured["pumps"], measured["poles"]
     filter_values, pfd, vmid = measured["filter"], measured["pfd"], measured["vmid"]
     divider_delays = measured["divider_delays"]
 
     # the ring starts once vmid and the v2i unit current have settled, as the start-up run measures it
-    parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""), bias_time())
+    parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""), measured["extra"]["bias"])
     pfd_delay = parameters["pfd_delay"]
     divider_delay = parameters["divider_delay"]
 

@@ -376,23 +376,29 @@ class Corner:
             raise measure.MeasureError("divider n = %d miscounts at %.0f MHz" % (n, frequency / 1e6))
         return float(np.mean(measure.delays_after(clk, fb)))
 
-    def measure(self, bands=RING_BANDS, ratios=(16, 32)):
+    def measure(self, bands=RING_BANDS, ratios=(16, 32), extra=None):
         """Every block deck, and the figures read from them: ring curves, pump sweeps, V/I pole, filter, delays.
 
         The ring runs the given bands, and the others are filled in from them, or copied from a band
-        measured alone.
+        measured alone. The callables of extra run in the same pool, and their results come back under
+        "extra".
         """
+        extra = extra or {}
         bands = tuple(sorted(set(bands)))
         dividers = [(n, f) for n, f in DIVIDER_RUNS if n in ratios]
-        jobs = [("small_signal", self.small_signal_deck(), "pole_v%03d.txt" % round(POLE_CONTROLS[-1] * 100)),
-                ("pfd", self.pfd_deck(), "pfd.txt")]
+        jobs = [("pfd", self.pfd_deck(), "pfd.txt"),
+                ("small_signal", self.small_signal_deck(), "pole_v%03d.txt" % round(POLE_CONTROLS[-1] * 100))]
         jobs += [("divider_n%d" % n, self.divider_deck(n, f), "divider.txt") for n, f in dividers]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            size = -(-len(CONTROLS) // max(1, self.jobs))
-            sweeps = [pool.submit(self.ring_sweep, CONTROLS[k:k + size], bands) for k in range(0, len(CONTROLS), size)]
+
+        # every control voltage has its own process whatever the pool size, so the figures do not
+        # depend on it; the longest decks are queued first
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, self.jobs)) as pool:
+            sweeps = [pool.submit(self.ring_sweep, (vctrl,), bands) for vctrl in CONTROLS]
             others = [pool.submit(self.run, job) for job in jobs]
+            extras = {name: pool.submit(task) for name, task in extra.items()}
             sweeps = [result for future in sweeps for result in future.result()]
             folders = dict(future.result() for future in others)
+            extras = {name: future.result() for name, future in extras.items()}
 
         # ring
         measured = {(b, v): point for v, _, found in sweeps for b, point in found.items()}
@@ -426,7 +432,8 @@ class Corner:
         divider_delays = {n: self.divider_figures(folders["divider_n%d" % n], n, f) for n, f in dividers}
 
         return {"points": points, "curves": curves, "pumps": pumps, "vmid": vmid, "ring_vmid": ring_vmid,
-                "poles": poles, "filter": filter_values, "pfd": pfd, "divider_delays": divider_delays}
+                "poles": poles, "filter": filter_values, "pfd": pfd, "divider_delays": divider_delays,
+                "extra": extras}
 
 
 def edge_params(p_code, band, vpoint, hold=True):
