@@ -376,16 +376,8 @@ class Corner:
             raise measure.MeasureError("divider n = %d miscounts at %.0f MHz" % (n, frequency / 1e6))
         return float(np.mean(measure.delays_after(clk, fb)))
 
-    def measure(self, bands=RING_BANDS, ratios=(16, 32), extra=None):
-        """Every block deck, and the figures read from them: ring curves, pump sweeps, V/I pole, filter, delays.
-
-        The ring runs the given bands, and the others are filled in from them, or copied from a band
-        measured alone. The callables of extra run in the same pool, and their results come back under
-        "extra".
-        """
-        extra = extra or {}
-        bands = tuple(sorted(set(bands)))
-        dividers = [(n, f) for n, f in DIVIDER_RUNS if n in ratios]
+    def run_decks(self, bands, dividers, extra):
+        """Ring sweeps, block decks and the callables of extra in one pool: (sweeps, folders, extra's results)."""
         jobs = [("pfd", self.pfd_deck(), "pfd.txt"),
                 ("small_signal", self.small_signal_deck(), "pole_v%03d.txt" % round(POLE_CONTROLS[-1] * 100))]
         jobs += [("divider_n%d" % n, self.divider_deck(n, f), "divider.txt") for n, f in dividers]
@@ -399,6 +391,18 @@ class Corner:
             sweeps = [result for future in sweeps for result in future.result()]
             folders = dict(future.result() for future in others)
             extras = {name: future.result() for name, future in extras.items()}
+        return sweeps, folders, extras
+
+    def measure(self, bands=RING_BANDS, ratios=(16, 32), extra=None):
+        """Every block deck, and the figures read from them: ring curves, pump sweeps, V/I pole, filter, delays.
+
+        The ring runs the given bands, and the others are filled in from them, or copied from a band
+        measured alone. The callables of extra run in the same pool, and their results come back under
+        "extra".
+        """
+        bands = tuple(sorted(set(bands)))
+        dividers = [(n, f) for n, f in DIVIDER_RUNS if n in ratios]
+        sweeps, folders, extras = self.run_decks(bands, dividers, extra or {})
 
         # ring
         measured = {(b, v): point for v, _, found in sweeps for b, point in found.items()}

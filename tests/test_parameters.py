@@ -1,3 +1,6 @@
+import threading
+import time
+
 import numpy as np
 import pytest
 
@@ -225,3 +228,63 @@ def test_band_copies_refuse_another_band(bands):
     points = {(b, 0.85): {"frequency": 6e8} for b in bands}
     with pytest.raises(MeasureError):
         parameters.band_copies(points, 5)
+
+
+class PoolCorner(parameters.Corner):
+    def __init__(self, jobs, fail=None):
+        super().__init__("header", "netlist", "folder", VDD, jobs)
+        self.calls, self.running, self.most, self.fail = [], 0, 0, fail
+        self.lock = threading.Lock()
+
+    def enter(self, name):
+        with self.lock:
+            self.calls.append(name)
+            self.running += 1
+            self.most = max(self.most, self.running)
+        time.sleep(0.02)
+        with self.lock:
+            self.running -= 1
+        if name == self.fail:
+            raise MeasureError("deck %s failed" % name)
+
+    def pfd_deck(self):
+        return "pfd"
+
+    def small_signal_deck(self):
+        return "small"
+
+    def divider_deck(self, n, frequency):
+        return "divider %d" % n
+
+    def ring_sweep(self, vctrls, bands):
+        self.enter("ring %s" % " ".join("%.4f" % v for v in vctrls))
+        return [(vctrl, 0.85, {band: vctrl for band in bands}) for vctrl in vctrls]
+
+    def run(self, job):
+        self.enter(job[0])
+        return job[0], "folder/" + job[0]
+
+
+def pool_run(jobs, fail=None):
+    corner = PoolCorner(jobs, fail)
+    extra = {"bias": lambda: corner.enter("bias") or 0.35e-6}
+    sweeps, folders, extras = corner.run_decks((0, 15), [(16, 400e6), (32, 800e6)], extra)
+    return corner, sweeps, folders, extras
+
+
+def test_decks_do_not_depend_on_the_pool_size():
+    one, sweeps_one, folders_one, extras_one = pool_run(1)
+    four, sweeps_four, folders_four, extras_four = pool_run(4)
+    assert one.most == 1 and 1 < four.most <= 4
+    assert sorted(one.calls) == sorted(four.calls)
+    assert len(one.calls) == len(parameters.CONTROLS) + 5
+    assert [v for v, _, _ in sweeps_one] == [v for v, _, _ in sweeps_four] == list(parameters.CONTROLS)
+    assert folders_one == folders_four
+    assert set(folders_one) == {"pfd", "small_signal", "divider_n16", "divider_n32"}
+    assert extras_one == extras_four == {"bias": 0.35e-6}
+
+
+@pytest.mark.parametrize("fail", ["bias", "pfd", "ring 0.5000"])
+def test_a_failed_deck_in_the_pool_fails(fail):
+    with pytest.raises(MeasureError):
+        pool_run(4, fail)
