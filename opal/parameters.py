@@ -379,15 +379,17 @@ class Corner:
 
     def run_decks(self, bands, dividers, extra):
         """Ring sweeps, block decks and the callables of extra in one pool: (sweeps, folders, extra's results)."""
-        jobs = [("pfd", self.pfd_deck(), "pfd.txt"),
-                ("small_signal", self.small_signal_deck(), "pole_v%03d.txt" % round(POLE_CONTROLS[-1] * 100))]
+        pfd = ("pfd", self.pfd_deck(), "pfd.txt")
+        jobs = [("small_signal", self.small_signal_deck(), "pole_v%03d.txt" % round(POLE_CONTROLS[-1] * 100))]
         jobs += [("divider_n%d" % n, self.divider_deck(n, f), "divider.txt") for n, f in dividers]
 
         # every control voltage has its own process whatever the pool size, so the figures do not
-        # depend on it; the longest decks are queued first
+        # depend on it. The pfd deck runs about as long as a control voltage and is queued first, so
+        # that the short decks run beside the last ring sweep.
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, self.jobs)) as pool:
+            others = [pool.submit(self.run, pfd)]
             sweeps = [pool.submit(self.ring_sweep, (vctrl,), bands) for vctrl in CONTROLS]
-            others = [pool.submit(self.run, job) for job in jobs]
+            others += [pool.submit(self.run, job) for job in jobs]
             extras = {name: pool.submit(task) for name, task in extra.items()}
             sweeps = [result for future in sweeps for result in future.result()]
             folders = dict(future.result() for future in others)
