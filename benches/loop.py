@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from opal import measure, model, ngspice, parameters as blocks  # noqa: E402
+from opal import margin, measure, model, ngspice, parameters as blocks  # noqa: E402
 
 FREF = 25e6
 TREF = 1 / FREF
@@ -77,12 +77,12 @@ def folder_of(name):
     return folder
 
 
-def run_all(jobs):
+def run_all(jobs, workers=JOBS):
     """Run (name, deck) pairs, each in its own folder, and return their waveforms by name."""
     def one(job):
         name, text = job
         return name, ngspice.run(text, folder_of(name), name)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(pool.map(one, jobs))
 
 
@@ -182,7 +182,9 @@ def band_search():
 def fit_oscillator(band):
     points = [0.50, 0.73, 0.96, 1.20]
     jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 55e-9)) for v in points]
-    waves = run_all(jobs)
+    # the fit lies on the longest chain of a whole run (search, fit, transistor cycles), so its decks
+    # run side by side whatever OPAL_JOBS allows
+    waves = run_all(jobs, workers=len(jobs))
     rows = []
     for (name, _), vctrl in zip(jobs, points):
         wave = waves[name]
@@ -509,17 +511,29 @@ def transistor_cycles(band, vguess, gain):
     return result
 
 
-def model_comparison(band, settle):
+def fitted_blocks(band, fit, front):
+    """The model's block figures: the ring curve and divider delay of the fit, the rest from front.
+
+    The settling run's ring is built from the same fit. The model reads its ring at fixed control
+    voltages, so the fit's band is taken there on the cubic through its four points, and the other
+    bands are copies of it.
+    """
+    ring = margin.Curve(fit["rows"][:, 0], fit["rows"][:, 3])
+    points = blocks.band_copies({(band, v): {"frequency": float(ring(v))} for v in blocks.CONTROLS}, band)
+    curves = {b: margin.Curve(list(blocks.CONTROLS), [points[b, v]["frequency"] for v in blocks.CONTROLS])
+              for b in blocks.BANDS}
+    return dict(front, points=points, curves=curves, divider_delays={N: fit["tdiv"]})
+
+
+def model_comparison(band, fit, settle):
     """The loop model's phase step from the settling run's start, on parameters measured at this corner.
 
     A failure here is returned as its reason rather than raised, so that only the agreement row fails.
     """
     started = time.monotonic()
     try:
-        # the phase step stays in the band in use, so the ring runs that band alone and the model's
-        # other bands are copies of it that only complete its table
-        measured = blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1).measure(bands=(band,), ratios=(N,))
-        parameters = blocks.model_parameters(measured, os.environ.get("SIGNOFF_CORNER", ""))
+        front = blocks.front_end(blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1))
+        parameters = blocks.model_parameters(fitted_blocks(band, fit, front), os.environ.get("SIGNOFF_CORNER", ""))
         error_pct, step = model.agreement(settle, parameters, band, N, folder=folder_of("model_step"))
     except (model.ModelError, measure.MeasureError, ngspice.SimulationError, OSError,
             subprocess.SubprocessError) as error:
@@ -531,7 +545,7 @@ def model_comparison(band, settle):
 
 def settle_and_compare(band, fit):
     settle = timed("settle", settling_run, band, fit)
-    return settle, model_comparison(band, settle)
+    return settle, model_comparison(band, fit, settle)
 
 
 def timed(name, function, *args):
@@ -543,7 +557,7 @@ def timed(name, function, *args):
 
 WALL = {}
 STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "core": ("core",),
-          "model": ("ring_v", "small_signal", "pfd", "divider_n")}
+          "model": ("small_signal", "pfd")}
 
 
 def main():

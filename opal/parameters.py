@@ -480,3 +480,33 @@ def model_parameters(blocks, corner="", bias_start=BIAS_STEP):
             "ring_vmid": blocks.get("ring_vmid"),
         },
     }
+
+
+def front_end(corner):
+    """Pump sweeps, V/I pole, filter and pfd figures of Corner.measure alone, for a run whose ring
+    curve and divider delay come from its own decks."""
+    jobs = [("small_signal", corner.small_signal_deck(), "pole_v%03d.txt" % round(POLE_CONTROLS[-1] * 100)),
+            ("pfd", corner.pfd_deck(), "pfd.txt")]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=corner.jobs) as pool:
+        folders = dict(pool.map(corner.run, jobs))
+
+    # pump
+    pumps = {}
+    for p_code in P_CODES:
+        waves = read_wrdata(os.path.join(folders["small_signal"], "pump_p%02d.txt" % p_code))
+        pumps[p_code] = {"vctrl": waves["v-sweep"],
+                         **{key: np.abs(waves[vector]) for key, vector in PUMP_CURRENTS.items()}}
+    vmid = float(np.interp(0.85, waves["v-sweep"], waves["v(vmid)"]))
+
+    # V/I pole and filter
+    poles = []
+    for vctrl in POLE_CONTROLS:
+        waves = read_wrdata(os.path.join(folders["small_signal"], "pole_v%03d.txt" % round(vctrl * 100)))
+        poles.append(margin.single_pole(waves["frequency"], complex_wave(waves, "re", "im"), POLE_AT))
+    waves = read_wrdata(os.path.join(folders["small_signal"], "pole_v%03d.txt" % round(FILTER_CONTROL * 100)))
+    k = int(np.argmin(np.abs(np.log(waves["frequency"] / FILTER_AT))))
+    filter_values = margin.filter_values(waves["frequency"][k], complex_wave(waves, "y_re", "y_im")[k],
+                                         complex_wave(waves, "plate_re", "plate_im")[k])
+
+    return {"pumps": pumps, "vmid": vmid, "poles": poles, "filter": filter_values,
+            "pfd": corner.pfd_figures(folders["pfd"], filter_values)}
