@@ -196,3 +196,64 @@ def test_fit_without_feedback_edge_in_the_window_fails(bench, monkeypatch):
     marks = {"fit_v050": [(3e-9, EARLY)], "fit_v096": [(15e-9, EARLY)]}
     with pytest.raises(bench.measure.MeasureError, match="no feedback edge"):
         fit_with(bench, monkeypatch, marks)
+
+
+# loop bench: the model's block figures from the fit
+
+def fitted(bench, frequencies=(750e6, 865e6, 980e6, 1100e6), tdiv=460e-12):
+    rows = np.array([[v, 0, 0, f, tdiv] for v, f in zip((0.50, 0.73, 0.96, 1.20), frequencies)])
+    return {"rows": rows, "tdiv": tdiv}
+
+
+def front(vctrl=np.linspace(0.45, 1.25, 9)):
+    pumps = {p: {"vctrl": vctrl, "up": p * 2e-6 + 1e-7 + 0 * vctrl, "down": p * 2e-6 + 1e-7 + 0 * vctrl,
+                 "unit": 2e-6 + 0 * vctrl} for p in (8, 16)}
+    return {"pumps": pumps, "vmid": 0.85, "poles": [30e6, 25e6, 20e6],
+            "filter": {"rz": 10e3, "c1": 160e-12, "c2": 10e-12},
+            "pfd": {"up_delay": 200e-12, "down_delay": 210e-12, "reset": 150e-12, "static": 5e-12}}
+
+
+def test_fitted_ring_passes_through_the_fit(bench):
+    fit = fitted(bench)
+    figures = bench.fitted_blocks(3, fit, front())
+    curve = figures["curves"][3]
+    for vctrl, frequency in zip((0.50, 0.73, 0.96, 1.20), (750e6, 865e6, 980e6, 1100e6)):
+        assert curve(vctrl) == pytest.approx(frequency, rel=1e-9)
+    assert figures["divider_delays"] == {32: 460e-12}
+    # the other bands fall with the code, 8 % a step, on both sides of the band in use
+    ratio = bench.blocks.RING_BAND_RATIO
+    assert figures["curves"][4](0.96) == pytest.approx(980e6 / ratio, rel=1e-9)
+    assert figures["curves"][2](0.96) == pytest.approx(980e6 * ratio, rel=1e-9)
+
+
+def test_fitted_ring_falling_or_garbled_fails(bench):
+    with pytest.raises(bench.measure.MeasureError):
+        bench.fitted_blocks(3, fitted(bench, (1100e6, 980e6, 865e6, 750e6)), front())
+    with pytest.raises(bench.measure.MeasureError):
+        bench.fitted_blocks(3, fitted(bench, (750e6, np.nan, 980e6, 1100e6)), front())
+
+
+def test_model_comparison_uses_the_fit(bench, monkeypatch):
+    seen = {}
+
+    def agreement(settle, parameters, band, n, folder=None):
+        seen.update(parameters=parameters, band=band, n=n)
+        return 4.2, {"sequential": np.zeros(20)}
+    monkeypatch.setattr(bench.blocks, "front_end", lambda corner: front())
+    monkeypatch.setattr(bench.model, "agreement", agreement)
+    result = bench.model_comparison(3, fitted(bench, tdiv=470e-12), {})
+    assert result["error_pct"] == 4.2
+    parameters = seen["parameters"]
+    assert parameters["divider_delay"] == pytest.approx(470e-12)
+    ring = {row["band"]: np.polynomial.polynomial.Polynomial(row["coefficients"]) for row in parameters["ring"]}
+    assert ring[3](0.73) == pytest.approx(865e6, rel=1e-9)
+    assert ring[3](1.20) > ring[4](1.20)
+
+
+def test_model_comparison_without_front_end_figures_fails(bench, monkeypatch, tmp_path):
+    class Empty(bench.blocks.Corner):
+        def run(self, job):
+            return job[0], str(tmp_path)
+    monkeypatch.setattr(bench.blocks, "Corner", Empty)
+    result = bench.model_comparison(3, fitted(bench), {})
+    assert "pump_p08.txt" in result["failure"] and "error_pct" not in result
