@@ -413,8 +413,14 @@ class Corner:
         curves = {b: margin.Curve(list(CONTROLS), [points[b, v]["frequency"] for v in CONTROLS]) for b in BANDS}
         ring_vmid = float(np.mean([vmid for _, vmid, _ in sweeps]))
 
+        front = self.front_figures(folders["small_signal"], folders["pfd"])
+        divider_delays = {n: self.divider_figures(folders["divider_n%d" % n], n, f) for n, f in dividers}
+        return {"points": points, "curves": curves, "ring_vmid": ring_vmid, "divider_delays": divider_delays,
+                "extra": extras, **front}
+
+    def front_figures(self, small, pfd_folder):
+        """Pump sweeps, V/I pole, filter and PFD figures from the small-signal and PFD decks' folders."""
         # pump
-        small = folders["small_signal"]
         pumps = {}
         for p_code in P_CODES:
             waves = read_wrdata(os.path.join(small, "pump_p%02d.txt" % p_code))
@@ -434,13 +440,8 @@ class Corner:
         filter_values = margin.filter_values(waves["frequency"][k], complex_wave(waves, "y_re", "y_im")[k],
                                              complex_wave(waves, "plate_re", "plate_im")[k])
 
-        # delays
-        pfd = self.pfd_figures(folders["pfd"], filter_values)
-        divider_delays = {n: self.divider_figures(folders["divider_n%d" % n], n, f) for n, f in dividers}
-
-        return {"points": points, "curves": curves, "pumps": pumps, "vmid": vmid, "ring_vmid": ring_vmid,
-                "poles": poles, "filter": filter_values, "pfd": pfd, "divider_delays": divider_delays,
-                "extra": extras}
+        return {"pumps": pumps, "vmid": vmid, "poles": poles, "filter": filter_values,
+                "pfd": self.pfd_figures(pfd_folder, filter_values)}
 
 
 def edge_params(p_code, band, vpoint, hold=True):
@@ -503,24 +504,4 @@ def front_end(corner):
             ("pfd", corner.pfd_deck(), "pfd.txt")]
     with concurrent.futures.ThreadPoolExecutor(max_workers=corner.jobs) as pool:
         folders = dict(pool.map(corner.run, jobs))
-
-    # pump
-    pumps = {}
-    for p_code in P_CODES:
-        waves = read_wrdata(os.path.join(folders["small_signal"], "pump_p%02d.txt" % p_code))
-        pumps[p_code] = {"vctrl": waves["v-sweep"],
-                         **{key: np.abs(waves[vector]) for key, vector in PUMP_CURRENTS.items()}}
-    vmid = float(np.interp(0.85, waves["v-sweep"], waves["v(vmid)"]))
-
-    # V/I pole and filter
-    poles = []
-    for vctrl in POLE_CONTROLS:
-        waves = read_wrdata(os.path.join(folders["small_signal"], "pole_v%03d.txt" % round(vctrl * 100)))
-        poles.append(margin.single_pole(waves["frequency"], complex_wave(waves, "re", "im"), POLE_AT))
-    waves = read_wrdata(os.path.join(folders["small_signal"], "pole_v%03d.txt" % round(FILTER_CONTROL * 100)))
-    k = int(np.argmin(np.abs(np.log(waves["frequency"] / FILTER_AT))))
-    filter_values = margin.filter_values(waves["frequency"][k], complex_wave(waves, "y_re", "y_im")[k],
-                                         complex_wave(waves, "plate_re", "plate_im")[k])
-
-    return {"pumps": pumps, "vmid": vmid, "poles": poles, "filter": filter_values,
-            "pfd": corner.pfd_figures(folders["pfd"], filter_values)}
+    return corner.front_figures(folders["small_signal"], folders["pfd"])
