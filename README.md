@@ -166,22 +166,25 @@ side by side:
 1. Band search. The ring, divider, output path and bias cell run on transistors with the control
    voltage tied to vmid, as the preset holds it, and a successive-approximation search over the
    band code picks the band as the logic will. One ngspice process runs the four 20 ns trials,
-   with the band inputs altered between them. Every oscillator deck takes vmid from bias_beta,
-   because the ring's frequency follows vmid through the off plates' holds.
-2. Fit. The ring and divider run on transistors at four control voltages in that band. The supply
-   current and frequency are fitted as polynomials in the ring supply voltage, and the divider
-   delay is taken from the same runs.
+   with the band inputs altered between them, at reltol 1e-3 and a 20 ps step. Every oscillator
+   deck takes vmid from bias_beta, because the ring's frequency follows vmid through the off
+   plates' holds.
+2. Fit. The ring and divider run on transistors at four control voltages in that band, four
+   processes at once whatever `OPAL_JOBS` allows, because the fit lies on the sign-off run's
+   longest chain. The supply current and frequency are fitted as polynomials in the ring supply
+   voltage, and the divider delay is taken from the same runs.
 3. Settling run, in a thread of its own. The PFD, pump, amplifier, filter, V/I and bias are
    transistors, and the ring and divider are the fitted model `ring_model`. The preset holds the
    control voltage at vmid for 4 reference cycles, then releases with the feedback 1.5 ns behind
    the reference, for 200 reference cycles. The ring's frequency in the preset is the fit's
    polynomial at the ring supply that the run holds there, and must agree with the feedback edges
    within 0.2 %. The edges alone scatter by tens of ps, because the time step does not follow the
-   model's feedback source. The same
-   thread then measures the loop model's parameters at the corner (`opal/parameters.py`, the model
-   bench's decks, with the ring run in the band in use alone and the divider at N = 32 only; the
-   model's other bands are that band's curve scaled by 1.08 in period a code, which only completes
-   its band table and takes no part in the step), runs the
+   model's feedback source. The same thread then takes the loop model's parameters at the
+   corner. The ring curve of the band in use and the divider delay come from the fit, which also
+   sets the settling run's ring, and the pump, filter, V/I pole and PFD from the model bench's
+   small-signal and PFD decks (`opal/parameters.py`). The model's other bands are that band's
+   curve scaled by 1.08 in period a code, which only completes its band table and takes no part in
+   the step. The thread then runs the
    model's phase step from the settling run's own start and prints `model_error_pct`. If the
    model cannot run, only that figure is missing. Both responses are divided by their own step
    of 1.5 ns less the final error, while the preset's frequency error carries the phase error to
@@ -259,11 +262,12 @@ frequency rises with control and falls with band code), and a failed check fails
 
 The model bench (`benches/model.py`) measures the blocks at its corner through the corner's models
 (`opal/parameters.py`), and takes the bias start-up time from the first deck of the start-up
-bench's simulation (`opal/startup.py`):
+bench's simulation (`opal/startup.py`). Its decks run `OPAL_MODEL_JOBS` at a time, else
+`OPAL_JOBS`, else two, and give the same figures at any count:
 
 | Block | Deck | Parameters |
 |---|---|---|
-| ring with its V/I | one run at each of four control voltages, `OPAL_JOBS` processes taking the voltages in turn, vmid from bias_beta; 25 ns in band 0, then bands 3, 6, 12 and 15 switched on in turn, each read at the first period at which two successive pairs of periods agree within 0.05 % | frequency against control voltage in every band, the bands between filled in from their periods |
+| ring with its V/I | one process at each of four control voltages, vmid from bias_beta, at 34 steps a cycle of band 0; 25 ns in band 0, then bands 3, 6, 12 and 15 switched on in turn, each read at the first period at which two successive pairs of periods agree within 0.05 % | frequency against control voltage in every band, the bands between filled in from their periods |
 | pump | DC sweeps at P = 8 and 16 | unit current, base current and mismatch against control voltage |
 | filter and V/I | AC at the control node with the pump, amplifier, V/I and filter on it | Rz, C1, C2 at 0.5 MHz, V/I pole at 0.50, 0.85 and 1.20 V |
 | PFD | pulse pairs with the feedback on time, 300 ps late and 300 ps early, into the pump and filter, from 40 ns on, once the deck's ring has started and settled | delays, reset width, and the static phase offset from each pair's charge, carried as a skew of the two paths |
