@@ -470,3 +470,20 @@ Ring gain read over a few millivolts
    period error went straight into it. *Fix:* the gain and the lock voltage come from runs 25 mV
    either side of the expected lock, with a line or a quadratic through them
    (``opal.noise.lock_gain``, which refuses points closer than 47.5 mV).
+
+Band sweep in one transient kept band 0's step
+   *Symptom:* a tuning run at 1.20 V with the band code stepped every 20 cycles took 38,217 time
+   points against 14,455 for the per-point chain, and read up to 0.158 % high (scratch deck at tt,
+   commit aa37af9, schematic). *Cause:* a transient keeps the largest step it was started with,
+   so every later, slower band ran at band 0's step, up to 3.2 times the steps a cycle, and the
+   frequency rises with the steps a cycle. *Fix:* each point keeps a transient of its own and
+   pauses, on a count of time points, at the last edge it needs.
+
+Pause on a simulated time moved the drift row
+   *Symptom:* with the tuning points paused on a simulated time, ring_drift read 0.0016 % at tt
+   instead of 0.0003 %, and in the noise bench a short run's frequency moved by 1.5e-4 (tuning and
+   noise benches at tt, commits aa37af9 to a88b8f4, schematic). *Cause:* `stop when time > T`
+   sets a breakpoint, which moves every later time step, here one clock edge by 0.1 ps, and with
+   it the period from which the next points take their step. *Fix:* the tuning bench pauses with
+   `stop after` on a count of time points, which leaves the run as an uninterrupted one, and the
+   noise bench stops its short runs past their last edge instead of pausing them.
