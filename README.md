@@ -44,7 +44,7 @@ is signed off. Until every row is met it ends in `SIGNOFF OPEN`, with the open r
 ## Results
 
 Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit
-f58082f with an empty HOME (`signoff run signoff/pll.toml`, every bench at tt, ss and ff). The
+ea5e3fa with an empty HOME (`signoff run signoff/pll.toml`, every bench at tt, ss and ff). The
 circuit figures come from transistor schematics with estimated wire loads, simulated by the bench
 named in the last column. No block is drawn, so no figure comes from an extracted layout. The
 cold_lock and phase_margin figures come from the model bench: the loop model and the loop
@@ -54,9 +54,9 @@ marked "not run" was not printed by that run; the open items say why.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 227.07 | 188.84 | 288.28 | tuning bench |
-| range_high (MHz) | at least 800 | 1173.11 | 1000.66 | 1414.62 | tuning bench |
-| band_overlap (%) | at least 10 | 42.94 | 35.66 | 49.51 | tuning bench |
+| range_low (MHz) | at most 400 | 227.05 | 188.87 | 288.31 | tuning bench |
+| range_high (MHz) | at least 800 | 1173.00 | 1000.14 | 1415.62 | tuning bench |
+| band_overlap (%) | at least 10 | 42.91 | 35.64 | 49.57 | tuning bench |
 | no_missing_band (bands) | 0 | 0 (worst of 20) | | | bank bench, 20 fixed-seed samples at tt, 2 % gradient |
 | ring_drift (%), own row | at most 0.01 | 0.0003 | 0.0032 | 0.0008 | tuning bench, band 0 at 0.85 V, 400 ns, vmid from bias_beta |
 | static_phase_error (ps) | at most 200 | 53.3 | 75.1 | 38.4 | pfdcp bench, nominal devices |
@@ -71,19 +71,19 @@ marked "not run" was not printed by that run; the open items say why.
 | startup_vmid (V), own row | 0.78 to 0.92 | 0.845 | 0.8026 | 0.8873 | start-up bench |
 | startup_ring_current (%), own row | at most 2 | 0.02025 | 0.2785 | 0.0001804 | start-up bench |
 | cold_lock (us) | at most 25 | 14.09 | 14.09 | 13.45 | model bench, logic with the model, worse of N = 16 and 32 |
-| phase_margin (deg) | at least 50 | 52.32 | 51.9 | 50.19 | model bench, loop equations, every band and even N |
+| phase_margin (deg) | at least 50 | 52.32 | 51.9 | 50.18 | model bench, loop equations, every band and even N |
 | preset_settle (mV), own row | at most 10 | 0 | 0 | 0 | loop bench, settling run |
 | lock_start (ps) | at least 1000 | 1640.7 | 1680 | 1631.6 | loop bench, settling run |
 | lock_typical, lock (cycles) | at least 10 | 117 | 138 | 136 | loop bench, settling run, of 200 |
-| model_agreement (%) | at most 20 | 10.51 | 5.71 | 13.72 | loop bench, model against the settling run |
+| model_agreement (%) | at most 20 | 10.95 | 5.60 | 14.31 | loop bench, model against the settling run |
 | lock_count (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
 | lock_correction (sign) | 1 | 1 | 1 | 1 | loop bench, transistor cycles |
 | lock_phase_end (ratio), own row | at most 0.5 | 0.165 | 0.236 | 0.039 | loop bench, transistor cycles |
 | lock_phase_slope (ps a cycle), own row | at most 40 | 22.8 | 23 | 23.6 | loop bench, transistor cycles |
 | reference_spur (dBc) | at most -35, ss | -62.0 | -67.4 | -60.8 | loop bench, transistor cycles locked by phase |
 | power (mW) | at most 28, tt | 10.321 | 8.993 | 12.325 | loop bench, transistor cycles |
-| jitter (ps) | at most 15 | 8.76 | 9.52 | 7.83 | noise bench, estimate, worse of N = 16 and 32 |
-| jitter_stretch (ps) | at most 12, gates nothing | 8.76 | 9.52 | 7.83 | noise bench, estimate |
+| jitter (ps) | at most 15 | 8.80 | 9.45 | 7.63 | noise bench, estimate, worse of N = 16 and 32 |
+| jitter_stretch (ps) | at most 12, gates nothing | 8.80 | 9.45 | 7.63 | noise bench, estimate |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, logic with the model |
 | logic_cases | at least 6 | 28 |  |  | logic bench |
 | logic_reset (outputs) | 0 | 0 |  |  | reset bench, Icarus |
@@ -119,8 +119,17 @@ swing in the spacing before them), because a pair inside that charge read the st
 20 ps low. The settling run takes its preset ring frequency from the fitted ring polynomial at the
 supply it holds, because the model's feedback edges scatter by tens of ps (checked against the
 edges within 0.2 %). With the balanced plate holds and both corrections the model's phase step
-stays within 10.51 % of the settling run at tt, 5.71 % at ss and 13.72 % at ff, against the 20 %
-of model_agreement. Its final error is 43.9 ps against the settling run's 43.7 ps at tt.
+stayed within 10.51 % of the settling run at tt, 5.71 % at ss and 13.72 % at ff in the run of
+commit f58082f, against the 20 % of model_agreement. The model now takes the ring of the band in
+use and the divider delay from the loop bench's own fit, as the settling run does, and reads
+10.95, 5.60 and 14.31 % (run of commit ea5e3fa). Taking the band in use alone from a ring sweep
+gave 10.56, 5.67 and 12.43 % (run of commit 5d09861), so ff moves by about 2 points with the
+source of the ring's curve, while the settling run and every lock row stayed the same.
+
+The noise bench now runs every ring run of a process in one ngspice session. Its estimate moved
+from 8.76, 9.52 and 7.83 ps (run of commit f58082f) to 8.80, 9.45 and 7.63 ps. At tt the old
+bench itself gave 8.67 to 8.80 ps with its start supply moved by 0.1 mV, and ff moved by 2.6 %,
+which is within the ring share's own spread (open item noise_kick_repeatability).
 
 The bank bench found no missing band in any of its 20 samples at tt. A pfdcp mismatch sample
 runs P = 8 at all five control voltages, and the worst of the 8 samples at ss is given in the
