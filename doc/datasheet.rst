@@ -284,12 +284,12 @@ Characteristics
 
 The measured figures are given once, in the results table of the README, each with its corner,
 its source (schematic or model) and the bench run that made it. In the whole sign-off run of
-commit f58082f (tuning bench, schematic) the ring reaches 227.1 to 1173.1 MHz over all bands at
-tt, 188.8 to 1000.7 MHz at ss and 288.3 to 1414.6 MHz at ff, with at least 35.7 % overlap between
+commit ea5e3fa (tuning bench, schematic) the ring reaches 227.1 to 1173.0 MHz over all bands at
+tt, 188.9 to 1000.1 MHz at ss and 288.3 to 1415.6 MHz at ff, with at least 35.6 % overlap between
 adjacent bands. At the worst lock points of the model bench in the same run the ring gain is
-527.5 MHz/V at tt (N = 32, band 2, 0.980 V) and 339.7 MHz/V at ff (N = 16, band 9, 0.544 V), the
+526.9 MHz/V at tt (N = 32, band 2, 0.981 V) and 339.4 MHz/V at ff (N = 16, band 9, 0.544 V), the
 pump current 27.8 uA and 11.3 uA, and the crossover 0.65 MHz and 0.34 MHz, which give a phase
-margin of at least 50.19 deg (loop equations on the schematic's measured blocks).
+margin of at least 50.18 deg (loop equations on the schematic's measured blocks).
 
 Open items
 ----------
@@ -297,4 +297,4 @@ Open items
 Every row of the specification that is not met, and every part not built, is listed with its
 reason in the project's list of open items (``signoff/pending``). The main ones are the drawn
 ring stage with its layout fault, the OpenROAD flow of the logic, power-down on transistors, the
-pfdcp and tuning benches at the corner crossings, and the time of the whole sign-off run.
+pfdcp bench at the slow and cold crossing, and the CPU time of the whole sign-off run.
