@@ -39,10 +39,6 @@ TAIL = 5
 SEARCH_STOP = 20e-9
 VMID_RANGE = (0.6, 1.1)
 JOBS = int(os.environ.get("OPAL_JOBS", "2"))
-# the fit lies on the longest chain of a whole run (search, fit, transistor cycles), so its decks
-# run two at a time whatever OPAL_JOBS allows; four at once in every corner's bench overfilled the
-# machine at the start of a whole run
-FIT_JOBS = 2
 
 
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("loop")
@@ -186,7 +182,9 @@ def band_search():
 def fit_oscillator(band):
     points = [0.50, 0.73, 0.96, 1.20]
     jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 55e-9)) for v in points]
-    waves = run_all(jobs, workers=max(JOBS, FIT_JOBS))
+    # the fit lies on the longest chain of a whole run (search, fit, transistor cycles), so its decks
+    # run side by side whatever OPAL_JOBS allows
+    waves = run_all(jobs, workers=len(jobs))
     rows = []
     for (name, _), vctrl in zip(jobs, points):
         wave = waves[name]

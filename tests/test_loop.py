@@ -173,7 +173,7 @@ def ring_wave(frequency, fb_edges, stop=55e-9, step=1e-12):
 def fit_with(bench, monkeypatch, marks):
     # 750, 865, 980 and 1100 MHz at 0.50, 0.73, 0.96 and 1.20 V, so lock at 0.60 V
     def run_all(jobs, workers=None):
-        assert workers == max(bench.JOBS, bench.FIT_JOBS)
+        assert workers == len(jobs)
         return {name: ring_wave(500e6 + 500e6 * int(name[5:]) / 100, marks.get(name, [])) for name, _ in jobs}
     monkeypatch.setattr(bench, "run_all", run_all)
     return bench.fit_oscillator(1)
