@@ -137,35 +137,112 @@ table.
 
 ### CI time
 
-The whole `.ci/run` of commit f58082f (clean clone, empty HOME, this machine's 8 cores, with one
-other loop bench run sharing them for its first 17 minutes) took 4134 s (68.9 minutes) of wall
-time and 7.1 hours of CPU. Its spec check took 3757 s (62.6 minutes, the ff loop bench was the
-last run) and its faults 359 s (3 of 3 caught). Its verdict was SIGNOFF OPEN, with only the flow
-rows open. That is over the 45 minutes that CI must keep to and the 4 hours of CPU aimed at, so `ci_time` stays open. signoff
-starts the bench runs in the order of the rows, and the bank's 20 samples, each up to 4.6 minutes,
-hold the loop bench back until 15 to 25 minutes in. `make loop` at tt took 27 minutes of
-wall time (commit b0abba9, with other bench runs sharing the cores). An earlier whole run of commit
-aaf89a5, with other runs sharing the cores, took 5071 s and 7.1 hours of CPU. The wall time of
-each bench run, from the start of the sign-off run (minutes, run of commit f58082f):
+The whole `.ci/run` of commit ea5e3fa (a clean clone with an empty HOME and a copy of the shared
+documents beside it, this machine's 8 cores, nothing else running) took 2675 s (44.6 minutes) of
+wall time and 5.58 hours of CPU (the `times` line: user and system time of every process it waited
+for). Its spec check took 2366 s and its faults 294 s, and it ended in SIGNOFF OPEN with only the
+flow rows open. That meets the 45 minutes that CI must keep to, but not the 3.5 hours of CPU, so
+`ci_time` stays open. A machine with two cores would need about 167 minutes for the same run,
+over the 120 minutes after which CI stops a run.
 
-| Bench | tt | ss | ff | Starts |
-|---|---|---|---|---|
-| tuning | 26.3 | 24.7 | 31.7 | at 0.0 |
-| bank, 20 samples at tt | 4.6 a sample at most, 15.6 in all | | | at 0.0 to 12.3 |
-| model | 10.6 | 11.0 | 12.3 | at 14.7 to 15.2 |
-| loop | 36.9 | 35.6 | 38.0 | at 15.4 to 24.7 |
-| pfdcp | 6.7 | 5.0 | 8.8 | at 25.3 to 26.3 |
-| pfdcp, 8 samples at ss | | 1.6 a sample at most, 6.5 in all | | at 27.6 to 34.1 |
-| noise | 14.9 | 12.9 | 17.8 | at 33.2 to 33.5 |
-| divider | 5.5 | 5.4 | 5.0 | at 34.9 to 40.4 |
-| clk_buf | 2.3 | 2.3 | 2.6 | at 40.5 to 45.0 |
-| startup | 2.6 | 2.1 | 2.4 | at 45.4 to 47.6 |
-| logic, reset (no corners) | 0.7, 0.0 | | | at 34.1 |
+signoff starts the bench runs in the order of the rows, longest chains first (loop, tuning,
+noise, model, pfdcp, bank, then the logic and the own rows), one bench a core. `.ci/run` sets
+`OPAL_JOBS=1`, so a bench runs one ngspice process at a time, with two exceptions. The loop bench
+runs its fit's four decks at once and its settling run beside the transistor run, because it is
+the longest chain. The model bench runs five decks at a time (`OPAL_MODEL_JOBS=5`), because the
+pump-unit fault reruns it at every corner after the spec check, when the machine has room: the
+faults took 294 s, against 846 s with one process (run of commit 5d09861). Both hold 12 to 15
+processes on the 8 cores in the first 15 minutes of the run, and a full machine costs CPU: one
+pfdcp sample's ring deck took 29 to 33 s of CPU alone, 33 to 41 s with three copies beside it and
+39 to 43 s with seven (scratch runs, commit ece583c).
 
-The loop bench is the longest chain: its transistor run took 18.5 to 22.2 minutes of wall time,
-and its search, fit and settling run the rest. The faults rerun their rows' benches:
-`unreset_bypass` (logic, row logic_reset), `startup_gate` (bias_beta, row startup_vmid) and
-`pump_unit_doubled` (v2i, row phase_margin, three model bench runs).
+| Run (clean clone, 8 cores) | Wall (min) | CPU (h) | Spec check (s) | Faults (s) | Processes a bench |
+|---|---|---|---|---|---|
+| 0f3b393, on another machine of this kind | 152 | 16.7 | 8296 | 798 | up to 2 |
+| f58082f | 68.9 | 7.1 | 3757 | 359 | up to 2 |
+| 5d09861 | 45.8 | 4.47 | 1890 | 846 | 1; the loop's settling run beside its transistor run |
+| ea5e3fa | 44.6 | 5.58 | 2366 | 294 | 1; the loop's fit 4, the model bench 5 |
+| dbc3ec8 | stopped at 33 | | | | 1; the loop's fit 2, the model bench 2 |
+
+The run of commit dbc3ec8, which ran the fit and the model bench two decks at a time, was stopped
+after 33 minutes, before its record had to be written: its bank samples had started at 30 minutes,
+against 27.6 minutes in the run of commit ea5e3fa, so those settings were not kept. The run of
+commit 5d09861 had four scratch decks of about 25 s running beside its fault check.
+
+ngspice CPU minutes of each bench in the run of ea5e3fa (the figure `ngspice_cpu_s` that each bench
+prints; the logic and reset benches run no ngspice and took seconds), with the minute at which
+each corner's run started and its wall time:
+
+| Bench | tt | ss | ff | Started (min) | Wall a run (min) |
+|---|---|---|---|---|---|
+| loop | 28.4 | 26.7 | 42.1 | 0.0 to 0.0 | 24.5 to 35.6 |
+| tuning | 20.4 | 19.6 | 26.5 | 0.0 to 0.0 | 26.4 to 33.1 |
+| noise | 6.1 | 5.7 | 8.7 | 0.0 to 8.3 | 8.3 to 12.7 |
+| model | 8.5 | 7.8 | 11.8 | 9.0 to 15.6 | 3.1 to 4.1 |
+| pfdcp, nominal; 8 samples at ss | 5.3 | 4.6; 10.5 | 6.3 | 19.7 to 27.4 | 1.1 to 6.4 |
+| bank, 20 samples at tt | 40.0 (20 samples) |  |  | 27.6 to 33.9 | 1.8 to 2.4 |
+| divider | 4.0 | 3.8 | 4.5 | 34.7 to 34.8 | 3.9 to 4.6 |
+| clk_buf | 2.4 | 2.4 | 2.6 | 34.8 to 35.6 | 2.4 to 2.7 |
+| startup | 1.3 | 1.4 | 1.6 | 35.7 to 37.1 | 1.4 to 1.7 |
+| logic, reset | no ngspice | | | | under 1 |
+
+The longest chain is the loop bench at ff: band search 260 s, fit 313 s and the transistor run
+1561 s of wall, 35.6 minutes in all, with the settling run (273 s) and the model comparison
+(207 s) beside the transistor run. The faults rerun their rows' benches at every corner of the row on a patched copy: `unreset_bypass` the logic's reset test (seconds),
+`startup_gate` the start-up bench (about 1 minute of CPU a corner) and `pump_unit_doubled` the
+model bench (about 8 minutes of CPU a corner), which sets the faults' wall time.
+
+The levers below were each measured on one bench at one corner against the bench before it, and
+kept only where its figures agreed (frequencies within 0.1 %, times within 1 %, or within the
+bench's own repeatability, which is named where it was the measure). CPU seconds taken on a
+shared machine moved by up to 40 % between identical runs, so time points or decks are given
+beside them. All runs are on the schematic.
+
+| Bench | Lever | Measured | Kept |
+|---|---|---|---|
+| tuning | each point pauses, on a count of time points, at the last edge it needs; 3 settling cycles instead of 5; the four sequences share `OPAL_JOBS` sessions | tt: 72,645 to 59,272 time points, 883 to 693 s; every frequency within 0.065 % (tt) and 0.071 % (ff), drift and plates unchanged (commits aa37af9 and a88b8f4) | yes |
+| tuning | one transient a control voltage, the band code stepped every 20 cycles | a transient keeps band 0's step, so the later bands ran at up to 3.2 times their steps: 38,217 time points at 1.20 V against 14,455, and up to 0.158 % high | no |
+| tuning | pauses on a simulated time | one edge moved by 0.1 ps, and ring_drift read 0.0016 % instead of 0.0003 % | no |
+| bank | each code's run stops half a period after its last counted edge; `noopiter` at its operating points | 7.4 % fewer time points, about 10 % less CPU, every band figure of samples 1 to 3 unchanged (commit 526ca13) | yes |
+| bank | each stage's capacitance by `.ac` instead of oscillation | 16 to 25 s a sample against about 74 s, but step ratios off by up to 0.041 | no |
+| bank | two counted cycles instead of four | band 0 moved by 0.17 to 0.72 % | no |
+| divider | the runs that only count edges take their clock from an expression without breakpoints | 115,071 to 73,414 time points, 231 to 178 s at tt, every figure unchanged (commit ab4a8c6) | yes |
+| divider | the same clock for the delay and power runs | divider power 0.156 to 0.253 mW | no |
+| noise | every ring run of a process in one ngspice session, the start supply held by a switch through the operating point; short runs stop past their last edge | decks 15 to 6, 306 to 237 s at tt; jitter 8.76 to 8.80 ps, within the 8.67 to 8.80 ps that a 0.1 mV change of the start supply gives the old bench (commit ece583c) | yes |
+| noise | short runs paused by `stop when` | a pause moved a frequency by 1.5e-4 | no |
+| pfdcp | runs end 0.5 ns after the last window instead of 2 ns | 1.5 % fewer time points, every figure unchanged | yes |
+| pfdcp | a 40 ps step on the ring transient | more time points (3,214 against 3,048) | no |
+| model | each band read at the first period that settles; the probe at 20 steps a cycle; several control voltages a process; `noopiter` in the small-signal deck | 10 % fewer ring time points, 17 % fewer small-signal iterations; frequencies within 0.011 % (tt) and 0.036 % (ff), phase_margin within 0.011 deg (commits 0db6e0c to 7e60401) | yes |
+| model | the PFD deck at a 30 or 40 ps step | static error moved 0.9 ps, the up delay 0.64 and 1.3 % | no |
+| loop | the model comparison runs the ring in the band in use alone | 238 to 144 s in a scratch run at tt; model_error_pct 10.51/5.71/13.72 to 10.56/5.67/12.43 % at tt/ss/ff, because band 3 at ff is now read after its own start rather than after band 0 | replaced by the fit's ring below |
+| loop | band search trials at reltol 1e-3 | 24 to 38 % less search CPU, the same bands, search frequencies within 0.056 % (commit 8f95ccd) | yes |
+| loop | fit runs stopped at 40 ns | 27 % fewer fit time points, fit within 0.09 %; at ss lock_phase_end 0.236 to 0.205, lock 138 to 151 cycles, start_error 1680 to 1600 ps | no |
+| loop | the fit in one session; search trials that continue from the last; a closer first hold voltage; the settling run at a 1 ns step | saved 14 s of 363; moved a trial by 2.5 %; the hold is set by vmid's ringing, not the guess; start_error 1640.7 to 1549.3 ps | no |
+| all | `.options bypass=1` (band 0 at 1.20 V, 20 ns, tt, scratch deck) | 11 % less CPU, frequency 0.06 to 0.14 % low; with reltol 1e-4, 26 % less than reltol 1e-4 alone but 24 % more than the default | no |
+| all | abstol 1e-9 or 1e-10, vntol 1e-5 | the same Newton iterations | no |
+| tuning | the drift run at 26, 35, 40 or 44 steps a cycle instead of 52 (drift sequence alone, each corner) | at 35 the drift stayed within its noise and the plates within 1.4 mV, but ff took 507 s against 365 s (8 to 11 times more rejected steps at -40 degC), so the three corners cost 1009 s against 979 s; at 26 ring_drift read 0.016 % (tt) and 0.035 % (ss) | no |
+| loop | the fit's four decks at once, whatever `OPAL_JOBS` allows | the same decks and figures; the fit's wall at ff fell from 710 to 181 s in a bench run (commit e35b7b3), and in the whole run of ea5e3fa, with the model bench at five, the machine held 12 to 15 processes in its first 15 minutes | yes |
+| loop, model | the fit and the model bench two decks at a time (run of commit dbc3ec8) | its bank samples started at 30 minutes against 27.6, and the run was stopped at 33 minutes | no |
+| loop | the model comparison takes the ring of the band in use and the divider delay from the loop's own fit, and runs only the small-signal and PFD decks | model stage 224/241/285 s to 123/132/154 s of CPU in the whole runs of 5d09861 and ea5e3fa; model_error_pct 10.95/5.60/14.31 % against 10.56/5.67/12.43 %, every other loop figure unchanged | yes |
+| model | one process a ring control voltage, and every deck in one pool of `OPAL_MODEL_JOBS` | figures identical at pool sizes 1, 2 and 3 (commit 563768f) | yes |
+| model | ring sweeps at 34 steps a cycle of band 0 instead of 40 | 14 % fewer ring time points; band 0's top 0.07 % lower, phase_margin unchanged at tt and 50.19 to 50.18 deg at ff, lock_time unchanged (commit 0c7bfef) | yes |
+| model | ring sweeps at 30 steps a cycle | band 0's top 0.14 % lower | no |
+| model | the PFD deck at reltol 1e-3, at 3e-4, or at a 25 ps step | down delay 1.04 % and 0.86 % longer, static error 2.7 % larger | no |
+
+Three attempts at the run's time are recorded. The first (commits 71b70eb to f58082f) split the
+tuning bench into four decks, ran the pfdcp bench as one deck of the V/I alone with three ring
+points, shortened the divider bench and ran the loop's transistor cycles as one paused run: 82 and
+then 68.9 minutes, and 7.1 hours of CPU. The second is the first block of levers below, with one
+process a bench (run of commit 5d09861, 45.8 minutes and 4.47 hours). The third adds the loop
+comparison from the fit, the model bench's steps and pool and the processes of the fit and the
+model bench (run of commit ea5e3fa, 44.6 minutes and 5.58 hours). The CPU time of the same work
+moves with the load on the machine by half or more: the noise bench at tt cost 288 s of CPU in
+the run of commit 5d09861, 366 s in that of ea5e3fa and 515 s in that of dbc3ec8, with the same
+decks. What remains is mostly the cost
+of a time point. A tuning point at tt spends about 75 % of its time evaluating devices, at about
+four Newton iterations a time point (ngspice's own count), and the ten transistor cycles, the
+200-cycle settling run, the 20 bank samples and the drift run's 400 ns are set by the
+specification.
 
 ## Loop bench
 
