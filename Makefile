@@ -34,7 +34,13 @@ CORNER ?= tt
 loop bringup direct tuning pfdcp divider clk_buf startup: cells
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
-# datasheet plots from the last tt runs of the tuning and loop benches
+# every band at the window's ends and middle with the ring gains, for the tuning plot; the tuning
+# bench of the sign-off run holds the window's ends alone
+.PHONY: tuning_curves
+tuning_curves: cells
+	OPAL_TUNING_CURVES=1 signoff sim signoff/pll.toml tuning --corner $(CORNER)
+
+# datasheet plots from the last tt runs of make tuning_curves and the loop bench
 plots:
 	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt

@@ -159,6 +159,9 @@ class RingSession:
         command("destroy all")
         return waves
 
+    def idle(self):
+        self.session.idle()
+
     def close(self):
         self.session.close()
 
@@ -572,15 +575,20 @@ def main():
     celsius = temperature()
 
     # ring runs share one session per process, so the ring is expanded once in each
+    # a session waiting in the queue gives its ngspice slot back, so that the stage and front-end
+    # decks of the chains can run while it waits
     sessions = queue.Queue()
     for k in range(max(1, min(JOBS, len(RATIOS)))):
-        sessions.put(RingSession("ring_%d" % (k + 1)))
+        session = RingSession("ring_%d" % (k + 1))
+        session.idle()
+        sessions.put(session)
 
     def in_session(work):
         session = sessions.get()
         try:
             return work(session)
         finally:
+            session.idle()
             sessions.put(session)
 
     try:

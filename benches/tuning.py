@@ -22,6 +22,10 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 
 BANDS = range(16)
 WINDOW = (1.20, 0.85, 0.50)
+# the rows need the window's ends alone; the middle chain, for the tuning curves' plot and the ring
+# gains, runs in make tuning_curves (OPAL_TUNING_CURVES=1)
+CURVES = os.environ.get("OPAL_TUNING_CURVES", "0") == "1"
+LEVELS = WINDOW if CURVES else (WINDOW[0], WINDOW[-1])
 SETTLE = 3
 CYCLES = 8
 # the chain's estimates run up to 4 % long, so 52 keeps at least 50 steps a cycle
@@ -171,7 +175,7 @@ WEIGHTS = {"drift": 21, "tuning_v120": 17, "tuning_v050": 11, "tuning_v085": 10}
 def sequences():
     """Every sequence of the bench: the drift run and one chain for each control level."""
     out = [("drift", drift_control())]
-    for vctrl in WINDOW:
+    for vctrl in LEVELS:
         bands = [b for b in BANDS if (b, vctrl) != (DRIFT_BAND, DRIFT_VCTRL)]
         out.append(("tuning_v%03d" % round(vctrl * 100), sweep_control(vctrl, bands)))
     return out
@@ -179,7 +183,7 @@ def sequences():
 
 def shares(jobs):
     """The sequences split among at most jobs processes, longest first onto the least loaded."""
-    count = max(1, min(jobs, len(WEIGHTS)))
+    count = max(1, min(jobs, len(sequences())))
     loads, out = [0] * count, [[] for _ in range(count)]
     for label, items in sorted(sequences(), key=lambda item: -WEIGHTS[item[0]]):
         k = loads.index(min(loads))
@@ -304,7 +308,7 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
             for job in [pool.submit(run_share, kit, k, share) for k, share in enumerate(shares(JOBS))]:
                 job.result()
-        results = {(b, v): point(b, v) for b in BANDS for v in WINDOW}
+        results = {(b, v): point(b, v) for b in BANDS for v in LEVELS}
         drift, vmid = drift_run()
         plates = {"085": plate_range("drift.txt"), "120": plate_range("plates.txt")}
     except (SimulationError, MeasureError) as error:
@@ -320,12 +324,10 @@ def main():
 
     f = {key: r["f"] for key, r in results.items()}
     overlap, overlap_band = band_overlap([f[b, 0.50] for b in BANDS], [f[b, 1.20] for b in BANDS])
-    falling = sum(1 for b in BANDS if order_errors([f[b, 0.50], f[b, 0.85], f[b, 1.20]]))
-    ordered = order_errors([f[b, 0.85] for b in BANDS], rising=False)
+    falling = sum(1 for b in BANDS if order_errors([f[b, v] for v in sorted(LEVELS)]))
+    ordered = sum(order_errors([f[b, v] for b in BANDS], rising=False) for v in LEVELS)
     points = list(results.values())
     closest = points[nearest([r["f"] for r in points], 800e6)]
-    band_800, kvco_800 = slope_near(results, 800e6)
-    band_400, kvco_400 = slope_near(results, 400e6)
 
     print("fmin_mhz = %.2f" % (min(f.values()) / 1e6))
     print("fmax_mhz = %.2f" % (max(f.values()) / 1e6))
@@ -334,7 +336,7 @@ def main():
     print("nonmonotonic_bands = %d" % falling)
     print("band_order_errors = %d" % ordered)
     for b in BANDS:
-        for v in WINDOW:
+        for v in LEVELS:
             print("f_b%02d_v%03d_mhz = %.2f" % (b, round(v * 100), f[b, v] / 1e6))
     print("ring_800_band = %d" % closest["band"])
     print("ring_800_vctrl = %.2f" % closest["vctrl"])
@@ -343,10 +345,13 @@ def main():
     print("ring_power_mw = %.3f" % (closest["current"] * VDD * 1e3))
     print("iunit_ua = %.3f" % (closest["unit"] * 1e6))
     print("gamma = %.6f" % (closest["unit"] / closest["current"]))
-    print("kvco_800_band = %d" % band_800)
-    print("kvco_800_mhz_per_v = %.1f" % (kvco_800 / 1e6))
-    print("kvco_400_band = %d" % band_400)
-    print("kvco_400_mhz_per_v = %.1f" % (kvco_400 / 1e6))
+    if CURVES:
+        band_800, kvco_800 = slope_near(results, 800e6)
+        band_400, kvco_400 = slope_near(results, 400e6)
+        print("kvco_800_band = %d" % band_800)
+        print("kvco_800_mhz_per_v = %.1f" % (kvco_800 / 1e6))
+        print("kvco_400_band = %d" % band_400)
+        print("kvco_400_mhz_per_v = %.1f" % (kvco_400 / 1e6))
     print("vmid_v = %.4f" % vmid)
     print("drift_signed_pct = %.4f" % (drift * 100))
     print("drift_pct = %.4f" % (abs(drift) * 100))

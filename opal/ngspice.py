@@ -1,6 +1,9 @@
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 
 from .waves import read_wrdata
 
@@ -10,6 +13,14 @@ KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 
 # cpu seconds of every finished ngspice process, by run name
 CPU_SECONDS = {}
+
+# Every ngspice process takes one of SLOTS slots, lock files shared by every bench on the machine,
+# so that the processes of a whole run never outnumber its cores. A bank sample took 52 to 65 s of
+# CPU with 8 copies at once on 8 cores, and 77 to 86 s with 16 (scratch runs on commit 27f6895).
+SLOTS = int(os.environ.get("OPAL_SLOTS") or len(os.sched_getaffinity(0)))
+SLOT_DIR = os.environ.get("OPAL_SLOT_DIR") or os.path.join(tempfile.gettempdir(), "opal-slots")
+# seconds between two tries for a slot; the loop bench, the longest chain, asks more often
+POLL = 1.0
 
 FAILURE = re.compile(r"\berror\b|singular matrix|timestep too small|no such vector|"
                      r"could not find|unknown subckt|fatal", re.I)
@@ -58,6 +69,29 @@ def kit_cells(needed, defined, library=KIT_CELLS):
     return "".join(out)
 
 
+def take_slot(wait=True, slots=None, folder=None):
+    """Hold one free slot (an open, locked file) until it is closed; None if wait is False and all are held.
+
+    The lock goes with the process that holds it, so a bench that dies frees its slots.
+    """
+    slots = SLOTS if slots is None else slots
+    folder = folder or SLOT_DIR
+    if slots < 1:
+        raise SimulationError("OPAL_SLOTS must be 1 or more, not %d" % slots)
+    os.makedirs(folder, exist_ok=True)
+    while True:
+        for k in range(slots):
+            handle = open(os.path.join(folder, "slot%02d" % k), "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        if not wait:
+            return None
+        time.sleep(POLL)
+
+
 def _reap(process, name):
     """Wait for an ngspice process and book its CPU time."""
     _, status, usage = os.wait4(process.pid, 0)
@@ -72,7 +106,7 @@ def run(deck, folder, name, wave="wave.txt"):
     with open(path, "w") as handle:
         handle.write(deck)
     log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
+    with take_slot(), open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
         code = _reap(process, name)
@@ -89,7 +123,9 @@ class Session:
 
     The deck's control block runs first, typically a transient that a `stop when` pauses. Each
     command is followed by an echoed marker, and everything up to the marker is logged and checked
-    for failures, so a paused run can be read, altered and resumed.
+    for failures, so a paused run can be read, altered and resumed. The session holds an ngspice
+    slot from its start; idle() gives the slot back while the process waits for nothing but its
+    next command, and that command takes one again.
     """
 
     def __init__(self, deck, folder, name):
@@ -97,11 +133,14 @@ class Session:
         path = os.path.join(folder, name + ".cir")
         with open(path, "w") as handle:
             handle.write(deck)
+        self.slot = take_slot()
         self.log = open(os.path.join(folder, name + ".log"), "w")
         self.process = subprocess.Popen(["ngspice", "-p", path], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
     def command(self, text):
+        if self.slot is None:
+            self.slot = take_slot()
         self.count += 1
         marker = "@@%s-%d" % (self.name, self.count)
         try:
@@ -127,6 +166,17 @@ class Session:
         self.command("wrdata %s %s" % (wave, " ".join(vectors)))
         return read_wrdata(os.path.join(self.folder, wave))
 
+    def idle(self):
+        """Wait for everything sent so far, then give the slot back."""
+        if not self.closed:
+            self.command("echo idle")
+        self._free()
+
+    def _free(self):
+        if self.slot is not None:
+            self.slot.close()
+            self.slot = None
+
     def close(self):
         if self.closed:
             return
@@ -140,6 +190,7 @@ class Session:
             self.log.write(line)
         code = _reap(self.process, self.name)
         self.log.close()
+        self._free()
         if code != 0:
             raise SimulationError("%s: ngspice exited with %d" % (self.name, code))
 
@@ -148,6 +199,7 @@ class Session:
         self.process.kill()
         _reap(self.process, self.name)
         self.log.close()
+        self._free()
         raise SimulationError("%s failed: %s" % (self.name, reason))
 
 

@@ -80,3 +80,52 @@ def test_environment_garbled_supply_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
     with pytest.raises(ValueError):
         ngspice.environment("loop")
+
+
+def test_slots_hold_and_free(tmp_path):
+    first = ngspice.take_slot(wait=False, slots=2, folder=str(tmp_path))
+    second = ngspice.take_slot(wait=False, slots=2, folder=str(tmp_path))
+    assert first is not None and second is not None
+    assert ngspice.take_slot(wait=False, slots=2, folder=str(tmp_path)) is None
+    second.close()
+    third = ngspice.take_slot(wait=False, slots=2, folder=str(tmp_path))
+    assert third is not None
+    assert ngspice.take_slot(wait=False, slots=2, folder=str(tmp_path)) is None
+    first.close()
+    third.close()
+
+
+def test_slots_need_one(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.take_slot(wait=False, slots=0, folder=str(tmp_path))
+
+
+SESSION_DECK = """* rc session
+v1 a 0 dc 1
+r1 a b 1k
+c1 b 0 1p
+.options method=trap
+.control
+set num_threads=1
+.endc
+.end
+"""
+
+
+def test_session_gives_its_slot_back_while_idle(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "SLOTS", 1)
+    monkeypatch.setattr(ngspice, "SLOT_DIR", str(tmp_path / "slots"))
+    session = ngspice.Session(SESSION_DECK, str(tmp_path), "rc")
+    try:
+        assert ngspice.take_slot(wait=False) is None
+        session.idle()
+        other = ngspice.take_slot(wait=False)
+        assert other is not None
+        other.close()
+        session.command("op")
+        assert ngspice.take_slot(wait=False) is None
+    finally:
+        session.close()
+    freed = ngspice.take_slot(wait=False)
+    assert freed is not None
+    freed.close()

@@ -34,7 +34,9 @@ def commands(items):
 
 def test_every_point_is_run_once(tuning):
     names = [name for _, items in tuning.sequences() for name in written(items)]
-    points = [tuning.name(b, v) for b in tuning.BANDS for v in tuning.WINDOW]
+    points = [tuning.name(b, v) for b in tuning.BANDS for v in tuning.LEVELS]
+    # the drift run's own point lies between the window's ends
+    points.append(tuning.name(tuning.DRIFT_BAND, tuning.DRIFT_VCTRL))
     assert sorted(n for n in names if n.startswith("b")) == sorted(points)
     assert names.count("drift") == 1 and names.count("plates") == 1
 
@@ -73,10 +75,17 @@ def test_chain_estimates_follow_the_band_before(tuning):
     assert all(line == "let estimate = $period * $growth" for line in estimates[2:])
 
 
+def test_rows_run_the_window_ends_and_curves_the_middle(tuning, monkeypatch):
+    assert tuning.LEVELS == (1.20, 0.50)
+    assert [label for label, _ in tuning.sequences()] == ["drift", "tuning_v120", "tuning_v050"]
+    monkeypatch.setattr(tuning, "LEVELS", tuning.WINDOW)
+    assert [label for label, _ in tuning.sequences()] == ["drift", "tuning_v120", "tuning_v085", "tuning_v050"]
+
+
 @pytest.mark.parametrize("jobs", [1, 2, 3, 4, 8])
 def test_shares_hold_every_sequence_once(tuning, jobs):
     shares = tuning.shares(jobs)
-    assert len(shares) == min(jobs, 4)
+    assert len(shares) == min(jobs, 3)
     labels = [label for share in shares for label, _ in share]
     assert sorted(labels) == sorted(label for label, _ in tuning.sequences())
 
@@ -85,7 +94,7 @@ def test_one_job_runs_one_process_and_two_split_the_drift_run(tuning):
     assert len(tuning.shares(1)) == 1
     assert len(tuning.shares(0)) == 1
     first, second = tuning.shares(2)
-    assert [label for label, _ in first] == ["drift", "tuning_v085"]
+    assert [label for label, _ in first] == ["drift"]
     assert [label for label, _ in second] == ["tuning_v120", "tuning_v050"]
 
 
