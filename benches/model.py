@@ -12,7 +12,7 @@ from opal import margin, measure, model, ngspice, parameters as blocks, startup 
 
 FREF = 25e6
 RATIOS = range(16, 33, 2)
-COLD_RATIOS = (16, 32)
+WINDOW_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
 # the bench's own pool, so that CI's one process a bench can be raised for this bench alone
 JOBS = int(os.environ.get("OPAL_MODEL_JOBS") or os.environ.get("OPAL_JOBS") or "2")
 
@@ -34,8 +34,33 @@ def bias_time():
     return max(figures["vmid_us"], figures["unit_us"]) * 1e-6
 
 
+def window_deck():
+    cells = ngspice.kit_cells({"sky130_fd_sc_hd__buf_1", WINDOW_CELL}, set())
+    return "\n".join([
+        "* kit delay cell of the lock window, driven by a kit buffer and loaded by the next cell",
+        ".include " + HEADER,
+        cells,
+        "vsupply vdd 0 %g" % VDD,
+        "vin in 0 pulse(0 %g 1n 100p 100p 5n 10n)" % VDD,
+        "xdrive in 0 0 vdd vdd a sky130_fd_sc_hd__buf_1",
+        "xcell a 0 0 vdd vdd x %s" % WINDOW_CELL,
+        "xload x 0 0 vdd vdd y %s" % WINDOW_CELL,
+        ".options method=trap klu",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "tran 2p 20n", "wrdata wave.txt v(a) v(x)", "quit", ".endc", ".end", ""])
+
+
+def window_delay():
+    """Rise delay of one kit delay cell at this corner, which is the lock window's half-width."""
+    folder = os.path.join(FOLDER, "window")
+    os.makedirs(folder, exist_ok=True)
+    waves = ngspice.run(window_deck(), folder, "window")
+    return measure.edge_delay(waves["time"], waves["v(a)"], waves["v(x)"], VDD / 2)
+
+
 def main():
-    measured = blocks.Corner(HEADER, NETLIST, FOLDER, VDD, JOBS).measure(extra={"bias": bias_time})
+    measured = blocks.Corner(HEADER, NETLIST, FOLDER, VDD, JOBS).measure(
+        extra={"bias": bias_time, "window": window_delay})
     curves, pumps, poles = measured["curves"], measured["pumps"], measured["poles"]
     filter_values, pfd, vmid = measured["filter"], measured["pfd"], measured["vmid"]
     divider_delays = measured["divider_delays"]
@@ -93,15 +118,19 @@ def main():
     print("loop_delay_ps = %.1f" % (common["delay"] * 1e12))
     print("phase_margin_deg = %.2f" % worst["margin"])
 
-    # cold start of the logic with the model from these parameters
-    print("# cold start: the logic with the real-number model, from reset")
+    # cold start of the logic with the model from these parameters, the lock window from this
+    # corner's delay cell
+    print("# cold start: the logic with the real-number model, from reset, at every ratio")
     print("bias_start_us = %.3f" % (parameters["bias_start"] * 1e6))
-    cold = {}
-    for n in COLD_RATIOS:
-        cold[n] = model.cold_lock(parameters, n, folder=os.path.join(FOLDER, "cold_n%d" % n))
-        print("lock_n%d_us = %.3f" % (n, cold[n]["lock_time"] * 1e6))
-        print("lock_n%d_band = %d" % (n, cold[n]["band"]))
-    print("lock_time_us = %.3f" % (max(result["lock_time"] for result in cold.values()) * 1e6))
+    kit_delay = measured["extra"]["window"]
+    print("window_delay_ns = %.3f" % (kit_delay * 1e9))
+    slowest, time, cold = model.cold_lock_all(parameters, RATIOS, folder=os.path.join(FOLDER, "cold"),
+                                              kit_delay=kit_delay)
+    for n, result in cold.items():
+        print("lock_n%d_us = %.3f" % (n, result["lock_time"] * 1e6))
+        print("lock_n%d_band = %d" % (n, result["band"]))
+    print("lock_slowest_n = %d" % slowest)
+    print("lock_time_us = %.3f" % (time * 1e6))
     print("simulation_cpu_minutes = %.2f" % (sum(ngspice.CPU_SECONDS.values()) / 60))
     print("ngspice_cpu_s = %.0f" % sum(ngspice.CPU_SECONDS.values()))
     print("# ngspice cpu by run (s): " + ", ".join("%s %.1f" % item for item in sorted(ngspice.CPU_SECONDS.items())))

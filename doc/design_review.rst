@@ -90,7 +90,7 @@ First review
      - The direct transistor loop does not fit CI.
      - minor
      - The two-run form at every corner, the direct run as a make target with its result recorded.
-     - ``loop`` bench in CI, ``make direct`` recorded in the README.
+     - ``loop`` bench in CI, ``make direct`` recorded in the bench reference.
    * - R12
      - The crossover formula left out N/2 and C1/(C1+C2).
      - minor

@@ -371,6 +371,18 @@ def delays_after(clock_edges, edges):
     return edges - clock_edges[j - 1]
 
 
+def edge_delay(t, source, delayed, level, edge="rise"):
+    """Time from the first edge of source to the first edge of delayed after it."""
+    first = crossings(t, source, level, edge)
+    if first.size == 0:
+        raise MeasureError(f"no {edge} of the source")
+    later = crossings(t, delayed, level, edge)
+    later = later[later > first[0]]
+    if later.size == 0:
+        raise MeasureError(f"no {edge} of the delayed signal after the source's")
+    return float(later[0] - first[0])
+
+
 def band_overlap(lows, highs):
     """Least relative overlap of adjacent bands' ranges, and the index of the first band of that pair.
 

@@ -360,22 +360,27 @@ def logic_sources():
     return sources + [ROOT / "benches" / "kit_delay.sv"]
 
 
-def cold_lock(parameters, n, stop=60e-6, hold_cycles=64, folder=None):
+def cold_lock(parameters, n, stop=60e-6, hold_cycles=64, folder=None, kit_delay=None):
     """The logic and the model from reset at divide ratio n: time from reset release to the locked flag.
 
     The flag counts only with the phase error then within 400 ps, and the loop must stay locked
-    for hold_cycles reference cycles after it.
+    for hold_cycles reference cycles after it. kit_delay (s) sets the delay cell of the lock window,
+    else its typical Liberty delay.
     """
     if n % 2 or not 16 <= n <= 32:
         raise ModelError(f"N = {n}: the divider makes even ratios from 16 to 32")
+    arguments = ["+n=%d" % n, "+stop_us=%d" % math.ceil(stop * 1e6), "+hold_cycles=%d" % hold_cycles]
+    if kit_delay is not None:
+        if not 0 < kit_delay < 5e-9:
+            raise ModelError("kit delay %r s is not a delay cell's" % kit_delay)
+        arguments.append("+kit_delay_ns=%.4f" % (kit_delay * 1e9))
     folder = _folder(folder)
     path = os.path.join(folder, "parameters.txt")
     with open(path, "w") as handle:
         handle.write(parameters_text(parameters))
     executable = compile_bench("cold_tb", folder, logic_sources())
-    figures, _, _ = simulate(executable, [
-        "+model_parameters=" + path, "+n=%d" % n, "+stop_us=%d" % math.ceil(stop * 1e6),
-        "+hold_cycles=%d" % hold_cycles], folder)
+    arguments.insert(0, "+model_parameters=" + path)
+    figures, _, _ = simulate(executable, arguments, folder)
     if figures.get("lock_time") == -1:
         raise ModelError("no lock within %.0f us at N = %d (cal_fail %s)"
                          % (stop * 1e6, n, "%.0f" % figures["cal_fail"] if "cal_fail" in figures else "unknown"))
@@ -406,10 +411,11 @@ def slowest(results):
     return n, times[n]
 
 
-def cold_lock_all(parameters, ratios=range(16, 33, 2), folder=None):
+def cold_lock_all(parameters, ratios=range(16, 33, 2), folder=None, kit_delay=None):
     """Cold lock at every ratio; returns the slowest ratio, its lock time, and every result."""
     folder = _folder(folder)
-    results = {n: cold_lock(parameters, n, folder=os.path.join(folder, "n%d" % n)) for n in ratios}
+    results = {n: cold_lock(parameters, n, folder=os.path.join(folder, "n%d" % n), kit_delay=kit_delay)
+               for n in ratios}
     n, time = slowest(results)
     return n, time, results
 

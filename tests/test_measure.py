@@ -578,3 +578,32 @@ def test_supply_frequency_refuses_a_stopped_ring():
     with pytest.raises(MeasureError):
         supply_frequency(t, supply, 1e-9, 9e-9, [-600e6, 80e6], 1.0, 1.4)
 
+
+
+def _steps(t, rise, fall=None):
+    v = np.where(t >= rise, 1.8, 0.0)
+    if fall is not None:
+        v = np.where(t >= fall, 0.0, v)
+    return v
+
+
+def test_edge_delay_known_answer():
+    t = np.linspace(0, 10e-9, 10001)
+    source, delayed = _steps(t, 1e-9, 6e-9), _steps(t, 1.5e-9, 6.2e-9)
+    assert measure.edge_delay(t, source, delayed, 0.9) == pytest.approx(0.5e-9, abs=2e-12)
+    assert measure.edge_delay(t, source, delayed, 0.9, "fall") == pytest.approx(0.2e-9, abs=2e-12)
+
+
+def test_edge_delay_takes_the_edge_after_the_source():
+    t = np.linspace(0, 10e-9, 10001)
+    source = _steps(t, 3e-9)
+    delayed = _steps(t, 1e-9, 2e-9) + _steps(t, 3.4e-9)
+    assert measure.edge_delay(t, source, delayed, 0.9) == pytest.approx(0.4e-9, abs=2e-12)
+
+
+def test_edge_delay_fails_without_edges():
+    t = np.linspace(0, 10e-9, 10001)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delay(t, 0 * t, _steps(t, 2e-9), 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delay(t, _steps(t, 2e-9), _steps(t, 1e-9), 0.9)

@@ -268,6 +268,19 @@ def test_cold_lock_low_ratio(typed, tmp_path):
     assert abs(result["lock_error"]) <= 400 * PS
 
 
+def test_cold_lock_takes_the_corner_delay_cell(typed, tmp_path):
+    # with a static offset of about 180 ps, a 0.2 ns window declares lock later than a 1 ns one
+    skewed = copy.deepcopy(typed)
+    skewed["pfd_skew"] = 150 * PS
+    wide = model.cold_lock(skewed, 32, folder=tmp_path / "wide", kit_delay=1.0e-9)
+    narrow = model.cold_lock(skewed, 32, folder=tmp_path / "narrow", kit_delay=0.2e-9)
+    assert narrow["lock_time"] > wide["lock_time"] + 0.5e-6
+    with pytest.raises(ModelError):
+        model.cold_lock(typed, 32, folder=tmp_path / "bad", kit_delay=-0.5e-9)
+    with pytest.raises(ModelError):
+        model.cold_lock(typed, 32, folder=tmp_path / "unit", kit_delay=0.5)
+
+
 def test_cold_lock_refuses_odd_ratio(typed, tmp_path):
     with pytest.raises(ModelError):
         model.cold_lock(typed, 31, folder=tmp_path)

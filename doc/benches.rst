@@ -1,0 +1,559 @@
+Benches
+=======
+
+Every bench is a command bench of ``signoff`` that includes the corner's header and netlist and prints its figures, and every figure in the results table of the README names the bench that made it. This reference describes how each bench runs, what it measures and the runs that shaped it.
+
+Ring and loop figures
+---------------------
+
+The ring stage is four times as wide as the first cut, with the V/I's ring mirror at 512 : 2048, so
+current and capacitance rise together and the bands, the ring gain and the pump current stay near
+where they were. Each off unit's bottom plate is held at vmid by a transmission gate whose nfet (L =
+4 um) and pfet (L = 0.5 um) pass equal mean current over the plate's swing, so the plate's mean
+stays near vmid and the ring's start draws little charge from it. In the run of commit f58082f
+(schematic) the jitter estimate fell from 17.07 (run of 71b70eb) to 9.52 ps at ss (N = 16, with the
+V/I's share 6.86 ps, the ring's 5.14 ps, Rz 3.65 ps and the pump 1.93 ps), and ring_drift is met at
+every corner with vmid from bias_beta. The off plates stay between 0.16 and 1.57 V at every corner
+(band 0, tuning bench), so no junction forward-biases. The gate's nfet slows band 0 by 5.9 % at tt
+against the same gate at L = 2 um (scratch decks of the stage's review, commits c923ab9 and b0abba9,
+schematic), and range_high keeps 200 MHz of margin at ss. The ring draws about four times its first
+power, so the loop draws 10.3 mW at tt. The ring changes the pfdcp bench's static phase error by up
+to 46.2 ps at ss (``ring_effect_ps``, at P = 8 and 0.50, 0.85 and 1.20 V).
+
+The loop bench takes vmid from bias_beta in its search and fit decks, and holds vctrl through
+10 ohm until two 12 ns windows in a row read the transistor ring within 0.02 % of 800 MHz before
+it lets the reference go (0.05 % before: in the whole run of commit aaf89a5 the ss cycles started
+350 ppm slow and ended at 0.506 of their offset, missing lock_phase_end and with it the spur).
+The band search picked band 1 at tt, band 0 at ss and band 3 at ff, with vmid at 0.829, 0.802
+and 0.892 V in the search. The hold ended after 86 ns at tt and 142 ns at ss, 116 ppm slow at
+both, and the phase error ended at 0.165 (tt) and 0.236 (ss) of its 302.4 and 297.8 ps offset,
+moving 22.8 and 23.0 ps a cycle. The spur at ss is -67.4 dBc. At ff the hold ended after 58 ns, 143 ppm fast, and the phase error ended at 0.039 of its
+306.0 ps offset, moving 23.6 ps a cycle.
+
+The model's PFD deck now fires its pulse pairs from 40 ns, once the filter charge that its own
+ring's start moves through the V/I has come back (it is checked to stay within 1 % of the pairs'
+swing in the spacing before them), because a pair inside that charge read the static offset about
+20 ps low. The settling run takes its preset ring frequency from the fitted ring polynomial at the
+supply it holds, because the model's feedback edges scatter by tens of ps (checked against the
+edges within 0.2 %). With the balanced plate holds and both corrections the model's phase step
+stayed within 10.51 % of the settling run at tt, 5.71 % at ss and 13.72 % at ff in the run of
+commit f58082f, against the 20 % of model_agreement. The model now takes the ring of the band in
+use and the divider delay from the loop bench's own fit, as the settling run does, and reads
+10.95, 5.60 and 14.31 % (run of commit ea5e3fa). Taking the band in use alone from a ring sweep
+gave 10.56, 5.67 and 12.43 % (run of commit 5d09861), so ff moves by about 2 points with the
+source of the ring's curve, while the settling run and every lock row stayed the same.
+
+The noise bench now runs every ring run of a process in one ngspice session. Its estimate moved
+from 8.76, 9.52 and 7.83 ps (run of commit f58082f) to 8.80, 9.45 and 7.63 ps. At tt the old
+bench itself gave 8.67 to 8.80 ps with its start supply moved by 0.1 mV, and ff moved by 2.6 %,
+which is within the ring share's own spread (open item noise_kick_repeatability).
+
+The bank bench found no missing band in any of its 20 samples at tt. A pfdcp mismatch sample
+runs P = 8 at all five control voltages, and the worst of the 8 samples at ss is given in the
+table.
+
+Loop bench
+----------
+
+The loop bench measures the blocks that it needs at its corner, then runs the loop in two parts
+side by side:
+
+1. Band search. The ring, divider, output path and bias cell run on transistors with the control
+   voltage tied to vmid, as the preset holds it, and a successive-approximation search over the
+   band code picks the band as the logic will. One ngspice process runs the four 20 ns trials,
+   with the band inputs altered between them, at reltol 1e-3 and a 20 ps step. Every oscillator
+   deck takes vmid from bias_beta, because the ring's frequency follows vmid through the off
+   plates' holds.
+2. Fit. The ring and divider run on transistors at four control voltages in that band, four
+   processes at once whatever ``OPAL_JOBS`` allows, because the fit lies on the sign-off run's
+   longest chain. The supply current and frequency are fitted as polynomials in the ring supply
+   voltage, and the divider delay is taken from the same runs.
+3. Settling run, in a thread of its own. The PFD, pump, amplifier, filter, V/I and bias are
+   transistors, and the ring and divider are the fitted model ``ring_model``. The preset holds the
+   control voltage at vmid for 4 reference cycles, then releases with the feedback 1.5 ns behind
+   the reference, for 200 reference cycles. The ring's frequency in the preset is the fit's
+   polynomial at the ring supply that the run holds there, and must agree with the feedback edges
+   within 0.2 %. The edges alone scatter by tens of ps, because the time step does not follow the
+   model's feedback source. The same thread then takes the loop model's parameters at the
+   corner. The ring curve of the band in use and the divider delay come from the fit, which also
+   sets the settling run's ring, and the pump, filter, V/I pole and PFD from the model bench's
+   small-signal and PFD decks (``opal/parameters.py``). The model's other bands are that band's
+   curve scaled by 1.08 in period a code, which only completes its band table and takes no part in
+   the step. The thread then runs the
+   model's phase step from the settling run's own start and prints ``model_error_pct``. If the
+   model cannot run, only that figure is missing. Both responses are divided by their own step
+   of 1.5 ns less the final error, while the preset's frequency error carries the phase error to
+   about 12 times that step, so the figure fails a model 10 % off in pump current as well as one
+   with twice or half the bandwidth.
+4. Lock control and transistor cycles, beside the settling run. The whole loop (``pll_core``) runs
+   on transistors from the fit's lock voltage. Until the switch the reference follows the
+   feedback through a source with the reference's 1 ns edge, and vctrl is held through 10 ohm to
+   a target, so that the pump's pulses at the follower's late edges cannot move it. Every 14 ns
+   the run pauses, the ring frequency of the last 12 ns is measured and the target is moved by
+   the fit's gain, until two windows in a row are within 0.02 % of 32 times the reference or the
+   run reaches 300 ns. A ring 350 ppm slow at the switch adds 14 ps a cycle that the loop must
+   first absorb, which alone took lock_phase_end past its limit at ss. The hold is needed because the ring's frequency follows vmid, and vmid
+   settles for 100 ns or more after the ring starts: at the operating point the ring is still and
+   the off plates sit at vmid, and once it runs their charge moves vmid, which the bias cell's
+   amplifier restores slowly. The bench then counts out the next feedback edge on the ring's own
+   edges, lets the follower and the hold go a few ns after the feedback edge before it, places
+   the reference source so that it leads that feedback edge by 300 ps at the phase detector, and
+   resumes for ten reference cycles. A run whose supply current at t = 0 exceeds 50 mA started
+   from a false operating point and fails the bench.
+
+The transistor cycles are judged by count and by phase. The count accepts a feedback edge anywhere
+in a reference period centred on its reference edge, which a loop 3 % off frequency passes for 16
+cycles, so two own rows read the phase error at the phase detector through a least-squares line
+over the last five reference edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Reason
+   * - lock_phase_end
+     - phase_end_ratio
+     - at most 0.5
+     - the line's end over the start offset; a loop with the pump disabled keeps its offset, and the linear loop leaves 0.04 of 300 ps at a 0.65 MHz crossover and 0.32 at 0.4 MHz after ten cycles
+   * - lock_phase_slope
+     - phase_slope_ps
+     - at most 40 ps a cycle
+     - a frequency error of 0.1 %; a loop 0.3 % off moves 120 ps a cycle, and the correcting linear loop ends at 17 to 27 ps a cycle
+
+The reference spur is taken from the same four cycles, and only when they meet both rows. The
+power, the count and the sign of the correction come from the transistor cycles. Each stage
+prints its wall and CPU time (``stage_*``), which no row judges. Every deck saves only the vectors
+the bench reads and uses ngspice's KLU solver; no deck sets ``bypass``.
+
+The loop bench alone at ss (commit 91b9b42, schematic, OPAL_JOBS=2 on a shared machine) picked
+band 0, held vctrl for 212 ns and started the cycles at 0.7494 V with the ring at 799.58 MHz.
+The fit had put lock at 0.7275 V, because it measures while vmid still settles. The cycles
+started 281.9 ps off and ended with phase_end_ratio 0.135 and phase_slope_ps 22.9, correction
+sign 1, no count error and a spur of -70.6 dBc, at 5.92 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall (s)
+     - CPU (s)
+   * - band search
+     - 142
+     - 141
+   * - fit
+     - 255
+     - 466
+   * - transistor loop, hold and cycles
+     - 1177
+     - 1117
+   * - settling run, beside the loop
+     - 199
+     - 173
+   * - model's block decks, beside the loop
+     - 421
+     - 385
+   * - whole bench
+     - 1574
+     - 2283
+
+At ff (same commit) the search picked band 3, the hold took 156 ns and the cycles started at
+0.7501 V, 301.4 ps off, and ended with phase_end_ratio 0.022, phase_slope_ps 24.0, correction
+sign 1, no count error and -58.3 dBc, at 7.63 mW. The ff bench took 1822 s of wall time and
+2741 s of CPU (search 311 s, fit 363 s, transistor loop 1148 s).
+
+The transistor loop is the longest path. Most of its time goes into the 400 ns of cycles, at
+about 1.8 s of wall time a simulated ns, and the rest into the hold while vmid settles.
+
+``make pump_fault`` copies the tracked files to ``build/pump_fault``, applies
+``tests/faults/pump_disabled.patch`` (the pump's switch inputs held at the phase detector's rest
+state), runs the loop bench at tt on the copy and fails unless a phase row is missed. It ran once
+on commit 4f1b690 (the floating-plate ring): phase_end_ratio 1.228 and phase_slope_ps 82.8, both
+missed, while the count row passed with no pump (schematic).
+
+Model bench and loop model
+--------------------------
+
+The loop model (``model/``) is a set of SystemVerilog real-number blocks, one block a file, run in
+Icarus: the PFD with its reset delay, the pump (P times a unit current that follows the control
+voltage, with its up and down mismatch), the filter (Rz, C1, C2, advanced exactly between events),
+the V/I with its pole and the ring per band, and the divider with its delay. It is event-driven and
+carries the ring as a phase, so 25 us of cold start with the logic take about a second. Each block
+checks its own assertions (the control voltage stays in the window in lock, the pump follows P, the
+frequency rises with control and falls with band code), and a failed check fails the run.
+
+The model bench (``benches/model.py``) measures the blocks at its corner through the corner's models
+(``opal/parameters.py``), and takes the bias start-up time from the first deck of the start-up
+bench's simulation (``opal/startup.py``). Its decks run ``OPAL_MODEL_JOBS`` at a time, else
+``OPAL_JOBS``, else two, and give the same figures at any count:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Deck
+     - Parameters
+   * - ring with its V/I
+     - one process at each of four control voltages, vmid from bias_beta, at 34 steps a cycle of band 0; 25 ns in band 0, then bands 3, 6, 12 and 15 switched on in turn, each read at the first period at which two successive pairs of periods agree within 0.05 %
+     - frequency against control voltage in every band, the bands between filled in from their periods
+   * - pump
+     - DC sweeps at P = 8 and 16
+     - unit current, base current and mismatch against control voltage
+   * - filter and V/I
+     - AC at the control node with the pump, amplifier, V/I and filter on it
+     - Rz, C1, C2 at 0.5 MHz, V/I pole at 0.50, 0.85 and 1.20 V
+   * - PFD
+     - pulse pairs with the feedback on time, 300 ps late and 300 ps early, into the pump and filter, from 40 ns on, once the deck's ring has started and settled
+     - delays, reset width, and the static phase offset from each pair's charge, carried as a skew of the two paths
+   * - divider
+     - N = 16 at 400 MHz and N = 32 at 800 MHz
+     - delay from the clock edge to fb
+
+The off units' plates settle through their hold devices over about 25 ns from the operating
+point, and the ring runs up to 10 % slow until they have, so the ring is never read straight from
+the operating point. With the settled ring the fast bands' gain rose by about 10 %, and the model
+bench of commit e1960b9 gave these figures (schematic), against the whole run of bc51f23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cold_lock (us), bc51f23
+     - 14.73
+     - 16.01
+     - 13.45
+   * - cold_lock (us), e1960b9
+     - 14.09
+     - 15.37
+     - 12.81
+   * - phase_margin (deg), bc51f23
+     - 54.11
+     - 51.73
+     - 50.95
+   * - phase_margin (deg), e1960b9
+     - 53.11
+     - 52.36
+     - 50.55
+   * - CPU minutes, e1960b9
+     - 8.6
+     - 9.3
+     - 11.6
+
+The cold-lock times move in steps of 0.64 us (16 reference cycles of a lock window). The bench
+printed:
+
+- ``phase_margin_deg``, the least phase margin of the loop equations (``opal/loop.py``) over every band
+  that can lock each even N from 16 to 32 at that corner;
+- ``lock_time_us``, the longer of the cold-start lock times at N = 16 and N = 32, from the logic
+  (``rtl/``) with the model, from reset release to the locked flag with the phase error within
+  400 ps.
+
+The loop equations take the exact crossover of the third-order loop with the reference's sampling
+lag, the loop delay and the V/I pole. A hand-worked case and a test that fails when N/2 or
+C1/(C1 + C2) is dropped from the crossover are in ``tests/test_loop.py``. The fault
+``tests/faults/pump_unit_doubled.patch`` doubles the pump's unit copy in v2i and must fail
+phase_margin; on a patched copy at tt it gave 42.97 deg (N = 32, band 2, commit 12e74cb).
+
+Logic
+-----
+
+The logic (``rtl/``, top ``pll_ctrl``) runs on the reference clock: bias 1 us, preset 1 us, a binary
+band search of 4 trials (3 settling and 32 counting cycles each), acquire up to 9.6 us, lock after
+4 windows of exactly 16 feedback edges with every edge inside a phase window of one kit delay cell
+either side of the reference edge. The count crosses from the feedback domain in Gray code and the
+windows open and close on the falling reference edge. hold is asserted from reset and released only
+with locked; cal_fail keeps the band and hold. Its ports and registers are in the datasheet.
+
+The logic bench (``benches/logic.py``, ``benches/logic_tb.sv``, no corners) closes the logic around
+the loop model with each corner's ring typed into ``tests/cases/logic_corners.json``, and checks 28
+cases: cold start at N = 16 and 32, the search ending on band 0 (ss, N = 32) and band 15 (ff,
+N = 16), a calibration that cannot succeed, a loop 1 % off frequency from reset and after lock, DIV
+writes while locked, feedback edges at and either side of the reference edge, manual band, bypass,
+enable, restart, and power-down with wake-up. Every case also checks that hold is asserted
+whenever locked is clear. The reset bench (``benches/reset.py``) counts the outputs that are unknown
+after reset in Icarus and synthesises the logic with Yosys, with no latch allowed. The fault
+``tests/faults/unreset_bypass.patch`` leaves bypass out of the reset and must fail logic_reset.
+
+Noise bench
+-----------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
+bench estimates the random jitter from simulated sensitivities and device noise, at N = 16 and
+N = 32 at its corner, and prints the worse as ``jitter_ps``. No jitter figure in this project is the
+jitter of a noiseless transient.
+
+1. Lock point: short oscillator runs place the bands, and runs 25 mV either side of the expected
+   lock in the nearest band, with the preset run where it lies near, give the ring gain and the
+   control voltage at N × 25 MHz from a line or a quadratic through them. A secant over a few
+   millivolts carried each short run's period error into the gain.
+2. Impulse sensitivity: one transient at the lock point injects 20 charge kicks of 8 fC, alternately
+   into the first stage's outputs, three cycles apart, so that they step round the cycle. The shift
+   of the edges across each kick, over its charge, gives the impulse sensitivity function.
+3. Device noise: the first stage is held at its terminal voltages at 16 points of the cycle and
+   ``.noise`` (without KLU) gives each device's thermal and flicker noise current.
+4. Ring phase noise by the ISF method (white noise through the rms ISF, flicker through its dc
+   value); the pump's output noise at its lock bias, scaled by the reset overlap; the V/I's noise
+   current into the ring supply; and Rz's thermal noise.
+5. Budget: the closed-loop transfers of ``opal/loop.py``, with the pump current, ring gain, Rz, C1, C2
+   and V/I pole measured at the corner, integrated from 10 kHz to 12.5 MHz.
+
+The divider, PFD, reference and output path are not simulated (the plan allows them 2 ps), and
+the loop delay is the plan's 2 ns. ``make phase_noise CORNER=ss`` plots the output phase noise by
+source from the last noise run as ``doc/phase_noise.png``.
+
+Tuning, bank and mismatch benches
+---------------------------------
+
+The tuning bench runs every band at the window's ends (0.50 and 1.20 V), which is all that
+range_low, range_high and band_overlap need, and band 0 (every unit off) for 400 ns at 0.85 V,
+whose frequency change from 100-140 ns to 360-400 ns is the own row ring_drift. ``make
+tuning_curves`` adds the chain at the window's middle (``OPAL_TUNING_CURVES=1``) for the tuning
+plot and the ring gains near 400 and 800 MHz (``kvco_*``), which no row judges.
+It also prints the lowest and highest voltage of the first stage's off plates. Both benches take
+vmid from bias_beta at the corner, as the loop does, and the tuning bench prints it (``vmid_v``).
+
+Each point of the sweep starts from the operating point and counts cycles 3 to 11 at 50 steps a
+cycle or more. Its transient pauses on a count of time points close to the last edge it needs and
+is resumed until it holds that edge, so no point runs past its measurement. A pause on a simulated
+time would set a breakpoint and move every later step, and with it the periods from which the next
+points take their steps. The bench runs three sequences (four with the middle chain): one chain over
+the bands at each control voltage, whose step and length come from the period of the band before,
+and the drift run, which runs its own point of the sweep (band 0 at 0.85 V) first and takes its
+step from it. The chain at 1.20 V ends with the 100 ns plate run. The sequences share
+``OPAL_JOBS`` ngspice sessions (default 2), so each session expands the netlist once. Without the
+middle chain every figure of the bench at tt is unchanged to the printed digit, and its ngspice CPU
+time fell to 464 s in a bench run on an otherwise idle machine (commit 6a1b189, schematic). ngspice prints "Too many iterations without
+convergence" where a paused run stops, and the run resumed from there matches an uninterrupted one.
+
+Against the bench of commit aa37af9 (points of 15 estimated cycles with 5 for settling), every
+frequency of commit a88b8f4 at tt lies within 0.065 % and at ff within 0.071 %, and the drift,
+vmid and plate figures are unchanged (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - Time points
+     - ngspice CPU (s)
+     - Wall (min:s)
+   * - tt, commit aa37af9, two processes
+     - 72,645
+     - 883
+     - 8:13
+   * - tt, commit a88b8f4, two processes
+     - 59,272
+     - 693
+     - 5:53
+   * - tt, commit a88b8f4, one process
+     - 59,272
+     - 700
+     - 11:41
+   * - ff, commit aa37af9, two processes
+     - 78,991
+     - 1368
+     - 11:51
+   * - ff, commit a88b8f4, two processes
+     - 64,249
+     - 1232
+     - 10:27
+
+A point read from its operating point at 52 steps a cycle lies about 0.08 % below the same band run
+for 150 cycles at 104 steps a cycle (band 8 at 1.20 V, tt), and band 0 about 0.1 % above its
+settled value, so the sweep's figures carry that much error against a settled ring.
+
+The bank bench (``benches/bank.py``) runs the 16 band codes at 0.85 V in one deck per mismatch
+sample. signoff loads the kit's mismatch models with a fixed seed, so every kit device in the ring,
+its bank, its select gates, the V/I and the decoder draws its own deviation, and the bench scales
+every MIM unit of a copy of the ring stage by a linear 2 % gradient along the unit positions 0 to
+15 that the switching order numbers. A band is missing when it is not below its neighbour by at
+least half the nominal step, taken from a straight line through the 16 periods.
+
+A code's run stops half a period after its last counted edge, and its operating point skips
+ngspice's direct Newton attempt (``noopiter``), which failed at 13 or 14 of the 16 codes of every
+sample and fell back to stepping. On the first three samples at tt every band frequency and step
+of commit 526ca13 equals that of commit aa37af9 to the printed digit, and the ring's time points
+fell by 7.4 %. A sample takes about 75 s of ngspice CPU, of which about 21 s is the expansion of
+the mismatch netlist, 9 s the 16 operating points and 44 s the transients.
+
+A measure without oscillation was tried and dropped: each stage's output capacitance by ``.ac`` at
+300, 600 and 900 MHz with the ring's nodes held, one operating point a code. It cost 16 to 25 s a
+sample, but its step ratios differed from the oscillating bench's by up to 0.041 on the same
+samples, falling less at the high codes, and no calibration of period against capacitance on two
+to four oscillating bands came within 0.1 % of the band frequencies (scratch decks, commit
+aa37af9, schematic). Part of the difference is the oscillating bench's own: it counts four cycles
+just after the operating point, while band 0's period still moves by 0.5 % inside the window.
+
+The pfdcp bench measures the static phase error at P = 8 and 16 and five control voltages from
+0.50 to 1.20 V. Each point is a transient of its own, started with both filter plates held at the
+point by switches until 1 ns, and the points of one deck share its netlist expansion. A settling
+edge is followed by an edge at zero offset, whose drift of filter charge over one whole reference
+cycle holds the pump's leakage, and by edges with the feedback 300 ps late and early. These two
+take 10 ns windows, and the zero edge's drift over a window of the same placement is subtracted
+from theirs, so that the leakage cancels and the difference is the pump's charge per offset. The
+error is the offset at which the whole cycle's drift is zero.
+
+The ring makes nearly all of a deck's cost but hardly touches the pump, whose unit current comes
+from its own branch of the V/I mirror. Every point therefore runs with the V/I alone, and a second
+deck runs P = 8 at 0.50, 0.85 and 1.20 V with the ring at band 15 on the V/I's output, its clock
+loaded by the divider's first stage. The figure is the worst of both decks, and ``ring_effect_ps``
+is the largest difference between a ring point and the same point without the ring: 2.8 ps at tt
+and 9.1 ps at ss, where the ring lowered the error (schematic, commit 2889c35). The same point
+run as the only one of a deck and as the first of a chain gave 7.6 and 3.4 ps at tt, because
+the operating point differs in its last digits and the time steps follow it, so figures that
+differ by a few ps are the same.
+
+In a mismatch sample the pfdcp bench runs P = 8 at all five control voltages, because mismatch
+moved the errors of the points apart by up to 82 ps (seed 7), and the ring at 0.50 V. Kit devices
+draw their mismatch in netlist order, so a deck that drops or moves an instance ahead of the front
+end gives every sample another pump. The band lines therefore stay ahead of the front end in both
+decks, and sample 1 at ss gave -87.2 and -46.8 ps at 0.50 and 0.85 V, against -89.3 and -51.0 ps
+from the earlier deck of one point with the ring (schematic, commit e822b36). The band decoder drives its two constant lines
+from kit buffers, because the kit tie cell's resistors can be drawn negative under mismatch.
+
+Start-up bench
+--------------
+
+The start-up bench releases pd, through its kit buffer with a 1 ns edge, into ``pll_front`` (bias,
+PFD held in reset, pump, amplifier, filter with its preset asserted, V/I) from a power-down
+operating point that it checks first (pd and preset at the rail, nbias and the ring supply low,
+supply current under 2 mA). It prints the time until vmid is within 10 mV and the V/I's unit
+current within 2 % of their final values (``settle_us``, row startup_settle, at most the logic's
+1 us bias step), vmid (startup_vmid), and the ring current at the end of the bias step from two
+40 ns ring runs (startup_ring_current). The fault ``tests/faults/startup_gate.patch`` wires the
+start-up injector's gate to nbias, so the bias never starts, and must fail startup_vmid.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block at four crossings defined in
+``crossings/pll.crossings.toml``, which CI does not run: slow and cold (ss, 1.71 V, -40 C), fast and
+hot at low supply (ff, 1.71 V, 125 C), and passives against transistors (ss at 125 C with low res
+and cap, ff at -40 C with high res and cap). Each was run once with ``signoff sim ... --samples 0``
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_hot_low
+     - slow_low_rc
+     - fast_high_rc
+     - Run
+   * - divider
+     - met
+     - met
+     - met
+     - met
+     - commit 064e8a4
+   * - clk_buf
+     - met
+     - met
+     - met
+     - met
+     - commit 064e8a4
+   * - startup, settle_us
+     - 0.583
+     - 0.394
+     - 0.503
+     - 0.311
+     - commit 97550bf, after the bias repair
+   * - pfdcp, static phase error ps
+     - stopped
+     - 46.6
+     - 73.4
+     - 43.2
+     - commit c4f1cbe, resized ring, no mismatch samples
+   * - tuning, fmin / fmax MHz, overlap %, drift %
+     - 127.8 / 908.4, 63.35, 0.0025
+     - 314.2 / 1286.8, 36.08, 0.0007
+     - 277.9 / 1164.6, 39.56, 0.0003
+     - 183.8 / 1164.0, 45.98, 0.0002
+     - commit c4f1cbe, resized ring
+
+Before the bias repair the start-up bench missed its row at every crossing, and at slow and cold
+the bias never started within 2 us (commit 064e8a4); the design failures describe both. At slow
+and cold the pfdcp bench stopped at P = 8 and 0.50 V, where the filter's charge after the late
+pair fell below that after the on-time pair ("drift does not rise with offset"), so no figure was
+taken there; the cause is not known yet (open item ``corner_crossings``). The tuning and pfdcp
+crossings ran in about 10 minutes each.
+
+Bring-up
+--------
+
+``make bringup`` closes the loop of the settling run with the front end's blocks behavioural
+(``spice/bringup_models.spice``) and swaps them to transistors one stage at a time, on the band
+search and fit of the loop bench. The behavioural V/I takes its transconductance and threshold from
+a line through the fit runs' ring current, and has a 200 kohm output resistance. It ran once at
+tt (``signoff sim signoff/pll.toml bringup --corner tt``, schematic, commit f5e4f96), and every stage
+locked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Behavioural blocks
+     - Start (ps)
+     - Locked cycles of 200
+     - Final error (ps)
+     - vctrl (V)
+   * - behavioural
+     - bias, pfd, pump, amplifier, filter, V/I
+     - 1794.9
+     - 118
+     - -4.6
+     - 0.8172
+   * - pfd
+     - bias, pump, amplifier, filter, V/I
+     - 1697.7
+     - 119
+     - 22.0
+     - 0.8172
+   * - pump
+     - filter, V/I
+     - 1729.2
+     - 127
+     - 44.6
+     - 0.8172
+   * - filter
+     - V/I
+     - 1728.5
+     - 126
+     - 44.5
+     - 0.8172
+   * - v2i
+     - none, the loop bench's settling run
+     - 1730.6
+     - 149
+     - 45.6
+     - 0.8361
+
+The last stage repeats the settling run of the whole sign-off run to the printed digit. The lock
+voltage moves by 19 mV at the V/I swap: the ring model is the same in every stage, so it locks at
+the same ring current, and the line through the four fit points gives that current at a control
+voltage 19 mV below the transistor V/I's.
+
+Direct run
+----------
+
+``make direct`` runs the whole loop on transistors from the same start as the settling run (band
+search, 4 preset cycles, release with a 1.5 ns phase error) for 90 reference cycles after release.
+
+It was run once at tt (``signoff sim signoff/pll.toml direct --corner tt``, schematic, commit
+b6dc3f8 with the KLU solver added, so its transistor deck still set ngspice's ``bypass``; its
+operating point was checked and held the logic at the rails and 1.2 mA from the supply). The band
+search picked band 2, and the loop locked: the feedback started 1532 ps behind the reference and
+the last 35 reference cycles lay within 200 ps, the last ten 76 ps behind on average, with no
+count error and the control voltage at 0.834 V. The run used 128.9 CPU minutes, 141 minutes of
+wall time on a machine shared with other runs, against the 30 minutes a corner under which it
+could replace the two-run form, so the two-run form stays the loop bench. Beside the settling run
+of the same commit it undershot to about 1.6 ns ahead of the reference against 1.0 ns, and ended
+1.7 mV lower, as the transistor ring ran a little faster than its fit. That run was made on the
+first ring and its waveforms were not kept. ``doc/lock.png`` now shows the settling run alone and
+``doc/tuning.png`` the tuning curves, both at tt from the whole run of commit f58082f (schematic, written by
+``doc/plots.py``), and ``doc/phase_noise.png`` the noise bench's ss record of the same run (written by
+``doc/phase_noise.py``).
