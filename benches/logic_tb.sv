@@ -33,6 +33,7 @@ module logic_tb;
     real forced_offset = 0.0;
     real forced_ratio = 1.0;
     real forced_jitter = 0.0;
+    real forced_shift = 0.0;
     int forced_skip = -1;
 
     string suite;
@@ -72,7 +73,8 @@ module logic_tb;
     assign fb = forcing ? forced_fb : model_fb;
 
     // bench feedback: an edge every ratio times the reference period, placed from the reference
-    // edge, optionally alternating by the jitter either side, and with one edge left out
+    // edge, optionally alternating by the jitter either side, moved by the shift as it changes,
+    // and with one edge left out
     initial
         forever begin
             real next;
@@ -84,7 +86,7 @@ module logic_tb;
             count = 0;
             while (forcing) begin
                 real edge_at;
-                edge_at = next + ((count % 2) ? -forced_jitter : forced_jitter);
+                edge_at = next + forced_shift + ((count % 2) ? -forced_jitter : forced_jitter);
                 if (edge_at > $realtime)
                     #(edge_at - $realtime);
                 if (count != forced_skip)
@@ -174,6 +176,7 @@ module logic_tb;
         forced_offset = 0.0;
         forced_ratio = 1.0;
         forced_jitter = 0.0;
+        forced_shift = 0.0;
         forced_skip = -1;
         @(negedge ref_clk);
         reset_n = 1'b0;
@@ -290,6 +293,41 @@ module logic_tb;
         check(lost_lock && !locked, "1 % off not flagged within three windows");
         forced_ratio = 1.0;
         forcing = 1'b0;
+        finish();
+    endtask
+
+    // time of the step into acquire, where the preset switches open
+    task automatic acquire_start(output real at);
+        @(negedge preset);
+        at = $realtime;
+    endtask
+
+    // window w (from 1) of acquire counts the feedback edges at the reference edges 16 (w - 1) - 1
+    // to 16 (w - 1) + 14 after the step into acquire. This waits until just before edge j (from 0)
+    // of that window is placed.
+    task automatic before_window_edge(input real acquire, input int window, input int index);
+        real at;
+        at = acquire + (16 * (window - 1) - 1 + index) * PERIOD - 0.75 * PERIOD;
+        if (at > $realtime)
+            #(at - $realtime);
+    endtask
+
+    // feedback 3 ns late from edge j of the fourth window on, the window that would set locked,
+    // must not lock, and the loop locks once it is back in phase
+    task automatic late_tail(input string name, input int index);
+        real acquire;
+        start(name, 32);
+        model_band();
+        forcing = 1'b1;
+        acquire_start(acquire);
+        before_window_edge(acquire, 4, index);
+        check(!locked, "locked before the fourth window ended");
+        forced_shift = 3.0;
+        before_window_edge(acquire, 7, 0);
+        check(!locked && !lost_lock, "locked on a window with late edges");
+        forced_shift = 0.0;
+        expect_lock(LOCK_LIMIT_US, 32, 1'b0);
+        expect_held(10);
         finish();
     endtask
 
@@ -453,6 +491,10 @@ module logic_tb;
         expect_lock(LOCK_LIMIT_US, 32);
         expect_held(10);
         finish();
+
+        late_tail("late_from_twelfth_edge", 11);
+        late_tail("late_last_two_edges", 14);
+        late_tail("late_last_edge", 15);
 
         // restart through CTRL
         start("restart_locked", 32);

@@ -6,6 +6,7 @@ module sequencer #(
     parameter int WINDOW_CYCLES = 16,
     parameter int LOCK_WINDOWS = 4,
     parameter int ACQUIRE_WINDOWS = 15,
+    parameter int JUDGE_CYCLES = 5,
     parameter int STOP_CYCLES = 3
 ) (
     input  logic       clock,
@@ -53,11 +54,21 @@ module sequencer #(
     logic [8:0] edges_start;
     logic [8:0] misses_start;
     logic [8:0] edge_count;
+    logic judging;
+    logic closed_count;
+    logic [8:0] closed_edges;
+    logic [8:0] closed_misses;
+    logic count_good;
     logic window_good;
     logic running;
 
     assign edge_count = edges - edges_start;
-    assign window_good = edge_count == 9'(WINDOW_CYCLES) && misses == misses_start;
+
+    // the miss flag of an edge reaches its counter two feedback edges later, so a closed window is
+    // judged a few cycles on, and only once three more edges have been counted, with every miss
+    // since its start. A window whose feedback stops before then is bad.
+    assign count_good = closed_count && 9'(edges - closed_edges) >= 9'd3;
+    assign window_good = count_good && misses == closed_misses;
     assign running = state == PRESET || state == SETTLE || state == TRIAL || state == ACQUIRE
                      || state == LOCKED || state == FAILED;
 
@@ -70,6 +81,10 @@ module sequencer #(
             streak <= '0;
             edges_start <= '0;
             misses_start <= '0;
+            judging <= 1'b0;
+            closed_count <= 1'b0;
+            closed_edges <= '0;
+            closed_misses <= '0;
             band <= 4'd8;
             p <= 5'd16;
             preset <= 1'b1;
@@ -91,7 +106,18 @@ module sequencer #(
                 timer <= '0;
                 hold <= 1'b1;
                 locked <= 1'b0;
-            end else
+            end else begin
+                // count windows of acquire and lock
+                if ((state == ACQUIRE || state == LOCKED) && timer == 6'(WINDOW_CYCLES - 1)) begin
+                    timer <= '0;
+                    edges_start <= edges;
+                    misses_start <= misses;
+                    judging <= 1'b1;
+                    closed_count <= edge_count == 9'(WINDOW_CYCLES);
+                    closed_edges <= edges;
+                    closed_misses <= misses_start;
+                end
+
                 case (state)
                     DOWN:
                         if (!power_down) begin
@@ -120,6 +146,7 @@ module sequencer #(
                                 preset <= 1'b0;
                                 windows <= '0;
                                 streak <= '0;
+                                judging <= 1'b0;
                                 edges_start <= edges;
                                 misses_start <= misses;
                             end else
@@ -147,6 +174,7 @@ module sequencer #(
                                 preset <= 1'b0;
                                 windows <= '0;
                                 streak <= '0;
+                                judging <= 1'b0;
                                 edges_start <= edges;
                                 misses_start <= misses;
                             end
@@ -155,10 +183,8 @@ module sequencer #(
                     // an end band goes on to acquire like any other, and only a window still
                     // wrong after the time-out fails the calibration
                     ACQUIRE:
-                        if (timer == 6'(WINDOW_CYCLES - 1)) begin
-                            timer <= '0;
-                            edges_start <= edges;
-                            misses_start <= misses;
+                        if (judging && timer == 6'(JUDGE_CYCLES - 1)) begin
+                            judging <= 1'b0;
                             if (windows != 4'(ACQUIRE_WINDOWS))
                                 windows <= windows + 1'b1;
                             if (window_good) begin
@@ -178,12 +204,11 @@ module sequencer #(
                         end
 
                     LOCKED:
-                        if (timer == 6'(WINDOW_CYCLES - 1)) begin
-                            timer <= '0;
-                            edges_start <= edges;
-                            misses_start <= misses;
+                        if (judging && timer == 6'(JUDGE_CYCLES - 1)) begin
+                            judging <= 1'b0;
                             if (!window_good) begin
                                 state <= STOP;
+                                timer <= '0;
                                 hold <= 1'b1;
                                 locked <= 1'b0;
                                 lock_lost <= 1'b1;
@@ -219,6 +244,7 @@ module sequencer #(
 
                     default: state <= DOWN;
                 endcase
+            end
         end
 
 endmodule
