@@ -41,6 +41,7 @@ module logic_tb;
     int cases = 0;
     int misses = 0;
     int case_failures;
+    real case_started;
 
     always #(PERIOD / 2.0) ref_clk = ~ref_clk;
 
@@ -182,6 +183,7 @@ module logic_tb;
         reset_n = 1'b0;
         cycles(3);
         #(PERIOD / 4.0) reset_n = 1'b1;
+        case_started = $realtime;
         gate_errors = 0;
         cycles(4);
         if (ratio != 32)
@@ -312,6 +314,58 @@ module logic_tb;
             #(at - $realtime);
     endtask
 
+    // feedback at the reference rate but outside the phase window until past the count time-out,
+    // then moved inside it, which must lock because the count was right all along
+    task automatic phase_then_inside(input string name);
+        real acquire;
+        real remaining;
+        start(name, 32);
+        model_band();
+        forced_offset = -0.62;
+        forcing = 1'b1;
+        acquire_start(acquire);
+        before_window_edge(acquire, 19, 0);
+        check(!cal_fail && !locked, "cal_fail or lock before the feedback came into phase");
+        forced_shift = 0.42;
+        remaining = LOCK_LIMIT_US - ($realtime - case_started) / 1000.0;
+        expect_lock(remaining, 32, 1'b0);
+        check(!cal_fail, "cal_fail with the loop locked");
+        expect_held(10);
+        finish();
+    endtask
+
+    // feedback at the reference rate that never comes inside the phase window, search included,
+    // sets cal_fail only at the phase time-out, and that still ends within the cold-lock time
+    task automatic phase_never_inside(input string name);
+        real acquire;
+        real failed_us;
+        logic [3:0] kept;
+        start(name, 32);
+        forced_offset = -0.62;
+        forcing = 1'b1;
+        acquire_start(acquire);
+        before_window_edge(acquire, 19, 0);
+        check(!cal_fail, "cal_fail at the count time-out with the count right");
+        wait_cal_fail(30.0);
+        failed_us = ($realtime - case_started) / 1000.0;
+        check(cal_fail && !locked && hold, "no cal_fail after the phase time-out");
+        check(failed_us < LOCK_LIMIT_US, $sformatf("cal_fail %0.2f us after reset", failed_us));
+        kept = band;
+        cycles(100);
+        check(cal_fail && !locked && hold && band == kept, "cal_fail state not kept");
+        $display("note %s: cal_fail %0.2f us after reset", case_name, failed_us);
+        finish();
+    endtask
+
+    task automatic wait_cal_fail(input real limit_us);
+        fork : waiting
+            while (!cal_fail)
+                @(posedge ref_clk);
+            #(limit_us * 1000.0);
+        join_any
+        disable waiting;
+    endtask
+
     // feedback 3 ns late from edge j of the fourth window on, the window that would set locked,
     // must not lock, and the loop locks once it is back in phase
     task automatic late_tail(input string name, input int index);
@@ -343,8 +397,8 @@ module logic_tb;
         real taken;
         real marks[3];
 
-        cold("cold_tt_n16", 16, -1);
-        cold("cold_tt_n32", 32, -1);
+        for (int ratio = 16; ratio <= 32; ratio += 2)
+            cold($sformatf("cold_tt_n%0d", ratio), ratio, -1);
 
         // stuck 1 % off frequency from reset: counts mostly right, phase never
         start("offset_1pct_cold", 32);
@@ -492,6 +546,8 @@ module logic_tb;
         expect_held(10);
         finish();
 
+        phase_then_inside("phase_late_then_inside");
+        phase_never_inside("phase_never_inside");
         late_tail("late_from_twelfth_edge", 11);
         late_tail("late_last_two_edges", 14);
         late_tail("late_last_edge", 15);
@@ -516,12 +572,14 @@ module logic_tb;
         if (suite == "tt")
             suite_typical();
         else if (suite == "ss") begin
-            cold("cold_ss_n16", 16, -1);
+            for (int ratio = 16; ratio <= 30; ratio += 2)
+                cold($sformatf("cold_ss_n%0d", ratio), ratio, -1);
             cold("end_band_ss_n32", 32, 0);
             slipping("offset_1pct_locked_ss");
         end else if (suite == "ff") begin
             cold("end_band_ff_n16", 16, 15);
-            cold("cold_ff_n32", 32, -1);
+            for (int ratio = 18; ratio <= 32; ratio += 2)
+                cold($sformatf("cold_ff_n%0d", ratio), ratio, -1);
             slipping("offset_1pct_locked_ff");
             placed("edge_either_side_ff", 0.0, 0.2, 1'b1);
         end else if (suite == "out_of_range")

@@ -6,6 +6,9 @@ module sequencer #(
     parameter int WINDOW_CYCLES = 16,
     parameter int LOCK_WINDOWS = 4,
     parameter int ACQUIRE_WINDOWS = 15,
+    // the last window of the phase time-out is judged 24.6 us after reset release with the
+    // search, just inside the cold-lock time
+    parameter int PHASE_WINDOWS = 26,
     parameter int JUDGE_CYCLES = 5,
     parameter int STOP_CYCLES = 3
 ) (
@@ -49,7 +52,7 @@ module sequencer #(
     state_t state;
     logic [5:0] timer;
     logic [1:0] bit_index;
-    logic [3:0] windows;
+    logic [4:0] windows;
     logic [2:0] streak;
     logic [8:0] edges_start;
     logic [8:0] misses_start;
@@ -180,12 +183,13 @@ module sequencer #(
                             end
                         end
 
-                    // an end band goes on to acquire like any other, and only a window still
-                    // wrong after the time-out fails the calibration
+                    // an end band goes on to acquire like any other. The calibration fails on a count
+                    // still wrong at the acquire time-out, or on a phase still outside the window at
+                    // the longer phase time-out
                     ACQUIRE:
                         if (judging && timer == 6'(JUDGE_CYCLES - 1)) begin
                             judging <= 1'b0;
-                            if (windows != 4'(ACQUIRE_WINDOWS))
+                            if (windows != '1)
                                 windows <= windows + 1'b1;
                             if (window_good) begin
                                 streak <= streak + 1'b1;
@@ -196,7 +200,8 @@ module sequencer #(
                                 end
                             end else begin
                                 streak <= '0;
-                                if (windows >= 4'(ACQUIRE_WINDOWS - 1)) begin
+                                if ((!count_good && windows >= 5'(ACQUIRE_WINDOWS - 1))
+                                    || windows >= 5'(PHASE_WINDOWS - 1)) begin
                                     state <= FAILED;
                                     cal_fail <= 1'b1;
                                 end
