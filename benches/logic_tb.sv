@@ -385,6 +385,33 @@ module logic_tb;
         finish();
     endtask
 
+    // setting manual_band while locked puts the stored code on the band pins, and clearing it
+    // starts the search again
+    task automatic manual_band_locked(input string name, input logic [3:0] code);
+        logic [3:0] searched;
+        start(name, 32);
+        write_register(BAND, 8'(code));
+        expect_lock(LOCK_LIMIT_US, 32);
+        searched = band;
+        check(searched != code, $sformatf("search found band %0d, the stored code", searched));
+        write_register(CTRL, RUN | 8'b0000_1000);
+        cycles(2);
+        check(!locked && hold, "still locked after manual_band was set");
+        cycles(6);
+        check(band == code, $sformatf("band %0d on the pins under manual band %0d", band, code));
+        cycles(100);
+        check(band == code, $sformatf("band %0d under manual band %0d", band, code));
+        write_register(CTRL, RUN);
+        cycles(2);
+        check(!locked && hold, "still locked after manual_band was cleared");
+        cycles(6);
+        check(band == 4'd8, $sformatf("band %0d, not the search's first trial", band));
+        expect_lock(LOCK_LIMIT_US, 32);
+        check(band == searched, $sformatf("band %0d after the search, %0d before", band, searched));
+        expect_held(10);
+        finish();
+    endtask
+
     task automatic refuse(input logic [7:0] ratio);
         logic [7:0] value;
         write_register(DIV, ratio);
@@ -551,6 +578,7 @@ module logic_tb;
         late_tail("late_from_twelfth_edge", 11);
         late_tail("late_last_two_edges", 14);
         late_tail("late_last_edge", 15);
+        manual_band_locked("manual_band_set_locked", 4'd6);
 
         // restart through CTRL
         start("restart_locked", 32);

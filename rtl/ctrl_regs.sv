@@ -47,7 +47,8 @@ module ctrl_regs (
             bad_write <= 1'b0;
         end else begin
             restart <= write && address == CTRL && write_data[4];
-            rewrite <= write && (address == BAND || (address == DIV && ratio_ok));
+            rewrite <= write && (address == BAND || (address == DIV && ratio_ok)
+                                 || (address == CTRL && write_data[3] != manual_band));
 
             if (write)
                 case (address)
