@@ -35,6 +35,7 @@ module logic_tb;
     real forced_jitter = 0.0;
     real forced_shift = 0.0;
     int forced_skip = -1;
+    logic forced_dead = 1'b0;
 
     string suite;
     string case_name;
@@ -71,7 +72,7 @@ module logic_tb;
         .fb(model_fb)
     );
 
-    assign fb = forcing ? forced_fb : model_fb;
+    assign fb = forcing ? forced_fb & !forced_dead : model_fb;
 
     // bench feedback: an edge every ratio times the reference period, placed from the reference
     // edge, optionally alternating by the jitter either side, moved by the shift as it changes,
@@ -179,6 +180,7 @@ module logic_tb;
         forced_jitter = 0.0;
         forced_shift = 0.0;
         forced_skip = -1;
+        forced_dead = 1'b0;
         @(negedge ref_clk);
         reset_n = 1'b0;
         cycles(3);
@@ -412,6 +414,48 @@ module logic_tb;
         finish();
     endtask
 
+    // a DIV write in the second trial starts the search over at the new ratio
+    task automatic div_during_search(input string name, input int ratio);
+        start(name, 32);
+        cycles(25 + 25 + 35 + 3 + 12);
+        check(band[2:0] == 3'b100 && hold && preset, $sformatf("band %0d, not in the second trial", band));
+        write_register(DIV, 8'(ratio));
+        cycles(2);
+        check(hold && !locked, "hold released after the DIV write");
+        cycles(6);
+        check(band == 4'd8 && p == ratio / 2 && preset,
+              $sformatf("band %0d p %0d, not the search's first trial at N = %0d", band, p, ratio));
+        expect_lock(LOCK_LIMIT_US, ratio);
+        expect_held(10);
+        finish();
+    endtask
+
+    // feedback that stops while locked is lost lock. The search then runs again, finds no edge
+    // and ends on band 0 with cal_fail, which holds until a restart.
+    task automatic feedback_stops(input string name);
+        real stopped;
+        start(name, 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        stopped = $realtime;
+        forcing = 1'b1;
+        forced_dead = 1'b1;
+        cycles(2 * 16 + 8);
+        check(lost_lock && !locked && hold, "stopped feedback not flagged within two windows");
+        wait_cal_fail(30.0);
+        check(cal_fail && !locked && hold && band == 4'd0,
+              $sformatf("cal_fail %b band %0d after the search without feedback", cal_fail, band));
+        $display("note %s: cal_fail %b in band %0d %0.2f us after the feedback stopped", case_name,
+                 cal_fail, band, ($realtime - stopped) / 1000.0);
+        forcing = 1'b0;
+        forced_dead = 1'b0;
+        cycles(100);
+        check(cal_fail && !locked, "cal_fail state left without a restart");
+        write_register(CTRL, RUN | 8'b0001_0000);
+        expect_lock(LOCK_LIMIT_US, 32);
+        check(!cal_fail, "cal_fail kept after the restart");
+        finish();
+    endtask
+
     task automatic refuse(input logic [7:0] ratio);
         logic [7:0] value;
         write_register(DIV, ratio);
@@ -579,6 +623,8 @@ module logic_tb;
         late_tail("late_last_two_edges", 14);
         late_tail("late_last_edge", 15);
         manual_band_locked("manual_band_set_locked", 4'd6);
+        div_during_search("div_write_search", 24);
+        feedback_stops("feedback_stops_locked");
 
         // restart through CTRL
         start("restart_locked", 32);
