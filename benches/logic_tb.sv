@@ -33,13 +33,16 @@ module logic_tb;
     real forced_offset = 0.0;
     real forced_ratio = 1.0;
     real forced_jitter = 0.0;
+    real forced_shift = 0.0;
     int forced_skip = -1;
+    logic forced_dead = 1'b0;
 
     string suite;
     string case_name;
     int cases = 0;
     int misses = 0;
     int case_failures;
+    real case_started;
 
     always #(PERIOD / 2.0) ref_clk = ~ref_clk;
 
@@ -69,10 +72,11 @@ module logic_tb;
         .fb(model_fb)
     );
 
-    assign fb = forcing ? forced_fb : model_fb;
+    assign fb = forcing ? forced_fb & !forced_dead : model_fb;
 
     // bench feedback: an edge every ratio times the reference period, placed from the reference
-    // edge, optionally alternating by the jitter either side, and with one edge left out
+    // edge, optionally alternating by the jitter either side, moved by the shift as it changes,
+    // and with one edge left out
     initial
         forever begin
             real next;
@@ -84,7 +88,7 @@ module logic_tb;
             count = 0;
             while (forcing) begin
                 real edge_at;
-                edge_at = next + ((count % 2) ? -forced_jitter : forced_jitter);
+                edge_at = next + forced_shift + ((count % 2) ? -forced_jitter : forced_jitter);
                 if (edge_at > $realtime)
                     #(edge_at - $realtime);
                 if (count != forced_skip)
@@ -174,11 +178,14 @@ module logic_tb;
         forced_offset = 0.0;
         forced_ratio = 1.0;
         forced_jitter = 0.0;
+        forced_shift = 0.0;
         forced_skip = -1;
+        forced_dead = 1'b0;
         @(negedge ref_clk);
         reset_n = 1'b0;
         cycles(3);
         #(PERIOD / 4.0) reset_n = 1'b1;
+        case_started = $realtime;
         gate_errors = 0;
         cycles(4);
         if (ratio != 32)
@@ -293,6 +300,162 @@ module logic_tb;
         finish();
     endtask
 
+    // time of the step into acquire, where the preset switches open
+    task automatic acquire_start(output real at);
+        @(negedge preset);
+        at = $realtime;
+    endtask
+
+    // window w (from 1) of acquire counts the feedback edges at the reference edges 16 (w - 1) - 1
+    // to 16 (w - 1) + 14 after the step into acquire. This waits until just before edge j (from 0)
+    // of that window is placed.
+    task automatic before_window_edge(input real acquire, input int window, input int index);
+        real at;
+        at = acquire + (16 * (window - 1) - 1 + index) * PERIOD - 0.75 * PERIOD;
+        if (at > $realtime)
+            #(at - $realtime);
+    endtask
+
+    // feedback at the reference rate but outside the phase window until past the count time-out,
+    // then moved inside it, which must lock because the count was right all along
+    task automatic phase_then_inside(input string name);
+        real acquire;
+        real remaining;
+        start(name, 32);
+        model_band();
+        forced_offset = -0.62;
+        forcing = 1'b1;
+        acquire_start(acquire);
+        before_window_edge(acquire, 19, 0);
+        check(!cal_fail && !locked, "cal_fail or lock before the feedback came into phase");
+        forced_shift = 0.42;
+        remaining = LOCK_LIMIT_US - ($realtime - case_started) / 1000.0;
+        expect_lock(remaining, 32, 1'b0);
+        check(!cal_fail, "cal_fail with the loop locked");
+        expect_held(10);
+        finish();
+    endtask
+
+    // feedback at the reference rate that never comes inside the phase window, search included,
+    // sets cal_fail only at the phase time-out, and that still ends within the cold-lock time
+    task automatic phase_never_inside(input string name);
+        real acquire;
+        real failed_us;
+        logic [3:0] kept;
+        start(name, 32);
+        forced_offset = -0.62;
+        forcing = 1'b1;
+        acquire_start(acquire);
+        before_window_edge(acquire, 19, 0);
+        check(!cal_fail, "cal_fail at the count time-out with the count right");
+        wait_cal_fail(30.0);
+        failed_us = ($realtime - case_started) / 1000.0;
+        check(cal_fail && !locked && hold, "no cal_fail after the phase time-out");
+        check(failed_us < LOCK_LIMIT_US, $sformatf("cal_fail %0.2f us after reset", failed_us));
+        kept = band;
+        cycles(100);
+        check(cal_fail && !locked && hold && band == kept, "cal_fail state not kept");
+        $display("note %s: cal_fail %0.2f us after reset", case_name, failed_us);
+        finish();
+    endtask
+
+    task automatic wait_cal_fail(input real limit_us);
+        fork : waiting
+            while (!cal_fail)
+                @(posedge ref_clk);
+            #(limit_us * 1000.0);
+        join_any
+        disable waiting;
+    endtask
+
+    // feedback 3 ns late from edge j of the fourth window on, the window that would set locked,
+    // must not lock, and the loop locks once it is back in phase
+    task automatic late_tail(input string name, input int index);
+        real acquire;
+        start(name, 32);
+        model_band();
+        forcing = 1'b1;
+        acquire_start(acquire);
+        before_window_edge(acquire, 4, index);
+        check(!locked, "locked before the fourth window ended");
+        forced_shift = 3.0;
+        before_window_edge(acquire, 7, 0);
+        check(!locked && !lost_lock, "locked on a window with late edges");
+        forced_shift = 0.0;
+        expect_lock(LOCK_LIMIT_US, 32, 1'b0);
+        expect_held(10);
+        finish();
+    endtask
+
+    // setting manual_band while locked puts the stored code on the band pins, and clearing it
+    // starts the search again
+    task automatic manual_band_locked(input string name, input logic [3:0] code);
+        logic [3:0] searched;
+        start(name, 32);
+        write_register(BAND, 8'(code));
+        expect_lock(LOCK_LIMIT_US, 32);
+        searched = band;
+        check(searched != code, $sformatf("search found band %0d, the stored code", searched));
+        write_register(CTRL, RUN | 8'b0000_1000);
+        cycles(2);
+        check(!locked && hold, "still locked after manual_band was set");
+        cycles(6);
+        check(band == code, $sformatf("band %0d on the pins under manual band %0d", band, code));
+        cycles(100);
+        check(band == code, $sformatf("band %0d under manual band %0d", band, code));
+        write_register(CTRL, RUN);
+        cycles(2);
+        check(!locked && hold, "still locked after manual_band was cleared");
+        cycles(6);
+        check(band == 4'd8, $sformatf("band %0d, not the search's first trial", band));
+        expect_lock(LOCK_LIMIT_US, 32);
+        check(band == searched, $sformatf("band %0d after the search, %0d before", band, searched));
+        expect_held(10);
+        finish();
+    endtask
+
+    // a DIV write in the second trial starts the search over at the new ratio
+    task automatic div_during_search(input string name, input int ratio);
+        start(name, 32);
+        cycles(25 + 25 + 35 + 3 + 12);
+        check(band[2:0] == 3'b100 && hold && preset, $sformatf("band %0d, not in the second trial", band));
+        write_register(DIV, 8'(ratio));
+        cycles(2);
+        check(hold && !locked, "hold released after the DIV write");
+        cycles(6);
+        check(band == 4'd8 && p == ratio / 2 && preset,
+              $sformatf("band %0d p %0d, not the search's first trial at N = %0d", band, p, ratio));
+        expect_lock(LOCK_LIMIT_US, ratio);
+        expect_held(10);
+        finish();
+    endtask
+
+    // feedback that stops while locked is lost lock. The search then runs again, finds no edge
+    // and ends on band 0 with cal_fail, which holds until a restart.
+    task automatic feedback_stops(input string name);
+        real stopped;
+        start(name, 32);
+        expect_lock(LOCK_LIMIT_US, 32);
+        stopped = $realtime;
+        forcing = 1'b1;
+        forced_dead = 1'b1;
+        cycles(2 * 16 + 8);
+        check(lost_lock && !locked && hold, "stopped feedback not flagged within two windows");
+        wait_cal_fail(30.0);
+        check(cal_fail && !locked && hold && band == 4'd0,
+              $sformatf("cal_fail %b band %0d after the search without feedback", cal_fail, band));
+        $display("note %s: cal_fail %b in band %0d %0.2f us after the feedback stopped", case_name,
+                 cal_fail, band, ($realtime - stopped) / 1000.0);
+        forcing = 1'b0;
+        forced_dead = 1'b0;
+        cycles(100);
+        check(cal_fail && !locked, "cal_fail state left without a restart");
+        write_register(CTRL, RUN | 8'b0001_0000);
+        expect_lock(LOCK_LIMIT_US, 32);
+        check(!cal_fail, "cal_fail kept after the restart");
+        finish();
+    endtask
+
     task automatic refuse(input logic [7:0] ratio);
         logic [7:0] value;
         write_register(DIV, ratio);
@@ -305,8 +468,8 @@ module logic_tb;
         real taken;
         real marks[3];
 
-        cold("cold_tt_n16", 16, -1);
-        cold("cold_tt_n32", 32, -1);
+        for (int ratio = 16; ratio <= 32; ratio += 2)
+            cold($sformatf("cold_tt_n%0d", ratio), ratio, -1);
 
         // stuck 1 % off frequency from reset: counts mostly right, phase never
         start("offset_1pct_cold", 32);
@@ -454,6 +617,15 @@ module logic_tb;
         expect_held(10);
         finish();
 
+        phase_then_inside("phase_late_then_inside");
+        phase_never_inside("phase_never_inside");
+        late_tail("late_from_twelfth_edge", 11);
+        late_tail("late_last_two_edges", 14);
+        late_tail("late_last_edge", 15);
+        manual_band_locked("manual_band_set_locked", 4'd6);
+        div_during_search("div_write_search", 24);
+        feedback_stops("feedback_stops_locked");
+
         // restart through CTRL
         start("restart_locked", 32);
         expect_lock(LOCK_LIMIT_US, 32);
@@ -474,12 +646,14 @@ module logic_tb;
         if (suite == "tt")
             suite_typical();
         else if (suite == "ss") begin
-            cold("cold_ss_n16", 16, -1);
+            for (int ratio = 16; ratio <= 30; ratio += 2)
+                cold($sformatf("cold_ss_n%0d", ratio), ratio, -1);
             cold("end_band_ss_n32", 32, 0);
             slipping("offset_1pct_locked_ss");
         end else if (suite == "ff") begin
             cold("end_band_ff_n16", 16, 15);
-            cold("cold_ff_n32", 32, -1);
+            for (int ratio = 18; ratio <= 32; ratio += 2)
+                cold($sformatf("cold_ff_n%0d", ratio), ratio, -1);
             slipping("offset_1pct_locked_ff");
             placed("edge_either_side_ff", 0.0, 0.2, 1'b1);
         end else if (suite == "out_of_range")
