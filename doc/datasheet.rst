@@ -205,7 +205,7 @@ preset, as does the restart bit; the new ratio reaches p only after hold has bee
      - 0, 1, 1
      - binary search from band 8; a trial counting 32 or more feedback edges keeps its bit
    * - acquire
-     - up to 15 windows of 16 cycles (9.6 us)
+     - 15 windows of 16 cycles (9.6 us) to count right, 26 windows (16.6 us) to come into phase
      - 0, 0, 1
      - pump on; an end band (0 or 15) acquires like any other
    * - locked
@@ -215,16 +215,46 @@ preset, as does the restart bit; the new ratio reaches p only after hold has bee
    * - cal_fail
      - until restart, a write or power-down
      - 0, 0, 1
-     - a window after the acquire time-out was bad; band kept, lock never claimed
+     - a wrong count in or after the 15th window, or a missed phase in or after the 26th; band kept, lock never claimed
 
 A window is good when it counts exactly 16 feedback edges and every edge lies within one kit delay
-cell of its reference edge (about 0.50 ns at tt, 0.97 ns at ss, 0.35 ns at ff, from the cell's
-Liberty delay). Four good windows in a row set locked. The feedback count crosses into the
+cell of its reference edge. A window is judged five reference cycles after it closes, once the
+phase checks of its own last edges have passed the two synchronising flip-flops, and it is judged
+against every miss since it opened, so a late edge next to it also makes it bad. Four good windows
+in a row set locked. In a cold start the 26th acquire window is judged 24.59 us after reset
+release, so a loop that locks at all does so within 25 us (logic bench, commit c68b044). The
+window's half-width is the delay cell's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kit netlist in ngspice (ns)
+     - Liberty, smallest load (ns)
+   * - tt
+     - 0.375
+     - 0.50 (tt_025C_1v80)
+   * - ss
+     - 0.295
+     - 0.97 (ss_100C_1v60)
+   * - ff
+     - 0.271
+     - 0.35 (ff_n40C_1v95)
+
+The ngspice figures are the model bench's window deck (the cell driven by a kit buffer and loaded by
+a second cell) at the sign-off corners, run on the kit's schematic netlist of the cell (scratch runs
+of commit 671b6e2), and the model bench passes its own corner's figure to the cold-start runs. The
+Liberty figures include the cell's layout parasitics and are the wider windows that a placed cell
+will give, up to 0.97 ns at a slow and hot corner. The feedback count crosses into the
 reference domain in Gray code and the windows open and close on the falling reference edge. The
 skew between the logic's ref_clk and fb pins adds to the phase that the window sees, so it must be
 held well below 0.35 ns where the logic is placed, and the window's sampling flip-flops and the
 Gray-code crossings are asynchronous paths for timing. Power-down asserts hold, sets pd three cycles
-later and the preset one cycle after pd; clearing power_down runs the whole sequence. bypass comes
+later and the preset one cycle after pd; clearing power_down runs the whole sequence. A write of
+BAND or DIV, and a CTRL write that changes manual_band, restarts the sequence from the preset. If
+the feedback stops while locked, lost_lock is set within two windows and the search runs again;
+with no feedback every trial counts zero, so it ends in cal_fail on band 0 at the count time-out
+and stays there until a restart. bypass comes
 straight from CTRL in every state.
 
 Loop model

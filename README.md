@@ -93,60 +93,64 @@ marked "not run" was not printed by that run; the open items say why.
 
 ### CI time
 
-The whole `.ci/run` of commit ea5e3fa (a clean clone with an empty HOME and a copy of the shared
-documents beside it, this machine's 8 cores, nothing else running) took 2675 s (44.6 minutes) of
-wall time and 5.58 hours of CPU (the `times` line: user and system time of every process it waited
-for). Its spec check took 2366 s and its faults 294 s, and it ended in SIGNOFF OPEN with only the
-flow rows open. That meets the 45 minutes that CI must keep to, but not the 3.5 hours of CPU, so
-`ci_time` stays open. A machine with two cores would need about 167 minutes for the same run,
-over the 120 minutes after which CI stops a run.
+The whole `.ci/run` of commit 6a1b189 (a clean clone with an empty HOME and a copy of the shared
+documents beside it, this machine's 8 cores, nothing else running) took 1750 s (29.2 minutes) of
+wall time and 3.52 hours of CPU (the `times` line: 208 min 59.8 s of user and 2 min 5.1 s of
+system time of every process it waited for). Its spec check took 1510 s and its faults 228 s, and
+it ended in SIGNOFF OPEN with only the flow rows open and the three faults caught. Every figure of
+the results table came out as in the run of commit ea5e3fa. The wall time meets the 45 minutes,
+and the CPU time is 0.02 hours over the 3.5 hours, so `ci_time` stays open.
 
-signoff starts the bench runs in the order of the rows, longest chains first (loop, tuning,
-noise, model, pfdcp, bank, then the logic and the own rows), one bench a core. `.ci/run` sets
-`OPAL_JOBS=1`, so a bench runs one ngspice process at a time, with two exceptions. The loop bench
-runs its fit's four decks at once and its settling run beside the transistor run, because it is
-the longest chain. The model bench runs five decks at a time (`OPAL_MODEL_JOBS=5`), because the
-pump-unit fault reruns it at every corner after the spec check, when the machine has room: the
-faults took 294 s, against 846 s with one process (run of commit 5d09861). Both hold 12 to 15
-processes on the 8 cores in the first 15 minutes of the run, and a full machine costs CPU: one
-pfdcp sample's ring deck took 29 to 33 s of CPU alone, 33 to 41 s with three copies beside it and
-39 to 43 s with seven (scratch runs, commit ece583c).
+Every ngspice process of a run takes one of `OPAL_SLOTS` slots (the machine's cores unless set),
+lock files in the system's temporary folder that every bench shares, so the processes never
+outnumber the cores. A process that finds no free slot waits, and the loop bench, the longest
+chain, asks more often than the others. A session that waits for other decks gives its slot back
+meanwhile. With the slots, `.ci/run` lets a bench run three decks at once (`OPAL_JOBS=3`) and the
+model bench five. Before, the run held 12 to 15 processes on the 8 cores for its first 15 minutes,
+and an overfull machine costs CPU: a bank sample took 52 to 65 s of CPU with 8 copies at once on
+the 8 cores and 77 to 86 s with 16 (scratch runs of one sample's deck, commit 27f6895). The same
+sample had taken 121 s inside the run of commit ea5e3fa and took 60 s alone.
 
-| Run (clean clone, 8 cores) | Wall (min) | CPU (h) | Spec check (s) | Faults (s) | Processes a bench |
+| Run (clean clone, 8 cores) | Wall (min) | CPU (h) | Spec check (s) | Faults (s) | Processes |
 |---|---|---|---|---|---|
-| 0f3b393, on another machine of this kind | 152 | 16.7 | 8296 | 798 | up to 2 |
-| f58082f | 68.9 | 7.1 | 3757 | 359 | up to 2 |
-| 5d09861 | 45.8 | 4.47 | 1890 | 846 | 1; the loop's settling run beside its transistor run |
-| ea5e3fa | 44.6 | 5.58 | 2366 | 294 | 1; the loop's fit 4, the model bench 5 |
-| dbc3ec8 | stopped at 33 | | | | 1; the loop's fit 2, the model bench 2 |
+| 0f3b393, on another machine of this kind | 152 | 16.7 | 8296 | 798 | up to 2 a bench |
+| f58082f | 68.9 | 7.1 | 3757 | 359 | up to 2 a bench |
+| 5d09861 | 45.8 | 4.47 | 1890 | 846 | 1 a bench; the loop's settling run beside its transistor run |
+| ea5e3fa | 44.6 | 5.58 | 2366 | 294 | 1 a bench; the loop's fit 4, the model bench 5 |
+| dbc3ec8 | stopped at 33 | | | | 1 a bench; the loop's fit 2, the model bench 2 |
+| 6a1b189 | 29.2 | 3.52 | 1510 | 228 | at most 8 (one a core), up to 3 a bench, the model bench 5 |
 
-The run of commit dbc3ec8, which ran the fit and the model bench two decks at a time, was stopped
-after 33 minutes, before its record had to be written: its bank samples had started at 30 minutes,
-against 27.6 minutes in the run of commit ea5e3fa, so those settings were not kept. The run of
-commit 5d09861 had four scratch decks of about 25 s running beside its fault check.
+The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written: its
+bank samples had started at 30 minutes, against 27.6 minutes in the run of commit ea5e3fa. The run
+of commit 5d09861 had four scratch decks of about 25 s running beside its fault check.
 
-ngspice CPU minutes of each bench in the run of ea5e3fa (the figure `ngspice_cpu_s` that each bench
+ngspice CPU minutes of each bench in the run of 6a1b189 (the figure `ngspice_cpu_s` that each bench
 prints; the logic and reset benches run no ngspice and took seconds), with the minute at which
 each corner's run started and its wall time:
 
 | Bench | tt | ss | ff | Started (min) | Wall a run (min) |
 |---|---|---|---|---|---|
-| loop | 28.4 | 26.7 | 42.1 | 0.0 to 0.0 | 24.5 to 35.6 |
-| tuning | 20.4 | 19.6 | 26.5 | 0.0 to 0.0 | 26.4 to 33.1 |
-| noise | 6.1 | 5.7 | 8.7 | 0.0 to 8.3 | 8.3 to 12.7 |
-| model | 8.5 | 7.8 | 11.8 | 9.0 to 15.6 | 3.1 to 4.1 |
-| pfdcp, nominal; 8 samples at ss | 5.3 | 4.6; 10.5 | 6.3 | 19.7 to 27.4 | 1.1 to 6.4 |
-| bank, 20 samples at tt | 40.0 (20 samples) |  |  | 27.6 to 33.9 | 1.8 to 2.4 |
-| divider | 4.0 | 3.8 | 4.5 | 34.7 to 34.8 | 3.9 to 4.6 |
-| clk_buf | 2.4 | 2.4 | 2.6 | 34.8 to 35.6 | 2.4 to 2.7 |
-| startup | 1.3 | 1.4 | 1.6 | 35.7 to 37.1 | 1.4 to 1.7 |
+| loop | 21.3 | 20.2 | 29.1 | 0.0 | 17.2 to 20.4 |
+| tuning | 9.3 | 8.3 | 13.9 | 0.0 | 3.3 to 13.1 |
+| noise | 3.9 | 3.8 | 5.6 | 0.0 to 3.3 | 13.3 to 18.8 |
+| model | 4.9 | 5.2 | 7.1 | 3.8 to 13.1 | 3.9 to 8.6 |
+| pfdcp, nominal; 8 samples at ss | 3.0 | 2.2; 5.7 | 3.6 | 13.3 to 18.8 | 1.9 to 4.0 |
+| bank, 20 samples at tt | 21.4 (20 samples) |  |  | 18.8 to 21.3 | at most 1.4 |
+| divider | 3.2 | 2.8 | 3.7 | 21.7 to 22.2 | 1.7 to 2.2 |
+| clk_buf | 1.9 | 2.0 | 2.2 | 22.3 to 22.6 | 1.7 to 2.6 |
+| startup | 0.8 | 0.7 | 1.2 | 22.6 to 23.4 | 1.2 to 1.6 |
 | logic, reset | no ngspice | | | | under 1 |
 
-The longest chain is the loop bench at ff: band search 260 s, fit 313 s and the transistor run
-1561 s of wall, 35.6 minutes in all, with the settling run (273 s) and the model comparison
-(207 s) beside the transistor run. The faults rerun their rows' benches at every corner of the row on a patched copy: `unreset_bypass` the logic's reset test (seconds),
-`startup_gate` the start-up bench (about 1 minute of CPU a corner) and `pump_unit_doubled` the
-model bench (about 8 minutes of CPU a corner), which sets the faults' wall time.
+The spec check's ngspice processes took 3.12 hours and the faults' 0.35 hours, so Python, the
+build and the tests took under 2 minutes. The longest chain is the loop bench at ff: band search
+135 s, fit 203 s and the transistor run 884 s of wall, 20.4 minutes in all, with the settling run
+and the model comparison beside the transistor run. Of the loop bench's CPU at tt, ss and ff the
+fit took 438, 345 and 554 s and the transistor cycles 575, 582 and 837 s. The faults rerun their
+rows' benches at every corner of the row on a patched copy: `unreset_bypass` the logic's reset
+test (seconds), `startup_gate` the start-up bench (203 s of CPU in all) and `pump_unit_doubled`
+the model bench (1144 s), which sets the faults' wall time. A machine with two cores would need
+about 106 minutes for this run, under the 120 minutes after which CI stops a run, but with little
+room.
 
 The levers below were each measured on one bench at one corner against the bench before it, and
 kept only where its figures agreed (frequencies within 0.1 %, times within 1 %, or within the
@@ -184,21 +188,24 @@ beside them. All runs are on the schematic.
 | model | ring sweeps at 34 steps a cycle of band 0 instead of 40 | 14 % fewer ring time points; band 0's top 0.07 % lower, phase_margin unchanged at tt and 50.19 to 50.18 deg at ff, lock_time unchanged (commit 0c7bfef) | yes |
 | model | ring sweeps at 30 steps a cycle | band 0's top 0.14 % lower | no |
 | model | the PFD deck at reltol 1e-3, at 3e-4, or at a 25 ps step | down delay 1.04 % and 0.86 % longer, static error 2.7 % larger | no |
+| all | every ngspice process takes a slot of the machine's cores, and a bench runs up to three decks at once | whole run of 6a1b189 against ea5e3fa: 3.52 against 5.58 hours and 29.2 against 44.6 minutes, every figure the same; a bank sample's deck 52 to 65 s of CPU with 8 copies on 8 cores, 77 to 86 s with 16 | yes |
+| tuning | the rows' sweep at the window's ends (0.50 and 1.20 V); the middle chain in `make tuning_curves` | every printed figure at tt unchanged; 464 s of CPU for the bench at tt with three processes on an otherwise idle machine (commit 6a1b189) | yes |
 
-Three attempts at the run's time are recorded. The first (commits 71b70eb to f58082f) split the
+Four attempts at the run's time are recorded. The first (commits 71b70eb to f58082f) split the
 tuning bench into four decks, ran the pfdcp bench as one deck of the V/I alone with three ring
 points, shortened the divider bench and ran the loop's transistor cycles as one paused run: 82 and
-then 68.9 minutes, and 7.1 hours of CPU. The second is the first block of levers below, with one
+then 68.9 minutes, and 7.1 hours of CPU. The second is the first block of levers above, with one
 process a bench (run of commit 5d09861, 45.8 minutes and 4.47 hours). The third adds the loop
 comparison from the fit, the model bench's steps and pool and the processes of the fit and the
-model bench (run of commit ea5e3fa, 44.6 minutes and 5.58 hours). The CPU time of the same work
-moves with the load on the machine by half or more: the noise bench at tt cost 288 s of CPU in
-the run of commit 5d09861, 366 s in that of ea5e3fa and 515 s in that of dbc3ec8, with the same
-decks. What remains is mostly the cost
-of a time point. A tuning point at tt spends about 75 % of its time evaluating devices, at about
-four Newton iterations a time point (ngspice's own count), and the ten transistor cycles, the
-200-cycle settling run, the 20 bank samples and the drift run's 400 ns are set by the
-specification.
+model bench (run of commit ea5e3fa, 44.6 minutes and 5.58 hours). The fourth holds the whole
+run's ngspice processes to the machine's cores and drops the tuning bench's middle chain (run of
+commit 6a1b189, 29.2 minutes and 3.52 hours). Before the fourth, the CPU time of the same work
+moved with the load on the machine by half or more: the noise bench at tt cost 288 s of CPU in
+the run of commit 5d09861, 366 s in that of ea5e3fa, 515 s in that of dbc3ec8 and 235 s in that
+of 6a1b189, with the same decks. What remains is mostly the cost of a time point. A tuning point at
+tt spends about 75 % of its time evaluating devices, at about four Newton iterations a time point
+(ngspice's own count), and the ten transistor cycles, the 200-cycle settling run, the 20 bank
+samples and the drift run's 400 ns are set by the specification.
 
 ## Layout of the repository
 
