@@ -183,9 +183,7 @@ def band_search():
 
 def fit_oscillator(band):
     points = [0.50, 0.73, 0.96, 1.20]
-    # reltol 1e-3 as in the search: the fit's frequencies moved by 0.003 to 0.068 % against 1e-4, with
-    # 30 to 47 % fewer time points (band 1 at tt, scratch decks)
-    jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 55e-9, options="reltol=1e-3")) for v in points]
+    jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 55e-9)) for v in points]
     # the fit lies on the longest chain of a whole run (search, fit, transistor cycles), so its decks
     # run side by side whatever OPAL_JOBS allows
     waves = run_all(jobs, workers=len(jobs))

@@ -189,6 +189,7 @@ beside them. All runs are on the schematic.
 | model | ring sweeps at 30 steps a cycle | band 0's top 0.14 % lower | no |
 | model | the PFD deck at reltol 1e-3, at 3e-4, or at a 25 ps step | down delay 1.04 % and 0.86 % longer, static error 2.7 % larger | no |
 | all | every ngspice process takes a slot of the machine's cores, and a bench runs up to three decks at once | whole run of 6a1b189 against ea5e3fa: 3.52 against 5.58 hours and 29.2 against 44.6 minutes, every figure the same; a bank sample's deck 52 to 65 s of CPU with 8 copies on 8 cores, 77 to 86 s with 16 | yes |
+| loop | the fit's four decks at reltol 1e-3 instead of 1e-4 | fit frequencies within 0.003 to 0.068 %, fit CPU 438 to 286 s (tt) and 345 to 280 s (ss); but start_error 1640.7 to 1571.2 ps (tt) and 1680.0 to 1611.7 ps (ss), locked_cycles 117 to 120 and 138 to 142, model_error_pct 10.95 to 11.23 and 5.60 to 4.69 % (loop bench at tt and ss on commit f132516 against the whole run of 6a1b189) | no |
 | tuning | the rows' sweep at the window's ends (0.50 and 1.20 V); the middle chain in `make tuning_curves` | every printed figure at tt unchanged; 464 s of CPU for the bench at tt with three processes on an otherwise idle machine (commit 6a1b189) | yes |
 
 Four attempts at the run's time are recorded. The first (commits 71b70eb to f58082f) split the
