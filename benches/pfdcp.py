@@ -61,6 +61,13 @@ DOWN_CURRENT = "@m.xpump.xmdn.msky130_fd_pr__nfet_01v8[id]"
 UNIT_CURRENT = "@m.xpump.xmref.msky130_fd_pr__nfet_01v8[id]"
 VECTORS = ["v(vctrl)", "v(xfilter.plate)", "v(up)", "v(dn)", "v(replica)", "v(vmid)", "i(vana)",
            UP_CURRENT, DOWN_CURRENT, UNIT_CURRENT]
+RING_VECTORS = VECTORS + ["v(clk)"]
+
+# a ring left to start from its balanced operating point did so at about 16 ns at ss, 1.71 V and
+# -40 C, and its start moved the filter by up to 0.3 mV inside the zero edge's windows. The first
+# stage starts unbalanced, so the ring runs from t = 0 under the plates' hold, and a ring deck
+# fails if its clock has not risen by the time the zero edge's long window opens
+RING_START = ".ic v(xring.p1)=%g v(xring.n1)=0" % (VDD / 2)
 
 
 def kit_text():
@@ -101,8 +108,9 @@ def deck(points, ring):
         ".param " + " ".join("band%d=%d" % (k, band[k]) for k in range(4)),
         ".include " + CIRCUIT,
     ]
+    vectors = RING_VECTORS if ring else VECTORS
     if ring:
-        lines += [".include " + RING, ".include " + RING_CIRCUIT]
+        lines += [".include " + RING, ".include " + RING_CIRCUIT, RING_START]
     lines += [
         "vrefsrc refsrc 0 " + pwl(REFERENCE),
         "vfbsrc fbsrc 0 " + pwl(FEEDBACK),
@@ -111,7 +119,7 @@ def deck(points, ring):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(VECTORS),
+        "save " + " ".join(vectors),
     ]
     for ratio, point in points:
         bits = [(ratio >> k) & 1 for k in range(5)]
@@ -119,7 +127,7 @@ def deck(points, ring):
         lines += [
             "alter vset dc=%g" % point,
             "tran 100p %.6e" % STOP,
-            "wrdata %s.txt %s" % (label(ratio, point), " ".join(VECTORS)),
+            "wrdata %s.txt %s" % (label(ratio, point), " ".join(vectors)),
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end", ""]
@@ -148,8 +156,11 @@ def analyse(waves):
     unit = measure.sample(t, waves[UNIT_CURRENT], quiet)
     supply = measure.average_power(t, -waves["i(vana)"], VDD, ZERO - LEAD, ZERO - LEAD + PERIOD)
     offset_replica = measure.sample(t, waves["v(replica)"] - vctrl, quiet)
-    return {"error": error, "width": width, "up": up_current, "down": down_current, "unit": unit,
-            "power": supply, "replica": offset_replica, "vctrl": measure.sample(t, vctrl, quiet)}
+    result = {"error": error, "width": width, "up": up_current, "down": down_current, "unit": unit,
+              "power": supply, "replica": offset_replica, "vctrl": measure.sample(t, vctrl, quiet)}
+    if "v(clk)" in waves:
+        result["start"] = measure.first_rise(t, waves["v(clk)"], VDD / 2, ZERO - LEAD)
+    return result
 
 
 PRESET_AT = 100e-9
@@ -247,6 +258,7 @@ if presets:
     print("preset_error_mv = %.2f" % (max(r["error"] for r in presets) * 1e3))
     print("vmid_v = %.4f" % presets[0]["vmid"])
     print("vmid_rout_ohm = %.0f" % max(r["rout"] for r in presets))
+print("ring_start_ns = %.2f" % (max(r["start"] for key, r in results.items() if key[0] == "ring") * 1e9))
 print("replica_offset_mv = %.2f" % (max(abs(r["replica"]) for r in results.values()) * 1e3))
 for (kind, ratio, point), r in sorted(results.items()):
     name = ("ring_" if kind == "ring" else "") + label(ratio, point)

@@ -477,6 +477,16 @@ def static_phase_error(zero, late, early, offset):
     return float(-zero / (up_slope if zero < 0 else down_slope))
 
 
+def first_rise(t, v, level, latest):
+    """Time of the first rise of v through level, which must come no later than latest."""
+    edges = crossings(t, v, level)
+    if edges.size == 0:
+        raise MeasureError(f"v never rises through {level:g}")
+    if not edges[0] <= latest:
+        raise MeasureError(f"first rise through {level:g} at {edges[0]:g} s, after {latest:g} s")
+    return float(edges[0])
+
+
 def mismatch(a, b):
     """|a - b| over the mean of a and b."""
     a, b = _series("values", [a, b])

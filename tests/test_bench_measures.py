@@ -7,6 +7,7 @@ from opal.measure import (
     crossings,
     delays_after,
     duty_cycle,
+    first_rise,
     min_pulse_width,
     mismatch,
     nearest,
@@ -434,3 +435,27 @@ def test_short_windows_give_the_whole_cycle_error(error):
 def test_offset_drifts_refuse_garbled():
     with pytest.raises(MeasureError):
         offset_drifts(1.0, np.nan, 2.0, 3.0)
+
+
+def test_first_rise_of_a_clock():
+    t, v = pulses([3e-9, 6e-9, 9e-9], [1.5e-9] * 3)
+    assert first_rise(t, v, VDD / 2, 5e-9) == pytest.approx(3e-9 + 25 * PS, abs=1 * PS)
+    with pytest.raises(MeasureError):
+        first_rise(t, v, VDD / 2, 2e-9)
+
+
+def test_first_rise_skips_a_high_start():
+    # a clock that starts high has its first rise after its first fall
+    t, v = pulses([0.0, 4e-9], [2e-9, 1e-9])
+    v = np.where(t < 1e-9, VDD, v)
+    assert first_rise(t, v, VDD / 2, 10e-9) == pytest.approx(4e-9 + 25 * PS, abs=1 * PS)
+
+
+def test_first_rise_refuses_a_stopped_or_garbled_clock():
+    t = np.arange(0, 10e-9, 10 * PS)
+    with pytest.raises(MeasureError):
+        first_rise(t, np.full(t.size, 0.9), VDD / 2, 10e-9)
+    t, v = pulses([3e-9], [1e-9])
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        first_rise(t, v, VDD / 2, 10e-9)
