@@ -202,29 +202,90 @@ def ring_phase_noise(f, isf_phase, isf_values, bias_phase, white, flicker, nodes
     return (s_white + s_flicker) / w ** 2, s_white / w ** 2, s_flicker / w ** 2
 
 
-def output_noise(f, p, ring, pump, vi, vi_gain, temperature):
+def output_noise(f, p, ring, pump, vi, vi_gain, temperature, vmid, vmid_gain):
     """Output phase noise (rad^2/Hz, one-sided) by source through the closed loop.
 
     ring is the free-running phase noise, pump the pump's noise current into the filter (A^2/Hz),
-    vi the ring supply current's noise (A^2/Hz) with vi_gain its transconductance (A/V).
-    Rz gives 4kT Rz at the temperature (C).
+    vi the ring supply current's noise (A^2/Hz) with vi_gain its transconductance (A/V), vmid the
+    noise voltage of vmid (V^2/Hz) with vmid_gain the ring frequency per volt of it (Hz/V, either
+    sign). Rz gives 4kT Rz at the temperature (C).
     """
     f = _array("f", f)
     ring = _density("ring", ring)
     pump = _density("pump", pump)
     vi = _density("vi", vi)
-    if not (ring.size == pump.size == vi.size == f.size):
+    vmid = _density("vmid", vmid)
+    if not (ring.size == pump.size == vi.size == vmid.size == f.size):
         raise NoiseError("source densities and frequencies differ in length")
     if not vi_gain > 0 or not temperature > -273.15:
         raise NoiseError("V/I gain must be positive and the temperature above absolute zero")
+    if not np.isfinite(vmid_gain):
+        raise NoiseError("ring gain to vmid is not a number: %r" % (vmid_gain,))
     loop.check(p)
     resistor = 4 * BOLTZMANN * (temperature + 273.15) * p["rz"]
+
+    # vmid moves the ring through the off plates, behind the V/I and so without its pole
     return {
         "ring": np.abs(loop.vco_transfer(f, p)) ** 2 * ring,
         "pump": np.abs(loop.pump_transfer(f, p)) ** 2 * pump,
         "vi": np.abs(loop.vco(f, p) * loop.vco_transfer(f, p) / vi_gain) ** 2 * vi,
         "rz": np.abs(loop.resistor_transfer(f, p)) ** 2 * resistor,
+        "vmid": np.abs(loop.vco_transfer(f, p) * vmid_gain / f) ** 2 * vmid,
     }
+
+
+def bias_gain(points):
+    """Ring frequency per volt (Hz/V) of a bias the ring does not sit on, from (volts, Hz) runs.
+
+    The slope of the straight line through the points; at least two levels are needed.
+    """
+    points = sorted((float(v), float(f)) for v, f in points)
+    if len(points) < 2:
+        raise NoiseError("at least 2 runs are needed for a gain")
+    volts = _array("levels", [v for v, _ in points])
+    frequencies = _array("frequencies", [f for _, f in points])
+    if np.any(np.diff(volts) <= 0):
+        raise NoiseError("levels must differ")
+    if np.any(frequencies <= 0):
+        raise NoiseError("frequencies must be positive")
+    return float(np.polyfit(volts - np.mean(volts), frequencies, 1)[0])
+
+
+def loop_delay(divider_delays, pfd):
+    """Loop delay that the margin takes: the slower divider run and the slower PFD path."""
+    try:
+        paths = [pfd["up_delay"], pfd["down_delay"]]
+    except (KeyError, TypeError):
+        raise NoiseError("PFD delays missing") from None
+    dividers = list(divider_delays.values()) if divider_delays else []
+    if not dividers:
+        raise NoiseError("no divider delay")
+    for value in dividers + paths:
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not 0 < value < 1e-6:
+            raise NoiseError("delay %r is not a positive time" % (value,))
+    return float(max(dividers) + max(paths))
+
+
+def pole_at(vctrl, controls, poles):
+    """V/I pole at a control voltage, between the measured ones as the margin reads it."""
+    controls = _array("pole control voltages", controls)
+    poles = np.asarray(poles, dtype=float)
+    if poles.shape != controls.shape or np.any(np.diff(controls) <= 0):
+        raise NoiseError("one pole a control voltage, in rising order, is needed")
+    if np.any(np.isnan(poles)) or np.any(poles <= 0) or not np.isfinite(vctrl):
+        raise NoiseError("poles must be positive and the control voltage a number")
+    return float(np.interp(vctrl, controls, poles))
+
+
+def kick_plan(count):
+    """Phase (fraction of a cycle) and output ("p" or "n") of each kick of a run.
+
+    The even kicks alone are a plan of count / 2 kicks, the odd ones the same plan offset by half
+    its step, and each half alternates between the outputs, so the two halves can be compared.
+    """
+    if not isinstance(count, (int, np.integer)) or count < 4 or count % 4:
+        raise NoiseError("kicks come in a multiple of 4, got %r" % (count,))
+    return [(k / count, "p" if (k // 2) % 2 == 0 else "n") for k in range(count)]
 
 
 def worst(figures):

@@ -162,7 +162,8 @@ def loop_parameters(n):
 def test_output_noise_shapes_each_source():
     p = loop_parameters(32)
     f = np.logspace(3, 9, 13)
-    shares = noise.output_noise(f, p, np.full(13, 1e-10), np.full(13, 1e-22), np.full(13, 1e-22), 1e-3, 27)
+    shares = noise.output_noise(f, p, np.full(13, 1e-10), np.full(13, 1e-22), np.full(13, 1e-22), 1e-3, 27,
+                                np.full(13, 1e-14), 50e6)
 
     # ring noise is high-passed, Rz noise low-passed through the VCO's integration
     assert shares["ring"][0] < 1e-3 * shares["ring"][-1]
@@ -174,6 +175,119 @@ def test_output_noise_shapes_each_source():
     w = 2 * np.pi * f[-1]
     divider = 1 / (w * 10e3 * 110e-12 * 8.5e-12 / 118.5e-12) * 110e-12 / 118.5e-12
     assert shares["rz"][-1] == pytest.approx(resistor * (divider * 2 * np.pi * 600e6 / w) ** 2, rel=0.02)
+
+
+def test_vmid_share_goes_through_the_ring_gain_and_the_loop():
+    p = loop_parameters(16)
+    f = np.logspace(3, 9, 13)
+    density = np.full(13, 4e-14)
+    args = (f, p, np.full(13, 1e-10), np.full(13, 1e-22), np.full(13, 1e-22), 1e-3, 27, density)
+    shares = noise.output_noise(*args, 60e6)
+
+    # at 1 GHz the loop no longer acts, so the share is the ring's own (K / f)^2 S
+    assert shares["vmid"][-1] == pytest.approx((60e6 / 1e9) ** 2 * 4e-14, rel=0.01)
+
+    # at 1 kHz the loop takes out most of it
+    assert shares["vmid"][0] < 1e-3 * (60e6 / 1e3) ** 2 * 4e-14
+
+    # a gain of the other sign gives the same share, twice the gain four times it
+    assert noise.output_noise(*args, -60e6)["vmid"] == pytest.approx(shares["vmid"], rel=1e-12)
+    assert noise.output_noise(*args, 120e6)["vmid"] == pytest.approx(4 * shares["vmid"], rel=1e-12)
+
+    # the other shares do not see vmid
+    quiet = noise.output_noise(*args[:-1], np.zeros(13), 60e6)
+    for source in ("ring", "pump", "vi", "rz"):
+        assert quiet[source] == pytest.approx(shares[source], rel=1e-12)
+    assert not np.any(quiet["vmid"])
+
+
+@pytest.mark.parametrize("density, gain", [
+    (np.full(12, 4e-14), 60e6),
+    (np.concatenate(([np.nan], np.full(12, 4e-14))), 60e6),
+    (np.concatenate(([-1e-14], np.full(12, 4e-14))), 60e6),
+    (np.full(13, 4e-14), np.nan),
+    (np.full(13, 4e-14), np.inf),
+])
+def test_vmid_share_refuses_garbled_input(density, gain):
+    f = np.logspace(3, 9, 13)
+    with pytest.raises(noise.NoiseError):
+        noise.output_noise(f, loop_parameters(16), np.full(13, 1e-10), np.full(13, 1e-22), np.full(13, 1e-22),
+                           1e-3, 27, density, gain)
+
+
+def test_bias_gain_of_two_and_three_runs_in_either_order():
+    runs = [(0.81, 400.0e6), (0.89, 403.2e6)]
+    assert noise.bias_gain(runs) == pytest.approx(40e6, rel=1e-9)
+    assert noise.bias_gain(runs[::-1]) == pytest.approx(40e6, rel=1e-9)
+    falling = [(0.81, 403.2e6), (0.89, 400.0e6)]
+    assert noise.bias_gain(falling) == pytest.approx(-40e6, rel=1e-9)
+    assert noise.bias_gain(falling[::-1]) == pytest.approx(-40e6, rel=1e-9)
+    three = [(0.85, 401.6e6), (0.89, 403.2e6), (0.81, 400.0e6)]
+    assert noise.bias_gain(three) == pytest.approx(40e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("runs", [
+    [],
+    [(0.85, 400e6)],
+    [(0.85, 400e6), (0.85, 401e6)],
+    [(0.81, 400e6), (0.89, np.nan)],
+    [(0.81, 400e6), (np.nan, 401e6)],
+    [(0.81, 0.0), (0.89, 401e6)],
+])
+def test_bias_gain_refuses_missing_or_garbled_runs(runs):
+    with pytest.raises(noise.NoiseError):
+        noise.bias_gain(runs)
+
+
+def test_loop_delay_takes_the_slower_divider_and_pfd_path_in_either_order():
+    pfd = {"up_delay": 150e-12, "down_delay": 210e-12, "reset": 300e-12}
+    assert noise.loop_delay({16: 700e-12, 32: 900e-12}, pfd) == pytest.approx(1110e-12, rel=1e-12)
+    assert noise.loop_delay({32: 900e-12, 16: 700e-12}, pfd) == pytest.approx(1110e-12, rel=1e-12)
+    assert noise.loop_delay({16: 900e-12, 32: 700e-12}, pfd) == pytest.approx(1110e-12, rel=1e-12)
+    swapped = {"up_delay": 210e-12, "down_delay": 150e-12}
+    assert noise.loop_delay({16: 700e-12, 32: 900e-12}, swapped) == pytest.approx(1110e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("dividers, pfd", [
+    ({}, {"up_delay": 150e-12, "down_delay": 210e-12}),
+    (None, {"up_delay": 150e-12, "down_delay": 210e-12}),
+    ({16: 700e-12}, {"up_delay": 150e-12}),
+    ({16: 700e-12}, None),
+    ({16: np.nan}, {"up_delay": 150e-12, "down_delay": 210e-12}),
+    ({16: 700e-12}, {"up_delay": -150e-12, "down_delay": 210e-12}),
+    ({16: "700p"}, {"up_delay": 150e-12, "down_delay": 210e-12}),
+])
+def test_loop_delay_refuses_missing_or_garbled_delays(dividers, pfd):
+    with pytest.raises(noise.NoiseError):
+        noise.loop_delay(dividers, pfd)
+
+
+def test_pole_between_the_measured_control_voltages():
+    controls, poles = (0.50, 0.85, 1.20), (40e6, 60e6, 100e6)
+    assert noise.pole_at(0.675, controls, poles) == pytest.approx(50e6, rel=1e-12)
+    assert noise.pole_at(1.025, controls, poles) == pytest.approx(80e6, rel=1e-12)
+    assert noise.pole_at(0.85, controls, poles) == pytest.approx(60e6, rel=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.pole_at(0.7, controls, (40e6, np.nan, 100e6))
+    with pytest.raises(noise.NoiseError):
+        noise.pole_at(0.7, controls, (40e6, 60e6))
+    with pytest.raises(noise.NoiseError):
+        noise.pole_at(np.nan, controls, poles)
+    with pytest.raises(noise.NoiseError):
+        noise.pole_at(0.7, (0.85, 0.50, 1.20), poles)
+
+
+def test_kick_plan_halves_are_the_plan_of_half_the_kicks_and_its_offset():
+    plan = noise.kick_plan(40)
+    assert len(plan) == 40
+    even, odd = plan[0::2], plan[1::2]
+    assert [phase for phase, _ in even] == pytest.approx([k / 20 for k in range(20)])
+    assert [phase for phase, _ in odd] == pytest.approx([(k + 0.5) / 20 for k in range(20)])
+    for half in (even, odd):
+        assert [side for _, side in half] == ["p", "n"] * 10
+    for count in (0, 6, 20.0, -4):
+        with pytest.raises(noise.NoiseError):
+            noise.kick_plan(count)
 
 
 def test_worst_picks_the_larger_in_either_order():
