@@ -13,7 +13,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from opal import loop, measure, ngspice, noise  # noqa: E402
+from opal import loop, measure, ngspice, noise, parameters as blocks  # noqa: E402
 from opal.waves import read_wrdata  # noqa: E402
 
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("noise")
@@ -56,7 +56,7 @@ END_BOUNDS = {0: (550e6, 1.6e9), 15: (200e6, 600e6)}
 
 # kick run: kicks alternate between the first stage's outputs and walk once round the cycle; the
 # charge moves an output by about 10 mV, small beside the swing and large beside the fit's residual
-KICKS = 20
+KICKS = 40
 SLOT = 3
 WARM = 20
 SETTLE = 1.5
@@ -65,8 +65,8 @@ KICK_WIDTH = 1 / 50
 STEPS = 64
 BIAS_POINTS = 16
 
-# divider and PFD delay of the plan, not simulated here
-DELAY = 2e-9
+# change of the plates' hold level either side of vmid for the ring's gain to it
+VMID_STEP = 0.04
 
 # the first stage's inputs and outputs in spice/ring.spice
 STAGE_NODES = {"inp": "xring.n4", "inn": "xring.p4", "outp": "xring.p1", "outn": "xring.n1"}
@@ -107,8 +107,8 @@ RING_VECTORS = ["v(clk)", "v(ring_supply)", "i(vsense)"] + ["v(xring.%s%d)" % (s
                                                             for k in range(1, 5) for side in "pn"]
 
 
-def ring_deck(title):
-    """The oscillator for a session of runs, each run's band, control, start supply and kicks set by alter."""
+def ring_deck(title, level):
+    """The oscillator for a session of runs, each run's band, control, start supply, plate hold and kicks set by alter."""
     return "\n".join([
         title,
         ".include " + HEADER,
@@ -116,9 +116,9 @@ def ring_deck(title):
         ".include " + KIT,
         ".include " + RING,
         ".include " + OSCILLATOR,
-        # plates held at the preset level, because the ring's start kicks the bias's vmid for
+        # plates held at bias_beta's own vmid, because the ring's start kicks the bias's vmid for
         # over 100 ns
-        "vplate_hold plate_hold 0 dc 0.85",
+        "vplate_hold plate_hold 0 dc %.6f" % level,
         "rplate_hold plate_hold vmid 1e-3",
 
         # the ring supply settles over tens of cycles from the operating point, so it starts at
@@ -143,14 +143,17 @@ def ring_deck(title):
 class RingSession:
     """One ngspice process that runs the oscillator again and again, so the ring is expanded once."""
 
-    def __init__(self, name):
+    def __init__(self, name, level):
         self.folder = os.path.join(FOLDER, name)
         os.makedirs(self.folder, exist_ok=True)
-        self.session = ngspice.Session(ring_deck("ring oscillator, " + name), self.folder, name)
+        self.level = level
+        self.session = ngspice.Session(ring_deck("ring oscillator, " + name, level), self.folder, name)
 
-    def run(self, name, band, vctrl, step, stop, supply, kicks=None):
+    def run(self, name, band, vctrl, step, stop, supply, kicks=None, hold=None):
         command = self.session.command
-        for line in band_bits(band) + ["alter vctrl dc=%.6f" % vctrl, "alter vsupply_start dc=%.4f" % supply]:
+        hold = self.level if hold is None else hold
+        for line in band_bits(band) + ["alter vctrl dc=%.6f" % vctrl, "alter vsupply_start dc=%.4f" % supply,
+                                       "alter vplate_hold dc=%.6f" % hold]:
             command(line)
         for side, points in (kicks or IDLE_KICKS).items():
             command("alter @ikick_%s[pwl] = [ %s ]" % (side, " ".join("%.9e %.6e" % point for point in points)))
@@ -177,7 +180,7 @@ def oscillate(session, band, vctrl, slowest, fastest, supply=SUPPLY, expected=No
     return SHORT_RUNS[name]
 
 
-def short_run(session, name, band, vctrl, slowest, fastest, supply, expected):
+def short_run(session, name, band, vctrl, slowest, fastest, supply, expected, hold=None):
     needed = SHORT_SETTLE + SHORT_CYCLES + 1
     stop = (SHORT_SETTLE + SHORT_CYCLES + 2) / slowest
     step = 1 / fastest / SHORT_STEPS
@@ -185,8 +188,8 @@ def short_run(session, name, band, vctrl, slowest, fastest, supply, expected):
     # a run with an expected frequency first stops a little past its last edge, which takes the
     # same steps as the whole run up to its final point
     early = (needed + 1) / (EARLY_MARGIN * expected) if expected else 0.0
-    waves = noise.run_to_edges(lambda end: session.run(name, band, vctrl, step, end, supply), clock_edges,
-                               needed, early, stop)
+    waves = noise.run_to_edges(lambda end: session.run(name, band, vctrl, step, end, supply, hold=hold),
+                               clock_edges, needed, early, stop)
     t = waves["time"]
     edges = clock_edges(waves)
     if edges.size < needed:
@@ -248,17 +251,27 @@ def lock_point(session, ratio, model):
     raise measure.MeasureError("no band locks %.0f MHz inside the control window" % (target / 1e6))
 
 
+def vmid_gain(session, ratio, lock):
+    """Ring frequency per volt of the plates' hold level at the lock point, from a run either side of vmid."""
+    target = ratio * REFERENCE
+    runs = []
+    for sign in (-1, 1):
+        hold = session.level + sign * VMID_STEP
+        run = short_run(session, "vmid_n%d_%s" % (ratio, "low" if sign < 0 else "high"), lock["band"],
+                        lock["vctrl"], 0.8 * target, 1.2 * target, lock["supply"], target, hold=hold)
+        runs.append((hold, run["f"]))
+    return noise.bias_gain(runs), runs
+
+
 def kick_sources(period, start):
     """Triangular current kicks, alternately into the first stage's two outputs."""
     width = KICK_WIDTH * period
     peak = 2 * CHARGE / width
     points = {"p": [(0.0, 0.0)], "n": [(0.0, 0.0)]}
     times, nodes = [], []
-    for k in range(KICKS):
-        side = "p" if k % 2 == 0 else "n"
-
-        # an outn kick lands half a cycle away, so that it reads outp's ISF at k / KICKS as well
-        centre = start + (k * SLOT + (k / KICKS + (0.5 if side == "n" else 0.0)) % 1.0) * period
+    for k, (phase, side) in enumerate(noise.kick_plan(KICKS)):
+        # an outn kick lands half a cycle away, so that it reads outp's ISF at the plan's phase as well
+        centre = start + (k * SLOT + (phase + (0.5 if side == "n" else 0.0)) % 1.0) * period
         points[side] += [(centre - width / 2, 0.0), (centre, peak), (centre + width / 2, 0.0)]
         times.append(centre)
         nodes.append(side)
@@ -319,6 +332,7 @@ def kick_analyse(waves, period, kicks, nodes):
 
     quiet = (reference[0], reference[1])
     return {"period": measured, "f": 1 / measured, "phases": phases[order], "isf": gammas[order],
+            "half": (np.arange(KICKS) % 2)[order],
             "residual": float(np.max(residuals)), "steps": np.abs(steps),
             "bias_phases": bias_phases, "bias": bias,
             "current": measure.average_power(t, waves["i(vsense)"], 1.0, *quiet),
@@ -400,7 +414,89 @@ def stage_noise(ratio, band, bias):
     return frequencies, devices, white, flicker
 
 
-# pump, V/I and filter
+# vmid's level and noise
+
+def vmid_deck(name, band, vlock, vsupply):
+    lines = [
+        "vmid from bias_beta with the loop filter and the ring's four stages as its load, " + name,
+        ".include " + HEADER,
+        ".include " + NETLIST,
+        ".include " + KIT,
+        ".param " + " ".join("band%d=%d" % (bit, band >> bit & 1) for bit in range(4)),
+
+        # the supply is the noise analysis's input, which only its input-referred figure reads
+        "vdd vdd 0 {vdd} ac 1",
+        "vss vss 0 0",
+        "vpd pd_logic 0 dc 0",
+        "xpd pd_logic vss vss vdd vdd pd sky130_fd_sc_hd__buf_1",
+        "xbias vdd vss pd nbias pbias ifloor vmid bias_beta",
+
+        "* filter with its preset off",
+        "vpre pre_logic 0 dc 0",
+        "xpre pre_logic vss vss vdd vdd preset sky130_fd_sc_hd__buf_1",
+        "xpreb preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_2",
+        "vctrl vctrl 0 dc %.6f" % vlock,
+        "xfilter vss vctrl preset presetb vmid loop_filter",
+
+        "* ring stages in the band, every output held at half the ring supply, so that each off",
+        "* plate hangs on vmid through its hold and its capacitor to an output",
+        "vring ring_supply 0 dc %.6f" % vsupply,
+    ]
+    for bit in range(4):
+        lines += ["vband%d band%d_logic 0 dc {vdd*band%d}" % (bit, bit, bit),
+                  "xband%d band%d_logic vss vss vdd vdd band%d sky130_fd_sc_hd__buf_1" % (bit, bit, bit)]
+    lines.append("xdecoder vdd vss band3 band2 band1 band0 row3 row2 row1 row0 col3 col2 col1 col0 band_decoder")
+    for k in range(1, 5):
+        for side in "pn":
+            lines.append("v%s%d %s%d 0 dc %.6f" % (side, k, side, k, vsupply / 2))
+    selects = "row3 row2 row1 row0 col3 col2 col1 col0 ring_stage"
+    lines.append("xstage1 vdd vss ring_supply vmid n4 p4 p1 n1 " + selects)
+    lines += ["xstage%d vdd vss ring_supply vmid p%d n%d p%d n%d %s" % (k, k - 1, k - 1, k, k, selects)
+              for k in range(2, 5)]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "print v(vmid)",
+        "destroy all",
+        "noise v(vmid) vdd %s" % SWEEP,
+        "setplot noise1",
+        "wrdata vmid.txt onoise_spectrum",
+        "quit",
+        ".endc",
+        ".end",
+        ""]
+    return "\n".join(lines)
+
+
+def vmid_source(name, band, vlock, vsupply):
+    """vmid's dc level (V) and noise density (V^2/Hz) over the noise sweep."""
+    waves, folder = simulate(name, vmid_deck(name, band, vlock, vsupply), "vmid.txt")
+    printed = re.findall(r"^v\(vmid\)\s*=\s*(\S+)\s*$", open(os.path.join(folder, name + ".log")).read(), re.M)
+    if len(printed) != 1:
+        raise measure.MeasureError("%s: vmid not printed" % name)
+    level = float(printed[0])
+    if not WINDOW[0] < level < WINDOW[1]:
+        raise measure.MeasureError("%s: vmid at %.4f V" % (name, level))
+    return level, waves["frequency"], waves["onoise_spectrum"] ** 2
+
+
+# loop of the margin: the filter with its loads on vctrl, the V/I poles and the loop delay, from the
+# block decks of the model bench
+
+def loop_blocks():
+    corner = blocks.Corner(HEADER, NETLIST, os.path.join(FOLDER, "loop"), VDD, jobs=1)
+    front_figures = blocks.front_end(corner)
+    delays = {}
+    for n, frequency in blocks.DIVIDER_RUNS:
+        _, folder = corner.run(("divider_n%d" % n, corner.divider_deck(n, frequency), "divider.txt"))
+        delays[n] = corner.divider_figures(folder, n, frequency)
+    return front_figures, delays
+
+
+# pump and V/I
 
 def front_deck(ratio, vlock, vsupply):
     bits = [(ratio // 2) >> k & 1 for k in range(5)]
@@ -433,33 +529,11 @@ def front_deck(ratio, vlock, vsupply):
         "ac dec 20 1e3 1e9",
         "let gain_re = real(i(vsense))",
         "let gain_im = imag(i(vsense))",
-        "let filter_re = real(v(filter))",
-        "let filter_im = imag(v(filter))",
-        "wrdata ac.txt gain_re gain_im filter_re filter_im",
+        "wrdata ac.txt gain_re gain_im",
         "quit",
         ".endc",
         ".end",
         ""])
-
-
-def filter_values(f, z):
-    """Rz, C1 and C2 from the filter's impedance, Z = 1/(s C2) parallel with Rz + 1/(s C1)."""
-    w = 2 * np.pi * f
-    y = 1 / z
-    high = np.argmin(np.abs(f - 200e6))
-    middle = np.argmin(np.abs(f - 150e3))
-    c2, rz, c1 = np.imag(y[high]) / w[high], 0.0, math.inf
-    for _ in range(20):
-        branch = 1 / (y[middle] - 1j * w[middle] * c2)
-        rz = branch.real
-        c1 = -1 / (w[middle] * branch.imag)
-        c2 = np.imag(y[high] - 1 / (rz + 1 / (1j * w[high] * c1))) / w[high]
-    model = 1 / (1j * w * c2 + 1 / (rz + 1 / (1j * w * c1)))
-    band = (f >= 10e3) & (f <= 10e6)
-    error = float(np.max(np.abs(model[band] / z[band] - 1)))
-    if not (rz > 0 and c1 > 0 and c2 > 0) or error > 0.02:
-        raise measure.MeasureError("filter impedance does not fit Rz, C1, C2 (error %.3f)" % error)
-    return rz, c1, c2
 
 
 def front(ratio, vlock, vsupply):
@@ -475,17 +549,12 @@ def front(ratio, vlock, vsupply):
     vi = read_wrdata(os.path.join(folder, "vi.txt"))
     ac = read_wrdata(os.path.join(folder, "ac.txt"))
     f = ac["frequency"]
+    if f[0] > 1.01e3:
+        raise measure.MeasureError("%s: the V/I gain starts at %g Hz" % (name, f[0]))
     gain = np.abs(ac["gain_re"] + 1j * ac["gain_im"])
-    below = np.flatnonzero(gain < gain[0] / math.sqrt(2))
-    pole = math.inf
-    if below.size:
-        k = below[0]
-        pole = float(np.exp(np.interp(math.log(gain[0] / math.sqrt(2)), np.log(gain[[k, k - 1]]),
-                                      np.log(f[[k, k - 1]]))))
-    rz, c1, c2 = filter_values(f, ac["filter_re"] + 1j * ac["filter_im"])
     return {"frequency": pump["frequency"], "pump": pump["inoise_spectrum"] ** 2,
             "vi": vi["inoise_spectrum"] ** 2, "icp": 0.5 * (up + down), "up": up, "down": down,
-            "gvi": float(gain[0]), "vi_pole": pole, "rz": rz, "c1": c1, "c2": c2}
+            "gvi": float(gain[0])}
 
 
 # reset overlap of the phase detector, which sets the time the pump's noise reaches the filter
@@ -544,23 +613,37 @@ def reset_overlap(vlock, vsupply):
 
 # budget
 
-def budget(ratio, lock, kicked, stage, frontend, overlap, celsius):
+def budget(ratio, lock, kicked, stage, frontend, vmid, overlap, margin_loop, celsius):
     f_stage, devices, white, flicker = stage
-    if not np.allclose(f_stage, frontend["frequency"], rtol=1e-6):
-        raise noise.NoiseError("noise sweeps differ between the stage and the front end")
+    _, f_vmid, s_vmid = vmid
+    for other in (frontend["frequency"], f_vmid):
+        if other.shape != f_stage.shape or not np.allclose(f_stage, other, rtol=1e-6):
+            raise noise.NoiseError("noise sweeps differ between the stage, the front end and vmid")
     f = f_stage
     ring, ring_white, ring_flicker = noise.ring_phase_noise(
         f, kicked["phases"], kicked["isf"], kicked["bias_phases"], white, flicker, nodes=8)
     duty = overlap * REFERENCE
-    p = {"n": ratio, "fref": REFERENCE, "icp": frontend["icp"], "kvco": lock["kvco"], "rz": frontend["rz"],
-         "c1": frontend["c1"], "c2": frontend["c2"], "delay": DELAY, "vi_pole": frontend["vi_pole"]}
-    shares = noise.output_noise(f, p, ring, frontend["pump"] * duty, frontend["vi"], frontend["gvi"], celsius)
+    filter_values, poles, delay = margin_loop
+    p = {"n": ratio, "fref": REFERENCE, "icp": frontend["icp"], "kvco": lock["kvco"], "rz": filter_values["rz"],
+         "c1": filter_values["c1"], "c2": filter_values["c2"], "delay": delay,
+         "vi_pole": noise.pole_at(lock["vctrl"], blocks.POLE_CONTROLS, poles)}
+    shares = noise.output_noise(f, p, ring, frontend["pump"] * duty, frontend["vi"], frontend["gvi"], celsius,
+                                s_vmid, lock["vmid_gain"])
     total = sum(shares.values())
     carrier = kicked["f"]
     jitters = {source: noise.jitter(f, s, carrier, LOW, HIGH) for source, s in shares.items()}
     jitters["total"] = noise.jitter(f, total, carrier, LOW, HIGH)
+
+    # the ring's share from each half of the kicks, the second half offset by half a step
+    halves = []
+    for half in (0, 1):
+        mask = kicked["half"] == half
+        alone, _, _ = noise.ring_phase_noise(f, kicked["phases"][mask], kicked["isf"][mask], kicked["bias_phases"],
+                                             white, flicker, nodes=8)
+        halves.append(noise.jitter(f, np.abs(loop.vco_transfer(f, p)) ** 2 * alone, carrier, LOW, HIGH))
     return {"f": f, "p": p, "ring": ring, "ring_white": ring_white, "ring_flicker": ring_flicker,
-            "shares": shares, "total": total, "jitter": jitters, "duty": duty, "devices": devices}
+            "shares": shares, "total": total, "jitter": jitters, "duty": duty, "devices": devices,
+            "halves": halves, "vmid": s_vmid}
 
 
 def dbc(s):
@@ -574,12 +657,15 @@ def at(f, s, where):
 def main():
     celsius = temperature()
 
+    # the ring runs hold their plates at the level bias_beta gives them, read first
+    level, _, _ = vmid_source("vmid_level", 0, PRESET, SUPPLY)
+
     # ring runs share one session per process, so the ring is expanded once in each
     # a session waiting in the queue gives its ngspice slot back, so that the stage and front-end
     # decks of the chains can run while it waits
     sessions = queue.Queue()
     for k in range(max(1, min(JOBS, len(RATIOS)))):
-        session = RingSession("ring_%d" % (k + 1))
+        session = RingSession("ring_%d" % (k + 1), level)
         session.idle()
         sessions.put(session)
 
@@ -602,28 +688,46 @@ def main():
         def chain(ratio):
             def ring_runs(session):
                 lock = lock_point(session, ratio, model)
+                lock["vmid_gain"], lock["vmid_runs"] = vmid_gain(session, ratio, lock)
                 return lock, kick_run(session, ratio, lock)
             lock, kicked = in_session(ring_runs)
             stage = stage_noise(ratio, lock["band"], kicked["bias"])
             frontend = front(ratio, lock["vctrl"], kicked["supply"])
-            return ratio, lock, kicked, stage, frontend
+            vmid = vmid_source("vmid_n%d" % ratio, lock["band"], lock["vctrl"], kicked["supply"])
+            if abs(vmid[0] - level) > 1e-3:
+                raise noise.NoiseError("vmid at %.4f V in the band of N = %d, %.4f V in the ring runs"
+                                       % (vmid[0], ratio, level))
+            return ratio, lock, kicked, stage, frontend, vmid
 
+        # the chains go first, since they are the longest
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-            chains = list(pool.map(chain, RATIOS))
+            chained = [pool.submit(chain, ratio) for ratio in RATIOS]
+            measured = pool.submit(loop_blocks)
+            chains = [future.result() for future in chained]
+            loop_figures, divider_delays = measured.result()
     finally:
         while not sessions.empty():
             sessions.get().close()
     overlap = reset_overlap(chains[-1][1]["vctrl"], chains[-1][2]["supply"])
+    delay = noise.loop_delay(divider_delays, loop_figures["pfd"])
+    margin_loop = (loop_figures["filter"], loop_figures["poles"], delay)
 
     results = {}
-    for ratio, lock, kicked, stage, frontend in chains:
-        results[ratio] = (lock, kicked, frontend, budget(ratio, lock, kicked, stage, frontend, overlap, celsius))
+    for ratio, lock, kicked, stage, frontend, vmid in chains:
+        results[ratio] = (lock, kicked, frontend, budget(ratio, lock, kicked, stage, frontend, vmid, overlap,
+                                                         margin_loop, celsius))
 
     worst = noise.worst({ratio: r[3]["jitter"]["total"] for ratio, r in results.items()})
     print("jitter_ps = %.2f" % (results[worst][3]["jitter"]["total"] * 1e12))
     print("jitter_worst_n = %d" % worst)
     print("temperature_c = %g" % celsius)
     print("reset_overlap_ps = %.1f" % (overlap * 1e12))
+    print("vmid_v = %.4f" % level)
+    print("loop_delay_ps = %.1f" % (delay * 1e12))
+    for n, value in sorted(divider_delays.items()):
+        print("divider_delay_n%d_ps = %.1f" % (n, value * 1e12))
+    print("pfd_up_delay_ps = %.1f" % (loop_figures["pfd"]["up_delay"] * 1e12))
+    print("pfd_down_delay_ps = %.1f" % (loop_figures["pfd"]["down_delay"] * 1e12))
     record = {"temperature": celsius, "worst": worst, "ratios": {}}
     for ratio, (lock, kicked, frontend, result) in sorted(results.items()):
         tag = "n%d" % ratio
@@ -633,8 +737,14 @@ def main():
         l_1mhz = dbc(at(f, result["ring"], 1e6))
         isf_rms = math.sqrt(np.mean(noise.periodic(kicked["phases"], kicked["isf"], np.arange(512) / 512) ** 2))
         isf_dc = float(np.mean(noise.periodic(kicked["phases"], kicked["isf"], np.arange(512) / 512)))
-        for source in ("total", "ring", "pump", "vi", "rz"):
+        for source in ("total", "ring", "pump", "vi", "rz", "vmid"):
             print("%s_jitter_%s_ps = %.3f" % (tag, source, result["jitter"][source] * 1e12))
+        first, second = result["halves"]
+        print("%s_ring_even_kicks_ps = %.3f" % (tag, first * 1e12))
+        print("%s_ring_odd_kicks_ps = %.3f" % (tag, second * 1e12))
+        print("%s_ring_halves_pct = %.2f" % (tag, 100 * (second - first) / first))
+        print("%s_vmid_mhz_per_mv = %.4f" % (tag, lock["vmid_gain"] / 1e9))
+        print("%s_vmid_noise_1mhz_nv = %.1f" % (tag, math.sqrt(at(f, result["vmid"], 1e6)) * 1e9))
         print("%s_band = %d" % (tag, lock["band"]))
         print("%s_vctrl_v = %.4f" % (tag, lock["vctrl"]))
         print("%s_ring_f_mhz = %.2f" % (tag, kicked["f"] / 1e6))
@@ -645,7 +755,7 @@ def main():
         print("%s_c1_pf = %.2f" % (tag, p["c1"] * 1e12))
         print("%s_c2_pf = %.3f" % (tag, p["c2"] * 1e12))
         print("%s_gvi_us = %.1f" % (tag, frontend["gvi"] * 1e6))
-        print("%s_vi_pole_mhz = %.1f" % (tag, frontend["vi_pole"] / 1e6 if math.isfinite(frontend["vi_pole"]) else -1))
+        print("%s_vi_pole_mhz = %.1f" % (tag, p["vi_pole"] / 1e6 if math.isfinite(p["vi_pole"]) else -1))
         print("%s_crossover_mhz = %.4f" % (tag, loop.crossover(p) / 1e6))
         print("%s_phase_margin_deg = %.1f" % (tag, loop.phase_margin(p)))
         print("%s_isf_rms_rad_per_fc = %.4f" % (tag, isf_rms * 1e-15))
@@ -662,6 +772,7 @@ def main():
             "isf_phase": kicked["phases"].tolist(), "isf": kicked["isf"].tolist(),
             "pump": (frontend["pump"] * result["duty"]).tolist(), "vi": frontend["vi"].tolist(),
             "gvi": frontend["gvi"], "ring_current": kicked["current"], "ring_supply": kicked["supply"],
+            "vmid": result["vmid"].tolist(), "vmid_gain": lock["vmid_gain"], "vmid_runs": lock["vmid_runs"],
             "loop": {k: (v if math.isfinite(v) else None) for k, v in p.items()}, "band": lock["band"],
             "vctrl": lock["vctrl"], "devices": result["devices"]}
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -22,9 +22,6 @@ xp3 p3_logic vss vss vdd vdd p3 sky130_fd_sc_hd__buf_1
 xp2 p2_logic vss vss vdd vdd p2 sky130_fd_sc_hd__buf_1
 xp1 p1_logic vss vss vdd vdd p1 sky130_fd_sc_hd__buf_1
 xp0 p0_logic vss vss vdd vdd p0 sky130_fd_sc_hd__buf_1
-vpre pre_logic 0 dc 0
-xpre pre_logic vss vss vdd vdd preset sky130_fd_sc_hd__buf_1
-xpreb preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_2
 
 * bias, V/I and pump at the lock point
 vctrl vctrl 0 dc {vlock} ac 1
@@ -48,9 +45,3 @@ vheld supply_held 0 dc {vsupply}
 vsense supply_held supply_gain dc 0
 xunit iunit_gain iunit_gain vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-
-* the filter, driven by a test current, with an inductor for its dc level
-xfilter vss filter preset presetb vmid loop_filter
-vfilter filter_point 0 dc {vlock}
-lfilter filter_point filter 1e6
-ifilter 0 filter dc 0 ac 1
