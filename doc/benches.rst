@@ -290,19 +290,26 @@ jitter of a noiseless transient.
    lock in the nearest band, with the preset run where it lies near, give the ring gain and the
    control voltage at N × 25 MHz from a line or a quadratic through them. A secant over a few
    millivolts carried each short run's period error into the gain.
-2. Impulse sensitivity: one transient at the lock point injects 20 charge kicks of 8 fC, alternately
-   into the first stage's outputs, three cycles apart, so that they step round the cycle. The shift
+2. Impulse sensitivity: one transient at the lock point injects 40 charge kicks of 8 fC into the
+   first stage's outputs, three cycles apart, so that they step round the cycle. The odd kicks are
+   offset by half a step from the even ones, and the bench prints the ring share of each half: the
+   two halves of 20 differed by 1.8 to 10.5 % (commit e290e62, tt, ss and ff, schematic). The shift
    of the edges across each kick, over its charge, gives the impulse sensitivity function.
 3. Device noise: the first stage is held at its terminal voltages at 16 points of the cycle and
    ``.noise`` (without KLU) gives each device's thermal and flicker noise current.
 4. Ring phase noise by the ISF method (white noise through the rms ISF, flicker through its dc
    value); the pump's output noise at its lock bias, scaled by the reset overlap; the V/I's noise
-   current into the ring supply; and Rz's thermal noise.
-5. Budget: the closed-loop transfers of ``opal/loop.py``, with the pump current, ring gain, Rz, C1, C2
-   and V/I pole measured at the corner, integrated from 10 kHz to 12.5 MHz.
+   current into the ring supply; Rz's thermal noise; and vmid's noise from bias_beta (``.noise``
+   with the filter and the four stages on it) through the ring's gain to the plate hold, which
+   two short runs with the plates 40 mV either side of vmid measure at the lock point. The ring
+   runs hold the plates at bias_beta's vmid.
+5. Budget: the closed-loop transfers of ``opal/loop.py``, with the pump current and ring gain of
+   the lock point and the filter (C2 with its loads on vctrl), V/I pole and loop delay (the slower
+   divider run plus the slower PFD path) from the model bench's block decks at the corner,
+   integrated from 10 kHz to 12.5 MHz.
 
-The divider, PFD, reference and output path are not simulated (the plan allows them 2 ps), and
-the loop delay is the plan's 2 ns. ``make phase_noise CORNER=ss`` plots the output phase noise by
+The divider, PFD, reference and output path add no noise of their own to the budget (the plan
+allows them 2 ps). ``make phase_noise CORNER=ss`` plots the output phase noise by
 source from the last noise run as ``doc/phase_noise.png``.
 
 Tuning, bank and mismatch benches
@@ -463,7 +470,7 @@ and cap, ff at -40 C with high res and cap). Each was run once with ``signoff si
      - 0.311
      - commit 97550bf, after the bias repair
    * - pfdcp, static phase error ps
-     - stopped
+     - 99.8 (commit 93d0c07)
      - 46.6
      - 73.4
      - 43.2
@@ -477,9 +484,10 @@ and cap, ff at -40 C with high res and cap). Each was run once with ``signoff si
 
 Before the bias repair the start-up bench missed its row at every crossing, and at slow and cold
 the bias never started within 2 us (commit 064e8a4); the design failures describe both. At slow
-and cold the pfdcp bench stopped at P = 8 and 0.50 V, where the filter's charge after the late
-pair fell below that after the on-time pair ("drift does not rise with offset"), so no figure was
-taken there; the cause is not known yet (open item ``corner_crossings``). The tuning and pfdcp
+and cold the pfdcp bench first stopped with "drift does not rise with offset", because its ring
+decks left the balanced operating point about 16 ns late, inside the on-time pair's windows. With
+the ring's first stage started unbalanced it gave 99.8 ps there (design failures). The model bench
+has not run at the crossings yet (open item ``corner_crossings``). The tuning and pfdcp
 crossings ran in about 10 minutes each.
 
 Bring-up

@@ -335,3 +335,67 @@ Review of the plan for the rest of the specification
      - Row ``no_missing_band``: the bank bench under 20 fixed-seed samples at tt with a 2 %
        gradient along the unit positions, applied to a copy of the netlist.
 
+
+Review of the logic, the model and the noise budget
+---------------------------------------------------
+
+The logic, the model, the loop equations and the noise budget were read, and the logic was run on
+the loop model with cases of the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The crossover follows N while the filter's zero and pole move with Rz·C1 over the passive
+       corners; ss devices with low passives and ff devices with high passives gave 47.7 to
+       49.3 deg in an estimate from the model bench's parameters.
+     - serious
+     - A zero that follows the divide ratio is planned; not built yet.
+     - The model bench at the crossings, not run yet (open items ``corner_crossings`` and
+       ``phase_margin_bands``).
+   * - H2
+     - A loop that counted right but was still 0.62 ns out of phase at the acquire time-out set
+       cal_fail (N = 18 and 20 at tt on the typed ring).
+     - serious
+     - cal_fail on a wrong count at the acquire time-out, and on the phase alone only from the
+       26th window, which a cold start reaches 24.59 us after reset release.
+     - Logic bench cases at every even N at tt, ss and ff, a phase-only miss that locks and one
+       that never comes into phase; the model bench's cold start at every even N.
+   * - H3
+     - The phase test lagged the edge count by two feedback edges, so late last edges of a lock
+       window set locked.
+     - serious
+     - A window is judged five reference cycles after it closes, against every miss since it
+       opened.
+     - Logic bench cases with the last edge and the last two edges 3 ns late.
+   * - H4
+     - A CTRL write of manual_band had no effect while the sequence ran.
+     - minor
+     - A CTRL write that changes manual_band restarts the sequence, as a BAND write does.
+     - Logic bench case with BAND = 6 stored while locked in band 2.
+   * - H5
+     - The lock window is one kit delay cell, whose delay spreads with the corner, while the
+       model bench used the typical delay.
+     - minor
+     - The model bench measures the cell at its corner and passes it to the cold-start runs;
+       the datasheet gives the window at each corner.
+     - Row ``cold_lock`` at every corner with that corner's window.
+   * - H6
+     - The noise budget left out vmid, took another loop than the margin's, and 20 kicks read the
+       ring's share low.
+     - minor
+     - A vmid line from bias_beta's noise and the ring's gain to the plate hold, the loop from
+       the model bench's filter, V/I pole and delay, 40 kicks, and one hold level.
+     - Row ``jitter``, with the vmid share printed at each ratio.
+   * - H7
+     - The flow would remove or resize the window's delay cells and repair hold across the
+       reference and feedback domains.
+     - minor
+     - Don't-touch delay cells and asynchronous clock domains in the flow script.
+     - The flow's rows, not built yet.

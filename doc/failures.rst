@@ -487,3 +487,26 @@ Pause on a simulated time moved the drift row
    it the period from which the next points take their step. *Fix:* the tuning bench pauses with
    `stop after` on a count of time points, which leaves the run as an uninterrupted one, and the
    noise bench stops its short runs past their last edge instead of pausing them.
+
+Phase-only miss ended in cal_fail
+   *Symptom:* on the loop model with the logic bench's typed ring at tt, N = 18 and 20 counted
+   exactly 16 edges a window from the fifth acquire window on, with the phase still -0.62 ns
+   against the window, and the logic set cal_fail in band 5 (logic bench, commit 6a1b189).
+   *Cause:* any bad window at the acquire time-out set cal_fail, and a window was bad on its phase
+   as well as its count. *Fix:* cal_fail on a wrong count at the time-out, and on the phase alone
+   only from the 26th window (commit 7573cdc).
+
+Lock declared on unchecked edges
+   *Symptom:* with the feedback 3 ns late on the last edge of the fourth lock window, the logic
+   set locked and released hold (logic bench, commit 6a1b189). *Cause:* a miss passes two
+   synchronising flip-flops before its counter, so the window was judged before its last two
+   edges' phase checks arrived. *Fix:* a window is judged five reference cycles after it closes,
+   against every miss since it opened (commit 11e5dd4).
+
+pfdcp ring decks started late when cold
+   *Symptom:* at the slow and cold crossing the pfdcp bench stopped with "drift does not rise with
+   offset" (commits c4f1cbe and 671b6e2, schematic). *Cause:* the ring decks started the ring from
+   its balanced operating point, so it began to oscillate only after about 16 ns, and its start
+   moved the filter charge by up to 289 uV inside the on-time pair's windows. *Fix:* the ring's
+   first stage starts unbalanced, as in the tuning bench, and a ring deck fails if its clock has
+   not risen when the long window opens (commit 93d0c07); slow_cold then gave 99.8 ps.
