@@ -72,7 +72,7 @@ marked "not run" was not printed by that run; the open items say why.
 | startup_settle (us), own row | at most 1 | 0.3521 | 0.5719 | 0.2254 | start-up bench |
 | startup_vmid (V), own row | 0.78 to 0.92 | 0.845 | 0.8026 | 0.8873 | start-up bench |
 | startup_ring_current (%), own row | at most 2 | 0.02025 | 0.2785 | 0.0001804 | start-up bench |
-| cold_lock (us) | at most 25 | 14.09 | 14.09 | 13.45 | model bench, logic with the model, worse of N = 16 and 32 |
+| cold_lock (us) | at most 25 | 14.93 | 16.85 | 14.93 | model bench, logic with the model, worst of every even N, each corner's window (run of dbafed2) |
 | phase_margin (deg) | at least 50 | 52.32 | 51.9 | 50.18 | model bench, loop equations, every band and even N |
 | preset_settle (mV), own row | at most 10 | 0 | 0 | 0 | loop bench, settling run |
 | lock_start (ps) | at least 1000 | 1640.7 | 1680 | 1631.6 | loop bench, settling run |
@@ -84,7 +84,7 @@ marked "not run" was not printed by that run; the open items say why.
 | lock_phase_slope (ps a cycle), own row | at most 40 | 22.8 | 23 | 23.6 | loop bench, transistor cycles |
 | reference_spur (dBc) | at most -35, ss | -62.0 | -67.4 | -60.8 | loop bench, transistor cycles locked by phase |
 | power (mW) | at most 28, tt | 10.321 | 8.993 | 12.325 | loop bench, transistor cycles |
-| jitter (ps) | at most 15 | 8.80 | 9.45 | 7.63 | noise bench, estimate, worse of N = 16 and 32 |
+| jitter (ps) | at most 15 | 8.75 | 9.66 | 8.15 | noise bench, estimate with the vmid line and 40 kicks, worse of N = 16 and 32 (run of dbafed2) |
 | jitter_stretch (ps) | at most 12, gates nothing | 8.80 | 9.45 | 7.63 | noise bench, estimate |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, logic with the model |
 | logic_cases | at least 6 | 28 |  |  | logic bench |
@@ -119,6 +119,7 @@ sample had taken 121 s inside the run of commit ea5e3fa and took 60 s alone.
 | ea5e3fa | 44.6 | 5.58 | 2366 | 294 | 1 a bench; the loop's fit 4, the model bench 5 |
 | dbc3ec8 | stopped at 33 | | | | 1 a bench; the loop's fit 2, the model bench 2 |
 | 6a1b189 | 29.2 | 3.52 | 1510 | 228 | at most 8 (one a core), up to 3 a bench, the model bench 5 |
+| dbafed2, with the noise bench's 40 kicks and vmid line and the cold start at every ratio | 30.1 | 3.78 | 1588 | 203 | as 6a1b189 |
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written: its
 bank samples had started at 30 minutes, against 27.6 minutes in the run of commit ea5e3fa. The run
