@@ -45,9 +45,13 @@ plots:
 	python3 doc/plots.py --tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.csv \
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt
 
-.PHONY: model
+.PHONY: model model_bands
 model: cells
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# every band's ring curve measured, against the gains that the model bench fills in from five
+model_bands: cells
+	OPAL_MODEL_BANDS=all signoff sim signoff/pll.toml model --corner $(CORNER) --out build/model_bands
 
 # logic: the bench around the loop model, the Icarus reset test with its synthesis check
 .PHONY: logic reset

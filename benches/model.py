@@ -15,6 +15,8 @@ RATIOS = range(16, 33, 2)
 WINDOW_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
 # the bench's own pool, so that CI's one process a bench can be raised for this bench alone
 JOBS = int(os.environ.get("OPAL_MODEL_JOBS") or os.environ.get("OPAL_JOBS") or "2")
+# every band measured, with the gains that the usual bands fill in compared at each lock point
+EVERY_BAND = os.environ.get("OPAL_MODEL_BANDS") == "all"
 
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("model")
 
@@ -60,9 +62,9 @@ def window_delay():
 
 def main():
     measured = blocks.Corner(HEADER, NETLIST, FOLDER, VDD, JOBS).measure(
-        extra={"bias": bias_time, "window": window_delay})
+        bands=blocks.BANDS if EVERY_BAND else blocks.RING_BANDS, extra={"bias": bias_time, "window": window_delay})
     curves, pumps, poles = measured["curves"], measured["pumps"], measured["poles"]
-    filter_values, pfd, vmid = measured["filter"], measured["pfd"], measured["vmid"]
+    filters, pfd, vmid = measured["filters"], measured["pfd"], measured["vmid"]
     divider_delays = measured["divider_delays"]
 
     # the ring starts once vmid and the v2i unit current have settled, as the start-up run measures it
@@ -75,8 +77,12 @@ def main():
 
     # loop equations at every lock point
     lock = margin.lock_points(curves, FREF, RATIOS)
-    common = dict(fref=FREF, delay=divider_delay + pfd_delay, **filter_values)
-    rows = margin.margins(lock, pumps, common, pole)
+    common = dict(fref=FREF, delay=divider_delay + pfd_delay)
+
+    def filter_of(n):
+        return filters[blocks.filter_code(n // 2)]
+
+    rows = margin.margins(lock, pumps, common, pole, filter_of)
     worst = margin.worst(rows)
 
     parameters["lock_points"] = rows
@@ -84,9 +90,10 @@ def main():
         json.dump(parameters, handle, indent=1)
 
     print("# block measurements (schematic)")
-    print("rz_kohm = %.3f" % (filter_values["rz"] / 1e3))
-    print("c1_pf = %.2f" % (filter_values["c1"] * 1e12))
-    print("c2_pf = %.3f" % (filter_values["c2"] * 1e12))
+    for code in blocks.FILTER_CODES:
+        print("rz_p%02d_kohm = %.3f" % (code, filters[code]["rz"] / 1e3))
+    print("c1_pf = %.2f" % (filters[16]["c1"] * 1e12))
+    print("c2_pf = %.3f" % (filters[16]["c2"] * 1e12))
     print("vmid_v = %.4f" % vmid)
     print("pfd_up_delay_ps = %.1f" % (pfd["up_delay"] * 1e12))
     print("pfd_down_delay_ps = %.1f" % (pfd["down_delay"] * 1e12))
@@ -106,6 +113,7 @@ def main():
         print("margin_n%d_deg = %.2f" % (n, row["margin"]))
         print("margin_n%d_band = %d" % (n, row["band"]))
         print("crossover_n%d_mhz = %.3f" % (n, row["crossover"] / 1e6))
+        print("zero_ratio_n%d = %.2f" % (n, 2 * np.pi * row["crossover"] * row["rz"] * filter_of(n)["c1"]))
     print("lock_points = %d" % len(rows))
     print("mismatch_pct = %.2f" % (100 * max(abs(r["mismatch"]) for r in rows)))
     print("worst_n = %d" % worst["n"])
@@ -117,6 +125,22 @@ def main():
     print("worst_crossover_mhz = %.4f" % (worst["crossover"] / 1e6))
     print("loop_delay_ps = %.1f" % (common["delay"] * 1e12))
     print("phase_margin_deg = %.2f" % worst["margin"])
+
+    if EVERY_BAND:
+        usual = {key: point for key, point in measured["points"].items() if key[0] in blocks.RING_BANDS}
+        filled = blocks.band_points(usual)
+        filled_curves = {b: margin.Curve(list(blocks.CONTROLS), [filled[b, v]["frequency"] for v in blocks.CONTROLS])
+                         for b in blocks.BANDS}
+        errors = margin.gain_errors(lock, margin.lock_points(filled_curves, FREF, RATIOS))
+        filled_rows = margin.margins(margin.lock_points(filled_curves, FREF, RATIOS), pumps, common, pole, filter_of)
+        print("# ring gain filled in from bands %s against every band measured" % list(blocks.RING_BANDS))
+        for error in errors:
+            print("gain_fill_n%d_b%02d_pct = %.2f" % (error["n"], error["band"], 100 * error["error"]))
+        largest = max(errors, key=lambda error: abs(error["error"]))
+        print("gain_fill_largest_pct = %.2f" % (100 * largest["error"]))
+        print("gain_fill_largest_n = %d" % largest["n"])
+        print("gain_fill_largest_band = %d" % largest["band"])
+        print("phase_margin_filled_deg = %.2f" % margin.worst(filled_rows)["margin"])
 
     # cold start of the logic with the model from these parameters, the lock window from this
     # corner's delay cell

@@ -416,13 +416,14 @@ def stage_noise(ratio, band, bias):
 
 # vmid's level and noise
 
-def vmid_deck(name, band, vlock, vsupply):
+def vmid_deck(name, ratio, band, vlock, vsupply):
     lines = [
         "vmid from bias_beta with the loop filter and the ring's four stages as its load, " + name,
         ".include " + HEADER,
         ".include " + NETLIST,
         ".include " + KIT,
         ".param " + " ".join("band%d=%d" % (bit, band >> bit & 1) for bit in range(4)),
+        ".param " + " ".join("bit%d=%d" % (bit, ratio // 2 >> bit & 1) for bit in range(5)),
 
         # the supply is the noise analysis's input, which only its input-referred figure reads
         "vdd vdd 0 {vdd} ac 1",
@@ -436,12 +437,14 @@ def vmid_deck(name, band, vlock, vsupply):
         "xpre pre_logic vss vss vdd vdd preset sky130_fd_sc_hd__buf_1",
         "xpreb preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_2",
         "vctrl vctrl 0 dc %.6f" % vlock,
-        "xfilter vss vctrl preset presetb vmid loop_filter",
+        "xfilter vdd vss vctrl preset presetb vmid div4 div3 div2 div1 div0 loop_filter",
 
         "* ring stages in the band, every output held at half the ring supply, so that each off",
         "* plate hangs on vmid through its hold and its capacitor to an output",
         "vring ring_supply 0 dc %.6f" % vsupply,
     ]
+    for bit in range(5):
+        lines.append("vdiv%d div%d 0 dc {vdd*bit%d}" % (bit, bit, bit))
     for bit in range(4):
         lines += ["vband%d band%d_logic 0 dc {vdd*band%d}" % (bit, bit, bit),
                   "xband%d band%d_logic vss vss vdd vdd band%d sky130_fd_sc_hd__buf_1" % (bit, bit, bit)]
@@ -471,9 +474,9 @@ def vmid_deck(name, band, vlock, vsupply):
     return "\n".join(lines)
 
 
-def vmid_source(name, band, vlock, vsupply):
+def vmid_source(name, ratio, band, vlock, vsupply):
     """vmid's dc level (V) and noise density (V^2/Hz) over the noise sweep."""
-    waves, folder = simulate(name, vmid_deck(name, band, vlock, vsupply), "vmid.txt")
+    waves, folder = simulate(name, vmid_deck(name, ratio, band, vlock, vsupply), "vmid.txt")
     printed = re.findall(r"^v\(vmid\)\s*=\s*(\S+)\s*$", open(os.path.join(folder, name + ".log")).read(), re.M)
     if len(printed) != 1:
         raise measure.MeasureError("%s: vmid not printed" % name)
@@ -623,7 +626,8 @@ def budget(ratio, lock, kicked, stage, frontend, vmid, overlap, margin_loop, cel
     ring, ring_white, ring_flicker = noise.ring_phase_noise(
         f, kicked["phases"], kicked["isf"], kicked["bias_phases"], white, flicker, nodes=8)
     duty = overlap * REFERENCE
-    filter_values, poles, delay = margin_loop
+    filters, poles, delay = margin_loop
+    filter_values = filters[blocks.filter_code(ratio // 2)]
     p = {"n": ratio, "fref": REFERENCE, "icp": frontend["icp"], "kvco": lock["kvco"], "rz": filter_values["rz"],
          "c1": filter_values["c1"], "c2": filter_values["c2"], "delay": delay,
          "vi_pole": noise.pole_at(lock["vctrl"], blocks.POLE_CONTROLS, poles)}
@@ -658,7 +662,7 @@ def main():
     celsius = temperature()
 
     # the ring runs hold their plates at the level bias_beta gives them, read first
-    level, _, _ = vmid_source("vmid_level", 0, PRESET, SUPPLY)
+    level, _, _ = vmid_source("vmid_level", RATIOS[0], 0, PRESET, SUPPLY)
 
     # ring runs share one session per process, so the ring is expanded once in each
     # a session waiting in the queue gives its ngspice slot back, so that the stage and front-end
@@ -693,7 +697,7 @@ def main():
             lock, kicked = in_session(ring_runs)
             stage = stage_noise(ratio, lock["band"], kicked["bias"])
             frontend = front(ratio, lock["vctrl"], kicked["supply"])
-            vmid = vmid_source("vmid_n%d" % ratio, lock["band"], lock["vctrl"], kicked["supply"])
+            vmid = vmid_source("vmid_n%d" % ratio, ratio, lock["band"], lock["vctrl"], kicked["supply"])
             if abs(vmid[0] - level) > 1e-3:
                 raise noise.NoiseError("vmid at %.4f V in the band of N = %d, %.4f V in the ring runs"
                                        % (vmid[0], ratio, level))
@@ -710,7 +714,7 @@ def main():
             sessions.get().close()
     overlap = reset_overlap(chains[-1][1]["vctrl"], chains[-1][2]["supply"])
     delay = noise.loop_delay(divider_delays, loop_figures["pfd"])
-    margin_loop = (loop_figures["filter"], loop_figures["poles"], delay)
+    margin_loop = (loop_figures["filters"], loop_figures["poles"], delay)
 
     results = {}
     for ratio, lock, kicked, stage, frontend, vmid in chains:

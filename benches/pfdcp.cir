@@ -46,7 +46,7 @@ xbias avdd 0 pd nbias pbias ifloor vmid bias_beta
 xpfd dvdd 0 ref fb up upb dn dnb 0 pfd
 xamp avdd 0 nbias vctrl replica pump_amp
 xpump avdd 0 up upb dn dnb iunit ifloor p4 p3 p2 p1 p0 vctrl replica pump
-xfilter 0 vctrl preset presetb vmid loop_filter
+xfilter avdd 0 vctrl preset presetb vmid p4 p3 p2 p1 p0 loop_filter
 
 * v2i, whose ring is added by the ring decks
 xv2i rvdd 0 vctrl pd ring_supply iunit v2i

@@ -188,7 +188,7 @@ def preset_deck(start):
         "xbias avdd 0 pd nbias pbias ifloor vmid bias_beta",
         "xamp avdd 0 nbias vctrl replica pump_amp",
         "xpump avdd 0 poff pon poff pon ifloor ifloor pon poff poff poff poff vctrl replica pump",
-        "xfilter 0 vctrl preset presetb vmid loop_filter",
+        "xfilter avdd 0 vctrl preset presetb vmid pon poff poff poff poff loop_filter",
         "iprobe 0 vmid pwl(0 0 %g 0 %g %g)" % (PROBE_AT, PROBE_AT + 10e-9, PROBE_CURRENT),
         ".ic v(vctrl)=%g v(xfilter.plate)=%g" % (start, start),
         ".options method=trap klu",

@@ -14,6 +14,10 @@ module loop_model (
 
   real vmid = 0.0, window_low = 0.0, window_high = 0.0;
   real rz = 0.0, c1 = 0.0, c2 = 0.0;
+  int  filter_first [0:2];
+  real filter_rz [0:2];
+  real filter_c1 [0:2];
+  real filter_c2 [0:2];
   real pfd_delay = 0.0, pfd_skew = 0.0, pfd_reset = 0.0, divider_delay = 0.0, vi_pole = 0.0, bias_start = 0.0;
   real unit_c [0:3];
   real base_c [0:3];
@@ -65,9 +69,13 @@ module loop_model (
     end
     expect_word("vmid");           vmid = number("vmid");
     expect_word("window");         window_low = number("window"); window_high = number("window");
-    expect_word("rz");             rz = number("rz");
-    expect_word("c1");             c1 = number("c1");
-    expect_word("c2");             c2 = number("c2");
+    for (int i = 0; i < 3; i++) begin
+      expect_word("filter");
+      filter_first[i] = $rtoi(number("filter"));
+      filter_rz[i] = number("filter");
+      filter_c1[i] = number("filter");
+      filter_c2[i] = number("filter");
+    end
     expect_word("pfd_delay");      pfd_delay = number("pfd_delay");
     expect_word("pfd_skew");       pfd_skew = number("pfd_skew");
     expect_word("pfd_reset");      pfd_reset = number("pfd_reset");
@@ -106,8 +114,11 @@ module loop_model (
 
   task automatic check_parameters();
     real v;
-    assert (rz > 0.0 && c1 > 0.0 && c2 > 0.0)
-      else fail($sformatf("parameters: rz %g, c1 %g, c2 %g must be positive", rz, c1, c2));
+    for (int i = 0; i < 3; i++)
+      assert (filter_rz[i] > 0.0 && filter_c1[i] > 0.0 && filter_c2[i] > 0.0
+              && (i == 0 ? filter_first[i] <= 8 : filter_first[i] > filter_first[i - 1]))
+        else fail($sformatf("parameters: filter setting %0d from P = %0d, rz %g, c1 %g, c2 %g",
+                            i, filter_first[i], filter_rz[i], filter_c1[i], filter_c2[i]));
     assert (window_low < vmid && vmid < window_high)
       else fail($sformatf("parameters: vmid %.3f V outside the window", vmid));
     assert (pfd_delay >= 0.0 && pfd_skew <= pfd_delay && -pfd_skew <= pfd_delay && pfd_reset > 0.0 && divider_delay >= 0.0 && vi_pole >= 0.0 && bias_start > 0.0)
@@ -146,6 +157,21 @@ module loop_model (
     read_parameters(path);
     check_parameters();
     loaded = 1'b1;
+  end
+
+  // Rz setting of the divide ratio, as the filter decodes it from P
+  always @(p or loaded) begin
+    if (loaded) begin
+      rz = filter_rz[0];
+      c1 = filter_c1[0];
+      c2 = filter_c2[0];
+      for (int i = 1; i < 3; i++)
+        if (p >= filter_first[i]) begin
+          rz = filter_rz[i];
+          c1 = filter_c1[i];
+          c2 = filter_c2[i];
+        end
+    end
   end
 
   // selected band

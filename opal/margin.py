@@ -155,19 +155,21 @@ def pump_at(pumps, p_code, v):
     return float(up), float(down)
 
 
-def margins(points, pumps, common, pole):
+def margins(points, pumps, common, pole, filters):
     """Phase margin at each lock point.
 
-    pumps maps P to its DC sweep, common holds fref, rz, c1, c2 and delay, and pole(v) gives the
-    V/I pole at a control voltage. The pump current is the mean of up and down.
+    pumps maps P to its DC sweep, common holds fref and delay, pole(v) gives the V/I pole at a
+    control voltage and filters(n) the filter's rz, c1 and c2 at ratio n. The pump current is the
+    mean of up and down.
     """
     rows = []
     for point in points:
         up, down = pump_at(pumps, point["n"] // 2, point["vctrl"])
+        values = filters(point["n"])
         parameters = dict(n=point["n"], fref=common["fref"], icp=0.5 * (up + down), kvco=point["kvco"],
-                          rz=common["rz"], c1=common["c1"], c2=common["c2"], delay=common["delay"],
+                          rz=values["rz"], c1=values["c1"], c2=values["c2"], delay=common["delay"],
                           vi_pole=pole(point["vctrl"]))
-        rows.append(dict(point, icp=parameters["icp"], mismatch=(up - down) / parameters["icp"],
+        rows.append(dict(point, icp=parameters["icp"], mismatch=(up - down) / parameters["icp"], rz=values["rz"],
                          vi_pole=parameters["vi_pole"], crossover=loop.crossover(parameters),
                          margin=loop.phase_margin(parameters)))
     return rows
@@ -177,3 +179,22 @@ def worst(rows, key="margin"):
     if not rows:
         raise MeasureError("no lock point to judge")
     return min(rows, key=lambda row: row[key])
+
+
+def gain_errors(measured, filled):
+    """Relative error of each filled-in ring gain against the measured one, at the same (n, band).
+
+    Both are lock points of lock_points; every pair of measured must be in filled.
+    """
+    filled = {(point["n"], point["band"]): point for point in filled}
+    if not measured:
+        raise MeasureError("no lock point to compare")
+    errors = []
+    for point in measured:
+        key = (point["n"], point["band"])
+        if key not in filled:
+            raise MeasureError("N = %d in band %d has no filled-in lock point" % key)
+        if not point["kvco"] > 0:
+            raise MeasureError("gain at N = %d, band %d not positive" % key)
+        errors.append(dict(n=key[0], band=key[1], error=filled[key]["kvco"] / point["kvco"] - 1))
+    return errors

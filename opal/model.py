@@ -23,7 +23,9 @@ LOCK_WINDOW = 400e-12
 SETTLED_CYCLES = 10
 BANDS = 16
 
-SCALARS = ["vmid", "rz", "c1", "c2", "pfd_delay", "pfd_reset", "divider_delay", "bias_start"]
+SCALARS = ["vmid", "pfd_delay", "pfd_reset", "divider_delay", "bias_start"]
+# the filter's Rz settings, each from its lowest P; the model's loop_filter takes exactly three
+FILTERS = 3
 TIMEOUT = 600
 
 
@@ -100,6 +102,23 @@ def _ring(entry):
     return [(_cubic(vctrl, row), float(vctrl[0]), float(vctrl[-1])) for row in frequency]
 
 
+def _filters(entry):
+    """Each Rz setting's (first P, rz, c1, c2), rising in P, the first taking the lowest ratio."""
+    if not isinstance(entry, list) or len(entry) != FILTERS or not all(isinstance(row, dict) for row in entry):
+        raise ModelError(f"filters must list {FILTERS} settings")
+    rows = []
+    for k, row in enumerate(entry):
+        first = row.get("first")
+        if isinstance(first, bool) or not isinstance(first, int):
+            raise ModelError(f"filter setting {k} needs an integer first P, not {first!r}")
+        rows.append((first,) + tuple(_number(f"filter setting {k} {key}", row.get(key), positive=True)
+                                     for key in ("rz", "c1", "c2")))
+    firsts = [row[0] for row in rows]
+    if firsts[0] > 8 or any(b <= a for a, b in zip(firsts, firsts[1:])):
+        raise ModelError(f"filter settings must start at P = 8 or below and rise: {firsts}")
+    return rows
+
+
 def _line(label, coefficients, low, high, scale=1.0):
     return label + " " + " ".join("%.9e" % (c * scale) for c in coefficients) + " %.9e %.9e" % (low, high)
 
@@ -107,7 +126,8 @@ def _line(label, coefficients, low, high, scale=1.0):
 def parameters_text(parameters, frequency_scale=1.0):
     """The model's parameter file from the measured parameters of one corner.
 
-    Keys (SI units): vmid, window [low, high], rz, c1, c2, pfd_delay (the slower of the PFD's two
+    Keys (SI units): vmid, window [low, high], filters (three Rz settings, each {first, rz, c1, c2}
+    with first the lowest P that uses it), pfd_delay (the slower of the PFD's two
     paths), pfd_skew (dn path less up path, 0 when missing), pfd_reset, divider_delay,
     vi_pole (Hz, null for none), bias_start, pump_unit (unit current of P = 1, a table
     {vctrl, current}), pump_base (the current at P that P times the unit leaves, a number or a table
@@ -118,13 +138,13 @@ def parameters_text(parameters, frequency_scale=1.0):
     """
     if not isinstance(parameters, dict):
         raise ModelError("parameters must be a dict")
-    missing = [key for key in SCALARS + ["window", "vi_pole", "pump_unit", "pump_mismatch", "ring"]
+    missing = [key for key in SCALARS + ["window", "filters", "vi_pole", "pump_unit", "pump_mismatch", "ring"]
                if key not in parameters]
     if missing:
         raise ModelError("parameters lack " + ", ".join(missing))
-    values = {key: _number(key, parameters[key], positive=key in ("vmid", "rz", "c1", "c2", "pfd_reset",
-                                                                    "bias_start"))
+    values = {key: _number(key, parameters[key], positive=key in ("vmid", "pfd_reset", "bias_start"))
               for key in SCALARS}
+    filters = _filters(parameters["filters"])
     for key in ("pfd_delay", "divider_delay"):
         if values[key] < 0:
             raise ModelError(f"{key} must not be negative")
@@ -154,7 +174,8 @@ def parameters_text(parameters, frequency_scale=1.0):
         mismatch = ([_number("pump_mismatch", mismatch), 0.0, 0.0, 0.0], unit[1], unit[2])
 
     lines = ["vmid %.9e" % values["vmid"], "window %.9e %.9e" % (low, high)]
-    lines += ["%s %.9e" % (key, values[key]) for key in ("rz", "c1", "c2", "pfd_delay")]
+    lines += ["filter %d %.9e %.9e %.9e" % row for row in filters]
+    lines.append("pfd_delay %.9e" % values["pfd_delay"])
     lines.append("pfd_skew %.9e" % skew)
     lines += ["%s %.9e" % (key, values[key]) for key in ("pfd_reset", "divider_delay")]
     lines += ["vi_pole %.9e" % pole, "bias_start %.9e" % values["bias_start"]]

@@ -1,5 +1,6 @@
 import concurrent.futures
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -34,6 +35,9 @@ PROBE_STEPS = 20
 POLE_AT = 1e6
 FILTER_AT = 0.5e6
 FILTER_CONTROL = 0.85
+# the filter shorts Rz segments from P = 11 and from P = 14 on, so one code of each setting is read
+RZ_SETTINGS = (8, 11, 14)
+FILTER_CODES = (8, 12, 16)
 LOAD_BAND = 15
 
 # without a start-up run the ring is taken to start at the end of the sequencer's bias step
@@ -109,6 +113,14 @@ def band_copies(points, band, bands=BANDS):
                 frequency = points[band, vctrl]["frequency"] / RING_BAND_RATIO ** (other - band)
                 result[other, vctrl] = {"frequency": float(frequency), "measured": False}
     return result
+
+
+def filter_code(p_code):
+    """The code of FILTER_CODES read with the same Rz segments as P = p_code."""
+    if not RZ_SETTINGS[0] <= p_code <= FILTER_CODES[-1]:
+        raise measure.MeasureError("P = %d outside the divider's settings" % p_code)
+    setting = sum(p_code >= first for first in RZ_SETTINGS) - 1
+    return FILTER_CODES[setting]
 
 
 def point_name(band, vctrl):
@@ -285,6 +297,15 @@ class Corner:
                       "let plate_re = real(v(xfilter.plate))", "let plate_im = imag(v(xfilter.plate))",
                       "wrdata pole_v%03d.txt re im y_re y_im plate_re plate_im" % round(vctrl * 100),
                       "destroy all"]
+
+        # the other Rz settings, at the filter's own control voltage and frequency
+        for p_code in FILTER_CODES[:-1]:
+            for k in range(5):
+                lines.append("alter vp%d dc=%g" % (k, self.vdd if p_code >> k & 1 else 0))
+            lines += ["alter vcontrol dc=%g" % FILTER_CONTROL, "ac lin 3 %g %g" % (FILTER_AT, 1.02 * FILTER_AT),
+                      "let y_re = -real(i(vcontrol))", "let y_im = -imag(i(vcontrol))",
+                      "let plate_re = real(v(xfilter.plate))", "let plate_im = imag(v(xfilter.plate))",
+                      "wrdata filter_p%02d.txt y_re y_im plate_re plate_im" % p_code, "destroy all"]
         return self.deck("pump currents, V/I pole and filter", ["ring", "pfdcp", "pfdcp_ring"], body,
                          "\n".join(lines), edge_params(16, LOAD_BAND, 0.85, hold=False))
 
@@ -434,14 +455,23 @@ class Corner:
             waves = read_wrdata(os.path.join(small, "pole_v%03d.txt" % round(vctrl * 100)))
             poles.append(margin.single_pole(waves["frequency"], complex_wave(waves, "re", "im"), POLE_AT))
 
-        # filter at the AC point nearest the crossovers, at the control voltage nearest the lock points
-        waves = read_wrdata(os.path.join(small, "pole_v%03d.txt" % round(FILTER_CONTROL * 100)))
-        k = int(np.argmin(np.abs(np.log(waves["frequency"] / FILTER_AT))))
-        filter_values = margin.filter_values(waves["frequency"][k], complex_wave(waves, "y_re", "y_im")[k],
-                                             complex_wave(waves, "plate_re", "plate_im")[k])
+        # filter at the AC point nearest the crossovers, at the control voltage nearest the lock points,
+        # in each Rz setting; the V/I sweeps ran at the last code
+        filters = {}
+        for p_code in FILTER_CODES:
+            if p_code == FILTER_CODES[-1]:
+                waves = read_wrdata(os.path.join(small, "pole_v%03d.txt" % round(FILTER_CONTROL * 100)))
+            else:
+                waves = read_wrdata(os.path.join(small, "filter_p%02d.txt" % p_code))
+            k = int(np.argmin(np.abs(np.log(waves["frequency"] / FILTER_AT))))
+            if abs(math.log(waves["frequency"][k] / FILTER_AT)) > 0.05:
+                raise measure.MeasureError("filter at P = %d read at %g Hz" % (p_code, waves["frequency"][k]))
+            filters[p_code] = margin.filter_values(waves["frequency"][k], complex_wave(waves, "y_re", "y_im")[k],
+                                                   complex_wave(waves, "plate_re", "plate_im")[k])
 
-        return {"pumps": pumps, "vmid": vmid, "poles": poles, "filter": filter_values,
-                "pfd": self.pfd_figures(pfd_folder, filter_values)}
+        # the pfd deck runs at P = 16
+        return {"pumps": pumps, "vmid": vmid, "poles": poles, "filters": filters,
+                "pfd": self.pfd_figures(pfd_folder, filters[16])}
 
 
 def edge_params(p_code, band, vpoint, hold=True):
@@ -473,7 +503,7 @@ def model_parameters(blocks, corner="", bias_start=BIAS_STEP):
         "corner": corner,
         "vmid": blocks["vmid"],
         "window": list(WINDOW),
-        "rz": blocks["filter"]["rz"], "c1": blocks["filter"]["c1"], "c2": blocks["filter"]["c2"],
+        "filters": [dict(first=first, **blocks["filters"][code]) for first, code in zip(RZ_SETTINGS, FILTER_CODES)],
         "pfd_delay": max(pfd["up_delay"], pfd["down_delay"]),
         "pfd_skew": skew,
         "pfd_reset": pfd["reset"],

@@ -38,7 +38,7 @@ bpump 0 out i = {icp} * (0.5 + 0.5*tanh(20*(v(up) - 0.9)) - 0.5 - 0.5*tanh(20*(v
 efollow out vss inp vss 1
 .ends pump_amp_model
 
-.subckt loop_filter_model vss vctrl preset presetb vmid rz=10k c1=110p c2=8.5p
+.subckt loop_filter_model vdd vss vctrl preset presetb vmid p4 p3 p2 p1 p0 rz=10k c1=110p c2=8.5p
 rz vctrl plate {rz}
 cone plate vss {c1}
 ctwo vctrl vss {c2}

@@ -18,7 +18,7 @@ xbias vdd vss pdq nbias pbias ifloor vmid bias_beta
 xpfd vdd vss ref fb up upb dn dnb presetq pfd
 xamp vdd vss nbias vctrl replica pump_amp
 xpump vdd vss up upb dn dnb iunit ifloor pb4 pb3 pb2 pb1 pb0 vctrl replica pump
-xfilter vss vctrl presetq presetqb vmid loop_filter
+xfilter vdd vss vctrl presetq presetqb vmid pb4 pb3 pb2 pb1 pb0 loop_filter
 xv2i vdd vss vctrl pdq ring_supply iunit v2i
 
 .ends pll_front

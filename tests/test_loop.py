@@ -209,7 +209,7 @@ def front(vctrl=np.linspace(0.45, 1.25, 9)):
     pumps = {p: {"vctrl": vctrl, "up": p * 2e-6 + 1e-7 + 0 * vctrl, "down": p * 2e-6 + 1e-7 + 0 * vctrl,
                  "unit": 2e-6 + 0 * vctrl} for p in (8, 16)}
     return {"pumps": pumps, "vmid": 0.85, "poles": [30e6, 25e6, 20e6],
-            "filter": {"rz": 10e3, "c1": 160e-12, "c2": 10e-12},
+            "filters": {p: {"rz": 10e3 * 8 / p, "c1": 160e-12, "c2": 10e-12} for p in (8, 12, 16)},
             "pfd": {"up_delay": 200e-12, "down_delay": 210e-12, "reset": 150e-12, "static": 5e-12}}
 
 

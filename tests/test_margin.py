@@ -153,8 +153,9 @@ def test_margin_of_hand_case():
     unit = 16e-6 / 12 / 1.425
     pumps = {8: sweep(8, unit), 16: sweep(16, unit)}
     point = {"n": 24, "band": 3, "vctrl": 0.85, "frequency": 600e6, "kvco": 400e6}
-    common = dict(fref=25e6, rz=10e3, c1=160e-12, c2=160e-12 / 15, delay=0.0)
-    row, = margin.margins([point], pumps, common, lambda v: math.inf)
+    common = dict(fref=25e6, delay=0.0)
+    row, = margin.margins([point], pumps, common, lambda v: math.inf,
+                          lambda n: dict(rz=10e3, c1=160e-12, c2=160e-12 / 15))
     assert row["icp"] == pytest.approx(16e-6, rel=1e-9)
     assert row["crossover"] == pytest.approx(2.5e6 / (2 * math.pi), rel=1e-6)
     assert row["margin"] == pytest.approx(59.0627, abs=0.001)
@@ -164,9 +165,23 @@ def test_margin_of_hand_case():
 def test_mismatch_sign():
     pumps = {8: sweep(8, 1.5e-6, ratio_down=0.9), 16: sweep(16, 1.5e-6, ratio_down=0.9)}
     point = {"n": 16, "band": 0, "vctrl": 0.85, "frequency": 400e6, "kvco": 500e6}
-    common = dict(fref=25e6, rz=RZ, c1=C1, c2=C2, delay=1e-9)
-    row, = margin.margins([point], pumps, common, lambda v: 20e6)
+    common = dict(fref=25e6, delay=1e-9)
+    row, = margin.margins([point], pumps, common, lambda v: 20e6, lambda n: dict(rz=RZ, c1=C1, c2=C2))
     assert row["mismatch"] == pytest.approx(0.1 / 0.95, rel=1e-9)
+
+
+def test_each_ratio_takes_its_own_filter():
+    # the same lock point at N = 16 and 32 with Rz halved at 32: the margin follows each ratio's Rz
+    pumps = {8: sweep(8, 1.5e-6), 16: sweep(16, 1.5e-6)}
+    points = [{"n": n, "band": 2, "vctrl": 0.85, "frequency": 600e6, "kvco": 500e6} for n in (16, 32)]
+    filters = {16: dict(rz=RZ, c1=C1, c2=C2), 32: dict(rz=RZ / 2, c1=C1, c2=C2)}
+    rows = margin.margins(points, pumps, dict(fref=25e6, delay=1e-9), lambda v: 20e6, filters.__getitem__)
+    for row in rows:
+        alone, = margin.margins([row], pumps, dict(fref=25e6, delay=1e-9), lambda v: 20e6,
+                                lambda n: filters[row["n"]])
+        assert row["margin"] == pytest.approx(alone["margin"], abs=1e-9)
+        assert row["rz"] == filters[row["n"]]["rz"]
+    assert rows[0]["margin"] != pytest.approx(rows[1]["margin"], abs=0.5)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -178,3 +193,18 @@ def test_worst_in_either_order(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(MeasureError):
         margin.worst([])
+
+
+def test_gain_errors_known_answer():
+    measured = [{"n": 16, "band": 3, "kvco": 500e6}, {"n": 32, "band": 1, "kvco": 800e6}]
+    filled = [{"n": 32, "band": 1, "kvco": 840e6}, {"n": 16, "band": 3, "kvco": 490e6},
+              {"n": 16, "band": 4, "kvco": 1e9}]
+    errors = {(e["n"], e["band"]): e["error"] for e in margin.gain_errors(measured, filled)}
+    assert errors == {(16, 3): pytest.approx(-0.02), (32, 1): pytest.approx(0.05)}
+
+
+def test_gain_errors_need_every_measured_point():
+    with pytest.raises(MeasureError):
+        margin.gain_errors([{"n": 16, "band": 3, "kvco": 500e6}], [{"n": 16, "band": 4, "kvco": 500e6}])
+    with pytest.raises(MeasureError):
+        margin.gain_errors([], [])

@@ -130,9 +130,12 @@ def test_ring_frequency_matches_table(typed):
 
 
 @pytest.mark.parametrize("change", [
-    lambda p: p.pop("rz"),
-    lambda p: p.update(c1="111p"),
-    lambda p: p.update(c2=-1e-12),
+    lambda p: p.pop("filters"),
+    lambda p: p["filters"][0].update(c1="111p"),
+    lambda p: p["filters"][2].update(c2=-1e-12),
+    lambda p: p["filters"].pop(),
+    lambda p: p["filters"][1].update(first=15),
+    lambda p: p["filters"][0].update(first=9),
     lambda p: p.update(vmid=1.3),
     lambda p: p.update(window=[0.5]),
     lambda p: p["ring"]["frequency"].pop(),
@@ -220,7 +223,8 @@ def test_phase_step_settles(step):
 
 def sampled_linear_loop(parameters, icp, kvco, n, cycles, start=1.5e-9, steps=400):
     """Phase error of the linear loop whose pump delivers icp times the error as one charge at each reference edge."""
-    rz, c1, c2 = parameters["rz"], parameters["c1"], parameters["c2"]
+    setting = [row for row in parameters["filters"] if row["first"] <= n // 2][-1]
+    rz, c1, c2 = setting["rz"], setting["c1"], setting["c2"]
     tau = rz * c1 * c2 / (c1 + c2)
     pole = 2 * np.pi * parameters["vi_pole"]
     h = TREF / steps
@@ -246,6 +250,19 @@ def test_phase_step_matches_linear_loop(typed, step):
     linear = sampled_linear_loop(typed, 16 * unit, kvco, 32, 200)
     assert model_error_pct(step["errors"], linear) < 4
     assert model_error_pct(step["errors"], sampled_linear_loop(typed, 32 * unit, kvco, 32, 200)) > 20
+
+
+def test_phase_step_takes_the_ratio_setting(typed, step, tmp_path):
+    # the top setting's Rz halved: the step at N = 32 follows it, and the N = 16 setting is untouched
+    parameters = copy.deepcopy(typed)
+    parameters["filters"][2]["rz"] = 5000.0
+    halved = model.phase_step(parameters, 2, 32, cycles=200, preset_frequency=800e6, folder=tmp_path)
+    vlock = np.mean(halved["control"][-10:])
+    kvco = halved["frequency_scale"] * (model.ring_frequency(parameters, 2, vlock + 1e-3)
+                                        - model.ring_frequency(parameters, 2, vlock - 1e-3)) / 2e-3
+    unit = np.interp(vlock, parameters["pump_unit"]["vctrl"], parameters["pump_unit"]["current"])
+    assert model_error_pct(halved["errors"], sampled_linear_loop(parameters, 16 * unit, kvco, 32, 200)) < 4
+    assert model_error_pct(halved["errors"], step["errors"]) > 10
 
 
 def test_phase_step_bandwidth_is_caught(typed, step, tmp_path):

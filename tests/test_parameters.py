@@ -22,7 +22,7 @@ def blocks(up_delay=60e-12, down_delay=90e-12, dividers=(400e-12, 700e-12), pole
     points = {(b, v): {"frequency": float(curves[b](v)), "current": 1e-4, "unit": 1e-5, "supply": 1.0}
               for b in parameters.BANDS for v in controls}
     return {"points": points, "curves": curves, "pumps": pumps, "vmid": 0.85, "poles": list(poles),
-            "filter": {"rz": 10e3, "c1": 110e-12, "c2": 9e-12},
+            "filters": {p: {"rz": 10e3 * 16 / (8 + p), "c1": 110e-12, "c2": 9e-12} for p in parameters.FILTER_CODES},
             "pfd": {"up_delay": up_delay, "down_delay": down_delay, "reset": 150e-12, "static": static},
             "divider_delays": dict(zip((16, 32), dividers))}
 
@@ -288,3 +288,20 @@ def test_decks_do_not_depend_on_the_pool_size():
 def test_a_failed_deck_in_the_pool_fails(fail):
     with pytest.raises(MeasureError):
         pool_run(4, fail)
+
+
+@pytest.mark.parametrize("p_code, code", [(8, 8), (10, 8), (11, 12), (13, 12), (14, 16), (16, 16)])
+def test_filter_code_of_each_setting(p_code, code):
+    assert parameters.filter_code(p_code) == code
+
+
+@pytest.mark.parametrize("p_code", [7, 17])
+def test_filter_code_outside_the_divider_fails(p_code):
+    with pytest.raises(MeasureError):
+        parameters.filter_code(p_code)
+
+
+def test_model_parameters_list_each_setting_from_its_first_code():
+    values = parameters.model_parameters(blocks())
+    assert [row["first"] for row in values["filters"]] == [8, 11, 14]
+    assert [row["rz"] for row in values["filters"]] == pytest.approx([10e3, 8e3, 10e3 * 16 / 24])
