@@ -389,6 +389,21 @@ def phase_limits():
         raise measure.MeasureError("row %s missing from signoff/pll.toml" % error) from None
 
 
+def counted_edges(clk, last_fb):
+    """The clock edges from the one that the last feedback edge follows, N + 1 at most.
+
+    A pause can fall inside the divider's delay after the N-th edge, when N edges already lie after
+    the last feedback edge, so the edge before it is kept.
+    """
+    before = clk[clk < last_fb]
+    if before.size == 0:
+        raise measure.MeasureError("no clock edge before the feedback edge at %.3f ns" % (last_fb * 1e9))
+    edges = clk[clk >= before[-1]]
+    if edges.size > N + 1:
+        raise measure.MeasureError("%d clock edges after the last feedback edge" % (edges.size - 1))
+    return edges
+
+
 def place_reference(probe, pause):
     """Follower release and source edge that put the reference the offset ahead of a feedback edge.
 
@@ -404,7 +419,8 @@ def place_reference(probe, pause):
     recent = clk[clk > fb[-1] - TREF][-N:]
     frequency = (recent.size - 1) / (recent[-1] - recent[0])
     # the source edge leads the phase detector's reference edge by the input delay
-    next_fb = measure.next_divided_edge(recent, fb[-1], N, pause + OFFSET + ref_delay + 2e-9)
+    counted = np.union1d(counted_edges(clk, fb[-1]), recent)
+    next_fb = measure.next_divided_edge(counted[-(N + 1):], fb[-1], N, pause + OFFSET + ref_delay + 2e-9)
     first = next_fb - OFFSET - ref_delay
     switch = max(pause, fb[-1] + FOLLOW_QUIET, next_fb - N / frequency + FOLLOW_QUIET)
     return switch, first, frequency, ref_delay

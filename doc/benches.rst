@@ -201,14 +201,19 @@ bench's simulation (``opal/startup.py``). Its decks run ``OPAL_MODEL_JOBS`` at a
      - DC sweeps at P = 8 and 16
      - unit current, base current and mismatch against control voltage
    * - filter and V/I
-     - AC at the control node with the pump, amplifier, V/I and filter on it
-     - Rz, C1, C2 at 0.5 MHz, V/I pole at 0.50, 0.85 and 1.20 V
+     - AC at the control node with the pump, amplifier, V/I and filter on it, from 10 kHz to 100 MHz at P = 16 and at 0.5 MHz at P = 8 and 12
+     - Rz, C1, C2 of each Rz setting at 0.5 MHz and 0.85 V, V/I pole at 0.50, 0.85 and 1.20 V
    * - PFD
      - pulse pairs with the feedback on time, 300 ps late and 300 ps early, into the pump and filter, from 40 ns on, once the deck's ring has started and settled
      - delays, reset width, and the static phase offset from each pair's charge, carried as a skew of the two paths
    * - divider
      - N = 16 at 400 MHz and N = 32 at 800 MHz
      - delay from the clock edge to fb
+
+The margin at each lock point takes the filter of the Rz setting that its ratio selects, and the
+model's filter switches setting with p as the cell does. ``make model_bands`` runs the bench with
+every band measured (``OPAL_MODEL_BANDS=all``) and prints, at each lock point, the gain that the
+five usual bands fill in against the band's own (``gain_fill_*``), with the margin from each.
 
 The off units' plates settle through their hold devices over about 25 ns from the operating
 point, and the ring runs up to 10 % slow until they have, so the ring is never read straight from

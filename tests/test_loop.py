@@ -257,3 +257,23 @@ def test_model_comparison_without_front_end_figures_fails(bench, monkeypatch, tm
     monkeypatch.setattr(bench.blocks, "Corner", Empty)
     result = bench.model_comparison(3, fitted(bench), {})
     assert "pump_p08.txt" in result["failure"] and "error_pct" not in result
+
+
+def test_counted_edges_keep_the_edge_before_the_feedback(bench):
+    # 1.25 ns clock, the feedback 0.4 ns after edge 3; the pause falls inside the divider's delay
+    # after the N-th edge since, so N edges lie after the feedback edge
+    n = bench.N
+    clk = 1e-9 + 1.25e-9 * np.arange(4 + n)
+    fb = clk[3] + 0.4e-9
+    edges = bench.counted_edges(clk, fb)
+    assert edges[0] == clk[3] and edges.size == n + 1
+    from opal.measure import next_divided_edge
+    assert next_divided_edge(edges, fb, n, fb) == pytest.approx(clk[3 + n] + 0.4e-9, abs=1e-15)
+
+
+def test_counted_edges_refuse_a_stopped_divider(bench):
+    clk = 1e-9 + 1.25e-9 * np.arange(bench.N + 8)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.counted_edges(clk, clk[2] + 0.4e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.counted_edges(clk, clk[0] - 0.1e-9)
