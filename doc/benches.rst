@@ -469,17 +469,29 @@ and cap, ff at -40 C with high res and cap). Each was run once with ``signoff si
      - met
      - commit 064e8a4
    * - startup, settle_us
-     - 0.583
-     - 0.394
-     - 0.503
-     - 0.311
-     - commit 97550bf, after the bias repair
+     - 0.5945
+     - 0.4297
+     - 0.542
+     - 0.2962
+     - commit a5354a6, C1 at 98 units
    * - pfdcp, static phase error ps
-     - 99.8 (commit 93d0c07)
-     - 46.6
-     - 73.4
-     - 43.2
-     - commit c4f1cbe, resized ring, no mismatch samples
+     - 99.1
+     - 45.5
+     - 71.7
+     - 41.8
+     - commit a5354a6, ratio-switched filter, no mismatch samples
+   * - model, phase margin deg
+     - 51.94
+     - 53.48
+     - 52.15
+     - 51.97
+     - commit 6c6ca4d, ratio-switched filter
+   * - model, cold lock us
+     - 17.49
+     - 14.29
+     - 14.29
+     - 17.49
+     - commit 6c6ca4d
    * - tuning, fmin / fmax MHz, overlap %, drift %
      - 127.8 / 908.4, 63.35, 0.0025
      - 314.2 / 1286.8, 36.08, 0.0007
@@ -491,9 +503,12 @@ Before the bias repair the start-up bench missed its row at every crossing, and 
 the bias never started within 2 us (commit 064e8a4); the design failures describe both. At slow
 and cold the pfdcp bench first stopped with "drift does not rise with offset", because its ring
 decks left the balanced operating point about 16 ns late, inside the on-time pair's windows. With
-the ring's first stage started unbalanced it gave 99.8 ps there (design failures). The model bench
-has not run at the crossings yet (open item ``corner_crossings``). The tuning and pfdcp
-crossings ran in about 10 minutes each.
+the ring's first stage started unbalanced it gave 99.8 ps there (commit 93d0c07, design failures).
+With one 10 kohm Rz an estimate gave 48.75 and 49.22 deg at the passive pairings, and with the
+ratio-switched filter the model bench met its rows at every crossing. The pfdcp bench's preset
+error at slow_cold, which no row judges, is 186.95 mV (open item ``pfdcp_preset_cold``). The
+tuning and pfdcp crossings ran in about 10 minutes each, the model and start-up crossings in
+about 2.
 
 Bring-up
 --------

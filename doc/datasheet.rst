@@ -81,7 +81,9 @@ Blocks
    * - pump
      - current steering, binary bank of 1 to 16 units, unit = iunit + ifloor
    * - loop_filter
-     - Rz = 10 kohm (res_high_po), C1 = 111.5 pF and C2 = 8.6 pF (cap_mim_m3_1), NMOS preset switches
+     - Rz in three res_high_po segments, two of them shorted by lvt transmission gates (nfet
+       16/0.15 um, pfet 32/0.35 um) that two static gates decode from p4..p0; C1 = 98 and
+       C2 = 7 cap_mim_m3_1 units; NMOS preset switches
    * - v2i
      - source follower on an lvt device into Rvi (eight repeated res_high_po strips, because the
        kit's resistor ignores mult), PMOS mirror 512 : 2048 to ring_supply and 1 unit to iunit,
@@ -257,6 +259,97 @@ with no feedback every trial counts zero, so it ends in cal_fail on band 0 at th
 and stays there until a restart. bypass comes
 straight from CTRL in every state.
 
+Loop dynamics
+-------------
+
+The pump current is P units of a copy of the ring current, so the crossover follows the divide
+ratio, about ωc ≈ γ·(Rz/Rvi)·(N/2)·fref·C1/(C1+C2), and is free of process and temperature to
+first order. The filter's zero, 1/(Rz·C1), moves with the passives instead, by 0.73 to 1.36 times
+over the kit's res and cap corners and temperature. The phase lead of the zero and pole peaks
+where ωc·Rz·C1 = sqrt(1 + C1/C2), 3.7 for C1/C2 = 13, and from there the margin falls on either
+side. With one Rz of 10 kohm, ωc·Rz·C1 spanned 2:1 over N and about 1.7:1 over the passives. The
+margin came to 50.18 deg at ff (N = 16) in the whole run of commit dbafed2, and the passive
+pairings that the sign-off corners leave out to 48.75 and 49.22 deg in an estimate (the loop
+equations on that run's model bench parameters at ss and ff, each rescaled to the other passive
+corner).
+
+Because ωc rises with Rz and the zero falls with it, ωc·Rz·C1 goes as N·Rz², and an Rz that
+follows 1/sqrt(N) holds it over the ratios. The filter decodes three settings from p and shorts
+resistor segments as the ratio rises. At tt (model bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - P
+     - Rz
+     - ωc·Rz·C1
+   * - 16 to 20
+     - 8 to 10
+     - 11.25 kohm
+     - 2.9 to 4.1
+   * - 22 to 26
+     - 11 to 13
+     - 9.99 kohm
+     - 3.6 to 4.1
+   * - 28 to 32
+     - 14 to 16
+     - 8.74 kohm
+     - 3.5 to 3.9
+
+In the same estimate one Rz gave at best 49.7 deg over the corners and pairings, two settings
+52.3 deg and three 52.7 deg, because N = 16 wants about 1.25 times and N = 32 about 0.88 times
+the old 10 kohm. The switches see vctrl at their channels, so lvt pairs are used, at 55 to 280 ohm
+from 0.3 to 1.5 V at tt, ss and ff (scratch operating points), which is part of each setting's
+measured Rz. The reference's sampling lag (T/2 = 20 ns) is most of the loop's lag and
+is set by fref. C1 is 98 units, so that C1/C2 is 13 with the pump, amplifier and V/I loads on vctrl
+counted in C2 (it was 12.0 with 91 units), which adds about one degree.
+
+The model bench measures each setting's Rz, C1 and C2, and the margin at each lock point takes its
+ratio's setting:
+
+.. list-table:: Phase margin and cold lock (model bench, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Worst N
+     - Cold lock (us)
+   * - tt
+     - 54.62
+     - 32
+     - 14.93
+   * - ss (high res and cap, 125 C)
+     - 54.54
+     - 26
+     - 17.49
+   * - ff (low res and cap, -40 C)
+     - 53.47
+     - 30
+     - 13.65
+   * - slow_cold (ss, 1.71 V, -40 C, high res and cap)
+     - 51.94
+     - 26
+     - 17.49
+   * - fast_hot_low (ff, 1.71 V, 125 C, low res and cap)
+     - 53.48
+     - 28
+     - 14.29
+   * - slow_low_rc (ss, 1.71 V, 125 C, low res and cap)
+     - 52.15
+     - 28
+     - 14.29
+   * - fast_high_rc (ff, 1.89 V, -40 C, high res and cap)
+     - 51.97
+     - 26
+     - 17.49
+
+The corner rows come from the model bench at tt, ss and ff and the crossings from the same bench
+run once with ``crossings/pll.crossings.toml`` (commit 6c6ca4d, whose model bench differs from
+the tested one only in the every-band option). ``make model_bands`` measures every band at tt:
+the gains that the five usual bands fill in are within 0.38 % of each band's own at every lock
+point, and the margin from them is 54.61 deg against 54.60 deg.
+
 Loop model
 ----------
 
@@ -326,5 +419,5 @@ Open items
 
 Every row of the specification that is not met, and every part not built, is listed with its
 reason in the project's list of open items (``signoff/pending``). The main ones are the drawn
-ring stage with its layout fault, the OpenROAD flow of the logic, power-down on transistors, the
-pfdcp bench at the slow and cold crossing, and the CPU time of the whole sign-off run.
+ring stage with its layout fault, the OpenROAD flow of the logic, power-down on transistors and
+the CPU time of the whole sign-off run.

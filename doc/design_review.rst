@@ -356,9 +356,11 @@ the loop model with cases of the review's own.
        corners; ss devices with low passives and ff devices with high passives gave 47.7 to
        49.3 deg in an estimate from the model bench's parameters.
      - serious
-     - A zero that follows the divide ratio is planned; not built yet.
-     - The model bench at the crossings, not run yet (open items ``corner_crossings`` and
-       ``phase_margin_bands``).
+     - Rz in three settings decoded from p, so that the zero follows the ratio, and C1/C2 = 13
+       with the loads on vctrl counted.
+     - Row ``phase_margin`` at tt, ss and ff, each ratio with its own setting; the model bench
+       at the four crossings (51.94 to 53.48 deg, commit 6c6ca4d); ``make model_bands`` for the
+       filled-in ring gains (within 0.38 % at tt).
    * - H2
      - A loop that counted right but was still 0.62 ns out of phase at the acquire time-out set
        cal_fail (N = 18 and 20 at tt on the typed ring).

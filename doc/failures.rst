@@ -510,3 +510,19 @@ pfdcp ring decks started late when cold
    moved the filter charge by up to 289 uV inside the on-time pair's windows. *Fix:* the ring's
    first stage starts unbalanced, as in the tuning bench, and a ring deck fails if its clock has
    not risen when the long window opens (commit 93d0c07); slow_cold then gave 99.8 ps.
+
+Phase margin short at the passive pairings
+   *Symptom:* with one 10 kohm Rz the margin was 50.18 deg at ff, N = 16 (whole run of commit
+   dbafed2), and an estimate gave 48.75 deg for ss devices with low passives and 49.22 deg for ff
+   devices with high passives. *Cause:* the crossover doubles from N = 16 to 32 while the zero
+   moves with Rz·C1 over the passive corners, so ωc·Rz·C1 spanned about 3.4:1 around the
+   filter's best point. *Fix:* Rz in three settings decoded from p, 1.125, 1.0 and 0.875 times
+   10 kohm, and C1 at 98 units (commit 6c6ca4d); the model bench then gave 51.94 to 54.62 deg at
+   every corner and crossing.
+
+Reference placed before the first counted clock edge
+   *Symptom:* after the filter change the loop bench at tt stopped with "the divided edge comes
+   before the first clock edge" (commit 6c6ca4d, schematic). *Cause:* the hold ended 0.3 ns
+   after the 32nd clock edge since the last feedback edge, inside the divider's delay, and the
+   reference was placed from the last 32 clock edges, which no longer held the edge that the
+   feedback edge follows. *Fix:* the clock edges are taken from that edge on (commit a5354a6).

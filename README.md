@@ -9,7 +9,8 @@ Each ring stage carries a 16-unit thermometer bank of MIM capacitors, switched i
 gradient-cancelling order, so the band code places the range and the control voltage tunes within
 a band. A long transmission gate ties the bottom plate of every unit that is off to vmid. The
 pump current is P times a copy of the ring current, so the loop bandwidth follows the divide ratio
-and not the band or the corner. Every block is a transistor circuit on the kit.
+and not the band or the corner, and the filter shorts segments of its resistor as the ratio rises,
+so that its zero follows the crossover. Every block is a transistor circuit on the kit.
 The control logic (`rtl/`) starts the loop, searches the band, detects lock and gates the fabric
 clock, and a real-number model of the loop (`model/`) closes the logic's loops in simulation.
 
@@ -34,7 +35,8 @@ the typical corner. The second runs the project's tests of its measurement code,
 equations, the noise budget, the loop model and the logic. `make CORNER=ss loop` runs another
 corner, and `make tuning`, `make pfdcp`, `make divider`, `make clk_buf`, `make model`,
 `make noise`, `make bank`, `make startup`, `make logic` and `make reset` run the other benches,
-and `make tuning_curves` the tuning sweep with the window's middle for the plot. The bench
+`make tuning_curves` the tuning sweep with the window's middle for the plot, and
+`make model_bands` the model bench with every band measured. The bench
 reference (`doc/benches.rst`) describes how each bench runs and the runs that shaped it.
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice, xschem,
