@@ -11,31 +11,47 @@ ROOT = os.getcwd()
 FOLDER = os.environ["SIGNOFF_DIR"]
 TIMEOUT = 900
 
-# the ring is scaled so that band 0 at the window's top runs at 700 MHz, short of N = 32
-OUT_OF_RANGE_MHZ = 700.0
+SUITES = ["tt", "ss", "ff", "above_range", "below_range"]
+RATIOS = range(16, 33, 2)
 
-SUITES = ["tt", "ss", "ff", "out_of_range"]
+# where the model pump's switches run out of headroom (LOW_LIMIT and HIGH_LIMIT in model/pump.sv)
+PUMP_LIMITS = (0.25, 1.55)
+
+# rings that no control voltage within the pump's reach brings onto the target: the tt ring with
+# band 0 at 700 MHz, short of N = 32, and the ff ring with band 15 at 460 MHz, above N = 16. Each is
+# scaled at the pump's limit and not at the window's end, because the ring curves go on past the
+# window and the loop follows them there.
+OUT_OF_RANGE = {"above_range": ("tt", 0, PUMP_LIMITS[1], 700e6),
+                "below_range": ("ff", 15, PUMP_LIMITS[0], 460e6)}
 
 # rise delay of sky130_fd_sc_hd__dlygate4sd3_1 at its smallest load in the kit's Liberty files
 # tt_025C_1v80, ss_100C_1v60 (the nearest to 1.71 V, 125 C) and ff_n40C_1v95, which sets the width
 # of the lock detector's phase window at each corner
-KIT_DELAY_NS = {"tt": 0.50, "ss": 0.97, "ff": 0.35, "out_of_range": 0.50}
+KIT_DELAY_NS = {"tt": 0.50, "ss": 0.97, "ff": 0.35, "above_range": 0.50, "below_range": 0.35}
 
 
 def parameters():
     base = model.load(os.path.join(ROOT, "tests/cases/model_typed.json"))
-    corners = json.load(open(os.path.join(ROOT, "tests/cases/logic_corners.json")))["corners"]
+    try:
+        with open(os.path.join(ROOT, "tests/cases/logic_rings.json")) as handle:
+            corners = logic.rings(json.load(handle))
+    except ValueError as error:
+        raise logic.LogicError(f"cannot read the ring case file: {error}") from None
     files = {}
     for suite in SUITES:
-        figures = corners["tt" if suite == "out_of_range" else suite]
         scale = 1.0
-        if suite == "out_of_range":
-            scale = OUT_OF_RANGE_MHZ * 1e6 / logic.ring_table(figures)["frequency"][0][-1]
-        corner = dict(base, ring=logic.ring_table(figures, scale), pfd_reset=figures["pfd_reset_ps"] * 1e-12)
+        if suite in OUT_OF_RANGE:
+            name, end_band, vctrl, frequency = OUT_OF_RANGE[suite]
+            corner = dict(base, **corners[name])
+            scale = frequency / model.ring_frequency(corner, end_band, vctrl)
+        else:
+            corner = dict(base, **corners[suite])
         path = os.path.join(FOLDER, f"parameters_{suite}.txt")
         with open(path, "w") as handle:
-            handle.write(model.parameters_text(corner))
-        files[suite] = path
+            handle.write(model.parameters_text(corner, scale))
+        at_vmid = [scale * model.ring_frequency(corner, band, corner["vmid"]) for band in range(logic.BANDS)]
+        bands = {n: sum(1 << band for band in logic.search_bands(at_vmid, n)) for n in RATIOS}
+        files[suite] = (path, bands)
     return files
 
 
@@ -51,9 +67,10 @@ def build():
     return executable
 
 
-def run(executable, suite, path):
+def run(executable, suite, path, bands):
     result = subprocess.run(["vvp", "-n", executable, "+model_parameters=" + path, "+suite=" + suite,
-                             "+kit_delay_ns=%.2f" % KIT_DELAY_NS[suite]],
+                             "+kit_delay_ns=%.2f" % KIT_DELAY_NS[suite]]
+                            + ["+bands_n%d=%04x" % (n, mask) for n, mask in bands.items()],
                             cwd=FOLDER, capture_output=True, text=True, timeout=TIMEOUT)
     with open(os.path.join(FOLDER, f"logic_{suite}.log"), "w") as log:
         log.write(result.stdout + result.stderr)
@@ -67,7 +84,7 @@ def main():
         files = parameters()
         executable = build()
         with ThreadPoolExecutor(2) as pool:
-            results = list(pool.map(lambda suite: run(executable, suite, files[suite]), SUITES))
+            results = list(pool.map(lambda suite: run(executable, suite, *files[suite]), SUITES))
     except (logic.LogicError, model.ModelError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print("logic bench failed:", error, file=sys.stderr)
         return 1

@@ -241,22 +241,39 @@ module logic_tb;
         check(!locked, "locked");
     endtask
 
+    // bands that the search can end on at a ratio, as the bench reads them off the ring curves
+    function automatic logic [15:0] search_bands(input int ratio);
+        logic [15:0] bands;
+        if (!$value$plusargs($sformatf("bands_n%0d=%%h", ratio), bands))
+            bands = '0;
+        return bands;
+    endfunction
+
+    task automatic check_band(input int ratio, input int expect_band);
+        logic [15:0] bands;
+        bands = search_bands(ratio);
+        check(bands[band], $sformatf("band %0d, the ring curves give the bands %b (band 15 first)", band, bands));
+        if (expect_band >= 0)
+            check(band == expect_band, $sformatf("band %0d, expected %0d", band, expect_band));
+    endtask
+
     task automatic cold(input string name, input int ratio, input int expect_band);
         start(name, ratio);
         expect_lock(LOCK_LIMIT_US, ratio);
-        if (expect_band >= 0)
-            check(band == expect_band, $sformatf("band %0d, expected %0d", band, expect_band));
+        check_band(ratio, expect_band);
         check(band_found == band, "STATUS band differs from the band pins");
         expect_held(20);
         finish();
     endtask
 
-    // a calibration that cannot succeed: no lock, cal_fail, band kept, hold kept
-    task automatic out_of_range(input string name, input int ratio);
+    // a calibration that cannot succeed: the search ends on the end band, then no lock, cal_fail,
+    // band kept, hold kept
+    task automatic out_of_range(input string name, input int ratio, input int end_band);
         logic [3:0] kept;
         start(name, ratio);
         expect_no_lock(30.0);
         check(cal_fail, "cal_fail not set");
+        check_band(ratio, end_band);
         kept = band;
         cycles(100);
         check(cal_fail && !locked && hold && band == kept, "cal_fail state not kept");
@@ -651,13 +668,14 @@ module logic_tb;
             cold("end_band_ss_n32", 32, 0);
             slipping("offset_1pct_locked_ss");
         end else if (suite == "ff") begin
-            cold("end_band_ff_n16", 16, 15);
-            for (int ratio = 18; ratio <= 32; ratio += 2)
+            for (int ratio = 16; ratio <= 32; ratio += 2)
                 cold($sformatf("cold_ff_n%0d", ratio), ratio, -1);
             slipping("offset_1pct_locked_ff");
             placed("edge_either_side_ff", 0.0, 0.2, 1'b1);
-        end else if (suite == "out_of_range")
-            out_of_range("cal_fail_above_range", 32);
+        end else if (suite == "above_range")
+            out_of_range("cal_fail_above_range", 32, 0);
+        else if (suite == "below_range")
+            out_of_range("cal_fail_below_range", 16, 15);
         else begin
             $display("logic_tb: no suite %s", suite);
             $finish(1);

@@ -274,13 +274,54 @@ windows open and close on the falling reference edge. hold is asserted from rese
 with locked; cal_fail keeps the band and hold. Its ports and registers are in the datasheet.
 
 The logic bench (``benches/logic.py``, ``benches/logic_tb.sv``, no corners) closes the logic around
-the loop model with each corner's ring typed into ``tests/cases/logic_corners.json``, and checks 28
-cases: cold start at N = 16 and 32, the search ending on band 0 (ss, N = 32) and band 15 (ff,
-N = 16), a calibration that cannot succeed, a loop 1 % off frequency from reset and after lock, DIV
-writes while locked, feedback edges at and either side of the reference edge, manual band, bypass,
-enable, restart, and power-down with wake-up. Every case also checks that hold is asserted
-whenever locked is clear. The reset bench (``benches/reset.py``) counts the outputs that are unknown
-after reset in Icarus and synthesises the logic with Yosys, with no latch allowed. The fault
+the loop model. The model takes the typed parameters of ``tests/cases/model_typed.json`` with each
+corner's ring, vmid and PFD reset from ``tests/cases/logic_rings.json``. That file holds the model
+bench's 16 band cubics of each corner (tt, ss and ff, commit 6c6ca4d, schematic, with bands 0, 3,
+6, 12 and 15 measured at four control voltages and the others filled in from them) and is written
+by ``tests/cases/logic_rings.py`` from the ``model_parameters.json`` of those runs, given with
+``--tt``, ``--ss`` and ``--ff`` and the run named with ``--run``.
+
+Every case checks that hold is asserted whenever locked is clear. The bench checks 58 cases in five
+suites:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Suite
+     - Ring
+     - Cases
+   * - tt
+     - tt
+     - cold start at every ratio, a loop 1 % off frequency from reset and after lock, a lost edge,
+       DIV writes while locked and during the search, refused DIV values, feedback edges at, either
+       side of and outside the reference edge, phase time-outs, late window tails, manual band,
+       bypass, enable, restart, stopped feedback, and power-down with wake-up
+   * - ss
+     - ss
+     - cold start at every ratio, the search ending on band 0 at N = 32, 1 % off after lock
+   * - ff
+     - ff
+     - cold start at every ratio, 1 % off after lock, feedback edges either side of the reference
+   * - above_range
+     - tt, band 0 at 700 MHz at 1.55 V
+     - N = 32 cannot be reached, so the search must end on band 0 and set cal_fail
+   * - below_range
+     - ff, band 15 at 460 MHz at 0.25 V
+     - N = 16 cannot be reached, so the search must end on band 15 and set cal_fail
+
+A cold start must end its search on a band that the bench reads off the ring curves at vmid. A trial
+keeps its bit when it counts 32 or more feedback edges in 32 reference cycles, and a ring less than
+one edge short of that count can go either way, so both bands are accepted there. On the curves of
+commit 6c6ca4d, band 15 at ff runs at 395.6 MHz at vmid, within one count of 400 MHz, so at N = 16
+the search ends on band 14 or 15, and no corner's search needs band 15. At ss band 1 runs at
+686.0 MHz, so at N = 32 every trial clears its bit and the search ends on band 0. The two out-of-range rings
+are scaled at the model pump's headroom limits (1.55 V for the source, 0.25 V for the sink) and not
+at the window's ends, because the ring curves go on past the window and the loop follows them there.
+Scaled to 700 MHz at the window's top instead, the tt ring locked N = 32 at 1.486 V (scratch run of
+the logic bench).
+
+The reset bench (``benches/reset.py``) counts the outputs that are unknown after reset in Icarus and
+synthesises the logic with Yosys, with no latch allowed. The fault
 ``tests/faults/unreset_bypass.patch`` leaves bypass out of the reset and must fail logic_reset.
 
 Noise bench

@@ -2,75 +2,99 @@ import re
 
 import numpy as np
 
-WINDOW = (0.50, 0.85, 1.20)
-VMID = 0.85
+from opal import model
+
+CORNERS = ("tt", "ss", "ff")
 BANDS = 16
-TARGET_N32 = 800e6
+# test voltages of every band's curve: the control window's foot, middle and top
+CONTROLS = (0.50, 0.85, 1.20)
+REFERENCE = 25e6
+TRIAL_CYCLES = 32
 
 
 class LogicError(Exception):
     pass
 
 
-def _figure(figures, name):
-    value = figures.get(name) if isinstance(figures, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
-        raise LogicError(f"{name} must be a positive number, not {value!r}")
-    return float(value)
+def corner_ring(parameters, corner):
+    """One corner's ring curves, PFD reset and vmid from the model bench's model_parameters.json."""
+    if not isinstance(parameters, dict):
+        raise LogicError(f"the model parameters of {corner} are not a table")
+    if parameters.get("corner") != corner:
+        raise LogicError(f"model parameters of corner {parameters.get('corner')!r}, {corner} expected")
+    missing = [key for key in ("ring", "pfd_reset", "vmid") if key not in parameters]
+    if missing:
+        raise LogicError(f"the model parameters of {corner} lack " + ", ".join(missing))
+    ring = parameters["ring"]
+    if not isinstance(ring, list) or not all(isinstance(row, dict) for row in ring):
+        raise LogicError(f"the ring of {corner} is not a list of band curves")
+    entry = {"ring": [{key: row.get(key) for key in ("band", "coefficients", "low", "high")} for row in ring],
+             "pfd_reset": parameters["pfd_reset"], "vmid": parameters["vmid"]}
+    check_corner(entry, corner)
+    return entry
 
 
-def ring_curve(centre, gain, step, band, vctrl):
-    """Ring frequency of the corner curve: centre (1 + gain (vctrl - vmid)) / (1 + step band)."""
-    return centre * (1.0 + gain * (vctrl - VMID)) / (1.0 + step * band)
+def check_corner(entry, corner):
+    """A corner of the case file: 16 band curves that slow with the band and speed up with vctrl."""
+    if not isinstance(entry, dict):
+        raise LogicError(f"corner {corner} is not a table")
+    for key, low, high in (("pfd_reset", 50e-12, 5e-9), ("vmid", CONTROLS[0], CONTROLS[-1])):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low < value < high:
+            raise LogicError(f"{corner} {key} must be a number between {low:g} and {high:g}, not {value!r}")
+    try:
+        frequency = np.array([[model.ring_frequency(entry, band, v) for v in CONTROLS] for band in range(BANDS)])
+    except (model.ModelError, KeyError, TypeError) as error:
+        raise LogicError(f"ring of {corner}: {error}") from None
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise LogicError(f"ring of {corner} stops or runs backwards in the window")
+    if np.any(np.diff(frequency, axis=1) <= 0):
+        raise LogicError(f"ring of {corner} does not speed up with vctrl in every band")
+    if np.any(np.diff(frequency, axis=0) >= 0):
+        raise LogicError(f"ring of {corner} does not slow with every band step")
 
 
-def ring_fit(figures):
-    """Centre (Hz), gain (1/V) and band step of the curve through the recorded corner figures.
+def rings(data):
+    """Each corner's ring curves, PFD reset and vmid from the logic bench's case file."""
+    if not isinstance(data, dict) or not isinstance(data.get("source"), str) or not data["source"].strip():
+        raise LogicError("the ring case file names no source")
+    corners = data.get("corners")
+    if not isinstance(corners, dict) or sorted(corners) != sorted(CORNERS):
+        raise LogicError(f"the ring case file must hold exactly the corners {', '.join(CORNERS)}")
+    for corner in CORNERS:
+        check_corner(corners[corner], corner)
+    return corners
 
-    The figures are the lowest frequency (band 15 at the window's foot), the highest (band 0 at its
-    top), and the band and control voltage at which the loop locked 800 MHz.
+
+def search_bands(frequency, n):
+    """Every band that the binary search can end on at ratio n, from each band's frequency at vmid.
+
+    A trial keeps its bit when it counts 32 or more feedback edges in 32 reference cycles. A count
+    resolves one edge, so a ring less than one edge short of 32 can go either way, and both
+    branches are followed.
     """
-    low = _figure(figures, "range_low_mhz") * 1e6
-    high = _figure(figures, "range_high_mhz") * 1e6
-    lock_v = _figure(figures, "lock_vctrl")
-    band = figures.get("band_n32")
-    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
-        raise LogicError(f"band_n32 must be a band code, not {band!r}")
-    if not low < TARGET_N32 < high:
-        raise LogicError("800 MHz must lie between the lowest and highest frequency")
-    foot, top = WINDOW[0] - VMID, WINDOW[-1] - VMID
+    try:
+        frequency = np.asarray(frequency, dtype=float)
+    except (TypeError, ValueError):
+        raise LogicError("band frequencies must be numbers") from None
+    if frequency.shape != (BANDS,) or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise LogicError(f"{BANDS} positive band frequencies are needed")
+    if isinstance(n, bool) or not isinstance(n, int) or n % 2 or not 16 <= n <= 32:
+        raise LogicError(f"N = {n!r}: the divider makes even ratios from 16 to 32")
 
-    def solve(gain):
-        centre = high / (1.0 + gain * top)
-        step = (centre * (1.0 + gain * foot) / low - 1.0) / (BANDS - 1)
-        return centre, step
+    def search(band, bit):
+        if bit < 0:
+            return {band}
+        trial = band | 1 << bit
+        edges = TRIAL_CYCLES * frequency[trial] / (n * REFERENCE)
+        ends = set()
+        if edges > TRIAL_CYCLES - 1:
+            ends |= search(trial, bit - 1)
+        if edges < TRIAL_CYCLES:
+            ends |= search(band, bit - 1)
+        return ends
 
-    def residual(gain):
-        centre, step = solve(gain)
-        return ring_curve(centre, gain, step, band, lock_v) - TARGET_N32
-
-    # the gain stays below the one that stops the ring at the window's foot
-    lower, upper = 1e-6, -1.0 / foot - 1e-6
-    if residual(lower) * residual(upper) > 0:
-        raise LogicError("no ring curve passes through the corner figures")
-    for _ in range(200):
-        middle = 0.5 * (lower + upper)
-        if residual(lower) * residual(middle) <= 0:
-            upper = middle
-        else:
-            lower = middle
-    gain = 0.5 * (lower + upper)
-    centre, step = solve(gain)
-    if step <= 0:
-        raise LogicError("the corner figures give bands that do not slow the ring")
-    return centre, gain, step
-
-
-def ring_table(figures, scale=1.0):
-    """The model's ring table {vctrl, frequency} (16 bands by 3 voltages) of one corner."""
-    centre, gain, step = ring_fit(figures)
-    return {"vctrl": list(WINDOW),
-            "frequency": [[scale * ring_curve(centre, gain, step, b, v) for v in WINDOW] for b in range(BANDS)]}
+    return sorted(search(0, 3))
 
 
 LINE = re.compile(r"^(?:case (?P<case>\w+) (?P<verdict>pass|fail)"

@@ -1,5 +1,7 @@
 import importlib.util
+import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -7,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from opal import logic
+from opal import logic, model
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,55 +49,158 @@ def test_reset_test_fails_without_rtl(tmp_path):
     assert "unknown_outputs" not in result.stdout
 
 
-def test_logic_bench_compiles(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def load_bench(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.chdir(ROOT)
     spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
+
+
+def test_logic_bench_compiles(tmp_path, monkeypatch):
+    bench = load_bench(tmp_path, monkeypatch)
     files = bench.parameters()
     assert sorted(files) == sorted(bench.SUITES)
+    # the search must end on band 0 above the range and on band 15 below it
+    assert files["above_range"][1][32] == 1 << 0
+    assert files["below_range"][1][16] == 1 << 15
     executable = bench.build()
     assert os.path.getsize(executable) > 0
 
 
-def test_ring_fit_recovers_a_known_curve():
-    centre, gain, step = 1.2e9, 0.5, 0.2
-    band, lock_v = 3, 0.9
-    target = logic.ring_curve(centre, gain, step, band, lock_v)
-    scale = 800e6 / target
-    figures = {"range_low_mhz": scale * logic.ring_curve(centre, gain, step, 15, 0.5) / 1e6,
-               "range_high_mhz": scale * logic.ring_curve(centre, gain, step, 0, 1.2) / 1e6,
-               "band_n32": band, "lock_vctrl": lock_v}
-    fitted = logic.ring_fit(figures)
-    assert fitted[0] == pytest.approx(scale * centre, rel=1e-6)
-    assert fitted[1] == pytest.approx(gain, rel=1e-6)
-    assert fitted[2] == pytest.approx(step, rel=1e-6)
+def ring_rows(scale=1.0):
+    """Band b runs at scale 600 MHz (1 + v) / (1 + 0.1 b)."""
+    return [{"band": b, "coefficients": [scale * 600e6 / (1 + 0.1 * b)] * 2, "low": 0.5, "high": 1.2}
+            for b in range(16)]
 
 
-def test_ring_table_orders_bands_and_voltages():
-    figures = {"range_low_mhz": 225.6, "range_high_mhz": 1340.3, "band_n32": 2, "lock_vctrl": 0.836}
-    table = logic.ring_table(figures)
-    frequency = table["frequency"]
-    assert table["vctrl"] == [0.50, 0.85, 1.20]
-    assert frequency[15][0] == pytest.approx(225.6e6)
-    assert frequency[0][2] == pytest.approx(1340.3e6)
-    assert all(row[0] < row[1] < row[2] for row in frequency)
-    assert all(frequency[b][1] > frequency[b + 1][1] for b in range(15))
+def model_parameters(corner):
+    return {"corner": corner, "vmid": 0.85, "pfd_reset": 4.9e-10, "pump_unit": {}, "ring": ring_rows(),
+            "lock_points": []}
+
+
+def case_file():
+    return {"source": "made here", "corners": {c: logic.corner_ring(model_parameters(c), c) for c in logic.CORNERS}}
+
+
+def test_corner_ring_takes_ring_reset_and_vmid():
+    entry = logic.corner_ring(model_parameters("ss"), "ss")
+    assert sorted(entry) == ["pfd_reset", "ring", "vmid"]
+    assert entry["ring"] == ring_rows()
+    assert entry["pfd_reset"] == 4.9e-10 and entry["vmid"] == 0.85
+    assert logic.rings(case_file())["ss"] == entry
+
+
+def swap_bands(parameters):
+    rows = parameters["ring"]
+    rows[0]["coefficients"], rows[1]["coefficients"] = rows[1]["coefficients"], rows[0]["coefficients"]
 
 
 @pytest.mark.parametrize("change", [
-    {"range_low_mhz": None},
-    {"range_low_mhz": "225.6"},
-    {"band_n32": 16},
-    {"range_high_mhz": 700.0},
-    {"lock_vctrl": float("nan")},
+    lambda p: p.update(corner="tt"),
+    lambda p: p.pop("pfd_reset"),
+    lambda p: p.pop("ring"),
+    lambda p: p.update(pfd_reset=489.9),
+    lambda p: p.update(vmid="0.85"),
+    lambda p: p["ring"].pop(),
+    lambda p: p["ring"][4].update(band=5),
+    lambda p: p["ring"][4].update(coefficients=[1e9, float("nan")]),
+    lambda p: p["ring"][4].update(coefficients=[1.2e9, -6e8]),
+    swap_bands,
 ])
-def test_ring_fit_refuses_garbled_figures(change):
-    figures = {"range_low_mhz": 225.6, "range_high_mhz": 1340.3, "band_n32": 2, "lock_vctrl": 0.836}
-    figures.update(change)
+def test_corner_ring_refuses_garbled_parameters(change):
+    parameters = model_parameters("ss")
+    change(parameters)
     with pytest.raises(logic.LogicError):
-        logic.ring_fit(figures)
+        logic.corner_ring(parameters, "ss")
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop("source"),
+    lambda d: d.update(source=" "),
+    lambda d: d["corners"].pop("ff"),
+    lambda d: d["corners"].update(sf=d["corners"]["tt"]),
+    lambda d: [row.update(band=15 - row["band"]) for row in d["corners"]["tt"]["ring"]],
+    lambda d: d["corners"]["ff"].pop("vmid"),
+])
+def test_rings_refuses_garbled_case_file(change):
+    data = case_file()
+    change(data)
+    with pytest.raises(logic.LogicError):
+        logic.rings(data)
+
+
+def test_committed_rings_read_and_name_their_generator():
+    data = json.loads((ROOT / "tests/cases/logic_rings.json").read_text())
+    corners = logic.rings(data)
+    assert "tests/cases/logic_rings.py" in data["source"] and "6c6ca4d" in data["source"]
+    # ss runs slower than tt, and tt slower than ff, in every band at vmid
+    for band in (0, 15):
+        at = {c: model.ring_frequency(corners[c], band, 0.85) for c in logic.CORNERS}
+        assert at["ss"] < at["tt"] < at["ff"]
+
+
+def run_generator(tmp_path, files):
+    paths = []
+    for corner in logic.CORNERS:
+        path = tmp_path / f"model_parameters_{corner}.json"
+        path.write_text(json.dumps(files[corner]))
+        paths += [f"--{corner}", str(path)]
+    out = tmp_path / "logic_rings.json"
+    result = subprocess.run([sys.executable, "tests/cases/logic_rings.py", "--run", "model bench at three corners",
+                             "--out", str(out)] + paths, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return result, out
+
+
+def test_generator_writes_the_case_file(tmp_path):
+    result, out = run_generator(tmp_path, {c: model_parameters(c) for c in logic.CORNERS})
+    assert result.returncode == 0, result.stderr
+    data = json.loads(out.read_text())
+    assert data["source"] == "model bench at three corners; written by tests/cases/logic_rings.py"
+    assert logic.rings(data)["ff"]["ring"] == ring_rows()
+
+
+def test_generator_refuses_a_corner_run_twice(tmp_path):
+    files = {c: model_parameters(c) for c in logic.CORNERS}
+    files["ff"] = model_parameters("ss")
+    result, out = run_generator(tmp_path, files)
+    assert result.returncode != 0
+    assert not out.exists()
+
+
+def test_search_bands_known_answer():
+    # band b at 1000 MHz / (1 + 0.1 b): at N = 32, band 2 gives 33.3 edges and band 3 gives 30.8
+    frequency = [1000e6 / (1 + 0.1 * b) for b in range(16)]
+    assert logic.search_bands(frequency, 32) == [2]
+    # band 3 at 790 MHz counts 31.6 edges, 31 or 32
+    frequency[3] = 790e6
+    assert logic.search_bands(frequency, 32) == [2, 3]
+    # at N = 16 the first band below 400 MHz is band 16, so the search ends on band 15
+    assert logic.search_bands(frequency, 16) == [15]
+    assert logic.search_bands([f / 3 for f in frequency], 32) == [0]
+
+
+@pytest.mark.parametrize("frequency, n", [
+    ([1e9] * 15, 32),
+    ([1e9] * 15 + [float("nan")], 32),
+    ([1e9] * 15 + [-1e9], 32),
+    (["fast"] * 16, 32),
+    ([1e9] * 16, 17),
+    ([1e9] * 16, 34),
+    ([1e9] * 16, True),
+])
+def test_search_bands_refuses_garbled_input(frequency, n):
+    with pytest.raises(logic.LogicError):
+        logic.search_bands(frequency, n)
+
+
+def test_pump_limits_match_the_model(tmp_path, monkeypatch):
+    bench = load_bench(tmp_path, monkeypatch)
+    text = (ROOT / "model" / "pump.sv").read_text()
+    limits = tuple(float(re.search(r"parameter real %s = ([0-9.]+)" % name, text).group(1))
+                   for name in ("LOW_LIMIT", "HIGH_LIMIT"))
+    assert bench.PUMP_LIMITS == limits
 
 
 RUN = """lock cold_tt_n32 band 2 us 13.358 phase -0.050
