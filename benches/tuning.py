@@ -11,7 +11,8 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from opal.measure import (MeasureError, average_power, band_overlap, crossings, frequency, frequency_drift, nearest,
                           order_errors, slope_at)
-from opal.ngspice import CPU_SECONDS, Session, SimulationError, instantiated, kit_cells, subcircuits
+from opal.ngspice import (CPU_SECONDS, Session, SimulationError, bias_levels, bias_nodesets, instantiated, kit_cells,
+                          subcircuits)
 from opal.waves import read_wrdata
 
 ROOT = os.getcwd()
@@ -150,13 +151,14 @@ def drift_control():
     return lines
 
 
-def deck(kit, title):
+def deck(kit, title, nodesets):
     return f"""{title}
 .include {HEADER}
 .include {NETLIST}
 .include {kit}
 .include {ROOT}/spice/ring.spice
 .include {ROOT}/benches/tuning.cir
+{nodesets}
 .options method=trap klu
 .save {" ".join(POINT_VECTORS)} v(vmid) {" ".join(PLATES)}
 .control
@@ -243,9 +245,14 @@ def execute(session, run):
     raise MeasureError("%d clock edges not reached after %d resumes" % (run.edges, EXTENSIONS))
 
 
-def run_share(kit, index, share):
+def control_of(label):
+    return DRIFT_VCTRL if label == "drift" else int(label[len("tuning_v"):]) / 100
+
+
+def run_share(kit, index, share, levels):
+    # the bias and v2i levels at the session's first control voltage start every operating point
     title = "ring tuning: " + ", ".join(label for label, _ in share)
-    session = Session(deck(kit, title), FOLDER, "tuning_%d" % index)
+    session = Session(deck(kit, title, bias_nodesets(levels[control_of(share[0][0])])), FOLDER, "tuning_%d" % index)
     try:
         for _, items in share:
             for item in items:
@@ -305,8 +312,10 @@ def main():
     with open(kit, "w") as handle:
         handle.write(kit_cells(instantiated(circuit), subcircuits(open(NETLIST).read())))
     try:
+        controls = sorted({control_of(label) for label, _ in sequences()})
+        levels = dict(zip(controls, bias_levels(HEADER, NETLIST, FOLDER, VDD, controls)))
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
-            for job in [pool.submit(run_share, kit, k, share) for k, share in enumerate(shares(JOBS))]:
+            for job in [pool.submit(run_share, kit, k, share, levels) for k, share in enumerate(shares(JOBS))]:
                 job.result()
         results = {(b, v): point(b, v) for b in BANDS for v in LEVELS}
         drift, vmid = drift_run()

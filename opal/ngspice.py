@@ -101,7 +101,7 @@ def _reap(process, name):
 
 
 def run(deck, folder, name, wave="wave.txt"):
-    """Run one ngspice deck in batch mode and return the waveforms it wrote."""
+    """Run one ngspice deck in batch mode and return the waveforms it wrote (None if wave is None)."""
     path = os.path.join(folder, name + ".cir")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -114,8 +114,71 @@ def run(deck, folder, name, wave="wave.txt"):
     bad = [line for line in text.splitlines() if FAILURE.search(line)]
     if code != 0 or bad:
         raise SimulationError("%s failed (exit %d): %s" % (name, code, "; ".join(bad[:5]) or "see " + log))
+    if wave is None:
+        return None
     data = os.path.join(folder, wave)
     return read_wrdata(data)
+
+
+# bias_beta and v2i, as every deck that holds them instantiates them, with the unit diode
+BIAS_CELLS = """vdd vdd 0 {vdd:g}
+vss vss 0 0
+vpd pd 0 0
+vctrl vctrl 0 {vctrl:g}
+xbias vdd vss pd nbias pbias ifloor vmid bias_beta
+xv2i vdd vss vctrl pd supply unit v2i
+xunit unit unit vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+"""
+BIAS_NETS = ("nbias", "pbias", "ifloor", "vmid")
+BIAS_INSTANCES = ("xbias", "xv2i")
+
+
+def read_nodes(path):
+    """Node voltages that ngspice's wrnodev wrote, by node name."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise SimulationError("cannot read %s: %s" % (path, error)) from None
+    nodes = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line.strip(), re.I)
+        if not match:
+            raise SimulationError("%s: unread line %r" % (path, line))
+        try:
+            nodes[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise SimulationError("%s: no number in %r" % (path, line)) from None
+    if not nodes:
+        raise SimulationError("%s holds no node voltage" % path)
+    return nodes
+
+
+def bias_nodesets(nodes, prefix=""):
+    """.nodeset lines for the bias and v2i nodes of a deck whose xbias and xv2i sit under prefix.
+
+    The bias cell's start-up loop and the v2i keep a deck's operating point from converging
+    directly, so without these ngspice spends 150 to 300 Newton iterations on gmin stepping at
+    every transient. A nodeset is a first guess only; the operating point is solved in full.
+    """
+    names = [name for name in nodes if name in BIAS_NETS or name.split(".")[0] in BIAS_INSTANCES]
+    missing = [name for name in BIAS_NETS if name not in names]
+    if missing or not any(name.startswith("xv2i.") for name in names):
+        raise SimulationError("no bias level of %s" % ", ".join(missing or ["xv2i"]))
+    return "\n".join(".nodeset v(%s%s)=%.6g" % (prefix, name, nodes[name]) for name in sorted(names))
+
+
+def bias_levels(header, netlist, folder, vdd, controls, name="bias_levels"):
+    """Operating points of bias_beta and v2i alone, one for each control voltage, as node dictionaries."""
+    lines = ["* bias and v2i levels", ".include " + header, ".include " + netlist,
+             BIAS_CELLS.format(vdd=vdd, vctrl=controls[0]), ".options klu", ".control", "set num_threads=1"]
+    for k, vctrl in enumerate(controls):
+        lines += ["alter vctrl dc=%g" % vctrl, "op", "wrnodev %s_%d.txt" % (name, k), "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    run("\n".join(lines), folder, name, wave=None)
+    return [read_nodes(os.path.join(folder, "%s_%d.txt" % (name, k))) for k in range(len(controls))]
 
 
 class Session:
@@ -182,7 +245,8 @@ class Session:
             return
         self.closed = True
         try:
-            self.process.stdin.write("quit\n")
+            # ngspice's own counts (iterations, time points, load time) go to the log
+            self.process.stdin.write("rusage all\nquit\n")
             self.process.stdin.close()
         except BrokenPipeError:
             pass

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from opal import ngspice
@@ -129,3 +131,67 @@ def test_session_gives_its_slot_back_while_idle(tmp_path, monkeypatch):
     freed = ngspice.take_slot(wait=False)
     assert freed is not None
     freed.close()
+
+
+# bias levels
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_read_nodes_known_levels():
+    nodes = ngspice.read_nodes(os.path.join(CASES, "bias_levels_tt.txt"))
+    assert nodes["vmid"] == pytest.approx(0.844955)
+    assert nodes["xv2i.pmir"] == pytest.approx(0.700642)
+    assert nodes["vctrl"] == pytest.approx(0.85)
+    assert len(nodes) == 42
+
+
+@pytest.mark.parametrize("name", ["bias_levels_garbled.txt", "none.txt"])
+def test_read_nodes_garbled_or_missing_fails(name):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_nodes(os.path.join(CASES, name))
+
+
+def test_read_nodes_empty_fails(tmp_path):
+    (tmp_path / "empty.txt").write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_nodes(str(tmp_path / "empty.txt"))
+
+
+def test_bias_nodesets_hold_the_bias_and_v2i_nodes_alone():
+    nodes = ngspice.read_nodes(os.path.join(CASES, "bias_levels_tt.txt"))
+    lines = ngspice.bias_nodesets(nodes).splitlines()
+    assert ".nodeset v(vmid)=0.844955" in lines
+    assert ".nodeset v(xbias.st)=0.0072149" in lines
+    assert ".nodeset v(xv2i.pmir)=0.700642" in lines
+    named = {line.split("(")[1].split(")")[0] for line in lines}
+    assert not named & {"vdd", "vss", "pd", "vctrl", "supply", "unit"}
+    assert len(lines) == 36
+
+
+def test_bias_nodesets_under_a_prefix():
+    nodes = {"vmid": 0.8, "nbias": 0.6, "pbias": 0.7, "ifloor": 1.8, "xv2i.src": 0.3}
+    assert ".nodeset v(xcore.xv2i.src)=0.3" in ngspice.bias_nodesets(nodes, "xcore.")
+
+
+@pytest.mark.parametrize("drop", ["vmid", "xv2i.src"])
+def test_bias_nodesets_missing_level_fails(drop):
+    nodes = {"vmid": 0.8, "nbias": 0.6, "pbias": 0.7, "ifloor": 1.8, "xv2i.src": 0.3}
+    del nodes[drop]
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.bias_nodesets(nodes)
+
+
+def test_bias_levels_keep_the_order_of_the_controls(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name, wave="wave.txt"):
+        decks.append(deck)
+        for k, vmid in enumerate((0.9, 0.7)):
+            (tmp_path / ("%s_%d.txt" % (name, k))).write_text(".ic v(vmid) = %g\n" % vmid)
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    first, second = ngspice.bias_levels("h.spice", "c.spice", str(tmp_path), 1.8, [1.2, 0.5])
+    assert (first["vmid"], second["vmid"]) == (0.9, 0.7)
+    assert decks[0].index("alter vctrl dc=1.2") < decks[0].index("alter vctrl dc=0.5")
+    assert "xbias vdd vss pd nbias pbias ifloor vmid bias_beta" in decks[0]

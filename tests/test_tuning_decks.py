@@ -99,9 +99,16 @@ def test_one_job_runs_one_process_and_two_split_the_drift_run(tuning):
 
 
 def test_session_deck_holds_one_thread_and_no_analysis(tuning):
-    text = tuning.deck("kit.spice", "title")
+    text = tuning.deck("kit.spice", "title", ".nodeset v(vmid)=0.845")
     assert "set num_threads=1" in text
+    assert re.search(r"^\.nodeset v\(vmid\)=0\.845$", text, re.M)
     assert not re.search(r"^(tran|op)\b", text, re.M)
+
+
+def test_each_session_takes_the_levels_of_its_control_voltage(tuning):
+    assert tuning.control_of("drift") == tuning.DRIFT_VCTRL
+    assert tuning.control_of("tuning_v120") == pytest.approx(1.20)
+    assert tuning.control_of("tuning_v050") == pytest.approx(0.50)
 
 
 # pauses
