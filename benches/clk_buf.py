@@ -21,6 +21,7 @@ PERIOD = 1.25e-9
 EDGE = 100e-12
 # not a divisor of the period, to keep time points off the source breakpoints
 STEP = round(PERIOD / 45, 16)
+VECTORS = ["v(out)", "i(vbuf)", "i(vmux)", "v(xmux.ring_en)"]
 
 circuit = open(os.path.join(ROOT, "benches/clk_buf.cir")).read()
 KIT = os.path.join(FOLDER, "clk_buf_kit.spice")
@@ -46,12 +47,13 @@ def simulate(name, stop_ns, bypass, hold, ring_run, extra=""):
 .include {ROOT}/benches/clk_buf.cir
 {level('bypass', bypass)}{level('hold', hold)}{level('run', ring_run)}{extra}
 .options method=trap klu
+.save {" ".join(VECTORS)}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {STEP:.6g} {stop_ns}n 0 {STEP:.6g}
-wrdata {name}.txt v(out) i(vbuf) i(vmux) v(xmux.ring_en)
+wrdata {name}.txt {" ".join(VECTORS)}
 .endc
 .end
 """

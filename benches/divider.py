@@ -27,6 +27,7 @@ SWEEP_MEASURED = 3
 TOP_MHZ = {"ff": 2500}.get(PROCESS, 1600)
 SWEEP_MHZ = [800, 1200, 1600, 2000, 2500, 3000, 3500]
 LOW_MHZ = 250
+VECTORS = ["v(clk)", "v(fb)", "i(vdiv)"]
 
 
 def kit_text():
@@ -74,6 +75,7 @@ def deck(jobs):
              ".param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0",
              f".include {ROOT}/benches/divider.cir",
              ".options method=trap klu",
+             ".save " + " ".join(VECTORS),
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
@@ -91,7 +93,7 @@ def deck(jobs):
         lines += [f"alter vrate dc={1e-9 / period:.12g}",
                   f"alter vedge dc={edge / period:.12g}",
                   f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                  f"wrdata {name(mhz, ratio)}.txt v(clk) v(fb) i(vdiv)",
+                  f"wrdata {name(mhz, ratio)}.txt {' '.join(VECTORS)}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
