@@ -120,7 +120,7 @@ def run(deck, folder, name, wave="wave.txt"):
     return read_wrdata(data)
 
 
-# bias_beta and v2i, as every deck that holds them instantiates them, with the unit diode
+# bias_beta and v2i with the unit diode, on the nets of the tuning and bank decks
 BIAS_CELLS = """vdd vdd 0 {vdd:g}
 vss vss 0 0
 vpd pd 0 0
@@ -159,9 +159,11 @@ def read_nodes(path):
 def bias_nodesets(nodes, prefix=""):
     """.nodeset lines for the bias and v2i nodes of a deck whose xbias and xv2i sit under prefix.
 
-    The bias cell's start-up loop and the v2i keep a deck's operating point from converging
-    directly, so without these ngspice spends 150 to 300 Newton iterations on gmin stepping at
-    every transient. A nodeset is a first guess only; the operating point is solved in full.
+    The bias cell's start-up loop and the v2i keep the tuning deck's operating point from
+    converging directly, so without these ngspice spends 150 to 300 Newton iterations on gmin
+    stepping at every transient; with them it takes 30 to 40 at tt and ss. At ff only band 0
+    converges directly, and the other bands still fall back. A nodeset is a first guess only,
+    and the operating point is solved in full.
     """
     names = [name for name in nodes if name in BIAS_NETS or name.split(".")[0] in BIAS_INSTANCES]
     missing = [name for name in BIAS_NETS if name not in names]
