@@ -130,8 +130,9 @@ xv2i vdd vss vctrl pd supply unit v2i
 xunit unit unit vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 """
-BIAS_NETS = ("nbias", "pbias", "ifloor", "vmid")
-BIAS_INSTANCES = ("xbias", "xv2i")
+# vmid and the v2i's mirror gate are enough for a direct solution; each nodeset costs device
+# evaluation time at every iteration of an operating point, so no more are set
+BIAS_GUESS = ("vmid", "xv2i.pmir")
 
 
 def read_nodes(path):
@@ -157,19 +158,18 @@ def read_nodes(path):
 
 
 def bias_nodesets(nodes, prefix=""):
-    """.nodeset lines for the bias and v2i nodes of a deck whose xbias and xv2i sit under prefix.
+    """.nodeset lines for vmid and the v2i's mirror gate of a deck whose cells sit under prefix.
 
     The bias cell's start-up loop and the v2i keep the tuning deck's operating point from
     converging directly, so without these ngspice spends 150 to 300 Newton iterations on gmin
-    stepping at every transient; with them it takes 30 to 40 at tt and ss. At ff only band 0
-    converges directly, and the other bands still fall back. A nodeset is a first guess only,
-    and the operating point is solved in full.
+    stepping at every transient; with them it takes 30 to 35 at tt and ss. At ff it still falls
+    back to gmin stepping. A nodeset is a first guess only, and the operating point is solved in
+    full.
     """
-    names = [name for name in nodes if name in BIAS_NETS or name.split(".")[0] in BIAS_INSTANCES]
-    missing = [name for name in BIAS_NETS if name not in names]
-    if missing or not any(name.startswith("xv2i.") for name in names):
-        raise SimulationError("no bias level of %s" % ", ".join(missing or ["xv2i"]))
-    return "\n".join(".nodeset v(%s%s)=%.6g" % (prefix, name, nodes[name]) for name in sorted(names))
+    missing = [name for name in BIAS_GUESS if name not in nodes]
+    if missing:
+        raise SimulationError("no bias level of %s" % ", ".join(missing))
+    return "\n".join(".nodeset v(%s%s)=%.6g" % (prefix, name, nodes[name]) for name in BIAS_GUESS)
 
 
 def bias_levels(header, netlist, folder, vdd, controls, name="bias_levels"):

@@ -158,25 +158,21 @@ def test_read_nodes_empty_fails(tmp_path):
         ngspice.read_nodes(str(tmp_path / "empty.txt"))
 
 
-def test_bias_nodesets_hold_the_bias_and_v2i_nodes_alone():
+def test_bias_nodesets_hold_vmid_and_the_mirror_gate_alone():
     nodes = ngspice.read_nodes(os.path.join(CASES, "bias_levels_tt.txt"))
-    lines = ngspice.bias_nodesets(nodes).splitlines()
-    assert ".nodeset v(vmid)=0.844955" in lines
-    assert ".nodeset v(xbias.st)=0.0072149" in lines
-    assert ".nodeset v(xv2i.pmir)=0.700642" in lines
-    named = {line.split("(")[1].split(")")[0] for line in lines}
-    assert not named & {"vdd", "vss", "pd", "vctrl", "supply", "unit"}
-    assert len(lines) == 36
+    assert ngspice.bias_nodesets(nodes).splitlines() == [".nodeset v(vmid)=0.844955",
+                                                         ".nodeset v(xv2i.pmir)=0.700642"]
 
 
 def test_bias_nodesets_under_a_prefix():
-    nodes = {"vmid": 0.8, "nbias": 0.6, "pbias": 0.7, "ifloor": 1.8, "xv2i.src": 0.3}
-    assert ".nodeset v(xcore.xv2i.src)=0.3" in ngspice.bias_nodesets(nodes, "xcore.")
+    nodes = {"vmid": 0.8, "xv2i.pmir": 0.7, "xv2i.src": 0.3}
+    assert ngspice.bias_nodesets(nodes, "xcore.").splitlines() == [".nodeset v(xcore.vmid)=0.8",
+                                                                   ".nodeset v(xcore.xv2i.pmir)=0.7"]
 
 
-@pytest.mark.parametrize("drop", ["vmid", "xv2i.src"])
+@pytest.mark.parametrize("drop", ["vmid", "xv2i.pmir"])
 def test_bias_nodesets_missing_level_fails(drop):
-    nodes = {"vmid": 0.8, "nbias": 0.6, "pbias": 0.7, "ifloor": 1.8, "xv2i.src": 0.3}
+    nodes = {"vmid": 0.8, "xv2i.pmir": 0.7}
     del nodes[drop]
     with pytest.raises(ngspice.SimulationError):
         ngspice.bias_nodesets(nodes)
