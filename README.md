@@ -192,8 +192,9 @@ beside them. All runs are on the schematic.
 | all | every ngspice process takes a slot of the machine's cores, and a bench runs up to three decks at once | whole run of 6a1b189 against ea5e3fa: 3.52 against 5.58 hours and 29.2 against 44.6 minutes, every figure the same; a bank sample's deck 52 to 65 s of CPU with 8 copies on 8 cores, 77 to 86 s with 16 | yes |
 | loop | the fit's four decks at reltol 1e-3 instead of 1e-4 | fit frequencies within 0.003 to 0.068 %, fit CPU 438 to 286 s (tt) and 345 to 280 s (ss); but start_error 1640.7 to 1571.2 ps (tt) and 1680.0 to 1611.7 ps (ss), locked_cycles 117 to 120 and 138 to 142, model_error_pct 10.95 to 11.23 and 5.60 to 4.69 % (loop bench at tt and ss on commit f132516 against the whole run of 6a1b189) | no |
 | tuning | the rows' sweep at the window's ends (0.50 and 1.20 V); the middle chain in `make tuning_curves` | every printed figure at tt unchanged; 464 s of CPU for the bench at tt with three processes on an otherwise idle machine (commit 6a1b189) | yes |
-| tuning | every operating point starts from `.nodeset` lines of the bias_beta and v2i levels, which a deck of those two cells alone gives at the session's control voltage (0.3 s of CPU a corner) | tt: 220,513 to 210,947 Newton iterations (the operating points' 10,813 to 1,247), the same 209,700 transient iterations and 49,859 time points, every printed figure unchanged; 16 operating points on the tuning deck 16.8 against 12.2 s of CPU side by side. At ss the deck's operating point converged directly at every band tried (30 to 35 iterations against 175 to 209), with vmid unchanged to 11 digits. At ff every printed figure and the tuning.csv were unchanged, but 30 of the 33 operating points of the two chains still fell back to gmin stepping, so the bench saves about 10 s at tt and ss and next to nothing at ff (commit 4760e41) | yes |
-| bank | the same nodesets in place of `noopiter` | sample 1 at tt: 24,028 to 21,116 iterations, 56.1 against 52.4 s of CPU side by side; but in sample 2 band 3 moved by 0.097 %, smallest_step_mhz from 13.619 to 13.679 and least_step_ratio_band from 15 to 11, where gmin stepping in 20 steps, the same operating point reached another way, moved sample 2 by under 0.001 % and sample 1 by 0.03 % (bench at tt, 2 samples, on commit 4760e41) | no |
+| tuning | every operating point starts from `.nodeset` lines of the bias_beta and v2i levels, which a deck of those two cells alone gives at the session's control voltage (0.3 s of CPU a corner); first on all 36 of their nodes | tt: 220,513 to 210,947 Newton iterations (the operating points' 10,813 to 1,247), the same 209,700 transient iterations and 49,859 time points, every printed figure and tuning.csv unchanged; but 16 operating points of the deck took 12.2 against 16.8 s at tt and 33.6 against 23.8 s at ff, where they still fall back to gmin stepping, because every nodeset adds device evaluation time to each iteration (commit 4760e41, scratch decks side by side) | replaced by the next |
+| tuning | the same on vmid and the v2i's mirror gate alone | tt: 210,967 iterations, the same transient iterations and time points, every printed figure and tuning.csv unchanged; 16 operating points 7.0 against 18.8 s at tt and 24.1 against 22.2 s at ff; at ss every band tried converged directly (30 to 35 iterations against 175 to 209), at ff none; about 25 s less at tt and at ss and 4 s more at ff (commit 2fbf04a) | yes |
+| bank | the same two nodesets in place of `noopiter` | sample 1 at tt: 24,028 to 21,090 iterations, 65.4 against 71.9 s of CPU side by side; but in sample 2 band 3 moved by 0.096 %, smallest_step_mhz from 13.619 to 13.684 and least_step_ratio_band from 15 to 11, where gmin stepping in 20 steps, the same operating point reached another way, moved sample 2 by under 0.001 % and sample 1 by 0.03 %; the 36 nodesets moved them the same way (bench at tt, 2 samples, on commit 2fbf04a) | no |
 | loop | the same nodesets in the oscillator decks | the search deck's operating point still falls back to gmin stepping (1,098 iterations against 1,094), because the divider and output path keep it from converging directly; the operating points are 14 % of the search's iterations and 3 % of a fit deck's | no |
 | divider, clk_buf | a `.save` line of the vectors that each run writes | the same waveforms; at tt the clock buffer's switching deck took 55.8 against 59.1 s and the divider's counted chain 91.5 against 92.4 s, side by side (commit c9f162e) | yes |
 | divider | the sweep stopped at its first miscount | at tt the first miscount is at 3500 MHz, the sweep's last point, so nothing would be saved | not made |
@@ -220,13 +221,13 @@ cycles took 103,780 Newton iterations over 22,180 time points for 493 ns, so the
 sets the count, and their operating point is 1.2 % of the iterations. A fit deck took 17,002
 iterations over 4,023 time points and 701 rejected ones, and 4.4 s of its 65 s went into reading
 and expanding the netlist. Only the bank (14 % of a sample's iterations), the search (14 %) and
-the tuning bench (4.9 %) spend a noticeable share on operating points, and on the tuning deck an
-iteration of an operating point cost about 1 ms against 2.7 ms for a transient one. The tuning
-bench's nodesets therefore save about 10 s at tt and at ss, and the bank's, which would save about
-4 s a sample, move its step figures. The noise bench's stage decks, 16 `.noise` operating points
-of about 280 iterations each in 10.6 s of CPU, are the one other place where they would count. The largest single item that no bench lever reaches is the
-`pump_unit_doubled` fault, which reruns the model bench at every corner (1144 s of the run of
-commit 6a1b189).
+the tuning bench (4.9 %) spend a noticeable share on operating points, where on the tuning deck
+an iteration of gmin stepping cost about 3.9 ms against 2.7 ms for a transient one. The tuning
+bench's nodesets therefore save about 25 s at tt and at ss, and the bank's, which would save about
+6 s a sample, move its step figures. The noise bench's stage decks, 16 `.noise` operating points
+of about 280 iterations each in 10.6 s of CPU, are the one other place where they would count.
+The largest single item that no bench lever reaches is the `pump_unit_doubled` fault, which reruns
+the model bench at every corner (1144 s of the run of commit 6a1b189).
 
 ## Layout of the repository
 
