@@ -195,7 +195,7 @@ beside them. All runs are on the schematic.
 | tuning | every operating point starts from `.nodeset` lines of the bias_beta and v2i levels, which a deck of those two cells alone gives at the session's control voltage (0.3 s of CPU a corner); first on all 36 of their nodes | tt: 220,513 to 210,947 Newton iterations (the operating points' 10,813 to 1,247), the same 209,700 transient iterations and 49,859 time points, every printed figure and tuning.csv unchanged; but 16 operating points of the deck took 12.2 against 16.8 s at tt and 33.6 against 23.8 s at ff, where they still fall back to gmin stepping, because every nodeset adds device evaluation time to each iteration (commit 4760e41, scratch decks side by side) | replaced by the next |
 | tuning | the same on vmid and the v2i's mirror gate alone | tt: 210,967 iterations, the same transient iterations and time points, every printed figure and tuning.csv unchanged; 16 operating points 7.0 against 18.8 s at tt and 24.1 against 22.2 s at ff; at ss every band tried converged directly (30 to 35 iterations against 175 to 209), at ff none; about 25 s less at tt and at ss and 4 s more at ff (commit 2fbf04a) | yes |
 | bank | the same two nodesets in place of `noopiter` | sample 1 at tt: 24,028 to 21,090 iterations, 65.4 against 71.9 s of CPU side by side; but in sample 2 band 3 moved by 0.096 %, smallest_step_mhz from 13.619 to 13.684 and least_step_ratio_band from 15 to 11, where gmin stepping in 20 steps, the same operating point reached another way, moved sample 2 by under 0.001 % and sample 1 by 0.03 %; the 36 nodesets moved them the same way (bench at tt, 2 samples, on commit 2fbf04a) | no |
-| loop | the same nodesets in the oscillator decks | the search deck's operating point still falls back to gmin stepping (1,098 iterations against 1,094), because the divider and output path keep it from converging directly; the operating points are 14 % of the search's iterations and 3 % of a fit deck's | no |
+| loop | the same nodesets in the oscillator decks | the search deck's operating point still falls back to gmin stepping (1,098 to 1,100 iterations against 1,094), with the two nodesets, with the divider, multiplexer and buffer nodes added, and even with all 492 nodes set from the deck's own operating point, so no nodeset can make it converge directly; the operating points are 14 % of the search's iterations and 3 % of a fit deck's (scratch decks of the search at tt, commit 2fbf04a) | no |
 | divider, clk_buf | a `.save` line of the vectors that each run writes | the same waveforms; at tt the clock buffer's switching deck took 55.8 against 59.1 s and the divider's counted chain 91.5 against 92.4 s, side by side (commit c9f162e) | yes |
 | divider | the sweep stopped at its first miscount | at tt the first miscount is at 3500 MHz, the sweep's last point, so nothing would be saved | not made |
 
