@@ -91,7 +91,7 @@ pump_fault:
 
 # once, outside CI: the shortest bench of each block at the crossings, without mismatch samples
 CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc
-CROSSING_BENCHES ?= divider clk_buf startup pfdcp tuning
+CROSSING_BENCHES ?= divider clk_buf startup pfdcp tuning model
 
 .PHONY: crossings
 

@@ -382,6 +382,14 @@ middle chain every figure of the bench at tt is unchanged to the printed digit, 
 time fell to 464 s in a bench run on an otherwise idle machine (commit 6a1b189, schematic). ngspice prints "Too many iterations without
 convergence" where a paused run stops, and the run resumed from there matches an uninterrupted one.
 
+Before the stage is drawn, the tuning bench at ss was run once on a copy of commit 5706fbe whose
+ring_stage had every one of its 11 estimated wire loads doubled (schematic, scratch run). Band 0
+then reached 887.79 MHz at 1.20 V (1000.14 MHz with the estimated loads in the whole run of the
+same commit), band 1 780.85 MHz, range_low fell to 182.1 MHz, band_overlap was 37.79 % and
+ring_drift 0.0023 %. Band 0 stays above the 850 MHz below which the stage would be widened before
+it is drawn, but 800 MHz at ss is then left to band 0 alone, with 11 % to spare, so the drawn
+stage's extracted loads decide whether the stage must be widened.
+
 Against the bench of commit aa37af9 (points of 15 estimated cycles with 5 for settling), every
 frequency of commit a88b8f4 at tt lies within 0.065 % and at ff within 0.071 %, and the drift,
 vmid and plate figures are unchanged (schematic):

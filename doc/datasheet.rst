@@ -344,9 +344,9 @@ ratio's setting:
      - 26
      - 17.49
 
-The corner rows come from the model bench at tt, ss and ff and the crossings from the same bench
-run once with ``crossings/pll.crossings.toml`` (commit 6c6ca4d, whose model bench differs from
-the tested one only in the every-band option). ``make model_bands`` measures every band at tt:
+The corner rows come from the model bench in the whole sign-off run of commit 5706fbe, and the
+crossings from the same bench run once with ``crossings/pll.crossings.toml`` (commit 6c6ca4d,
+whose model bench differs from that run's only in the every-band option). ``make model_bands`` measures every band at tt:
 the gains that the five usual bands fill in are within 0.38 % of each band's own at every lock
 point, and the margin from them is 54.61 deg against 54.60 deg.
 
@@ -407,12 +407,15 @@ Characteristics
 
 The measured figures are given once, in the results table of the README, each with its corner,
 its source (schematic or model) and the bench run that made it. In the whole sign-off run of
-commit ea5e3fa (tuning bench, schematic) the ring reaches 227.1 to 1173.0 MHz over all bands at
+commit 5706fbe (tuning bench, schematic) the ring reaches 227.1 to 1173.0 MHz over all bands at
 tt, 188.9 to 1000.1 MHz at ss and 288.3 to 1415.6 MHz at ff, with at least 35.6 % overlap between
 adjacent bands. At the worst lock points of the model bench in the same run the ring gain is
-526.9 MHz/V at tt (N = 32, band 2, 0.981 V) and 339.4 MHz/V at ff (N = 16, band 9, 0.544 V), the
-pump current 27.8 uA and 11.3 uA, and the crossover 0.65 MHz and 0.34 MHz, which give a phase
-margin of at least 50.18 deg (loop equations on the schematic's measured blocks).
+526.9 MHz/V at tt (N = 32, band 2, 0.981 V) and 621.9 MHz/V at ff (N = 30, band 1, 0.513 V), the
+pump current 27.8 uA and 20.7 uA, and the crossover 0.59 MHz and 0.50 MHz, which give a phase
+margin of at least 53.47 deg (loop equations on the schematic's measured blocks). The filter
+measures 11.25, 9.99 and 8.74 kohm in its three settings at tt, 13.10, 11.70 and 10.24 kohm at ss
+and 9.67, 8.56 and 7.48 kohm at ff, with C1 120.4, 135.3 and 106.4 pF and C2 with its loads 9.27,
+10.32 and 8.28 pF.
 
 Open items
 ----------

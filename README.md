@@ -48,13 +48,12 @@ is signed off. Until every row is met it ends in `SIGNOFF OPEN`, with the open r
 ## Results
 
 Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit
-ea5e3fa with an empty HOME (`signoff run signoff/pll.toml`, every bench at tt, ss and ff). The
+5706fbe with an empty HOME (`signoff run signoff/pll.toml`, every bench at tt, ss and ff). The
 circuit figures come from transistor schematics with estimated wire loads, simulated by the bench
 named in the last column. No block is drawn, so no figure comes from an extracted layout. The
 cold_lock and phase_margin figures come from the model bench: the loop model and the loop
 equations with every parameter measured on the schematic at that corner. The jitter figures are
-estimates from simulated sensitivities and device noise, not the jitter of a transient. A figure
-marked "not run" was not printed by that run; the open items say why.
+estimates from simulated sensitivities and device noise, not the jitter of a transient.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -63,37 +62,67 @@ marked "not run" was not printed by that run; the open items say why.
 | band_overlap (%) | at least 10 | 42.91 | 35.64 | 49.57 | tuning bench |
 | no_missing_band (bands) | 0 | 0 (worst of 20) | | | bank bench, 20 fixed-seed samples at tt, 2 % gradient |
 | ring_drift (%), own row | at most 0.01 | 0.0003 | 0.0032 | 0.0008 | tuning bench, band 0 at 0.85 V, 400 ns, vmid from bias_beta |
-| static_phase_error (ps) | at most 200 | 53.3 | 75.1 | 38.4 | pfdcp bench, nominal devices |
-| static_phase_error_mismatch (ps) | at most 200, ss | | 152.8 (worst of 8) | | pfdcp bench, 8 fixed-seed samples at ss |
-| pfd_reset (ps), own row | at least 250 | 489.5 | 685.2 | 371.3 | pfdcp bench |
+| static_phase_error (ps) | at most 200 | 51.2 | 75.8 | 39.3 | pfdcp bench, nominal devices |
+| static_phase_error_mismatch (ps) | at most 200, ss | | 149.4 (worst of 8) | | pfdcp bench, 8 fixed-seed samples at ss |
+| pfd_reset (ps), own row | at least 250 | 489.3 | 685.2 | 371.3 | pfdcp bench |
 | divider_count, own row | 0 | 0 | 0 | 0 | divider bench |
 | clock_swing (%), own row | at least 90 | 102.5 | 102.4 | 102.2 | clk_buf bench, 800 MHz into 1 pF |
 | clock_rise (ps), own row | at most 250 | 142.9 | 166 | 123.2 | clk_buf bench |
 | clock_fall (ps), own row | at most 250 | 117.9 | 152.3 | 91.6 | clk_buf bench |
 | mux_runts, own row | 0 | 0 | 0 | 0 | clk_buf bench, bypass, hold and ring stop |
-| startup_settle (us), own row | at most 1 | 0.3521 | 0.5719 | 0.2254 | start-up bench |
+| startup_settle (us), own row | at most 1 | 0.362 | 0.6205 | 0.2157 | start-up bench |
 | startup_vmid (V), own row | 0.78 to 0.92 | 0.845 | 0.8026 | 0.8873 | start-up bench |
-| startup_ring_current (%), own row | at most 2 | 0.02025 | 0.2785 | 0.0001804 | start-up bench |
-| cold_lock (us) | at most 25 | 14.93 | 16.85 | 14.93 | model bench, logic with the model, worst of every even N, each corner's window (run of dbafed2) |
-| phase_margin (deg) | at least 50 | 52.32 | 51.9 | 50.18 | model bench, loop equations, every band and even N |
+| startup_ring_current (%), own row | at most 2 | 0.03159 | 0.383 | 0.000126 | start-up bench |
+| cold_lock (us) | at most 25 | 14.93 | 17.49 | 13.65 | model bench, logic with the model, worst of every even N, each corner's window |
+| phase_margin (deg) | at least 50 | 54.62 | 54.54 | 53.47 | model bench, loop equations, every band and even N, each ratio's Rz setting |
 | preset_settle (mV), own row | at most 10 | 0 | 0 | 0 | loop bench, settling run |
-| lock_start (ps) | at least 1000 | 1640.7 | 1680 | 1631.6 | loop bench, settling run |
-| lock_typical, lock (cycles) | at least 10 | 117 | 138 | 136 | loop bench, settling run, of 200 |
-| model_agreement (%) | at most 20 | 10.95 | 5.60 | 14.31 | loop bench, model against the settling run |
+| lock_start (ps) | at least 1000 | 1646.0 | 1678.0 | 1617.3 | loop bench, settling run |
+| lock_typical, lock (cycles) | at least 10 | 124 | 140 | 143 | loop bench, settling run, of 200 |
+| model_agreement (%) | at most 20 | 12.39 | 4.29 | 15.18 | loop bench, model against the settling run |
 | lock_count (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
 | lock_correction (sign) | 1 | 1 | 1 | 1 | loop bench, transistor cycles |
-| lock_phase_end (ratio), own row | at most 0.5 | 0.165 | 0.236 | 0.039 | loop bench, transistor cycles |
-| lock_phase_slope (ps a cycle), own row | at most 40 | 22.8 | 23 | 23.6 | loop bench, transistor cycles |
-| reference_spur (dBc) | at most -35, ss | -62.0 | -67.4 | -60.8 | loop bench, transistor cycles locked by phase |
-| power (mW) | at most 28, tt | 10.321 | 8.993 | 12.325 | loop bench, transistor cycles |
-| jitter (ps) | at most 15 | 8.75 | 9.66 | 8.15 | noise bench, estimate with the vmid line and 40 kicks, worse of N = 16 and 32 (run of dbafed2) |
-| jitter_stretch (ps) | at most 12, gates nothing | 8.80 | 9.45 | 7.63 | noise bench, estimate |
-| logic_bench (failures) | 0 | 0 |  |  | logic bench, logic with the model |
-| logic_cases | at least 6 | 28 |  |  | logic bench |
+| lock_phase_end (ratio), own row | at most 0.5 | 0.067 | 0.191 | 0.322 | loop bench, transistor cycles |
+| lock_phase_slope (ps a cycle), own row | at most 40 | 23.3 | 23.0 | 20.8 | loop bench, transistor cycles |
+| reference_spur (dBc) | at most -35, ss | -66.6 | -67.2 | -53.7 | loop bench, transistor cycles locked by phase |
+| power (mW) | at most 28, tt | 10.320 | 8.993 | 12.315 | loop bench, transistor cycles |
+| jitter (ps) | at most 15 | 8.43 | 9.33 | 7.80 | noise bench, estimate with the vmid line and 40 kicks, worse of N = 16 and 32 |
+| jitter_stretch (ps) | at most 12, gates nothing | 8.43 | 9.33 | 7.80 | noise bench, estimate |
+| logic_bench (failures) | 0 | 0 |  |  | logic bench, logic with the model on each corner's measured ring curves |
+| logic_cases | at least 6 | 58 |  |  | logic bench |
 | logic_reset (outputs) | 0 | 0 |  |  | reset bench, Icarus |
 | flow_setup, flow_hold, flow_violations | | | | | not measured: the OpenROAD flow script is not written |
 
+### Crossings
+
+`make crossings` runs the shortest bench of each block once at the four crossings of the
+specification's ranges (`crossings/pll.crossings.toml`): slow_cold (ss, 1.71 V, -40 °C, high res
+and cap), fast_hot_low (ff, 1.71 V, 125 °C, low res and cap), slow_low_rc (ss, 1.71 V, 125 °C, low
+res and cap) and fast_high_rc (ff, 1.89 V, -40 °C, high res and cap). CI does not run them. Every
+figure is from the schematic without mismatch samples.
+
+| Figure | slow_cold | fast_hot_low | slow_low_rc | fast_high_rc | Run |
+|---|---|---|---|---|---|
+| phase_margin (deg) | 51.94 | 53.48 | 52.15 | 51.97 | model bench, commit 6c6ca4d |
+| cold_lock (us) | 17.49 | 14.29 | 14.29 | 17.49 | model bench, commit 6c6ca4d |
+| static_phase_error (ps) | 99.1 | 45.5 | 71.7 | 41.8 | pfdcp bench, commit a5354a6 |
+| startup_settle (us) | 0.5945 | 0.4297 | 0.542 | 0.2962 | start-up bench, commit a5354a6 |
+| range_low / range_high (MHz) | 127.8 / 908.4 | 314.2 / 1286.8 | 277.9 / 1164.6 | 183.8 / 1164.0 | tuning bench, commit c4f1cbe |
+| divider_count, clock rows | met | met | met | met | divider and clk_buf benches, commit 064e8a4 |
+
+With one 10 kohm Rz the margin at the passive pairings was estimated at 48.75 and 49.22 deg. The
+filter now switches Rz with the ratio, which the datasheet's loop section explains.
+
 ### CI time
+
+The whole `.ci/run` of commit 5706fbe, with the ratio-switched filter, took 2331 s (38.9 minutes)
+of wall time and 4.82 hours of CPU (289.0 minutes of user and system time) on the 8 cores of this
+session's machine, and ended in SIGNOFF OPEN with only the flow rows open and the three faults
+caught (spec check 2002 s, faults 308 s). The same machine then ran commit e119a05, whose
+circuits and benches took 3.78 hours as commit dbafed2 on an earlier machine of the same kind: it
+took 2592 s and 5.47 hours (328.4 minutes). This machine therefore takes about 45 % more CPU time
+than the earlier one for the same work, and its two runs differ by 15 %, more than the changes
+between them account for (per-bench figures below). Both runs miss the 3.5 hours, so `ci_time`
+stays open.
 
 The whole `.ci/run` of commit 6a1b189 (a clean clone with an empty HOME and a copy of the shared
 documents beside it, this machine's 8 cores, nothing else running) took 1750 s (29.2 minutes) of
@@ -122,6 +151,8 @@ sample had taken 121 s inside the run of commit ea5e3fa and took 60 s alone.
 | dbc3ec8 | stopped at 33 | | | | 1 a bench; the loop's fit 2, the model bench 2 |
 | 6a1b189 | 29.2 | 3.52 | 1510 | 228 | at most 8 (one a core), up to 3 a bench, the model bench 5 |
 | dbafed2, with the noise bench's 40 kicks and vmid line and the cold start at every ratio | 30.1 | 3.78 | 1588 | 203 | as 6a1b189 |
+| 5706fbe, ratio-switched filter, tuning nodesets, on this session's machine | 38.9 | 4.82 | 2002 | 308 | as 6a1b189 |
+| e119a05 (the circuits and benches of dbafed2), on the same machine after it | 43.2 | 5.47 | 2339 | 232 | as 6a1b189 |
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written: its
 bank samples had started at 30 minutes, against 27.6 minutes in the run of commit ea5e3fa. The run
@@ -143,6 +174,26 @@ each corner's run started and its wall time:
 | clk_buf | 1.9 | 2.0 | 2.2 | 22.3 to 22.6 | 1.7 to 2.6 |
 | startup | 0.8 | 0.7 | 1.2 | 22.6 to 23.4 | 1.2 to 1.6 |
 | logic, reset | no ngspice | | | | under 1 |
+
+The two runs on this session's machine, in ngspice CPU seconds of each bench, all corners and
+samples together:
+
+| Bench | e119a05 | 5706fbe |
+|---|---|---|
+| loop | 6161 | 5282 |
+| tuning | 3530 | 2417 |
+| noise | 2406 | 2147 |
+| model | 1559 | 1267 |
+| pfdcp, with 8 samples at ss | 1127 | 1317 |
+| bank, 20 samples | 1723 | 1452 |
+| divider | 845 | 702 |
+| clk_buf | 473 | 447 |
+| startup | 257 | 248 |
+| all | 18081 | 15279 |
+
+The changes between the two (the filter's two added AC points, about 15 s in each small-signal
+deck, and the tuning nodesets, about 25 s less a corner at tt and ss) are smaller than the
+difference, which also shows in benches that neither change touches (divider 845 against 702 s).
 
 The spec check's ngspice processes took 3.12 hours and the faults' 0.35 hours, so Python, the
 build and the tests took under 2 minutes. The longest chain is the loop bench at ff: band search
@@ -201,7 +252,7 @@ beside them. All runs are on the schematic.
 | divider, clk_buf | a `.save` line of the vectors that each run writes | the same waveforms; at tt the clock buffer's switching deck took 55.8 against 59.1 s and the divider's counted chain 91.5 against 92.4 s, side by side (commit c9f162e) | yes |
 | divider | the sweep stopped at its first miscount | at tt the first miscount is at 3500 MHz, the sweep's last point, so nothing would be saved | not made |
 
-Four attempts at the run's time are recorded. The first (commits 71b70eb to f58082f) split the
+Five attempts at the run's time are recorded. The first (commits 71b70eb to f58082f) split the
 tuning bench into four decks, ran the pfdcp bench as one deck of the V/I alone with three ring
 points, shortened the divider bench and ran the loop's transistor cycles as one paused run: 82 and
 then 68.9 minutes, and 7.1 hours of CPU. The second is the first block of levers above, with one
@@ -215,7 +266,10 @@ the run of commit 5d09861, 366 s in that of ea5e3fa, 515 s in that of dbc3ec8 an
 of 6a1b189, with the same decks. What remains is mostly the cost of a time point. A tuning point at
 tt spends about 75 % of its time evaluating devices, at about four Newton iterations a time point
 (ngspice's own count), and the ten transistor cycles, the 200-cycle settling run, the 20 bank
-samples and the drift run's 400 ns are set by the specification.
+samples and the drift run's 400 ns are set by the specification. The fifth attempt (commits
+4760e41 to 2caf897) gave the tuning bench's operating points a first guess and the divider and
+clock buffer benches save lines, measured in the table above, which save an estimated 70 s of a
+run; the runs of 5706fbe and e119a05 on this session's machine are the record of that attempt.
 
 A profile of the benches at tt (commit 4760e41, ngspice's own counts, which every session now
 writes to its log on closing) puts the rest in the transients as well. The loop's transistor
