@@ -119,10 +119,11 @@ of wall time and 4.82 hours of CPU (289.0 minutes of user and system time) on th
 session's machine, and ended in SIGNOFF OPEN with only the flow rows open and the three faults
 caught (spec check 2002 s, faults 308 s). The same machine then ran commit e119a05, whose
 circuits and benches took 3.78 hours as commit dbafed2 on an earlier machine of the same kind: it
-took 2592 s and 5.47 hours (328.4 minutes). This machine therefore takes about 45 % more CPU time
-than the earlier one for the same work, and its two runs differ by 15 %, more than the changes
-between them account for (per-bench figures below). Both runs miss the 3.5 hours, so `ci_time`
-stays open.
+took 2592 s and 5.47 hours (328.4 minutes). A last run, of commit cc09d53 (the circuits and
+benches of 5706fbe with documents only added), took 1975 s (32.9 minutes) and 4.11 hours (246.3
+minutes), with every figure as in the run of 5706fbe. This machine therefore takes 10 to 45 % more
+CPU time than the earlier one for the same work, and the same work moved by 15 % between two of
+its runs (per-bench figures below). Every run on it misses the 3.5 hours, so `ci_time` stays open.
 
 The whole `.ci/run` of commit 6a1b189 (a clean clone with an empty HOME and a copy of the shared
 documents beside it, this machine's 8 cores, nothing else running) took 1750 s (29.2 minutes) of
@@ -153,6 +154,7 @@ sample had taken 121 s inside the run of commit ea5e3fa and took 60 s alone.
 | dbafed2, with the noise bench's 40 kicks and vmid line and the cold start at every ratio | 30.1 | 3.78 | 1588 | 203 | as 6a1b189 |
 | 5706fbe, ratio-switched filter, tuning nodesets, on this session's machine | 38.9 | 4.82 | 2002 | 308 | as 6a1b189 |
 | e119a05 (the circuits and benches of dbafed2), on the same machine after it | 43.2 | 5.47 | 2339 | 232 | as 6a1b189 |
+| cc09d53 (5706fbe with documents), on the same machine after it | 32.9 | 4.11 | 1745 | 212 | as 6a1b189 |
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written: its
 bank samples had started at 30 minutes, against 27.6 minutes in the run of commit ea5e3fa. The run
@@ -175,21 +177,21 @@ each corner's run started and its wall time:
 | startup | 0.8 | 0.7 | 1.2 | 22.6 to 23.4 | 1.2 to 1.6 |
 | logic, reset | no ngspice | | | | under 1 |
 
-The two runs on this session's machine, in ngspice CPU seconds of each bench, all corners and
-samples together:
+The three runs on this session's machine, in ngspice CPU seconds of each bench, all corners and
+samples together (the spec check alone, without the faults):
 
-| Bench | e119a05 | 5706fbe |
-|---|---|---|
-| loop | 6161 | 5282 |
-| tuning | 3530 | 2417 |
-| noise | 2406 | 2147 |
-| model | 1559 | 1267 |
-| pfdcp, with 8 samples at ss | 1127 | 1317 |
-| bank, 20 samples | 1723 | 1452 |
-| divider | 845 | 702 |
-| clk_buf | 473 | 447 |
-| startup | 257 | 248 |
-| all | 18081 | 15279 |
+| Bench | e119a05 | 5706fbe | cc09d53 |
+|---|---|---|---|
+| loop | 6161 | 5282 | 4764 |
+| tuning | 3530 | 2417 | 2123 |
+| noise | 2406 | 2147 | 1828 |
+| model | 1559 | 1267 | 1108 |
+| pfdcp, with 8 samples at ss | 1127 | 1317 | 1090 |
+| bank, 20 samples | 1723 | 1452 | 1452 |
+| divider | 845 | 702 | 542 |
+| clk_buf | 473 | 447 | 322 |
+| startup | 257 | 248 | 161 |
+| all | 18081 | 15279 | 13390 |
 
 The changes between the two (the filter's two added AC points, about 15 s in each small-signal
 deck, and the tuning nodesets, about 25 s less a corner at tt and ss) are smaller than the
@@ -269,7 +271,8 @@ tt spends about 75 % of its time evaluating devices, at about four Newton iterat
 samples and the drift run's 400 ns are set by the specification. The fifth attempt (commits
 4760e41 to 2caf897) gave the tuning bench's operating points a first guess and the divider and
 clock buffer benches save lines, measured in the table above, which save an estimated 70 s of a
-run; the runs of 5706fbe and e119a05 on this session's machine are the record of that attempt.
+run; the runs of 5706fbe, e119a05 and cc09d53 on this session's machine are the record of that
+attempt.
 
 A profile of the benches at tt (commit 4760e41, ngspice's own counts, which every session now
 writes to its log on closing) puts the rest in the transients as well. The loop's transistor
