@@ -275,7 +275,10 @@ corner).
 
 Because ωc rises with Rz and the zero falls with it, ωc·Rz·C1 goes as N·Rz², and an Rz that
 follows 1/sqrt(N) holds it over the ratios. The filter decodes three settings from p and shorts
-resistor segments as the ratio rises. At tt (model bench, schematic):
+resistor segments as the ratio rises. The model bench reads one code of each setting (P = 8, 12
+and 16) and takes the thresholds P = 11 and 14 as given; an operating point of the cell at every
+P from 8 to 16 showed its two selects switching exactly there (scratch run at tt on commit
+a5354a6, schematic). At tt (model bench, schematic):
 
 .. list-table::
    :header-rows: 1
