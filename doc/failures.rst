@@ -526,3 +526,14 @@ Reference placed before the first counted clock edge
    after the 32nd clock edge since the last feedback edge, inside the divider's delay, and the
    reference was placed from the last 32 clock edges, which no longer held the edge that the
    feedback edge follows. *Fix:* the clock edges are taken from that edge on (commit a5354a6).
+
+Logic bench rings that did not stand for the measured ring
+   *Symptom:* with the five figures a corner of the repaired ring (model bench, commit 6c6ca4d),
+   the logic bench's fitted ring put ff's N = 16 lock at 0.496 V in band 11, outside the window,
+   and 609 model checks failed; on the measured curves the above-range case then locked N = 32 at
+   1.486 V (logic bench, scratch runs). *Cause:* the fit had geometric band steps and a linear
+   gain, which the resized ring does not follow, and the above-range ring was scaled at the
+   window's top although the loop follows the curve past it. *Fix:* the bench takes each corner's
+   measured band curves (``tests/cases/logic_rings.json`` and its generator), the out-of-range
+   rings are scaled at the model pump's limits, and each cold case checks its band against the
+   bands the search can end on (commit 80b8d05).
