@@ -385,6 +385,45 @@ module logic_tb;
         disable waiting;
     endtask
 
+    task automatic wait_lock_or_cal_fail(input real limit_us);
+        fork : waiting
+            while (!locked && !cal_fail)
+                @(posedge ref_clk);
+            #(limit_us * 1000.0);
+        join_any
+        disable waiting;
+    endtask
+
+    // feedback at the reference rate, search included, outside the phase window until the first
+    // edge of the given acquire window and inside it from then on. The loop must lock within the
+    // cold-lock time or end in cal_fail, and must not lock later.
+    task automatic phase_inside_from(input string name, input int window);
+        real acquire;
+        real ended_us;
+        start(name, 32);
+        forced_offset = -0.62;
+        forcing = 1'b1;
+        acquire_start(acquire);
+        before_window_edge(acquire, window, 0);
+        check(!cal_fail && !locked, "cal_fail or lock before the feedback came into phase");
+        forced_shift = 0.42;
+        wait_lock_or_cal_fail(30.0 - ($realtime - case_started) / 1000.0);
+        ended_us = ($realtime - case_started) / 1000.0;
+        if (locked) begin
+            check(ended_us < LOCK_LIMIT_US, $sformatf("locked %0.2f us after reset", ended_us));
+            check(!cal_fail, "cal_fail with the loop locked");
+            $display("note %s: locked %0.2f us after reset", case_name, ended_us);
+            expect_held(10);
+        end else if (cal_fail) begin
+            check(ended_us < LOCK_LIMIT_US, $sformatf("cal_fail %0.2f us after reset", ended_us));
+            $display("note %s: cal_fail %0.2f us after reset", case_name, ended_us);
+            expect_no_lock(30.0 - ($realtime - case_started) / 1000.0);
+            check(cal_fail && hold, "cal_fail state not kept");
+        end else
+            check(1'b0, "neither lock nor cal_fail 30 us after reset");
+        finish();
+    endtask
+
     // feedback 3 ns late from edge j of the fourth window on, the window that would set locked,
     // must not lock, and the loop locks once it is back in phase
     task automatic late_tail(input string name, input int index);
@@ -636,6 +675,8 @@ module logic_tb;
 
         phase_then_inside("phase_late_then_inside");
         phase_never_inside("phase_never_inside");
+        for (int window = 22; window <= 26; window++)
+            phase_inside_from($sformatf("phase_inside_from_window_%0d", window), window);
         late_tail("late_from_twelfth_edge", 11);
         late_tail("late_last_two_edges", 14);
         late_tail("late_last_edge", 15);

@@ -281,7 +281,7 @@ bench's 16 band cubics of each corner (tt, ss and ff, commit 6c6ca4d, schematic,
 by ``tests/cases/logic_rings.py`` from the ``model_parameters.json`` of those runs, given with
 ``--tt``, ``--ss`` and ``--ff`` and the run named with ``--run``.
 
-Every case checks that hold is asserted whenever locked is clear. The bench checks 58 cases in five
+Every case checks that hold is asserted whenever locked is clear. The bench checks 63 cases in five
 suites:
 
 .. list-table::
@@ -294,8 +294,9 @@ suites:
      - tt
      - cold start at every ratio, a loop 1 % off frequency from reset and after lock, a lost edge,
        DIV writes while locked and during the search, refused DIV values, feedback edges at, either
-       side of and outside the reference edge, phase time-outs, late window tails, manual band,
-       bypass, enable, restart, stopped feedback, and power-down with wake-up
+       side of and outside the reference edge, phase time-outs, feedback coming into phase at the
+       22nd to 26th acquire window, late window tails, manual band, bypass, enable, restart, stopped
+       feedback, and power-down with wake-up
    * - ss
      - ss
      - cold start at every ratio, the search ending on band 0 at N = 32, 1 % off after lock
@@ -308,6 +309,14 @@ suites:
    * - below_range
      - ff, band 15 at 460 MHz at 0.25 V
      - N = 16 cannot be reached, so the search must end on band 15 and set cal_fail
+
+The late-phase cases run the search with the feedback 0.62 ns early, outside the tt phase window,
+and move it 0.42 ns later at the first edge of the 22nd to 26th acquire window. Each must lock
+within 25 us of reset release or end in cal_fail, and must not lock later. With the sequencer of
+commit 03b47ad the cases from the 23rd, 24th and 25th windows locked 25.23, 25.87 and 26.51 us after
+reset release and failed (logic bench with these cases added to that commit). The sequencer now
+sets cal_fail at the 26th window unless it completes the lock, and the same cases end in cal_fail
+at 24.59 us, while the case from the 22nd window locks at 24.59 us (logic bench).
 
 A cold start must end its search on a band that the bench reads off the ring curves at vmid. A trial
 keeps its bit when it counts 32 or more feedback edges in 32 reference cycles, and a ring less than

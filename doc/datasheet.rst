@@ -207,7 +207,7 @@ preset, as does the restart bit; the new ratio reaches p only after hold has bee
      - 0, 1, 1
      - binary search from band 8; a trial counting 32 or more feedback edges keeps its bit
    * - acquire
-     - 15 windows of 16 cycles (9.6 us) to count right, 26 windows (16.6 us) to come into phase
+     - 15 windows of 16 cycles (9.6 us) to count right, 26 windows (16.6 us) to lock
      - 0, 0, 1
      - pump on; an end band (0 or 15) acquires like any other
    * - locked
@@ -217,15 +217,19 @@ preset, as does the restart bit; the new ratio reaches p only after hold has bee
    * - cal_fail
      - until restart, a write or power-down
      - 0, 0, 1
-     - a wrong count in or after the 15th window, or a missed phase in or after the 26th; band kept, lock never claimed
+     - a wrong count in or after the 15th window, or no lock by the 26th; band kept, lock never claimed
 
 A window is good when it counts exactly 16 feedback edges and every edge lies within one kit delay
 cell of its reference edge. A window is judged five reference cycles after it closes, once the
 phase checks of its own last edges have passed the two synchronising flip-flops, and it is judged
 against every miss since it opened, so a late edge next to it also makes it bad. Four good windows
-in a row set locked. In a cold start the 26th acquire window is judged 24.59 us after reset
-release, so a loop that locks at all does so within 25 us (logic bench, commit c68b044). The
-window's half-width is the delay cell's:
+in a row set locked. The 26th acquire window is the last that can complete the four. If it does
+not, cal_fail is set even when that window itself is good, so no lock comes after it. In a cold
+start the 26th acquire window is judged 24.59 us after reset release, which is the time of the last
+possible lock (logic bench, cases phase_inside_from_window_22 to 26). A sequence started again by
+power-down, enable, a restart, a write or lost lock runs no more steps than a cold start, so its
+last possible lock also comes within 25 us of that start. The window's half-width is the delay
+cell's:
 
 .. list-table::
    :header-rows: 1

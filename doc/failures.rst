@@ -537,3 +537,12 @@ Logic bench rings that did not stand for the measured ring
    measured band curves (``tests/cases/logic_rings.json`` and its generator), the out-of-range
    rings are scaled at the model pump's limits, and each cold case checks its band against the
    bands the search can end on (commit 80b8d05).
+
+Lock after the phase time-out
+   *Symptom:* with the feedback coming into phase at the 25th acquire window of a cold start, the
+   logic set locked 26.51 us after reset release, past the 25 us cold-lock time, and from the 23rd
+   and 24th windows at 25.23 and 25.87 us (logic bench with the late-phase cases, sequencer of
+   commit 03b47ad). *Cause:* the phase time-out was judged only on a bad window, so good windows
+   from the 26th on still built the four that set locked. *Fix:* the 26th acquire window sets
+   cal_fail unless it completes the lock, good or not, so the last possible lock comes at that
+   window, 24.59 us after reset release.

@@ -7,7 +7,7 @@ module sequencer #(
     parameter int LOCK_WINDOWS = 4,
     parameter int ACQUIRE_WINDOWS = 15,
     // the last window of the phase time-out is judged 24.6 us after reset release with the
-    // search, just inside the cold-lock time
+    // search, just inside the cold-lock time, and no lock comes after it
     parameter int PHASE_WINDOWS = 26,
     parameter int JUDGE_CYCLES = 5,
     parameter int STOP_CYCLES = 3
@@ -184,8 +184,8 @@ module sequencer #(
                         end
 
                     // an end band goes on to acquire like any other. The calibration fails on a count
-                    // still wrong at the acquire time-out, or on a phase still outside the window at
-                    // the longer phase time-out
+                    // still wrong at the acquire time-out, or on no lock by the longer phase time-out,
+                    // even when that window is good, so that no lock comes after the time-out
                     ACQUIRE:
                         if (judging && timer == 6'(JUDGE_CYCLES - 1)) begin
                             judging <= 1'b0;
@@ -197,6 +197,9 @@ module sequencer #(
                                     state <= LOCKED;
                                     locked <= 1'b1;
                                     hold <= 1'b0;
+                                end else if (windows >= 5'(PHASE_WINDOWS - 1)) begin
+                                    state <= FAILED;
+                                    cal_fail <= 1'b1;
                                 end
                             end else begin
                                 streak <= '0;
