@@ -1,0 +1,479 @@
+CI time
+=======
+
+Every whole run in this record is ``.ci/run`` on a clean clone of a commit with an empty HOME.
+The run installs the tools and Python packages, netlists the cells, runs the tests and then
+``signoff run signoff/pll.toml``. Its spec check runs every bench at tt, ss and ff, and its fault
+check reruns the rows of the three planted faults on patched copies. The run ends with its wall
+time and the ``times`` line, which gives the user and system CPU time of every process that the
+run waited for. A whole run is measured against 45 minutes of wall time and 3.5 hours of CPU (open
+item ``ci_time``), and CI stops a run after 120 minutes. Every deck of these runs is on the
+schematic, because no block is drawn.
+
+Whole runs
+----------
+
+The whole run of commit 5706fbe, with the ratio-switched filter, took 2331 s (38.9 minutes) of
+wall time and 4.82 hours of CPU (289.0 minutes of user and system time) on the 8 cores of this
+machine. Its spec check took 2002 s and its faults 308 s, and it ended in SIGNOFF OPEN with only
+the flow rows open and the three faults caught. The same machine then ran commit e119a05, whose
+circuits and benches took 3.78 hours as commit dbafed2 on an earlier machine of the same kind. It
+took 2592 s and 5.47 hours (328.4 minutes). The last run, of commit cc09d53 (the circuits and
+benches of 5706fbe with documents only added), took 1975 s (32.9 minutes) and 4.11 hours (246.3
+minutes), with every figure as in the run of 5706fbe. This machine therefore takes 10 to 45 % more
+CPU time than the earlier one for the same work, and the same work moved by 15 % between two of
+its runs (see Where the time goes). Every run on this machine misses the 3.5 hours, so
+``ci_time`` stays open.
+
+The whole run of commit 6a1b189 (with a copy of the shared documents beside the clone, on the 8
+cores of the earlier machine with nothing else running) took 1750 s (29.2 minutes) of wall time
+and 3.52 hours of CPU. Its ``times`` line gave 208 min 59.8 s of user and 2 min 5.1 s of system
+time. Its spec check took 1510 s and its faults 228 s, and it ended in SIGNOFF OPEN with only the
+flow rows open and the three faults caught. Every figure of the results table came out as in the
+run of commit ea5e3fa. The wall time meets the 45 minutes, and the CPU time is 0.02 hours over
+the 3.5 hours, so ``ci_time`` stayed open.
+
+Every whole run is listed below with the ngspice processes that it allowed at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (clean clone, 8 cores)
+     - Wall (min)
+     - CPU (h)
+     - Spec check (s)
+     - Faults (s)
+     - Processes
+   * - 0f3b393, on another machine of this kind
+     - 152
+     - 16.7
+     - 8296
+     - 798
+     - up to 2 a bench
+   * - f58082f
+     - 68.9
+     - 7.1
+     - 3757
+     - 359
+     - up to 2 a bench
+   * - 5d09861
+     - 45.8
+     - 4.47
+     - 1890
+     - 846
+     - 1 a bench; the loop's settling run beside its transistor run
+   * - ea5e3fa
+     - 44.6
+     - 5.58
+     - 2366
+     - 294
+     - 1 a bench; the loop's fit 4, the model bench 5
+   * - dbc3ec8
+     - stopped at 33
+     -
+     -
+     -
+     - 1 a bench; the loop's fit 2, the model bench 2
+   * - 6a1b189
+     - 29.2
+     - 3.52
+     - 1510
+     - 228
+     - at most 8 (one a core), up to 3 a bench, the model bench 5
+   * - dbafed2, with the noise bench's 40 kicks and vmid line and the cold start at every ratio
+     - 30.1
+     - 3.78
+     - 1588
+     - 203
+     - as 6a1b189
+   * - 5706fbe, ratio-switched filter, tuning nodesets, on this machine
+     - 38.9
+     - 4.82
+     - 2002
+     - 308
+     - as 6a1b189
+   * - e119a05 (the circuits and benches of dbafed2), on the same machine after it
+     - 43.2
+     - 5.47
+     - 2339
+     - 232
+     - as 6a1b189
+   * - cc09d53 (5706fbe with documents), on the same machine after it
+     - 32.9
+     - 4.11
+     - 1745
+     - 212
+     - as 6a1b189
+
+The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written,
+because its bank samples had started at 30 minutes against 27.6 minutes in the run of commit
+ea5e3fa. The run of commit 5d09861 had four scratch decks of about 25 s running beside its fault
+check.
+
+Process slots
+-------------
+
+Every ngspice process of a run takes one of ``OPAL_SLOTS`` slots (the machine's cores unless
+set). The slots are lock files in the system's temporary folder that every bench shares, so the
+processes never outnumber the cores. A process that finds no free slot waits, and the loop bench,
+the longest chain, asks more often than the others. A session that waits for other decks gives
+its slot back meanwhile. With the slots, ``.ci/run`` lets a bench run three decks at once
+(``OPAL_JOBS=3``) and the model bench five.
+
+Before the slots, the run held 12 to 15 processes on the 8 cores for its first 15 minutes, and an
+overfull machine costs CPU. A bank sample took 52 to 65 s of CPU with 8 copies at once on the 8
+cores and 77 to 86 s with 16 (scratch runs of one sample's deck, commit 27f6895). The same sample
+had taken 121 s inside the run of commit ea5e3fa and took 60 s alone.
+
+Where the time goes
+-------------------
+
+The table below gives the ngspice CPU minutes of each bench in the run of commit 6a1b189 (the
+figure ``ngspice_cpu_s`` that each bench prints), with the minute at which each corner's run
+started and its wall time. The logic and reset benches run no ngspice and took seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Started (min)
+     - Wall a run (min)
+   * - loop
+     - 21.3
+     - 20.2
+     - 29.1
+     - 0.0
+     - 17.2 to 20.4
+   * - tuning
+     - 9.3
+     - 8.3
+     - 13.9
+     - 0.0
+     - 3.3 to 13.1
+   * - noise
+     - 3.9
+     - 3.8
+     - 5.6
+     - 0.0 to 3.3
+     - 13.3 to 18.8
+   * - model
+     - 4.9
+     - 5.2
+     - 7.1
+     - 3.8 to 13.1
+     - 3.9 to 8.6
+   * - pfdcp, nominal; 8 samples at ss
+     - 3.0
+     - 2.2; 5.7
+     - 3.6
+     - 13.3 to 18.8
+     - 1.9 to 4.0
+   * - bank, 20 samples at tt
+     - 21.4 (20 samples)
+     -
+     -
+     - 18.8 to 21.3
+     - at most 1.4
+   * - divider
+     - 3.2
+     - 2.8
+     - 3.7
+     - 21.7 to 22.2
+     - 1.7 to 2.2
+   * - clk_buf
+     - 1.9
+     - 2.0
+     - 2.2
+     - 22.3 to 22.6
+     - 1.7 to 2.6
+   * - startup
+     - 0.8
+     - 0.7
+     - 1.2
+     - 22.6 to 23.4
+     - 1.2 to 1.6
+   * - logic, reset
+     - no ngspice
+     -
+     -
+     -
+     - under 1
+
+In the run of commit 6a1b189 the spec check's ngspice processes took 3.12 hours and the faults'
+0.35 hours, so Python, the build and the tests took under 2 minutes. The longest chain is the loop
+bench at ff, with its band search at 135 s, its fit at 203 s and its transistor run at 884 s of
+wall time, 20.4 minutes in all. The settling run and the model comparison run beside the
+transistor run. Of the loop bench's CPU at tt, ss and ff the fit took 438, 345 and 554 s and the
+transistor cycles 575, 582 and 837 s. The faults rerun their rows' benches at every corner of the
+row on a patched copy. ``unreset_bypass`` reruns the logic's reset test (seconds),
+``startup_gate`` the start-up bench (203 s of CPU in all) and ``pump_unit_doubled`` the model
+bench (1144 s), which sets the faults' wall time. A machine with two cores would need about 106
+minutes for this run, which is under the 120 minutes after which CI stops a run, but with little
+room.
+
+The three runs on this machine are compared below in ngspice CPU seconds of each bench, with all
+corners and samples together, for the spec check alone without the faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - e119a05
+     - 5706fbe
+     - cc09d53
+   * - loop
+     - 6161
+     - 5282
+     - 4764
+   * - tuning
+     - 3530
+     - 2417
+     - 2123
+   * - noise
+     - 2406
+     - 2147
+     - 1828
+   * - model
+     - 1559
+     - 1267
+     - 1108
+   * - pfdcp, with 8 samples at ss
+     - 1127
+     - 1317
+     - 1090
+   * - bank, 20 samples
+     - 1723
+     - 1452
+     - 1452
+   * - divider
+     - 845
+     - 702
+     - 542
+   * - clk_buf
+     - 473
+     - 447
+     - 322
+   * - startup
+     - 257
+     - 248
+     - 161
+   * - all
+     - 18081
+     - 15279
+     - 13390
+
+The changes between the circuits and benches of the two runs are smaller than the difference. The
+filter's two added AC points cost about 15 s in each small-signal deck, and the tuning nodesets
+save about 25 s a corner at tt and ss. The difference also shows in benches that neither change
+touches (divider 845 against 702 s).
+
+A profile of the benches at tt (commit 4760e41, from ngspice's own counts, which every session now
+writes to its log on closing) puts the rest of the time in the transients as well. The loop's
+transistor cycles took 103,780 Newton iterations over 22,180 time points for 493 ns, so their
+25 ps step sets the count, and their operating point is 1.2 % of the iterations. A fit deck took
+17,002 iterations over 4,023 time points and 701 rejected ones, and 4.4 s of its 65 s went into
+reading and expanding the netlist. Only the bank (14 % of a sample's iterations), the search
+(14 %) and the tuning bench (4.9 %) spend a noticeable share on operating points. On the tuning
+deck an iteration of gmin stepping cost about 3.9 ms against 2.7 ms for a transient one. The
+tuning bench's nodesets therefore save about 25 s at tt and at ss, and the bank's, which would
+save about 6 s a sample, move its step figures. The noise bench's stage decks, 16 ``.noise``
+operating points of about 280 iterations each in 10.6 s of CPU, are the one other place where
+nodesets would count. The largest single item that no bench lever reaches is the
+``pump_unit_doubled`` fault, which reruns the model bench at every corner (1144 s of the run of
+commit 6a1b189).
+
+Levers
+------
+
+Each lever below was measured on one bench at one corner against the bench before it, and kept
+only where its figures agreed (frequencies within 0.1 %, times within 1 %, or within the bench's
+own repeatability, which is named where it was the measure). CPU seconds taken on a shared machine
+moved by up to 40 % between identical runs, so time points or decks are given beside them. All
+runs are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Lever
+     - Measured
+     - Kept
+   * - tuning
+     - each point pauses, on a count of time points, at the last edge it needs; 3 settling cycles instead of 5; the four sequences share ``OPAL_JOBS`` sessions
+     - tt: 72,645 to 59,272 time points, 883 to 693 s; every frequency within 0.065 % (tt) and 0.071 % (ff), drift and plates unchanged (commits aa37af9 and a88b8f4)
+     - yes
+   * - tuning
+     - one transient a control voltage, the band code stepped every 20 cycles
+     - a transient keeps band 0's step, so the later bands ran at up to 3.2 times their steps: 38,217 time points at 1.20 V against 14,455, and up to 0.158 % high
+     - no
+   * - tuning
+     - pauses on a simulated time
+     - one edge moved by 0.1 ps, and ring_drift read 0.0016 % instead of 0.0003 %
+     - no
+   * - bank
+     - each code's run stops half a period after its last counted edge; ``noopiter`` at its operating points
+     - 7.4 % fewer time points, about 10 % less CPU, every band figure of samples 1 to 3 unchanged (commit 526ca13)
+     - yes
+   * - bank
+     - each stage's capacitance by ``.ac`` instead of oscillation
+     - 16 to 25 s a sample against about 74 s, but step ratios off by up to 0.041
+     - no
+   * - bank
+     - two counted cycles instead of four
+     - band 0 moved by 0.17 to 0.72 %
+     - no
+   * - divider
+     - the runs that only count edges take their clock from an expression without breakpoints
+     - 115,071 to 73,414 time points, 231 to 178 s at tt, every figure unchanged (commit ab4a8c6)
+     - yes
+   * - divider
+     - the same clock for the delay and power runs
+     - divider power 0.156 to 0.253 mW
+     - no
+   * - noise
+     - every ring run of a process in one ngspice session, the start supply held by a switch through the operating point; short runs stop past their last edge
+     - decks 15 to 6, 306 to 237 s at tt; jitter 8.76 to 8.80 ps, within the 8.67 to 8.80 ps that a 0.1 mV change of the start supply gives the old bench (commit ece583c)
+     - yes
+   * - noise
+     - short runs paused by ``stop when``
+     - a pause moved a frequency by 1.5e-4
+     - no
+   * - pfdcp
+     - runs end 0.5 ns after the last window instead of 2 ns
+     - 1.5 % fewer time points, every figure unchanged
+     - yes
+   * - pfdcp
+     - a 40 ps step on the ring transient
+     - more time points (3,214 against 3,048)
+     - no
+   * - model
+     - each band read at the first period that settles; the probe at 20 steps a cycle; several control voltages a process; ``noopiter`` in the small-signal deck
+     - 10 % fewer ring time points, 17 % fewer small-signal iterations; frequencies within 0.011 % (tt) and 0.036 % (ff), phase_margin within 0.011 deg (commits 0db6e0c to 7e60401)
+     - yes
+   * - model
+     - the PFD deck at a 30 or 40 ps step
+     - static error moved 0.9 ps, the up delay 0.64 and 1.3 %
+     - no
+   * - loop
+     - the model comparison runs the ring in the band in use alone
+     - 238 to 144 s in a scratch run at tt; model_error_pct 10.51/5.71/13.72 to 10.56/5.67/12.43 % at tt/ss/ff, because band 3 at ff is now read after its own start rather than after band 0
+     - replaced by the fit's ring below
+   * - loop
+     - band search trials at reltol 1e-3
+     - 24 to 38 % less search CPU, the same bands, search frequencies within 0.056 % (commit 8f95ccd)
+     - yes
+   * - loop
+     - fit runs stopped at 40 ns
+     - 27 % fewer fit time points, fit within 0.09 %; at ss lock_phase_end 0.236 to 0.205, lock 138 to 151 cycles, start_error 1680 to 1600 ps
+     - no
+   * - loop
+     - the fit in one session; search trials that continue from the last; a closer first hold voltage; the settling run at a 1 ns step
+     - saved 14 s of 363; moved a trial by 2.5 %; the hold is set by vmid's ringing, not the guess; start_error 1640.7 to 1549.3 ps
+     - no
+   * - all
+     - ``.options bypass=1`` (band 0 at 1.20 V, 20 ns, tt, scratch deck)
+     - 11 % less CPU, frequency 0.06 to 0.14 % low; with reltol 1e-4, 26 % less than reltol 1e-4 alone but 24 % more than the default
+     - no
+   * - all
+     - abstol 1e-9 or 1e-10, vntol 1e-5
+     - the same Newton iterations
+     - no
+   * - tuning
+     - the drift run at 26, 35, 40 or 44 steps a cycle instead of 52 (drift sequence alone, each corner)
+     - at 35 the drift stayed within its noise and the plates within 1.4 mV, but ff took 507 s against 365 s (8 to 11 times more rejected steps at -40 degC), so the three corners cost 1009 s against 979 s; at 26 ring_drift read 0.016 % (tt) and 0.035 % (ss)
+     - no
+   * - loop
+     - the fit's four decks at once, whatever ``OPAL_JOBS`` allows
+     - the same decks and figures; the fit's wall at ff fell from 710 to 181 s in a bench run (commit e35b7b3), and in the whole run of ea5e3fa, with the model bench at five, the machine held 12 to 15 processes in its first 15 minutes
+     - yes
+   * - loop, model
+     - the fit and the model bench two decks at a time (run of commit dbc3ec8)
+     - its bank samples started at 30 minutes against 27.6, and the run was stopped at 33 minutes
+     - no
+   * - loop
+     - the model comparison takes the ring of the band in use and the divider delay from the loop's own fit, and runs only the small-signal and PFD decks
+     - model stage 224/241/285 s to 123/132/154 s of CPU in the whole runs of 5d09861 and ea5e3fa; model_error_pct 10.95/5.60/14.31 % against 10.56/5.67/12.43 %, every other loop figure unchanged
+     - yes
+   * - model
+     - one process a ring control voltage, and every deck in one pool of ``OPAL_MODEL_JOBS``
+     - figures identical at pool sizes 1, 2 and 3 (commit 563768f)
+     - yes
+   * - model
+     - ring sweeps at 34 steps a cycle of band 0 instead of 40
+     - 14 % fewer ring time points; band 0's top 0.07 % lower, phase_margin unchanged at tt and 50.19 to 50.18 deg at ff, lock_time unchanged (commit 0c7bfef)
+     - yes
+   * - model
+     - ring sweeps at 30 steps a cycle
+     - band 0's top 0.14 % lower
+     - no
+   * - model
+     - the PFD deck at reltol 1e-3, at 3e-4, or at a 25 ps step
+     - down delay 1.04 % and 0.86 % longer, static error 2.7 % larger
+     - no
+   * - all
+     - every ngspice process takes a slot of the machine's cores, and a bench runs up to three decks at once
+     - whole run of 6a1b189 against ea5e3fa: 3.52 against 5.58 hours and 29.2 against 44.6 minutes, every figure the same; a bank sample's deck 52 to 65 s of CPU with 8 copies on 8 cores, 77 to 86 s with 16
+     - yes
+   * - loop
+     - the fit's four decks at reltol 1e-3 instead of 1e-4
+     - fit frequencies within 0.003 to 0.068 %, fit CPU 438 to 286 s (tt) and 345 to 280 s (ss); but start_error 1640.7 to 1571.2 ps (tt) and 1680.0 to 1611.7 ps (ss), locked_cycles 117 to 120 and 138 to 142, model_error_pct 10.95 to 11.23 and 5.60 to 4.69 % (loop bench at tt and ss on commit f132516 against the whole run of 6a1b189)
+     - no
+   * - tuning
+     - the rows' sweep at the window's ends (0.50 and 1.20 V); the middle chain in ``make tuning_curves``
+     - every printed figure at tt unchanged; 464 s of CPU for the bench at tt with three processes on an otherwise idle machine (commit 6a1b189)
+     - yes
+   * - tuning
+     - every operating point starts from ``.nodeset`` lines of the bias_beta and v2i levels, which a deck of those two cells alone gives at the session's control voltage (0.3 s of CPU a corner); first on all 36 of their nodes
+     - tt: 220,513 to 210,947 Newton iterations (the operating points' 10,813 to 1,247), the same 209,700 transient iterations and 49,859 time points, every printed figure and tuning.csv unchanged; but 16 operating points of the deck took 12.2 against 16.8 s at tt and 33.6 against 23.8 s at ff, where they still fall back to gmin stepping, because every nodeset adds device evaluation time to each iteration (commit 4760e41, scratch decks side by side)
+     - replaced by the next
+   * - tuning
+     - the same on vmid and the v2i's mirror gate alone
+     - tt: 210,967 iterations, the same transient iterations and time points, every printed figure and tuning.csv unchanged; 16 operating points 7.0 against 18.8 s at tt and 24.1 against 22.2 s at ff; at ss every band tried converged directly (30 to 35 iterations against 175 to 209), at ff none; about 25 s less at tt and at ss and 4 s more at ff (commit 2fbf04a)
+     - yes
+   * - bank
+     - the same two nodesets in place of ``noopiter``
+     - sample 1 at tt: 24,028 to 21,090 iterations, 65.4 against 71.9 s of CPU side by side; but in sample 2 band 3 moved by 0.096 %, smallest_step_mhz from 13.619 to 13.684 and least_step_ratio_band from 15 to 11, where gmin stepping in 20 steps, the same operating point reached another way, moved sample 2 by under 0.001 % and sample 1 by 0.03 %; the 36 nodesets moved them the same way (bench at tt, 2 samples, on commit 2fbf04a)
+     - no
+   * - loop
+     - the same nodesets in the oscillator decks
+     - the search deck's operating point still falls back to gmin stepping (1,098 to 1,100 iterations against 1,094), with the two nodesets, with the divider, multiplexer and buffer nodes added, and even with all 492 nodes set from the deck's own operating point, so no nodeset can make it converge directly; the operating points are 14 % of the search's iterations and 3 % of a fit deck's (scratch decks of the search at tt, commit 2fbf04a)
+     - no
+   * - divider, clk_buf
+     - a ``.save`` line of the vectors that each run writes
+     - the same waveforms; at tt the clock buffer's switching deck took 55.8 against 59.1 s and the divider's counted chain 91.5 against 92.4 s, side by side (commit c9f162e)
+     - yes
+   * - divider
+     - the sweep stopped at its first miscount
+     - at tt the first miscount is at 3500 MHz, the sweep's last point, so nothing would be saved
+     - not made
+
+Attempts
+--------
+
+Five attempts at the run's time are recorded.
+
+#. The first (commits 71b70eb to f58082f) split the tuning bench into four decks, ran the pfdcp
+   bench as one deck of the V/I alone with three ring points, shortened the divider bench and ran
+   the loop's transistor cycles as one paused run. The run took 82 and then 68.9 minutes, and 7.1
+   hours of CPU.
+#. The second is the first block of rows in the table of levers, with one process a bench (run of
+   commit 5d09861, 45.8 minutes and 4.47 hours).
+#. The third adds the loop comparison from the fit, the model bench's steps and pool and the
+   processes of the fit and the model bench (run of commit ea5e3fa, 44.6 minutes and 5.58 hours).
+#. The fourth holds the whole run's ngspice processes to the machine's cores and drops the tuning
+   bench's middle chain (run of commit 6a1b189, 29.2 minutes and 3.52 hours).
+#. The fifth (commits 4760e41 to 2caf897) gave the tuning bench's operating points a first guess
+   and the divider and clock buffer benches save lines, measured in the table of levers, which
+   save an estimated 70 s of a run. The runs of 5706fbe, e119a05 and cc09d53 on this machine are
+   the record of that attempt.
+
+Before the fourth attempt, the CPU time of the same work moved with the load on the machine by
+half or more. The noise bench at tt cost 288 s of CPU in the run of commit 5d09861, 366 s in that
+of ea5e3fa, 515 s in that of dbc3ec8 and 235 s in that of 6a1b189, with the same decks. What
+remains is mostly the cost of a time point. A tuning point at tt spends about 75 % of its time
+evaluating devices, at about four Newton iterations a time point (ngspice's own count), and the
+ten transistor cycles, the 200-cycle settling run, the 20 bank samples and the drift run's 400 ns
+are set by the specification.
