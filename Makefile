@@ -90,7 +90,7 @@ pump_fault:
 	python3 tests/faults/missed_rows.py $(PUMP_FAULT)/loop.out lock_phase_end lock_phase_slope
 
 # once, outside CI: the shortest bench of each block at the crossings, without mismatch samples
-CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc
+CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc slow_low_rc_cold fast_high_rc_hot
 CROSSING_BENCHES ?= divider clk_buf startup pfdcp tuning model
 
 .PHONY: crossings

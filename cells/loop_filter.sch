@@ -15,26 +15,26 @@ C {ipin.sym} -400 -60 0 0 {name=p8 lab=p3}
 C {ipin.sym} -400 -40 0 0 {name=p9 lab=p2}
 C {ipin.sym} -400 -20 0 0 {name=p10 lab=p1}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=p0}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=rza L=7.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=rza L=8.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 230 0 0 {name=l2 lab=n1}
 C {lab_pin.sym} -20 200 0 0 {name=l3 lab=vss}
-T {Rz at N 28-32, 8.7 kohm at tt with the switch} -60 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 200 0 0 {name=rzb L=1.55 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {Rz at N 28-32, 9.1 kohm at tt with the switch} -60 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 200 0 0 {name=rzb L=1.66 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 0 {name=l4 lab=n1}
 C {lab_pin.sym} 400 230 0 0 {name=l5 lab=n2}
 C {lab_pin.sym} 380 200 0 0 {name=l6 lab=vss}
-T {adds 1.25 kohm for N 22-26} 340 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 200 0 0 {name=rzc L=1.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {adds 1.3 kohm for N 22-26} 340 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 200 0 0 {name=rzc L=1.91 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 170 0 0 {name=l7 lab=n2}
 C {lab_pin.sym} 800 230 0 0 {name=l8 lab=plate}
 C {lab_pin.sym} 780 200 0 0 {name=l9 lab=vss}
-T {adds 1.37 kohm for N 16-20} 740 270 0 0 0.2 0.2 {}
+T {adds 1.3 kohm for N 16-20} 740 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=c1 model=cap_mim_m3_1 W=24.6 L=24.6 MF=98 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l10 lab=plate}
 C {lab_pin.sym} 1200 230 0 0 {name=l11 lab=vss}
-T {C1, 98 units, C1/C2 13 with the vctrl loads} 1140 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=c2 model=cap_mim_m3_1 W=24.6 L=24.6 MF=7 spiceprefix=X}
+T {C1, 98 units, C1/C2 17.7 with the vctrl loads, so the lead stays near its peak over the passive corners and the ring gain's fall at the window top} 1140 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=c2 model=cap_mim_m3_1 W=24.6 L=24.6 MF=5 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l12 lab=vctrl}
 C {lab_pin.sym} 1600 230 0 0 {name=l13 lab=vss}
 T {C2, same unit as C1} 1540 270 0 0 0.2 0.2 {}

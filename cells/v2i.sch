@@ -24,21 +24,21 @@ C {lab_pin.sym} -880 -370 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -920 -400 0 0 {name=l7 lab=pd}
 C {lab_pin.sym} -880 -400 0 0 {name=l8 lab=vss}
 T {min size, static inverter} -850 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -600 0 0 {name=MMIR W=2 L=1 nf=1 mult=512 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -600 0 0 {name=MMIR W=2 L=1 nf=1 mult=512 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -280 -570 0 0 {name=l9 lab=pmir}
 C {lab_pin.sym} -280 -630 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} -320 -600 0 0 {name=l11 lab=pmir}
 C {lab_pin.sym} -280 -600 0 0 {name=l12 lab=vdd}
-T {512 units, L 1 for flicker and output resistance} -250 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=MRING W=2 L=1 nf=1 mult=2048 model=pfet_01v8 spiceprefix=X
+T {512 units, L 1 for flicker and output resistance. lvt, because a standard diode takes 1.23 V at ss, 1.71 V, -40 C and leaves the follower in triode at the window top} -250 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MRING W=2 L=1 nf=1 mult=2048 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -570 0 0 {name=l13 lab=ring_supply}
 C {lab_pin.sym} 320 -630 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 280 -600 0 0 {name=l15 lab=pmir}
 C {lab_pin.sym} 320 -600 0 0 {name=l16 lab=vdd}
 T {4:1, the ring's share of the diode's noise stays that of 1:1} 350 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=MUNIT W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -600 0 0 {name=MUNIT W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -570 0 0 {name=l17 lab=iunit}
 C {lab_pin.sym} 920 -630 0 0 {name=l18 lab=vdd}

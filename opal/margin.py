@@ -115,7 +115,10 @@ class Curve:
 
 
 def lock_points(curves, fref, ratios):
-    """Every (ratio, band) pair whose band reaches ratio times fref inside its window."""
+    """Every (ratio, band) pair whose band reaches ratio times fref inside its window.
+
+    Each point carries the band's gain at the lock point and at the middle of its window.
+    """
     points = []
     for n in ratios:
         target = n * fref
@@ -123,7 +126,8 @@ def lock_points(curves, fref, ratios):
             if curve.locks(target):
                 v = curve.control_for(target)
                 points.append({"n": n, "band": band, "vctrl": v, "frequency": target,
-                               "kvco": float(curve.gain(v))})
+                               "kvco": float(curve.gain(v)),
+                               "mid_kvco": float(curve.gain(0.5 * (curve.low + curve.high)))})
         if not any(point["n"] == n for point in points):
             raise MeasureError("no band locks N = %d (%g MHz)" % (n, target / 1e6))
     return points

@@ -27,7 +27,7 @@ RING_STEP = 25e-12
 BAND = 8
 PUMP_CODE = 16
 
-UNIT = "@m.xfront.xv2i.xmunit.msky130_fd_pr__pfet_01v8[id]"
+UNIT = "@m.xfront.xv2i.xmunit.msky130_fd_pr__pfet_01v8_lvt[id]"
 PROBES = {
     "vmid": "v(vmid)",
     "vctrl": "v(vctrl)",

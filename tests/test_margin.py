@@ -118,6 +118,16 @@ def test_lock_points_by_band():
     assert n24[0]["vctrl"] == pytest.approx(0.5 + 0.7 * 100 / 400, abs=1e-9)
 
 
+def test_lock_points_carry_mid_window_gain():
+    # f = 1e8 + 1e9 v^3 locks 400 MHz at 0.669 V; gain there 1.343e9 Hz/V, at 0.85 V 2.1675e9 Hz/V
+    curve = margin.Curve(CONTROLS, [1e8 + 1e9 * v ** 3 for v in CONTROLS])
+    point = margin.lock_points({0: curve}, 25e6, [16])[0]
+    v = 0.3 ** (1 / 3)
+    assert point["vctrl"] == pytest.approx(v, abs=1e-9)
+    assert point["kvco"] == pytest.approx(3e9 * v ** 2, rel=1e-6)
+    assert point["mid_kvco"] == pytest.approx(2.1675e9, rel=1e-6)
+
+
 def test_lock_points_missing_ratio_fails():
     with pytest.raises(MeasureError):
         margin.lock_points({0: line(500e6, 900e6)}, 25e6, [16])
