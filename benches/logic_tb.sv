@@ -281,9 +281,10 @@ module logic_tb;
         finish();
     endtask
 
-    // the model's loop is kept in a band it can lock while the logic sees the bench's feedback
+    // the model's loop is kept in a band that holds N = 32 inside the window at tt and at ff
+    // (band 3: 574 to 875 MHz at tt, 735 to 1126 MHz at ff) while the logic sees the bench's feedback
     task automatic model_band();
-        write_register(BAND, 8'd2);
+        write_register(BAND, 8'd3);
         write_register(CTRL, RUN | 8'b0000_1000);
     endtask
 
@@ -682,7 +683,6 @@ module logic_tb;
         late_tail("late_last_edge", 15);
         manual_band_locked("manual_band_set_locked", 4'd6);
         div_during_search("div_write_search", 24);
-        feedback_stops("feedback_stops_locked");
 
         // restart through CTRL
         start("restart_locked", 32);
@@ -708,6 +708,9 @@ module logic_tb;
                 cold($sformatf("cold_ss_n%0d", ratio), ratio, -1);
             cold("end_band_ss_n32", 32, 0);
             slipping("offset_1pct_locked_ss");
+            // the model's own loop runs on in the band of cal_fail, band 0, which holds N = 32
+            // inside the window at ss only
+            feedback_stops("feedback_stops_locked_ss");
         end else if (suite == "ff") begin
             for (int ratio = 16; ratio <= 32; ratio += 2)
                 cold($sformatf("cold_ff_n%0d", ratio), ratio, -1);

@@ -257,11 +257,21 @@ printed:
   (``rtl/``) with the model, from reset release to the locked flag with the phase error within
   400 ps.
 
+The bench now gives the cold lock at every even N, the worst lock point's N, band, control voltage,
+gain, pump current, V/I pole and crossover, and, at every lock point, the ring gain against its
+band's gain at the window's middle (``gain_ratio_nNN_bBB``), with the least of them and its N,
+band and control voltage (``gain_ratio_least*``) and the worst lock point's mid-window gain
+(``worst_mid_kvco_mhz_per_v``). The ratio shows how far the ring's gain falls towards the
+window's ends: on commit f2b5853 the least is 0.87, 0.83 and 0.83 at tt, ss and ff and 0.67 at
+slow_low_rc_cold (N = 26, band 6, 1.170 V; model bench, schematic).
+
 The loop equations take the exact crossover of the third-order loop with the reference's sampling
 lag, the loop delay and the V/I pole. A hand-worked case and a test that fails when N/2 or
 C1/(C1 + C2) is dropped from the crossover are in ``tests/test_loop.py``. The fault
 ``tests/faults/pump_unit_doubled.patch`` doubles the pump's unit copy in v2i and must fail
-phase_margin; on a patched copy at tt it gave 42.97 deg (N = 32, band 2, commit 12e74cb).
+phase_margin; on a patched copy at tt it gave 42.97 deg (N = 32, band 2, commit 12e74cb). With
+the broader lead of commit f2b5853 it misses the row only at ss, by 48.65 deg against 50.42 deg at
+tt (model bench on patched copies, schematic).
 
 Logic
 -----
@@ -276,7 +286,7 @@ with locked; cal_fail keeps the band and hold. Its ports and registers are in th
 The logic bench (``benches/logic.py``, ``benches/logic_tb.sv``, no corners) closes the logic around
 the loop model. The model takes the typed parameters of ``tests/cases/model_typed.json`` with each
 corner's ring, vmid and PFD reset from ``tests/cases/logic_rings.json``. That file holds the model
-bench's 16 band cubics of each corner (tt, ss and ff, commit 6c6ca4d, schematic, with bands 0, 3,
+bench's 16 band cubics of each corner (tt, ss and ff, commit f2b5853, schematic, with bands 0, 3,
 6, 12 and 15 measured at four control voltages and the others filled in from them) and is written
 by ``tests/cases/logic_rings.py`` from the ``model_parameters.json`` of those runs, given with
 ``--tt``, ``--ss`` and ``--ff`` and the run named with ``--run``.
@@ -295,11 +305,12 @@ suites:
      - cold start at every ratio, a loop 1 % off frequency from reset and after lock, a lost edge,
        DIV writes while locked and during the search, refused DIV values, feedback edges at, either
        side of and outside the reference edge, phase time-outs, feedback coming into phase at the
-       22nd to 26th acquire window, late window tails, manual band, bypass, enable, restart, stopped
-       feedback, and power-down with wake-up
+       22nd to 26th acquire window, late window tails, manual band, bypass, enable, restart, and
+       power-down with wake-up
    * - ss
      - ss
-     - cold start at every ratio, the search ending on band 0 at N = 32, 1 % off after lock
+     - cold start at every ratio, the search ending on band 0 at N = 32, 1 % off after lock,
+       stopped feedback
    * - ff
      - ff
      - cold start at every ratio, 1 % off after lock, feedback edges either side of the reference
@@ -321,9 +332,17 @@ at 24.59 us, while the case from the 22nd window locks at 24.59 us (logic bench)
 A cold start must end its search on a band that the bench reads off the ring curves at vmid. A trial
 keeps its bit when it counts 32 or more feedback edges in 32 reference cycles, and a ring less than
 one edge short of that count can go either way, so both bands are accepted there. On the curves of
-commit 6c6ca4d, band 15 at ff runs at 395.6 MHz at vmid, within one count of 400 MHz, so at N = 16
-the search ends on band 14 or 15, and no corner's search needs band 15. At ss band 1 runs at
-686.0 MHz, so at N = 32 every trial clears its bit and the search ends on band 0. The two out-of-range rings
+commit f2b5853, band 15 at ff runs at 451.4 MHz at vmid, so at N = 16 the search ends on band 15
+and locks at about 0.65 V (17.34 us). At ss band 1 runs at 733.5 MHz, so at N = 32 every trial
+clears its bit and the search ends on band 0.
+
+The model's own loop runs on while the bench forces the feedback that the logic sees, so the
+cases that force it keep the model in a band that holds N = 32 inside the window: band 3 (574 to
+875 MHz at tt, 735 to 1126 MHz at ff), and for the stopped feedback, which ends in cal_fail on
+band 0, the ss ring (699 to 1032 MHz). On the curves of commit f2b5853 band 2 at ff starts at
+811 MHz and band 0 at tt at 827 MHz, so with band 2 and the stopped feedback at tt the model
+locked at 0.479 and 0.451 V and the bench counted 635 model checks (logic bench, scratch run;
+design failures). The two out-of-range rings
 are scaled at the model pump's headroom limits (1.55 V for the source, 0.25 V for the sink) and not
 at the window's ends, because the ring curves go on past the window and the loop follows them there.
 Scaled to 700 MHz at the window's top instead, the tt ring locked N = 32 at 1.486 V (scratch run of
@@ -499,74 +518,71 @@ start-up injector's gate to nbias, so the bias never starts, and must fail start
 Crossings
 ---------
 
-``make crossings`` runs the shortest bench of each block at four crossings defined in
-``crossings/pll.crossings.toml``, which CI does not run: slow and cold (ss, 1.71 V, -40 C), fast and
-hot at low supply (ff, 1.71 V, 125 C), and passives against transistors (ss at 125 C with low res
-and cap, ff at -40 C with high res and cap). Each was run once with ``signoff sim ... --samples 0``
-(schematic):
+``make crossings`` runs the shortest bench of each block at six crossings defined in
+``crossings/pll.crossings.toml``, which CI does not run: slow_cold (ss, 1.71 V, -40 C, high res and
+cap), fast_hot_low (ff, 1.71 V, 125 C, low res and cap), and each passive pairing against the
+transistors at both temperatures: slow_low_rc and slow_low_rc_cold (ss, 1.71 V, 125 C and -40 C,
+low res and cap), fast_high_rc and fast_high_rc_hot (ff, 1.89 V, -40 C and 125 C, high res and
+cap). Each bench that the lvt V/I mirror and the filter of commit f2b5853 touch (startup, pfdcp,
+tuning, model) was run once there with ``signoff sim ... --samples 0`` on that commit (schematic),
+and the divider and clk_buf benches at the two new crossings; every row was met:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - slow_cold
-     - fast_hot_low
-     - slow_low_rc
-     - fast_high_rc
-     - Run
-   * - divider
-     - met
-     - met
-     - met
-     - met
-     - commit 064e8a4
-   * - clk_buf
-     - met
-     - met
-     - met
-     - met
-     - commit 064e8a4
-   * - startup, settle_us
-     - 0.5945
-     - 0.4297
-     - 0.542
-     - 0.2962
-     - commit a5354a6, C1 at 98 units
-   * - pfdcp, static phase error ps
-     - 99.1
-     - 45.5
-     - 71.7
-     - 41.8
-     - commit a5354a6, ratio-switched filter, no mismatch samples
-   * - model, phase margin deg
-     - 51.94
-     - 53.48
-     - 52.15
-     - 51.97
-     - commit 6c6ca4d, ratio-switched filter
-   * - model, cold lock us
-     - 17.49
-     - 14.29
-     - 14.29
-     - 17.49
-     - commit 6c6ca4d
-   * - tuning, fmin / fmax MHz, overlap %, drift %
-     - 127.8 / 908.4, 63.35, 0.0025
-     - 314.2 / 1286.8, 36.08, 0.0007
-     - 277.9 / 1164.6, 39.56, 0.0003
-     - 183.8 / 1164.0, 45.98, 0.0002
-     - commit c4f1cbe, resized ring
+   * - Crossing
+     - model: phase margin deg (N, band, vctrl); cold lock us
+     - pfdcp: static phase error ps; preset error mV
+     - startup: settle us
+     - tuning: range MHz; overlap %; drift %
+   * - slow_cold
+     - 56.81 (26, 2, 0.992 V); 17.49
+     - 73.8; 182.49
+     - 0.5302
+     - 160.3 to 1003.0; 43.32; 0.0091
+   * - fast_hot_low
+     - 57.11 (28, 8, 1.140 V); 14.29
+     - 38.2; 3.93
+     - 0.411
+     - 355.2 to 1361.9; 27.33; 0.0024
+   * - slow_low_rc
+     - 54.45 (28, 6, 1.181 V); 14.29
+     - 58.1; 13.73
+     - 0.5165
+     - 302.3 to 1174.4; 29.46; 0.0003
+   * - fast_high_rc
+     - 55.79 (26, 4, 0.933 V); 16.85
+     - 33.3; 32.88
+     - 0.2937
+     - 226.9 to 1298.6; 31.94; 0.0016
+   * - slow_low_rc_cold
+     - 54.47 (28, 5, 1.164 V); 14.29
+     - 64.8; 116.12
+     - 0.4576
+     - 248.9 to 1165.2; 41.40; 0.0033
+   * - fast_high_rc_hot
+     - 57.60 (26, 5, 1.006 V); 18.13
+     - 30.0; 0.61
+     - 0.3397
+     - 270.0 to 1253.7; 20.55; 0.0037
+
+The divider and clk_buf benches met their rows at slow_low_rc_cold and fast_high_rc_hot on commit
+f2b5853 and at the first four crossings on commit 064e8a4; neither block changed since. The ring
+drift at slow_cold, 0.0091 % against the 0.01 % of ring_drift, is the closest figure to its
+limit; on the standard-Vt mirror it was 0.0025 % there (commit c4f1cbe). With the lvt mirror the
+ring runs about 10 % faster at vmid, so the band overlap fell from 36.08 to 27.33 % at fast_hot_low.
 
 Before the bias repair the start-up bench missed its row at every crossing, and at slow and cold
 the bias never started within 2 us (commit 064e8a4); the design failures describe both. At slow
 and cold the pfdcp bench first stopped with "drift does not rise with offset", because its ring
 decks left the balanced operating point about 16 ns late, inside the on-time pair's windows. With
 the ring's first stage started unbalanced it gave 99.8 ps there (commit 93d0c07, design failures).
-With one 10 kohm Rz an estimate gave 48.75 and 49.22 deg at the passive pairings, and with the
-ratio-switched filter the model bench met its rows at every crossing. The pfdcp bench's preset
-error at slow_cold, which no row judges, is 186.95 mV (open item ``pfdcp_preset_cold``). The
-tuning and pfdcp crossings ran in about 10 minutes each, the model and start-up crossings in
-about 2.
+With one 10 kohm Rz an estimate gave 48.75 and 49.22 deg at the passive pairings; the
+ratio-switched filter of commit 6c6ca4d gave 51.94 to 53.48 deg at the first four crossings, and
+47.38 deg at slow_low_rc_cold, which they left out (design failures). The pfdcp bench's preset
+error at slow_cold, which no row judges, is open (``pfdcp_preset_cold``). With one ngspice process a
+bench and eight to ten benches on eight cores, the tuning crossings ran in 10 to 13 minutes each,
+pfdcp in 4 to 5, the model in 5 to 6 (19 at fast_high_rc) and the start-up in 1 to 2.
 
 Bring-up
 --------

@@ -83,10 +83,10 @@ Blocks
    * - loop_filter
      - Rz in three res_high_po segments, two of them shorted by lvt transmission gates (nfet
        16/0.15 um, pfet 32/0.35 um) that two static gates decode from p4..p0; C1 = 98 and
-       C2 = 7 cap_mim_m3_1 units; NMOS preset switches
+       C2 = 5 cap_mim_m3_1 units; NMOS preset switches
    * - v2i
      - source follower on an lvt device into Rvi (eight repeated res_high_po strips, because the
-       kit's resistor ignores mult), PMOS mirror 512 : 2048 to ring_supply and 1 unit to iunit,
+       kit's resistor ignores mult), lvt PMOS mirror 512 : 2048 to ring_supply and 1 unit to iunit,
        so the ring's share of the diode's noise stays that of a 1:1 mirror
    * - band_decoder
      - kit cells, band code to 4 rows and 4 columns of thermometer code; the two constant lines
@@ -270,7 +270,7 @@ The pump current is P units of a copy of the ring current, so the crossover foll
 ratio, about ωc ≈ γ·(Rz/Rvi)·(N/2)·fref·C1/(C1+C2), and is free of process and temperature to
 first order. The filter's zero, 1/(Rz·C1), moves with the passives instead, by 0.73 to 1.36 times
 over the kit's res and cap corners and temperature. The phase lead of the zero and pole peaks
-where ωc·Rz·C1 = sqrt(1 + C1/C2), 3.7 for C1/C2 = 13, and from there the margin falls on either
+where ωc·Rz·C1 = sqrt(1 + C1/C2), 4.3 for C1/C2 = 17.7, and from there the margin falls on either
 side. With one Rz of 10 kohm, ωc·Rz·C1 spanned 2:1 over N and about 1.7:1 over the passives. The
 margin came to 50.18 deg at ff (N = 16) in the whole run of commit dbafed2, and the passive
 pairings that the sign-off corners leave out to 48.75 and 49.22 deg in an estimate (the loop
@@ -282,7 +282,8 @@ follows 1/sqrt(N) holds it over the ratios. The filter decodes three settings fr
 resistor segments as the ratio rises. The model bench reads one code of each setting (P = 8, 12
 and 16) and takes the thresholds P = 11 and 14 as given; an operating point of the cell at every
 P from 8 to 16 showed its two selects switching exactly there (scratch run at tt on commit
-a5354a6, schematic). At tt (model bench, schematic):
+a5354a6, schematic). At tt (model bench, schematic, commit f2b5853; ωc·Rz·C1 at the worst band of
+each N):
 
 .. list-table::
    :header-rows: 1
@@ -293,69 +294,121 @@ a5354a6, schematic). At tt (model bench, schematic):
      - ωc·Rz·C1
    * - 16 to 20
      - 8 to 10
-     - 11.25 kohm
-     - 2.9 to 4.1
+     - 11.76 kohm
+     - 3.3 to 4.6
    * - 22 to 26
      - 11 to 13
-     - 9.99 kohm
-     - 3.6 to 4.1
+     - 10.44 kohm
+     - 4.0 to 4.7
    * - 28 to 32
      - 14 to 16
-     - 8.74 kohm
-     - 3.5 to 3.9
+     - 9.14 kohm
+     - 3.9 to 4.4
 
 In the same estimate one Rz gave at best 49.7 deg over the corners and pairings, two settings
 52.3 deg and three 52.7 deg, because N = 16 wants about 1.25 times and N = 32 about 0.88 times
 the old 10 kohm. The switches see vctrl at their channels, so lvt pairs are used, at 55 to 280 ohm
 from 0.3 to 1.5 V at tt, ss and ff (scratch operating points), which is part of each setting's
 measured Rz. The reference's sampling lag (T/2 = 20 ns) is most of the loop's lag and
-is set by fref. C1 is 98 units, so that C1/C2 is 13 with the pump, amplifier and V/I loads on vctrl
-counted in C2 (it was 12.0 with 91 units), which adds about one degree.
+is set by fref. C1 is 98 units and C2 5, so that C1/C2 is 17.7 with the pump, amplifier and V/I
+loads on vctrl counted in C2.
+
+At the top of the window. At ss devices, 1.71 V and -40 °C with low res and cap (the crossing
+slow_low_rc_cold) the filter of commit 03b47ad (C2 = 7 units, C1/C2 = 13) gave 47.38 deg at
+N = 18 in band 11 at 1.191 V. Two things took the margin there:
+
+- The V/I's mirror diode, then a standard-Vt pfet, took 1.23 V of the 1.71 V supply at 1.20 V on
+  vctrl, and left the follower 38 mV of drain-source voltage, so the follower ran in triode at
+  the top of the window and the ring gain and the V/I pole fell (161 MHz/V against a band mean of
+  about 300 MHz/V, and 12.5 MHz against 22.0 MHz at 0.85 V). The mirror is now lvt: its diode
+  takes 0.82 V and leaves the follower 0.40 V (scratch operating point of v2i at that crossing,
+  ring_supply held at 1.0 V, schematic), and the V/I pole there is 32.2 MHz at 1.20 V against
+  34.4 MHz at 0.85 V (model bench).
+- The ring's own frequency against current flattens at the top of each band, so the gain still
+  falls there. The model bench prints the gain at every lock point against its band's gain at
+  the window's middle: the least is 0.67 at slow_low_rc_cold (N = 26, band 6, 1.170 V), 0.69 at
+  slow_low_rc, and 0.83 to 0.87 at tt, ss and ff. With the low passives this put ωc·Rz·C1 near 2,
+  low on the lead's flank. With the lvt mirror alone the margin was 51.19 deg at slow_low_rc_cold
+  and 51.15 deg at slow_low_rc.
+
+The repair broadens the lead rather than narrowing the window. C2 went from 7 to 5 units, so
+C1/C2 rose from 13 to 17.7 and the lead's peak from 60 to 64 deg, wider on both sides, and each
+Rz segment is about 4.5 % longer, which centres the peak between the low passives (ωc·Rz·C1 from
+2.2 at slow_low_rc_cold) and the high (up to 5.5 at ss). The Rz settings alone trade one passive
+pairing against the other: on the lock points of the lvt mirror's model bench runs, Rz 4 % higher
+gave 52.0 deg at slow_low_rc_cold but 51.0 deg at fast_high_rc (loop equations, estimate). A lower
+window top was not taken: the gain falls gradually on both sides of the window's middle (to 0.90
+of it at 1.0 V and 0.74 at 0.51 V at slow_low_rc_cold), so a lower top would narrow every band and
+its overlap and still leave most of the fall. The filter's third pole rises from 2.1 to 2.7 MHz at P = 16 and from 1.6 to 2.1 MHz at
+P = 8 (tt), about 2 dB less filtering of the reference at 25 MHz; the reference_spur and jitter
+rows judge it (results table in the README).
 
 The model bench measures each setting's Rz, C1 and C2, and the margin at each lock point takes its
 ratio's setting:
 
-.. list-table:: Phase margin and cold lock (model bench, schematic)
+.. list-table:: Phase margin and cold lock (model bench, schematic, commit f2b5853)
    :header-rows: 1
 
    * - Corner
      - Phase margin (deg)
-     - Worst N
+     - Worst lock point (N, band, vctrl)
+     - Least gain ratio
      - Cold lock (us)
    * - tt
-     - 54.62
-     - 32
-     - 14.93
+     - 58.43
+     - 32, band 2, 0.836 V
+     - 0.87
+     - 14.29
    * - ss (high res and cap, 125 C)
-     - 54.54
-     - 26
-     - 17.49
+     - 58.52
+     - 26, band 2, 0.814 V
+     - 0.83
+     - 16.85
    * - ff (low res and cap, -40 C)
-     - 53.47
-     - 30
-     - 13.65
+     - 57.08
+     - 28, band 4, 0.562 V
+     - 0.83
+     - 14.29
    * - slow_cold (ss, 1.71 V, -40 C, high res and cap)
-     - 51.94
-     - 26
+     - 56.81
+     - 26, band 2, 0.992 V
+     - 0.73
      - 17.49
    * - fast_hot_low (ff, 1.71 V, 125 C, low res and cap)
-     - 53.48
-     - 28
+     - 57.11
+     - 28, band 8, 1.140 V
+     - 0.79
      - 14.29
    * - slow_low_rc (ss, 1.71 V, 125 C, low res and cap)
-     - 52.15
-     - 28
+     - 54.45
+     - 28, band 6, 1.181 V
+     - 0.69
      - 14.29
    * - fast_high_rc (ff, 1.89 V, -40 C, high res and cap)
-     - 51.97
-     - 26
-     - 17.49
+     - 55.79
+     - 26, band 4, 0.933 V
+     - 0.83
+     - 16.85
+   * - slow_low_rc_cold (ss, 1.71 V, -40 C, low res and cap)
+     - 54.47
+     - 28, band 5, 1.164 V
+     - 0.67
+     - 14.29
+   * - fast_high_rc_hot (ff, 1.89 V, 125 C, high res and cap)
+     - 57.60
+     - 26, band 5, 1.006 V
+     - 0.91
+     - 18.13
 
-The corner rows come from the model bench in the whole sign-off run of commit 5706fbe, and the
-crossings from the same bench run once with ``crossings/pll.crossings.toml`` (commit 6c6ca4d,
-whose model bench differs from that run's only in the every-band option). ``make model_bands`` measures every band at tt:
-the gains that the five usual bands fill in are within 0.38 % of each band's own at every lock
-point, and the margin from them is 54.61 deg against 54.60 deg.
+The gain ratio is the ring gain at a lock point over its band's gain at the window's middle, the
+least of every lock point at that corner. The corner rows come from the model bench at tt, ss and
+ff and the crossings from the same bench run once with ``crossings/pll.crossings.toml``, each on
+commit f2b5853, the crossings without mismatch samples as ``make crossings`` runs them. The worst lock point of the six crossings is
+at N = 28, in band 6 at slow_low_rc and band 5 at slow_low_rc_cold, at the window's top.
+``make model_bands`` measures every band. At tt the gains that the five usual bands fill in are
+within 0.40 % of each band's own at every lock point, and the margin is 58.42 deg from every band
+measured against 58.43 deg filled in; at slow_low_rc_cold they are within 0.54 % (N = 28, band 5)
+and the margin 54.43 against 54.48 deg (model bench with every band, commit f2b5853, schematic).
 
 Loop model
 ----------

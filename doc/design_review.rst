@@ -225,11 +225,13 @@ checked with a short run of its own. The jitter estimate of the plan is F4.
      - minor
      - One paused transistor run for alignment and cycles, ten cycles, ``save`` lines, the band
        search in one process, and the settling run beside the transistor chain.
-     - The whole CI run's wall and CPU time, recorded in the README.
+     - The whole CI run's wall and CPU time, recorded in the CI time reference.
    * - F6
      - The V/I input device is in triode at the top of the window.
      - minor
-     - None; the ring current still rises with vctrl.
+     - None at first; the ring current still rose with vctrl. It took the margin at ss, 1.71 V,
+       -40 °C with low passives (H8 of the review of commit 03b47ad), and the V/I mirror is lvt
+       since commit f2b5853, which leaves the follower 0.40 V there at 1.20 V.
      - The range rows and the gain that the model bench measures at each lock point.
 
 Review of the resized ring stage
@@ -302,7 +304,7 @@ Review of the plan for the rest of the specification
      - serious
      - The settling run runs beside the transistor chain, the drift row sits in the tuning bench
        in a process of its own, and the pump-disabled case is a make target, not a fault.
-     - The whole CI run's wall and CPU time, recorded in the README.
+     - The whole CI run's wall and CPU time, recorded in the CI time reference.
    * - G2
      - Every deck held pd low from t = 0, so the bias step, cold lock and wake-up were taken on
        trust.
@@ -401,3 +403,47 @@ the loop model with cases of the review's own.
      - minor
      - Don't-touch delay cells and asynchronous clock domains in the flow script.
      - The flow's rows, not built yet.
+
+Review of the whole run of commit 03b47ad
+-----------------------------------------
+
+``.ci/run`` was run on a clean clone of commit 03b47ad with an empty HOME; it ended in SIGNOFF OPEN
+with 36 of 39 rows met (the three flow rows open) and 3 of 3 faults caught. The model bench was
+then run at a crossing that the four crossings left out, and the logic in Icarus with the feedback
+coming into phase late in a cold start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H8
+     - At ss devices, 1.71 V, -40 °C with low res and cap the margin was 47.38 deg, at N = 18 in
+       band 11 at 1.191 V, where the V/I's follower ran in triode (its standard-Vt mirror diode
+       took 1.23 V), the ring gain had fallen to 161 MHz/V and ωc·Rz·C1 to about 1.5.
+     - serious
+     - lvt devices in the V/I mirror; C2 from 7 to 5 units (C1/C2 from 13 to 17.7) with each Rz
+       segment about 4.5 % longer, so the lead is broader and centred on the passives' spread;
+       six crossings, each passive pairing at both temperatures; the model bench prints the ring
+       gain at every lock point against its band's mid-window gain.
+     - Row ``phase_margin`` at tt, ss and ff, 58.43, 58.52 and 57.08 deg, and the model bench at
+       the six crossings, 54.45 to 57.60 deg with cold lock at most 18.13 us (model bench,
+       schematic, commit f2b5853). With the lvt mirror alone the margin was 51.19 deg at that
+       crossing. The fault ``pump_unit_doubled`` still misses the
+       row, at 48.65 deg at ss (50.42 deg at tt; model bench, schematic, commit f2b5853 with the
+       patch).
+   * - H9
+     - Good acquire windows from the 26th on still built the four that set locked, so with the
+       phase coming in at the 23rd, 24th and 25th windows the logic locked 25.23, 25.87 and
+       26.51 us after reset release (logic bench's late-phase cases on the sequencer of commit
+       03b47ad).
+     - serious
+     - The 26th acquire window sets cal_fail unless it completes the lock, so no lock comes after
+       24.59 us.
+     - Logic bench cases ``phase_inside_from_window_22`` to ``_26``: the 22nd locks at 24.59 us,
+       the 23rd to 26th end in cal_fail at 24.59 us (row ``logic_bench``, whole run of
+       commit @RUN@).

@@ -546,3 +546,27 @@ Lock after the phase time-out
    from the 26th on still built the four that set locked. *Fix:* the 26th acquire window sets
    cal_fail unless it completes the lock, good or not, so the last possible lock comes at that
    window, 24.59 us after reset release.
+
+Phase margin short at the window's top, slow, cold and low supply
+   *Symptom:* at ss devices, 1.71 V, -40 °C with low res and cap, a crossing that the four
+   crossings left out, the margin was 47.38 deg at N = 18 in band 11 at 1.191 V, where the ring
+   gain had fallen to 161 MHz/V and the V/I pole to 12.5 MHz (model bench, schematic, commit
+   03b47ad). *Cause:* the V/I's standard-Vt mirror diode took 1.23 V there and left the follower
+   38 mV of drain-source voltage at 1.20 V on vctrl, so the follower ran in triode at the window's
+   top; the ring's own gain also falls to about 0.7 of its mid-window value at the top, and with
+   the low passives ωc·Rz·C1 sat near 2, low on the lead's flank. *Fix:* first the mirror in lvt
+   devices (diode 0.82 V, follower 0.40 V), which left 51.19 deg there and 51.15 deg at
+   slow_low_rc; then C2 from 7 to 5 units (C1/C2 from 13 to 17.7) with each Rz segment about
+   4.5 % longer, which gave 54.45 to 58.52 deg at tt, ss, ff and all six crossings (model bench,
+   schematic, commit f2b5853). The crossings now pair each passive corner with both temperatures.
+
+Logic bench cases that left the model outside the window
+   *Symptom:* with the ring curves of the lvt V/I mirror (model bench at tt, ss and ff, commit
+   f2b5853) the logic bench counted 635 model checks, "locked with control at 0.479 V" in the
+   case with feedback edges either side of the reference at ff and "at 0.451 V" in the stopped
+   feedback case at tt; every case of the logic passed (logic bench, scratch run). *Cause:* the
+   lvt mirror raised the ring by about 10 % at vmid, and those cases hold the model's own loop in
+   a band while the logic sees the bench's feedback: band 2, which now starts at 811 MHz at ff,
+   and band 0 of cal_fail, which starts at 827 MHz at tt, so N = 32 sat under the window. *Fix:*
+   the forced cases hold the model in band 3, and the stopped feedback case runs on the ss ring,
+   where band 0 holds N = 32 inside the window.

@@ -134,7 +134,7 @@ def test_rings_refuses_garbled_case_file(change):
 def test_committed_rings_read_and_name_their_generator():
     data = json.loads((ROOT / "tests/cases/logic_rings.json").read_text())
     corners = logic.rings(data)
-    assert "tests/cases/logic_rings.py" in data["source"] and "6c6ca4d" in data["source"]
+    assert "tests/cases/logic_rings.py" in data["source"] and "f2b5853" in data["source"]
     # ss runs slower than tt, and tt slower than ff, in every band at vmid
     for band in (0, 15):
         at = {c: model.ring_frequency(corners[c], band, 0.85) for c in logic.CORNERS}

@@ -93,23 +93,20 @@ estimates from simulated sensitivities and device noise, not the jitter of a tra
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at the four crossings of the
-specification's ranges (`crossings/pll.crossings.toml`): slow_cold (ss, 1.71 V, -40 °C, high res
-and cap), fast_hot_low (ff, 1.71 V, 125 °C, low res and cap), slow_low_rc (ss, 1.71 V, 125 °C, low
-res and cap) and fast_high_rc (ff, 1.89 V, -40 °C, high res and cap). CI does not run them. Every
-figure is from the schematic without mismatch samples.
+`make crossings` runs the shortest bench of each block once at six crossings of the
+specification's ranges (`crossings/pll.crossings.toml`); CI does not run them. The figures come from
+the model, tuning, pfdcp and start-up benches on the schematic of commit f2b5853 without mismatch
+samples. The divider and clk_buf benches met their rows at every crossing (commit 064e8a4; f2b5853 at
+slow_low_rc_cold and fast_high_rc_hot).
 
-| Figure | slow_cold | fast_hot_low | slow_low_rc | fast_high_rc | Run |
-|---|---|---|---|---|---|
-| phase_margin (deg) | 51.94 | 53.48 | 52.15 | 51.97 | model bench, commit 6c6ca4d |
-| cold_lock (us) | 17.49 | 14.29 | 14.29 | 17.49 | model bench, commit 6c6ca4d |
-| static_phase_error (ps) | 99.1 | 45.5 | 71.7 | 41.8 | pfdcp bench, commit a5354a6 |
-| startup_settle (us) | 0.5945 | 0.4297 | 0.542 | 0.2962 | start-up bench, commit a5354a6 |
-| range_low / range_high (MHz) | 127.8 / 908.4 | 314.2 / 1286.8 | 277.9 / 1164.6 | 183.8 / 1164.0 | tuning bench, commit c4f1cbe |
-| divider_count, clock rows | met | met | met | met | divider and clk_buf benches, commit 064e8a4 |
-
-With one 10 kohm Rz the margin at the passive pairings was estimated at 48.75 and 49.22 deg. The
-filter now switches Rz with the ratio, which the datasheet's loop section explains.
+| Crossing | Devices, supply, temperature, res and cap | phase_margin deg (N, band, vctrl) | cold_lock us | static_phase_error ps | startup_settle us | range MHz; overlap % |
+|---|---|---|---|---|---|---|
+| slow_cold | ss, 1.71 V, -40 °C, high | 56.81 (26, 2, 0.99 V) | 17.49 | 73.8 | 0.530 | 160.3 to 1003.0; 43.3 |
+| fast_hot_low | ff, 1.71 V, 125 °C, low | 57.11 (28, 8, 1.14 V) | 14.29 | 38.2 | 0.411 | 355.2 to 1361.9; 27.3 |
+| slow_low_rc | ss, 1.71 V, 125 °C, low | 54.45 (28, 6, 1.18 V) | 14.29 | 58.1 | 0.517 | 302.3 to 1174.4; 29.5 |
+| slow_low_rc_cold | ss, 1.71 V, -40 °C, low | 54.47 (28, 5, 1.16 V) | 14.29 | 64.8 | 0.458 | 248.9 to 1165.2; 41.4 |
+| fast_high_rc | ff, 1.89 V, -40 °C, high | 55.79 (26, 4, 0.93 V) | 16.85 | 33.3 | 0.294 | 226.9 to 1298.6; 31.9 |
+| fast_high_rc_hot | ff, 1.89 V, 125 °C, high | 57.60 (26, 5, 1.01 V) | 18.13 | 30.0 | 0.340 | 270.0 to 1253.7; 20.6 |
 
 ## Layout of the repository
 
