@@ -77,7 +77,10 @@ Blocks
    * - pfd
      - two kit flip-flops, reset through a NAND and a kit delay cell, held in reset by hold
    * - pump_amp
-     - folded-cascode follower with a native input pair, holds the pump's dummy branch at vctrl
+     - folded-cascode follower with a native input pair, holds the pump's dummy branch at vctrl;
+       its fold sources carry 30 bias units, so that it takes the whole pump current while a long
+       pulse steers one side off the dummy branch (about 0.1 V of replica error in a 16 ns pulse at
+       ff, against 0.4 V with 10 units; scratch settling decks, schematic)
    * - pump
      - current steering, binary bank of 1 to 16 units, unit = iunit + ifloor
    * - loop_filter

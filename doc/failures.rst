@@ -570,3 +570,18 @@ Logic bench cases that left the model outside the window
    and band 0 of cal_fail, which starts at 827 MHz at tt, so N = 32 sat under the window. *Fix:*
    the forced cases hold the model in band 3, and the stopped feedback case runs on the ss ring,
    where band 0 holds N = 32 inside the window.
+
+Loop model off the settling run at ff
+   *Symptom:* with the lvt V/I mirror and the smaller C2, model_agreement at ff was 23.96 %
+   against its 20 % (whole run of commit 9376e2e; 15.18 % in that of commit 5706fbe), while tt
+   and ss gave 4.91 and 14.18 %. *Cause:* during a long pulse the pump steers one of its currents
+   off the replica, and pump_amp, whose fold sources carry 10 bias units (about 20 uA at ff), could
+   not take the other: the replica rose from 0.79 to 1.19 V in a 16 ns down pulse, and the charge
+   that each cycle put on the filter fell 1.5 % behind the pump's DC current over the pulse (scratch
+   copies of the loop bench's settling deck at ff with the replica and the plate saved). The model
+   has no replica, and the lvt mirror's larger pump current and the smaller C2 made the
+   excursion larger. *Fix:* pump_amp at three times its currents, with its output capacitor three
+   units so that its bandwidth stays; the replica then stays within about 0.1 V and the same
+   comparison gave 9.22 % (scratch settling deck at ff on the blocks of commit 9376e2e with the new
+   amplifier, against the model step of that run's parameters from the same start error; commit
+   348ff3e).
