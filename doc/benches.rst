@@ -84,7 +84,11 @@ side by side:
    model cannot run, only that figure is missing. Both responses are divided by their own step
    of 1.5 ns less the final error, while the preset's frequency error carries the phase error to
    about 12 times that step, so the figure fails a model 10 % off in pump current as well as one
-   with twice or half the bandwidth.
+   with twice or half the bandwidth. A pump 1.5 % weaker in the model moved the figure at ff from
+   25.76 to 6.82 % (scratch reruns of the model step on the parameters of the whole run of commit
+   9376e2e), so the row judges the model's pump and filter to about 2 %. In the whole run of
+   commit 47b4150 it gave 3.36, 23.95 and 9.54 % at tt, ss and ff; the open item and the design
+   failures give the cause.
 4. Lock control and transistor cycles, beside the settling run. The whole loop (``pll_core``) runs
    on transistors from the fit's lock voltage. Until the switch the reference follows the
    feedback through a source with the reference's 1 ns edge, and vctrl is held through 10 ohm to
@@ -523,9 +527,11 @@ Crossings
 cap), fast_hot_low (ff, 1.71 V, 125 C, low res and cap), and each passive pairing against the
 transistors at both temperatures: slow_low_rc and slow_low_rc_cold (ss, 1.71 V, 125 C and -40 C,
 low res and cap), fast_high_rc and fast_high_rc_hot (ff, 1.89 V, -40 C and 125 C, high res and
-cap). Each bench that the lvt V/I mirror and the filter of commit f2b5853 touch (startup, pfdcp,
-tuning, model) was run once there with ``signoff sim ... --samples 0`` on that commit (schematic),
-and the divider and clk_buf benches at the two new crossings; every row was met:
+cap). Each bench that the lvt V/I mirror, the filter and the pump amplifier of commits f2b5853 and
+348ff3e touch was run once there with ``signoff sim ... --samples 0`` (schematic): the model and
+pfdcp benches on commit 348ff3e, the start-up bench on 952f6a9 (the same circuits), the tuning
+bench, whose deck holds neither the filter nor the amplifier, on f2b5853, and the divider and
+clk_buf benches at the two new crossings on f2b5853. Every row was met:
 
 .. list-table::
    :header-rows: 1
@@ -536,34 +542,34 @@ and the divider and clk_buf benches at the two new crossings; every row was met:
      - startup: settle us
      - tuning: range MHz; overlap %; drift %
    * - slow_cold
-     - 56.81 (26, 2, 0.992 V); 17.49
-     - 73.8; 182.49
-     - 0.5302
+     - 56.79 (26, 2, 0.992 V); 17.49
+     - 68.6; 182.55
+     - 0.6029
      - 160.3 to 1003.0; 43.32; 0.0091
    * - fast_hot_low
-     - 57.11 (28, 8, 1.140 V); 14.29
-     - 38.2; 3.93
-     - 0.411
+     - 57.09 (28, 8, 1.140 V); 14.29
+     - 34.8; 3.93
+     - 0.4618
      - 355.2 to 1361.9; 27.33; 0.0024
    * - slow_low_rc
-     - 54.45 (28, 6, 1.181 V); 14.29
-     - 58.1; 13.73
-     - 0.5165
+     - 54.44 (28, 6, 1.181 V); 14.93
+     - 55.8; 13.74
+     - 0.5611
      - 302.3 to 1174.4; 29.46; 0.0003
    * - fast_high_rc
-     - 55.79 (26, 4, 0.933 V); 16.85
-     - 33.3; 32.88
-     - 0.2937
+     - 55.77 (26, 4, 0.933 V); 16.85
+     - 28.5; 33.00
+     - 0.3408
      - 226.9 to 1298.6; 31.94; 0.0016
    * - slow_low_rc_cold
-     - 54.47 (28, 5, 1.164 V); 14.29
-     - 64.8; 116.12
-     - 0.4576
+     - 54.45 (28, 5, 1.164 V); 14.29
+     - 62.9; 116.17
+     - 0.5151
      - 248.9 to 1165.2; 41.40; 0.0033
    * - fast_high_rc_hot
-     - 57.60 (26, 5, 1.006 V); 18.13
-     - 30.0; 0.61
-     - 0.3397
+     - 57.58 (26, 5, 1.006 V); 16.85
+     - 24.9; 0.61
+     - 0.3784
      - 270.0 to 1253.7; 20.55; 0.0037
 
 The divider and clk_buf benches met their rows at slow_low_rc_cold and fast_high_rc_hot on commit

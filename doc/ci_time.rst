@@ -13,6 +13,23 @@ schematic, because no block is drawn.
 Whole runs
 ----------
 
+Three whole runs were started on one machine of this kind for the margin at the window's top. The
+run of commit 9376e2e (lvt V/I mirror, C2 at 5 units) took 2229 s (37.1 minutes) of wall time and
+4.63 hours of CPU (275.2 minutes of user and 2.7 of system time); its spec check took 1952 s and
+its faults 261 s, and it ended in SIGNOFF FAIL on model_agreement at ff (23.96 %). The run of
+commit 47b4150 (pump_amp at three times its currents) took 2270 s (37.8 minutes) and 4.75 hours
+(282.2 and 2.8 minutes); spec check 2008 s, faults 243 s, SIGNOFF FAIL on model_agreement at ss
+(23.95 %). A run of commit 952f6a9, the same circuits and benches with that row on the open list,
+was cut off when the machine shut down: it had printed its spec check as OPEN, 35 of 39 items
+passed after 1744 s, and its faults were still running; its log was lost with the machine. The
+ngspice CPU seconds of the spec check (the figure ``ngspice_cpu_s`` of each bench, all corners and
+samples) were, for 9376e2e and 47b4150: loop 4994 and 5484, tuning 2227 and 2835, noise 2005 and
+2128, bank 1876 and 1435, model 1267 and 1301, pfdcp 1289 and 1245, divider 665 and 624, clk_buf
+410 and 351, startup 229 and 199, in all 14962 and 15602. The loop bench took 1609, 1512 and 2363 s
+at tt, ss and ff against 1426, 1396 and 2172 s, and the tuning and bank benches moved by 20 to 30 %
+between two runs whose tuning and bank decks are the same, which is the machine's spread. Every run
+misses the 3.5 hours, so ``ci_time`` stays open.
+
 The whole run of commit 5706fbe, with the ratio-switched filter, took 2331 s (38.9 minutes) of
 wall time and 4.82 hours of CPU (289.0 minutes of user and system time) on the 8 cores of this
 machine. Its spec check took 2002 s and its faults 308 s, and it ended in SIGNOFF OPEN with only
@@ -103,6 +120,18 @@ Every whole run is listed below with the ngspice processes that it allowed at on
      - 4.11
      - 1745
      - 212
+     - as 6a1b189
+   * - 9376e2e, lvt V/I mirror and C2 at 5 units, on another machine of this kind
+     - 37.1
+     - 4.63
+     - 1952
+     - 261
+     - as 6a1b189
+   * - 47b4150, pump_amp at three times its currents, on the same machine after it
+     - 37.8
+     - 4.75
+     - 2008
+     - 243
      - as 6a1b189
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written,

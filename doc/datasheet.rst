@@ -349,7 +349,7 @@ rows judge it (results table in the README).
 The model bench measures each setting's Rz, C1 and C2, and the margin at each lock point takes its
 ratio's setting:
 
-.. list-table:: Phase margin and cold lock (model bench, schematic, commit f2b5853)
+.. list-table:: Phase margin and cold lock (model bench, schematic)
    :header-rows: 1
 
    * - Corner
@@ -358,55 +358,56 @@ ratio's setting:
      - Least gain ratio
      - Cold lock (us)
    * - tt
-     - 58.43
+     - 58.41
      - 32, band 2, 0.836 V
      - 0.87
-     - 14.29
+     - 14.93
    * - ss (high res and cap, 125 C)
-     - 58.52
+     - 58.50
      - 26, band 2, 0.814 V
      - 0.83
      - 16.85
    * - ff (low res and cap, -40 C)
-     - 57.08
+     - 57.07
      - 28, band 4, 0.562 V
      - 0.83
      - 14.29
    * - slow_cold (ss, 1.71 V, -40 C, high res and cap)
-     - 56.81
+     - 56.79
      - 26, band 2, 0.992 V
      - 0.73
      - 17.49
    * - fast_hot_low (ff, 1.71 V, 125 C, low res and cap)
-     - 57.11
+     - 57.09
      - 28, band 8, 1.140 V
      - 0.79
      - 14.29
    * - slow_low_rc (ss, 1.71 V, 125 C, low res and cap)
-     - 54.45
+     - 54.44
      - 28, band 6, 1.181 V
      - 0.69
-     - 14.29
+     - 14.93
    * - fast_high_rc (ff, 1.89 V, -40 C, high res and cap)
-     - 55.79
+     - 55.77
      - 26, band 4, 0.933 V
      - 0.83
      - 16.85
    * - slow_low_rc_cold (ss, 1.71 V, -40 C, low res and cap)
-     - 54.47
+     - 54.45
      - 28, band 5, 1.164 V
      - 0.67
      - 14.29
    * - fast_high_rc_hot (ff, 1.89 V, 125 C, high res and cap)
-     - 57.60
+     - 57.58
      - 26, band 5, 1.006 V
      - 0.91
-     - 18.13
+     - 16.85
 
 The gain ratio is the ring gain at a lock point over its band's gain at the window's middle, the
-least of every lock point at that corner. The corner rows come from the model bench at tt, ss and
-ff and the crossings from the same bench run once with ``crossings/pll.crossings.toml``, each on
-commit f2b5853, the crossings without mismatch samples as ``make crossings`` runs them. The worst lock point of the six crossings is
+least of every lock point at that corner. The corner rows come from the model bench in the whole
+sign-off run of commit 47b4150 and the crossings from the same bench run once with
+``crossings/pll.crossings.toml`` on commit 348ff3e, whose circuits are those of that run, without
+mismatch samples as ``make crossings`` runs them. The worst lock point of the six crossings is
 at N = 28, in band 6 at slow_low_rc and band 5 at slow_low_rc_cold, at the window's top.
 ``make model_bands`` measures every band. At tt the gains that the five usual bands fill in are
 within 0.40 % of each band's own at every lock point, and the margin is 58.42 deg from every band
@@ -470,20 +471,22 @@ Characteristics
 
 The measured figures are given once, in the results table of the README, each with its corner,
 its source (schematic or model) and the bench run that made it. In the whole sign-off run of
-commit 5706fbe (tuning bench, schematic) the ring reaches 227.1 to 1173.0 MHz over all bands at
-tt, 188.9 to 1000.1 MHz at ss and 288.3 to 1415.6 MHz at ff, with at least 35.6 % overlap between
+commit 47b4150 (tuning bench, schematic) the ring reaches 261.3 to 1248.8 MHz over all bands at
+tt, 206.5 to 1035.5 MHz at ss and 350.1 to 1553.4 MHz at ff, with at least 28.4 % overlap between
 adjacent bands. At the worst lock points of the model bench in the same run the ring gain is
-526.9 MHz/V at tt (N = 32, band 2, 0.981 V) and 621.9 MHz/V at ff (N = 30, band 1, 0.513 V), the
-pump current 27.8 uA and 20.7 uA, and the crossover 0.59 MHz and 0.50 MHz, which give a phase
-margin of at least 53.47 deg (loop equations on the schematic's measured blocks). The filter
-measures 11.25, 9.99 and 8.74 kohm in its three settings at tt, 13.10, 11.70 and 10.24 kohm at ss
-and 9.67, 8.56 and 7.48 kohm at ff, with C1 120.4, 135.3 and 106.4 pF and C2 with its loads 9.27,
-10.32 and 8.28 pF.
+498.4 MHz/V at tt (N = 32, band 2, 0.836 V) and 472.3 MHz/V at ff (N = 28, band 4, 0.562 V), the
+pump current 29.6 uA and 25.7 uA, and the crossover 0.63 MHz and 0.54 MHz, which give a phase
+margin of at least 57.07 deg (loop equations on the schematic's measured blocks). The filter
+measures 11.76, 10.44 and 9.14 kohm in its three settings at tt, 13.68, 12.23 and 10.71 kohm at ss
+and 10.10, 8.94 and 7.82 kohm at ff, with C1 120.4, 135.3 and 106.4 pF and C2 with its loads 6.82,
+7.57 and 6.12 pF.
 
 Open items
 ----------
 
 Every row of the specification that is not met, and every part not built, is listed with its
 reason in the project's list of open items (``signoff/pending``). The main ones are the drawn
-ring stage with its layout fault, the OpenROAD flow of the logic, power-down on transistors and
-the CPU time of the whole sign-off run.
+ring stage with its layout fault, the OpenROAD flow of the logic, power-down on transistors,
+model_agreement at ss (23.95 % against 20 % in the whole run of commit 47b4150: the loop model
+does not carry the pump's charge in a long pulse, which differs from its DC current times the
+pulse width by 1 to 1.5 % by corner) and the CPU time of the whole sign-off run.

@@ -430,10 +430,12 @@ coming into phase late in a cold start.
        segment about 4.5 % longer, so the lead is broader and centred on the passives' spread;
        six crossings, each passive pairing at both temperatures; the model bench prints the ring
        gain at every lock point against its band's mid-window gain.
-     - Row ``phase_margin`` at tt, ss and ff, 58.43, 58.52 and 57.08 deg, and the model bench at
-       the six crossings, 54.45 to 57.60 deg with cold lock at most 18.13 us (model bench,
-       schematic, commit f2b5853). With the lvt mirror alone the margin was 51.19 deg at that
-       crossing. The fault ``pump_unit_doubled`` still misses the
+     - Row ``phase_margin`` at tt, ss and ff, 58.41, 58.50 and 57.07 deg (whole run of commit
+       47b4150), and the model bench at the six crossings, 54.44 to 57.58 deg with cold lock at
+       most 17.49 us (schematic, commit 348ff3e). With the lvt mirror alone the margin was
+       51.19 deg at that crossing. The mirror's larger pump current showed that pump_amp could
+       not hold the replica through a long pulse; it now carries three times its currents, and
+       model_agreement at ss stays open (design failures). The fault ``pump_unit_doubled`` still misses the
        row, at 48.65 deg at ss (50.42 deg at tt; model bench, schematic, commit f2b5853 with the
        patch).
    * - H9
@@ -446,4 +448,4 @@ coming into phase late in a cold start.
        24.59 us.
      - Logic bench cases ``phase_inside_from_window_22`` to ``_26``: the 22nd locks at 24.59 us,
        the 23rd to 26th end in cal_fail at 24.59 us (row ``logic_bench``, whole run of
-       commit @RUN@).
+       commit 47b4150).

@@ -584,4 +584,9 @@ Loop model off the settling run at ff
    units so that its bandwidth stays; the replica then stays within about 0.1 V and the same
    comparison gave 9.22 % (scratch settling deck at ff on the blocks of commit 9376e2e with the new
    amplifier, against the model step of that run's parameters from the same start error; commit
-   348ff3e).
+   348ff3e). The whole run of commit 47b4150 then gave 9.54 % at ff but 23.95 % at ss (14.18 %
+   before), where the model's step now peaks 1.1 % above the transistor loop's; with the amplifier
+   at twice its currents a scratch settling deck read 19.66 % at ss and 10.14 % at ff, by a reading
+   that gives 21.31 % for that run's own ss deck. What is left is the pump's charge in a long pulse
+   against its DC current times the width, 1 to 1.5 % either way by corner, which the model does
+   not carry; model_agreement is on the open list.

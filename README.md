@@ -47,7 +47,7 @@ is signed off. Until every row is met it ends in `SIGNOFF OPEN`, with the open r
 ## Results
 
 Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit
-5706fbe with an empty HOME (`signoff run signoff/pll.toml`, every bench at tt, ss and ff). The
+47b4150 with an empty HOME (`signoff run signoff/pll.toml`, every bench at tt, ss and ff). The
 circuit figures come from transistor schematics with estimated wire loads, simulated by the bench
 named in the last column. No block is drawn, so no figure comes from an extracted layout. The
 cold_lock and phase_margin figures come from the model bench: the loop model and the loop
@@ -56,57 +56,58 @@ estimates from simulated sensitivities and device noise, not the jitter of a tra
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 227.05 | 188.87 | 288.31 | tuning bench |
-| range_high (MHz) | at least 800 | 1173.00 | 1000.14 | 1415.62 | tuning bench |
-| band_overlap (%) | at least 10 | 42.91 | 35.64 | 49.57 | tuning bench |
+| range_low (MHz) | at most 400 | 261.25 | 206.5 | 350.06 | tuning bench |
+| range_high (MHz) | at least 800 | 1248.83 | 1035.54 | 1553.37 | tuning bench |
+| band_overlap (%) | at least 10 | 32.09 | 28.42 | 35.04 | tuning bench |
 | no_missing_band (bands) | 0 | 0 (worst of 20) | | | bank bench, 20 fixed-seed samples at tt, 2 % gradient |
-| ring_drift (%), own row | at most 0.01 | 0.0003 | 0.0032 | 0.0008 | tuning bench, band 0 at 0.85 V, 400 ns, vmid from bias_beta |
-| static_phase_error (ps) | at most 200 | 51.2 | 75.8 | 39.3 | pfdcp bench, nominal devices |
-| static_phase_error_mismatch (ps) | at most 200, ss | | 149.4 (worst of 8) | | pfdcp bench, 8 fixed-seed samples at ss |
-| pfd_reset (ps), own row | at least 250 | 489.3 | 685.2 | 371.3 | pfdcp bench |
+| ring_drift (%), own row | at most 0.01 | 0.0016 | 0.0043 | 0.0004 | tuning bench, band 0 at 0.85 V, 400 ns |
+| static_phase_error (ps) | at most 200 | 39.1 | 61.7 | 26.4 | pfdcp bench, nominal devices |
+| static_phase_error_mismatch (ps) | at most 200, ss | | 120.3 (worst of 8) | | pfdcp bench, 8 fixed-seed samples at ss |
+| pfd_reset (ps), own row | at least 250 | 489.2 | 685.8 | 371.5 | pfdcp bench |
 | divider_count, own row | 0 | 0 | 0 | 0 | divider bench |
 | clock_swing (%), own row | at least 90 | 102.5 | 102.4 | 102.2 | clk_buf bench, 800 MHz into 1 pF |
-| clock_rise (ps), own row | at most 250 | 142.9 | 166 | 123.2 | clk_buf bench |
+| clock_rise (ps), own row | at most 250 | 142.9 | 166.0 | 123.2 | clk_buf bench |
 | clock_fall (ps), own row | at most 250 | 117.9 | 152.3 | 91.6 | clk_buf bench |
 | mux_runts, own row | 0 | 0 | 0 | 0 | clk_buf bench, bypass, hold and ring stop |
-| startup_settle (us), own row | at most 1 | 0.362 | 0.6205 | 0.2157 | start-up bench |
+| startup_settle (us), own row | at most 1 | 0.3766 | 0.6445 | 0.2548 | start-up bench |
 | startup_vmid (V), own row | 0.78 to 0.92 | 0.845 | 0.8026 | 0.8873 | start-up bench |
-| startup_ring_current (%), own row | at most 2 | 0.03159 | 0.383 | 0.000126 | start-up bench |
-| cold_lock (us) | at most 25 | 14.93 | 17.49 | 13.65 | model bench, logic with the model, worst of every even N, each corner's window |
-| phase_margin (deg) | at least 50 | 54.62 | 54.54 | 53.47 | model bench, loop equations, every band and even N, each ratio's Rz setting |
+| startup_ring_current (%), own row | at most 2 | 0.003053 | 0.4159 | 0.006536 | start-up bench |
+| cold_lock (us) | at most 25 | 14.93 | 16.85 | 14.29 | model bench, logic with the model, worst even N |
+| phase_margin (deg) | at least 50 | 58.41 | 58.50 | 57.07 | model bench, loop equations, every lock point |
 | preset_settle (mV), own row | at most 10 | 0 | 0 | 0 | loop bench, settling run |
-| lock_start (ps) | at least 1000 | 1646.0 | 1678.0 | 1617.3 | loop bench, settling run |
-| lock_typical, lock (cycles) | at least 10 | 124 | 140 | 143 | loop bench, settling run, of 200 |
-| model_agreement (%) | at most 20 | 12.39 | 4.29 | 15.18 | loop bench, model against the settling run |
+| lock_start (ps) | at least 1000 | 1806.4 | 1558.1 | 1508.3 | loop bench, settling run |
+| lock_typical, lock (cycles) | at least 10 | 139 | 71 | 129 | loop bench, settling run, of 200 |
+| model_agreement (%) | at most 20 | 3.36 | **23.95, open** | 9.54 | loop bench, model against the settling run |
 | lock_count (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
 | lock_correction (sign) | 1 | 1 | 1 | 1 | loop bench, transistor cycles |
-| lock_phase_end (ratio), own row | at most 0.5 | 0.067 | 0.191 | 0.322 | loop bench, transistor cycles |
-| lock_phase_slope (ps a cycle), own row | at most 40 | 23.3 | 23.0 | 20.8 | loop bench, transistor cycles |
-| reference_spur (dBc) | at most -35, ss | -66.6 | -67.2 | -53.7 | loop bench, transistor cycles locked by phase |
-| power (mW) | at most 28, tt | 10.320 | 8.993 | 12.315 | loop bench, transistor cycles |
-| jitter (ps) | at most 15 | 8.43 | 9.33 | 7.80 | noise bench, estimate with the vmid line and 40 kicks, worse of N = 16 and 32 |
-| jitter_stretch (ps) | at most 12, gates nothing | 8.43 | 9.33 | 7.80 | noise bench, estimate |
+| lock_phase_end (ratio), own row | at most 0.5 | 0.116 | 0.106 | 0.086 | loop bench, transistor cycles |
+| lock_phase_slope (ps a cycle), own row | at most 40 | 20.4 | 21.9 | 21.2 | loop bench, transistor cycles |
+| reference_spur (dBc) | at most -35, ss | -64.7 | -65.2 | -55.7 | loop bench, transistor cycles locked by phase |
+| power (mW) | at most 28, tt | 11.525 | 9.142 | 13.374 | loop bench, transistor cycles |
+| jitter (ps) | at most 15 | 6.98 | 8.77 | 6.90 | noise bench, estimate, worse of N = 16 and 32 |
+| jitter_stretch (ps) | at most 12, gates nothing | 6.98 | 8.77 | 6.90 | noise bench, estimate |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, logic with the model on each corner's measured ring curves |
-| logic_cases | at least 6 | 58 |  |  | logic bench |
+| logic_cases | at least 6 | 63 |  |  | logic bench |
 | logic_reset (outputs) | 0 | 0 |  |  | reset bench, Icarus |
 | flow_setup, flow_hold, flow_violations | | | | | not measured: the OpenROAD flow script is not written |
 
+model_agreement at ss is open (`signoff/pending`): the model lacks the pump's charge in long pulses.
+
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at six crossings of the
-specification's ranges (`crossings/pll.crossings.toml`); CI does not run them. The figures come from
-the model, tuning, pfdcp and start-up benches on the schematic of commit f2b5853 without mismatch
-samples. The divider and clk_buf benches met their rows at every crossing (commit 064e8a4; f2b5853 at
-slow_low_rc_cold and fast_high_rc_hot).
+`make crossings` runs the shortest bench of each block once at six crossings
+(`crossings/pll.crossings.toml`), outside CI. Figures are from the schematic without mismatch
+samples: model and pfdcp benches on commit 348ff3e, start-up on 952f6a9 (the same circuits),
+tuning on f2b5853 (its blocks are unchanged since). The divider and clk_buf benches met their rows at every crossing.
 
 | Crossing | Devices, supply, temperature, res and cap | phase_margin deg (N, band, vctrl) | cold_lock us | static_phase_error ps | startup_settle us | range MHz; overlap % |
 |---|---|---|---|---|---|---|
-| slow_cold | ss, 1.71 V, -40 °C, high | 56.81 (26, 2, 0.99 V) | 17.49 | 73.8 | 0.530 | 160.3 to 1003.0; 43.3 |
-| fast_hot_low | ff, 1.71 V, 125 °C, low | 57.11 (28, 8, 1.14 V) | 14.29 | 38.2 | 0.411 | 355.2 to 1361.9; 27.3 |
-| slow_low_rc | ss, 1.71 V, 125 °C, low | 54.45 (28, 6, 1.18 V) | 14.29 | 58.1 | 0.517 | 302.3 to 1174.4; 29.5 |
-| slow_low_rc_cold | ss, 1.71 V, -40 °C, low | 54.47 (28, 5, 1.16 V) | 14.29 | 64.8 | 0.458 | 248.9 to 1165.2; 41.4 |
-| fast_high_rc | ff, 1.89 V, -40 °C, high | 55.79 (26, 4, 0.93 V) | 16.85 | 33.3 | 0.294 | 226.9 to 1298.6; 31.9 |
-| fast_high_rc_hot | ff, 1.89 V, 125 °C, high | 57.60 (26, 5, 1.01 V) | 18.13 | 30.0 | 0.340 | 270.0 to 1253.7; 20.6 |
+| slow_cold | ss, 1.71 V, -40 °C, high | 56.79 (26, 2, 0.99 V) | 17.49 | 68.6 | 0.603 | 160.3 to 1003.0; 43.3 |
+| fast_hot_low | ff, 1.71 V, 125 °C, low | 57.09 (28, 8, 1.14 V) | 14.29 | 34.8 | 0.462 | 355.2 to 1361.9; 27.3 |
+| slow_low_rc | ss, 1.71 V, 125 °C, low | 54.44 (28, 6, 1.18 V) | 14.93 | 55.8 | 0.561 | 302.3 to 1174.4; 29.5 |
+| slow_low_rc_cold | ss, 1.71 V, -40 °C, low | 54.45 (28, 5, 1.16 V) | 14.29 | 62.9 | 0.515 | 248.9 to 1165.2; 41.4 |
+| fast_high_rc | ff, 1.89 V, -40 °C, high | 55.77 (26, 4, 0.93 V) | 16.85 | 28.5 | 0.341 | 226.9 to 1298.6; 31.9 |
+| fast_high_rc_hot | ff, 1.89 V, 125 °C, high | 57.58 (26, 5, 1.01 V) | 16.85 | 24.9 | 0.378 | 270.0 to 1253.7; 20.6 |
 
 ## Layout of the repository
 
@@ -125,6 +126,6 @@ slow_low_rc_cold and fast_high_rc_hot).
 
 ## CI time
 
-The last whole run, `.ci/run` of commit cc09d53 on 8 cores, took 1975 s (32.9 minutes) of wall
-time and 4.11 hours of CPU and ended in SIGNOFF OPEN with only the flow rows open. The CI time
-reference records every whole run and the levers that shaped the run's time.
+The last whole run that finished, `.ci/run` of commit 47b4150 on 8 cores, took 2270 s (37.8
+minutes) of wall time and 4.75 hours of CPU and ended in SIGNOFF FAIL on model_agreement at ss,
+which the next commit put on the open list. The CI time reference records every whole run.
