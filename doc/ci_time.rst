@@ -30,6 +30,17 @@ at tt, ss and ff against 1426, 1396 and 2172 s, and the tuning and bank benches 
 between two runs whose tuning and bank decks are the same, which is the machine's spread. Every run
 misses the 3.5 hours, so ``ci_time`` stays open.
 
+The next machine of this kind ran commit 379c794, the circuits and benches of 47b4150 and 952f6a9
+with documents, on a clean clone with an empty HOME. It took 1743 s (29.1 minutes) of wall time and
+3.53 hours of CPU (208.9 minutes of user and 2.6 of system time); its spec check took 1469 s and
+its faults 260 s, and it ended in SIGNOFF OPEN with the flow rows and model_agreement at ss open.
+Every figure of the README's results table came out as in the run of 47b4150. Its ngspice CPU
+seconds were loop 3727, tuning 1742, noise 1510, bank 1262, model 919, pfdcp 997, divider 589,
+clk_buf 351 and startup 182, in all 11279, 28 % under those of 47b4150 for the same decks, and the
+loop bench took 864, 891 and 1178 s at tt, ss and ff. So one machine of this kind ran the same run
+1.3 to 1.4 times faster than another, within the 2 times that machines of one kind may differ. The
+3.53 hours still miss the 3.5, so ``ci_time`` stays open.
+
 The whole run of commit 5706fbe, with the ratio-switched filter, took 2331 s (38.9 minutes) of
 wall time and 4.82 hours of CPU (289.0 minutes of user and system time) on the 8 cores of this
 machine. Its spec check took 2002 s and its faults 308 s, and it ended in SIGNOFF OPEN with only
@@ -132,6 +143,12 @@ Every whole run is listed below with the ngspice processes that it allowed at on
      - 4.75
      - 2008
      - 243
+     - as 6a1b189
+   * - 379c794, the circuits and benches of 47b4150, on another machine of this kind
+     - 29.1
+     - 3.53
+     - 1469
+     - 260
      - as 6a1b189
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written,

@@ -46,13 +46,13 @@ is signed off. Until every row is met it ends in `SIGNOFF OPEN`, with the open r
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit
-47b4150 with an empty HOME (`signoff run signoff/pll.toml`, every bench at tt, ss and ff). The
-circuit figures come from transistor schematics with estimated wire loads, simulated by the bench
-named in the last column. No block is drawn, so no figure comes from an extracted layout. The
-cold_lock and phase_margin figures come from the model bench: the loop model and the loop
-equations with every parameter measured on the schematic at that corner. The jitter figures are
-estimates from simulated sensitivities and device noise, not the jitter of a transient.
+Every figure below comes from the whole run `.ci/run` on a clean clone of commit 379c794 with an
+empty HOME (every bench at tt, ss and ff). The circuit figures come from transistor schematics with
+estimated wire loads, simulated by the bench named in the last column. No block is drawn, so no
+figure comes from an extracted layout. The cold_lock and phase_margin figures come from the model
+bench: the loop model and the loop equations with every parameter measured on the schematic at that
+corner. The jitter figures are estimates from simulated sensitivities and device noise, not the
+jitter of a transient.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -69,6 +69,7 @@ estimates from simulated sensitivities and device noise, not the jitter of a tra
 | clock_rise (ps), own row | at most 250 | 142.9 | 166.0 | 123.2 | clk_buf bench |
 | clock_fall (ps), own row | at most 250 | 117.9 | 152.3 | 91.6 | clk_buf bench |
 | mux_runts, own row | 0 | 0 | 0 | 0 | clk_buf bench, bypass, hold and ring stop |
+| mux_ref_after_stop, _after_clear, _at_power_up (flag), own rows | at least 1 | 1 | 1 | 1 | clk_buf bench |
 | startup_settle (us), own row | at most 1 | 0.3766 | 0.6445 | 0.2548 | start-up bench |
 | startup_vmid (V), own row | 0.78 to 0.92 | 0.845 | 0.8026 | 0.8873 | start-up bench |
 | startup_ring_current (%), own row | at most 2 | 0.003053 | 0.4159 | 0.006536 | start-up bench |
@@ -126,6 +127,6 @@ tuning on f2b5853 (its blocks are unchanged since). The divider and clk_buf benc
 
 ## CI time
 
-The last whole run that finished, `.ci/run` of commit 47b4150 on 8 cores, took 2270 s (37.8
-minutes) of wall time and 4.75 hours of CPU and ended in SIGNOFF FAIL on model_agreement at ss,
-which the next commit put on the open list. The CI time reference records every whole run.
+The last whole run, `.ci/run` of commit 379c794 on 8 cores, took 1743 s (29.1 minutes) of wall time
+and 3.53 hours of CPU and ended in SIGNOFF OPEN, with the flow rows and model_agreement at ss open.
+The CI time reference records every whole run.
