@@ -33,7 +33,7 @@ T {adds 1.3 kohm for N 16-20} 740 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=c1 model=cap_mim_m3_1 W=24.6 L=24.6 MF=98 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l10 lab=plate}
 C {lab_pin.sym} 1200 230 0 0 {name=l11 lab=vss}
-T {C1, 98 units, C1/C2 17.7 with the vctrl loads, so the lead stays near its peak over the passive corners and the ring gain's fall at the window top} 1140 270 0 0 0.2 0.2 {}
+T {C1, 98 units, C1/C2 17.7 with the vctrl loads, so the phase boost stays near its peak over the passive corners and the ring gain's fall at the window top} 1140 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=c2 model=cap_mim_m3_1 W=24.6 L=24.6 MF=5 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l12 lab=vctrl}
 C {lab_pin.sym} 1600 230 0 0 {name=l13 lab=vss}

@@ -274,7 +274,7 @@ lag, the loop delay and the V/I pole. A hand-worked case and a test that fails w
 C1/(C1 + C2) is dropped from the crossover are in ``tests/test_loop.py``. The fault
 ``tests/faults/pump_unit_doubled.patch`` doubles the pump's unit copy in v2i and must fail
 phase_margin; on a patched copy at tt it gave 42.97 deg (N = 32, band 2, commit 12e74cb). With
-the broader lead of commit f2b5853 it misses the row only at ss, by 48.65 deg against 50.42 deg at
+the broader phase boost of commit f2b5853 it misses the row only at ss, by 48.65 deg against 50.42 deg at
 tt (model bench on patched copies, schematic).
 
 Logic

@@ -272,7 +272,7 @@ Loop dynamics
 The pump current is P units of a copy of the ring current, so the crossover follows the divide
 ratio, about ωc ≈ γ·(Rz/Rvi)·(N/2)·fref·C1/(C1+C2), and is free of process and temperature to
 first order. The filter's zero, 1/(Rz·C1), moves with the passives instead, by 0.73 to 1.36 times
-over the kit's res and cap corners and temperature. The phase lead of the zero and pole peaks
+over the kit's res and cap corners and temperature. The phase boost of the zero and pole peaks
 where ωc·Rz·C1 = sqrt(1 + C1/C2), 4.3 for C1/C2 = 17.7, and from there the margin falls on either
 side. With one Rz of 10 kohm, ωc·Rz·C1 spanned 2:1 over N and about 1.7:1 over the passives. The
 margin came to 50.18 deg at ff (N = 16) in the whole run of commit dbafed2, and the passive
@@ -326,25 +326,27 @@ N = 18 in band 11 at 1.191 V. Two things took the margin there:
   about 300 MHz/V, and 12.5 MHz against 22.0 MHz at 0.85 V). The mirror is now lvt: its diode
   takes 0.82 V and leaves the follower 0.40 V (scratch operating point of v2i at that crossing,
   ring_supply held at 1.0 V, schematic), and the V/I pole there is 32.2 MHz at 1.20 V against
-  34.4 MHz at 0.85 V (model bench).
+  34.4 MHz at 0.85 V (model bench at that crossing, schematic).
 - The ring's own frequency against current flattens at the top of each band, so the gain still
   falls there. The model bench prints the gain at every lock point against its band's gain at
   the window's middle: the least is 0.67 at slow_low_rc_cold (N = 26, band 6, 1.170 V), 0.69 at
   slow_low_rc, and 0.83 to 0.87 at tt, ss and ff. With the low passives this put ωc·Rz·C1 near 2,
-  low on the lead's flank. With the lvt mirror alone the margin was 51.19 deg at slow_low_rc_cold
+  low on the boost's flank. With the lvt mirror alone the margin was 51.19 deg at slow_low_rc_cold
   and 51.15 deg at slow_low_rc.
 
-The repair broadens the lead rather than narrowing the window. C2 went from 7 to 5 units, so
-C1/C2 rose from 13 to 17.7 and the lead's peak from 60 to 64 deg, wider on both sides, and each
-Rz segment is about 4.5 % longer, which centres the peak between the low passives (ωc·Rz·C1 from
-2.2 at slow_low_rc_cold) and the high (up to 5.5 at ss). The Rz settings alone trade one passive
+The repair broadens the phase boost rather than narrowing the window. C2 went from 7 to 5 units, so
+C1/C2 rose from 13 to 17.7 and the boost's peak from 60 to 64 deg, wider on both sides, and each Rz
+segment is about 4.5 % longer, which centres the peak between the low passives (ωc·Rz·C1 from 2.2
+at slow_low_rc_cold) and the high (up to 5.5 at ss). The Rz settings alone trade one passive
 pairing against the other: on the lock points of the lvt mirror's model bench runs, Rz 4 % higher
 gave 52.0 deg at slow_low_rc_cold but 51.0 deg at fast_high_rc (loop equations, estimate). A lower
-window top was not taken: the gain falls gradually on both sides of the window's middle (to 0.90
-of it at 1.0 V and 0.74 at 0.51 V at slow_low_rc_cold), so a lower top would narrow every band and
-its overlap and still leave most of the fall. The filter's third pole rises from 2.1 to 2.7 MHz at P = 16 and from 1.6 to 2.1 MHz at
-P = 8 (tt), about 2 dB less filtering of the reference at 25 MHz; the reference_spur and jitter
-rows judge it (results table in the README).
+window top was not taken: the gain falls gradually on both sides of the window's middle (to 0.90 of
+it at 1.0 V and 0.74 at 0.51 V at slow_low_rc_cold, model bench, schematic), so a lower top would
+narrow every band and its overlap and still leave most of the fall. The filter's third pole, (C1 +
+C2)/(Rz·C1·C2) from the filter's measured Rz, C1 and C2 at tt (model bench, schematic, whole runs
+of 5706fbe and 47b4150), rises from 2.1 to 2.7 MHz at P = 16 and from 1.6 to 2.1 MHz at P = 8,
+about 2 dB less filtering of the reference at 25 MHz; the reference_spur and jitter rows judge it
+(results table in the README).
 
 The model bench measures each setting's Rz, C1 and C2, and the margin at each lock point takes its
 ratio's setting:

@@ -427,17 +427,17 @@ coming into phase late in a cold start.
        took 1.23 V), the ring gain had fallen to 161 MHz/V and ωc·Rz·C1 to about 1.5.
      - serious
      - lvt devices in the V/I mirror; C2 from 7 to 5 units (C1/C2 from 13 to 17.7) with each Rz
-       segment about 4.5 % longer, so the lead is broader and centred on the passives' spread;
-       six crossings, each passive pairing at both temperatures; the model bench prints the ring
+       segment about 4.5 % longer, so the phase boost is broader and centred on the passives'
+       spread; six crossings, each passive pairing at both temperatures; the model bench prints the ring
        gain at every lock point against its band's mid-window gain.
      - Row ``phase_margin`` at tt, ss and ff, 58.41, 58.50 and 57.07 deg (whole run of commit
        47b4150), and the model bench at the six crossings, 54.44 to 57.58 deg with cold lock at
        most 17.49 us (schematic, commit 348ff3e). With the lvt mirror alone the margin was
        51.19 deg at that crossing. The mirror's larger pump current showed that pump_amp could
        not hold the replica through a long pulse; it now carries three times its currents, and
-       model_agreement at ss stays open (design failures). The fault ``pump_unit_doubled`` still misses the
-       row, at 48.65 deg at ss (50.42 deg at tt; model bench, schematic, commit f2b5853 with the
-       patch).
+       model_agreement at ss stays open (design failures). The fault ``pump_unit_doubled`` still
+       misses the row, at 48.65 deg at ss (50.42 deg at tt; model bench, schematic, commit f2b5853
+       with the patch), and the faults check caught it in the whole run of commit 379c794.
    * - H9
      - Good acquire windows from the 26th on still built the four that set locked, so with the
        phase coming in at the 23rd, 24th and 25th windows the logic locked 25.23, 25.87 and

@@ -554,7 +554,7 @@ Phase margin short at the window's top, slow, cold and low supply
    03b47ad). *Cause:* the V/I's standard-Vt mirror diode took 1.23 V there and left the follower
    38 mV of drain-source voltage at 1.20 V on vctrl, so the follower ran in triode at the window's
    top; the ring's own gain also falls to about 0.7 of its mid-window value at the top, and with
-   the low passives ωc·Rz·C1 sat near 2, low on the lead's flank. *Fix:* first the mirror in lvt
+   the low passives ωc·Rz·C1 sat near 2, low on the boost's flank. *Fix:* first the mirror in lvt
    devices (diode 0.82 V, follower 0.40 V), which left 51.19 deg there and 51.15 deg at
    slow_low_rc; then C2 from 7 to 5 units (C1/C2 from 13 to 17.7) with each Rz segment about
    4.5 % longer, which gave 54.45 to 58.52 deg at tt, ss, ff and all six crossings (model bench,
