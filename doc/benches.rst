@@ -4,8 +4,8 @@ Benches
 Every bench is a command bench of ``signoff`` that includes the corner's header and netlist and prints its figures, and every figure in the results table of the README names the bench that made it. This reference describes how each bench runs, what it measures and the runs that shaped it.
 
 The wall and CPU time of every whole ``.ci/run``, with each bench's ngspice CPU seconds over its
-corners and samples, are recorded in the CI time reference; the last whole run, of commit 379c794,
-took 29.1 minutes and 3.53 CPU hours on 8 cores.
+corners and samples, are recorded in the CI time reference; the last whole run, of commit a1dfac3,
+took 32.8 minutes and 4.05 CPU hours on 8 cores (29.1 minutes and 3.53 hours for 379c794 before it).
 
 Ring and loop figures
 ---------------------

@@ -41,6 +41,14 @@ loop bench took 864, 891 and 1178 s at tt, ss and ff. So one machine of this kin
 1.3 to 1.4 times faster than another, within the 2 times that machines of one kind may differ. The
 3.53 hours still miss the 3.5, so ``ci_time`` stays open.
 
+The same machine then ran commit a1dfac3, which changes only documents and the text of a schematic
+comment after 379c794, on a clean clone with an empty HOME. It took 1965 s (32.8 minutes) and 4.05
+hours of CPU (240.3 minutes of user and 2.5 of system time); spec check 1688 s, faults 264 s,
+SIGNOFF OPEN as before, and every figure of the spec check equal to that of 379c794. Its ngspice
+CPU seconds were loop 4507, tuning 2087, noise 1715, bank 1411, model 991, pfdcp 1131, divider 618,
+clk_buf 382 and startup 213, in all 13055, 16 % over the run before on the same decks and the same
+machine, so one machine alone spreads the CPU time by about that much between two runs.
+
 The whole run of commit 5706fbe, with the ratio-switched filter, took 2331 s (38.9 minutes) of
 wall time and 4.82 hours of CPU (289.0 minutes of user and system time) on the 8 cores of this
 machine. Its spec check took 2002 s and its faults 308 s, and it ended in SIGNOFF OPEN with only
@@ -149,6 +157,12 @@ Every whole run is listed below with the ngspice processes that it allowed at on
      - 3.53
      - 1469
      - 260
+     - as 6a1b189
+   * - a1dfac3, 379c794 with documents, on the same machine after it
+     - 32.8
+     - 4.05
+     - 1688
+     - 264
      - as 6a1b189
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written,

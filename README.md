@@ -127,6 +127,6 @@ tuning on f2b5853 (its blocks are unchanged since). The divider and clk_buf benc
 
 ## CI time
 
-The last whole run, `.ci/run` of commit 379c794 on 8 cores, took 1743 s (29.1 minutes) of wall time
-and 3.53 hours of CPU and ended in SIGNOFF OPEN, with the flow rows and model_agreement at ss open.
-The CI time reference records every whole run.
+The last whole run, `.ci/run` of commit a1dfac3 on 8 cores, took 1965 s (32.8 minutes) of wall time
+and 4.05 hours of CPU (3.53 in that of 379c794) and ended in SIGNOFF OPEN, with the flow rows and
+model_agreement at ss open. The CI time reference records every whole run.
