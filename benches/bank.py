@@ -53,7 +53,7 @@ def check_order(stage):
     """Position of each unit from its select gate, which must follow the switching sequence."""
     found = 0
     for line in stage.splitlines():
-        match = re.match(r"(?i)xsel(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s", line)
+        match = re.match(r"(?i)xsel[pn](\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s", line)
         if not match:
             continue
         position, first, second, carry = int(match.group(1)), *match.group(2, 3, 4)
@@ -69,8 +69,8 @@ def check_order(stage):
             raise SimulationError("select gate %d is unit %d of the sequence, which sits at position %d"
                                   % (position, code, SEQUENCE[code]))
         found += 1
-    if found != len(SEQUENCE):
-        raise SimulationError("ring_stage has %d select gates, %d expected" % (found, len(SEQUENCE)))
+    if found != 2 * len(SEQUENCE):
+        raise SimulationError("ring_stage has %d select gates, %d expected" % (found, 2 * len(SEQUENCE)))
 
 
 def graded_stage(stage):
