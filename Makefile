@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells setup test clean
+.PHONY: all cells layout setup test clean
 
-all: cells
+all: cells layout
 
 cells: $(NETLISTS)
 
@@ -17,6 +17,24 @@ build/cells/%.spice: cells/%.sch
 		-o build/xschem -N $*.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 		build/xschem/$*.spice > $@
+
+# the drawn ring stage, from its Magic script
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ring_stage.gds
+
+build/layout/ring_stage.gds: layout/ring_stage.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > magic.log 2>&1 < /dev/null
+	@! grep -i -E '^error|error parsing|can.t|failure' build/layout/magic.log
+	@test -s $@
+
+# plot of the drawn stage for the datasheet
+.PHONY: layout_plot
+layout_plot: layout
+	$(PYTHON_EXE) doc/layout.py build/layout/ring_stage.gds doc/layout.png
 
 setup:
 	python3 -m pip install --quiet --no-cache-dir -r requirements.txt

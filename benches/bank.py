@@ -49,41 +49,78 @@ def stage_block(text):
     return match
 
 
-def check_order(stage):
-    """Position of each unit from its select gate, which must follow the switching sequence."""
-    found = 0
+def select_inputs(stage):
+    """Row and column nets of each side's select gate, by position, from either netlist.
+
+    The schematic places one a21oi per unit (xselp<position>, xseln<position>). The extraction is
+    flat, so there the gate's inputs are the row and column nets on the gates of the transistors
+    that touch its output (selb) or its inner nodes (xsel..._*)."""
+    inputs = {}
     for line in stage.splitlines():
-        match = re.match(r"(?i)xsel[pn](\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s", line)
-        if not match:
+        match = re.match(r"(?i)xsel([pn])(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s", line)
+        if match:
+            inputs[match.group(1).lower(), int(match.group(2))] = \
+                {net.lower() for net in match.group(3, 4, 5) if net.lower() != "vss"}
+    if inputs:
+        return inputs
+    for line in stage.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x") or "fet" not in fields[5]:
             continue
-        position, first, second, carry = int(match.group(1)), *match.group(2, 3, 4)
-        if first.lower() == "vss":
+        drain, gate, source = (net.lower() for net in fields[1:4])
+        for net in (drain, source):
+            match = re.fullmatch(r"(?:selb([pn])(\d+)|xsel([pn])(\d+)_\S+)", net)
+            if match:
+                side, position = (match.group(1), match.group(2)) if match.group(1) else match.group(3, 4)
+                key = (side, int(position))
+                inputs.setdefault(key, set())
+                if re.fullmatch(r"(row|col)\d", gate):
+                    inputs[key].add(gate)
+    return inputs
+
+
+def check_order(stage):
+    """Position of each unit from its select gate's inputs, which must follow the switching sequence."""
+    inputs = select_inputs(stage)
+    expected = {(side, position) for side in "pn" for position in BANDS}
+    if set(inputs) != expected:
+        raise SimulationError("ring_stage has select gates at %s, one on each side at 0 to 15 expected"
+                              % sorted(inputs))
+    for (side, position), nets in sorted(inputs.items()):
+        rows = sorted(int(net[3]) for net in nets if net.startswith("row"))
+        columns = [int(net[3]) for net in nets if net.startswith("col")]
+        if not nets:
             code = len(SEQUENCE) - 1
+        elif len(columns) == 1 and rows and rows[0] < 4:
+            code = 4 * rows[0] + columns[0]
+            if rows != ([rows[0], rows[0] + 1] if rows[0] < 3 else [3]):
+                raise SimulationError("select gate %s%d has inputs %s" % (side, position, sorted(nets)))
         else:
-            row = re.fullmatch(r"(?i)row(\d)", first)
-            column = re.fullmatch(r"(?i)col(\d)", second)
-            if not (row and column):
-                raise SimulationError("select gate %d has inputs %s %s %s" % (position, first, second, carry))
-            code = 4 * int(row.group(1)) + int(column.group(1))
+            raise SimulationError("select gate %s%d has inputs %s" % (side, position, sorted(nets)))
         if SEQUENCE[code] != position:
-            raise SimulationError("select gate %d is unit %d of the sequence, which sits at position %d"
-                                  % (position, code, SEQUENCE[code]))
-        found += 1
-    if found != 2 * len(SEQUENCE):
-        raise SimulationError("ring_stage has %d select gates, %d expected" % (found, 2 * len(SEQUENCE)))
+            raise SimulationError("select gate %s%d is unit %d of the sequence, which sits at position %d"
+                                  % (side, position, code, SEQUENCE[code]))
 
 
 def graded_stage(stage):
-    """ring_stage with every MIM unit scaled by the gradient at its position."""
+    """ring_stage with every MIM unit scaled by the gradient at its position, which the unit's
+    bottom plate names (bot<side><position>) in both netlists."""
     seen = []
 
     def grade(match):
-        position, width, length = int(match.group(2)), float(match.group(4)), float(match.group(6))
+        position = int(match.group(2))
+        sizes = dict((key.lower(), float(value)) for key, value in
+                     re.findall(r"(?i)\b([wl])=([0-9.eE+-]+)", match.group(3)))
+        if set(sizes) != {"w", "l"}:
+            raise SimulationError("MIM unit at position %d has no W and L: %s" % (position, match.group(0)))
         seen.append(position)
-        area = (width + MIM_DW) * (length + MIM_DW) * gradient(position)
-        return "%sW=%s%sL=%.6f" % (match.group(1), match.group(4), match.group(5), area / (width + MIM_DW) - MIM_DW)
+        area = (sizes["w"] + MIM_DW) * (sizes["l"] + MIM_DW) * gradient(position)
+        length = area / (sizes["w"] + MIM_DW) - MIM_DW
+        rest = re.sub(r"(?i)\b([wl])=([0-9.eE+-]+)", lambda m: "%s=%s" % (m.group(1), sizes["w"] if
+                      m.group(1).lower() == "w" else "%.6f" % length), match.group(3))
+        return match.group(1) + rest
 
-    pattern = r"(?im)^(xxc[pn](\d+)\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+)(W=)(\S+)(\s+)L=(\S+)"
+    pattern = r"(?im)^(x\S+\s+\S+\s+bot[pn](\d+)\s+sky130_fd_pr__cap_mim_m3_1\b)(.*)$"
     graded = re.sub(pattern, grade, stage)
     if sorted(seen) != sorted(list(BANDS) * 2):
         raise SimulationError("ring_stage holds MIM units at positions %s, two at each of 0 to 15 expected"

@@ -1,0 +1,387 @@
+set pdk $env(PDK_ROOT)/sky130A
+addpath $pdk/libs.ref/sky130_fd_sc_hd/mag
+drc off
+snap internal
+
+# unit k of the switching order sits at position [lindex $order k]; position 7 holds the dummy
+set order {12 5 9 14 3 0 2 8 13 4 1 11 15 6 10 7}
+
+# unit pitch; a unit's origin is the vdd rail of its upside-down gate row
+set unit_w 7.82
+set unit_h 17.07
+set bank_x 11.2
+
+# bank channel, under each gate row
+set lines {vmid vss row0 row1 row2 row3 col0 col1 col2 col3}
+set line_pitch 0.46
+set line_top -4.60
+
+# outer spines (met3) and the tray under the stage (met2), left half
+array set spine {vss 0.8 vdd 2.3 col3 3.4 col2 4.2 col1 5.0 col0 5.8 row3 6.6 row2 7.4 row1 8.2 row0 9.0
+    vmid 9.8}
+array set tray {vss -15.3 vdd -16.3 vmid -17.1 row0 -17.7 row1 -18.3 row2 -18.9 row3 -19.5 col0 -20.1
+    col1 -20.7 col2 -21.3 col3 -21.9}
+
+# core column; devices align their guard rings on the axis strap
+set axis 50.78
+set out_x 43.3
+set in_x 45.0
+set cross_x 44.3
+set core_y 6.0
+set top_route 35.5
+set bottom_route 4.5
+set stage_top 55.0
+
+set devices 0
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc mcon {x y} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# kit cell with its lower left corner at x y; v turns it upside down
+proc place {cell x y {orient ""}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    if {$orient eq ""} {
+        getcell $cell
+    } else {
+        getcell $cell $orient
+    }
+}
+
+# kit device from its generator; x y is the lower left of its diffusion and gates, or of its
+# guard ring's centre line
+proc device {type x y params} {
+    global devices
+    incr devices
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$type dev$devices {*}$params
+}
+
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+proc ptap {x y} {
+    rect psubdiff [expr {$x - 0.235}] [expr {$y - 0.235}] [expr {$x + 0.235}] [expr {$y + 0.235}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.235}] [expr {$x + 0.085}] [expr {$y + 0.235}]
+    rect psubdiffcont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mcon $x $y
+}
+
+proc ntap {x y} {
+    rect nsubdiff [expr {$x - 0.235}] [expr {$y - 0.235}] [expr {$x + 0.235}] [expr {$y + 0.235}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.235}] [expr {$x + 0.085}] [expr {$y + 0.235}]
+    rect nsubdiffcont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mcon $x $y
+}
+
+proc line_y {name} {
+    global lines line_pitch line_top
+    return [expr {$line_top - $line_pitch * [lsearch $lines $name]}]
+}
+
+# one band unit: select gate, switch, plate hold and MIM
+proc unit {x y position} {
+    global order
+    set k [lsearch $order $position]
+
+    # gate row upside down, so vdd and its well face the hold pfet
+    place sky130_fd_sc_hd__tapvpwrvgnd_1 $x $y v
+    place sky130_fd_sc_hd__a21oi_1 [expr {$x + 0.46}] $y v
+    place sky130_fd_sc_hd__inv_1 [expr {$x + 2.30}] $y v
+    foreach dx {3.68 4.60 5.52 6.44} {
+        place sky130_fd_sc_hd__fill_2 [expr {$x + $dx}] $y v
+    }
+    place sky130_fd_sc_hd__fill_1 [expr {$x + 7.36}] $y v
+
+    # unit k = 4 r + c: row r and column c, carried on by row r + 1
+    if {$k == 15} {
+        set taps {vss vss vss}
+    } else {
+        set r [expr {$k / 4}]
+        set c [expr {$k % 4}]
+        set carry [expr {$r < 3 ? "row[expr {$r + 1}]" : "vss"}]
+        set taps [list row$r col$c $carry]
+    }
+
+    # B1, A1 and A2 jump the vdd rail on met2 and drop onto their lines
+    set pins [list [list 0.675 1.72 [lindex $taps 2]] [list 1.61 2.10 [lindex $taps 0]] \
+                  [list 2.05 1.56 [lindex $taps 1]]]
+    foreach pin $pins {
+        lassign $pin px py net
+        set px [expr {$x + $px}]
+        set py [expr {$y + $py}]
+        mcon $px $py
+        if {$net eq "vss"} {
+            rect metal1 [expr {$px - 0.07}] $py [expr {$px + 0.07}] [expr {$y + 2.6}]
+            continue
+        }
+        via1 $px $py
+        set drop [expr {$y - 4.15}]
+        rect metal2 [expr {$px - 0.1}] $drop [expr {$px + 0.1}] $py
+        via1 $px $drop
+        set line [expr {$y + [line_y $net]}]
+        rect metal1 [expr {$px - 0.07}] $line [expr {$px + 0.07}] $drop
+        via1 $px $line
+    }
+
+    # selb: a21oi output to the inverter input, then to the hold nfet gate
+    mcon [expr {$x + 0.69}] [expr {$y + 0.75}]
+    rect metal1 [expr {$x + 0.575}] [expr {$y + 0.61}] [expr {$x + 2.915}] [expr {$y + 0.89}]
+    rect metal1 [expr {$x + 2.655}] [expr {$y + 0.61}] [expr {$x + 2.915}] [expr {$y + 1.525}]
+    mcon [expr {$x + 2.785}] [expr {$y + 1.525}]
+    via1 [expr {$x + 2.785}] [expr {$y + 1.525}]
+    rect metal2 [expr {$x + 2.685}] [expr {$y - 2.115}] [expr {$x + 2.885}] [expr {$y + 1.525}]
+    via1 [expr {$x + 2.785}] [expr {$y - 2.115}]
+
+    # sel: inverter output to the hold pfet and the switch
+    mcon [expr {$x + 3.2}] [expr {$y + 0.9}]
+    via1 [expr {$x + 3.2}] [expr {$y + 0.9}]
+    rect metal2 [expr {$x + 3.1}] [expr {$y - 0.61}] [expr {$x + 3.3}] [expr {$y + 0.9}]
+    via1 [expr {$x + 3.2}] [expr {$y - 0.61}]
+    rect metal1 [expr {$x + 3.07}] [expr {$y - 0.66}] [expr {$x + 6.22}] [expr {$y - 0.395}]
+
+    # hold pfet in the gate row's well
+    device sky130_fd_pr__pfet_01v8 [expr {$x + 4.46}] [expr {$y - 1.75}] {w 0.42 l 0.5 nf 1 guard 0}
+    rect nwell [expr {$x + 4.46}] [expr {$y - 1.75}] [expr {$x + 5.90}] [expr {$y - 0.1}]
+
+    # hold nfet, gate on selb from above
+    device sky130_fd_pr__nfet_01v8 [expr {$x + 0.9}] [expr {$y - 3.25}] {w 0.42 l 4 nf 1 guard 0}
+
+    # switch with its gate strap closed round the left
+    device sky130_fd_pr__nfet_01v8 [expr {$x + 6.36}] [expr {$y - 4.2}] {w 1 l 0.15 nf 2 guard 0}
+    rect metal1 [expr {$x + 5.99}] [expr {$y - 4.15}] [expr {$x + 6.22}] [expr {$y - 0.395}]
+    rect metal1 [expr {$x + 5.99}] [expr {$y - 2.60}] [expr {$x + 7.37}] [expr {$y - 2.37}]
+    rect metal1 [expr {$x + 5.99}] [expr {$y - 4.15}] [expr {$x + 6.89}] [expr {$y - 3.92}]
+
+    # switch sources: outer fingers joined on met2, down to the channel's ground line
+    via1 [expr {$x + 6.505}] [expr {$y - 2.95}]
+    via1 [expr {$x + 7.465}] [expr {$y - 2.95}]
+    rect metal2 [expr {$x + 6.505}] [expr {$y - 3.05}] [expr {$x + 7.465}] [expr {$y - 2.85}]
+    rect metal1 [expr {$x + 7.35}] [expr {$y + [line_y vss]}] [expr {$x + 7.58}] [expr {$y - 2.76}]
+    via1 [expr {$x + 7.465}] [expr {$y + [line_y vss]}]
+    ptap [expr {$x + 7.465}] [expr {$y - 4.9}]
+
+    # plate node: switch drain, hold pfet and hold nfet, up to the MIM's bottom plate
+    via1 [expr {$x + 6.985}] [expr {$y - 3.55}]
+    rect metal2 [expr {$x + 5.475}] [expr {$y - 3.65}] [expr {$x + 6.985}] [expr {$y - 3.45}]
+    rect metal2 [expr {$x + 5.475}] [expr {$y - 3.65}] [expr {$x + 5.675}] [expr {$y - 1.04}]
+    via1 [expr {$x + 5.575}] [expr {$y - 1.04}]
+    via1 [expr {$x + 5.335}] [expr {$y - 2.6}]
+    rect metal2 [expr {$x + 5.335}] [expr {$y - 2.76}] [expr {$x + 5.575}] [expr {$y - 2.44}]
+    via1 [expr {$x + 5.575}] [expr {$y - 3.55}]
+    rect metal1 [expr {$x + 5.505}] [expr {$y - 9.55}] [expr {$x + 5.645}] [expr {$y - 3.55}]
+    via1 [expr {$x + 5.575}] [expr {$y - 9.55}]
+    via2 [expr {$x + 5.575}] [expr {$y - 9.55}]
+
+    # vmid: hold device sources down to the channel's first line
+    via1 [expr {$x + 1.08}] [expr {$y - 2.6}]
+    rect metal2 [expr {$x + 0.98}] [expr {$y + [line_y vmid]}] [expr {$x + 1.18}] [expr {$y - 2.6}]
+    via1 [expr {$x + 4.785}] [expr {$y - 1.04}]
+    rect metal2 [expr {$x + 4.685}] [expr {$y + [line_y vmid]}] [expr {$x + 4.885}] [expr {$y - 1.04}]
+
+    # MIM unit below the channel, with no wiring under its bottom plate, so an off unit adds little
+    # more than its switch's junction in series; the top plate meets the output strap on met5
+    device sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.785}] [expr {$y - 14.05}] {w 4.35 l 4.35}
+    rect metal4 [expr {$x + 0.185}] [expr {$y - 12.265}] [expr {$x + 1.385}] [expr {$y - 11.085}]
+    via4 [expr {$x + 0.185}] [expr {$y - 11.675}]
+}
+
+# channel lines and rails across one row of units, out to the spines
+proc row_wiring {y} {
+    global lines bank_x unit_w spine
+    set right [expr {$bank_x + 4 * $unit_w}]
+    foreach net $lines {
+        set ly [expr {$y + [line_y $net]}]
+        rect metal2 [expr {$spine($net) - 0.2}] [expr {$ly - 0.1}] $right [expr {$ly + 0.1}]
+        via2 $spine($net) $ly
+    }
+    # gate row rails
+    foreach {net ry} [list vdd $y vss [expr {$y + 2.72}]] {
+        rect metal1 [expr {$spine($net) - 0.5}] [expr {$ry - 0.24}] $bank_x [expr {$ry + 0.24}]
+        via1 $spine($net) $ry
+        via2 $spine($net) $ry
+    }
+    # output strap over the row's top plates, on to the core's output spine
+    global out_x
+    rect metal5 $bank_x [expr {$y - 12.675}] [expr {$out_x + 0.8}] [expr {$y - 10.675}]
+}
+
+# one core device: gates strapped top and bottom onto a met3 line at gate_x, sources on met2 to
+# the axis, drains on met2 to the output spine
+proc core_device {type nf w x y gate_x supply} {
+    global axis out_x
+    device sky130_fd_pr__$type $x $y [list w $w l 0.15 nf $nf guard 1]
+    set left [expr {$x + 0.425}]
+    set bottom [expr {$y + ($type eq "pfet_01v8" ? 0.83 : 0.785)}]
+    set top [expr {$bottom + $w}]
+    set middle [expr {($bottom + $top) / 2.0}]
+    set right [expr {$left + 0.48 * $nf + 0.29}]
+
+    # gate pads alternate, even fingers below and odd ones above
+    if {$type eq "pfet_01v8"} {
+        set low [list [expr {$bottom - 0.435}] [expr {$bottom - 0.205}]]
+        set high [list [expr {$top + 0.205}] [expr {$top + 0.435}]]
+    } else {
+        set low [list [expr {$bottom - 0.39}] [expr {$bottom - 0.16}]]
+        set high [list [expr {$top + 0.16}] [expr {$top + 0.39}]]
+    }
+    foreach band [list $low $high] {
+        lassign $band y1 y2
+        rect metal1 [expr {$gate_x - 0.13}] $y1 [expr {$right - 0.24}] $y2
+        via1 $gate_x [expr {($y1 + $y2) / 2.0}]
+        via2 $gate_x [expr {($y1 + $y2) / 2.0}]
+    }
+
+    # columns: even ones source, odd ones drain
+    set source_y [expr {$middle + 0.25 * $w}]
+    set drain_y [expr {$middle - 0.25 * $w}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$left + 0.03 + 0.48 * $i + 0.115}]
+        via1 $cx [expr {$i % 2 ? $drain_y : $source_y}]
+    }
+    rect metal2 [expr {$left + 0.145}] [expr {$source_y - 0.1}] [expr {$axis - 0.4}] [expr {$source_y + 0.1}]
+    via2 [expr {$axis - 0.4}] $source_y
+    rect metal2 $out_x [expr {$drain_y - 0.1}] [expr {$right - 0.145}] [expr {$drain_y + 0.1}]
+    via2 $out_x $drain_y
+    via3 $out_x $drain_y
+    via4 $out_x $drain_y
+    rect metal3 [expr {$out_x - 0.25}] [expr {$drain_y - 0.25}] [expr {$out_x + 0.25}] [expr {$drain_y + 0.25}]
+
+    # guard ring to the axis strap
+    set ring_right [expr {$axis - 0.25}]
+    rect locali [expr {$ring_right - 0.085}] [expr {$middle - 0.2}] [expr {$ring_right + 0.085}] [expr {$middle + 0.2}]
+    mcon $ring_right $middle
+    via1 $ring_right [expr {$middle}]
+    via2 $ring_right [expr {$middle}]
+}
+
+load ring_stage_half -silent
+
+# bank: position p in row p / 4 and column p % 4
+for {set p 0} {$p < 16} {incr p} {
+    set column [expr {$p % 4}]
+    set row [expr {$p / 4}]
+    unit [expr {$bank_x + $column * $unit_w}] [expr {$row * $unit_h}] $p
+}
+for {set row 0} {$row < 4} {incr row} {
+    row_wiring [expr {$row * $unit_h}]
+}
+
+# spines from the tray up to the top row
+foreach net [array names spine] {
+    set half [expr {$net eq "vss" || $net eq "vdd" ? 0.5 : 0.2}]
+    rect metal3 [expr {$spine($net) - $half}] [expr {$tray($net) - 0.3}] [expr {$spine($net) + $half}] \
+        [expr {3 * $unit_h + ($net eq "vss" ? 2.9 : ($net eq "vdd" ? 0.3 : [line_y $net] + 0.3))}]
+    via2 $spine($net) $tray($net)
+}
+
+# tray lines, out to the axis
+foreach net [array names tray] {
+    set half [expr {$net eq "vss" || $net eq "vdd" ? 0.3 : 0.15}]
+    rect metal2 [expr {$spine($net) - 0.5}] [expr {$tray($net) - $half}] $axis [expr {$tray($net) + $half}]
+}
+
+# core: delay nfet, keeper nfet, keeper pfet and delay pfet, bottom to top
+core_device nfet_01v8 4 4 [expr {$axis - 0.25 - 3.06}] $core_y $in_x vss
+core_device nfet_01v8 2 3 [expr {$axis - 0.25 - 2.10}] [expr {$core_y + 7.5}] $cross_x vss
+core_device pfet_01v8 3 4 [expr {$axis - 0.25 - 2.58}] [expr {$core_y + 14.5}] $cross_x ring_supply
+core_device pfet_01v8 8 4 [expr {$axis - 0.25 - 4.98}] [expr {$core_y + 21.5}] $in_x ring_supply
+
+set well_left [expr {$axis - 0.25 - 2.58 - 0.265}]
+set well_tap [expr {$core_y + (14.5 + 5.925 + 21.5 - 0.265) / 2.0}]
+rect nwell $well_left [expr {$core_y + 14.5 + 5.925 - 0.3}] $axis [expr {$core_y + 21.5 - 0.265 + 0.3}]
+ntap $axis $well_tap
+via1 $axis $well_tap
+via2 $axis $well_tap
+
+# ring supply and ground straps on the axis; the pfets' wells overlap across it
+rect metal3 [expr {$axis - 0.8}] [expr {$core_y + 13.6}] $axis $stage_top
+rect metal3 [expr {$axis - 0.8}] [expr {$tray(vss) - 0.3}] $axis [expr {$core_y + 12.9}]
+via2 [expr {$axis - 0.4}] $tray(vss)
+
+# gate lines and the output spine
+rect metal3 [expr {$in_x - 0.15}] [expr {$core_y + 0.3}] [expr {$in_x + 0.15}] $stage_top
+rect metal3 [expr {$cross_x - 0.15}] [expr {$bottom_route - 0.3}] [expr {$cross_x + 0.15}] [expr {$top_route + 0.3}]
+rect metal4 [expr {$out_x - 0.4}] [expr {$bottom_route - 0.4}] [expr {$out_x + 0.4}] [expr {$top_route + 0.4}]
+rect metal5 [expr {$out_x - 0.8}] -12.675 [expr {$out_x + 0.8}] [expr {3 * $unit_h - 10.675}]
+
+select top cell
+lassign [box values] half_x1 half_y1 half_x2 half_y2
+
+# stage: the outp half and its mirror image about the axis, which is the outn half
+load ring_stage -silent
+box values $half_x1 $half_y1 $half_x1 $half_y1
+getcell ring_stage_half
+set mirror_x [expr {2 * round($axis * 200) - $half_x2}]
+box values $mirror_x $half_y1 $mirror_x $half_y1
+getcell ring_stage_half h
+
+proc mirror {x} {
+    global axis
+    return [expr {2 * $axis - $x}]
+}
+
+# keeper gates: outn to the outp keepers over the top, outp to the outn keepers under the bottom
+rect metal4 [expr {$cross_x - 0.2}] [expr {$top_route - 0.4}] [mirror [expr {$out_x - 0.4}]] [expr {$top_route + 0.4}]
+via3 $cross_x $top_route
+rect metal4 [expr {$out_x - 0.4}] [expr {$bottom_route - 0.4}] [mirror [expr {$cross_x - 0.2}]] [expr {$bottom_route + 0.4}]
+via3 [mirror $cross_x] $bottom_route
+
+# ports, on a patch of their own metal
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+foreach net [array names tray] {
+    pin $net metal2 [expr {$spine($net) - 0.3}] $tray($net)
+}
+pin ring_supply metal3 [expr {$axis}] [expr {$stage_top - 0.3}]
+pin inp metal3 $in_x [expr {$stage_top - 0.3}]
+pin inn metal3 [mirror $in_x] [expr {$stage_top - 0.3}]
+pin outp metal5 $out_x [expr {3 * $unit_h - 11.675}]
+pin outn metal5 [mirror $out_x] [expr {3 * $unit_h - 11.675}]
+
+# plate nodes, named for probes
+for {set p 0} {$p < 16} {incr p} {
+    set x [expr {$bank_x + ($p % 4) * $unit_w + 5.575}]
+    set y [expr {($p / 4) * $unit_h - 9.55}]
+    foreach {name px} [list botp$p $x botn$p [mirror $x]] {
+        rect metal3 [expr {$px - 0.1}] [expr {$y - 0.1}] [expr {$px + 0.1}] [expr {$y + 0.1}]
+        box [um [expr {$px - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$px + 0.1}]] [um [expr {$y + 0.1}]]
+        label $name c metal3
+    }
+}
+
+gds write ring_stage.gds
+quit -noprompt
