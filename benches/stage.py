@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+
+from opal import measure, ngspice  # noqa: E402
+from opal.waves import read_wrdata  # noqa: E402
+from opal.measure import MeasureError  # noqa: E402
+from opal.ngspice import SimulationError  # noqa: E402
+
+BANDS = range(16)
+LINES = ("row3", "row2", "row1", "row0", "col3", "col2", "col1", "col0")
+RING_CURRENT = 3e-3
+# a ring current further off means that the mirror has left saturation
+CURRENT_TOLERANCE = 0.05
+SETTLE = 2
+CYCLES = 4
+STEPS = 20
+# ngspice's truncation error alone holds the step near 24 a cycle, and under a bound of 20 a
+# cycle it rejected a quarter of the points (a tenth at ff with trtol = 10), so trtol is raised
+# until the bound sets the step
+TRTOL = 14
+SLACK = 1.05
+# periods a run lasts: the last counted rising edge comes about 6.45 periods after the start
+LENGTH = SETTLE + CYCLES + 0.5
+VECTORS = ("v(p4)", "v(n4)", "v(ring_supply)", "i(vsense)")
+
+# band 0: step from a period short enough for the fastest corner, length from one long enough
+# for a slow corner on an extracted stage
+FIRST_PERIOD = 0.7e-9
+FIRST_LENGTH = 1.1e-9
+
+HEADER, NETLIST, FOLDER, VDD = ngspice.environment("stage")
+CIRCUIT = os.path.join(ROOT, "benches", "stage.cir")
+
+
+def decode(band):
+    """Row and column levels (0 or 1) of a band code, as the band decoder drives them."""
+    if band not in BANDS:
+        raise ValueError("band code %r is not one of 0 to 15" % (band,))
+    b3, b2, b1, b0 = (band >> 3 & 1, band >> 2 & 1, band >> 1 & 1, band & 1)
+    return {"row3": b3 & b2, "row2": b3, "row1": b3 | b2, "row0": 1,
+            "col3": 0, "col2": b1 & b0, "col1": b1, "col0": b1 | b0}
+
+
+def control():
+    # each band's step and length come from the band before, scaled by the last ratio of periods,
+    # which only shrinks as units are added
+    lines = ["set period = %g" % FIRST_PERIOD, "set ratio = 1.25"]
+    for band in BANDS:
+        lines.append("")
+        levels = decode(band)
+        for line in LINES:
+            lines.append("alter v%s dc=%g" % (line, VDD if levels[line] else 0))
+        if band == 0:
+            step, stop = "$period / %d" % STEPS, "%g" % (LENGTH * FIRST_LENGTH * SLACK)
+        else:
+            step, stop = "$period * $ratio / %d" % STEPS, "%g * $period * $ratio" % (LENGTH * SLACK)
+        lines += [
+            "let step = %s" % step,
+            "let stop = %s" % stop,
+            "tran $&step $&stop 0 $&step",
+            "wrdata b%02d.txt %s" % (band, " ".join(VECTORS)),
+            "let swing = v(p4) - v(n4)",
+            "meas tran edge_a when swing=0 rise=%d" % SETTLE,
+            "meas tran edge_b when swing=0 rise=%d" % (SETTLE + 2),
+            "let measured = (edge_b - edge_a) / 2",
+        ]
+        if band:
+            lines += ["let growth = measured / $period", "set ratio = $&growth"]
+        lines += ["set period = $&measured", "destroy all"]
+    return "\n".join(lines)
+
+
+def deck(kit):
+    return f"""ring stage bands at a fixed ring current
+.include {HEADER}
+.include {NETLIST}
+.include {kit}
+.param ring_current={RING_CURRENT:g}
+.include {CIRCUIT}
+.options method=trap klu trtol={TRTOL}
+.save {" ".join(VECTORS)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control()}
+
+* ngspice's own counts (iterations, time points, load time) go to the log
+rusage all
+quit
+.endc
+.end
+"""
+
+
+def read_band(band):
+    """Frequency over the counted cycles of a band, with the mean ring current and supply there."""
+    waves = read_wrdata(os.path.join(FOLDER, "b%02d.txt" % band))
+    missing = [name for name in VECTORS if name not in waves]
+    if missing:
+        raise MeasureError("band %d: no %s in the wave file" % (band, ", ".join(missing)))
+    t, swing = waves["time"], waves["v(p4)"] - waves["v(n4)"]
+    edges = measure.crossings(t, swing, 0.0, "rise", hysteresis=0.2)
+    if edges.size < SETTLE + CYCLES + 1:
+        raise MeasureError("band %d: %d ring cycles, %d needed" % (band, edges.size - 1, SETTLE + CYCLES))
+    start, stop = edges[SETTLE], edges[SETTLE + CYCLES]
+    f = measure.frequency(t, swing, 0.0, start=start, cycles=CYCLES, hysteresis=0.2)
+    current = measure.average_power(t, waves["i(vsense)"], 1.0, start, stop)
+    supply = measure.average_power(t, waves["v(ring_supply)"], 1.0, start, stop)
+    if abs(current / RING_CURRENT - 1) > CURRENT_TOLERANCE:
+        raise MeasureError("band %d: ring current %.3f mA, not within %g %% of %g mA"
+                           % (band, current * 1e3, 100 * CURRENT_TOLERANCE, RING_CURRENT * 1e3))
+    return f, current, supply
+
+
+def main():
+    texts = [open(NETLIST).read(), open(CIRCUIT).read()]
+    kit = os.path.join(FOLDER, "stage_kit.spice")
+    try:
+        with open(kit, "w") as handle:
+            handle.write(ngspice.kit_cells(set().union(*map(ngspice.instantiated, texts)),
+                                           set().union(*map(ngspice.subcircuits, texts))))
+        ngspice.run(deck(kit), FOLDER, "stage", wave="b%02d.txt" % BANDS[-1])
+        f, current, supply = np.array([read_band(band) for band in BANDS]).T
+        nominal = measure.band_steps(f)
+        missing, band, ratio = measure.missing_bands(f, nominal)
+    except (SimulationError, MeasureError, OSError) as error:
+        print("stage failed:", error, file=sys.stderr)
+        return 1
+
+    steps = -np.diff(f)
+    print("missing_bands = %d" % missing)
+    print("least_step_ratio = %.4f" % ratio)
+    print("least_step_ratio_band = %d" % band)
+    for b in BANDS:
+        print("f_b%02d_mhz = %.3f" % (b, f[b] / 1e6))
+    for b in BANDS[1:]:
+        print("step_b%02d_pct = %.3f" % (b, 100 * steps[b - 1] / f[b - 1]))
+    print("ring_current_low_ma = %.4f" % (current.min() * 1e3))
+    print("ring_current_high_ma = %.4f" % (current.max() * 1e3))
+    print("ring_supply_low_v = %.4f" % supply.min())
+    print("ring_supply_high_v = %.4f" % supply.max())
+    print("ngspice_cpu_s = %.1f" % sum(ngspice.CPU_SECONDS.values()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
