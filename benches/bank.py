@@ -29,8 +29,8 @@ MIM_DW = 0.15
 
 # band 0: step from a period short enough for the fastest corner, length from one long enough
 # for the slowest
-FIRST_PERIOD = 0.7e-9
-FIRST_LENGTH = 1.3e-9
+FIRST_PERIOD = 0.9e-9
+FIRST_LENGTH = 1.7e-9
 
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("bank")
 CIRCUIT = os.path.join(ROOT, "benches", "bank.cir")

@@ -31,8 +31,8 @@ VECTORS = ("v(p4)", "v(n4)", "v(ring_supply)", "i(vsense)")
 
 # band 0: step from a period short enough for the fastest corner, length from one long enough
 # for a slow corner on an extracted stage
-FIRST_PERIOD = 0.7e-9
-FIRST_LENGTH = 1.1e-9
+FIRST_PERIOD = 0.9e-9
+FIRST_LENGTH = 1.7e-9
 
 HEADER, NETLIST, FOLDER, VDD = ngspice.environment("stage")
 CIRCUIT = os.path.join(ROOT, "benches", "stage.cir")

@@ -46,8 +46,8 @@ EXTENSIONS = 12
 # band 0 at 1.20 V: step from a period short enough for the fastest corner, length from one long
 # enough for the slowest. Lower control voltages scale them by the least and the most slowing seen
 # over the corners
-FIRST_PERIOD = 0.5e-9
-FIRST_LENGTH = 1.1e-9
+FIRST_PERIOD = 0.65e-9
+FIRST_LENGTH = 1.6e-9
 FIRST_STEP_RATIO = {1.20: 1.0, 0.85: 1.2, 0.50: 1.5}
 FIRST_LENGTH_RATIO = {1.20: 1.0, 0.85: 1.6, 0.50: 2.4}
 
