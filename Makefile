@@ -22,7 +22,7 @@ build/cells/%.spice: cells/%.sch
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ring_stage.gds
+layout: build/layout/ring_stage.gds build/extracted/ring_stage_reduced.spice
 
 build/layout/ring_stage.gds: layout/ring_stage.tcl
 	@mkdir -p build/layout
@@ -30,6 +30,11 @@ build/layout/ring_stage.gds: layout/ring_stage.tcl
 	cd build/layout && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > magic.log 2>&1 < /dev/null
 	@! grep -i -E '^error|error parsing|can.t|failure' build/layout/magic.log
 	@test -s $@
+
+# Magic's extraction through signoff, with the couplings between quiet nets folded to ground
+build/extracted/ring_stage_reduced.spice: build/layout/ring_stage.gds build/cells/ring_stage.spice layout/reduce.py
+	signoff extract -D reduced= signoff/ring_stage.toml ring_stage
+	python3 layout/reduce.py build/extracted/ring_stage.spice $@
 
 # plot of the drawn stage for the datasheet
 .PHONY: layout_plot

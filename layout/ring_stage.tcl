@@ -8,29 +8,29 @@ set order {12 5 9 14 3 0 2 8 13 4 1 11 15 6 10 7}
 
 # unit pitch; a unit's origin is the vdd rail of its upside-down gate row
 set unit_w 7.82
-set unit_h 17.07
+set unit_h 17.97
 set bank_x 11.2
 
 # bank channel, under each gate row
-set lines {vmid vss row0 row1 row2 row3 col0 col1 col2 col3}
+set lines {row0 row1 row2 row3 col0 col1 col2 col3 vmid vss}
 set line_pitch 0.46
-set line_top -4.60
+set line_top -1.05
 
 # outer spines (met3) and the tray under the stage (met2), left half
 array set spine {vss 0.8 vdd 2.3 col3 3.4 col2 4.2 col1 5.0 col0 5.8 row3 6.6 row2 7.4 row1 8.2 row0 9.0
     vmid 9.8}
-array set tray {vss -15.3 vdd -16.3 vmid -17.1 row0 -17.7 row1 -18.3 row2 -18.9 row3 -19.5 col0 -20.1
-    col1 -20.7 col2 -21.3 col3 -21.9}
+array set tray {vss -16.3 vdd -17.3 vmid -18.1 row0 -18.7 row1 -19.3 row2 -19.9 row3 -20.5 col0 -21.1
+    col1 -21.7 col2 -22.3 col3 -22.9}
 
 # core column; devices align their guard rings on the axis strap
 set axis 50.78
 set out_x 43.3
 set in_x 45.0
 set cross_x 44.3
-set core_y 6.0
-set top_route 35.5
-set bottom_route 4.5
-set stage_top 55.0
+set core_y 7.0
+set top_route 36.5
+set bottom_route 5.5
+set stage_top 58.0
 
 set devices 0
 
@@ -108,12 +108,12 @@ proc line_y {name} {
     return [expr {$line_top - $line_pitch * [lsearch $lines $name]}]
 }
 
-# one band unit: select gate, switch, plate hold and MIM
+# one band unit: select gate, channel, switch and plate hold, then the MIM
 proc unit {x y position} {
     global order
     set k [lsearch $order $position]
 
-    # gate row upside down, so vdd and its well face the hold pfet
+    # gate row upside down, vdd rail on the channel side
     place sky130_fd_sc_hd__tapvpwrvgnd_1 $x $y v
     place sky130_fd_sc_hd__a21oi_1 [expr {$x + 0.46}] $y v
     place sky130_fd_sc_hd__inv_1 [expr {$x + 2.30}] $y v
@@ -135,6 +135,7 @@ proc unit {x y position} {
     # B1, A1 and A2 jump the vdd rail on met2 and drop onto their lines
     set pins [list [list 0.675 1.72 [lindex $taps 2]] [list 1.61 2.10 [lindex $taps 0]] \
                   [list 2.05 1.56 [lindex $taps 1]]]
+    set jump [expr {$y - 0.55}]
     foreach pin $pins {
         lassign $pin px py net
         set px [expr {$x + $px}]
@@ -145,74 +146,78 @@ proc unit {x y position} {
             continue
         }
         via1 $px $py
-        set drop [expr {$y - 4.15}]
-        rect metal2 [expr {$px - 0.1}] $drop [expr {$px + 0.1}] $py
-        via1 $px $drop
+        rect metal2 [expr {$px - 0.13}] $jump [expr {$px + 0.13}] $py
+        via1 $px $jump
         set line [expr {$y + [line_y $net]}]
-        rect metal1 [expr {$px - 0.07}] $line [expr {$px + 0.07}] $drop
+        rect metal1 [expr {$px - 0.13}] $line [expr {$px + 0.13}] $jump
         via1 $px $line
     }
 
-    # selb: a21oi output to the inverter input, then to the hold nfet gate
+    # selb: a21oi output to the inverter input, then across the channel to the hold nfet gate
     mcon [expr {$x + 0.69}] [expr {$y + 0.75}]
     rect metal1 [expr {$x + 0.575}] [expr {$y + 0.61}] [expr {$x + 2.915}] [expr {$y + 0.89}]
     rect metal1 [expr {$x + 2.655}] [expr {$y + 0.61}] [expr {$x + 2.915}] [expr {$y + 1.525}]
     mcon [expr {$x + 2.785}] [expr {$y + 1.525}]
     via1 [expr {$x + 2.785}] [expr {$y + 1.525}]
-    rect metal2 [expr {$x + 2.685}] [expr {$y - 2.115}] [expr {$x + 2.885}] [expr {$y + 1.525}]
-    via1 [expr {$x + 2.785}] [expr {$y - 2.115}]
+    rect metal2 [expr {$x + 2.655}] $jump [expr {$x + 2.915}] [expr {$y + 1.525}]
+    via1 [expr {$x + 2.785}] $jump
+    rect metal1 [expr {$x + 2.715}] [expr {$y - 8.35}] [expr {$x + 2.855}] $jump
 
-    # sel: inverter output to the hold pfet and the switch
+    # sel: inverter output across the channel, then on met2 to the hold pfet and the switch
     mcon [expr {$x + 3.2}] [expr {$y + 0.9}]
     via1 [expr {$x + 3.2}] [expr {$y + 0.9}]
-    rect metal2 [expr {$x + 3.1}] [expr {$y - 0.61}] [expr {$x + 3.3}] [expr {$y + 0.9}]
-    via1 [expr {$x + 3.2}] [expr {$y - 0.61}]
-    rect metal1 [expr {$x + 3.07}] [expr {$y - 0.66}] [expr {$x + 6.22}] [expr {$y - 0.395}]
+    rect metal2 [expr {$x + 3.07}] $jump [expr {$x + 3.33}] [expr {$y + 0.9}]
+    via1 [expr {$x + 3.2}] $jump
+    rect metal1 [expr {$x + 3.13}] [expr {$y - 5.6}] [expr {$x + 3.27}] $jump
+    via1 [expr {$x + 3.2}] [expr {$y - 5.6}]
+    rect metal2 [expr {$x + 3.2}] [expr {$y - 5.7}] [expr {$x + 6.105}] [expr {$y - 5.5}]
+    rect metal2 [expr {$x + 5.08}] [expr {$y - 6.16}] [expr {$x + 5.28}] [expr {$y - 5.6}]
+    via1 [expr {$x + 5.18}] [expr {$y - 6.16}]
+    via1 [expr {$x + 6.105}] [expr {$y - 5.6}]
 
-    # hold pfet in the gate row's well
-    device sky130_fd_pr__pfet_01v8 [expr {$x + 4.46}] [expr {$y - 1.75}] {w 0.42 l 0.5 nf 1 guard 0}
-    rect nwell [expr {$x + 4.46}] [expr {$y - 1.75}] [expr {$x + 5.90}] [expr {$y - 0.1}]
-
-    # hold nfet, gate on selb from above
-    device sky130_fd_pr__nfet_01v8 [expr {$x + 0.9}] [expr {$y - 3.25}] {w 0.42 l 4 nf 1 guard 0}
+    # hold pfet in a well of its own, tapped to the vdd rail across the channel
+    device sky130_fd_pr__pfet_01v8 [expr {$x + 4.46}] [expr {$y - 7.4}] {w 0.42 l 0.5 nf 1 guard 0}
+    rect nwell [expr {$x + 3.6}] [expr {$y - 7.4}] [expr {$x + 5.90}] [expr {$y - 5.98}]
+    ntap [expr {$x + 4.1}] [expr {$y - 6.69}]
+    rect metal1 [expr {$x + 4.03}] [expr {$y - 6.69}] [expr {$x + 4.17}] [expr {$y - 0.1}]
 
     # switch with its gate strap closed round the left
-    device sky130_fd_pr__nfet_01v8 [expr {$x + 6.36}] [expr {$y - 4.2}] {w 1 l 0.15 nf 2 guard 0}
-    rect metal1 [expr {$x + 5.99}] [expr {$y - 4.15}] [expr {$x + 6.22}] [expr {$y - 0.395}]
-    rect metal1 [expr {$x + 5.99}] [expr {$y - 2.60}] [expr {$x + 7.37}] [expr {$y - 2.37}]
-    rect metal1 [expr {$x + 5.99}] [expr {$y - 4.15}] [expr {$x + 6.89}] [expr {$y - 3.92}]
+    device sky130_fd_pr__nfet_01v8 [expr {$x + 6.36}] [expr {$y - 7.9}] {w 1 l 0.15 nf 2 guard 0}
+    rect metal1 [expr {$x + 5.99}] [expr {$y - 7.85}] [expr {$x + 6.22}] [expr {$y - 5.6}]
+    rect metal1 [expr {$x + 5.99}] [expr {$y - 6.30}] [expr {$x + 7.37}] [expr {$y - 6.07}]
+    rect metal1 [expr {$x + 5.99}] [expr {$y - 7.85}] [expr {$x + 6.89}] [expr {$y - 7.62}]
 
-    # switch sources: outer fingers joined on met2, down to the channel's ground line
-    via1 [expr {$x + 6.505}] [expr {$y - 2.95}]
-    via1 [expr {$x + 7.465}] [expr {$y - 2.95}]
-    rect metal2 [expr {$x + 6.505}] [expr {$y - 3.05}] [expr {$x + 7.465}] [expr {$y - 2.85}]
-    rect metal1 [expr {$x + 7.35}] [expr {$y + [line_y vss]}] [expr {$x + 7.58}] [expr {$y - 2.76}]
-    via1 [expr {$x + 7.465}] [expr {$y + [line_y vss]}]
-    ptap [expr {$x + 7.465}] [expr {$y - 4.9}]
+    # switch sources: outer fingers joined on met2, up to the channel's ground line
+    via1 [expr {$x + 6.505}] [expr {$y - 6.7}]
+    via1 [expr {$x + 7.465}] [expr {$y - 6.7}]
+    rect metal2 [expr {$x + 6.505}] [expr {$y - 6.78}] [expr {$x + 7.70}] [expr {$y - 6.62}]
+    rect metal2 [expr {$x + 7.50}] [expr {$y - 6.78}] [expr {$x + 7.70}] [expr {$y + [line_y vss]}]
+    ptap [expr {$x + 7.6}] [expr {$y - 5.6}]
+    via1 [expr {$x + 7.6}] [expr {$y - 5.6}]
 
-    # plate node: switch drain, hold pfet and hold nfet, up to the MIM's bottom plate
-    via1 [expr {$x + 6.985}] [expr {$y - 3.55}]
-    rect metal2 [expr {$x + 5.475}] [expr {$y - 3.65}] [expr {$x + 6.985}] [expr {$y - 3.45}]
-    rect metal2 [expr {$x + 5.475}] [expr {$y - 3.65}] [expr {$x + 5.675}] [expr {$y - 1.04}]
-    via1 [expr {$x + 5.575}] [expr {$y - 1.04}]
-    via1 [expr {$x + 5.335}] [expr {$y - 2.6}]
-    rect metal2 [expr {$x + 5.335}] [expr {$y - 2.76}] [expr {$x + 5.575}] [expr {$y - 2.44}]
-    via1 [expr {$x + 5.575}] [expr {$y - 3.55}]
-    rect metal1 [expr {$x + 5.505}] [expr {$y - 9.55}] [expr {$x + 5.645}] [expr {$y - 3.55}]
-    via1 [expr {$x + 5.575}] [expr {$y - 9.55}]
-    via2 [expr {$x + 5.575}] [expr {$y - 9.55}]
+    # hold nfet, gate on selb from above
+    device sky130_fd_pr__nfet_01v8 [expr {$x + 0.9}] [expr {$y - 9.6}] {w 0.42 l 4 nf 1 guard 0}
 
-    # vmid: hold device sources down to the channel's first line
-    via1 [expr {$x + 1.08}] [expr {$y - 2.6}]
-    rect metal2 [expr {$x + 0.98}] [expr {$y + [line_y vmid]}] [expr {$x + 1.18}] [expr {$y - 2.6}]
-    via1 [expr {$x + 4.785}] [expr {$y - 1.04}]
-    rect metal2 [expr {$x + 4.685}] [expr {$y + [line_y vmid]}] [expr {$x + 4.885}] [expr {$y - 1.04}]
+    # plate node: switch drain, hold pfet and hold nfet, down to the MIM's bottom plate beside them
+    via1 [expr {$x + 6.985}] [expr {$y - 7.2}]
+    rect metal2 [expr {$x + 5.575}] [expr {$y - 7.3}] [expr {$x + 6.985}] [expr {$y - 7.1}]
+    via1 [expr {$x + 5.575}] [expr {$y - 6.69}]
+    rect metal2 [expr {$x + 5.475}] [expr {$y - 10.5}] [expr {$x + 5.675}] [expr {$y - 6.69}]
+    via1 [expr {$x + 5.335}] [expr {$y - 8.95}]
+    rect metal2 [expr {$x + 5.335}] [expr {$y - 9.11}] [expr {$x + 5.575}] [expr {$y - 8.79}]
+    via2 [expr {$x + 5.575}] [expr {$y - 10.5}]
 
-    # MIM unit below the channel, with no wiring under its bottom plate, so an off unit adds little
-    # more than its switch's junction in series; the top plate meets the output strap on met5
-    device sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.785}] [expr {$y - 14.05}] {w 4.35 l 4.35}
-    rect metal4 [expr {$x + 0.185}] [expr {$y - 12.265}] [expr {$x + 1.385}] [expr {$y - 11.085}]
-    via4 [expr {$x + 0.185}] [expr {$y - 11.675}]
+    # vmid: hold device sources up to the channel's vmid line, under the ground line
+    rect metal1 [expr {$x + 4.60}] [expr {$y - 6.69}] [expr {$x + 4.74}] [expr {$y + [line_y vmid]}]
+    via1 [expr {$x + 4.67}] [expr {$y + [line_y vmid]}]
+    rect metal1 [expr {$x + 0.80}] [expr {$y - 8.95}] [expr {$x + 0.94}] [expr {$y + [line_y vmid]}]
+    via1 [expr {$x + 0.87}] [expr {$y + [line_y vmid]}]
+
+    # MIM below the devices, with no wiring under its bottom plate; the top plate meets the output
+    # strap on met5
+    device sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.785}] [expr {$y - 14.95}] {w 4.35 l 4.35}
+    rect metal4 [expr {$x + 0.185}] [expr {$y - 13.165}] [expr {$x + 1.385}] [expr {$y - 11.985}]
+    via4 [expr {$x + 0.185}] [expr {$y - 12.575}]
 }
 
 # channel lines and rails across one row of units, out to the spines
@@ -232,7 +237,7 @@ proc row_wiring {y} {
     }
     # output strap over the row's top plates, on to the core's output spine
     global out_x
-    rect metal5 $bank_x [expr {$y - 12.675}] [expr {$out_x + 0.8}] [expr {$y - 10.675}]
+    rect metal5 $bank_x [expr {$y - 13.575}] [expr {$out_x + 0.8}] [expr {$y - 11.575}]
 }
 
 # one core device: gates strapped top and bottom onto a met3 line at gate_x, sources on met2 to
@@ -332,7 +337,7 @@ via2 [expr {$axis - 0.4}] $tray(vss)
 rect metal3 [expr {$in_x - 0.15}] [expr {$core_y + 0.3}] [expr {$in_x + 0.15}] $stage_top
 rect metal3 [expr {$cross_x - 0.15}] [expr {$bottom_route - 0.3}] [expr {$cross_x + 0.15}] [expr {$top_route + 0.3}]
 rect metal4 [expr {$out_x - 0.4}] [expr {$bottom_route - 0.4}] [expr {$out_x + 0.4}] [expr {$top_route + 0.4}]
-rect metal5 [expr {$out_x - 0.8}] -12.675 [expr {$out_x + 0.8}] [expr {3 * $unit_h - 10.675}]
+rect metal5 [expr {$out_x - 0.8}] -13.575 [expr {$out_x + 0.8}] [expr {3 * $unit_h - 11.575}]
 
 select top cell
 lassign [box values] half_x1 half_y1 half_x2 half_y2
@@ -369,13 +374,13 @@ foreach net [array names tray] {
 pin ring_supply metal3 [expr {$axis}] [expr {$stage_top - 0.3}]
 pin inp metal3 $in_x [expr {$stage_top - 0.3}]
 pin inn metal3 [mirror $in_x] [expr {$stage_top - 0.3}]
-pin outp metal5 $out_x [expr {3 * $unit_h - 11.675}]
-pin outn metal5 [mirror $out_x] [expr {3 * $unit_h - 11.675}]
+pin outp metal5 $out_x [expr {3 * $unit_h - 12.575}]
+pin outn metal5 [mirror $out_x] [expr {3 * $unit_h - 12.575}]
 
 # plate nodes, named for probes
 for {set p 0} {$p < 16} {incr p} {
     set x [expr {$bank_x + ($p % 4) * $unit_w + 5.575}]
-    set y [expr {($p / 4) * $unit_h - 9.55}]
+    set y [expr {($p / 4) * $unit_h - 10.5}]
     foreach {name px} [list botp$p $x botn$p [mirror $x]] {
         rect metal3 [expr {$px - 0.1}] [expr {$y - 0.1}] [expr {$px + 0.1}] [expr {$y + 0.1}]
         box [um [expr {$px - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$px + 0.1}]] [um [expr {$y + 0.1}]]
