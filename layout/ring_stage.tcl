@@ -369,8 +369,12 @@ proc pin {name layer x y} {
     port make
 }
 foreach net [array names tray] {
-    pin $net metal2 [expr {$spine($net) - 0.3}] $tray($net)
+    if {$net ne "vss"} {
+        pin $net metal2 [expr {$spine($net) - 0.3}] $tray($net)
+    }
 }
+# ground at the foot of the axis strap, under the core that returns most of its current
+pin vss metal3 $axis $tray(vss)
 pin ring_supply metal3 [expr {$axis}] [expr {$stage_top - 0.3}]
 pin inp metal3 $in_x [expr {$stage_top - 0.3}]
 pin inn metal3 [mirror $in_x] [expr {$stage_top - 0.3}]
