@@ -54,13 +54,13 @@ CORNER ?= tt
 
 .PHONY: loop bringup direct tuning pfdcp divider clk_buf startup plots
 
-loop bringup direct tuning pfdcp divider clk_buf startup: cells
+loop bringup direct tuning pfdcp divider clk_buf startup: cells layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # every band at the window's ends and middle with the ring gains, for the tuning plot; the tuning
 # bench of the sign-off run holds the window's ends alone
 .PHONY: tuning_curves
-tuning_curves: cells
+tuning_curves: cells layout
 	OPAL_TUNING_CURVES=1 signoff sim signoff/pll.toml tuning --corner $(CORNER)
 
 # datasheet plots from the last tt runs of make tuning_curves and the loop bench
@@ -69,11 +69,11 @@ plots:
 		--settle build/signoff/pll.sim.loop/spec/loop/tt/settle/wave.txt
 
 .PHONY: model model_bands
-model: cells
+model: cells layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # every band's ring curve measured, against the gains that the model bench fills in from five
-model_bands: cells
+model_bands: cells layout
 	OPAL_MODEL_BANDS=all signoff sim signoff/pll.toml model --corner $(CORNER) --out build/model_bands
 
 # logic: the bench around the loop model, the Icarus reset test with its synthesis check
@@ -86,12 +86,12 @@ logic reset:
 SAMPLES ?= 20
 
 .PHONY: bank
-bank: cells
+bank: cells layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER) --samples $(SAMPLES)
 
 .PHONY: noise phase_noise
 
-noise: cells
+noise: cells layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # phase noise by source from the last noise run at CORNER
@@ -107,18 +107,18 @@ pump_fault:
 	rm -rf $(PUMP_FAULT) && mkdir -p $(PUMP_FAULT)
 	git ls-files -z | xargs -0 cp --parents -t $(PUMP_FAULT)
 	patch -d $(PUMP_FAULT) -p1 < tests/faults/pump_disabled.patch
-	$(MAKE) -C $(PUMP_FAULT) cells
+	$(MAKE) -C $(PUMP_FAULT) cells layout
 	-cd $(PUMP_FAULT) && signoff sim signoff/pll.toml loop --corner tt > loop.out 2>&1
 	cat $(PUMP_FAULT)/loop.out
 	python3 tests/faults/missed_rows.py $(PUMP_FAULT)/loop.out lock_phase_end lock_phase_slope
 
 # once, outside CI: the shortest bench of each block at the crossings, without mismatch samples
 CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc slow_low_rc_cold fast_high_rc_hot
-CROSSING_BENCHES ?= divider clk_buf startup pfdcp tuning model
+CROSSING_BENCHES ?= divider clk_buf startup pfdcp tuning bank model
 
 .PHONY: crossings
 
-crossings: cells
+crossings: cells layout
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/pll.crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	done; done; exit $$status

@@ -511,6 +511,58 @@ decks, and sample 1 at ss gave -87.2 and -46.8 ps at 0.50 and 0.85 V, against -8
 from the earlier deck of one point with the ring (schematic, commit e822b36). The band decoder drives its two constant lines
 from kit buffers, because the kit tie cell's resistors can be drawn negative under mismatch.
 
+Drawn ring stage
+----------------
+
+The delay stage is drawn by ``layout/ring_stage.tcl`` (``make layout``), a Magic script that places
+the kit's device generators and kit cells and writes ``build/layout/ring_stage.gds``, which is never
+committed. One half is drawn, the outp side, and the top cell holds it and its mirror image about
+the stage's axis, which is the outn side, so both outputs see the same wiring. The half holds the
+bank of 16 units in a 4 by 4 array, the outer spines, the core column and half of the axis strap.
+Position p sits in array row p div 4 and column p mod 4, counted from the outer edge towards the
+axis, and unit k of the switching order sits at position order[k], with the dummy at position 7.
+
+A unit is 7.82 by 17.97 um. From the top it holds its select gate row (tap, a21oi_1, inv_1 and
+fill, upside down so that the vdd rail faces the channel), a channel of ten met2 lines (row0 to
+row3, col0 to col3, vmid and vss) that runs across the array, the switch and the two hold devices,
+and the MIM with nothing drawn under its bottom plate. The gate's inputs jump the vdd rail on met2
+and drop on met1 onto their lines, so unit k taps row k div 4, column k mod 4 and row k div 4 + 1.
+The top plates meet a met5 strap over each array row, and the straps join a met5 spine at the
+bank's inner edge. The core column carries the delay inverter (pfet 8 fingers of 4 um, nfet 4
+fingers) and the keeper (3 and 2 fingers), each in its own guard ring on the axis strap, which
+carries ring_supply over the pfets and vss under the nfets. Each keeper's gate line runs the height
+of the core, and the two cross connections go over the core's top (outn to the outp keepers) and
+under its bottom (outp to the outn keepers) on met4. The row, column, vmid and supply lines of both
+halves meet in a met2 tray under the stage, where their ports are labelled; vss is labelled at the
+foot of the axis strap, ring_supply at its top, inp and inn on the gate lines and outp and outn on
+the met5 spines. ``signoff run signoff/ring_stage.toml`` checks DRC (the kit's KLayout deck and
+Magic's full rules) and LVS, and gives the area, 8198 um2 for a stage of 101.0 by 81.2 um.
+
+Every simulation takes Magic's capacitance-only extraction, made by ``signoff extract``, after
+``layout/reduce.py`` has folded each coupling between two quiet nets (the select lines and the
+gates' inner nodes, vmid and the supplies) into a capacitor to vss at each end. Those nets do not
+move while the ring runs, so the ring sees the same circuit: band 0 at a fixed 3 mA ran at 813.62
+MHz against 813.51 MHz on the whole extraction (four stages, tt, scratch deck on the drawing of
+commit 7ecf349). The stage's 1943 capacitors become 890, and ngspice's analysis time for 10 ns of
+that ring fell from 21.9 to 13.7 s (9.6 s on the schematic), while parsing the flat netlist still
+takes about 50 s a deck against 38 s for the schematic. The netlist holds 1914 fF of wiring,
+more than Magic's 1305 fF because a folded coupling loads both of its ends.
+
+Each output carries about 98 fF of wiring in the whole extraction, mostly to vss (29 fF) and
+ring_supply (10 fF), and each bottom plate about 5.9 fF, of which 2.8 fF lies beside the unit
+towards its output. An off unit loads its output through the plate's capacitance in series, so
+the plates' own wiring sets band 0 more than anything else: the first drawing ran band 0 at 0.61
+of the schematic (design failures).
+
+The stage bench (``benches/stage.py``, row stage_missing_band) runs four extracted stages in a
+ring, as ``spice/ring.spice`` connects them, at a fixed ring current of 3 mA from a kit pfet
+mirror (1:10, L = 1 um), with vmid at half the supply through 1 kohm and the row and column lines
+from kit buffers. It decodes each band code as the band decoder does and runs the 16 codes in one
+deck, 20 steps a cycle with ``trtol=14``, two cycles to settle and four counted, and prints each
+band's frequency and step. A band is missing when it is not below its neighbour by half the
+nominal step, as in the bank bench. The bench fails when the ring current is more than 5 % off
+3 mA, because the mirror would then have left saturation.
+
 Start-up bench
 --------------
 

@@ -11,11 +11,11 @@ capacitor bands selected by a band code, and the control voltage tunes within a 
 current is programmed with the divide ratio and tracks the ring current, so the loop bandwidth
 is set by N and by resistor ratios.
 
-This release is at schematic level. Every analog block is a transistor circuit with estimated
-wire loads, and no block is drawn yet. The control logic is synthesisable SystemVerilog on the
-reference clock, and a real-number model of the loop closes the logic's loops in simulation. The
-transistor benches drive the band code, divide ratio and preset from their own sources; the logic
-acts on the model only.
+The ring's delay stage is drawn in Magic, and every simulation of the ring takes its extraction
+in all four stages. The other analog blocks are transistor schematics with estimated wire loads.
+The control logic is synthesisable SystemVerilog on the reference clock, and a real-number model
+of the loop closes the logic's loops in simulation. The transistor benches drive the band code,
+divide ratio and preset from their own sources; the logic acts on the model only.
 
 Ports of pll_core
 -----------------
@@ -96,10 +96,11 @@ Blocks
        come from kit buffers with their inputs on the rails, not from the tie cell, whose
        resistors can be drawn negative under the kit's mismatch
    * - ring_stage
-     - pseudo-differential inverters on ring_supply (32/16 um) with cross-coupled keepers
-       (12/6 um), 16 switched MIM units of 4.35 um a side; a transmission gate (nfet 0.42/4 um,
-       pfet 0.42/0.5 um) gated by each unit's select ties the bottom plate of an off unit to vmid
-       (port vmid), so that the plate's mean stays at vmid while the ring runs
+     - pseudo-differential inverters on ring_supply (32/16 um in 8 and 4 fingers) with
+       cross-coupled keepers (12/6 um), 16 switched MIM units of 4.35 um a side on each output,
+       each with its own select gate; a transmission gate (nfet 0.42/4 um, pfet 0.42/0.5 um) gated
+       by the unit's select ties the bottom plate of an off unit to vmid (port vmid), so that the
+       plate's mean stays at vmid while the ring runs; drawn (see Layout)
    * - ring_buffer
      - AC-coupled self-biased converter from the ring swing to a full-swing clock
    * - div2_tspc, div23_cell
@@ -108,6 +109,45 @@ Blocks
      - glitch-free multiplexer of kit cells with falling-edge synchronisers and hold
    * - clk_buf
      - four tapered inverters into the 1 pF fabric load
+
+Layout
+------
+
+.. image:: layout.png
+   :width: 100%
+
+The ring stage is the one drawn block. ``layout/ring_stage.tcl`` draws it in Magic from the kit's
+device generators and kit cells (``make layout``; ``make layout_plot`` renders the plot above).
+It measures 101.0 by 81.2 um, 8198 um2 (``ring_stage.area_um2`` of ``signoff run
+signoff/ring_stage.toml``), so the ring's four stages take 0.033 mm2. The outp bank lies on the
+left and its mirror image, the outn bank, on the right, each a 4 by 4 array of units numbered by
+position along its rows, with the delay and keeper devices and the ring_supply and ground strap
+in the middle. Unit k of the switching order sits at position [12, 5, 9, 14, 3, 0, 2, 8, 13, 4, 1,
+11, 15, 6, 10, 7][k], and the dummy at position 7. Each unit holds its select gate, the row and
+column lines that run across the array, its switch and plate hold, and its MIM, under whose bottom
+plate nothing is drawn. The top plates are strapped on met5.
+
+.. list-table:: Ports of the drawn stage
+   :header-rows: 1
+
+   * - Port
+     - Layer and place
+   * - inp, inn
+     - met3, the gate lines at the top of the core
+   * - outp, outn
+     - met5, the output spines beside the core
+   * - ring_supply
+     - met3, top of the axis strap
+   * - vss
+     - met3, foot of the axis strap
+   * - vdd, vmid, row3..row0, col3..col0
+     - met2, the tray under the stage, outp side
+
+The DRC check of the kit's KLayout deck and of Magic's full rules finds nothing, and LVS matches
+the schematic's 392 devices and 16 ports (``signoff run signoff/ring_stage.toml``). Antenna and
+density rules are not run. The simulated netlist is Magic's capacitance-only extraction with the
+couplings between quiet nets folded to ground; each output carries about 98 fF of wiring and each
+bottom plate about 6 fF. Wire resistance is not extracted.
 
 Control logic
 -------------
@@ -487,8 +527,8 @@ Open items
 ----------
 
 Every row of the specification that is not met, and every part not built, is listed with its
-reason in the project's list of open items (``signoff/pending``). The main ones are the drawn
-ring stage with its layout fault, the OpenROAD flow of the logic, power-down on transistors,
+reason in the project's list of open items (``signoff/pending``). The main ones are the OpenROAD
+flow of the logic, power-down on transistors,
 model_agreement at ss (23.95 % against 20 % in the whole run of commit 47b4150: the loop model
 does not carry the pump's charge in a long pulse, which differs from its DC current times the
 pulse width by 1 to 1.5 % by corner) and the CPU time of the whole sign-off run.

@@ -323,12 +323,14 @@ Review of the plan for the rest of the specification
      - The crossings would not see the ring that ships.
      - serious
      - The ring's crossing benches run again on the extracted stage.
-     - Part of the drawn stage, not built yet.
+     - The tuning (with the drift row) and bank benches at the six crossings on the extracted
+       stage, recorded with the crossings in the bench reference.
    * - G5
      - The stage could have been drawn outside Magic.
      - serious
-     - The layout script is Magic Tcl with the kit's device generators.
-     - Part of the drawn stage, not built yet.
+     - The layout script is Magic Tcl with the kit's device generators and kit cells; KLayout
+       only renders the plot.
+     - ``layout/ring_stage.tcl``, judged by the DRC and LVS checks of ``signoff/ring_stage.toml``.
    * - B1
      - A band could merge with its neighbour under unit mismatch and a gradient across the array.
      - minor
@@ -449,3 +451,74 @@ coming into phase late in a cold start.
      - Logic bench cases ``phase_inside_from_window_22`` to ``_26``: the 22nd locks at 24.59 us,
        the 23rd to 26th end in cal_fail at 24.59 us (row ``logic_bench``, whole run of
        commit 47b4150).
+
+Review of the drawn ring stage
+------------------------------
+
+The drawing of commit 17e2fd2 was read, script and floorplan, against the requirements by a
+review with no part in it, which ran DRC, LVS and the extraction and compared every capacitance
+of outp with its mirror on outn. Every select gate taps the nets that the schematic gives it, the
+dummy sits at position 7, and every port is labelled on metal in the top cell. L1 was repaired in
+the next drawing (commit 7ecf349); the others are recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Each bottom plate carried 6.8 to 7.2 fF of wiring, 4.0 fF of it to nets other than its
+       output, mostly where the plate's riser crossed the ten channel lines; an off unit then
+       loads its output about four times as much as through its junction alone.
+     - serious
+     - The channel moved under the gate row, so the switch and hold devices sit beside the MIM
+       and the riser crosses no line: 5.9 fF a plate, 3.1 fF of it away from the output.
+     - Band 0 at 3 mA rose from 783 to 813.5 MHz (stage deck at tt, extractions of commits
+       17e2fd2 and 7ecf349); rows ``range_high`` and ``stage_missing_band``.
+   * - L2
+     - The positions run along x within an array row and then step a row in y, so the switching
+       order, built for one axis, leaves a gradient along x at a cumulative error of 1.47 of its
+       end-to-end value (0.96 along y, 0.79 along the position numbering); at the 2 % gradient
+       that is about 0.03 of a unit, far under the half step of a missing band.
+     - minor
+     - None in the drawing, because the order is the specification's; the bank bench applies the
+       gradient along the position numbering alone.
+     - Row ``no_missing_band`` (bank bench, 2 % gradient by position).
+   * - L3
+     - The mirrored banks sit 49.8 um apart, so a gradient across the stage makes every outn unit
+       differ from its outp mirror (about 4 % at 2 % across one bank).
+     - minor
+     - None: the mirror is the floorplan's, so that both outputs see the same wiring.
+     - Not simulated; no bench applies a gradient across the stage.
+   * - L4
+     - The keeper cross connections are not mirror images: outn reaches the outp keepers over the
+       core's top and crosses ring_supply and both inputs, outp reaches the outn keepers under
+       its bottom. outp carries 29.10 fF to vss and 9.89 fF to ring_supply, outn 28.58 and
+       10.38 fF.
+     - minor
+     - None: the totals agree within 0.2 %.
+     - The extraction's capacitance of each output.
+   * - L5
+     - The select, row, column and vmid lines couple at most 0.69 fF (selb) into each output,
+       equal on both sides.
+     - none
+     - None.
+     - The extraction.
+   * - L6
+     - Only 4 of the 16 units are surrounded by units; the edge units' plates carry up to 0.2 fF
+       more towards their output.
+     - minor
+     - None; a dummy ring would cost a fifth more area.
+     - The extraction.
+   * - L7
+     - The core's ground returned along a 0.6 um tray to a port at the stage's outer edge, and
+       the extraction carries no resistance.
+     - minor
+     - The vss port sits at the foot of the axis strap, under the core.
+     - LVS of ``signoff/ring_stage.toml``; wire resistance is not simulated (capacitance-only
+       extraction).
+

@@ -590,3 +590,33 @@ Loop model off the settling run at ff
    that gives 21.31 % for that run's own ss deck. What is left is the pump's charge in a long pulse
    against its DC current times the width, 1 to 1.5 % either way by corner, which the model does
    not carry; model_agreement is on the open list.
+
+Drawn stage slow in band 0
+   *Symptom:* the first drawing of the ring stage ran band 0 at 763 MHz, four stages at a fixed
+   3 mA at tt, against 1254 MHz for the same extraction without its wiring and 1308 MHz for the
+   schematic (scratch decks), and the tuning bench's range_high at tt fell from 1248.8 MHz
+   (schematic with wire loads) to 955.9 MHz. *Cause:* an off unit loads its output through its
+   bottom plate in series, and each plate lay over the channel lines, vmid, vss and the select
+   nets, 5.3 fF of wiring besides its 2.5 fF towards the output; the outputs themselves carried
+   94 fF. Without the plates' couplings the same deck gave 921 MHz, and without the outputs' other
+   couplings 944 MHz. *Fix:* the MIM moved below the channel with nothing under it and the top
+   plates were strapped on met5 (783 MHz), then the channel moved under the gate row, so the
+   devices sit beside the MIM and the plate's riser crosses no line (813.5 MHz; scratch decks on
+   the extractions of commits 0fb9260 and 7ecf349).
+
+First runs too short for the drawn stage
+   *Symptom:* on the extracted stage the tuning bench stopped at ss with "the run ended at
+   1.43e-08 s with 11 clock edges, 12 needed", and the stage bench at tt with "band 0: 5 ring
+   cycles, 6 needed". *Cause:* the length of each chain's first run came from the schematic's
+   band 0. *Fix:* the first runs are sized for the extracted ring at its slow corner (1.6 ns of
+   band 0 period at 1.20 V for the tuning bench, 1.7 ns for the bank and stage benches).
+
+Extraction doubled the ring's simulation time
+   *Symptom:* 10 ns of the four-stage ring took 21.9 s of ngspice analysis on the extraction
+   against 9.6 s on the schematic, nearly all of it in loading the matrix, and a tuning corner
+   took 2044 s of CPU against about 700 s. *Cause:* Magic gives each stage 1943 coupling
+   capacitors, most of them between select lines, the gates' inner nodes and the supplies.
+   *Fix:* ``layout/reduce.py`` folds every coupling between two quiet nets into a capacitor to
+   vss at each end, which leaves the ring's circuit as it was (813.62 against 813.51 MHz) with 890
+   capacitors and 13.7 s of analysis.
+

@@ -10,7 +10,9 @@ gradient-cancelling order, so the band code places the range and the control vol
 a band. A long transmission gate ties the bottom plate of every unit that is off to vmid. The
 pump current is P times a copy of the ring current, so the loop bandwidth follows the divide ratio
 and not the band or the corner, and the filter shorts segments of its resistor as the ratio rises,
-so that its zero follows the crossover. Every block is a transistor circuit on the kit.
+so that its zero follows the crossover. Every block is a transistor circuit on the kit, and the
+ring's delay stage is drawn in Magic (`layout/`) and simulated from its extraction in all four
+stages.
 The control logic (`rtl/`) starts the loop, searches the band, detects lock and gates the fabric
 clock, and a real-number model of the loop (`model/`) closes the logic's loops in simulation.
 
@@ -39,10 +41,11 @@ the plot and `make model_bands` measures every band in the model bench. The benc
 describes how each bench runs and the runs that shaped it.
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice, xschem,
-Icarus Verilog, Yosys and Python 3 with NumPy (and matplotlib for the plots). `signoff run
-signoff/pll.toml` judges every row at every corner. Only a run whose last line is `SIGNOFF PASS`
-is signed off. Until every row is met it ends in `SIGNOFF OPEN`, with the open rows in
-`signoff/pending`.
+Magic, Icarus Verilog, Yosys and Python 3 with NumPy (matplotlib and KLayout's module for the
+plots). `make layout` draws the stage and extracts it. `signoff run signoff/pll.toml` judges every
+row at every corner and `signoff run signoff/ring_stage.toml` the drawn stage. Only a run whose
+last line is `SIGNOFF PASS` is signed off. Until every row is met it ends in `SIGNOFF OPEN`, with
+the open rows in `signoff/pending`.
 
 ## Results
 
@@ -96,25 +99,15 @@ model_agreement at ss is open (`signoff/pending`): the model lacks the pump's ch
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at six crossings
-(`crossings/pll.crossings.toml`), outside CI. Figures are from the schematic without mismatch
-samples: model and pfdcp benches on commit 348ff3e, start-up on 952f6a9 (the same circuits),
-tuning on f2b5853 (its blocks are unchanged since). The divider and clk_buf benches met their rows at every crossing.
-
-| Crossing | Devices, supply, temperature, res and cap | phase_margin deg (N, band, vctrl) | cold_lock us | static_phase_error ps | startup_settle us | range MHz; overlap % |
-|---|---|---|---|---|---|---|
-| slow_cold | ss, 1.71 V, -40 °C, high | 56.79 (26, 2, 0.99 V) | 17.49 | 68.6 | 0.603 | 160.3 to 1003.0; 43.3 |
-| fast_hot_low | ff, 1.71 V, 125 °C, low | 57.09 (28, 8, 1.14 V) | 14.29 | 34.8 | 0.462 | 355.2 to 1361.9; 27.3 |
-| slow_low_rc | ss, 1.71 V, 125 °C, low | 54.44 (28, 6, 1.18 V) | 14.93 | 55.8 | 0.561 | 302.3 to 1174.4; 29.5 |
-| slow_low_rc_cold | ss, 1.71 V, -40 °C, low | 54.45 (28, 5, 1.16 V) | 14.29 | 62.9 | 0.515 | 248.9 to 1165.2; 41.4 |
-| fast_high_rc | ff, 1.89 V, -40 °C, high | 55.77 (26, 4, 0.93 V) | 16.85 | 28.5 | 0.341 | 226.9 to 1298.6; 31.9 |
-| fast_high_rc_hot | ff, 1.89 V, 125 °C, high | 57.58 (26, 5, 1.01 V) | 16.85 | 24.9 | 0.378 | 270.0 to 1253.7; 20.6 |
+`make crossings` runs the shortest bench of each block at six crossings
+(`crossings/pll.crossings.toml`), outside CI. Their figures are in the bench reference.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf schematics, one block a file |
+| `layout/` | the Magic script of the drawn ring stage and the reduction of its extraction |
 | `spice/` | hand-written levels: `ring`, `divider`, `pll_front`, `pll_core`, the fitted `ring_model` and the behavioural blocks of the bring-up |
 | `rtl/` | the control logic, synthesisable SystemVerilog, top `pll_ctrl` |
 | `model/` | the real-number loop model, one block a file, and its testbenches in `model/tb/` |
