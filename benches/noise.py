@@ -70,7 +70,6 @@ VMID_STEP = 0.04
 
 # the first stage's inputs and outputs in spice/ring.spice
 STAGE_NODES = {"inp": "xring.n4", "inn": "xring.p4", "outp": "xring.p1", "outn": "xring.n1"}
-OUTP_DEVICES = re.compile(r"^(xmpp|xmnp|xmpkp|xmnkp|xmsp\d+|xmhp\d+|xmnhp\d+)$")
 
 
 def temperature():
@@ -342,19 +341,7 @@ def kick_analyse(waves, period, kicks, nodes):
 # device noise at the cycle's points
 
 def stage_devices():
-    """Noise vectors of the devices that drive the stage's outp, from the netlist's ring_stage."""
-    text = open(NETLIST).read()
-    body = re.search(r"^\s*\.subckt\s+ring_stage\b.*?^\s*\.ends", text, re.M | re.I | re.S)
-    if not body:
-        raise noise.NoiseError("no ring_stage in " + NETLIST)
-    vectors = {}
-    for line in body.group(0).splitlines():
-        words = line.split()
-        if len(words) > 5 and OUTP_DEVICES.match(words[0].lower()) and words[5].startswith("sky130_fd_pr__"):
-            vectors[words[0].lower()] = "onoise.m.xstage.%s.m%s" % (words[0].lower(), words[5].lower())
-    if len(vectors) < 4:
-        raise noise.NoiseError("fewer than 4 devices drive the stage's outp: " + ", ".join(sorted(vectors)))
-    return vectors
+    return noise.outp_devices(open(NETLIST).read())
 
 
 def stage_deck(ratio, band, bias):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -350,3 +351,22 @@ def run_to_edges(run, edges_of, needed, early, stop):
         if edges_of(waves).size >= needed:
             return waves
     return run(stop)
+
+
+def outp_devices(text):
+    """Noise vectors of the transistors whose drain or source is outp or an outp plate (botpN), from
+    the ring_stage of a netlist, schematic or extracted, whose devices are named in either way."""
+    body = re.search(r"^\s*\.subckt\s+ring_stage\b.*?^\s*\.ends", text, re.M | re.I | re.S)
+    if not body:
+        raise NoiseError("no ring_stage in the netlist")
+    vectors = {}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or not re.match(r"(?i)sky130_fd_pr__\w*fet", words[5]):
+            continue
+        ends = {words[1].lower(), words[3].lower()}
+        if "outp" in ends or any(re.fullmatch(r"botp\d+", end) for end in ends):
+            vectors[words[0].lower()] = "onoise.m.xstage.%s.m%s" % (words[0].lower(), words[5].lower())
+    if len(vectors) < 4:
+        raise NoiseError("fewer than 4 devices drive the stage's outp: " + ", ".join(sorted(vectors)))
+    return vectors
