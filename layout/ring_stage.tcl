@@ -28,8 +28,9 @@ set out_x 43.3
 set in_x 45.0
 set cross_x 44.3
 set core_y 7.0
-set top_route 36.5
-set bottom_route 5.5
+# keeper cross routes in the gaps above and below the keepers
+set top_route [expr {$core_y + 20.83}]
+set bottom_route [expr {$core_y + 6.5}]
 set stage_top 58.0
 
 set devices 0
@@ -237,7 +238,7 @@ proc row_wiring {y} {
     }
     # output strap over the row's top plates, on to the core's output spine
     global out_x
-    rect metal5 $bank_x [expr {$y - 13.575}] [expr {$out_x + 0.8}] [expr {$y - 11.575}]
+    rect metal5 $bank_x [expr {$y - 13.375}] [expr {$out_x + 0.8}] [expr {$y - 11.775}]
 }
 
 # one core device: gates strapped top and bottom onto a met3 line at gate_x, sources on met2 to
@@ -336,8 +337,7 @@ via2 [expr {$axis - 0.4}] $tray(vss)
 # gate lines and the output spine
 rect metal3 [expr {$in_x - 0.15}] [expr {$core_y + 0.3}] [expr {$in_x + 0.15}] $stage_top
 rect metal3 [expr {$cross_x - 0.15}] [expr {$bottom_route - 0.3}] [expr {$cross_x + 0.15}] [expr {$top_route + 0.3}]
-rect metal4 [expr {$out_x - 0.4}] [expr {$bottom_route - 0.4}] [expr {$out_x + 0.4}] [expr {$top_route + 0.4}]
-rect metal5 [expr {$out_x - 0.8}] -13.575 [expr {$out_x + 0.8}] [expr {3 * $unit_h - 11.575}]
+rect metal5 [expr {$out_x - 0.8}] -13.375 [expr {$out_x + 0.8}] [expr {3 * $unit_h - 11.775}]
 
 select top cell
 lassign [box values] half_x1 half_y1 half_x2 half_y2
@@ -356,10 +356,12 @@ proc mirror {x} {
 }
 
 # keeper gates: outn to the outp keepers over the top, outp to the outn keepers under the bottom
-rect metal4 [expr {$cross_x - 0.2}] [expr {$top_route - 0.4}] [mirror [expr {$out_x - 0.4}]] [expr {$top_route + 0.4}]
+rect metal4 [expr {$cross_x - 0.2}] [expr {$top_route - 0.4}] [mirror $out_x] [expr {$top_route + 0.4}]
 via3 $cross_x $top_route
-rect metal4 [expr {$out_x - 0.4}] [expr {$bottom_route - 0.4}] [mirror [expr {$cross_x - 0.2}]] [expr {$bottom_route + 0.4}]
+via4 [mirror $out_x] $top_route
+rect metal4 $out_x [expr {$bottom_route - 0.4}] [mirror [expr {$cross_x - 0.2}]] [expr {$bottom_route + 0.4}]
 via3 [mirror $cross_x] $bottom_route
+via4 $out_x $bottom_route
 
 # ports, on a patch of their own metal
 proc pin {name layer x y} {
