@@ -530,9 +530,10 @@ and drop on met1 onto their lines, so unit k taps row k div 4, column k mod 4 an
 The top plates meet a met5 strap over each array row, and the straps join a met5 spine at the
 bank's inner edge. The core column carries the delay inverter (pfet 8 fingers of 4 um, nfet 4
 fingers) and the keeper (3 and 2 fingers), each in its own guard ring on the axis strap, which
-carries ring_supply over the pfets and vss under the nfets. Each keeper's gate line runs the height
-of the core, and the two cross connections go over the core's top (outn to the outp keepers) and
-under its bottom (outp to the outn keepers) on met4. The row, column, vmid and supply lines of both
+carries ring_supply over the pfets and vss under the nfets. Each keeper's gate line runs from below
+the keeper nfet to above the keeper pfet, and the two cross connections cross the axis on met4 in
+the gaps beside the keepers, outn to the outp keepers above them and outp to the outn keepers
+below. The row, column, vmid and supply lines of both
 halves meet in a met2 tray under the stage, where their ports are labelled; vss is labelled at the
 foot of the axis strap, ring_supply at its top, inp and inn on the gate lines and outp and outn on
 the met5 spines. ``signoff run signoff/ring_stage.toml`` checks DRC (the kit's KLayout deck and
@@ -548,9 +549,8 @@ that ring fell from 21.9 to 13.7 s (9.6 s on the schematic), while parsing the f
 takes about 50 s a deck against 38 s for the schematic. The netlist holds 1914 fF of wiring,
 more than Magic's 1305 fF because a folded coupling loads both of its ends.
 
-Each output carries about 98 fF of wiring in the whole extraction, mostly to vss (29 fF) and
-ring_supply (10 fF), and each bottom plate about 5.9 fF, of which 2.8 fF lies beside the unit
-towards its output. An off unit loads its output through the plate's capacitance in series, so
+Each output carries 91.6 fF of wiring in the whole extraction of commit 05e33e5, and each bottom
+plate about 5.9 fF, of which 2.8 fF lies beside the unit towards its output. An off unit loads its output through the plate's capacitance in series, so
 the plates' own wiring sets band 0 more than anything else: the first drawing ran band 0 at 0.61
 of the schematic (design failures).
 

@@ -146,7 +146,7 @@ plate nothing is drawn. The top plates are strapped on met5.
 The DRC check of the kit's KLayout deck and of Magic's full rules finds nothing, and LVS matches
 the schematic's 392 devices and 16 ports (``signoff run signoff/ring_stage.toml``). Antenna and
 density rules are not run. The simulated netlist is Magic's capacitance-only extraction with the
-couplings between quiet nets folded to ground; each output carries about 98 fF of wiring and each
+couplings between quiet nets folded to ground; each output carries 91.6 fF of wiring and each
 bottom plate about 6 fF. Wire resistance is not extracted.
 
 Control logic

@@ -500,7 +500,8 @@ the next drawing (commit 7ecf349); the others are recorded.
        its bottom. outp carries 29.10 fF to vss and 9.89 fF to ring_supply, outn 28.58 and
        10.38 fF.
      - minor
-     - None: the totals agree within 0.2 %.
+     - None for the balance, since the totals agree within 0.2 %. The routes later moved into
+       the gaps beside the keepers, which shortened both gate lines (commit 05e33e5).
      - The extraction's capacitance of each output.
    * - L5
      - The select, row, column and vmid lines couple at most 0.69 fF (selb) into each output,

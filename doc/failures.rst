@@ -601,8 +601,12 @@ Drawn stage slow in band 0
    94 fF. Without the plates' couplings the same deck gave 921 MHz, and without the outputs' other
    couplings 944 MHz. *Fix:* the MIM moved below the channel with nothing under it and the top
    plates were strapped on met5 (783 MHz), then the channel moved under the gate row, so the
-   devices sit beside the MIM and the plate's riser crosses no line (813.5 MHz; scratch decks on
-   the extractions of commits 0fb9260 and 7ecf349).
+   devices sit beside the MIM and the plate's riser crosses no line (813.5 MHz). At the crossing
+   slow_cold the tuning bench then gave range_high 799.46 MHz, under its 800 MHz. The keeper cross
+   routes moved into the gaps beside the keepers, which shortened both gate lines, the output's
+   met4 spine went and its met5 straps narrowed to 1.6 um, so the outputs' wiring fell from 98.5
+   to 91.6 fF and band 0 rose to 834.0 MHz (scratch decks on the extractions of commits 0fb9260,
+   7ecf349 and 05e33e5; crossing on 7ecf349).
 
 First runs too short for the drawn stage
    *Symptom:* on the extracted stage the tuning bench stopped at ss with "the run ended at
