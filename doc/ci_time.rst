@@ -2,13 +2,15 @@ CI time
 =======
 
 Every whole run in this record is ``.ci/run`` on a clean clone of a commit with an empty HOME.
-The run installs the tools and Python packages, netlists the cells, runs the tests and then
-``signoff run signoff/pll.toml``. Its spec check runs every bench at tt, ss and ff, and its fault
-check reruns the rows of the three planted faults on patched copies. The run ends with its wall
+The run installs the tools and Python packages, netlists the cells, draws and extracts the ring
+stage, runs the tests and then ``signoff run`` on every configuration (``signoff/pll.toml``, and
+``signoff/ring_stage.toml`` beside it once the stage was drawn). The spec check of pll runs every
+bench at tt, ss and ff, and its fault check reruns the rows of the three planted faults on patched
+copies. The run ends with its wall
 time and the ``times`` line, which gives the user and system CPU time of every process that the
 run waited for. A whole run is measured against 45 minutes of wall time and 3.5 hours of CPU (open
-item ``ci_time``), and CI stops a run after 120 minutes. Every deck of these runs is on the
-schematic, because no block is drawn.
+item ``ci_time``), and CI stops a run after 120 minutes. Every deck of the runs before the drawn
+stage is on the schematic; from then on every deck that holds the ring takes the stage's extraction.
 
 Whole runs
 ----------
