@@ -4,8 +4,9 @@ Benches
 Every bench is a command bench of ``signoff`` that includes the corner's header and netlist and prints its figures, and every figure in the results table of the README names the bench that made it. This reference describes how each bench runs, what it measures and the runs that shaped it.
 
 The wall and CPU time of every whole ``.ci/run``, with each bench's ngspice CPU seconds over its
-corners and samples, are recorded in the CI time reference; the last whole run, of commit a1dfac3,
-took 32.8 minutes and 4.05 CPU hours on 8 cores (29.1 minutes and 3.53 hours for 379c794 before it).
+corners and samples, are recorded in the CI time reference; the last whole run, of commit 5872b01
+on the drawn stage, took 78.0 minutes and 9.17 CPU hours on 8 cores (32.8 minutes and 4.05 hours
+for a1dfac3 on the schematic).
 
 Ring and loop figures
 ---------------------
@@ -23,6 +24,16 @@ against the same gate at L = 2 um (scratch decks of the stage's review, commits 
 schematic), and range_high keeps 200 MHz of margin at ss. The ring draws about four times its first
 power, so the loop draws 10.3 mW at tt. The ring changes the pfdcp bench's static phase error by up
 to 46.2 ps at ss (``ring_effect_ps``, at P = 8 and 0.50, 0.85 and 1.20 V).
+
+On the drawn stage (whole run of commit 5872b01, extraction in all four stages) the tuning bench
+gave 243.94 to 1045.57 MHz at tt, 193.16 to 872.39 MHz at ss and 327.16 to 1298.24 MHz at ff, with
+at least 32.60 % overlap, against 261.25 to 1248.83, 206.5 to 1035.54 and 350.06 to 1553.37 MHz
+on the schematic with wire loads (whole run of commit 379c794). The loop bench's search took band
+0 at tt and ss and band 3 at ff, and the settling run locked in 99, 33 and 141 cycles. Its model
+step stayed within 8.08 % of the settling run at tt and 6.17 % at ff but 59.32 % at ss, where the
+lock point lies in band 0 at 1.01 V, near the window's top, and the model's step ends 110 ps
+from the settling run's (model_agreement, open). The phase margin was 58.28, 58.31 and 56.85 deg
+and the jitter estimate 6.82, 8.51 and 6.16 ps.
 
 The loop bench takes vmid from bias_beta in its search and fit decks, and holds vctrl through
 10 ohm until two 12 ns windows in a row read the transistor ring within 0.02 % of 800 MHz before
@@ -466,8 +477,10 @@ The bank bench (``benches/bank.py``) runs the 16 band codes at 0.85 V in one dec
 sample. signoff loads the kit's mismatch models with a fixed seed, so every kit device in the ring,
 its bank, its select gates, the V/I and the decoder draws its own deviation, and the bench scales
 every MIM unit of a copy of the ring stage by a linear 2 % gradient along the unit positions 0 to
-15 that the switching order numbers. A band is missing when it is not below its neighbour by at
-least half the nominal step, taken from a straight line through the 16 periods.
+15 that the switching order numbers. In the extraction it finds each unit by its bottom plate's
+net (botpN, botnN) and checks each select gate's row and column nets against the switching order
+before it runs. A band is missing when it is not below its neighbour by at least half the nominal
+step, taken from a straight line through the 16 periods.
 
 A code's run stops half a period after its last counted edge, and its operating point skips
 ngspice's direct Newton attempt (``noopiter``), which failed at 13 or 14 of the 16 codes of every
@@ -627,6 +640,56 @@ clk_buf benches at the two new crossings on f2b5853. Every row was met:
      - 24.9; 0.61
      - 0.3784
      - 270.0 to 1253.7; 20.55; 0.0037
+
+The ring's benches then ran once more at every crossing on the drawn stage of commit 05e33e5,
+its extraction in all four stages (tuning bench with the drift row, and the bank bench without
+mismatch samples). Every row was met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - tuning: range MHz
+     - overlap %
+     - drift %
+     - bank: missing bands; least step ratio
+   * - slow_cold
+     - 150.15 to 820.68
+     - 48.89
+     - 0.0001
+     - 0; 0.9617
+   * - fast_hot_low
+     - 332.48 to 1184.16
+     - 32.24
+     - 0.0007
+     - 0; 0.9783
+   * - slow_low_rc
+     - 278.03 to 1000.06
+     - 33.12
+     - 0.0021
+     - 0; 0.9820
+   * - slow_low_rc_cold
+     - 228.58 to 968.40
+     - 46.48
+     - 0.0009
+     - 0; 0.9707
+   * - fast_high_rc
+     - 216.66 to 1071.74
+     - 36.39
+     - 0.0003
+     - 0; 0.9490
+   * - fast_high_rc_hot
+     - 257.09 to 1076.46
+     - 24.97
+     - 0.0063
+     - 0; 0.9667
+
+On the drawing before (commit 7ecf349) range_high at slow_cold was 799.46 MHz and the drift at
+slow_low_rc_cold 0.0121 %, both misses (design failures); the drift moved to 0.0009 % with no
+change aimed at it, so that figure carries a spread of that size. With six tuning and six bank
+benches and two loop benches on eight cores, a tuning crossing took 1939 to 2980 s of ngspice CPU
+and a bank crossing 136 to 376 s. The crossings of the model, pfdcp, start-up, divider and clk_buf
+benches above were not rerun on the drawn stage.
 
 The divider and clk_buf benches met their rows at slow_low_rc_cold and fast_high_rc_hot on commit
 f2b5853 and at the first four crossings on commit 064e8a4; neither block changed since. The ring

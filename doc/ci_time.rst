@@ -15,6 +15,22 @@ stage is on the schematic; from then on every deck that holds the ring takes the
 Whole runs
 ----------
 
+The first whole run on the drawn stage, of commit 5872b01, ran on a clean clone with an empty HOME
+on the 8 cores of the machine that ran 379c794 and a1dfac3, with ``signoff/pll.toml`` and
+``signoff/ring_stage.toml`` side by side. It took 4681 s (78.0 minutes) of wall time and 9.17
+hours of CPU (545.8 minutes of user and 4.2 of system time) and exited 0: pll ended in SIGNOFF OPEN
+(35 of 39 items, the flow rows and model_agreement at ss open, 3 of 3 faults caught), with its spec
+check at 4127 s and its faults at 533 s, and ring_stage in SIGNOFF PASS. Its ngspice CPU seconds
+were loop 9463, tuning 6355, noise 4463, bank 3214, model 2529, pfdcp 2048, divider 596, clk_buf
+352 and startup 421, in all 29441, 2.3 times those of a1dfac3. Every deck that holds the ring
+costs 2.5 to 3 times as much: the loop bench's transistor cycles took the same 109586 iterations
+and 23312 time points at tt as in the run of 379c794, but 985 s of matrix load against 382 s, and
+the loop bench took 2514, 2347 and 2909 s of wall time at tt, ss and ff. The run misses both the
+45 minutes and the 3.5 hours, so ``ci_time`` stays open. Folding the quiet couplings to ground
+(design failures) is already in this run; merging the extraction's parallel fingers into one
+device of nf fingers was tried and dropped, because band 0 at 3 mA then ran 5.2 % faster than on
+the extraction itself (scratch deck, commit 05e33e5).
+
 Three whole runs were started on one machine of this kind for the margin at the window's top. The
 run of commit 9376e2e (lvt V/I mirror, C2 at 5 units) took 2229 s (37.1 minutes) of wall time and
 4.63 hours of CPU (275.2 minutes of user and 2.7 of system time); its spec check took 1952 s and

@@ -391,7 +391,7 @@ about 2 dB less filtering of the reference at 25 MHz; the reference_spur and jit
 The model bench measures each setting's Rz, C1 and C2, and the margin at each lock point takes its
 ratio's setting:
 
-.. list-table:: Phase margin and cold lock (model bench, schematic)
+.. list-table:: Phase margin and cold lock (model bench)
    :header-rows: 1
 
    * - Corner
@@ -400,19 +400,19 @@ ratio's setting:
      - Least gain ratio
      - Cold lock (us)
    * - tt
-     - 58.41
-     - 32, band 2, 0.836 V
-     - 0.87
-     - 14.93
+     - 58.28
+     - 32, band 1, 0.915 V
+     - 0.86
+     - 14.29
    * - ss (high res and cap, 125 C)
-     - 58.50
-     - 26, band 2, 0.814 V
-     - 0.83
-     - 16.85
+     - 58.31
+     - 26, band 1, 0.872 V
+     - 0.87
+     - 17.49
    * - ff (low res and cap, -40 C)
-     - 57.07
-     - 28, band 4, 0.562 V
-     - 0.83
+     - 56.85
+     - 28, band 2, 0.519 V
+     - 0.82
      - 14.29
    * - slow_cold (ss, 1.71 V, -40 C, high res and cap)
      - 56.79
@@ -447,9 +447,9 @@ ratio's setting:
 
 The gain ratio is the ring gain at a lock point over its band's gain at the window's middle, the
 least of every lock point at that corner. The corner rows come from the model bench in the whole
-sign-off run of commit 47b4150 and the crossings from the same bench run once with
-``crossings/pll.crossings.toml`` on commit 348ff3e, whose circuits are those of that run, without
-mismatch samples as ``make crossings`` runs them. The worst lock point of the six crossings is
+sign-off run of commit 5872b01, on the drawn stage's extraction, and the crossings from the same
+bench run once with ``crossings/pll.crossings.toml`` on commit 348ff3e (schematic, before the
+stage was drawn), without mismatch samples as ``make crossings`` runs them. The worst lock point of the six crossings is
 at N = 28, in band 6 at slow_low_rc and band 5 at slow_low_rc_cold, at the window's top.
 ``make model_bands`` measures every band. At tt the gains that the five usual bands fill in are
 within 0.40 % of each band's own at every lock point, and the margin is 58.42 deg from every band
@@ -512,16 +512,16 @@ Characteristics
      - 0.50 to 1.20 V at every corner
 
 The measured figures are given once, in the results table of the README, each with its corner,
-its source (schematic or model) and the bench run that made it. In the whole sign-off run of
-commit 47b4150 (tuning bench, schematic) the ring reaches 261.3 to 1248.8 MHz over all bands at
-tt, 206.5 to 1035.5 MHz at ss and 350.1 to 1553.4 MHz at ff, with at least 28.4 % overlap between
-adjacent bands. At the worst lock points of the model bench in the same run the ring gain is
-498.4 MHz/V at tt (N = 32, band 2, 0.836 V) and 472.3 MHz/V at ff (N = 28, band 4, 0.562 V), the
-pump current 29.6 uA and 25.7 uA, and the crossover 0.63 MHz and 0.54 MHz, which give a phase
-margin of at least 57.07 deg (loop equations on the schematic's measured blocks). The filter
-measures 11.76, 10.44 and 9.14 kohm in its three settings at tt, 13.68, 12.23 and 10.71 kohm at ss
-and 10.10, 8.94 and 7.82 kohm at ff, with C1 120.4, 135.3 and 106.4 pF and C2 with its loads 6.82,
-7.57 and 6.12 pF.
+its source (extracted layout, schematic or model) and the bench run that made it. In the whole
+sign-off run of commit 5872b01 (tuning bench, the drawn stage's extraction in all four stages) the
+ring reaches 243.9 to 1045.6 MHz over all bands at tt, 193.2 to 872.4 MHz at ss and 327.2 to
+1298.2 MHz at ff, with at least 32.6 % overlap between adjacent bands. At the worst lock points of
+the model bench in the same run the ring gain is 481.6 MHz/V at tt (N = 32, band 1, 0.915 V),
+383.5 MHz/V at ss (N = 26, band 1, 0.872 V) and 466.2 MHz/V at ff (N = 28, band 2, 0.519 V), the
+pump current 31.5, 20.6 and 25.0 uA, and the phase margin at least 56.85 deg (loop equations on
+the blocks measured at each corner). The filter measures 11.76, 10.44 and 9.14 kohm in its three
+settings at tt, 13.68, 12.23 and 10.71 kohm at ss and 10.10, 8.94 and 7.82 kohm at ff, with C1
+120.4, 135.3 and 106.4 pF and C2 with its loads 6.82, 7.57 and 6.12 pF.
 
 Open items
 ----------

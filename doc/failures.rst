@@ -606,7 +606,8 @@ Drawn stage slow in band 0
    routes moved into the gaps beside the keepers, which shortened both gate lines, the output's
    met4 spine went and its met5 straps narrowed to 1.6 um, so the outputs' wiring fell from 98.5
    to 91.6 fF and band 0 rose to 834.0 MHz (scratch decks on the extractions of commits 0fb9260,
-   7ecf349 and 05e33e5; crossing on 7ecf349).
+   7ecf349 and 05e33e5; crossing on 7ecf349). The same crossings gave ring_drift 0.0121 % at
+   slow_low_rc_cold on 7ecf349 and 0.0009 % on 05e33e5, with no change aimed at it.
 
 First runs too short for the drawn stage
    *Symptom:* on the extracted stage the tuning bench stopped at ss with "the run ended at

@@ -49,24 +49,25 @@ the open rows in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the whole run `.ci/run` on a clean clone of commit 379c794 with an
-empty HOME (every bench at tt, ss and ff). The circuit figures come from transistor schematics with
-estimated wire loads, simulated by the bench named in the last column. No block is drawn, so no
-figure comes from an extracted layout. The cold_lock and phase_margin figures come from the model
-bench: the loop model and the loop equations with every parameter measured on the schematic at that
-corner. The jitter figures are estimates from simulated sensitivities and device noise, not the
-jitter of a transient.
+Every figure below comes from the whole run `.ci/run` on a clean clone of commit 5872b01 with an
+empty HOME (every bench at tt, ss and ff). Every deck that holds the ring simulates the extracted
+layout of the drawn stage in all four stages (capacitance only); the other blocks are transistor
+schematics with estimated wire loads. The cold_lock and phase_margin figures come from the model
+bench: the loop model and the loop equations with every parameter measured at that corner. The
+jitter figures are estimates from simulated sensitivities and device noise, not the jitter of a
+transient.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 261.25 | 206.5 | 350.06 | tuning bench |
-| range_high (MHz) | at least 800 | 1248.83 | 1035.54 | 1553.37 | tuning bench |
-| band_overlap (%) | at least 10 | 32.09 | 28.42 | 35.04 | tuning bench |
+| range_low (MHz) | at most 400 | 243.94 | 193.16 | 327.16 | tuning bench |
+| range_high (MHz) | at least 800 | 1045.57 | 872.39 | 1298.24 | tuning bench |
+| band_overlap (%) | at least 10 | 36.48 | 32.60 | 38.86 | tuning bench |
 | no_missing_band (bands) | 0 | 0 (worst of 20) | | | bank bench, 20 fixed-seed samples at tt, 2 % gradient |
-| ring_drift (%), own row | at most 0.01 | 0.0016 | 0.0043 | 0.0004 | tuning bench, band 0 at 0.85 V, 400 ns |
-| static_phase_error (ps) | at most 200 | 39.1 | 61.7 | 26.4 | pfdcp bench, nominal devices |
+| ring_drift (%), own row | at most 0.01 | 0.0005 | 0.0003 | 0.0007 | tuning bench, band 0 at 0.85 V, 400 ns |
+| static_phase_error (ps) | at most 200 | 39.1 | 62.0 | 26.4 | pfdcp bench, nominal devices |
 | static_phase_error_mismatch (ps) | at most 200, ss | | 120.3 (worst of 8) | | pfdcp bench, 8 fixed-seed samples at ss |
 | pfd_reset (ps), own row | at least 250 | 489.2 | 685.8 | 371.5 | pfdcp bench |
+| stage_missing_band (bands) | 0 | 0 | 0 | 0 | stage bench, `signoff/ring_stage.toml`, extracted layout |
 | divider_count, own row | 0 | 0 | 0 | 0 | divider bench |
 | clock_swing (%), own row | at least 90 | 102.5 | 102.4 | 102.2 | clk_buf bench, 800 MHz into 1 pF |
 | clock_rise (ps), own row | at most 250 | 142.9 | 166.0 | 123.2 | clk_buf bench |
@@ -75,27 +76,39 @@ jitter of a transient.
 | mux_ref_after_stop, _after_clear, _at_power_up (flag), own rows | at least 1 | 1 | 1 | 1 | clk_buf bench |
 | startup_settle (us), own row | at most 1 | 0.3766 | 0.6445 | 0.2548 | start-up bench |
 | startup_vmid (V), own row | 0.78 to 0.92 | 0.845 | 0.8026 | 0.8873 | start-up bench |
-| startup_ring_current (%), own row | at most 2 | 0.003053 | 0.4159 | 0.006536 | start-up bench |
-| cold_lock (us) | at most 25 | 14.93 | 16.85 | 14.29 | model bench, logic with the model, worst even N |
-| phase_margin (deg) | at least 50 | 58.41 | 58.50 | 57.07 | model bench, loop equations, every lock point |
+| startup_ring_current (%), own row | at most 2 | 0.001916 | 0.4054 | 0.005756 | start-up bench |
+| cold_lock (us) | at most 25 | 14.29 | 17.49 | 14.29 | model bench, logic with the model, worst even N |
+| phase_margin (deg) | at least 50 | 58.28 | 58.31 | 56.85 | model bench, loop equations, every lock point |
 | preset_settle (mV), own row | at most 10 | 0 | 0 | 0 | loop bench, settling run |
-| lock_start (ps) | at least 1000 | 1806.4 | 1558.1 | 1508.3 | loop bench, settling run |
-| lock_typical, lock (cycles) | at least 10 | 139 | 71 | 129 | loop bench, settling run, of 200 |
-| model_agreement (%) | at most 20 | 3.36 | **23.95, open** | 9.54 | loop bench, model against the settling run |
+| lock_start (ps) | at least 1000 | 1531.9 | 1482.1 | 1746.1 | loop bench, settling run |
+| lock_typical, lock (cycles) | at least 10 | 99 | 33 | 141 | loop bench, settling run, of 200 |
+| model_agreement (%) | at most 20 | 8.08 | **59.32, open** | 6.17 | loop bench, model against the settling run |
 | lock_count (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
 | lock_correction (sign) | 1 | 1 | 1 | 1 | loop bench, transistor cycles |
-| lock_phase_end (ratio), own row | at most 0.5 | 0.116 | 0.106 | 0.086 | loop bench, transistor cycles |
-| lock_phase_slope (ps a cycle), own row | at most 40 | 20.4 | 21.9 | 21.2 | loop bench, transistor cycles |
-| reference_spur (dBc) | at most -35, ss | -64.7 | -65.2 | -55.7 | loop bench, transistor cycles locked by phase |
-| power (mW) | at most 28, tt | 11.525 | 9.142 | 13.374 | loop bench, transistor cycles |
-| jitter (ps) | at most 15 | 6.98 | 8.77 | 6.90 | noise bench, estimate, worse of N = 16 and 32 |
-| jitter_stretch (ps) | at most 12, gates nothing | 6.98 | 8.77 | 6.90 | noise bench, estimate |
+| lock_phase_end (ratio), own row | at most 0.5 | 0.159 | 0.243 | 0.095 | loop bench, transistor cycles |
+| lock_phase_slope (ps a cycle), own row | at most 40 | 21.0 | 20.4 | 18.0 | loop bench, transistor cycles |
+| reference_spur (dBc) | at most -35, ss | -59.8 | -63.9 | -60.1 | loop bench, transistor cycles locked by phase |
+| power (mW) | at most 28, tt | 10.929 | 10.659 | 14.011 | loop bench, transistor cycles |
+| jitter (ps) | at most 15 | 6.82 | 8.51 | 6.16 | noise bench, estimate, worse of N = 16 and 32 |
+| jitter_stretch (ps) | at most 12, gates nothing | 6.82 | 8.51 | 6.16 | noise bench, estimate |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, logic with the model on each corner's measured ring curves |
 | logic_cases | at least 6 | 63 |  |  | logic bench |
 | logic_reset (outputs) | 0 | 0 |  |  | reset bench, Icarus |
 | flow_setup, flow_hold, flow_violations | | | | | not measured: the OpenROAD flow script is not written |
 
-model_agreement at ss is open (`signoff/pending`): the model lacks the pump's charge in long pulses.
+model_agreement at ss is open (`signoff/pending`): the slower extracted ring puts the ss lock point
+in band 0 at 1.01 V, and the model lacks the pump's charge in long pulses.
+
+### Drawn stage
+
+`signoff run signoff/ring_stage.toml` of commit 5872b01 ended in SIGNOFF PASS (no DRC error, LVS
+matched, 8198 um2 a stage). Four extracted stages at a fixed 3 mA run slower than their schematic
+without wire loads, most at band 0, where the off units' plates load the outputs:
+
+| Stage bench, extracted / schematic | tt | ss | ff |
+|---|---|---|---|
+| band 0 (MHz) | 832.10 / 1242.0 = 0.670 | 788.37 / 1161.9 = 0.679 | 883.78 / 1353.5 = 0.653 |
+| band 15 (MHz) | 296.09 / 334.91 = 0.884 | 260.88 / 290.63 = 0.898 | 341.29 / 393.93 = 0.866 |
 
 ### Crossings
 
@@ -120,6 +133,6 @@ model_agreement at ss is open (`signoff/pending`): the model lacks the pump's ch
 
 ## CI time
 
-The last whole run, `.ci/run` of commit a1dfac3 on 8 cores, took 1965 s (32.8 minutes) of wall time
-and 4.05 hours of CPU (3.53 in that of 379c794) and ended in SIGNOFF OPEN, with the flow rows and
-model_agreement at ss open. The CI time reference records every whole run.
+The last whole run, `.ci/run` of commit 5872b01 on 8 cores, took 4681 s (78.0 minutes) of wall time
+and 9.17 hours of CPU, over the 45 minutes and 3.5 hours (open item `ci_time`), and ended in
+SIGNOFF OPEN for pll and SIGNOFF PASS for ring_stage. The CI time reference records every run.
