@@ -32,9 +32,9 @@ make setup loop
 make test
 ```
 
-The first command installs the Python packages, netlists the schematics and runs the loop bench at
-the typical corner. The second runs the tests of the measurement code, the loop equations, the
-noise budget, the loop model and the logic. `make CORNER=ss loop` runs another corner. The other
+The first command installs the Python packages, netlists the schematics, draws and extracts the
+ring stage and runs the loop bench at the typical corner. The second runs the tests of the
+measurement code, the loop equations, the noise budget, the loop model and the logic. `make CORNER=ss loop` runs another corner. The other
 benches have targets of their own names (`tuning`, `pfdcp`, `divider`, `clk_buf`, `model`,
 `noise`, `bank`, `startup`, `logic`, `reset`), `make tuning_curves` adds the window's middle for
 the plot and `make model_bands` measures every band in the model bench. The bench reference
