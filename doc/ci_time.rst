@@ -29,7 +29,12 @@ the loop bench took 2514, 2347 and 2909 s of wall time at tt, ss and ff. The run
 45 minutes and the 3.5 hours, so ``ci_time`` stays open. Folding the quiet couplings to ground
 (design failures) is already in this run; merging the extraction's parallel fingers into one
 device of nf fingers was tried and dropped, because band 0 at 3 mA then ran 5.2 % faster than on
-the extraction itself (scratch deck, commit 05e33e5).
+the extraction itself (scratch deck, commit 05e33e5). On the idle machine after the run, 10 ns of
+the four-stage ring at 3 mA took 8.31 s of ngspice analysis on the folded extraction of 05e33e5
+against 6.24 s on the schematic (1958 and 2042 iterations), and 35.0 against 31.7 s in all, so
+the extraction alone costs about 1.1 to 1.3 times the schematic. The 2.5 to 3 times of the whole
+run, where eight to twelve ngspice processes share the cores, is therefore mostly the load: the
+divider and clk_buf benches, which hold no ring, cost what they did in the run of a1dfac3.
 
 Three whole runs were started on one machine of this kind for the margin at the window's top. The
 run of commit 9376e2e (lvt V/I mirror, C2 at 5 units) took 2229 s (37.1 minutes) of wall time and
