@@ -33,8 +33,9 @@ the extraction itself (scratch deck, commit 05e33e5). On the idle machine after 
 the four-stage ring at 3 mA took 8.31 s of ngspice analysis on the folded extraction of 05e33e5
 against 6.24 s on the schematic (1958 and 2042 iterations), and 35.0 against 31.7 s in all, so
 the extraction alone costs about 1.1 to 1.3 times the schematic. The 2.5 to 3 times of the whole
-run, where eight to twelve ngspice processes share the cores, is therefore mostly the load: the
-divider and clk_buf benches, which hold no ring, cost what they did in the run of a1dfac3.
+run, where eight to twelve ngspice processes share the cores, points to the load, which these two
+decks alone do not prove; the divider and clk_buf benches, which hold no ring, cost what they did
+in the run of a1dfac3.
 
 Three whole runs were started on one machine of this kind for the margin at the window's top. The
 run of commit 9376e2e (lvt V/I mirror, C2 at 5 units) took 2229 s (37.1 minutes) of wall time and
