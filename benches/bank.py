@@ -139,31 +139,11 @@ def graded_netlist():
 
 
 def control():
-    # each band's step and length come from the band before, scaled by the last ratio of periods,
-    # which only shrinks as units are added
-    lines = ["set period = %g" % FIRST_PERIOD, "set ratio = 1.25"]
-    for band in BANDS:
-        lines.append("")
-        for bit in range(4):
-            lines.append("alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0))
-        if band == 0:
-            step, stop = "$period / %d" % STEPS, "%g" % (LENGTH * FIRST_LENGTH * SLACK)
-        else:
-            step, stop = "$period * $ratio / %d" % STEPS, "%g * $period * $ratio" % (LENGTH * SLACK)
-        lines += [
-            "let step = %s" % step,
-            "let stop = %s" % stop,
-            "tran $&step $&stop 0 $&step",
-            "wrdata b%02d.txt v(xring.p4) v(xring.n4)" % band,
-            "let swing = v(xring.p4) - v(xring.n4)",
-            "meas tran edge_a when swing=0 rise=%d" % SETTLE,
-            "meas tran edge_b when swing=0 rise=%d" % (SETTLE + 2),
-            "let measured = (edge_b - edge_a) / 2",
-        ]
-        if band:
-            lines += ["let growth = measured / $period", "set ratio = $&growth"]
-        lines += ["set period = $&measured", "destroy all"]
-    return "\n".join(lines)
+    def alters(band):
+        return ["alter vband%d dc=%g" % (bit, VDD if band >> bit & 1 else 0) for bit in range(4)]
+
+    return ngspice.band_chain(alters, BANDS, FIRST_PERIOD, FIRST_LENGTH, LENGTH * SLACK, STEPS,
+                              ("v(xring.p4)", "v(xring.n4)"), "v(xring.p4)", "v(xring.n4)", SETTLE)
 
 
 def deck(netlist, kit):

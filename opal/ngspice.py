@@ -277,3 +277,33 @@ def environment(bench):
         raise SystemExit("%s bench: %s not set" % (bench, ", ".join(missing)))
     return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
             os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def band_chain(alters, bands, first_period, first_length, length, steps, vectors, positive, negative,
+               settle):
+    """Control lines that run each band code in turn. Each band's step and length come from the
+    band before, scaled by the last ratio of periods, which only shrinks as units are added; band
+    0 takes its step from first_period and its length (in periods of first_length) from length.
+    alters(band) gives the lines that set a band's code."""
+    lines = ["set period = %g" % first_period, "set ratio = 1.25"]
+    for band in bands:
+        lines.append("")
+        lines += alters(band)
+        if band == 0:
+            step, stop = "$period / %d" % steps, "%g" % (length * first_length)
+        else:
+            step, stop = "$period * $ratio / %d" % steps, "%g * $period * $ratio" % length
+        lines += [
+            "let step = %s" % step,
+            "let stop = %s" % stop,
+            "tran $&step $&stop 0 $&step",
+            "wrdata b%02d.txt %s" % (band, " ".join(vectors)),
+            "let swing = %s - %s" % (positive, negative),
+            "meas tran edge_a when swing=0 rise=%d" % settle,
+            "meas tran edge_b when swing=0 rise=%d" % (settle + 2),
+            "let measured = (edge_b - edge_a) / 2",
+        ]
+        if band:
+            lines += ["let growth = measured / $period", "set ratio = $&growth"]
+        lines += ["set period = $&measured", "destroy all"]
+    return "\n".join(lines)
