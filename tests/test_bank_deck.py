@@ -1,21 +1,11 @@
-import importlib.util
-import os
 import re
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 
 @pytest.fixture
-def bank(tmp_path, monkeypatch):
-    for key, value in {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
-                       "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}.items():
-        monkeypatch.setenv(key, value)
-    spec = importlib.util.spec_from_file_location("bank_bench", os.path.join(ROOT, "benches", "bank.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bank(load_bench):
+    return load_bench("bank")
 
 
 def test_every_code_runs_once_in_order(bank):

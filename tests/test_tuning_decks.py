@@ -1,5 +1,3 @@
-import importlib.util
-import os
 import re
 
 import numpy as np
@@ -7,18 +5,10 @@ import pytest
 
 from opal.measure import MeasureError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 
 @pytest.fixture
-def tuning(tmp_path, monkeypatch):
-    for key, value in {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
-                       "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}.items():
-        monkeypatch.setenv(key, value)
-    spec = importlib.util.spec_from_file_location("tuning_bench", os.path.join(ROOT, "benches", "tuning.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def tuning(load_bench):
+    return load_bench("tuning")
 
 
 def written(items):
