@@ -119,7 +119,7 @@ Layout
 The ring stage is the one drawn block. ``layout/ring_stage.tcl`` draws it in Magic from the kit's
 device generators and kit cells (``make layout``; ``make layout_plot`` renders the plot above).
 It measures 101.0 by 81.2 um, 8198 um2 (``ring_stage.area_um2`` of ``signoff run
-signoff/ring_stage.toml``), so the ring's four stages take 0.033 mm2. The outp bank lies on the
+signoff/ring_stage.toml`` in the whole run of commit 5872b01), so the ring's four stages take 0.033 mm2. The outp bank lies on the
 left and its mirror image, the outn bank, on the right, each a 4 by 4 array of units numbered by
 position along its rows, with the delay and keeper devices and the ring_supply and ground strap
 in the middle. Unit k of the switching order sits at position [12, 5, 9, 14, 3, 0, 2, 8, 13, 4, 1,
@@ -144,10 +144,11 @@ plate nothing is drawn. The top plates are strapped on met5.
      - met2, the tray under the stage, outp side
 
 The DRC check of the kit's KLayout deck and of Magic's full rules finds nothing, and LVS matches
-the schematic's 392 devices and 16 ports (``signoff run signoff/ring_stage.toml``). Antenna and
+the schematic's 392 devices and 16 ports (``signoff run signoff/ring_stage.toml``, whole run of
+commit 5872b01). Antenna and
 density rules are not run. The simulated netlist is Magic's capacitance-only extraction with the
 couplings between quiet nets folded to ground; each output carries 91.6 fF of wiring and each
-bottom plate about 6 fF. Wire resistance is not extracted.
+bottom plate about 6 fF (Magic's whole extraction of commit 05e33e5). Wire resistance is not extracted.
 
 Control logic
 -------------

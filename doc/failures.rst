@@ -625,3 +625,11 @@ Extraction doubled the ring's simulation time
    vss at each end, which leaves the ring's circuit as it was (813.62 against 813.51 MHz) with 890
    capacitors and 13.7 s of analysis.
 
+
+Noise bench found no devices on the drawn stage
+   *Symptom:* on the extracted stage the noise bench stopped at tt with "fewer than 4 devices
+   drive the stage's outp". *Cause:* it picked the stage's outp devices by their schematic names
+   (xmpp, xmsp0 and so on), which Magic's flat netlist renumbers, and Magic writes each finger as a
+   device of its own. *Fix:* ``opal/noise.py`` picks every transistor whose drain or source is outp
+   or an outp plate, 81 devices of the extraction against 52 of the schematic; the noise bench then
+   gave 7.34 ps at tt (scratch run on commit fdeddb2) and 6.82 ps in the whole run of 5872b01.

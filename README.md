@@ -103,7 +103,8 @@ in band 0 at 1.01 V, and the model lacks the pump's charge in long pulses.
 
 `signoff run signoff/ring_stage.toml` of commit 5872b01 ended in SIGNOFF PASS (no DRC error, LVS
 matched, 8198 um2 a stage). Four extracted stages at a fixed 3 mA run slower than their schematic
-without wire loads, most at band 0, where the off units' plates load the outputs:
+without wire loads (stage bench of that run, and with `--schematic` on the same commit), most at
+band 0, where the off units' plates load the outputs:
 
 | Stage bench, extracted / schematic | tt | ss | ff |
 |---|---|---|---|
@@ -135,4 +136,4 @@ without wire loads, most at band 0, where the off units' plates load the outputs
 
 The last whole run, `.ci/run` of commit 5872b01 on 8 cores, took 4681 s (78.0 minutes) of wall time
 and 9.17 hours of CPU, over the 45 minutes and 3.5 hours (open item `ci_time`), and ended in
-SIGNOFF OPEN for pll and SIGNOFF PASS for ring_stage. The CI time reference records every run.
+SIGNOFF OPEN for pll and SIGNOFF PASS for ring_stage.
