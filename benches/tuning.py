@@ -63,7 +63,8 @@ DRIFT_STOP = 400e-9
 DRIFT_EARLY = (100e-9, 140e-9)
 DRIFT_LATE = (360e-9, 400e-9)
 
-# off plates of the first stage, read at the end of the drift run and of a run at the top of the window
+# off plates of the first stage, read at the end of the drift run; make tuning_curves adds a run at
+# the top of the window, which no row reads (about a tenth of the bench's time points)
 PLATES = ["v(xring.xstage1.botp0)", "v(xring.xstage1.botn0)"]
 PLATE_VCTRL = 1.20
 PLATE_STOP = 100e-9
@@ -131,7 +132,7 @@ def level_control(vctrl, bands):
 
 def sweep_control(vctrl, bands):
     lines = level_control(vctrl, bands)
-    if vctrl == PLATE_VCTRL and bands[0] == DRIFT_BAND:
+    if CURVES and vctrl == PLATE_VCTRL and bands[0] == DRIFT_BAND:
         lines += [""] + band_bits(DRIFT_BAND) + [
             "alter vctrl dc=%g" % PLATE_VCTRL,
             "let step = $period_first / %d" % STEPS,
@@ -319,7 +320,9 @@ def main():
                 job.result()
         results = {(b, v): point(b, v) for b in BANDS for v in LEVELS}
         drift, vmid = drift_run()
-        plates = {"085": plate_range("drift.txt"), "120": plate_range("plates.txt")}
+        plates = {"085": plate_range("drift.txt")}
+        if CURVES:
+            plates["120"] = plate_range("plates.txt")
     except (SimulationError, MeasureError) as error:
         print("tuning failed:", error, file=sys.stderr)
         return 1

@@ -413,7 +413,10 @@ range_low, range_high and band_overlap need, and band 0 (every unit off) for 400
 whose frequency change from 100-140 ns to 360-400 ns is the own row ring_drift. ``make
 tuning_curves`` adds the chain at the window's middle (``OPAL_TUNING_CURVES=1``) for the tuning
 plot and the ring gains near 400 and 800 MHz (``kvco_*``), which no row judges.
-It also prints the lowest and highest voltage of the first stage's off plates. Both benches take
+It also prints the lowest and highest voltage of the first stage's off plates over the drift run's
+last 40 ns; ``make tuning_curves`` adds a 100 ns plate run at 1.20 V, which no row reads and which
+held 5446 of the 47173 time points of the bench at tt on the drawn stage (bench run of commit
+e83c0ef, extracted), so the rows' runs leave it out since then. Both benches take
 vmid from bias_beta at the corner, as the loop does, and the tuning bench prints it (``vmid_v``).
 
 Each point of the sweep starts from the operating point and counts cycles 3 to 11 at 50 steps a
@@ -423,7 +426,7 @@ time would set a breakpoint and move every later step, and with it the periods f
 points take their steps. The bench runs three sequences (four with the middle chain): one chain over
 the bands at each control voltage, whose step and length come from the period of the band before,
 and the drift run, which runs its own point of the sweep (band 0 at 0.85 V) first and takes its
-step from it. The chain at 1.20 V ends with the 100 ns plate run. The sequences share
+step from it. In ``make tuning_curves`` the chain at 1.20 V ends with the 100 ns plate run. The sequences share
 ``OPAL_JOBS`` ngspice sessions (default 2), so each session expands the netlist once. Without the
 middle chain every figure of the bench at tt is unchanged to the printed digit, and its ngspice CPU
 time fell to 464 s in a bench run on an otherwise idle machine (commit 6a1b189, schematic). ngspice prints "Too many iterations without

@@ -37,6 +37,35 @@ run, where eight to twelve ngspice processes share the cores, points to the load
 decks alone do not prove; the divider and clk_buf benches, which hold no ring, cost what they did
 in the run of a1dfac3.
 
+Where the drawn stage's time goes
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Bench runs at tt on commit e83c0ef, two at a time on an otherwise idle machine, compared the
+extraction with a scratch copy of ``signoff/pll.toml`` that leaves out the stage's layout key (the
+schematic, which has no wire loads since the stage was drawn, so its ring runs faster). The loop
+bench took 2489 s of ngspice CPU on the extraction (search 224, fit 1004, settling run 116,
+transistor cycles 976, model decks 169) against 1311 s on the schematic (119, 431, 110, 563, 89).
+Its transistor cycles took 109586 against 109486 iterations and 23312 against 23321 time points,
+with 969 against 558 s of analysis, so every iteration cost 1.74 times as much on the extraction.
+The tuning bench took 1706 s of analysis over 206k iterations on the extraction against 887 s over
+241k on the schematic, 2.3 times as much an iteration. Both decks were run as signoff gives them,
+with its start-up file (``ngbehavior=hsa``).
+
+The kit's transistor is a subcircuit that holds 48 binned model cards, and one of their parameters
+(``rsh``) is an expression of the instance's width and finger count, so ngspice gives every
+transistor instance a copy of all 48 cards. A scratch deck of the four-stage ring at 3 mA held
+1.24 GB of memory on the extraction and 1.06 GB on the schematic, which comes to about 0.7 MB a
+transistor, and the load of each time point walks through that memory. The extraction has 418
+transistors a stage against about 360 in the schematic, 256 of them in the select gates, so the
+deck's memory traffic, not its count of devices alone, sets the cost; this is also the likely
+reason why a ring deck slows more than other decks when the cores are full (not measured
+directly). In 10 ns scratch decks of the ring alone the extraction cost 1.0 to 1.6 times the
+schematic, and two runs of one deck differed by up to two times on this machine. Raising abstol
+to 1e-10 and vntol to 1e-5 left the iterations (913 against 916) and the period unchanged, so the
+tolerances are not a lever. The levers left are the count of transistor instances in the ring and
+the time points that no row needs. The tuning bench's 100 ns plate run at 1.20 V, which no row
+reads, held 5446 of its 47173 time points at tt, and moved to ``make tuning_curves``.
+
 Three whole runs were started on one machine of this kind for the margin at the window's top. The
 run of commit 9376e2e (lvt V/I mirror, C2 at 5 units) took 2229 s (37.1 minutes) of wall time and
 4.63 hours of CPU (275.2 minutes of user and 2.7 of system time); its spec check took 1952 s and

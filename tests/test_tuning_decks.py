@@ -28,7 +28,19 @@ def test_every_point_is_run_once(tuning):
     # the drift run's own point lies between the window's ends
     points.append(tuning.name(tuning.DRIFT_BAND, tuning.DRIFT_VCTRL))
     assert sorted(n for n in names if n.startswith("b")) == sorted(points)
-    assert names.count("drift") == 1 and names.count("plates") == 1
+    assert names.count("drift") == 1
+    # the run at the top of the window belongs to make tuning_curves alone
+    assert names.count("plates") == (1 if tuning.CURVES else 0)
+
+
+def test_curves_add_the_plate_run(load_bench, monkeypatch):
+    monkeypatch.setenv("OPAL_TUNING_CURVES", "1")
+    curves = load_bench("tuning")
+    names = [name for _, items in curves.sequences() for name in written(items)]
+    assert names.count("plates") == 1
+    monkeypatch.setenv("OPAL_TUNING_CURVES", "0")
+    rows = load_bench("tuning")
+    assert "plates" not in [name for _, items in rows.sequences() for name in written(items)]
 
 
 def test_drift_run_follows_its_own_point(tuning):
