@@ -4,9 +4,10 @@ Benches
 Every bench is a command bench of ``signoff`` that includes the corner's header and netlist and prints its figures, and every figure in the results table of the README names the bench that made it. This reference describes how each bench runs, what it measures and the runs that shaped it.
 
 The wall and CPU time of every whole ``.ci/run``, with each bench's ngspice CPU seconds over its
-corners and samples, are recorded in the CI time reference; the last whole run, of commit 5872b01
-on the drawn stage, took 78.0 minutes and 9.17 CPU hours on 8 cores (32.8 minutes and 4.05 hours
-for a1dfac3 on the schematic).
+corners and samples, are recorded in the CI time reference; the last whole run, of commit 084fe12
+on the drawn stage, took 65.2 minutes and 8.07 CPU hours on 8 cores (78.0 minutes and 9.17 hours
+for 5872b01, the first on the drawn stage; 32.8 minutes and 4.05 hours for a1dfac3 on the
+schematic).
 
 Ring and loop figures
 ---------------------

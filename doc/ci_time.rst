@@ -37,6 +37,16 @@ run, where eight to twelve ngspice processes share the cores, points to the load
 decks alone do not prove; the divider and clk_buf benches, which hold no ring, cost what they did
 in the run of a1dfac3.
 
+The whole run of commit 084fe12, which leaves the tuning bench's plate run at 1.20 V to ``make
+tuning_curves`` (see below), ran on a clean clone with an empty HOME on the 8 cores of a later
+machine of this kind. It took 3909 s (65.2 minutes) of wall time and 8.07 hours of CPU (479.7
+minutes of user and 4.2 of system time) and exited 0: pll ended in SIGNOFF OPEN with the same 35 of
+39 items (the flow rows and model_agreement at ss open) and 3 of 3 faults caught, with its spec
+check at 3385 s and its faults at 506 s, and ring_stage in SIGNOFF PASS. Its ngspice CPU seconds
+were loop 7895, tuning 4715, noise 4331, bank 3193, model 2482, pfdcp 2070, divider 531, clk_buf
+317 and startup 340, in all 25874. It still misses the 45 minutes and the 3.5 hours, so
+``ci_time`` stays open.
+
 Where the drawn stage's time goes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -217,6 +227,18 @@ Every whole run is listed below with the ngspice processes that it allowed at on
      - 1688
      - 264
      - as 6a1b189
+   * - 5872b01, the first on the drawn stage, on the same machine after it
+     - 78.0
+     - 9.17
+     - 4127
+     - 533
+     - as 6a1b189, two configurations side by side
+   * - 084fe12, without the tuning bench's plate run, on a later machine of this kind
+     - 65.2
+     - 8.07
+     - 3385
+     - 506
+     - as 5872b01
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written,
 because its bank samples had started at 30 minutes against 27.6 minutes in the run of commit
