@@ -623,7 +623,13 @@ Extraction doubled the ring's simulation time
    capacitors, most of them between select lines, the gates' inner nodes and the supplies.
    *Fix:* ``layout/reduce.py`` folds every coupling between two quiet nets into a capacitor to
    vss at each end, which leaves the ring's circuit as it was (813.62 against 813.51 MHz) with 890
-   capacitors and 13.7 s of analysis.
+   capacitors and 13.7 s of analysis. What remains is per transistor: the kit's transistor
+   subcircuit holds 48 binned model cards whose ``rsh`` depends on the instance's size, so every
+   transistor instance gets its own copy (about 0.7 MB; 1.24 GB for a ring deck on the extraction,
+   1.06 GB on the schematic), and an iteration of the loop bench's transistor cycles cost 1.74
+   times the schematic's (bench runs at tt on commit e83c0ef, extracted and schematic). The
+   stage's 418 transistor instances, 256 of them in the select gates, are the lever left, open in
+   ``ci_time``.
 
 
 Noise bench found no devices on the drawn stage

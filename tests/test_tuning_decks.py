@@ -29,8 +29,6 @@ def test_every_point_is_run_once(tuning):
     points.append(tuning.name(tuning.DRIFT_BAND, tuning.DRIFT_VCTRL))
     assert sorted(n for n in names if n.startswith("b")) == sorted(points)
     assert names.count("drift") == 1
-    # the run at the top of the window belongs to make tuning_curves alone
-    assert names.count("plates") == (1 if tuning.CURVES else 0)
 
 
 def test_curves_add_the_plate_run(load_bench, monkeypatch):
