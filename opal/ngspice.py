@@ -69,27 +69,81 @@ def kit_cells(needed, defined, library=KIT_CELLS):
     return "".join(out)
 
 
+def _free_slot(slots, folder):
+    """An open, locked slot file, or None if all slots are held."""
+    for k in range(slots):
+        handle = open(os.path.join(folder, "slot%02d" % k), "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            handle.close()
+    return None
+
+
+def _alive(path):
+    """True if a queue ticket is still locked by the process that wrote it; a dead one is removed."""
+    try:
+        handle = open(path, "a")
+    except FileNotFoundError:
+        return False
+    with handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        try:
+            os.unlink(path)
+        except FileNotFoundError:
+            pass
+        return False
+
+
+def first_in_queue(queue, ticket):
+    """True if no living ticket in the queue folder was written before the named one."""
+    for name in sorted(os.listdir(queue)):
+        if name >= ticket:
+            return True
+        if _alive(os.path.join(queue, name)):
+            return False
+    return True
+
+
 def take_slot(wait=True, slots=None, folder=None):
     """Hold one free slot (an open, locked file) until it is closed; None if wait is False and all are held.
 
-    The lock goes with the process that holds it, so a bench that dies frees its slots.
+    Waiting processes queue: each holds a locked ticket named by the time it came, and only the
+    oldest living ticket takes a slot that comes free, so a bench that asks seldom is not passed
+    over for the whole of a run by benches that ask often. The locks go with the process that
+    holds them, so a bench that dies frees its slots and its place in the queue.
     """
     slots = SLOTS if slots is None else slots
     folder = folder or SLOT_DIR
     if slots < 1:
         raise SimulationError("OPAL_SLOTS must be 1 or more, not %d" % slots)
-    os.makedirs(folder, exist_ok=True)
-    while True:
-        for k in range(slots):
-            handle = open(os.path.join(folder, "slot%02d" % k), "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        if not wait:
-            return None
-        time.sleep(POLL)
+    queue = os.path.join(folder, "queue")
+    os.makedirs(queue, exist_ok=True)
+    if not wait:
+        return _free_slot(slots, folder) if first_in_queue(queue, "~") else None
+    name = "%020d-%08d-%s" % (time.time_ns(), os.getpid(), os.urandom(4).hex())
+    path = os.path.join(queue, name)
+    # locked before it enters the queue, so that no other process takes it for a dead one
+    ticket = open(os.path.join(folder, "ticket-" + name), "a")
+    fcntl.flock(ticket, fcntl.LOCK_EX)
+    os.rename(ticket.name, path)
+    try:
+        while True:
+            if first_in_queue(queue, name):
+                handle = _free_slot(slots, folder)
+                if handle is not None:
+                    return handle
+            time.sleep(POLL)
+    finally:
+        try:
+            os.unlink(path)
+        except FileNotFoundError:
+            pass
+        ticket.close()
 
 
 def _reap(process, name):
@@ -100,11 +154,201 @@ def _reap(process, name):
     return process.returncode
 
 
+# The kit's transistor subcircuits hold every size bin's .model card (48 for nfet_01v8), and the
+# cards' rsh depends on the instance's size, so ngspice gives each transistor instance its own copy
+# of every card, about 0.7 MB an instance. A deck's header therefore takes a copy of the kit's
+# transistor models cut, in each subcircuit the deck uses, to the cards whose bins hold a size of
+# the deck's own devices. The rest of the kit text, every parameter and every card that draws a
+# random number is kept, so each instance still picks the card and the draws that it picks with
+# the whole file. On the four-stage ring deck at ss (eight decks at once on 8 cores, scratch runs
+# of commit 249b66d, extracted stage) the waves came out identical to the last character, memory
+# fell from 1207 to 203 MB and analysis time by a fifth.
+KIT_MODELS = "models_fet.spice"
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+          "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
+# instance sizes are in microns (the kit's option scale = 1e-6); bins are in metres
+SCALE = 1e-6
+BIN_KEYS = ("lmin", "lmax", "wmin", "wmax")
+RANDOM = re.compile(r"\b(a?gauss|a?unif|limit|rand)\s*\(", re.I)
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix, or None if text is not one."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    """Lines with their + continuations joined and comment lines dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+KIT_DEVICE = re.compile(r"\bsky130_fd_pr__\w+", re.I)
+
+
+def device_sizes(text):
+    """{kit transistor: set of (l, w, nf) in metres} of a netlist's X lines. A kit device named on
+    an X line whose size is not a plain number maps to None: every one of its cards is then kept."""
+    sizes = {}
+    for line in logical_lines(text):
+        if line[:1].lower() != "x":
+            continue
+        named = {name.lower() for name in KIT_DEVICE.findall(line)}
+        if not named:
+            continue
+        # quoted and braced expressions are one word each; no spaces around =
+        flat = re.sub(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"", "expr", line)
+        words = re.sub(r"\s*=\s*", "=", flat).split()
+        names = [w for w in words[1:] if "=" not in w]
+        device = names[-1].lower() if names else ""
+        params = {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
+        l, w = spice_number(params.get("l", "")), spice_number(params.get("w", ""))
+        nf = spice_number(params.get("nf", "1"))
+        for other in named - {device}:
+            sizes[other] = None
+        if device not in named:
+            continue
+        if l is None or w is None or not nf:
+            sizes[device] = None
+        elif sizes.get(device, set()) is not None:
+            sizes.setdefault(device, set()).add((l * SCALE, w * SCALE, nf))
+    return sizes
+
+
+def _in_bin(bounds, size):
+    l, w, nf = size
+    def inside(value, low, high):
+        return low * (1 - 1e-6) <= value <= high * (1 + 1e-6)
+    return inside(l, bounds["lmin"], bounds["lmax"]) and (
+        inside(w, bounds["wmin"], bounds["wmax"]) or inside(w / nf, bounds["wmin"], bounds["wmax"]))
+
+
+def prune_models(text, sizes):
+    """The kit's transistor model text with each used subcircuit's cards cut to the bins that hold
+    one of its sizes. A subcircuit whose sizes are unknown, or of which some size is in no bin,
+    keeps every card."""
+    lines = text.split("\n")
+    blocks, current = [], None          # (subcircuit, card lines) of every .model card
+    out, subckt = [], None
+    for line in lines:
+        word = line.strip().lower()
+        if current is not None and not word.startswith("+"):
+            current = None
+        if word.startswith(".subckt"):
+            subckt = word.split()[1]
+        elif word.startswith(".ends"):
+            subckt = None
+        if word.startswith(".model"):
+            current = [line]
+            blocks.append((subckt, current))
+            out.append(current)
+        elif current is not None:
+            current.append(line)
+        else:
+            out.append(line)
+
+    def bounds(card):
+        found = dict(re.findall(r"\b(%s)\s*=\s*(\S+)" % "|".join(BIN_KEYS), "\n".join(card), re.I))
+        found = {k.lower(): spice_number(v) for k, v in found.items()}
+        return found if all(found.get(k) is not None for k in BIN_KEYS) else None
+
+    drop = set()
+    for name, wanted in sizes.items():
+        cards = [card for sub, card in blocks if sub == name]
+        if not cards or wanted is None:
+            continue
+        binned = [(card, bounds(card)) for card in cards]
+        if any(b is None for _, b in binned):
+            continue
+        if not all(any(_in_bin(b, size) for _, b in binned) for size in wanted):
+            continue
+        for card, b in binned:
+            if not any(_in_bin(b, size) for size in wanted) and not RANDOM.search("\n".join(card)):
+                drop.add(id(card))
+    result = []
+    for item in out:
+        if isinstance(item, list):
+            if id(item) not in drop:
+                result.extend(item)
+        else:
+            result.append(item)
+    return "\n".join(result)
+
+
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\s\"']+)", re.I | re.M)
+
+
+def _deck_texts(deck, folder, kit_root):
+    """The deck and every file it includes, except the kit's own model files."""
+    texts, seen, todo = [deck], set(), [(deck, folder)]
+    while todo:
+        text, base = todo.pop()
+        for name in INCLUDE.findall(text):
+            path = os.path.normpath(os.path.join(base, name))
+            if path in seen or path.startswith(kit_root) or not os.path.isfile(path):
+                continue
+            seen.add(path)
+            with open(path, errors="replace") as handle:
+                included = handle.read()
+            texts.append(included)
+            todo.append((included, os.path.dirname(path)))
+    return texts
+
+
+def with_cut_models(deck, folder, name):
+    """The deck with its header's kit transistor models cut to the bins its devices use (see
+    KIT_MODELS); a deck with no such header is returned as it is."""
+    kit_root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "")
+    for match in INCLUDE.finditer(deck):
+        header = os.path.normpath(os.path.join(folder, match.group(1)))
+        if header.startswith(kit_root) or not os.path.isfile(header):
+            continue
+        with open(header, errors="replace") as handle:
+            header_text = handle.read()
+        models = [m for m in INCLUDE.finditer(header_text)
+                  if os.path.basename(m.group(1)) == KIT_MODELS]
+        if len(models) != 1:
+            continue
+        sizes = {}
+        for text in _deck_texts(deck, folder, kit_root):
+            for device, found in device_sizes(text).items():
+                if found is None or sizes.get(device, set()) is None:
+                    sizes[device] = None
+                else:
+                    sizes.setdefault(device, set()).update(found)
+        source = os.path.normpath(os.path.join(os.path.dirname(header), models[0].group(1)))
+        with open(source, errors="replace") as handle:
+            cut = prune_models(handle.read(), sizes)
+        model_path = os.path.join(folder, name + ".models.spice")
+        header_path = os.path.join(folder, name + ".header.spice")
+        with open(model_path, "w") as handle:
+            handle.write("* generated by opal/ngspice.py from %s, cut to the bins this deck uses\n"
+                         % source + cut)
+        start, end = models[0].span(1)
+        with open(header_path, "w") as handle:
+            handle.write(header_text[:start] + model_path + header_text[end:])
+        start, end = match.span(1)
+        return deck[:start] + header_path + deck[end:]
+    return deck
+
+
 def run(deck, folder, name, wave="wave.txt"):
     """Run one ngspice deck in batch mode and return the waveforms it wrote (None if wave is None)."""
     path = os.path.join(folder, name + ".cir")
     with open(path, "w") as handle:
-        handle.write(deck)
+        handle.write(with_cut_models(deck, folder, name))
     log = os.path.join(folder, name + ".log")
     with take_slot(), open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle,
@@ -197,7 +441,7 @@ class Session:
         self.folder, self.name, self.count, self.closed = folder, name, 0, False
         path = os.path.join(folder, name + ".cir")
         with open(path, "w") as handle:
-            handle.write(deck)
+            handle.write(with_cut_models(deck, folder, name))
         self.slot = take_slot()
         self.log = open(os.path.join(folder, name + ".log"), "w")
         self.process = subprocess.Popen(["ngspice", "-p", path], cwd=folder, stdin=subprocess.PIPE,

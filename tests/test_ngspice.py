@@ -1,4 +1,5 @@
 import os
+import subprocess
 
 import pytest
 
@@ -97,6 +98,33 @@ def test_slots_hold_and_free(tmp_path):
     third.close()
 
 
+def test_slot_queue_serves_the_oldest_living_ticket(tmp_path):
+    import fcntl
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    older = open(queue / ("%020d-00000001-a" % 1), "a")
+    fcntl.flock(older, fcntl.LOCK_EX)
+    newer = "%020d-00000002-b" % 2
+    assert not ngspice.first_in_queue(str(queue), newer)
+    # a free slot is not taken past a living ticket
+    assert ngspice.take_slot(wait=False, slots=2, folder=str(tmp_path)) is None
+    assert ngspice.first_in_queue(str(queue), "%020d-00000000-c" % 0)
+    older.close()
+    # the writer is gone, so its ticket is dropped from the queue
+    assert ngspice.first_in_queue(str(queue), newer)
+    assert os.listdir(queue) == []
+    handle = ngspice.take_slot(wait=False, slots=2, folder=str(tmp_path))
+    assert handle is not None
+    handle.close()
+
+
+def test_slot_wait_leaves_no_ticket(tmp_path):
+    handle = ngspice.take_slot(slots=1, folder=str(tmp_path))
+    assert os.listdir(tmp_path / "queue") == []
+    assert sorted(os.listdir(tmp_path)) == ["queue", "slot00"]
+    handle.close()
+
+
 def test_slots_need_one(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.take_slot(wait=False, slots=0, folder=str(tmp_path))
@@ -191,3 +219,156 @@ def test_bias_levels_keep_the_order_of_the_controls(tmp_path, monkeypatch):
     assert (first["vmid"], second["vmid"]) == (0.9, 0.7)
     assert decks[0].index("alter vctrl dc=1.2") < decks[0].index("alter vctrl dc=0.5")
     assert "xbias vdd vss pd nbias pbias ifloor vmid bias_beta" in decks[0]
+
+
+# kit transistor models cut to the bins a deck uses
+
+def test_spice_numbers():
+    assert ngspice.spice_number("520000u") == pytest.approx(0.52)
+    assert ngspice.spice_number("0.15") == 0.15
+    assert ngspice.spice_number("2e-6") == 2e-6
+    assert ngspice.spice_number("1meg") == 1e6
+    assert ngspice.spice_number("3m") == pytest.approx(3e-3)
+    assert ngspice.spice_number("{w}") is None
+    assert ngspice.spice_number("") is None
+
+
+def test_device_sizes_read_x_lines():
+    text = """* a cell
+X1 d g s b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 d g s b sky130_fd_pr__pfet_01v8 L=1 W=5
++ nf=2 m=100
+X3 a b mycell w=9 l=9
+M4 d g s b nmos w=1 l=1
+"""
+    sizes = ngspice.device_sizes(text)
+    assert sorted(sizes) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
+    (nfet,), (pfet,) = sizes["sky130_fd_pr__nfet_01v8"], sizes["sky130_fd_pr__pfet_01v8"]
+    # length first, then width, in metres
+    assert nfet == pytest.approx((0.15e-6, 0.65e-6, 1.0), rel=1e-9)
+    assert pfet == pytest.approx((1e-6, 5e-6, 2.0), rel=1e-9)
+
+
+def test_device_sizes_read_quoted_expressions():
+    text = ("XM2 n1 in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'"
+            " nrd='0.29 / W' sa=0 mult=1 m=1\n"
+            "XM3 a b c d sky130_fd_pr__pfet_01v8 l = 0.5 w = {2 * 3} nf=2\n")
+    sizes = ngspice.device_sizes(text)
+    assert sizes["sky130_fd_pr__nfet_01v8"] == {(0.15e-6, 1e-6, 1.0)}
+    assert sizes["sky130_fd_pr__pfet_01v8"] is None
+
+
+def test_device_sizes_unread_size_keeps_every_card():
+    sizes = ngspice.device_sizes("X1 d g s b sky130_fd_pr__nfet_01v8 w={wx} l=0.15\n"
+                                 "X2 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    assert sizes == {"sky130_fd_pr__nfet_01v8": None}
+
+
+MODELS = """* kit text
+.subckt sky130_fd_pr__nfet_01v8 d g s b
+.param swx = {agauss(0,1,1)}
+M1 d g s b nshort_model
+.model nshort_model.1 nmos
++ lmin = 1.5E-7 lmax = 1E-6 wmin = 4E-7 wmax = 1E-6
++ rsh = {swx}
+.model nshort_model.2 nmos
++ lmin = 1.5E-7 lmax = 1E-6 wmin = 1E-6 wmax = 1E-4
+.model nshort_model.3 nmos
++ lmin = 1E-6 lmax = 1E-4 wmin = 4E-7 wmax = 1E-4 vth0 = {gauss(0.5,0.01,1)}
+.model nshort_model.4 nmos
++ lmin = 1E-6 lmax = 1E-4 wmin = 4E-7 wmax = 1E-4
+.ends sky130_fd_pr__nfet_01v8
+.subckt sky130_fd_pr__pfet_01v8 d g s b
+.model pshort_model.1 pmos
++ lmin = 1.5E-7 lmax = 1E-4 wmin = 4E-7 wmax = 1E-4
+.model pshort_model.2 pmos
++ lmin = 1.5E-7 lmax = 1E-4 wmin = 1E-4 wmax = 1E-3
+.ends sky130_fd_pr__pfet_01v8
+"""
+
+
+def cards(text):
+    return [line.split()[1] for line in text.splitlines() if line.startswith(".model")]
+
+
+def test_prune_keeps_the_used_bins_and_random_cards():
+    sizes = {"sky130_fd_pr__nfet_01v8": {(0.15e-6, 0.65e-6, 1.0)}}
+    cut = ngspice.prune_models(MODELS, sizes)
+    # bin 1 holds the size, bin 3 draws a random number, pfet is not used
+    assert cards(cut) == ["nshort_model.1", "nshort_model.3", "pshort_model.1", "pshort_model.2"]
+    assert "+ rsh = {swx}" in cut and ".param swx = {agauss(0,1,1)}" in cut
+    # the width per finger picks a bin as well
+    cut = ngspice.prune_models(MODELS, {"sky130_fd_pr__nfet_01v8": {(0.15e-6, 2e-6, 4.0)}})
+    assert cards(cut)[:3] == ["nshort_model.1", "nshort_model.2", "nshort_model.3"]
+
+
+def test_prune_keeps_every_card_when_unsure():
+    every = cards(MODELS)
+    assert cards(ngspice.prune_models(MODELS, {"sky130_fd_pr__nfet_01v8": None})) == every
+    # a size in no bin, as a size read in the wrong unit would be
+    far = {"sky130_fd_pr__nfet_01v8": {(0.15e-6, 0.65e-6, 1.0), (0.15, 0.65, 1.0)}}
+    assert cards(ngspice.prune_models(MODELS, far)) == every
+
+
+def test_cut_models_leave_a_deck_without_a_header(tmp_path):
+    deck = "* plain\nr1 a 0 1k\n.end\n"
+    assert ngspice.with_cut_models(deck, str(tmp_path), "plain") == deck
+    assert os.listdir(tmp_path) == []
+
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+KIT_HEADER = """.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include {kit}/continuous/parameters_fet_tt.spice
+.include {kit}/continuous/parameters_res_nom.spice
+.include {kit}/continuous/parameters_cap_nom.spice
+.include {kit}/continuous/models_global.spice
+.include {kit}/continuous/models_fet.spice
+.include {kit}/corners/tt.spice
+.temp 27
+"""
+INVERTER_DECK = """* inverter
+.include {header}
+vdd vdd 0 1.8
+vin in 0 0.9
+X1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X2 out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 out2 out vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=2
+r2 out2 0 100k
+.control
+set num_threads=1
+op
+print v(out) v(out2) i(vdd)
+quit
+.endc
+.end
+"""
+
+
+def test_cut_models_give_the_whole_kit_result(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(KIT_HEADER.format(kit=KIT))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = INVERTER_DECK.format(header=header)
+    cut = ngspice.with_cut_models(deck, str(tmp_path), "cut")
+    assert str(tmp_path / "cut.header.spice") in cut and str(header) not in cut
+    kept = cards((tmp_path / "cut.models.spice").read_text())
+    whole = cards(open(os.path.join(KIT, "continuous/models_fet.spice")).read())
+    used = [card for card in whole if card.startswith(("nshort_model.", "pshort_model."))]
+    assert len(used) == 96
+    # sizes on a bin edge and the width per finger keep a few neighbours, far fewer than 96
+    assert 0 < len([card for card in kept if card in used]) <= 12
+    outputs = []
+    for name, text in (("whole", deck), ("cut", cut)):
+        (tmp_path / (name + ".cir")).write_text(text)
+        result = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=tmp_path, capture_output=True,
+                                text=True)
+        assert result.returncode == 0
+        printed = [line for line in result.stdout.splitlines() if " = " in line
+                   and line.split()[0] in ("v(out)", "v(out2)", "i(vdd)")]
+        assert len(printed) == 3
+        outputs.append(printed)
+    assert outputs[0] == outputs[1]
