@@ -639,3 +639,14 @@ Noise bench found no devices on the drawn stage
    device of its own. *Fix:* ``opal/noise.py`` picks every transistor whose drain or source is outp
    or an outp plate, 81 devices of the extraction against 52 of the schematic; the noise bench then
    gave 7.34 ps at tt (scratch run on commit fdeddb2) and 6.82 ps in the whole run of 5872b01.
+
+Stage bench timed out waiting for a slot
+   *Symptom:* in a whole ``.ci/run`` of commit 249b66d, on another machine of this kind,
+   ring_stage ended in SIGNOFF FAIL: "at ss, the command of bench stage had not finished after 20
+   minutes". Alone, the same run takes 88 s. *Cause:* ``signoff/ring_stage.toml`` runs beside
+   ``signoff/pll.toml``, whose decks hold all eight ngspice slots from the start. A waiting
+   process polled the slots once a second, the loop bench five times a second, so whichever bench
+   asked first when a slot came free took it, and the stage bench's decks could wait for the whole
+   pll run. *Fix:* waiting processes queue on locked tickets named by the time they came, and only
+   the oldest living ticket takes a free slot (``opal/ngspice.py``). The stage bench's time-out is
+   45 minutes, since its decks still wait behind the decks that came before them.
