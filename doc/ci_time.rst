@@ -250,9 +250,14 @@ Process slots
 
 Every ngspice process of a run takes one of ``OPAL_SLOTS`` slots (the machine's cores unless
 set). The slots are lock files in the system's temporary folder that every bench shares, so the
-processes never outnumber the cores. A process that finds no free slot waits, and the loop bench,
-the longest chain, asks more often than the others. A session that waits for other decks gives
-its slot back meanwhile. With the slots, ``.ci/run`` lets a bench run three decks at once
+processes never outnumber the cores. A process that finds no free slot waits in a queue: it holds
+a locked ticket named by the time it came, and only the oldest living ticket takes the next free
+slot, so the processes of both configurations are served in the order they asked. The loop bench,
+the longest chain, looks for its turn more often than the others. A session that waits for other
+decks gives its slot back meanwhile. Before the queue, whichever waiting process asked first
+after a slot came free took it; in a whole run of commit 249b66d on another machine of this kind,
+the stage bench's ss run waited behind the pll run's decks until its 20-minute time-out (design
+failures), so its time-out is now 45 minutes. With the slots, ``.ci/run`` lets a bench run three decks at once
 (``OPAL_JOBS=3``) and the model bench five.
 
 Before the slots, the run held 12 to 15 processes on the 8 cores for its first 15 minutes, and an
