@@ -3,9 +3,20 @@ Benches
 
 Every bench is a command bench of ``signoff`` that includes the corner's header and netlist and prints its figures, and every figure in the results table of the README names the bench that made it. This reference describes how each bench runs, what it measures and the runs that shaped it.
 
+Every deck goes through ``opal/ngspice.py``, which makes two changes to how it runs and none to
+what it simulates. Each ngspice process waits its turn for one of the machine's slots (the CI
+time reference). And the deck's header takes a copy of the kit's ``models_fet.spice`` in which
+each transistor that the deck uses keeps only the ``.model`` cards whose size bins hold one of the
+deck's own sizes; every parameter, every other subcircuit and every card that draws a random
+number stay as they are, and a transistor whose size is an expression keeps every card. The
+kit's subcircuit otherwise gives each transistor instance a copy of all 48 cards. On commit
+249b66d the stage bench at ss, the clk_buf, divider, pfdcp and start-up benches at tt and a bank
+sample's deck gave the same figures to the last printed digit with the cut models, and the
+stage and bank decks wrote identical waves (design failures, CI time reference).
+
 The wall and CPU time of every whole ``.ci/run``, with each bench's ngspice CPU seconds over its
-corners and samples, are recorded in the CI time reference; the last whole run, of commit 084fe12
-on the drawn stage, took 65.2 minutes and 8.07 CPU hours on 8 cores (78.0 minutes and 9.17 hours
+corners and samples, are recorded in the CI time reference; the last whole run, of commit e16d6e8
+on the drawn stage, took 67.9 minutes and 8.32 CPU hours on 8 cores (78.0 minutes and 9.17 hours
 for 5872b01, the first on the drawn stage; 32.8 minutes and 4.05 hours for a1dfac3 on the
 schematic).
 

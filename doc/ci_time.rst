@@ -47,6 +47,22 @@ were loop 7895, tuning 4715, noise 4331, bank 3193, model 2482, pfdcp 2070, divi
 317 and startup 340, in all 25874. It still misses the 45 minutes and the 3.5 hours, so
 ``ci_time`` stays open.
 
+A whole run of commit 249b66d (the circuits and benches of 084fe12) on another machine of this
+kind failed after 3276 s: ring_stage's stage bench at ss had not finished after its 20-minute
+time-out, because its decks waited for slots behind the pll run's (design failures). The pll run
+itself ended in SIGNOFF OPEN with 3 of 3 faults caught, 405.9 minutes of user CPU and faults at
+438 s. The whole run of commit e16d6e8, with the slot queue, the stage bench's 45-minute time-out
+and the cut transistor models (below), ran on a clean clone with an empty HOME on the 8 cores of
+the machine that ran 084fe12. It took 4075 s (67.9 minutes) of wall time and 8.32 hours of CPU
+(496.4 minutes of user and 2.6 of system time) and exited 0: pll ended in SIGNOFF OPEN with the
+same 35 of 39 items and 3 of 3 faults caught, with its spec check at 3437 s and its faults at 615
+s, and ring_stage in SIGNOFF PASS with its spec check at 112 s against 539 s in the run of 084fe12.
+Every figure of the pll rows came out as in the run of 084fe12. Its ngspice CPU seconds were loop
+7576, tuning 4117, noise 4407, bank 3484, model 2462, pfdcp 2390, divider 588, clk_buf 380 and
+startup 429, in all 25833 against 25874, so in a whole run the cut models saved no time that the
+spread between runs does not hide. It misses the 45 minutes and the 3.5 hours, and ``ci_time``
+stays open.
+
 Where the drawn stage's time goes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -75,6 +91,19 @@ to 1e-10 and vntol to 1e-5 left the iterations (913 against 916) and the period 
 tolerances are not a lever. The levers left are the count of transistor instances in the ring and
 the time points that no row needs. The tuning bench's 100 ns plate run at 1.20 V, which no row
 reads, held 5446 of its 47173 time points at tt, and moved to ``make tuning_curves``.
+
+Since commit 516d13a every deck's header takes a copy of the kit's transistor models cut to the
+size bins of the deck's own devices (bench reference), so an instance copies a few cards instead
+of 48. Eight copies at once of the stage bench's deck at ss on the 8 cores (scratch runs on commit
+249b66d, extraction, four of each kind) took 95.5 to 101.7 s of analysis with the whole file and
+75.0 to 84.3 s with the cut one, and held 1207 against 203 MB; eight copies at once of a bank
+sample's deck took 190.7 to 205.4 s of CPU against 161.9 to 170.6 s, and held 1.30 against 0.40
+GB. Both gave identical waves. Alone on the idle machine the stage deck took 81.2 and 81.0 s of
+analysis, so the cut saves time only where the decks share the cores, as in a whole run. Bench
+runs at tt with the cut models, loop, tuning, noise and model at once (commit 516d13a), took
+2260, 1348, 1249 and 867 s of ngspice CPU against 2464, 1389, 1344 and 759 s in the whole run of
+084fe12, with every figure as before; those two sets ran on different days and under different
+loads, so they bound the saving only loosely.
 
 Three whole runs were started on one machine of this kind for the margin at the window's top. The
 run of commit 9376e2e (lvt V/I mirror, C2 at 5 units) took 2229 s (37.1 minutes) of wall time and
@@ -239,6 +268,12 @@ Every whole run is listed below with the ngspice processes that it allowed at on
      - 3385
      - 506
      - as 5872b01
+   * - e16d6e8, with the slot queue and the cut models, on the same machine after it
+     - 67.9
+     - 8.32
+     - 3437
+     - 615
+     - as 5872b01, slots served in the order asked
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written,
 because its bank samples had started at 30 minutes against 27.6 minutes in the run of commit
