@@ -105,6 +105,17 @@ runs at tt with the cut models, loop, tuning, noise and model at once (commit 51
 084fe12, with every figure as before; those two sets ran on different days and under different
 loads, so they bound the saving only loosely.
 
+What the select gates cost was measured on a scratch copy of the stage bench's deck at ss (commit
+9903788, extraction, cut models, 24 ns of band 0 at a fixed 45 ps step, two copies of each deck at
+once). In the copy, the 256 transistors of each stage's select gates and the capacitors on their
+inner nodes were taken out, and each stage's 32 select and 32 inverted select nets were tied to
+the levels that band 0 gives them. The ring then took 5.8 and 6.4 s of analysis against 14.9 and
+14.5 s with the gates, over 2201 against 2253 iterations and 4102 against 9222 equations, and its
+period changed by 0.05 % (the gates' load). So the select gates, 1024 of the ring's 1672
+transistors, take about three fifths of a ring deck's time. One gate shared by the two mirrored
+units of each position would halve them; that changes the stage, its drawing and its review, and
+is the next step for ``ci_time``.
+
 Three whole runs were started on one machine of this kind for the margin at the window's top. The
 run of commit 9376e2e (lvt V/I mirror, C2 at 5 units) took 2229 s (37.1 minutes) of wall time and
 4.63 hours of CPU (275.2 minutes of user and 2.7 of system time); its spec check took 1952 s and
