@@ -106,7 +106,7 @@ runs at tt with the cut models, loop, tuning, noise and model at once (commit 51
 loads, so they bound the saving only loosely.
 
 What the select gates cost was measured on a scratch copy of the stage bench's deck at ss (commit
-9903788, extraction, cut models, 24 ns of band 0 at a fixed 45 ps step, two copies of each deck at
+516d13a, extraction, cut models, 24 ns of band 0 at a fixed 45 ps step, two copies of each deck at
 once). In the copy, the 256 transistors of each stage's select gates and the capacitors on their
 inner nodes were taken out, and each stage's 32 select and 32 inverted select nets were tied to
 the levels that band 0 gives them. The ring then took 5.8 and 6.4 s of analysis against 14.9 and

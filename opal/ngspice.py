@@ -162,7 +162,10 @@ def _reap(process, name):
 # random number is kept, so each instance still picks the card and the draws that it picks with
 # the whole file. On the four-stage ring deck at ss (eight decks at once on 8 cores, scratch runs
 # of commit 249b66d, extracted stage) the waves came out identical to the last character, memory
-# fell from 1207 to 203 MB and analysis time by a fifth.
+# fell from 1207 to 203 MB and analysis time by a fifth; the whole run of e16d6e8 took as much
+# ngspice CPU as that of 084fe12 within the spread between runs. A deck that includes a file from
+# the kit other than through its header (the kit's cell library, say) has that file's sizes unread,
+# and ngspice then stops on a missing model card rather than run with a wrong one.
 KIT_MODELS = "models_fet.spice"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
           "t": 1e12}
