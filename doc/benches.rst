@@ -15,8 +15,8 @@ sample's deck gave the same figures to the last printed digit with the cut model
 stage and bank decks wrote identical waves (design failures, CI time reference).
 
 The wall and CPU time of every whole ``.ci/run``, with each bench's ngspice CPU seconds over its
-corners and samples, are recorded in the CI time reference; the last whole run, of commit e16d6e8
-on the drawn stage, took 67.9 minutes and 8.32 CPU hours on 8 cores (78.0 minutes and 9.17 hours
+corners and samples, are recorded in the CI time reference; the last whole run, of commit c35224e
+on the drawn stage, took 71.2 minutes and 8.75 CPU hours on 8 cores (78.0 minutes and 9.17 hours
 for 5872b01, the first on the drawn stage; 32.8 minutes and 4.05 hours for a1dfac3 on the
 schematic).
 

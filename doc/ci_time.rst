@@ -60,8 +60,11 @@ s, and ring_stage in SIGNOFF PASS with its spec check at 112 s against 539 s in 
 Every figure of the pll rows came out as in the run of 084fe12. Its ngspice CPU seconds were loop
 7576, tuning 4117, noise 4407, bank 3484, model 2462, pfdcp 2390, divider 588, clk_buf 380 and
 startup 429, in all 25833 against 25874, so in a whole run the cut models saved no time that the
-spread between runs does not hide. It misses the 45 minutes and the 3.5 hours, and ``ci_time``
-stays open.
+spread between runs does not hide. The whole run of commit c35224e, which changes only
+documents and a comment after e16d6e8, took 4273 s (71.2 minutes) and 8.75 hours of CPU (522.3
+minutes of user and 2.6 of system time) on the same machine right after it, with the same verdicts
+and figures (pll spec check 3717 s, faults 530 s, ngspice CPU 27813 s; ring_stage spec check 155
+s). It misses the 45 minutes and the 3.5 hours, and ``ci_time`` stays open.
 
 Where the drawn stage's time goes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -285,6 +288,12 @@ Every whole run is listed below with the ngspice processes that it allowed at on
      - 3437
      - 615
      - as 5872b01, slots served in the order asked
+   * - c35224e, the same circuits and benches with documents, on the same machine after it
+     - 71.2
+     - 8.75
+     - 3717
+     - 530
+     - as e16d6e8
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written,
 because its bank samples had started at 30 minutes against 27.6 minutes in the run of commit

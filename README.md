@@ -134,6 +134,6 @@ band 0, where the off units' plates load the outputs:
 
 ## CI time
 
-The last whole run, `.ci/run` of commit e16d6e8 on 8 cores, took 4075 s (67.9 minutes) of wall time
-and 8.32 hours of CPU, over the 45 minutes and 3.5 hours (open item `ci_time`), and ended in
+The last whole run, `.ci/run` of commit c35224e on 8 cores, took 4273 s (71.2 minutes) of wall time
+and 8.75 hours of CPU, over the 45 minutes and 3.5 hours (open item `ci_time`), and ended in
 SIGNOFF OPEN for pll and SIGNOFF PASS for ring_stage.
