@@ -63,8 +63,9 @@ startup 429, in all 25833 against 25874, so in a whole run the cut models saved 
 spread between runs does not hide. The whole run of commit c35224e, which changes only
 documents and a comment after e16d6e8, took 4273 s (71.2 minutes) and 8.75 hours of CPU (522.3
 minutes of user and 2.6 of system time) on the same machine right after it, with the same verdicts
-and figures (pll spec check 3717 s, faults 530 s, ngspice CPU 27813 s; ring_stage spec check 155
-s). It misses the 45 minutes and the 3.5 hours, and ``ci_time`` stays open.
+and figures (pll spec check 3717 s, faults 530 s; ring_stage spec check 155 s). Its ngspice CPU
+seconds were loop 8856, tuning 5548, noise 4294, bank 3076, model 2919, pfdcp 1964, divider 534,
+clk_buf 314 and startup 308, in all 27813. It misses the 45 minutes and the 3.5 hours, and ``ci_time`` stays open.
 
 Where the drawn stage's time goes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
