@@ -43,12 +43,12 @@ def front(stage, behavioural, parameters):
 
 
 def main():
-    band, _ = loop.band_search(0.85)
+    band, _, _ = loop.band_search()
     fit = loop.fit_oscillator(band)
     print("band = %d" % band)
     for stage, behavioural in STAGES:
         loop.SPICE["pll_front"] = front(stage, behavioural, {"xv2i": v2i_parameters(fit)})
-        settle = loop.settling_run(band, fit, tag="_" + stage)
+        settle = loop.settling_run(band, fit, name="settle_" + stage)
         print("# stage %s: behavioural %s" % (stage, " ".join(MODELS[i] for i in behavioural) or "none"))
         print("start_error_%s_ps = %.1f" % (stage, settle["start_error"] * 1e12))
         print("locked_cycles_%s = %d" % (stage, settle["locked"]))

@@ -231,13 +231,26 @@ def reference_source(first_edge, follow=False):
     return lines
 
 
-def settle_deck(band, fit, first_edge, stop):
+def settle_deck(band, fit, first_edge, stop, start_control=None):
     release = first_edge + (PRESET_CYCLES - 0.5) * TREF
     current = fit["current"].coeffs[::-1]
     frequency = fit["frequency"].coeffs[::-1]
-    body = supplies(band, P) + reference_source(first_edge) + [
-        "vpreset presetsrc 0 pwl(0 %g %g %g %g 0)" % (VDD, release, VDD, release + 1e-9),
-        "rpreset presetsrc preset 50",
+    released = "pwl(0 %g %g %g %g 0)"
+    if start_control is None:
+        start = ["vpreset presetsrc 0 " + released % (VDD, release, VDD, release + 1e-9),
+                 "rpreset presetsrc preset 50"]
+    else:
+        # step from lock: vctrl and C1 are held at the start voltage through 10 ohm until release,
+        # which falls between the phase detector's pulses. The preset is on only at the operating
+        # point and for the first ns, because a phase detector out of reset there can start from a
+        # metastable point that ngspice's first step cannot resolve (timestep too small at 0.1 ps).
+        start = ["vpreset presetsrc 0 " + released % (VDD, 1e-9, VDD, 1.1e-9),
+                 "rpreset presetsrc preset 50",
+                 "vhold hold 0 " + released % (1, release, 1, release + 1e-9),
+                 "vtarget target 0 %.6f" % start_control,
+                 "bhold vctrl 0 i = v(hold) * (v(vctrl) - v(target)) * 0.1",
+                 "bplate %s 0 i = v(hold) * (v(%s) - v(target)) * 0.1" % (SETTLE_PLATE, SETTLE_PLATE)]
+    body = supplies(band, P) + reference_source(first_edge) + start + [
         "vpd pd 0 0",
         "vstart start 0 pwl(0 0 10p 1)",
         "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid pll_front",
@@ -247,8 +260,14 @@ def settle_deck(band, fit, first_edge, stop):
            frequency[0], frequency[1], frequency[2], fit["vlow"], fit["vhigh"]),
     ]
     analysis = "tran 20p %g 0 200p" % stop
-    return deck("settling run, band %d" % band, ["pll_front", "ring_model"], "\n".join(body), analysis,
+    title = "settling run, band %d" % band
+    if start_control is not None:
+        title += ", step from %.4f V" % start_control
+    return deck(title, ["pll_front", "ring_model"], "\n".join(body), analysis,
                 ["v(xfront.ref)", "v(fb)", "v(vctrl)", "v(vmid)", "v(ring_supply)"])
+
+
+SETTLE_PLATE = "xfront.xfilter.plate"
 
 
 def align(make, name, ref_vector, fb_vector, rounds=1):
@@ -270,16 +289,20 @@ def align(make, name, ref_vector, fb_vector, rounds=1):
     return first
 
 
-def settling_run(band, fit, tag=""):
-    """Preset for four reference cycles, release with the feedback 1.5 ns late, run until settled.
+def settling_run(band, fit, name="settle", start_control=None):
+    """Four reference cycles before release, release with the feedback 1.5 ns late, run until settled.
 
-    The result holds the waveform with the release time, the preset ring frequency and the start
-    error, which is what a comparison with the loop model starts from.
+    Before release the filter's own preset holds vctrl at vmid, or for a step from lock the bench
+    holds it at start_control. The result holds the waveform with the release time, the ring
+    frequency before release and the start error, which is what a comparison with the loop model
+    starts from.
     """
-    first = align(lambda first, name: settle_deck(band, fit, first, first + PRESET_CYCLES * TREF + 25e-9),
-                  "settle_probe" + tag, "v(xfront.ref)", "v(fb)", rounds=1)
+    def make(first, stop):
+        return settle_deck(band, fit, first, stop, start_control)
+    first = align(lambda first, name: make(first, first + PRESET_CYCLES * TREF + 25e-9),
+                  name + "_probe", "v(xfront.ref)", "v(fb)", rounds=1)
     stop = first + (PRESET_CYCLES + SETTLE_CYCLES) * TREF + 2e-9
-    wave = run_all([("settle" + tag, settle_deck(band, fit, first, stop))])["settle" + tag]
+    wave = run_all([(name, make(first, stop))])[name]
 
     t = wave["time"]
     ref = measure.crossings(t, wave["v(xfront.ref)"], VDD / 2)
@@ -290,7 +313,8 @@ def settling_run(band, fit, tag=""):
     errors = measure.phase_errors(after, fb, keep_unmatched=True)
     if np.isnan(errors[0]):
         raise measure.MeasureError("no feedback edge near the first reference edge after release")
-    preset_error = abs(np.interp(release, t, wave["v(vctrl)"]) - np.interp(release, t, wave["v(vmid)"]))
+    level = wave["v(vmid)"] if start_control is None else start_control
+    preset_error = abs(np.interp(release, t, wave["v(vctrl)"]) - np.interp(release, t, level + 0 * t))
 
     # fb is a source that the time step does not follow, so its edges scatter by tens of ps and four
     # of them read the preset ring up to 0.05 % off; the model's polynomial at its supply is exact
@@ -303,7 +327,7 @@ def settling_run(band, fit, tag=""):
         raise measure.MeasureError("preset ring at %.2f MHz by its edges, %.2f MHz by its supply"
                                    % (counted / 1e6, preset_frequency / 1e6))
     tail = t > t[-1] - 10 * TREF
-    return {
+    result = {
         "release": release,
         "ref_edges": after,
         "fb_edges": fb,
@@ -316,6 +340,9 @@ def settling_run(band, fit, tag=""):
         "final_error": float(np.nanmean(errors[-10:])),
         "wave": wave,
     }
+    if start_control is not None:
+        result["start_control"] = start_control
+    return result
 
 
 PLATE = "xcore.xfront.xfilter.plate"
@@ -543,27 +570,37 @@ def fitted_blocks(band, fit, front):
     return dict(front, points=points, curves=curves, divider_delays={N: fit["tdiv"]})
 
 
-def model_comparison(band, fit, settle):
-    """The loop model's phase step from the settling run's start, on parameters measured at this corner.
+def model_comparison(band, fit, acquisition, step):
+    """The loop model against both settling runs, on parameters measured at this corner.
 
-    A failure here is returned as its reason rather than raised, so that only the agreement row fails.
+    The phase step from lock gives model_agreement and the acquisition from the preset gives
+    model_acquisition. A failure of either is returned as its reason rather than raised, so that
+    only its own row fails.
     """
     started = time.monotonic()
+    expected = (model.ModelError, measure.MeasureError, ngspice.SimulationError, OSError, subprocess.SubprocessError)
+    results = {}
     try:
         front = blocks.front_end(blocks.Corner(HEADER, NETLIST, folder_of("model"), VDD, jobs=1))
         parameters = blocks.model_parameters(fitted_blocks(band, fit, front), os.environ.get("SIGNOFF_CORNER", ""))
-        error_pct, step = model.agreement(settle, parameters, band, N, folder=folder_of("model_step"))
-    except (model.ModelError, measure.MeasureError, ngspice.SimulationError, OSError,
-            subprocess.SubprocessError) as error:
-        return {"failure": str(error)}
-    finally:
+    except expected as error:
         WALL["model"] = time.monotonic() - started
-    return {"error_pct": error_pct, "final_error": float(np.mean(step["sequential"][-10:]))}
+        return {name: {"failure": str(error)} for name in ("step", "acquisition")}
+    for name, compare, settle in (("step", model.agreement, step),
+                                  ("acquisition", model.acquisition_agreement, acquisition)):
+        try:
+            error_pct, run = compare(settle, parameters, band, N, folder=folder_of("model_" + name))
+            results[name] = {"error_pct": error_pct, "final_error": float(np.mean(run["sequential"][-10:]))}
+        except expected as error:
+            results[name] = {"failure": str(error)}
+    WALL["model"] = time.monotonic() - started
+    return results
 
 
 def settle_and_compare(band, fit):
-    settle = timed("settle", settling_run, band, fit)
-    return settle, model_comparison(band, fit, settle)
+    acquisition = timed("settle", settling_run, band, fit)
+    step = timed("step", settling_run, band, fit, "step", fit["lock"])
+    return acquisition, step, model_comparison(band, fit, acquisition, step)
 
 
 def timed(name, function, *args):
@@ -574,7 +611,7 @@ def timed(name, function, *args):
 
 
 WALL = {}
-STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "core": ("core",),
+STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "step": ("step",), "core": ("core",),
           "model": ("small_signal", "pfd")}
 
 
@@ -594,28 +631,41 @@ def main():
 
     gain = float(fit["control"].deriv()(fit["lock"]))
 
-    # the settling run, then the model's block decks, beside the transistor cycles; they share nothing
-    # after the fit, and the block decks run one at a time, so the bench keeps to two processes
+    # both settling runs, then the model's block decks, beside the transistor cycles; they share
+    # nothing after the fit, and the block decks run one at a time, so the bench keeps to two processes
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settle_and_compare, band, fit)
         chain = pool.submit(timed, "core", transistor_cycles, band, fit["lock"], gain)
-        settle, comparison = settling.result()
+        settle, step, comparison = settling.result()
         cycles = chain.result()
 
-    print("# settling run: transistor pfd, pump, amplifier, filter, v2i and bias; ring and divider fitted")
+    print("# settling run from the preset: transistor pfd, pump, amplifier, filter, v2i and bias; ring and divider fitted")
     print("preset_ring_mhz = %.2f" % (settle["preset_frequency"] / 1e6))
     print("preset_error_mv = %.2f" % (settle["preset_error"] * 1e3))
     print("start_error_ps = %.1f" % (settle["start_error"] * 1e12))
+    excursion = measure.sequential_errors(settle["ref_edges"], settle["fb_edges"])
+    print("peak_error_ps = %.1f" % (excursion[np.argmax(np.abs(excursion))] * 1e12))
     print("locked_cycles = %d" % settle["locked"])
     print("final_error_ps = %.1f" % (settle["final_error"] * 1e12))
     print("vlock_v = %.4f" % settle["vlock"])
 
-    print("# loop model: the same phase step on the real-number model, parameters measured at this corner")
-    if "failure" in comparison:
-        print("loop bench: no model comparison: %s" % comparison["failure"], file=sys.stderr)
-    else:
-        print("model_final_error_ps = %.1f" % (comparison["final_error"] * 1e12))
-        print("model_error_pct = %.2f" % comparison["error_pct"])
+    print("# settling run from lock: the same blocks, vctrl and C1 held at the fit's lock voltage until release")
+    print("step_start_control_v = %.4f" % step["start_control"])
+    print("step_hold_error_mv = %.2f" % (step["preset_error"] * 1e3))
+    print("step_ring_mhz = %.3f" % (step["preset_frequency"] / 1e6))
+    print("step_start_error_ps = %.1f" % (step["start_error"] * 1e12))
+    print("step_locked_cycles = %d" % step["locked"])
+    print("step_final_error_ps = %.1f" % (step["final_error"] * 1e12))
+    print("step_vlock_v = %.4f" % step["vlock"])
+
+    print("# loop model: both runs on the real-number model, from their own starts, parameters measured at this corner")
+    for name, figure in (("step", "model_error_pct"), ("acquisition", "acquisition_error_pct")):
+        result = comparison[name]
+        if "failure" in result:
+            print("loop bench: no model comparison of the %s: %s" % (name, result["failure"]), file=sys.stderr)
+        else:
+            print("model_%s_final_error_ps = %.1f" % (name, result["final_error"] * 1e12))
+            print("%s = %.2f" % (figure, result["error_pct"]))
 
     print("# lock control: the whole loop on transistors with vctrl held and steered until the ring runs at lock")
     for when, vhold, frequency in cycles["hold"]:

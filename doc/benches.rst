@@ -95,27 +95,38 @@ side by side:
    processes at once whatever ``OPAL_JOBS`` allows, because the fit lies on the sign-off run's
    longest chain. The supply current and frequency are fitted as polynomials in the ring supply
    voltage, and the divider delay is taken from the same runs.
-3. Settling run, in a thread of its own. The PFD, pump, amplifier, filter, V/I and bias are
-   transistors, and the ring and divider are the fitted model ``ring_model``. The preset holds the
-   control voltage at vmid for 4 reference cycles, then releases with the feedback 1.5 ns behind
-   the reference, for 200 reference cycles. The ring's frequency in the preset is the fit's
-   polynomial at the ring supply that the run holds there, and must agree with the feedback edges
-   within 0.2 %. The edges alone scatter by tens of ps, because the time step does not follow the
-   model's feedback source. The same thread then takes the loop model's parameters at the
-   corner. The ring curve of the band in use and the divider delay come from the fit, which also
-   sets the settling run's ring, and the pump, filter, V/I pole and PFD from the model bench's
-   small-signal and PFD decks (``opal/parameters.py``). The model's other bands are that band's
-   curve scaled by 1.08 in period a code, which only completes its band table and takes no part in
-   the step. The thread then runs the
-   model's phase step from the settling run's own start and prints ``model_error_pct``. If the
-   model cannot run, only that figure is missing. Both responses are divided by their own step
-   of 1.5 ns less the final error, while the preset's frequency error carries the phase error to
-   about 12 times that step, so the figure fails a model 10 % off in pump current as well as one
-   with twice or half the bandwidth. A pump 1.5 % weaker in the model moved the figure at ff from
-   25.76 to 6.82 % (scratch reruns of the model step on the parameters of the whole run of commit
-   9376e2e), so the row judges the model's pump and filter to about 2 %. In the whole run of
-   commit 47b4150 it gave 3.36, 23.95 and 9.54 % at tt, ss and ff; the open item and the design
-   failures give the cause.
+3. Settling runs, in a thread of their own. The PFD, pump, amplifier, filter, V/I and bias are
+   transistors, and the ring and divider are the fitted model ``ring_model``. Each run holds the
+   control voltage for 4 reference cycles, then releases with the feedback 1.5 ns behind the
+   reference and runs for 200 reference cycles. The first run starts from the filter's own
+   preset, which holds vctrl and the C1 plate at vmid; its release gives ``lock_typical``,
+   ``lock``, ``lock_start`` and ``preset_settle``. Where the lock point lies far from vmid (band 0
+   at 1.01 V at ss, with vmid at 0.80 V) this run is a frequency acquisition, whose phase error
+   runs out to about 18 times the step (``peak_error_ps``). The second run is the phase step from
+   lock. It starts at the fit's lock voltage on the same band and ratio, with the filter's preset
+   off and vctrl and C1 held there through 10 ohm until release, which falls between the phase
+   detector's pulses. The preset holds the phase detector in reset at the operating point and for
+   the first ns only (design failures). It prints its figures as ``step_*``. In both runs the
+   ring's frequency before release is the fit's polynomial at the ring supply that the run holds
+   there, and must agree with the feedback edges within 0.2 %. The edges alone scatter by tens of
+   ps, because the time step does not follow the model's feedback source. The same thread then
+   takes the loop model's parameters at the corner. The ring curve of the band in use and the
+   divider delay come from the fit, which also sets the settling runs' ring, and the pump,
+   filter, V/I pole and PFD from the model bench's small-signal and PFD decks
+   (``opal/parameters.py``). The model's other bands are that band's curve scaled by 1.08 in
+   period a code, which only completes its band table and takes no part in either run. The model
+   then runs from each settling run's own start (its start error, its ring frequency before
+   release and, for the step, its filter preset at the same lock voltage), and both responses are
+   taken edge by edge about their own final values. ``model_error_pct`` (row
+   ``model_agreement``) scores the step from lock, each response divided by its own step, and
+   fails a model with twice or half the bandwidth. Before the step from lock, the same figure
+   was taken on the acquisition, where a pump 1.5 % weaker in the model moved it at ff from 25.76
+   to 6.82 % (scratch reruns of the model step on the parameters of the whole run of commit
+   9376e2e). ``acquisition_error_pct`` (row
+   ``model_acquisition``) scores the acquisition from the preset, each response divided by its
+   own largest excursion, and fails when the two end a reference period or more apart, because a
+   model that slips a cycle looks like the transistors about its own final value. If the model
+   cannot run, only the figure concerned is missing.
 4. Lock control and transistor cycles, beside the settling run. The whole loop (``pll_core``) runs
    on transistors from the fit's lock voltage. Until the switch the reference follows the
    feedback through a source with the reference's 1 ns edge, and vctrl is held through 10 ohm to

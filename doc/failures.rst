@@ -650,3 +650,16 @@ Stage bench timed out waiting for a slot
    pll run. *Fix:* waiting processes queue on locked tickets named by the time they came, and only
    the oldest living ticket takes a free slot (``opal/ngspice.py``). The stage bench's time-out is
    45 minutes, since its decks still wait behind the decks that came before them.
+
+Phase step from lock stopped at its first time step
+   *Symptom:* the loop bench's second settling run, which holds vctrl and C1 at the fit's lock
+   voltage with the filter's preset off, stopped at tt in its probe deck with "timestep too small"
+   at 0.1 ps (loop bench at tt on the extraction, before the fix). The same deck ran to its end
+   in a shell without signoff's start-up directory, and a copy with only a 50 ohm source on the
+   preset failed there. *Cause:* with its reset released at the operating point, the phase detector's
+   kit flip-flops can start near a metastable point, which the first step cannot resolve; the
+   flip-flops' nodes were not read at that point, so this is the likely cause, not a shown one.
+   *Fix:* the preset holds the phase detector in reset at the operating point and for the first
+   ns, while the bench's hold keeps vctrl and C1 at the start voltage through 10 ohm. That deck,
+   with and without the 50 ohm source, ran to its end in both shells (scratch runs of the tt
+   probe deck).

@@ -6,7 +6,7 @@ module loop_filter (
   input  real  rz,
   input  real  c1,
   input  real  c2,
-  input  real  vmid,
+  input  real  preset_level,
   output real  level = 0.0,
   output real  slope = 0.0,
   output real  decay = 0.0,
@@ -23,7 +23,7 @@ module loop_filter (
   real now, s, e;
 
   // between events the current is constant, so the charge ramps and the drop relaxes exactly
-  always @(current or preset or pd or rz or c1 or c2 or vmid) begin
+  always @(current or preset or pd or rz or c1 or c2 or preset_level) begin
     now = $realtime * 1e-9;
     if (ca > 0.0 && cb > 0.0 && r > 0.0) begin
       s = now - start;
@@ -41,7 +41,7 @@ module loop_filter (
       drop = 0.0;
       held_current = 0.0;
     end else if (preset) begin
-      charge = (ca + cb) * vmid;
+      charge = (ca + cb) * preset_level;
       drop = 0.0;
       held_current = 0.0;
     end

@@ -12,7 +12,7 @@ module loop_model (
   localparam real LOCK_WINDOW = 400e-12;
   localparam int  LOCK_CYCLES = 16;
 
-  real vmid = 0.0, window_low = 0.0, window_high = 0.0;
+  real vmid = 0.0, preset_level = 0.0, window_low = 0.0, window_high = 0.0;
   real rz = 0.0, c1 = 0.0, c2 = 0.0;
   int  filter_first [0:2];
   real filter_rz [0:2];
@@ -121,6 +121,8 @@ module loop_model (
                             i, filter_first[i], filter_rz[i], filter_c1[i], filter_c2[i]));
     assert (window_low < vmid && vmid < window_high)
       else fail($sformatf("parameters: vmid %.3f V outside the window", vmid));
+    assert (window_low <= preset_level && preset_level <= window_high)
+      else fail($sformatf("parameters: preset level %.3f V outside the window", preset_level));
     assert (pfd_delay >= 0.0 && pfd_skew <= pfd_delay && -pfd_skew <= pfd_delay && pfd_reset > 0.0 && divider_delay >= 0.0 && vi_pole >= 0.0 && bias_start > 0.0)
       else fail("parameters: a delay, the reset overlap, the pole or the bias start-up time is out of range");
     for (int i = 0; i <= 14; i++) begin
@@ -155,6 +157,9 @@ module loop_model (
       $finish(0);
     end
     read_parameters(path);
+
+    // a phase step from lock presets the filter at the lock voltage instead of vmid
+    if (!$value$plusargs("preset_control=%f", preset_level)) preset_level = vmid;
     check_parameters();
     loaded = 1'b1;
   end
@@ -202,7 +207,7 @@ module loop_model (
   );
 
   loop_filter filter (
-    .current(current), .preset(preset), .pd(pd), .rz(rz), .c1(c1), .c2(c2), .vmid(vmid),
+    .current(current), .preset(preset), .pd(pd), .rz(rz), .c1(c1), .c2(c2), .preset_level(preset_level),
     .level(level), .slope(slope), .decay(decay), .tau(tau), .start(start), .vctrl(vctrl), .plate(plate)
   );
 

@@ -21,6 +21,7 @@ START_ERROR = 1.5e-9
 PRESET_CYCLES = 4
 LOCK_WINDOW = 400e-12
 SETTLED_CYCLES = 10
+REFERENCE_PERIOD = 40e-9
 BANDS = 16
 
 SCALARS = ["vmid", "pfd_delay", "pfd_reset", "divider_delay", "bias_start"]
@@ -278,20 +279,26 @@ def _folder(folder):
     return folder
 
 
-def phase_step(parameters, band, n, cycles=200, start_error=START_ERROR, preset_frequency=None, folder=None):
+def phase_step(parameters, band, n, cycles=200, start_error=START_ERROR, preset_frequency=None, folder=None,
+               preset_control=None):
     """Release from the preset with the feedback start_error behind the reference, as the settling run does.
 
-    With preset_frequency every band's curve is scaled so that the model's ring starts at that
-    frequency at vmid. Returns the phase error (fb minus ref) at each reference edge after release.
+    The filter presets to vmid, or to preset_control for a step from lock. With preset_frequency
+    every band's curve is scaled so that the model's ring starts at that frequency at the preset
+    level. Returns the phase error (fb minus ref) at each reference edge after release.
     """
     if n % 2 or not 16 <= n <= 32:
         raise ModelError(f"N = {n}: the divider makes even ratios from 16 to 32")
     if not 0 <= band < BANDS:
         raise ModelError(f"band {band} outside 0 to 15")
+    level = _number("vmid", parameters.get("vmid"))
+    arguments = []
+    if preset_control is not None:
+        level = _number("preset_control", preset_control)
+        arguments.append("+preset_control=%.9f" % level)
     scale = 1.0
     if preset_frequency is not None:
-        scale = _number("preset_frequency", preset_frequency, positive=True) / ring_frequency(
-            parameters, band, _number("vmid", parameters.get("vmid")))
+        scale = _number("preset_frequency", preset_frequency, positive=True) / ring_frequency(parameters, band, level)
     folder = _folder(folder)
     path = os.path.join(folder, "parameters.txt")
     with open(path, "w") as handle:
@@ -299,10 +306,12 @@ def phase_step(parameters, band, n, cycles=200, start_error=START_ERROR, preset_
     executable = compile_bench("step_tb", folder)
     figures, edges, controls = simulate(executable, [
         "+model_parameters=" + path, "+band=%d" % band, "+p=%d" % (n // 2), "+cycles=%d" % cycles,
-        "+start_error=%.6e" % start_error, "+preset_cycles=%d" % PRESET_CYCLES], folder)
+        "+start_error=%.6e" % start_error, "+preset_cycles=%d" % PRESET_CYCLES] + arguments, folder)
     for name in ("preset_frequency", "preset_control", "release"):
         if name not in figures:
             raise ModelError(f"the phase-step run printed no {name}")
+    if abs(figures["preset_control"] - level) > 1e-6:
+        raise ModelError("the model preset its filter at %.4f V, not %.4f V" % (figures["preset_control"], level))
     if edges["ref"].size != cycles:
         raise ModelError(f"{edges['ref'].size} reference edges, {cycles} expected")
     errors = measure.phase_errors(edges["ref"], edges["fb"], keep_unmatched=True)
@@ -311,7 +320,7 @@ def phase_step(parameters, band, n, cycles=200, start_error=START_ERROR, preset_
             "release": figures["release"], "frequency_scale": scale}
 
 
-def _response(name, errors, length):
+def _errors(name, errors, length):
     try:
         errors = np.asarray(errors, dtype=float)
     except (TypeError, ValueError):
@@ -321,11 +330,28 @@ def _response(name, errors, length):
     errors = errors[:length]
     if not np.all(np.isfinite(errors)):
         raise ModelError(f"{name} has an unmatched or non-finite cycle")
+    return errors
+
+
+def _response(name, errors, length):
+    errors = _errors(name, errors, length)
     final = np.mean(errors[-SETTLED_CYCLES:])
     step = errors[0] - final
     if abs(step) < 1e-12:
         raise ModelError(f"{name} starts at its final value, so it holds no step")
     return (errors - final) / step
+
+
+def _length(model_errors, transistor_errors, cycles):
+    if cycles is None:
+        length = min(np.size(model_errors), np.size(transistor_errors))
+    elif isinstance(cycles, (int, np.integer)) and not isinstance(cycles, bool):
+        length = int(cycles)
+    else:
+        raise ModelError(f"cycles must be a whole number, not {cycles!r}")
+    if length < 2 * SETTLED_CYCLES:
+        raise ModelError(f"{length} cycles compared, at least {2 * SETTLED_CYCLES} needed")
+    return length
 
 
 def model_error_pct(model_errors, transistor_errors, cycles=None):
@@ -336,26 +362,44 @@ def model_error_pct(model_errors, transistor_errors, cycles=None):
     error and the exact start error drop out and the shape remains. Both are compared over their
     common length, or over the first cycles.
     """
-    if cycles is None:
-        length = min(np.size(model_errors), np.size(transistor_errors))
-    elif isinstance(cycles, (int, np.integer)) and not isinstance(cycles, bool):
-        length = int(cycles)
-    else:
-        raise ModelError(f"cycles must be a whole number, not {cycles!r}")
-    if length < 2 * SETTLED_CYCLES:
-        raise ModelError(f"{length} cycles compared, at least {2 * SETTLED_CYCLES} needed")
+    length = _length(model_errors, transistor_errors, cycles)
     model = _response("model errors", model_errors, length)
     transistor = _response("transistor errors", transistor_errors, length)
     return float(100 * np.max(np.abs(model - transistor)))
 
 
-def agreement(settle, parameters, band, n, folder=None):
-    """The model's phase step from the settling run's own start, and model_error_pct against it.
+def acquisition_error_pct(model_errors, transistor_errors, cycles=None, period=REFERENCE_PERIOD):
+    """Largest difference between two acquisitions, in % of each one's own peak excursion.
+
+    Each response is taken about its own final value and divided by the size of its largest
+    excursion from it, so a frequency acquisition whose error runs far past the start is scored
+    on its whole swing. Taken about their own finals, two responses a cycle slip apart would look
+    alike, so finals a reference period or more apart fail.
+    """
+    length = _length(model_errors, transistor_errors, cycles)
+    responses = []
+    for name, errors in (("model errors", model_errors), ("transistor errors", transistor_errors)):
+        errors = _errors(name, errors, length)
+        final = np.mean(errors[-SETTLED_CYCLES:])
+        peak = np.max(np.abs(errors - final))
+        if peak < 1e-12:
+            raise ModelError(f"{name} stay at their final value, so they hold no excursion")
+        responses.append((final, (errors - final) / peak))
+    (model_final, model), (transistor_final, transistor) = responses
+    if abs(model_final - transistor_final) >= period:
+        raise ModelError("the model ends %.1f ns from the transistors, %.1f reference periods: a cycle slip"
+                         % ((model_final - transistor_final) * 1e9, (model_final - transistor_final) / period))
+    return float(100 * np.max(np.abs(model - transistor)))
+
+
+def _responses(settle, parameters, band, n, folder):
+    """The model's run from the settling run's own start, and both responses edge by edge.
 
     settle is what the loop bench's settling_run returns: its reference edges after release and
-    feedback edges, the ring frequency measured at the preset and the start error at the first
-    reference edge. Both responses are taken edge by edge, not wrapped at half a reference period,
-    because a ring preset well off its lock frequency carries the error past it.
+    feedback edges, the ring frequency measured before release, the start error at the first
+    reference edge and, for a step from lock, the control voltage held until release. Both
+    responses are taken edge by edge, not wrapped at half a reference period, because a ring
+    preset well off its lock frequency carries the error past it.
     """
     for key in ("ref_edges", "fb_edges", "preset_frequency", "start_error"):
         if key not in settle:
@@ -365,12 +409,25 @@ def agreement(settle, parameters, band, n, folder=None):
     except measure.MeasureError as error:
         raise ModelError(f"settling run: {error}") from None
     step = phase_step(parameters, band, n, cycles=np.size(settle["ref_edges"]), start_error=settle["start_error"],
-                      preset_frequency=settle["preset_frequency"], folder=folder)
+                      preset_frequency=settle["preset_frequency"], folder=folder,
+                      preset_control=settle.get("start_control"))
     try:
         errors = measure.sequential_errors(step["ref"], step["fb"])
     except measure.MeasureError as error:
         raise ModelError(f"model run: {error}") from None
-    return model_error_pct(errors, transistor), dict(step, sequential=errors)
+    return errors, transistor, dict(step, sequential=errors)
+
+
+def agreement(settle, parameters, band, n, folder=None):
+    """model_error_pct of the model's phase step against a settling run, from that run's own start."""
+    errors, transistor, step = _responses(settle, parameters, band, n, folder)
+    return model_error_pct(errors, transistor), step
+
+
+def acquisition_agreement(settle, parameters, band, n, folder=None):
+    """acquisition_error_pct of the model against a settling run from the preset, from that run's own start."""
+    errors, transistor, step = _responses(settle, parameters, band, n, folder)
+    return acquisition_error_pct(errors, transistor), step
 
 
 def logic_sources():
@@ -464,6 +521,7 @@ def main(argv=None):
     step.add_argument("--cycles", type=int, default=200)
     step.add_argument("--start-error", type=float, default=START_ERROR)
     step.add_argument("--preset-frequency", type=float)
+    step.add_argument("--preset-control", type=float)
     step.add_argument("--folder")
     cold = commands.add_parser("cold", help="cold lock with the logic")
     cold.add_argument("json")
@@ -478,7 +536,7 @@ def main(argv=None):
             sys.stdout.write(parameters_text(load(options.json)))
         elif options.command == "step":
             result = phase_step(load(options.json), options.band, options.n, options.cycles, options.start_error,
-                                options.preset_frequency, options.folder)
+                                options.preset_frequency, options.folder, options.preset_control)
             print("preset_frequency_mhz = %.4f" % (result["preset_frequency"] / 1e6))
             print("frequency_scale = %.6f" % result["frequency_scale"])
             for cycle, error in enumerate(result["errors"]):

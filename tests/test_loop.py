@@ -236,13 +236,18 @@ def test_fitted_ring_falling_or_garbled_fails(bench):
 def test_model_comparison_uses_the_fit(bench, monkeypatch):
     seen = {}
 
-    def agreement(settle, parameters, band, n, folder=None):
-        seen.update(parameters=parameters, band=band, n=n)
-        return 4.2, {"sequential": np.zeros(20)}
+    def compare(figure):
+        def agreement(settle, parameters, band, n, folder=None):
+            seen.setdefault("settles", []).append(settle)
+            seen.update(parameters=parameters, band=band, n=n)
+            return figure, {"sequential": np.zeros(20)}
+        return agreement
     monkeypatch.setattr(bench.blocks, "front_end", lambda corner: front())
-    monkeypatch.setattr(bench.model, "agreement", agreement)
-    result = bench.model_comparison(3, fitted(bench, tdiv=470e-12), {})
-    assert result["error_pct"] == 4.2
+    monkeypatch.setattr(bench.model, "agreement", compare(4.2))
+    monkeypatch.setattr(bench.model, "acquisition_agreement", compare(6.3))
+    result = bench.model_comparison(3, fitted(bench, tdiv=470e-12), {"run": "acquisition"}, {"run": "step"})
+    assert result["step"]["error_pct"] == 4.2 and result["acquisition"]["error_pct"] == 6.3
+    assert [settle["run"] for settle in seen["settles"]] == ["step", "acquisition"]
     parameters = seen["parameters"]
     assert parameters["divider_delay"] == pytest.approx(470e-12)
     ring = {row["band"]: np.polynomial.polynomial.Polynomial(row["coefficients"]) for row in parameters["ring"]}
@@ -250,13 +255,25 @@ def test_model_comparison_uses_the_fit(bench, monkeypatch):
     assert ring[3](1.20) > ring[4](1.20)
 
 
+def test_model_comparison_keeps_one_failure_to_its_row(bench, monkeypatch):
+    def slipped(settle, parameters, band, n, folder=None):
+        raise bench.model.ModelError("a cycle slip")
+    monkeypatch.setattr(bench.blocks, "front_end", lambda corner: front())
+    monkeypatch.setattr(bench.model, "agreement", lambda *args, **kwargs: (4.2, {"sequential": np.zeros(20)}))
+    monkeypatch.setattr(bench.model, "acquisition_agreement", slipped)
+    result = bench.model_comparison(3, fitted(bench), {}, {})
+    assert result["step"]["error_pct"] == 4.2
+    assert "slip" in result["acquisition"]["failure"] and "error_pct" not in result["acquisition"]
+
+
 def test_model_comparison_without_front_end_figures_fails(bench, monkeypatch, tmp_path):
     class Empty(bench.blocks.Corner):
         def run(self, job):
             return job[0], str(tmp_path)
     monkeypatch.setattr(bench.blocks, "Corner", Empty)
-    result = bench.model_comparison(3, fitted(bench), {})
-    assert "pump_p08.txt" in result["failure"] and "error_pct" not in result
+    result = bench.model_comparison(3, fitted(bench), {}, {})
+    for name in ("step", "acquisition"):
+        assert "pump_p08.txt" in result[name]["failure"] and "error_pct" not in result[name]
 
 
 def test_counted_edges_keep_the_edge_before_the_feedback(bench):

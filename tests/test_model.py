@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from opal import model
-from opal.model import ModelError, model_error_pct
+from opal.model import ModelError, acquisition_error_pct, model_error_pct
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -84,6 +84,81 @@ def test_error_refuses_bad_cycles():
         model_error_pct(second_order(0.5e6), second_order(0.5e6), cycles=2.5)
     with pytest.raises(ModelError):
         model_error_pct(second_order(0.5e6), second_order(0.5e6), cycles=300)
+
+
+# acquisition figure
+
+def acquisition(peak=27e-9, cycles=200, start=1500 * PS, final=0.0, rise=8):
+    """A frequency acquisition: from the start error out to about the peak near cycle rise, then back to final."""
+    k = np.arange(cycles)
+    return final + peak * (k / rise) * np.exp(1 - k / rise) + start * np.exp(-k / 3)
+
+
+def test_acquisition_known_answer():
+    transistor = acquisition()
+    peak = np.max(np.abs(transistor - np.mean(transistor[-10:])))
+    moved = transistor.copy()
+    moved[30] += 0.1 * peak
+    assert acquisition_error_pct(moved, transistor) == pytest.approx(10.0, abs=1e-6)
+    assert acquisition_error_pct(transistor, moved) == pytest.approx(10.0, abs=1e-6)
+
+
+def test_acquisition_scored_on_its_peak_not_its_step():
+    # the same 1 ns difference is about 1/27 of the excursion, but two thirds of the 1.5 ns step
+    transistor = acquisition()
+    moved = transistor.copy()
+    moved[30] += 1e-9
+    assert acquisition_error_pct(moved, transistor) == pytest.approx(100 / 27.1, rel=0.01)
+    assert model_error_pct(moved, transistor) > 50
+
+
+def test_acquisition_each_by_its_own_peak_in_both_orders():
+    a, b = acquisition(peak=27e-9), acquisition(peak=13.5e-9, start=750 * PS)
+    assert acquisition_error_pct(a, b) < 1e-6
+    assert acquisition_error_pct(b, a) < 1e-6
+    slower = acquisition(peak=20e-9, rise=10)
+    assert acquisition_error_pct(a, slower) == pytest.approx(acquisition_error_pct(slower, a), rel=1e-12)
+    assert acquisition_error_pct(a, slower) > 10
+
+
+def test_acquisition_catches_a_factor_of_two_and_a_swapped_sign():
+    transistor = acquisition()
+    assert acquisition_error_pct(acquisition(rise=16), transistor) > 20
+    assert acquisition_error_pct(transistor, acquisition(rise=4)) > 20
+    assert acquisition_error_pct(-transistor, transistor) == pytest.approx(200, rel=1e-9)
+
+
+def test_acquisition_ignores_static_offset():
+    assert acquisition_error_pct(acquisition(final=46 * PS), acquisition()) < 1e-6
+
+
+@pytest.mark.parametrize("ending", [TREF, 3 * TREF, -TREF])
+def test_acquisition_fails_a_cycle_slip(ending):
+    transistor = acquisition()
+    slipped = acquisition(final=ending)
+    with pytest.raises(ModelError, match="slip"):
+        acquisition_error_pct(slipped, transistor)
+    with pytest.raises(ModelError, match="slip"):
+        acquisition_error_pct(transistor, slipped)
+
+
+def test_acquisition_allows_less_than_a_period_apart():
+    assert acquisition_error_pct(acquisition(final=0.9 * TREF), acquisition()) < 1e-6
+
+
+@pytest.mark.parametrize("bad", [
+    np.full(200, 40 * PS),
+    np.full(200, np.nan),
+    np.r_[acquisition()[:50], np.inf, acquisition()[51:]],
+    acquisition()[:15],
+    ["a"] * 200,
+    [],
+])
+def test_acquisition_refuses_flat_or_garbled(bad):
+    with pytest.raises(ModelError):
+        acquisition_error_pct(bad, acquisition())
+    with pytest.raises(ModelError):
+        acquisition_error_pct(acquisition(), bad)
 
 
 # output of a run
@@ -309,6 +384,37 @@ def test_agreement_with_own_response(typed, step, tmp_path):
     figure, again = model.agreement(settle, typed, 2, 32, folder=tmp_path)
     assert figure < 0.5
     assert again["frequency_scale"] == pytest.approx(step["frequency_scale"], rel=1e-9)
+
+
+def test_phase_step_from_lock_presets_the_filter_there(typed, tmp_path):
+    from_lock = model.phase_step(typed, 2, 32, cycles=60, preset_frequency=800e6, folder=tmp_path,
+                                 preset_control=0.95)
+    assert from_lock["preset_control"] == pytest.approx(0.95, abs=1e-9)
+    assert from_lock["preset_frequency"] == pytest.approx(800e6, rel=1e-5)
+    assert from_lock["errors"][0] == pytest.approx(1.5e-9, abs=1 * PS)
+    assert from_lock["control"][1] > 0.95
+    with pytest.raises(ModelError):
+        model.phase_step(typed, 2, 32, cycles=60, preset_frequency=800e6, folder=tmp_path / "out", preset_control=1.5)
+
+
+def test_agreement_from_lock_with_own_response(typed, tmp_path):
+    from_lock = model.phase_step(typed, 2, 32, cycles=200, preset_frequency=800e6, folder=tmp_path / "run",
+                                 preset_control=0.95)
+    settle = {"ref_edges": from_lock["ref"], "fb_edges": from_lock["fb"], "preset_frequency": 800e6,
+              "start_error": from_lock["errors"][0], "start_control": 0.95}
+    figure, again = model.agreement(settle, typed, 2, 32, folder=tmp_path / "again")
+    assert figure < 0.5
+    assert again["preset_control"] == pytest.approx(0.95, abs=1e-9)
+
+
+def test_acquisition_agreement_with_own_response(typed, tmp_path):
+    slow = model.phase_step(typed, 2, 32, cycles=200, preset_frequency=760e6, folder=tmp_path / "run")
+    settle = {"ref_edges": slow["ref"], "fb_edges": slow["fb"], "preset_frequency": 760e6,
+              "start_error": slow["errors"][0]}
+    figure, again = model.acquisition_agreement(settle, typed, 2, 32, folder=tmp_path / "again")
+    assert figure < 0.5
+    excursion = again["sequential"] - np.mean(again["sequential"][-10:])
+    assert np.max(np.abs(excursion)) > 5 * 1.5e-9
 
 
 def test_agreement_refuses_missing_run(typed, tmp_path):

@@ -9,7 +9,7 @@ module filter_tb;
   real  level, slope, decay, tau, start, vctrl, plate;
 
   loop_filter dut (
-    .current(current), .preset(preset), .pd(pd), .rz(rz), .c1(c1), .c2(c2), .vmid(vmid),
+    .current(current), .preset(preset), .pd(pd), .rz(rz), .c1(c1), .c2(c2), .preset_level(vmid),
     .level(level), .slope(slope), .decay(decay), .tau(tau), .start(start), .vctrl(vctrl), .plate(plate)
   );
 

@@ -29,7 +29,7 @@ module step_tb;
     band = band_code;
     p = p_code;
 
-    // preset: the ring runs at vmid and its frequency is measured over the preset cycles
+    // preset: the ring runs at the preset level and its frequency is measured over the preset cycles
     @(posedge fb);
     first = $realtime * 1e-9;
     count = 0;
