@@ -169,6 +169,53 @@ power, the count and the sign of the correction come from the transistor cycles.
 prints its wall and CPU time (``stage_*``), which no row judges. Every deck saves only the vectors
 the bench reads and uses ngspice's KLU solver; no deck sets ``bypass``.
 
+The two settling runs and their comparisons ran as loop benches at tt, ss, ff and the crossing
+slow_cold (ss, 1.71 V, -40 °C, high res and cap), four benches at once on 8 cores (bench code of
+commit 493aed1, the drawn stage's extraction, settling runs with the fitted ring):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, fit's lock
+     - From the preset: ring, start, peak, locked cycles, vctrl at the end
+     - From lock: ring, start, locked cycles, vctrl at the end
+     - model_agreement
+     - model_acquisition
+   * - tt
+     - 0, 0.7263 V
+     - 862.61 MHz, 1.53 ns, -15.76 ns, 99, 0.7303 V
+     - 797.83 MHz, 1.64 ns, 177, 0.7303 V
+     - 3.07 %
+     - 1.09 %
+   * - ss
+     - 0, 1.0191 V
+     - 710.47 MHz, 1.48 ns, 27.82 ns, 33, 1.0137 V
+     - 802.25 MHz, 1.70 ns, 146, 1.0135 V
+     - 3.77 %
+     - 1.15 %
+   * - ff
+     - 3, 0.8430 V
+     - 823.58 MHz, 1.75 ns, -5.40 ns, 141, 0.8416 V
+     - 800.74 MHz, 2.01 ns, 166, 0.8416 V
+     - 0.87 %
+     - 1.65 %
+   * - slow_cold
+     - 0, 1.1600 V
+     - 620.98 MHz, 12.94 ns, 152.47 ns, 10, 1.1569 V
+     - 801.57 MHz, 1.77 ns, 159, 1.1567 V
+     - 3.98 %
+     - 6.49 %
+
+At slow_cold the ring starts 22 % slow, so the first reference edge after release already carries
+12.9 ns of error and the acquisition runs out to almost four reference periods. The transistors
+and the model both come to rest three whole periods from where they started, 120.17 and 120.16 ns
+by the unwrapped edges, so they agree on the acquisition and no slip is judged. The run locked only
+for its last 10 of 200 cycles, the least that row lock allows, because band 0 there reaches
+800 MHz only 40 mV under the window's top (open item ``band0_headroom``). The step from lock
+adds 106 to 174 s of ngspice CPU a corner (341 s at slow_cold) and runs in the settling runs'
+thread, beside the transistor cycles, so it does not lengthen the bench.
+
 The loop bench alone at ss (commit 91b9b42, schematic, OPAL_JOBS=2 on a shared machine) picked
 band 0, held vctrl for 212 ns and started the cycles at 0.7494 V with the ring at 799.58 MHz.
 The fit had put lock at 0.7275 V, because it measures while vmid still settles. The cycles

@@ -493,6 +493,12 @@ The loop equations (``opal/loop.py``) give the open-loop gain of the third-order
 reference's sampling lag (T/2), the loop delay and the V/I pole, its exact crossover and phase
 margin, and the closed-loop transfers of each noise source to the output phase.
 
+The loop bench compares the model with the transistor front end, on the ring and divider fitted
+at the same corner, in two settling runs: a 1.5 ns phase step from the fit's lock voltage, scored
+as a share of the step (row model_agreement), and the acquisition from the filter's preset at
+vmid, scored as a share of its own peak excursion (row model_acquisition). Their figures are in
+the results table of the README.
+
 Characteristics
 ---------------
 
@@ -529,7 +535,4 @@ Open items
 
 Every row of the specification that is not met, and every part not built, is listed with its
 reason in the project's list of open items (``signoff/pending``). The main ones are the OpenROAD
-flow of the logic, power-down on transistors,
-model_agreement at ss (23.95 % against 20 % in the whole run of commit 47b4150: the loop model
-does not carry the pump's charge in a long pulse, which differs from its DC current times the
-pulse width by 1 to 1.5 % by corner) and the CPU time of the whole sign-off run.
+flow of the logic, power-down on transistors and the CPU time of the whole sign-off run.

@@ -523,3 +523,37 @@ the next drawing (commit 7ecf349); the others are recorded.
      - LVS of ``signoff/ring_stage.toml``; wire resistance is not simulated (capacitance-only
        extraction).
 
+
+Review of the drawn stage in the loop
+-------------------------------------
+
+The drawn stage in the loop (commit d429ed6), the phase-margin repair and the plan to move the
+band selects out of the stage were read as netlists, layout script, benches and results, with the
+loop worked by hand and by a small event model of the review's own (not a project run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H10
+     - At ss, N = 32 locks in band 0 at 1.01 V, 0.21 V above vmid, so the settling run from the
+       preset is a frequency acquisition whose phase error peaks near 27 ns, about 18 times the
+       1.5 ns step that both responses were divided by. A pump-charge error of 1 % then reads
+       about 19 %, and the 59.32 % of the whole run of commit 5872b01 is about 3 % of the
+       excursion. Taken about its own final value, each response also hides a model that slips
+       a reference cycle more or less than the transistors.
+     - serious
+     - model_agreement compares a phase step from lock: a second settling run holds vctrl and C1
+       at the fit's lock voltage until release with the same 1.5 ns error, and the model presets
+       its filter there. The acquisition from the preset is compared in the own row
+       model_acquisition, each response divided by its own peak excursion, and the comparison
+       fails when the two end a reference period or more apart.
+     - Rows ``model_agreement`` and ``model_acquisition`` at tt, ss and ff, and the loop bench at
+       slow_cold (bench reference). ``tests/test_model.py`` holds the acquisition figure's known
+       answer, both orders of two unequal responses, a response with no excursion, garbled
+       inputs and a cycle slip of either sign.
