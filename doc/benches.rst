@@ -15,10 +15,9 @@ sample's deck gave the same figures to the last printed digit with the cut model
 stage and bank decks wrote identical waves (design failures, CI time reference).
 
 The wall and CPU time of every whole ``.ci/run``, with each bench's ngspice CPU seconds over its
-corners and samples, are recorded in the CI time reference; the last whole run, of commit c35224e
-on the drawn stage, took 71.2 minutes and 8.75 CPU hours on 8 cores (78.0 minutes and 9.17 hours
-for 5872b01, the first on the drawn stage; 32.8 minutes and 4.05 hours for a1dfac3 on the
-schematic).
+corners and samples, are recorded in the CI time reference; the last whole run, of commit 1b16288
+on the drawn stage, took 82.4 minutes and 10.07 CPU hours on 8 cores (71.2 minutes and 8.75 hours
+for c35224e; 32.8 minutes and 4.05 hours for a1dfac3 on the schematic).
 
 Ring and loop figures
 ---------------------
@@ -41,11 +40,13 @@ On the drawn stage (whole run of commit 5872b01, extraction in all four stages) 
 gave 243.94 to 1045.57 MHz at tt, 193.16 to 872.39 MHz at ss and 327.16 to 1298.24 MHz at ff, with
 at least 32.60 % overlap, against 261.25 to 1248.83, 206.5 to 1035.54 and 350.06 to 1553.37 MHz
 on the schematic with wire loads (whole run of commit 379c794). The loop bench's search took band
-0 at tt and ss and band 3 at ff, and the settling run locked in 99, 33 and 141 cycles. Its model
-step stayed within 8.08 % of the settling run at tt and 6.17 % at ff but 59.32 % at ss, where the
-lock point lies in band 0 at 1.01 V, near the window's top, and the model's step ends 110 ps
-from the settling run's (model_agreement, open). The phase margin was 58.28, 58.31 and 56.85 deg
-and the jitter estimate 6.82, 8.51 and 6.16 ps.
+0 at tt and ss and band 3 at ff, and the settling run locked in 99, 33 and 141 cycles. Scored on
+that run, the model step stayed within 8.08 % at tt and 6.17 % at ff but read 59.32 % at ss, where
+the lock point lies in band 0 at 1.01 V and the run is a frequency acquisition (design review,
+H10). On the step from lock and on the acquisition as a share of its peak (below), the whole run
+of commit 1b16288 gave 3.07, 3.77 and 0.87 % and 1.09, 1.15 and 1.65 %, with every other figure
+as in the run of 5872b01. The phase margin was 58.28, 58.31 and 56.85 deg and the jitter
+estimate 6.82, 8.51 and 6.16 ps.
 
 The loop bench takes vmid from bias_beta in its search and fit decks, and holds vctrl through
 10 ohm until two 12 ns windows in a row read the transistor ring within 0.02 % of 800 MHz before

@@ -295,6 +295,12 @@ Every whole run is listed below with the ngspice processes that it allowed at on
      - 3717
      - 530
      - as e16d6e8
+   * - 1b16288, with the loop bench's phase step from lock, on a later machine of this kind
+     - 82.4
+     - 10.07
+     - 4197
+     - 721
+     - as e16d6e8; ngspice CPU s loop 9536 (433 of it the three steps from lock), tuning 5421, noise 5011, bank 4267, model 2865, pfdcp 2855, divider 723, startup 527, clk_buf 422, in all 31627
 
 The run of commit dbc3ec8 was stopped after 33 minutes, before its record had to be written,
 because its bank samples had started at 30 minutes against 27.6 minutes in the run of commit
