@@ -247,9 +247,7 @@ def settle_deck(band, fit, first_edge, stop, start_control=None):
         start = ["vpreset presetsrc 0 " + released % (VDD, 1e-9, VDD, 1.1e-9),
                  "rpreset presetsrc preset 50",
                  "vhold hold 0 " + released % (1, release, 1, release + 1e-9),
-                 "vtarget target 0 %.6f" % start_control,
-                 "bhold vctrl 0 i = v(hold) * (v(vctrl) - v(target)) * 0.1",
-                 "bplate %s 0 i = v(hold) * (v(%s) - v(target)) * 0.1" % (SETTLE_PLATE, SETTLE_PLATE)]
+                 "vtarget target 0 %.6f" % start_control] + held("vctrl", SETTLE_PLATE, "hold")
     body = supplies(band, P) + reference_source(first_edge) + start + [
         "vpd pd 0 0",
         "vstart start 0 pwl(0 0 10p 1)",
@@ -268,6 +266,12 @@ def settle_deck(band, fit, first_edge, stop, start_control=None):
 
 
 SETTLE_PLATE = "xfront.xfilter.plate"
+
+
+def held(vctrl, plate, gate):
+    """vctrl and the C1 plate held at v(target) through 10 ohm while v(gate) is 1."""
+    return ["bhold %s 0 i = v(%s) * (v(%s) - v(target)) * 0.1" % (vctrl, gate, vctrl),
+            "bplate %s 0 i = v(%s) * (v(%s) - v(target)) * 0.1" % (plate, gate, plate)]
 
 
 def align(make, name, ref_vector, fb_vector, rounds=1):
@@ -313,8 +317,8 @@ def settling_run(band, fit, name="settle", start_control=None):
     errors = measure.phase_errors(after, fb, keep_unmatched=True)
     if np.isnan(errors[0]):
         raise measure.MeasureError("no feedback edge near the first reference edge after release")
-    level = wave["v(vmid)"] if start_control is None else start_control
-    preset_error = abs(np.interp(release, t, wave["v(vctrl)"]) - np.interp(release, t, level + 0 * t))
+    level = np.interp(release, t, wave["v(vmid)"]) if start_control is None else start_control
+    preset_error = abs(np.interp(release, t, wave["v(vctrl)"]) - level)
 
     # fb is a source that the time step does not follow, so its edges scatter by tens of ps and four
     # of them read the preset ring up to 0.05 % off; the model's polynomial at its supply is exact
@@ -360,9 +364,7 @@ def core_deck(band, vctrl, first_edge, follow, stop, release=None, pause=None):
         # while the reference follows, its edge lags the feedback's and the pump pulls vctrl down a
         # few mV an edge, so vctrl is held at the target through 10 ohm until the follower lets go;
         # C1 is held as well, or it would pull vctrl back towards the start through Rz after release
-        preset += ["vtarget target 0 %g" % vctrl,
-                   "bhold xcore.vctrl 0 i = v(follow) * (v(xcore.vctrl) - v(target)) * 0.1",
-                   "bplate %s 0 i = v(follow) * (v(%s) - v(target)) * 0.1" % (PLATE, PLATE),
+        preset += ["vtarget target 0 %g" % vctrl] + held("xcore.vctrl", PLATE, "follow") + [
                    ".ic v(%s)=%g" % (PLATE, vctrl)]
     body = supplies(band, P) + reference_source(first_edge, follow) + preset + [
         "efollow fbcopy 0 fb_out 0 1",
