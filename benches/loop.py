@@ -183,16 +183,23 @@ def band_search():
     return band, trials, float(np.mean(levels))
 
 
+# each point is read from 20 ns, after the ring's start, to 40 ns: 12 to 21 periods over the
+# points' 607 to 1087 MHz at tt, ss and ff. The ring still follows vmid's settling then, so the fit
+# only seeds lock control, which steers the held voltage in the transistor loop itself
+FIT_START = 20e-9
+FIT_STOP = 40e-9
+
+
 def fit_oscillator(band):
     points = [0.50, 0.73, 0.96, 1.20]
-    jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, 55e-9)) for v in points]
+    jobs = [("fit_v%03d" % round(v * 100), oscillator_deck(band, v, FIT_STOP)) for v in points]
     # the fit lies on the longest chain of a whole run (search, fit, transistor cycles), so its decks
     # run side by side whatever OPAL_JOBS allows
     waves = run_all(jobs, workers=len(jobs))
     rows = []
     for (name, _), vctrl in zip(jobs, points):
         wave = waves[name]
-        clk, frequency, supply, current = oscillator_figures(wave, 20e-9)
+        clk, frequency, supply, current = oscillator_figures(wave, FIT_START)
         fb = measure.crossings(wave["time"], wave["v(fb)"], VDD / 2)
         fb = fb[fb > clk[0]]
         delays = [edge - clk[clk < edge][-1] for edge in fb if np.any(clk < edge)]

@@ -367,10 +367,12 @@ slow_low_rc_cold (N = 26, band 6, 1.170 V; model bench, schematic).
 The loop equations take the exact crossover of the third-order loop with the reference's sampling
 lag, the loop delay and the V/I pole. A hand-worked case and a test that fails when N/2 or
 C1/(C1 + C2) is dropped from the crossover are in ``tests/test_loop.py``. The fault
-``tests/faults/pump_unit_doubled.patch`` doubles the pump's unit copy in v2i and must fail
-phase_margin; on a patched copy at tt it gave 42.97 deg (N = 32, band 2, commit 12e74cb). With
-the broader phase boost of commit f2b5853 it misses the row only at ss, by 48.65 deg against 50.42 deg at
-tt (model bench on patched copies, schematic).
+``tests/faults/pump_unit_doubled.patch`` doubles the pump's unit copy in v2i. On a patched copy at
+tt it gave 42.97 deg (N = 32, band 2, commit 12e74cb); with the broader phase boost of commit
+f2b5853 it missed phase_margin only at ss, by 48.65 deg against 50.42 deg at tt (model bench on
+patched copies, schematic). The fault check now aims it at the start-up bench's row
+pump_unit_ratio (below), the shortest bench that sees the pump's unit, instead of rerunning the
+model bench at every corner.
 
 Logic
 -----
@@ -680,8 +682,16 @@ operating point that it checks first (pd and preset at the rail, nbias and the r
 supply current under 2 mA). It prints the time until vmid is within 10 mV and the V/I's unit
 current within 2 % of their final values (``settle_us``, row startup_settle, at most the logic's
 1 us bias step), vmid (startup_vmid), and the ring current at the end of the bias step from two
-40 ns ring runs (startup_ring_current). The fault ``tests/faults/startup_gate.patch`` wires the
-start-up injector's gate to nbias, so the bias never starts, and must fail startup_vmid.
+40 ns ring runs (startup_ring_current). It also prints the settled ring's supply current over
+v2i's unit current (``ring_unit_ratio``, own row pump_unit_ratio, 1500 to 2350), the mirror that
+makes the pump follow the ring: 1869, 1878 and 1870 at tt, ss and ff (whole run of commit
+4ae11d8). With the unit alone scaled to the row's ends and every other block figure as measured,
+the model's least phase margin stays at 55.5 deg or more at the three corners, and at half the
+ratio it falls to 46.7 to 49.8 deg (loop equations on that run's lock points). The fault
+``tests/faults/pump_unit_doubled.patch`` must fail the row; a patched copy read 938.5 at tt
+(start-up bench on commit 8b42273 with the patch, extraction). The fault
+``tests/faults/startup_gate.patch`` wires the start-up injector's gate to nbias, so the bias never
+starts, and must fail startup_vmid.
 
 Crossings
 ---------

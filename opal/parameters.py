@@ -28,8 +28,10 @@ RING_LIMIT = 2e-6
 # periods of band 0 bracketing the corners, and the rough ratio from one band to the next
 RING_FASTEST, RING_SLOWEST, RING_BAND_RATIO = 0.6e-9, 2.0e-9, 1.08
 POLE_CONTROLS = (0.50, 0.85, 1.20)
-# steps a cycle of the first band, so the slower bands of a sweep get more
-STEPS = 34
+# steps a cycle of the first band, so the slower bands of a sweep get more; against 34 steps the
+# curves read at most 0.29 % slower (band 0 at 1.20 V) and the least phase margin 0.01 deg lower,
+# for 40 % less of the model bench's CPU (model bench at tt on commit 8b42273, extraction)
+STEPS = 24
 # the probe only sets the step, on half the steps a cycle
 PROBE_STEPS = 20
 POLE_AT = 1e6

@@ -152,9 +152,9 @@ def bench(tmp_path, monkeypatch):
 
 def test_search_and_fit_tolerances(bench):
     search = bench.oscillator_deck(8, None, bench.SEARCH_STOP, session=True, options="reltol=1e-3")
-    fit = bench.oscillator_deck(1, 0.96, 55e-9)
+    fit = bench.oscillator_deck(1, 0.96, bench.FIT_STOP)
     assert ".options method=trap klu reltol=1e-3" in search and "tran 10p 2e-08 0 20p" in search
-    assert ".options method=trap klu reltol=1e-4" in fit and "tran 10p 5.5e-08 0 20p" in fit
+    assert ".options method=trap klu reltol=1e-4" in fit and "tran 10p 4e-08 0 20p" in fit
 
 
 def ring_wave(frequency, fb_edges, stop=55e-9, step=1e-12):
@@ -174,7 +174,8 @@ def fit_with(bench, monkeypatch, marks):
     # 750, 865, 980 and 1100 MHz at 0.50, 0.73, 0.96 and 1.20 V, so lock at 0.60 V
     def run_all(jobs, workers=None):
         assert workers == len(jobs)
-        return {name: ring_wave(500e6 + 500e6 * int(name[5:]) / 100, marks.get(name, [])) for name, _ in jobs}
+        return {name: ring_wave(500e6 + 500e6 * int(name[5:]) / 100, marks.get(name, []), bench.FIT_STOP)
+                for name, _ in jobs}
     monkeypatch.setattr(bench, "run_all", run_all)
     return bench.fit_oscillator(1)
 
@@ -184,7 +185,7 @@ EARLY, SETTLED = 900e-12, 460e-12
 
 
 def test_fit_known_ring(bench, monkeypatch):
-    marks = {"fit_v050": [(12e-9, EARLY)], "fit_v073": [(25e-9, SETTLED)], "fit_v096": [(48e-9, SETTLED)],
+    marks = {"fit_v050": [(12e-9, EARLY)], "fit_v073": [(25e-9, SETTLED)], "fit_v096": [(35e-9, SETTLED)],
              "fit_v120": [(2e-9, EARLY)]}
     fit = fit_with(bench, monkeypatch, marks)
     assert fit["rows"][:, 3] == pytest.approx([750e6, 865e6, 980e6, 1100e6], rel=1e-5)
