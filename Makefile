@@ -53,7 +53,11 @@ clean:
 
 CORNER ?= tt
 
-.PHONY: loop bringup direct tuning pfdcp divider clk_buf startup plots
+.PHONY: loop bringup direct tuning pfdcp divider clk_buf startup plots flow
+
+# the logic through the stock OpenROAD flow, as the sign-off run takes it
+flow:
+	signoff sim signoff/pll.toml flow
 
 loop bringup direct tuning pfdcp divider clk_buf startup: cells layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)

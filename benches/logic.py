@@ -24,10 +24,8 @@ PUMP_LIMITS = (0.25, 1.55)
 OUT_OF_RANGE = {"above_range": ("tt", 0, PUMP_LIMITS[1], 700e6),
                 "below_range": ("ff", 15, PUMP_LIMITS[0], 460e6)}
 
-# rise delay of sky130_fd_sc_hd__dlygate4sd3_1 at its smallest load in the kit's Liberty files
-# tt_025C_1v80, ss_100C_1v60 (the nearest to 1.71 V, 125 C) and ff_n40C_1v95, which sets the width
-# of the lock detector's phase window at each corner
-KIT_DELAY_NS = {"tt": 0.50, "ss": 0.97, "ff": 0.35, "above_range": 0.50, "below_range": 0.35}
+# the phase window's delay cell, with each out-of-range ring's corner
+KIT_DELAY_NS = dict(logic.KIT_DELAY_NS, above_range=logic.KIT_DELAY_NS["tt"], below_range=logic.KIT_DELAY_NS["ff"])
 
 
 def parameters():

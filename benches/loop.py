@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from opal import margin, measure, model, ngspice, parameters as blocks  # noqa: E402
+from opal import logic, margin, measure, model, ngspice, parameters as blocks  # noqa: E402
 
 FREF = 25e6
 TREF = 1 / FREF
@@ -22,6 +22,13 @@ LOCK_WINDOW = 200e-12
 START_ERROR = 1.5e-9
 OFFSET = 300e-12
 PRESET_CYCLES = 4
+# the logic opens the preset on the falling edge of the seventh reference cycle (two to leave reset,
+# one to start, three of bias and one of preset)
+LOGIC_PRESET_CYCLES = 7
+# d_cosim's output delay, a kit flip-flop's clock to output; the bridges into the logic take 1 ps,
+# so that the phase window sees the edges where ngspice's time steps cross the threshold
+LOGIC_DELAY = 300e-12
+RESET_RELEASE = 1e-9
 PRESET_AGREEMENT = 2e-3
 SETTLE_CYCLES = 200
 FOLLOW_QUIET = 3e-9
@@ -240,14 +247,53 @@ def reference_source(first_edge, follow=False):
     return lines
 
 
+def logic_lines(band, first_edge):
+    """pll_ctrl through d_cosim: it leaves reset at 1 ns, opens the preset and watches ref and fb.
+
+    Its reference is an ideal copy of the bench's, crossing half the supply with the front end's input,
+    and its preset drives the front end's through 50 ohm as the bench's source did.
+    """
+    sim_args = '"%s" "+band=%d" "+kit_delay_ns=%.2f"' % (LOGIC_BUILD["vvp"], band, logic.kit_delay_ns(CORNER))
+    return ["vlogicref logicref 0 pulse(0 %g %g 10p 10p %g %g)" % (VDD, first_edge - 5e-12, TREF / 2 - 10e-12, TREF),
+            "vreset resetsrc 0 pwl(0 0 %g 0 %g %g)" % (RESET_RELEASE, RESET_RELEASE + 10e-12, VDD),
+            "alogicin [resetsrc logicref fb] [dreset dref dfb] logic_in",
+            ".model logic_in adc_bridge in_low=%g in_high=%g rise_delay=1p fall_delay=1p" % (VDD / 2, VDD / 2),
+            "alogic [dreset dref dfb] [dpreset dlocked] logic",
+            ".model logic d_cosim simulation=\"ivlng\" delay=%g sim_args=[%s]" % (LOGIC_DELAY, sim_args),
+            "alogicout [dpreset dlocked] [presetlogic locked] logic_out",
+            ".model logic_out dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=100p t_fall=100p" % (VDD, VDD),
+            # XSPICE's digital nodes read 0 until the logic's first event, so the preset is also held
+            # at the operating point and for the first ns, as the reset holds it from then on
+            "vpresetstart presetstart 0 pwl(0 %g 1n %g 1.01n 0)" % (VDD, VDD),
+            "bpreset presetsrc 0 v = max(v(presetlogic), v(presetstart))",
+            "rpreset presetsrc preset 50"]
+
+
+def build_logic():
+    """The settling run's logic, compiled once for every run of the bench."""
+    sources = [os.path.join(ROOT, "benches", "kit_delay.sv")]
+    sources += sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
+                      if name.endswith(".sv"))
+    sources.append(os.path.join(ROOT, "benches", "loop_logic.sv"))
+    executable = os.path.join(FOLDER, "loop_logic.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic", "-o", executable] + sources,
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or result.stderr.strip():
+        raise measure.MeasureError("iverilog failed on the loop's logic:\n" + result.stdout + result.stderr)
+    LOGIC_BUILD["vvp"] = executable
+
+
+LOGIC_BUILD = {}
+CORNER = os.environ.get("SIGNOFF_PROCESS") or os.environ.get("SIGNOFF_CORNER", "tt")
+
+
 def settle_deck(band, fit, first_edge, stop, start_control=None):
     release = first_edge + (PRESET_CYCLES - 0.5) * TREF
     current = fit["current"].coeffs[::-1]
     frequency = fit["frequency"].coeffs[::-1]
     released = "pwl(0 %g %g %g %g 0)"
     if start_control is None:
-        start = ["vpreset presetsrc 0 " + released % (VDD, release, VDD, release + 1e-9),
-                 "rpreset presetsrc preset 50"]
+        start = logic_lines(band, first_edge)
     else:
         # step from lock: vctrl and C1 are held at the start voltage through 10 ohm until release,
         # which falls between the phase detector's pulses. The preset is on only at the operating
@@ -273,8 +319,10 @@ def settle_deck(band, fit, first_edge, stop, start_control=None):
     # 1e12 ohm from every node to ground (1 pA at 1 V): without it the step from lock at tt stopped
     # at 2.5 us with timestep too small in the phase detector's delay cell, under signoff's hsa
     # behaviour only
-    return deck(title, ["pll_front", "ring_model"], "\n".join(body), analysis,
-                ["v(xfront.ref)", "v(fb)", "v(vctrl)", "v(vmid)", "v(ring_supply)"],
+    vectors = ["v(xfront.ref)", "v(fb)", "v(vctrl)", "v(vmid)", "v(ring_supply)"]
+    if start_control is None:
+        vectors += ["v(preset)", "v(locked)"]
+    return deck(title, ["pll_front", "ring_model"], "\n".join(body), analysis, vectors,
                 options="reltol=1e-4 rshunt=1e12")
 
 
@@ -287,18 +335,22 @@ def held(vctrl, plate, gate):
             "bplate %s 0 i = v(%s) * (v(%s) - v(target)) * 0.1" % (plate, gate, plate)]
 
 
-def align(make, name, ref_vector, fb_vector, rounds=1):
+def align(make, name, ref_vector, fb_vector, rounds=1, release=None):
     """Place the reference so that the feedback edge at release lags it by the start error.
 
     The preset holds the phase detector in reset, so the feedback phase during the preset does not
-    depend on the reference and one round is exact.
+    depend on the reference and one round is exact. release(probe, first) is the preset's release
+    in a probe run, by default PRESET_CYCLES - 0.5 reference cycles after the first edge.
     """
-    first = 20e-9
+    # the shift lies within half a period either way, so a start at 25 ns keeps the first edge after
+    # 5 ns without moving the release to another cycle, where the preset ring would have slid
+    first = 25e-9
     for round_ in range(rounds):
         probe = run_all([("%s%d" % (name, round_), make(first, name))])["%s%d" % (name, round_)]
         ref = measure.crossings(probe["time"], probe[ref_vector], VDD / 2)
         fb = measure.crossings(probe["time"], probe[fb_vector], VDD / 2)
-        edge = ref[ref > first + (PRESET_CYCLES - 0.5) * TREF][0]
+        opened = first + (PRESET_CYCLES - 0.5) * TREF if release is None else release(probe, first)
+        edge = ref[ref > opened][0]
         nearest = fb[np.argmin(np.abs(fb - edge))]
         first += (nearest - START_ERROR - edge + TREF / 2) % TREF - TREF / 2
         while first < 5e-9:
@@ -316,15 +368,20 @@ def settling_run(band, fit, name="settle", start_control=None):
     """
     def make(first, stop):
         return settle_deck(band, fit, first, stop, start_control)
-    first = align(lambda first, name: make(first, first + PRESET_CYCLES * TREF + 25e-9),
-                  name + "_probe", "v(xfront.ref)", "v(fb)", rounds=1)
-    stop = first + (PRESET_CYCLES + SETTLE_CYCLES) * TREF + 2e-9
+    cycles = PRESET_CYCLES if start_control is not None else LOGIC_PRESET_CYCLES
+    opened = None if start_control is not None else lambda probe, first: preset_release(probe, first)
+    first = align(lambda first, name: make(first, first + cycles * TREF + 25e-9),
+                  name + "_probe", "v(xfront.ref)", "v(fb)", rounds=1, release=opened)
+    stop = first + (cycles + SETTLE_CYCLES) * TREF + 2e-9
     wave = run_all([(name, make(first, stop))])[name]
 
     t = wave["time"]
     ref = measure.crossings(t, wave["v(xfront.ref)"], VDD / 2)
     fb = measure.crossings(t, wave["v(fb)"], VDD / 2)
-    release = first + (PRESET_CYCLES - 0.5) * TREF
+    if start_control is None:
+        release = preset_release(wave, first)
+    else:
+        release = first + (PRESET_CYCLES - 0.5) * TREF
     before = fb[(fb > first) & (fb < release)]
     after = ref[ref > release]
     errors = measure.phase_errors(after, fb, keep_unmatched=True)
@@ -359,7 +416,31 @@ def settling_run(band, fit, name="settle", start_control=None):
     }
     if start_control is not None:
         result["start_control"] = start_control
+    else:
+        locked = logic_lock_cycles(wave, release, after)
+        if locked is not None:
+            result["logic_locked"] = locked
     return result
+
+
+def logic_lock_cycles(wave, release, ref_edges):
+    """Reference edges from the preset's release up to the logic's locked flag, or None if it stays low."""
+    rose = measure.crossings(wave["time"], wave["v(locked)"], VDD / 2)
+    rose = rose[rose > release]
+    if rose.size == 0:
+        return None
+    return int(np.sum((ref_edges > release) & (ref_edges < rose[0])))
+
+
+def preset_release(wave, first):
+    """Where the logic's preset falls through half the supply, which must lie between reference edges."""
+    falls = measure.crossings(wave["time"], wave["v(preset)"], VDD / 2, edge="fall")
+    if falls.size != 1:
+        raise measure.MeasureError("the logic's preset fell %d times, not once" % falls.size)
+    phase = ((falls[0] - first) / TREF) % 1
+    if not 0.25 < phase < 0.75:
+        raise measure.MeasureError("the logic's preset fell %.2f of a cycle after a reference edge" % phase)
+    return float(falls[0])
 
 
 PLATE = "xcore.xfront.xfilter.plate"
@@ -367,7 +448,8 @@ CORE_VECTORS = ["v(xcore.xfront.ref)", "v(xcore.fb)", "v(xcore.clk)", "v(xcore.v
                 "v(%s)" % PLATE, "v(refsrc)"]
 
 
-def core_deck(band, vctrl, first_edge, follow, stop, release=None, pause=None):
+def core_deck(band, vctrl, first_edge, follow, stop, release=None, pause=None, bias=None):
+    """The whole loop on transistors; bias holds bias_beta's and v2i's levels as first guesses."""
     if release is None:
         preset = ["vpreset preset 0 0", ".ic v(xcore.vctrl)=%g" % vctrl]
     else:
@@ -389,6 +471,8 @@ def core_deck(band, vctrl, first_edge, follow, stop, release=None, pause=None):
         "cfabric clk_out 0 1p",
         "cfeedback fb_out 0 5f",
     ] + ring_kick("xcore.xring")
+    if bias is not None:
+        body += core_nodesets(bias)
     analysis = "tran 10p %g 0 25p" % stop
     if pause is not None:
         analysis = "stop when time > %g\n" % pause + analysis
@@ -502,6 +586,19 @@ def hold_lock(session, vstart, gain):
         session.command("resume")
 
 
+def core_nodesets(bias):
+    """vmid and the v2i's mirror gate of the core deck, from bias_beta and v2i alone.
+
+    Without them the operating point at ss, band 0 and 0.9352 V failed gmin and source stepping
+    under signoff's hsa behaviour and spent over 50 minutes in ngspice's transient operating
+    point; with them gmin stepping converged (core deck of the whole run of commit 8307b88).
+    """
+    missing = [name for name in ngspice.BIAS_GUESS if name not in bias]
+    if missing:
+        raise ngspice.SimulationError("no bias level of %s" % ", ".join(missing))
+    return [".nodeset v(xcore.vmid)=%.6g v(xcore.xfront.xv2i.pmir)=%.6g" % (bias["vmid"], bias["xv2i.pmir"])]
+
+
 def transistor_cycles(band, vguess, gain):
     """Ten reference cycles on transistors alone, started in lock with the feedback 300 ps late.
 
@@ -512,7 +609,8 @@ def transistor_cycles(band, vguess, gain):
     the phase detector, and the run resumes.
     """
     stop = HOLD_LONGEST + (TRANSISTOR_CYCLES + 2) * TREF + 4e-9
-    session = ngspice.Session(core_deck(band, vguess, 1e-6, True, stop, pause=HOLD_START),
+    bias = ngspice.bias_levels(HEADER, NETLIST, folder_of("core"), VDD, [vguess], name="core_bias")[0]
+    session = ngspice.Session(core_deck(band, vguess, 1e-6, True, stop, pause=HOLD_START, bias=bias),
                               folder_of("core"), "core")
     try:
         probe, pause, history = hold_lock(session, vguess, gain)
@@ -632,6 +730,7 @@ STAGES = {"search": ("search",), "fit": ("fit_",), "settle": ("settle",), "step"
 
 def main():
     started = time.monotonic()
+    build_logic()
     band, trials, vmid = timed("search", band_search)
     for trial, frequency in trials:
         print("search_b%02d_mhz = %.2f" % (trial, frequency / 1e6))
@@ -654,7 +753,8 @@ def main():
         settle, step, comparison = settling.result()
         cycles = chain.result()
 
-    print("# settling run from the preset: transistor pfd, pump, amplifier, filter, v2i and bias; ring and divider fitted")
+    print("# settling run from the preset: transistor pfd, pump, amplifier, filter, v2i and bias; ring and divider fitted;"
+          " the logic in Icarus opens the preset and judges lock")
     print("preset_ring_mhz = %.2f" % (settle["preset_frequency"] / 1e6))
     print("preset_error_mv = %.2f" % (settle["preset_error"] * 1e3))
     print("start_error_ps = %.1f" % (settle["start_error"] * 1e12))
@@ -663,6 +763,11 @@ def main():
     print("locked_cycles = %d" % settle["locked"])
     print("final_error_ps = %.1f" % (settle["final_error"] * 1e12))
     print("vlock_v = %.4f" % settle["vlock"])
+    print("logic_release_ns = %.2f" % ((settle["release"] - settle["ref_edges"][0] + TREF) * 1e9))
+    if "logic_locked" in settle:
+        print("logic_lock_cycles = %d" % settle["logic_locked"])
+    else:
+        print("loop bench: the logic's locked flag did not rise in the settling run", file=sys.stderr)
 
     print("# settling run from lock: the same blocks, vctrl and C1 held at the fit's lock voltage until release")
     print("step_start_control_v = %.4f" % step["start_control"])

@@ -98,10 +98,11 @@ side by side:
    voltage, and the divider delay is taken from the same runs.
 3. Settling runs, in a thread of their own. The PFD, pump, amplifier, filter, V/I and bias are
    transistors, and the ring and divider are the fitted model ``ring_model``. Each run holds the
-   control voltage for 4 reference cycles, then releases with the feedback 1.5 ns behind the
+   control voltage for 3.5 reference cycles, then releases with the feedback 1.5 ns behind the
    reference and runs for 200 reference cycles. The first run starts from the filter's own
    preset, which holds vctrl and the C1 plate at vmid; its release gives ``lock_typical``,
-   ``lock``, ``lock_start`` and ``preset_settle``. Where the lock point lies far from vmid (band 0
+   ``lock``, ``lock_start`` and ``preset_settle``. In this run the logic acts as it does on the
+   chip (next paragraph), so its preset is held for 6.5 reference cycles instead of 3.5. Where the lock point lies far from vmid (band 0
    at 1.01 V at ss, with vmid at 0.80 V) this run is a frequency acquisition, whose phase error
    runs out to about 18 times the step (``peak_error_ps``). The second run is the phase step from
    lock. It starts at the fit's lock voltage on the same band and ratio, with the filter's preset
@@ -145,6 +146,42 @@ under signoff's start-up file (design failures). In both runs the
    the reference source so that it leads that feedback edge by 300 ps at the phase detector, and
    resumes for ten reference cycles. A run whose supply current at t = 0 exceeds 50 mA started
    from a false operating point and fails the bench.
+
+In the settling run from the preset, ``pll_ctrl`` runs in Icarus through ngspice's ``d_cosim``
+(``benches/loop_logic.sv``, one input vector ``{reset_n, ref_clk, fb}`` and one output vector
+``{preset, locked}``). It leaves reset 1 ns into the run, takes enable and manual_band and then the
+band in use through its register bus, opens the preset on the falling edge of the seventh reference
+cycle, and watches the reference and the feedback with its lock detector. The run's bias is already
+on and its ring is fitted to one band, so the bias and preset counts are cut to three cycles and one
+and the band is set by hand. The preset then opens 20.3 ns after a reference edge, half a period
+from the phase detector's edges, and the bench reads the release from the preset's fall. The logic's
+reference is an ideal copy of the bench's, crossing half the supply where the front end's input
+does, and its preset drives the front end through 50 ohm. XSPICE's digital nodes read 0 until the
+logic's first event, so the bench also holds the preset at the operating point and for the first
+ns. The bridges are set as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bridge
+     - Delay
+     - Effect on the phase window
+   * - ``adc_bridge`` into the logic (reference, feedback, reset)
+     - 1 ps, threshold at half the supply
+     - the logic sees each edge where a time step first passes the threshold: the reference 1 to
+       6 ps and the feedback 0.8 to 21.1 ps late (mean 7.0 ps) over 40 cycles at tt, against a
+       window of 500 ps either side of the reference edge at tt and 350 ps at ff (probe deck of the
+       loop bench at tt, run for 1.6 us with the logic printing its edges)
+   * - ``d_cosim`` output delay
+     - 300 ps, a kit flip-flop's clock to output
+     - none; it delays the preset's release and the locked flag only
+   * - ``dac_bridge`` out of the logic
+     - 100 ps edges
+     - none
+
+The phase window's delay cell takes its Liberty rise delay at the corner's process (0.50, 0.97 and
+0.35 ns at tt, ss and ff, ``opal/logic.py``). The own row ``logic_lock`` reads the reference cycles
+from the release to the rise of the logic's locked flag, at most 250 (the acquire step's 10 us).
 
 The transistor cycles are judged by count and by phase. The count accepts a feedback edge anywhere
 in a reference period centred on its reference edge, which a loop 3 % off frequency passes for 16
@@ -381,7 +418,8 @@ The logic (``rtl/``, top ``pll_ctrl``) runs on the reference clock: bias 1 us, p
 band search of 4 trials (3 settling and 32 counting cycles each), acquire up to 9.6 us, lock after
 4 windows of exactly 16 feedback edges with every edge inside a phase window of one kit delay cell
 either side of the reference edge. The count crosses from the feedback domain in Gray code and the
-windows open and close on the falling reference edge. hold is asserted from reset and released only
+windows open and close on the falling reference edge. The preset opens on a falling edge too, half
+a period from the phase detector's rising edges, so that its first comparison is a whole one. hold is asserted from reset and released only
 with locked; cal_fail keeps the band and hold. Its ports and registers are in the datasheet.
 
 The logic bench (``benches/logic.py``, ``benches/logic_tb.sv``, no corners) closes the logic around
@@ -452,6 +490,36 @@ the logic bench).
 The reset bench (``benches/reset.py``) counts the outputs that are unknown after reset in Icarus and
 synthesises the logic with Yosys, with no latch allowed. The fault
 ``tests/faults/unreset_bypass.patch`` leaves bypass out of the reset and must fail logic_reset.
+
+Logic flow
+----------
+
+``flow/run.py`` takes the logic through the kit's stock OpenROAD flow (``$FLOW_HOME``, platform
+sky130hd) on one core, with ``flow/config.mk`` and the SDC ``flow/pll_ctrl.sdc``. It reads the
+SystemVerilog with Yosys's built-in ``read_slang``, synthesises with ``-noabc`` and places at 40 %
+utilisation. The flow times and repairs two Liberty corners, ss_100C_1v60 and ff_n40C_1v95, the
+kit's nearest to 1.71 V at 125 °C and to 1.89 V at -40 °C, with 0.1 ns of setup and hold margin.
+The clock tree is built without timing repair, and ``flow/post_cts.tcl`` sources the SDC again with
+the clocks propagated and then repairs.
+
+The SDC gives the reference its 40 ns and the feedback its own clock of 10 ns, a ring of 1.6 GHz
+over N = 16, on its own input. The two are asynchronous, because the Gray-coded count is the only
+path between them and the phase window samples the reference on the feedback's edges by design.
+The register bus and reset come from flip-flops on the reference, 10 ns after its edge at most, and
+read_data and the analog controls are held to 10 ns before the next edge. Every cell and net is
+derated by 5 % either way. The window's three delay cells are marked don't-touch after synthesis
+(``flow/keep_window.tcl``), so that neither buffer removal nor the resizer changes them. The clock
+tree must reconnect their inputs, which it refuses on a don't-touch cell, so the mark is lifted for
+that step alone (``flow/tree_window.tcl``, design failures). Hold repair takes the same cell type as
+a delay buffer, so the bench checks the window's cells by name and type in the routed netlist.
+
+The bench prints the worst setup and hold slack over both corners from the flow's final report,
+on the extracted parasitics, and the detailed router's violation count. A flow error, a missing
+metric or a missing window cell fails it. In the run of the flow bench on the tree after commit
+8307b88, setup slack was 5.552 ns (the feedback domain at the slow corner), hold slack 0.131 ns
+(a reset removal check at the fast corner), and the router left 0 violations after 4 iterations.
+The block holds 1226 cells with 275 tap cells (10636 um2 of cells on a 21220 um2 core), and the
+flow took 338 s of wall time and 346 s of CPU.
 
 Noise bench
 -----------

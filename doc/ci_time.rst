@@ -133,6 +133,11 @@ Whole runs
      - 7.15
      - 23101
      - the loop bench's decks served first; the same decks as 0c505b4
+   * - 8307b88
+     - 71.3, stopped
+     - 5.62 when stopped
+     - 
+     - the loop bench at ss hung in its core deck's operating point (design failures)
 
 Levers that worked
 ------------------
@@ -156,6 +161,16 @@ Levers that worked
 - The slot queue serves the loop bench's decks first: its chain at ss and ff took 1591 and 2460 s
   of wall time against 1924 and 2648 s, though the whole run, bound by its CPU, did not shorten
   (whole runs of 0c505b4 and 4ae11d8).
+- The pump fault is aimed at the start-up bench's own row pump_unit_ratio, the ring current per
+  pump unit current, instead of the model bench's phase_margin: its three corners take about 280
+  instead of about 2600 s of CPU (start-up and model benches of the run of 4ae11d8), and a patched
+  copy reads 938.5 against at least 1500 at tt.
+- The model bench's ring sweep takes 24 instead of 34 steps a cycle of its first band: 489 instead
+  of 815 s of ngspice CPU at tt, the curves at most 0.29 % slower and the least phase margin
+  58.23 instead of 58.24 deg (model bench at tt on commit 8b42273).
+- The loop bench's fit reads its four points from 20 to 40 instead of 55 ns: its CPU at tt and ff
+  fell from 761 and 889 to 512 and 520 s, every row met (loop bench at tt and ff on commit
+  8b42273 with the change, against the whole run of 4ae11d8).
 
 Levers that did not
 -------------------
@@ -173,6 +188,14 @@ Levers that did not
   once (scratch run of the fault check on the tree after 0c505b4).
 - Four counted cycles a tuning point instead of eight: 18 % fewer time points at tt, but band 0
   read 0.07 % faster, nearer its operating point, in the row of its headroom (bench run at tt).
+- The transistor cycles at a 50 instead of a 25 ps step limit: 20 % less CPU a ns, but the held
+  ring's frequency over 12 ns scattered more, lock control took 13 steps instead of 5 and the run
+  took as long, and the spur read -44.8 instead of -63.1 dBc (loop bench at tt).
+- The noise bench's kicks at 48 instead of 64 steps a period: 32 % less CPU at tt, but the kick
+  fit's residual rose from 20.4 to 47.9 fs at N = 16 and the two halves of the kicks read the
+  ring's share 4.52 and 3.59 ps apart instead of 3.94 and 3.74 ps (noise bench at tt).
+- The tuning bench's drift run at 26 instead of 52 steps a cycle: the drift read 0.0497 % against
+  0.0039 % at ss, a miss of ring_drift, so the row needs the fine step (tuning bench at ss).
 - Two counted cycles a bank code instead of four: 29 % fewer time points, but a sample's CPU did
   not fall beside the run's load, since its netlist and 16 operating points take most of it, and
   the steps moved by up to 0.28 % (three samples at tt).

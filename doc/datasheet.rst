@@ -330,12 +330,20 @@ reference domain in Gray code and the windows open and close on the falling refe
 skew between the logic's ref_clk and fb pins adds to the phase that the window sees, so it must be
 held well below 0.35 ns where the logic is placed, and the window's sampling flip-flops and the
 Gray-code crossings are asynchronous paths for timing. Power-down asserts hold, sets pd three cycles
-later and the preset one cycle after pd; clearing power_down runs the whole sequence. A write of
+later and the preset one and a half cycles after pd, because the preset changes on the falling
+reference edge, half a period from the phase detector's edges; clearing power_down runs the whole sequence. A write of
 BAND or DIV, and a CTRL write that changes manual_band, restarts the sequence from the preset. If
 the feedback stops while locked, lost_lock is set within two windows and the search runs again;
 with no feedback every trial counts zero, so it ends in cal_fail on band 0 at the count time-out
 and stays there until a restart. bypass comes
 straight from CTRL in every state.
+
+The logic goes through the kit's stock OpenROAD flow on sky130hd (``flow/``). It holds 1226 cells,
+275 of them tap cells, with 10636 um2 of cells on a 21220 um2 core, and it meets timing at the
+ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate, with 5.552 ns of setup and
+0.131 ns of hold slack, and routes with no violation (flow bench on the tree after commit 8307b88,
+extracted parasitics of the routed block). The window's three delay cells stay in the routed block with their
+kit cell type.
 
 Loop dynamics
 -------------
@@ -565,5 +573,5 @@ Open items
 ----------
 
 Every row of the specification that is not met, and every part not built, is listed with its
-reason in the project's list of open items (``signoff/pending``). The main ones are the OpenROAD
-flow of the logic, power-down on transistors and the CPU time of the whole sign-off run.
+reason in the project's list of open items (``signoff/pending``). The main ones are power-down and
+bypass on transistors and the CPU time of the whole sign-off run.

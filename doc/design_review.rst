@@ -406,7 +406,10 @@ the loop model with cases of the review's own.
        reference and feedback domains.
      - minor
      - Don't-touch delay cells and asynchronous clock domains in the flow script.
-     - The flow's rows, not built yet.
+     - The flow's rows flow_setup, flow_hold and flow_violations (5.552 ns, 0.131 ns and 0, run of
+       the flow bench on the tree after commit 8307b88), and the flow bench, which fails unless the
+       window's three delay cells are in the routed netlist by name and type. The clock tree
+       reconnects their inputs, for which the mark is lifted during that step (design failures).
 
 Review of the whole run of commit 03b47ad
 -----------------------------------------

@@ -712,3 +712,31 @@ Model bench read a band during its switching
    sweep took a band as settled when two successive pairs of periods agreed within 0.05 %, which
    happened at the turn. *Fix:* three successive pairs must agree (``opal/parameters.py``
    ``settled``, with the turning periods as a test case).
+
+Clock tree stopped on the phase window's delay cells
+   *Symptom:* the flow's clock tree step stopped with ODB-0370, "Attempt to disconnect term A of
+   dont_touch instance phase.reference_line.stage[0].delay" (flow script, first run).
+   *Cause:* both delay lines take a clock (the reference and the feedback) at their input, so the
+   tree builder counts the first cell of each line as a sink and reconnects its input to a leaf
+   buffer, which a don't-touch instance refuses. *Fix:* the mark is set after synthesis, lifted
+   for the tree step alone (``flow/tree_window.tcl``) and set again before timing repair
+   (``flow/post_cts.tcl``). The tree only reconnects the input, and the routed netlist is checked
+   for the three cells with their type.
+
+Transistor cycles at ss hung in the operating point
+   *Symptom:* the whole run of commit 8307b88 was stopped after 71 minutes, with the loop bench at
+   ss still in its core deck after 50 minutes of CPU and nothing written. *Cause:* at band 0 and
+   0.9352 V, the fit's lock voltage after the fit was read from 20 to 40 ns, the deck's operating
+   point failed gmin and source stepping under signoff's hsa behaviour and went on to ngspice's
+   transient operating point; the same deck without signoff's start-up file converged by gmin
+   stepping (scratch runs of the deck). *Fix:* the core deck takes vmid and the V/I's mirror gate
+   as nodesets from a deck of bias_beta and v2i alone at the start voltage, and with them gmin
+   stepping converged and the first 30 ns took 73 s (scratch run of the deck with the start-up
+   file).
+
+Logic's preset low at the operating point
+   *Symptom:* with the logic in the settling run, the preset read 0 V at the operating point and
+   rose only 0.34 ns later (probe run of the loop bench at tt). *Cause:* XSPICE's digital nodes
+   read 0 until the co-simulated logic's first event, which comes after d_cosim's output delay.
+   *Fix:* the bench holds the preset at the operating point and for the first ns as well, as the
+   logic's reset holds it from then on.

@@ -10,10 +10,21 @@ BANDS = 16
 CONTROLS = (0.50, 0.85, 1.20)
 REFERENCE = 25e6
 TRIAL_CYCLES = 32
+# rise delay of sky130_fd_sc_hd__dlygate4sd3_1 at its smallest load in the kit's Liberty files
+# tt_025C_1v80, ss_100C_1v60 (the nearest to 1.71 V, 125 C) and ff_n40C_1v95, which sets the width
+# of the lock detector's phase window at each corner
+KIT_DELAY_NS = {"tt": 0.50, "ss": 0.97, "ff": 0.35}
 
 
 class LogicError(Exception):
     pass
+
+
+def kit_delay_ns(process):
+    """The phase window's delay cell at a process corner (tt, ss or ff)."""
+    if process not in KIT_DELAY_NS:
+        raise LogicError(f"no delay cell figure for process {process!r}")
+    return KIT_DELAY_NS[process]
 
 
 def corner_ring(parameters, corner):

@@ -1,5 +1,7 @@
 module pll_ctrl #(
-    parameter int WINDOW_STAGES = 1
+    parameter int WINDOW_STAGES = 1,
+    parameter int BIAS_CYCLES = 25,
+    parameter int PRESET_CYCLES = 25
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,
@@ -34,6 +36,7 @@ module pll_ctrl #(
     logic missed;
     logic [8:0] edges;
     logic [8:0] misses;
+    logic preset_open;
 
     // reset asserted at once, released on the reference clock
     always_ff @(posedge ref_clk or negedge reset_n)
@@ -90,7 +93,7 @@ module pll_ctrl #(
         .count(misses)
     );
 
-    sequencer control (
+    sequencer #(.BIAS_CYCLES(BIAS_CYCLES), .PRESET_CYCLES(PRESET_CYCLES)) control (
         .clock(ref_clk),
         .reset_n(ref_reset_n),
         .enable(enable),
@@ -104,12 +107,20 @@ module pll_ctrl #(
         .misses(misses),
         .band(band),
         .p(p),
-        .preset(preset),
+        .preset(preset_open),
         .pd(pd),
         .hold(hold),
         .locked(locked),
         .cal_fail(cal_fail),
         .lock_lost(lock_lost)
     );
+
+    // the preset opens on the falling reference edge, half a period from the phase detector's
+    // rising edges, so that the first edge after it is a whole one
+    always_ff @(negedge ref_clk or negedge reset_n)
+        if (!reset_n)
+            preset <= 1'b1;
+        else
+            preset <= preset_open;
 
 endmodule

@@ -295,3 +295,58 @@ def test_counted_edges_refuse_a_stopped_divider(bench):
         bench.counted_edges(clk, clk[2] + 0.4e-9)
     with pytest.raises(bench.measure.MeasureError):
         bench.counted_edges(clk, clk[0] - 0.1e-9)
+
+
+# the logic in the settling run
+
+def preset_wave(falls, stop=400e-9, step=0.1e-9, vdd=1.8):
+    t = np.arange(0, stop, step)
+    v = np.full(t.size, vdd)
+    for k, fall in enumerate(falls):
+        v = np.where(t >= fall, 0.0 if k % 2 == 0 else vdd, v)
+    return {"time": t, "v(preset)": v}
+
+
+def test_preset_release_half_a_cycle_after_an_edge(bench):
+    # first edge at 20 ns, the fall 6.5 cycles on and 0.3 ns late: 20 + 260 + 0.3 = 280.3 ns
+    wave = preset_wave([280.3e-9])
+    assert bench.preset_release(wave, 20e-9) == pytest.approx(280.3e-9, abs=0.1e-9)
+
+
+def test_preset_release_on_an_edge_or_twice_fails(bench):
+    with pytest.raises(bench.measure.MeasureError):
+        bench.preset_release(preset_wave([260.3e-9]), 20e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.preset_release(preset_wave([140.3e-9, 200e-9, 280.3e-9]), 20e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.preset_release(preset_wave([]), 20e-9)
+
+
+def test_logic_lock_cycles_counts_edges_after_release(bench):
+    # release at 280 ns, edges every 40 ns from 20 ns, the flag up at 1000.5 ns: the edges at
+    # 300 to 980 ns lie between, 18 of them
+    t = np.arange(0, 1200e-9, 0.1e-9)
+    wave = {"time": t, "v(locked)": np.where(t >= 1000.5e-9, 1.8, 0.0)}
+    edges = 20e-9 + 40e-9 * np.arange(30)
+    assert bench.logic_lock_cycles(wave, 280e-9, edges) == 18
+    assert bench.logic_lock_cycles({"time": t, "v(locked)": np.zeros(t.size)}, 280e-9, edges) is None
+
+
+def test_settle_deck_runs_the_logic_at_the_corner(bench, monkeypatch):
+    monkeypatch.setitem(bench.LOGIC_BUILD, "vvp", "/x/loop_logic.vvp")
+    monkeypatch.setattr(bench, "CORNER", "ss")
+    fit = {"current": np.poly1d([1e-4, 1e-4, 0]), "frequency": np.poly1d([1e8, 5e8, 1e8]), "tdiv": 1e-9,
+           "vlow": 0.3, "vhigh": 1.6}
+    text = bench.settle_deck(7, fit, 20e-9, 1e-6)
+    assert 'sim_args=["/x/loop_logic.vvp" "+band=7" "+kit_delay_ns=0.97"]' in text
+    assert "delay=3e-10" in text and "v(locked)" in text and "vpreset presetsrc" not in text
+    step = bench.settle_deck(7, fit, 20e-9, 1e-6, start_control=0.9)
+    assert "d_cosim" not in step and "vpreset presetsrc" in step
+
+
+def test_core_deck_takes_the_bias_levels_as_nodesets(bench):
+    text = bench.core_deck(0, 0.935, 1e-6, True, 1e-6, pause=30e-9, bias={"vmid": 0.8026, "xv2i.pmir": 1.194})
+    assert ".nodeset v(xcore.vmid)=0.8026 v(xcore.xfront.xv2i.pmir)=1.194" in text
+    assert ".nodeset" not in bench.core_deck(0, 0.935, 1e-6, True, 1e-6, pause=30e-9)
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.core_nodesets({"vmid": 0.8})

@@ -36,12 +36,13 @@ The first command installs the Python packages, netlists the schematics, draws a
 ring stage and runs the loop bench at the typical corner. The second runs the tests of the
 measurement code, the loop equations, the noise budget, the loop model and the logic. `make CORNER=ss loop` runs another corner. The other
 benches have targets of their own names (`tuning`, `pfdcp`, `divider`, `clk_buf`, `model`,
-`noise`, `bank`, `startup`, `logic`, `reset`), `make tuning_curves` adds the window's middle for
+`noise`, `bank`, `startup`, `logic`, `reset`, `flow`), `make tuning_curves` adds the window's middle for
 the plot and `make model_bands` measures every band in the model bench. The bench reference
 describes how each bench runs and the runs that shaped it.
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice, xschem,
-Magic, Icarus Verilog, Yosys and Python 3 with NumPy (matplotlib and KLayout's module for the
+The project needs `signoff`, the sign-off command of this machine, together with ngspice (with its
+Icarus co-simulation library), xschem, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts
+in `$FLOW_HOME` and Python 3 with NumPy (matplotlib and KLayout's module for the
 plots). `make layout` draws the stage and extracts it. `signoff run signoff/pll.toml` judges every
 row at every corner and `signoff run signoff/ring_stage.toml` the drawn stage. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every row is met it ends in `SIGNOFF OPEN`, with
@@ -130,6 +131,7 @@ reaches 800 MHz at 1.10 V or less (804.84 MHz at 1.10 V, tuning bench at the cro
 | `layout/` | the Magic script of the drawn ring stage and the reduction of its extraction |
 | `spice/` | hand-written levels: `ring`, `divider`, `pll_front`, `pll_core`, the fitted `ring_model` and the behavioural blocks of the bring-up |
 | `rtl/` | the control logic, synthesisable SystemVerilog, top `pll_ctrl` |
+| `flow/` | the OpenROAD flow script of the logic: `config.mk`, the SDC, its hooks and `run.py` |
 | `model/` | the real-number loop model, one block a file, and its testbenches in `model/tb/` |
 | `benches/` | command benches run by `signoff`, with their decks and SystemVerilog testbenches |
 | `opal/` | measurement code of the benches, the loop equations (`loop.py`), the noise budget (`noise.py`), the block measurements of the model (`parameters.py`, `margin.py`), the start-up run (`startup.py`) and the model's runner (`model.py`) |
