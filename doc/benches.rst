@@ -15,9 +15,8 @@ sample's deck gave the same figures to the last printed digit with the cut model
 stage and bank decks wrote identical waves (design failures, CI time reference).
 
 The wall and CPU time of every whole ``.ci/run``, with each bench's ngspice CPU seconds over its
-corners and samples, are recorded in the CI time reference; the last whole run, of commit 1b16288
-on the drawn stage, took 82.4 minutes and 10.07 CPU hours on 8 cores (71.2 minutes and 8.75 hours
-for c35224e; 32.8 minutes and 4.05 hours for a1dfac3 on the schematic).
+corners and samples, are recorded in the CI time reference; the last whole run, of commit a868701,
+took 43.4 minutes and 5.31 CPU hours on 8 cores.
 
 Ring and loop figures
 ---------------------
@@ -515,11 +514,11 @@ a delay buffer, so the bench checks the window's cells by name and type in the r
 
 The bench prints the worst setup and hold slack over both corners from the flow's final report,
 on the extracted parasitics, and the detailed router's violation count. A flow error, a missing
-metric or a missing window cell fails it. In the run of the flow bench on the tree after commit
-8307b88, setup slack was 5.552 ns (the feedback domain at the slow corner), hold slack 0.131 ns
-(a reset removal check at the fast corner), and the router left 0 violations after 4 iterations.
+metric or a missing window cell fails it. In the whole run of commit a868701, setup slack was
+5.552 ns (the feedback domain at the slow corner), hold slack 0.131 ns
+(a reset removal check at the fast corner), and the router left 0 violations.
 The block holds 1226 cells with 275 tap cells (10636 um2 of cells on a 21220 um2 core), and the
-flow took 338 s of wall time and 346 s of CPU.
+flow took 356 s of wall time and 362 s of CPU.
 
 Noise bench
 -----------

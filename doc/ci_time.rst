@@ -13,18 +13,17 @@ and then by the time it asked; the loop bench, the longest chain, is served firs
 Last whole run
 --------------
 
-The whole run of commit 4ae11d8 ran on a clean clone with an empty HOME on 8 cores. It took 3420 s
-(57.0 minutes) of wall time and 7.15 hours of CPU (427.5 minutes of user and 1.5 of system time)
-and exited 0: pll ended in SIGNOFF OPEN (38 of 41 items, only the flow rows open, 3 of 3 faults
-caught), with its spec check at 3021 s and its faults at 367 s, and ring_stage in SIGNOFF PASS.
-Every figure of the spec check equals that of the run of commit 0c505b4, whose decks it shares.
-The run keeps the cores more than nine tenths busy, so its wall time follows its CPU time: 45
-minutes on 8 cores need about 5.6 hours, and 3.5 hours would take about 105 minutes on two cores.
-The loop bench at ff is the longest chain, with its band search at 265 s, its fit at 410 s and its
-transistor cycles at 1786 s of wall time; of the loop bench's 8500 s the transistor cycles took
-4196 s and the fit 2154 s.
+The whole run of commit a868701 ran on a clean clone with an empty HOME on 8 cores. It took 2603 s
+(43.4 minutes) of wall time and 5.31 hours of CPU (316.2 minutes of user and 2.2 of system time)
+and exited 0: pll ended in SIGNOFF PASS (43 of 43 items, 3 of 3 faults caught), with its spec
+check at 2388 s and its faults at 182 s, and ring_stage in SIGNOFF PASS. The flow bench took 356 s
+of wall time and 362 s of CPU on its one core, beside the analog benches from the start. The loop
+bench at ff is the longest chain, with its band search at 236 s, its fit at 308 s and its transistor
+cycles at 1425 s of wall time; of the loop bench's 6717 s the transistor cycles took 3270 s and the
+fit 1323 s. The run keeps the cores more than nine tenths busy, so 3.5 hours would take about 105
+minutes on two cores, and this run about 160, past CI's 120.
 
-.. list-table:: ngspice CPU of each bench in the run of commit 4ae11d8, and its share of 3.5 hours
+.. list-table:: ngspice CPU of each bench in the run of commit a868701, and its share of 3.5 hours
    :header-rows: 1
 
    * - Bench
@@ -34,58 +33,63 @@ transistor cycles at 1786 s of wall time; of the loop bench's 8500 s the transis
      - Share of 3.5 hours (s)
    * - loop
      - tt, ss, ff
-     - 8500
-     - 36.8 %
-     - 3967
+     - 6717
+     - 37.7 %
+     - 4237
    * - noise
      - tt, ss, ff
-     - 3597
-     - 15.6 %
-     - 1679
+     - 2490
+     - 14.0 %
+     - 1571
    * - tuning
      - tt, ss, ff
-     - 3191
+     - 2450
      - 13.8 %
-     - 1489
-   * - model
-     - tt, ss, ff
-     - 2636
-     - 11.4 %
-     - 1230
+     - 1545
    * - bank
      - 20 samples at tt
-     - 2109
+     - 1714
+     - 9.6 %
+     - 1081
+   * - model
+     - tt, ss, ff
+     - 1625
      - 9.1 %
-     - 984
+     - 1025
    * - pfdcp
      - tt, ss, ff, 8 samples at ss
-     - 1674
-     - 7.2 %
-     - 781
+     - 1505
+     - 8.4 %
+     - 949
    * - divider
      - tt, ss, ff
-     - 686
-     - 3.0 %
-     - 320
+     - 662
+     - 3.7 %
+     - 418
    * - clk_buf
      - tt, ss, ff
-     - 432
-     - 1.9 %
-     - 202
+     - 399
+     - 2.2 %
+     - 252
    * - startup
      - tt, ss, ff
-     - 276
-     - 1.2 %
-     - 129
+     - 255
+     - 1.4 %
+     - 161
    * - faults
-     - model and start-up benches on patched copies
-     - about 2600 (all CPU)
+     - start-up bench on two patched copies at tt, ss and ff, reset bench on one
+     - about 300 (all CPU)
      - 
-     - 1120
+     - 300
+   * - flow
+     - one OpenROAD run, no corner
+     - 362 (all CPU)
+     - 
+     - 362
 
-The share of 3.5 hours gives each bench and the faults the part of 12600 s, after about 700 s for
-the build, the tests and Python, in proportion to what it takes now: every bench must come down
-to about half.
+The share of 3.5 hours gives each bench the part of 12600 s that is left after about 700 s for the
+build, the tests and Python, the flow and the faults, in proportion to what it takes now: every
+bench must come down to about two thirds.
 
 Whole runs
 ----------
@@ -138,6 +142,11 @@ Whole runs
      - 5.62 when stopped
      - 
      - the loop bench at ss hung in its core deck's operating point (design failures)
+   * - a868701
+     - 43.4
+     - 5.31
+     - 17817
+     - the flow bench, the logic in the settling run, bias nodesets for the transistor cycles
 
 Levers that worked
 ------------------
@@ -168,6 +177,9 @@ Levers that worked
 - The model bench's ring sweep takes 24 instead of 34 steps a cycle of its first band: 489 instead
   of 815 s of ngspice CPU at tt, the curves at most 0.29 % slower and the least phase margin
   58.23 instead of 58.24 deg (model bench at tt on commit 8b42273).
+- The transistor cycles take vmid and the V/I's mirror gate as nodesets: their CPU at tt and ff
+  fell from 1268 and 1809 s to 957 and 1406 s, and at ss the deck no longer hangs in its operating
+  point (whole runs of 8307b88 and a868701).
 - The loop bench's fit reads its four points from 20 to 40 instead of 55 ns: its CPU at tt and ff
   fell from 761 and 889 to 512 and 520 s, every row met (loop bench at tt and ff on commit
   8b42273 with the change, against the whole run of 4ae11d8).

@@ -341,7 +341,7 @@ straight from CTRL in every state.
 The logic goes through the kit's stock OpenROAD flow on sky130hd (``flow/``). It holds 1226 cells,
 275 of them tap cells, with 10636 um2 of cells on a 21220 um2 core, and it meets timing at the
 ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate, with 5.552 ns of setup and
-0.131 ns of hold slack, and routes with no violation (flow bench on the tree after commit 8307b88,
+0.131 ns of hold slack, and routes with no violation (flow bench of the whole run of commit a868701,
 extracted parasitics of the routed block). The window's three delay cells stay in the routed block with their
 kit cell type.
 

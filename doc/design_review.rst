@@ -406,8 +406,8 @@ the loop model with cases of the review's own.
        reference and feedback domains.
      - minor
      - Don't-touch delay cells and asynchronous clock domains in the flow script.
-     - The flow's rows flow_setup, flow_hold and flow_violations (5.552 ns, 0.131 ns and 0, run of
-       the flow bench on the tree after commit 8307b88), and the flow bench, which fails unless the
+     - The flow's rows flow_setup, flow_hold and flow_violations (5.552 ns, 0.131 ns and 0, whole
+       run of commit a868701), and the flow bench, which fails unless the
        window's three delay cells are in the routed netlist by name and type. The clock tree
        reconnects their inputs, for which the mark is lifted during that step (design failures).
 
@@ -590,8 +590,10 @@ loop worked by hand and by a small event model of the review's own (not a projec
        Each bench's ngspice CPU and its share of 3.5 hours are in the CI time reference.
      - The whole ``.ci/run`` of commit 0c505b4 took 53.5 minutes and 6.66 CPU hours against 82.4
        and 10.07 for commit 1b16288 (57.0 and 7.15 for 4ae11d8 on the same decks), over 45
-       minutes and 3.5 hours, so ``ci_time`` stays open; the
-       benches that hold the ring took 0.51 (pfdcp) to 0.78 (loop) of their CPU, not 0.45.
+       minutes and 3.5 hours; the benches that hold the ring took 0.51 (pfdcp) to 0.78 (loop) of
+       their CPU, not 0.45. With the later cuts (CI time reference) the run of commit a868701 took
+       43.4 minutes and 5.31 CPU hours, within the 45 minutes, and ``ci_time`` stays open for the
+       3.5 hours.
    * - H13
      - The bank bench found the switching order from the select gates inside ring_stage, and the
        layout fault swapped a gate's inputs; neither exists once the gates move.
