@@ -32,26 +32,11 @@ module loop_logic (
 
     initial
         if (!$value$plusargs("band=%d", code) || code < 0 || code > 15) begin
-            $display("loop_logic: +band=N with N from 0 to 15 is required");
+            $display("loop_logic: error: +band=N with N from 0 to 15 is required");
             $finish(1);
         end
 
-    pll_ctrl #(.BIAS_CYCLES(3), .PRESET_CYCLES(1)) control (
-        .ref_clk(ref_clk),
-        .reset_n(reset_n),
-        .fb(fb),
-        .write(write),
-        .address(address),
-        .write_data(write_data),
-        .read_data(read_data),
-        .band(band),
-        .p(p),
-        .preset(preset),
-        .pd(pd),
-        .bypass(bypass),
-        .hold(hold),
-        .locked(locked)
-    );
+    pll_ctrl #(.BIAS_CYCLES(3), .PRESET_CYCLES(1)) control (.*);
 
     // CTRL with enable and manual_band, then BAND, each set up on a falling edge; the first is
     // taken on the third rising edge, once the register block is out of reset

@@ -269,3 +269,9 @@ def test_latches_counted():
 def test_latches_refuses_report_without_cells():
     with pytest.raises(logic.LogicError):
         logic.latches("=== pll_ctrl ===\n")
+
+
+def test_kit_delay_by_process():
+    assert logic.kit_delay_ns("tt") == 0.50 and logic.kit_delay_ns("ss") == 0.97 and logic.kit_delay_ns("ff") == 0.35
+    with pytest.raises(logic.LogicError):
+        logic.kit_delay_ns("slow_cold")
