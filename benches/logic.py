@@ -67,7 +67,7 @@ def build():
 
 def run(executable, suite, path, bands):
     result = subprocess.run(["vvp", "-n", executable, "+model_parameters=" + path, "+suite=" + suite,
-                             "+kit_delay_ns=%.2f" % KIT_DELAY_NS[suite]]
+                             "+kit_delay_ns=%.3f" % KIT_DELAY_NS[suite]]
                             + ["+bands_n%d=%04x" % (n, mask) for n, mask in bands.items()],
                             cwd=FOLDER, capture_output=True, text=True, timeout=TIMEOUT)
     with open(os.path.join(FOLDER, f"logic_{suite}.log"), "w") as log:

@@ -247,16 +247,16 @@ def reference_source(first_edge, follow=False):
     return lines
 
 
-def logic_lines(band, first_edge):
+def logic_lines(band):
     """pll_ctrl through d_cosim: it leaves reset at 1 ns, opens the preset and watches ref and fb.
 
-    Its reference is an ideal copy of the bench's, crossing half the supply with the front end's input,
-    and its preset drives the front end's through 50 ohm as the bench's source did.
+    Its ref_clk and fb are the front end's nets as the datasheet connects them, each loaded by its
+    route and the logic's pin, and its preset drives the front end's through 50 ohm as the bench's
+    source did. The phase window's cell takes its delay at this corner.
     """
-    sim_args = '"%s" "+band=%d" "+kit_delay_ns=%.2f"' % (LOGIC_BUILD["vvp"], band, logic.kit_delay_ns(CORNER))
-    return ["vlogicref logicref 0 pulse(0 %g %g 10p 10p %g %g)" % (VDD, first_edge - 5e-12, TREF / 2 - 10e-12, TREF),
-            "vreset resetsrc 0 pwl(0 0 %g 0 %g %g)" % (RESET_RELEASE, RESET_RELEASE + 10e-12, VDD),
-            "alogicin [resetsrc logicref fb] [dreset dref dfb] logic_in",
+    sim_args = '"%s" "+band=%d" "+kit_delay_ns=%.4f"' % (LOGIC_BUILD["vvp"], band, LOGIC_BUILD["window"] * 1e9)
+    return ["vreset resetsrc 0 pwl(0 0 %g 0 %g %g)" % (RESET_RELEASE, RESET_RELEASE + 10e-12, VDD),
+            "alogicin [resetsrc %s fb_out] [dreset dref dfb] logic_in" % logic.LOGIC_REFERENCE,
             ".model logic_in adc_bridge in_low=%g in_high=%g rise_delay=1p fall_delay=1p" % (VDD / 2, VDD / 2),
             "alogic [dreset dref dfb] [dpreset dlocked] logic",
             ".model logic d_cosim simulation=\"ivlng\" delay=%g sim_args=[%s]" % (LOGIC_DELAY, sim_args),
@@ -270,7 +270,7 @@ def logic_lines(band, first_edge):
 
 
 def build_logic():
-    """The settling run's logic, compiled once for every run of the bench."""
+    """The settling run's logic, compiled once for every run of the bench, and its window cell's delay."""
     sources = [os.path.join(ROOT, "benches", "kit_delay.sv")]
     sources += sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
                       if name.endswith(".sv"))
@@ -281,10 +281,10 @@ def build_logic():
     if result.returncode != 0 or result.stderr.strip():
         raise measure.MeasureError("iverilog failed on the loop's logic:\n" + result.stdout + result.stderr)
     LOGIC_BUILD["vvp"] = executable
+    LOGIC_BUILD["window"] = logic.window_delay(HEADER, FOLDER, VDD)
 
 
 LOGIC_BUILD = {}
-CORNER = os.environ.get("SIGNOFF_PROCESS") or os.environ.get("SIGNOFF_CORNER", "tt")
 
 
 def settle_deck(band, fit, first_edge, stop, start_control=None):
@@ -293,7 +293,7 @@ def settle_deck(band, fit, first_edge, stop, start_control=None):
     frequency = fit["frequency"].coeffs[::-1]
     released = "pwl(0 %g %g %g %g 0)"
     if start_control is None:
-        start = logic_lines(band, first_edge)
+        start = logic_lines(band)
     else:
         # step from lock: vctrl and C1 are held at the start voltage through 10 ohm until release,
         # which falls between the phase detector's pulses. The preset is on only at the operating
@@ -306,12 +306,12 @@ def settle_deck(band, fit, first_edge, stop, start_control=None):
     body = supplies(band, P) + reference_source(first_edge) + start + [
         "vpd pd 0 0",
         "vstart start 0 pwl(0 0 10p 1)",
-        "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid pll_front",
+        "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid refq fb_out pll_front",
         "xring vdd vss ring_supply fb start ring_model n=%d fref=%g tdiv=%g csup=1p "
         "i0=%g i1=%g i2=%g f0=%.9g f1=%.9g f2=%.9g vlow=%.9g vhigh=%.9g"
         % (N, FREF, fit["tdiv"], current[0], current[1], current[2],
            frequency[0], frequency[1], frequency[2], fit["vlow"], fit["vhigh"]),
-    ]
+    ] + logic.pin_loads(["fb_out", logic.LOGIC_REFERENCE])
     analysis = "tran 20p %g 0 200p" % stop
     title = "settling run, band %d" % band
     if start_control is not None:
@@ -321,7 +321,7 @@ def settle_deck(band, fit, first_edge, stop, start_control=None):
     # behaviour only
     vectors = ["v(xfront.ref)", "v(fb)", "v(vctrl)", "v(vmid)", "v(ring_supply)"]
     if start_control is None:
-        vectors += ["v(preset)", "v(locked)"]
+        vectors += ["v(preset)", "v(locked)", "v(fb_out)", "v(%s)" % logic.LOGIC_REFERENCE]
     return deck(title, ["pll_front", "ring_model"], "\n".join(body), analysis, vectors,
                 options="reltol=1e-4 rshunt=1e12")
 
@@ -420,6 +420,10 @@ def settling_run(band, fit, name="settle", start_control=None):
         locked = logic_lock_cycles(wave, release, after)
         if locked is not None:
             result["logic_locked"] = locked
+        # the phase that the logic's window sees at its own pins over the last ten cycles
+        pins = measure.phase_errors(measure.crossings(t, wave["v(%s)" % logic.LOGIC_REFERENCE], VDD / 2)[-10:],
+                                    measure.crossings(t, wave["v(fb_out)"], VDD / 2))
+        result["window_offset"] = float(np.mean(pins))
     return result
 
 
@@ -469,8 +473,7 @@ def core_deck(band, vctrl, first_edge, follow, stop, release=None, pause=None, b
         "xcore vdd vss ref_in clk_out fb_out band3 band2 band1 band0 p4 p3 p2 p1 p0 preset pd bypass hold"
         " pll_core",
         "cfabric clk_out 0 1p",
-        "cfeedback fb_out 0 5f",
-    ] + ring_kick("xcore.xring")
+    ] + logic.pin_loads(["fb_out", logic.LOGIC_REFERENCE]) + ring_kick("xcore.xring")
     if bias is not None:
         body += core_nodesets(bias)
     analysis = "tran 10p %g 0 25p" % stop
@@ -764,6 +767,8 @@ def main():
     print("final_error_ps = %.1f" % (settle["final_error"] * 1e12))
     print("vlock_v = %.4f" % settle["vlock"])
     print("logic_release_ns = %.2f" % ((settle["release"] - settle["ref_edges"][0] + TREF) * 1e9))
+    print("window_delay_ps = %.1f" % (LOGIC_BUILD["window"] * 1e12))
+    print("window_offset_ps = %.1f" % (settle["window_offset"] * 1e12))
     if "logic_locked" in settle:
         print("logic_lock_cycles = %d" % settle["logic_locked"])
     else:

@@ -8,11 +8,10 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from opal import margin, measure, model, ngspice, parameters as blocks, startup  # noqa: E402
+from opal import logic, margin, measure, model, ngspice, parameters as blocks, startup  # noqa: E402
 
 FREF = 25e6
 RATIOS = range(16, 33, 2)
-WINDOW_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
 # the bench's own pool, so that CI's one process a bench can be raised for this bench alone
 JOBS = int(os.environ.get("OPAL_MODEL_JOBS") or os.environ.get("OPAL_JOBS") or "2")
 # every band measured, with the gains that the usual bands fill in compared at each lock point
@@ -36,33 +35,18 @@ def bias_time():
     return max(figures["vmid_us"], figures["unit_us"]) * 1e-6
 
 
-def window_deck():
-    cells = ngspice.kit_cells({"sky130_fd_sc_hd__buf_1", WINDOW_CELL}, set())
-    return "\n".join([
-        "* kit delay cell of the lock window, driven by a kit buffer and loaded by the next cell",
-        ".include " + HEADER,
-        cells,
-        "vsupply vdd 0 %g" % VDD,
-        "vin in 0 pulse(0 %g 1n 100p 100p 5n 10n)" % VDD,
-        "xdrive in 0 0 vdd vdd a sky130_fd_sc_hd__buf_1",
-        "xcell a 0 0 vdd vdd x %s" % WINDOW_CELL,
-        "xload x 0 0 vdd vdd y %s" % WINDOW_CELL,
-        ".options method=trap klu",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "tran 2p 20n", "wrdata wave.txt v(a) v(x)", "quit", ".endc", ".end", ""])
-
-
 def window_delay():
-    """Rise delay of one kit delay cell at this corner, which is the lock window's half-width."""
-    folder = os.path.join(FOLDER, "window")
-    os.makedirs(folder, exist_ok=True)
-    waves = ngspice.run(window_deck(), folder, "window")
-    return measure.edge_delay(waves["time"], waves["v(a)"], waves["v(x)"], VDD / 2)
+    return logic.window_delay(HEADER, FOLDER, VDD)
+
+
+def path_delays():
+    return logic.path_delays(HEADER, NETLIST, ROOT, FOLDER, VDD)
 
 
 def main():
     measured = blocks.Corner(HEADER, NETLIST, FOLDER, VDD, JOBS).measure(
-        bands=blocks.BANDS if EVERY_BAND else blocks.RING_BANDS, extra={"bias": bias_time, "window": window_delay})
+        bands=blocks.BANDS if EVERY_BAND else blocks.RING_BANDS,
+        extra={"bias": bias_time, "window": window_delay, "paths": path_delays})
     curves, pumps, poles = measured["curves"], measured["pumps"], measured["poles"]
     filters, pfd, vmid = measured["filters"], measured["pfd"], measured["vmid"]
     divider_delays = measured["divider_delays"]
@@ -152,13 +136,18 @@ def main():
         print("phase_margin_filled_deg = %.2f" % margin.worst(filled_rows)["margin"])
 
     # cold start of the logic with the model from these parameters, the lock window from this
-    # corner's delay cell
+    # corner's delay cell, and the logic's pins on pll_core's own paths
     print("# cold start: the logic with the real-number model, from reset, at every ratio")
     print("bias_start_us = %.3f" % (parameters["bias_start"] * 1e6))
     kit_delay = measured["extra"]["window"]
+    paths = measured["extra"]["paths"]
     print("window_delay_ns = %.3f" % (kit_delay * 1e9))
+    print("path_reference_ps = %.1f" % (paths["reference"] * 1e12))
+    print("path_logic_reference_ps = %.1f" % (paths["logic_reference"] * 1e12))
+    print("path_feedback_ps = %.1f" % (paths["feedback"] * 1e12))
+    print("path_offset_ps = %.1f" % ((paths["reference"] + paths["feedback"] - paths["logic_reference"]) * 1e12))
     slowest, time, cold = model.cold_lock_all(parameters, RATIOS, folder=os.path.join(FOLDER, "cold"),
-                                              kit_delay=kit_delay)
+                                              kit_delay=kit_delay, paths=paths)
     for n, result in cold.items():
         print("lock_n%d_us = %.3f" % (n, result["lock_time"] * 1e6))
         print("lock_n%d_band = %d" % (n, result["band"]))

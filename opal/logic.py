@@ -1,8 +1,9 @@
+import os
 import re
 
 import numpy as np
 
-from opal import model
+from opal import measure, model, ngspice
 
 CORNERS = ("tt", "ss", "ff")
 BANDS = 16
@@ -10,21 +11,132 @@ BANDS = 16
 CONTROLS = (0.50, 0.85, 1.20)
 REFERENCE = 25e6
 TRIAL_CYCLES = 32
-# rise delay of sky130_fd_sc_hd__dlygate4sd3_1 at its smallest load in the kit's Liberty files
-# tt_025C_1v80, ss_100C_1v60 (the nearest to 1.71 V, 125 C) and ff_n40C_1v95, which sets the width
-# of the lock detector's phase window at each corner
-KIT_DELAY_NS = {"tt": 0.50, "ss": 0.97, "ff": 0.35}
+WINDOW_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
+# rise delay of the window's delay cell on the kit's netlist in ngspice at each sign-off corner,
+# the window deck below (model bench at tt, ss and ff, commit 671b6e2); the cell is the phase
+# window's half-width, and the benches that run ngspice measure it at their own corner
+KIT_DELAY_NS = {"tt": 0.375, "ss": 0.295, "ff": 0.271}
 
 
 class LogicError(Exception):
     pass
 
 
-def kit_delay_ns(process):
-    """The phase window's delay cell at a process corner (tt, ss or ff)."""
-    if process not in KIT_DELAY_NS:
-        raise LogicError(f"no delay cell figure for process {process!r}")
-    return KIT_DELAY_NS[process]
+def window_deck(header, vdd):
+    """The window's delay cell driven by a kit buffer and loaded by the next cell of its line."""
+    cells = ngspice.kit_cells({"sky130_fd_sc_hd__buf_1", WINDOW_CELL}, set())
+    return "\n".join([
+        "* kit delay cell of the lock window, driven by a kit buffer and loaded by the next cell",
+        ".include " + header,
+        cells,
+        "vsupply vdd 0 %g" % vdd,
+        "vin in 0 pulse(0 %g 1n 100p 100p 5n 10n)" % vdd,
+        "xdrive in 0 0 vdd vdd a sky130_fd_sc_hd__buf_1",
+        "xcell a 0 0 vdd vdd x %s" % WINDOW_CELL,
+        "xload x 0 0 vdd vdd y %s" % WINDOW_CELL,
+        ".options method=trap klu",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "tran 2p 20n", "wrdata wave.txt v(a) v(x)", "quit", ".endc", ".end", ""])
+
+
+def window_delay(header, folder, vdd):
+    """Rise delay of one window cell at the deck's corner (s), the lock window's half-width."""
+    folder = os.path.join(folder, "window")
+    os.makedirs(folder, exist_ok=True)
+    waves = ngspice.run(window_deck(header, vdd), folder, "window")
+    return measure.edge_delay(waves["time"], waves["v(a)"], waves["v(x)"], vdd / 2)
+
+
+# pll_ctrl's ref_clk and fb as the datasheet connects them: ref_clk on the net that drives
+# pll_core's ref_in, fb on fb_out. Each pin's net carries its route and one kit cell input for the
+# logic's own pin.
+LOGIC_REFERENCE = "ref_in"
+PIN_ROUTE = 20e-15
+PIN_CELL = "sky130_fd_sc_hd__buf_1"
+
+
+def pin_loads(nets, ground="vss", supply="vdd"):
+    """The route and the logic's input on each of the given nets."""
+    lines = []
+    for net in nets:
+        lines += ["cpin_%s %s %s %g" % (net, net, ground, PIN_ROUTE),
+                  "xpin_%s %s %s %s %s %s pin_%s %s" % (net, net, ground, ground, supply, supply, net, PIN_CELL)]
+    return lines
+
+
+# one reference edge through 50 ohm with 1 ns edges, and the divider at 800 MHz and N = 32 on fb
+PATH_STOP = 40e-9
+PATH_REFERENCE = 10e-9
+PATH_CLOCK = 1.25e-9
+
+
+def paths_deck(header, netlist, root, vdd):
+    """pll_front in power-down, with the divider on its fb and the logic's pins loaded.
+
+    The phase detector's inputs and the observation buffers switch in power-down as they do in the
+    loop, so the reference and feedback paths are measured without the loop's own run.
+    """
+    levels = [os.path.join(root, "spice", name + ".spice") for name in ("pll_front", "divider")]
+    body = [
+        "vsupply vdd 0 %g" % vdd,
+        "vground vss 0 0",
+        "vpulse refpulse 0 pulse(0 %g %g 1n 1n %g 40n)" % (vdd, PATH_REFERENCE - 0.5e-9, 19e-9),
+        "rref refpulse ref_in 50",
+        "vclock clocksrc 0 pulse(0 %g 0 100p 100p %g %g)" % (vdd, PATH_CLOCK / 2 - 100e-12, PATH_CLOCK),
+        "xclock clocksrc vss vss vdd vdd clk sky130_fd_sc_hd__inv_2",
+        "vp4 p4 0 %g" % vdd, "vp3 p3 0 0", "vp2 p2 0 0", "vp1 p1 0 0", "vp0 p0 0 0",
+        "vpreset preset 0 %g" % vdd,
+        "vpd pd 0 %g" % vdd,
+        "xdivider vdd vss clk p4 p3 p2 p1 p0 fb divider",
+        "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid refq fb_out pll_front",
+    ] + pin_loads(["fb_out", LOGIC_REFERENCE])
+    texts = [open(netlist).read()] + [open(level).read() for level in levels]
+    defined = set().union(*(ngspice.subcircuits(text) for text in texts))
+    needed = set().union(*(ngspice.instantiated(text) for text in texts + ["\n".join(body)]))
+    vectors = ["v(ref_in)", "v(xfront.ref)", "v(%s)" % LOGIC_REFERENCE, "v(fb)", "v(fb_out)"]
+    vectors = list(dict.fromkeys(vectors))
+    return "\n".join(["* reference and feedback paths of pll_core to the logic's pins", ".include " + header,
+                      ".include " + netlist] + [".include " + level for level in levels]
+                     + [ngspice.kit_cells(needed, defined)] + body
+                     + [".options method=trap klu reltol=1e-4", ".control", "set num_threads=1",
+                        "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
+                        "tran 5p %g 0 10p" % PATH_STOP, "wrdata wave.txt " + " ".join(vectors), "quit",
+                        ".endc", ".end", ""])
+
+
+def path_figures(waves, vdd):
+    """Delays (s) from ref_in to the phase detector's reference and to the logic's ref_clk, and from fb to fb_out."""
+    needed = ["time", "v(ref_in)", "v(xfront.ref)", "v(%s)" % LOGIC_REFERENCE, "v(fb)", "v(fb_out)"]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise measure.MeasureError("the path deck wrote no " + ", ".join(missing))
+    t = waves["time"]
+
+    def after_reference(vector):
+        if vector == "v(ref_in)":
+            return 0.0
+        delay = measure.edge_delay(t, waves["v(ref_in)"], waves[vector], vdd / 2)
+        if not 0 < delay < 2e-9:
+            raise measure.MeasureError("%s follows ref_in by %.0f ps" % (vector, delay * 1e12))
+        return delay
+
+    fb = measure.crossings(t, waves["v(fb)"], vdd / 2)
+    out = measure.crossings(t, waves["v(fb_out)"], vdd / 2)
+    out = out[out > fb[0]] if fb.size else out[:0]
+    if fb.size < 2 or out.size < 2:
+        raise measure.MeasureError("%d feedback edges and %d of fb_out in the path deck" % (fb.size, out.size))
+    feedback = measure.delays_after(fb, out)
+    if not np.all((feedback > 0) & (feedback < 2e-9)):
+        raise measure.MeasureError("fb_out follows fb by %s ps" % ", ".join("%.0f" % (d * 1e12) for d in feedback))
+    return {"reference": after_reference("v(xfront.ref)"), "logic_reference": after_reference("v(%s)" % LOGIC_REFERENCE),
+            "feedback": float(np.median(feedback))}
+
+
+def path_delays(header, netlist, root, folder, vdd):
+    """The path figures of the paths deck at the header's corner."""
+    folder = os.path.join(folder, "paths")
+    os.makedirs(folder, exist_ok=True)
+    return path_figures(ngspice.run(paths_deck(header, netlist, root, vdd), folder, "paths"), vdd)
 
 
 def corner_ring(parameters, corner):

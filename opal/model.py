@@ -438,12 +438,17 @@ def logic_sources():
     return sources + [ROOT / "benches" / "kit_delay.sv"]
 
 
-def cold_lock(parameters, n, stop=60e-6, hold_cycles=64, folder=None, kit_delay=None):
+PATHS = ("reference", "logic_reference", "feedback")
+
+
+def cold_lock(parameters, n, stop=60e-6, hold_cycles=64, folder=None, kit_delay=None, paths=None):
     """The logic and the model from reset at divide ratio n: time from reset release to the locked flag.
 
     The flag counts only with the phase error then within 400 ps, and the loop must stay locked
     for hold_cycles reference cycles after it. kit_delay (s) sets the delay cell of the lock window,
-    else its typical Liberty delay.
+    else its typical Liberty delay. paths (s) delays the bench's reference to the model's phase
+    detector ("reference") and to the logic's ref_clk ("logic_reference"), and the model's feedback
+    to the logic's fb ("feedback"); without it all three are zero.
     """
     if n % 2 or not 16 <= n <= 32:
         raise ModelError(f"N = {n}: the divider makes even ratios from 16 to 32")
@@ -452,6 +457,14 @@ def cold_lock(parameters, n, stop=60e-6, hold_cycles=64, folder=None, kit_delay=
         if not 0 < kit_delay < 5e-9:
             raise ModelError("kit delay %r s is not a delay cell's" % kit_delay)
         arguments.append("+kit_delay_ns=%.4f" % (kit_delay * 1e9))
+    if paths is not None:
+        if not isinstance(paths, dict) or sorted(paths) != sorted(PATHS):
+            raise ModelError("paths must give exactly " + ", ".join(PATHS))
+        for name in PATHS:
+            delay = _number("path " + name, paths[name])
+            if not 0 <= delay < 5e-9:
+                raise ModelError("path %s of %r s is not a cell path's delay" % (name, delay))
+            arguments.append("+%s_delay_ns=%.4f" % (name, delay * 1e9))
     folder = _folder(folder)
     path = os.path.join(folder, "parameters.txt")
     with open(path, "w") as handle:
@@ -489,10 +502,10 @@ def slowest(results):
     return n, times[n]
 
 
-def cold_lock_all(parameters, ratios=range(16, 33, 2), folder=None, kit_delay=None):
+def cold_lock_all(parameters, ratios=range(16, 33, 2), folder=None, kit_delay=None, paths=None):
     """Cold lock at every ratio; returns the slowest ratio, its lock time, and every result."""
     folder = _folder(folder)
-    results = {n: cold_lock(parameters, n, folder=os.path.join(folder, "n%d" % n), kit_delay=kit_delay)
+    results = {n: cold_lock(parameters, n, folder=os.path.join(folder, "n%d" % n), kit_delay=kit_delay, paths=paths)
                for n in ratios}
     n, time = slowest(results)
     return n, time, results

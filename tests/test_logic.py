@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from opal import logic, model
@@ -271,7 +272,52 @@ def test_latches_refuses_report_without_cells():
         logic.latches("=== pll_ctrl ===\n")
 
 
-def test_kit_delay_by_process():
-    assert logic.kit_delay_ns("tt") == 0.50 and logic.kit_delay_ns("ss") == 0.97 and logic.kit_delay_ns("ff") == 0.35
-    with pytest.raises(logic.LogicError):
-        logic.kit_delay_ns("slow_cold")
+def test_kit_delay_is_the_ngspice_figure_of_each_corner():
+    assert logic.KIT_DELAY_NS == {"tt": 0.375, "ss": 0.295, "ff": 0.271}
+
+
+def path_wave(edges, stop=40e-9, rise=100e-12):
+    """Rising ramps of 1.8 V crossing 0.9 V at the given times, one vector each."""
+    t = np.arange(0, stop, 1e-12)
+    waves = {"time": t}
+    for name, times in edges.items():
+        v = np.zeros(t.size)
+        for when in times:
+            v = np.maximum(v, np.clip((t - when) / rise + 0.5, 0, 1) * (t < when + 15e-9))
+        waves[name] = 1.8 * v
+    return waves
+
+
+def test_path_figures_known_delays(monkeypatch):
+    monkeypatch.setattr(logic, "LOGIC_REFERENCE", "ref_out")
+    waves = path_wave({"v(ref_in)": [10e-9], "v(xfront.ref)": [10.2e-9], "v(ref_out)": [10.45e-9],
+                       "v(fb)": [16.3e-9, 36.3e-9], "v(fb_out)": [16.55e-9, 36.55e-9]})
+    paths = logic.path_figures(waves, 1.8)
+    assert paths["reference"] == pytest.approx(200e-12, abs=2e-12)
+    assert paths["logic_reference"] == pytest.approx(450e-12, abs=2e-12)
+    assert paths["feedback"] == pytest.approx(250e-12, abs=2e-12)
+
+
+def test_path_figures_on_ref_in_is_zero(monkeypatch):
+    monkeypatch.setattr(logic, "LOGIC_REFERENCE", "ref_in")
+    waves = path_wave({"v(ref_in)": [10e-9], "v(xfront.ref)": [10.3e-9],
+                       "v(fb)": [16.3e-9, 36.3e-9], "v(fb_out)": [16.45e-9, 36.45e-9]})
+    paths = logic.path_figures(waves, 1.8)
+    assert paths["logic_reference"] == 0.0
+    assert paths["reference"] == pytest.approx(300e-12, abs=2e-12)
+    assert paths["feedback"] == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_path_figures_refuse_swapped_or_missing(monkeypatch):
+    monkeypatch.setattr(logic, "LOGIC_REFERENCE", "ref_in")
+    # fb_out ahead of fb: each fb_out edge then follows the fb edge a period before it
+    swapped = path_wave({"v(ref_in)": [10e-9], "v(xfront.ref)": [10.3e-9],
+                         "v(fb)": [16.45e-9, 36.45e-9], "v(fb_out)": [16.3e-9, 36.3e-9]})
+    with pytest.raises(logic.measure.MeasureError):
+        logic.path_figures(swapped, 1.8)
+    missing = path_wave({"v(ref_in)": [10e-9], "v(fb)": [16.3e-9, 36.3e-9], "v(fb_out)": [16.45e-9, 36.45e-9]})
+    with pytest.raises(logic.measure.MeasureError):
+        logic.path_figures(missing, 1.8)
+    flat = path_wave({"v(ref_in)": [10e-9], "v(xfront.ref)": [10.3e-9], "v(fb)": [], "v(fb_out)": []})
+    with pytest.raises(logic.measure.MeasureError):
+        logic.path_figures(flat, 1.8)

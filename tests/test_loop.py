@@ -334,11 +334,15 @@ def test_logic_lock_cycles_counts_edges_after_release(bench):
 
 def test_settle_deck_runs_the_logic_at_the_corner(bench, monkeypatch):
     monkeypatch.setitem(bench.LOGIC_BUILD, "vvp", "/x/loop_logic.vvp")
-    monkeypatch.setattr(bench, "CORNER", "ss")
+    monkeypatch.setitem(bench.LOGIC_BUILD, "window", 0.295e-9)
     fit = {"current": np.poly1d([1e-4, 1e-4, 0]), "frequency": np.poly1d([1e8, 5e8, 1e8]), "tdiv": 1e-9,
            "vlow": 0.3, "vhigh": 1.6}
     text = bench.settle_deck(7, fit, 20e-9, 1e-6)
-    assert 'sim_args=["/x/loop_logic.vvp" "+band=7" "+kit_delay_ns=0.97"]' in text
+    assert 'sim_args=["/x/loop_logic.vvp" "+band=7" "+kit_delay_ns=0.2950"]' in text
+    # the logic's pins on the datasheet's nets, each with its route and one cell input
+    assert "alogicin [resetsrc %s fb_out]" % bench.logic.LOGIC_REFERENCE in text
+    for net in ("fb_out", bench.logic.LOGIC_REFERENCE):
+        assert "cpin_%s %s vss 2e-14" % (net, net) in text and "xpin_%s %s vss" % (net, net) in text
     assert "delay=3e-10" in text and "v(locked)" in text and "vpreset presetsrc" not in text
     step = bench.settle_deck(7, fit, 20e-9, 1e-6, start_control=0.9)
     assert "d_cosim" not in step and "vpreset presetsrc" in step

@@ -373,6 +373,21 @@ def test_cold_lock_takes_the_corner_delay_cell(typed, tmp_path):
         model.cold_lock(typed, 32, folder=tmp_path / "unit", kit_delay=0.5)
 
 
+def test_cold_lock_sees_the_paths_to_the_logic(typed, tmp_path):
+    # the logic's window sees fb_out against its ref_clk: 0.5 ns of path offset lies outside a
+    # 0.375 ns window, the same paths with the reference delayed alike lie inside it
+    apart = {"reference": 200 * PS, "logic_reference": 0.0, "feedback": 300 * PS}
+    with pytest.raises(ModelError, match="no lock"):
+        model.cold_lock(typed, 32, folder=tmp_path / "apart", kit_delay=375 * PS, paths=apart)
+    matched = {"reference": 200 * PS, "logic_reference": 450 * PS, "feedback": 250 * PS}
+    result = model.cold_lock(typed, 32, folder=tmp_path / "matched", kit_delay=375 * PS, paths=matched)
+    assert abs(result["lock_error"]) <= 400 * PS
+    for bad in ({"reference": 200 * PS, "feedback": 250 * PS}, dict(matched, feedback=-1 * PS),
+                dict(matched, reference=0.2)):
+        with pytest.raises(ModelError):
+            model.cold_lock(typed, 32, folder=tmp_path / "bad", kit_delay=375 * PS, paths=bad)
+
+
 def test_cold_lock_refuses_odd_ratio(typed, tmp_path):
     with pytest.raises(ModelError):
         model.cold_lock(typed, 31, folder=tmp_path)

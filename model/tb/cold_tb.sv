@@ -16,15 +16,24 @@ module cold_tb;
   int  ratio, stop_us, hold_cycles;
   real released;
 
+  // pll_core's own paths: the reference to its phase detector and to the logic's ref_clk, and the
+  // phase detector's feedback to the logic's fb (ns)
+  real reference_delay = 0.0, logic_reference_delay = 0.0, feedback_delay = 0.0;
+  logic pfd_ref = 1'b0, logic_ref = 1'b0, logic_fb = 1'b0;
+
   always #(TREF_NS / 2.0) ref_clk = ~ref_clk;
 
+  always @(ref_clk) pfd_ref <= #(reference_delay) ref_clk;
+  always @(ref_clk) logic_ref <= #(logic_reference_delay) ref_clk;
+  always @(fb) logic_fb <= #(feedback_delay) fb;
+
   pll_ctrl control (
-    .ref_clk(ref_clk), .reset_n(reset_n), .fb(fb), .write(write), .address(address),
+    .ref_clk(logic_ref), .reset_n(reset_n), .fb(logic_fb), .write(write), .address(address),
     .write_data(write_data), .read_data(read_data), .band(band), .p(p), .preset(preset), .pd(pd),
     .bypass(bypass), .hold(hold), .locked(locked)
   );
 
-  loop_model dut (.ref_clk(ref_clk), .band(band), .p(p), .preset(preset), .pd(pd), .fb(fb));
+  loop_model dut (.ref_clk(pfd_ref), .band(band), .p(p), .preset(preset), .pd(pd), .fb(fb));
 
   initial begin
     if (!$value$plusargs("n=%d", ratio) || !$value$plusargs("stop_us=%d", stop_us)
@@ -32,6 +41,9 @@ module cold_tb;
       fail("cold_tb: +n, +stop_us and +hold_cycles are needed");
       $finish(0);
     end
+    void'($value$plusargs("reference_delay_ns=%f", reference_delay));
+    void'($value$plusargs("logic_reference_delay_ns=%f", logic_reference_delay));
+    void'($value$plusargs("feedback_delay_ns=%f", feedback_delay));
 
     // reset pulsed so that every asynchronous reset sees its edge, released between reference
     // edges, then DIV written during the bias wait
