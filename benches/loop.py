@@ -31,6 +31,9 @@ LOGIC_DELAY = 300e-12
 RESET_RELEASE = 1e-9
 PRESET_AGREEMENT = 2e-3
 SETTLE_CYCLES = 200
+# the run from the preset goes on past the logic's lock limit of 250 reference cycles from release,
+# so that a flag which rises at the limit is seen
+LOGIC_SETTLE_CYCLES = 256
 FOLLOW_QUIET = 3e-9
 HOLD_START = 30e-9
 HOLD_STEP = 14e-9
@@ -124,7 +127,7 @@ def oscillator_deck(band, vctrl, stop, session=False, options="reltol=1e-4"):
         "xbias vdd vss pd nbias pbias ifloor vmid bias_beta",
         "xring vdd vss ring_supply vmid row3 row2 row1 row0 col3 col2 col1 col0 clk ring",
         "xdivider vdd vss clk p4 p3 p2 p1 p0 fb divider",
-        "xfbload fb vss vss vdd vdd fbq sky130_fd_sc_hd__buf_1",
+        "xfbload fb vss vss vdd vdd fbq sky130_fd_sc_hd__buf_2",
         "vlow low 0 0",
         "xmux vdd vss clk low low low muxed clk_mux",
         "xbuffer vdd vss muxed clk_out clk_buf",
@@ -306,7 +309,7 @@ def settle_deck(band, fit, first_edge, stop, start_control=None):
     body = supplies(band, P) + reference_source(first_edge) + start + [
         "vpd pd 0 0",
         "vstart start 0 pwl(0 0 10p 1)",
-        "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid refq fb_out pll_front",
+        "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid refq ref_out fb_out pll_front",
         "xring vdd vss ring_supply fb start ring_model n=%d fref=%g tdiv=%g csup=1p "
         "i0=%g i1=%g i2=%g f0=%.9g f1=%.9g f2=%.9g vlow=%.9g vhigh=%.9g"
         % (N, FREF, fit["tdiv"], current[0], current[1], current[2],
@@ -372,7 +375,8 @@ def settling_run(band, fit, name="settle", start_control=None):
     opened = None if start_control is not None else lambda probe, first: preset_release(probe, first)
     first = align(lambda first, name: make(first, first + cycles * TREF + 25e-9),
                   name + "_probe", "v(xfront.ref)", "v(fb)", rounds=1, release=opened)
-    stop = first + (cycles + SETTLE_CYCLES) * TREF + 2e-9
+    settle = SETTLE_CYCLES if start_control is not None else LOGIC_SETTLE_CYCLES
+    stop = first + (cycles + settle) * TREF + 2e-9
     wave = run_all([(name, make(first, stop))])[name]
 
     t = wave["time"]
@@ -470,7 +474,7 @@ def core_deck(band, vctrl, first_edge, follow, stop, release=None, pause=None, b
         "vpd pd 0 0",
         "vbypass bypass 0 0",
         "vhold hold 0 0",
-        "xcore vdd vss ref_in clk_out fb_out band3 band2 band1 band0 p4 p3 p2 p1 p0 preset pd bypass hold"
+        "xcore vdd vss ref_in clk_out ref_out fb_out band3 band2 band1 band0 p4 p3 p2 p1 p0 preset pd bypass hold"
         " pll_core",
         "cfabric clk_out 0 1p",
     ] + logic.pin_loads(["fb_out", logic.LOGIC_REFERENCE]) + ring_kick("xcore.xring")
@@ -769,6 +773,7 @@ def main():
     print("logic_release_ns = %.2f" % ((settle["release"] - settle["ref_edges"][0] + TREF) * 1e9))
     print("window_delay_ps = %.1f" % (LOGIC_BUILD["window"] * 1e12))
     print("window_offset_ps = %.1f" % (settle["window_offset"] * 1e12))
+    print("window_share = %.3f" % (abs(settle["window_offset"]) / LOGIC_BUILD["window"]))
     if "logic_locked" in settle:
         print("logic_lock_cycles = %d" % settle["logic_locked"])
     else:

@@ -10,6 +10,9 @@ rref refsrc refin 50
 xbref refin 0 0 dvdd dvdd ref sky130_fd_sc_hd__buf_2
 rfb fbsrc fbin 50
 xbfb fbin 0 0 dvdd dvdd fb sky130_fd_sc_hd__buf_2
+* the matched buffers of ref_out and fb_out load the phase detector's inputs
+xbref_out ref 0 0 dvdd dvdd ref_out sky130_fd_sc_hd__buf_2
+xbfb_out fb 0 0 dvdd dvdd fb_out sky130_fd_sc_hd__buf_2
 
 * static controls through kit buffers
 vpd pdsrc 0 0

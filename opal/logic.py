@@ -47,10 +47,9 @@ def window_delay(header, folder, vdd):
     return measure.edge_delay(waves["time"], waves["v(a)"], waves["v(x)"], vdd / 2)
 
 
-# pll_ctrl's ref_clk and fb as the datasheet connects them: ref_clk on the net that drives
-# pll_core's ref_in, fb on fb_out. Each pin's net carries its route and one kit cell input for the
-# logic's own pin.
-LOGIC_REFERENCE = "ref_in"
+# pll_ctrl's ref_clk and fb as the datasheet connects them, on pll_core's ref_out and fb_out. Each
+# pin's net carries its route and one kit cell input for the logic's own pin.
+LOGIC_REFERENCE = "ref_out"
 PIN_ROUTE = 20e-15
 PIN_CELL = "sky130_fd_sc_hd__buf_1"
 
@@ -88,7 +87,7 @@ def paths_deck(header, netlist, root, vdd):
         "vpreset preset 0 %g" % vdd,
         "vpd pd 0 %g" % vdd,
         "xdivider vdd vss clk p4 p3 p2 p1 p0 fb divider",
-        "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid refq fb_out pll_front",
+        "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid refq ref_out fb_out pll_front",
     ] + pin_loads(["fb_out", LOGIC_REFERENCE])
     texts = [open(netlist).read()] + [open(level).read() for level in levels]
     defined = set().union(*(ngspice.subcircuits(text) for text in texts))

@@ -72,7 +72,7 @@ def _front(header, netlist, kit, root, vdd, pd):
         "vfb fbsrc 0 0",
         "xbfb fbsrc 0 0 avdd avdd fb sky130_fd_sc_hd__buf_1",
         "\n".join("vp%d p%dsrc 0 %g" % (k, k, code[k]) for k in (4, 3, 2, 1, 0)),
-        "xfront avdd 0 refsrc fb p4src p3src p2src p1src p0src presetsrc pdsrc vctrl supply vmid refq fb_out pll_front",
+        "xfront avdd 0 refsrc fb p4src p3src p2src p1src p0src presetsrc pdsrc vctrl supply vmid refq ref_out fb_out pll_front",
     ]
 
 

@@ -1,8 +1,8 @@
 * fabric clock generator, every block on transistors
 
-.subckt pll_core vdd vss ref_in clk_out fb_out band3 band2 band1 band0 p4 p3 p2 p1 p0 preset pd bypass hold
+.subckt pll_core vdd vss ref_in clk_out ref_out fb_out band3 band2 band1 band0 p4 p3 p2 p1 p0 preset pd bypass hold
 
-xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid refq fb_out pll_front
+xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid refq ref_out fb_out pll_front
 
 * band and mode inputs through kit buffers
 xbb3 band3 vss vss vdd vdd bb3 sky130_fd_sc_hd__buf_1
