@@ -98,7 +98,8 @@ side by side:
 3. Settling runs, in a thread of their own. The PFD, pump, amplifier, filter, V/I and bias are
    transistors, and the ring and divider are the fitted model ``ring_model``. Each run holds the
    control voltage for 3.5 reference cycles, then releases with the feedback 1.5 ns behind the
-   reference and runs for 200 reference cycles. The first run starts from the filter's own
+   reference and runs for 200 reference cycles, or 256 from the preset, past the logic's lock
+   limit of 250. The first run starts from the filter's own
    preset, which holds vctrl and the C1 plate at vmid; its release gives ``lock_typical``,
    ``lock``, ``lock_start`` and ``preset_settle``. In this run the logic acts as it does on the
    chip (next paragraph), so its preset is held for 6.5 reference cycles instead of 3.5. Where the lock point lies far from vmid (band 0
@@ -153,9 +154,10 @@ band in use through its register bus, opens the preset on the falling edge of th
 cycle, and watches the reference and the feedback with its lock detector. The run's bias is already
 on and its ring is fitted to one band, so the bias and preset counts are cut to three cycles and one
 and the band is set by hand. The preset then opens 20.3 ns after a reference edge, half a period
-from the phase detector's edges, and the bench reads the release from the preset's fall. The logic's
-reference is an ideal copy of the bench's, crossing half the supply where the front end's input
-does, and its preset drives the front end through 50 ohm. XSPICE's digital nodes read 0 until the
+from the phase detector's edges, and the bench reads the release from the preset's fall. The logic
+is connected as the datasheet connects it: its ref_clk on the front end's ref_out and its fb on
+fb_out, each net loaded by 20 fF of route and one kit buffer input for the logic's pin, and its
+preset drives the front end through 50 ohm. XSPICE's digital nodes read 0 until the
 logic's first event, so the bench also holds the preset at the operating point and for the first
 ns. The bridges are set as follows:
 
@@ -169,8 +171,8 @@ ns. The bridges are set as follows:
      - 1 ps, threshold at half the supply
      - the logic sees each edge where a time step first passes the threshold: the reference 1 to
        6 ps and the feedback 0.8 to 21.1 ps late (mean 7.0 ps) over 40 cycles at tt, against a
-       window of 500 ps either side of the reference edge at tt and 350 ps at ff (probe deck of the
-       loop bench at tt, run for 1.6 us with the logic printing its edges)
+       window of 375 ps either side of the reference edge at tt and 271 ps at ff (probe deck of the
+       loop bench at tt on commit a868701, run for 1.6 us with the logic printing its edges)
    * - ``d_cosim`` output delay
      - 300 ps, a kit flip-flop's clock to output
      - none; it delays the preset's release and the locked flag only
@@ -178,9 +180,11 @@ ns. The bridges are set as follows:
      - 100 ps edges
      - none
 
-The phase window's delay cell takes its Liberty rise delay at the corner's process (0.50, 0.97 and
-0.35 ns at tt, ss and ff, ``opal/logic.py``). The own row ``logic_lock`` reads the reference cycles
-from the release to the rise of the logic's locked flag, at most 250 (the acquire step's 10 us).
+The phase window's delay cell takes its ngspice rise delay at the corner, from the bench's own
+window deck (``window_delay_ps``). The own row ``logic_lock`` reads the reference cycles from the
+release to the rise of the logic's locked flag, at most 250 (the acquire step's 10 us). The own
+row ``lock_window_share`` reads the phase between the logic's fb and ref_clk pins over the run's
+last ten cycles (``window_offset_ps``) as a share of the window's half-width, at most 0.5.
 
 The transistor cycles are judged by count and by phase. The count accepts a feedback edge anywhere
 in a reference period centred on its reference edge, which a loop 3 % off frequency passes for 16
@@ -344,6 +348,20 @@ bench's simulation (``opal/startup.py``). Its decks run ``OPAL_MODEL_JOBS`` at a
    * - divider
      - N = 16 at 400 MHz and N = 32 at 800 MHz
      - delay from the clock edge to fb
+   * - lock window
+     - the window's kit delay cell, driven by a kit buffer and loaded by a second cell, 20 ns
+     - the window's half-width (``window_delay_ns``)
+   * - paths to the logic
+     - pll_front in power-down with the divider on its fb at 800 MHz and N = 32, one reference edge
+       through 50 ohm with 1 ns edges, ref_out and fb_out each loaded by 20 fF and a kit buffer
+       input, 40 ns (about 22 s of CPU)
+     - delays from ref_in to the phase detector's reference (``path_reference_ps``) and to ref_out
+       (``path_logic_reference_ps``), and from fb to fb_out (``path_feedback_ps``)
+
+The cold start gives the model's phase detector the reference delayed by the first path, the
+logic's ref_clk the reference delayed by the second and the logic's fb the model's feedback
+delayed by the third, so the window sees what it sees at pll_core's pins (``path_offset_ps``, the
+first and third less the second, on top of the static phase error).
 
 The margin at each lock point takes the filter of the Rz setting that its ratio selects, and the
 model's filter switches setting with p as the cell does. ``make model_bands`` runs the bench with
@@ -427,7 +445,10 @@ corner's ring, vmid and PFD reset from ``tests/cases/logic_rings.json``. That fi
 bench's 16 band cubics of each corner (tt, ss and ff, commit f2b5853, schematic, with bands 0, 3,
 6, 12 and 15 measured at four control voltages and the others filled in from them) and is written
 by ``tests/cases/logic_rings.py`` from the ``model_parameters.json`` of those runs, given with
-``--tt``, ``--ss`` and ``--ff`` and the run named with ``--run``.
+``--tt``, ``--ss`` and ``--ff`` and the run named with ``--run``. The window's delay cell takes
+each suite's ngspice figure from ``opal/logic.py`` (0.375, 0.295 and 0.271 ns), as the model and
+loop benches measure it. The bench drives the logic's pins directly, so its placed feedback edges
+(0.2 and 0.3 ns late, 0.2 ns either side, 0.8 ns late) are the phase at those pins.
 
 Every case checks that hold is asserted whenever locked is clear. The bench checks 63 cases in five
 suites:

@@ -35,9 +35,12 @@ Ports of pll_core
    * - clk_out
      - output
      - fabric clock, drives 1 pF
+   * - ref_out
+     - output
+     - the phase detector's reference through one kit buffer (buf_2); drives pll_ctrl's ref_clk
    * - fb_out
      - output
-     - divided feedback, buffered for observation
+     - the phase detector's feedback through a matched kit buffer (buf_2); drives pll_ctrl's fb
    * - band3..band0
      - input
      - band code B, 0 is the fastest band
@@ -59,7 +62,11 @@ Ports of pll_core
        through two reference flip-flops once the ring is off; asserted from reset, so that the
        reference reaches clk_out in bypass before the ring has ever run
 
-Every logic input reaches the analog blocks through a kit buffer.
+Every logic input reaches the analog blocks through a kit buffer. ref_out and fb_out are the
+phase detector's own two inputs, each through one buf_2, so at lock they lie as close in phase as
+the phase detector's inputs, and the delay of the reference input's buffer does not reach the lock
+detector. The logic must take its reference from ref_out and not from the net that drives ref_in,
+because pll_core puts 0.3 to 0.54 ns between ref_in and fb_out (see Control logic).
 
 Blocks
 ------
@@ -197,7 +204,8 @@ four registers. It drives the mode and code pins of pll_core and reads the divid
    * - ref_clk
      - input
      - 1
-     - 25 MHz reference, the clock of the sequencer and the registers
+     - 25 MHz reference from pll_core's ref_out, the clock of the sequencer, the registers and the
+       lock window
    * - reset_n
      - input
      - 1
@@ -205,7 +213,7 @@ four registers. It drives the mode and code pins of pll_core and reads the divid
    * - fb
      - input
      - 1
-     - divided ring clock from pll_core (fb_out)
+     - divided ring clock from pll_core's fb_out, routed as a pair with ref_clk (see below)
    * - write, address, write_data
      - input
      - 1, 2, 8
@@ -321,15 +329,14 @@ cell's:
      - 0.271
      - 0.35 (ff_n40C_1v95)
 
-The ngspice figures are the model bench's window deck (the cell driven by a kit buffer and loaded by
-a second cell) at the sign-off corners, run on the kit's schematic netlist of the cell (scratch runs
-of commit 671b6e2), and the model bench passes its own corner's figure to the cold-start runs. The
-Liberty figures include the cell's layout parasitics and are the wider windows that a placed cell
-will give, up to 0.97 ns at a slow and hot corner. The feedback count crosses into the
-reference domain in Gray code and the windows open and close on the falling reference edge. The
-skew between the logic's ref_clk and fb pins adds to the phase that the window sees, so it must be
-held well below 0.35 ns where the logic is placed, and the window's sampling flip-flops and the
-Gray-code crossings are asynchronous paths for timing. Power-down asserts hold, sets pd three cycles
+Every bench that runs the logic takes the ngspice figure of its corner. The model bench and the
+loop bench measure it with their window deck (the cell driven by a kit buffer and loaded by a second
+cell, on the kit's netlist of the cell), and the logic bench takes the figures above from that deck
+(scratch runs of commit 671b6e2, which the model bench of commit cceed8f repeats). The Liberty
+figures include the cell's layout parasitics and give the wider windows that a placed cell will
+have, up to 0.97 ns at a slow and hot corner. The feedback count crosses into the reference domain
+in Gray code, the windows open and close on the falling reference edge, and the window's sampling
+flip-flops and the Gray-code crossings are asynchronous paths for timing. Power-down asserts hold, sets pd three cycles
 later and the preset one and a half cycles after pd, because the preset changes on the falling
 reference edge, half a period from the phase detector's edges; clearing power_down runs the whole sequence. A write of
 BAND or DIV, and a CTRL write that changes manual_band, restarts the sequence from the preset. If
@@ -337,6 +344,75 @@ the feedback stops while locked, lost_lock is set within two windows and the sea
 with no feedback every trial counts zero, so it ends in cal_fail on band 0 at the count time-out
 and stays there until a restart. bypass comes
 straight from CTRL in every state.
+
+The lock window compares the phase at the logic's own pins, so ref_clk must come from pll_core's
+ref_out and fb from its fb_out. Both are the phase detector's inputs through matched buf_2 cells,
+and at lock they differ only by the loop's static phase error and the two buffers' difference.
+The net that drives ref_in must not clock the logic: it leads fb_out at lock by the reference
+buffer and fb_out's own buffer, 0.30 to 0.54 ns at the corners, which is outside the window.
+Route ref_out and fb_out as a pair:
+
+.. list-table:: Connection of pll_ctrl to pll_core
+   :header-rows: 1
+
+   * - Net
+     - Drives
+     - Load
+   * - ref_out
+     - ref_clk
+     - at most 40 fF of route and the logic's clock input
+   * - fb_out
+     - fb
+     - at most 40 fF of route and the logic's input; within 10 fF of ref_out's load
+   * - both
+     - 
+     - skew between the two pins, route and load difference together, at most 100 ps
+
+Each buffer's delay rises by about 4.4 ps per fF at ss (path deck of the model bench at ss with
+0, 5, 20 and 40 fF of route on both nets, scratch run, schematic), so 10 fF of difference is about
+45 ps. With 20 fF and one kit buffer input on each net, as every bench loads them, the paths and
+the phase at the pins are (model and loop benches at commit cceed8f, schematic with the drawn
+stage's extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ref_in to the phase detector's reference (ps)
+     - 164.3
+     - 238.1
+     - 100.4
+   * - ref_in to ref_out (ps)
+     - 310.3
+     - 428.3
+     - 224.2
+   * - fb to fb_out (ps)
+     - 161.1
+     - 210.6
+     - 133.4
+   * - difference of the two buffers (ps)
+     - 15.1
+     - 20.4
+     - 9.6
+   * - fb against ref_clk at the pins, last ten cycles of the settling run (ps)
+     - 30.8
+     - 67.1
+     - 24.0
+   * - window half-width (ps)
+     - 374.7
+     - 294.8
+     - 271.0
+
+At the six crossings of process, supply, temperature and passives the model bench's cold start
+locked within 17.49 us, with the buffers' difference at most 28.6 ps and the static phase error at
+most 70.7 ps, against a window of at least 242 ps at slow_cold and slow_low_rc_cold (model bench at
+each crossing on commit cceed8f, ``make crossings``, without mismatch samples). The loop bench was
+not run at the crossings. With 100 and 150 ps of extra skew either way on the model bench's parameters of each corner, every
+even N still locked from cold within 18.13 us (the cold-start runs of the model with the paths
+above and the skew added to fb, scratch runs, model).
 
 The logic goes through the kit's stock OpenROAD flow on sky130hd (``flow/``). It holds 1226 cells,
 275 of them tap cells, with 10636 um2 of cells on a 21220 um2 core, and it meets timing at the
@@ -554,7 +630,9 @@ Characteristics
    * - output
      - 400 to 800 MHz in 50 MHz steps (N = 16 to 32, even), 1 pF load
    * - control window
-     - 0.50 to 1.20 V at every corner
+     - 0.50 to 1.20 V at every corner, at the temperature of the band search; a temperature
+       change after the search can move the lock point outside it, and a restart (CTRL.restart)
+       repeats the search
 
 The measured figures are given once, in the results table of the README, each with its corner,
 its source (extracted layout, schematic or model) and the bench run that made it. In the whole

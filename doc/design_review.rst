@@ -690,3 +690,22 @@ capacitance figures of S1 and S2, checked again on the 2.5 um hold, agree within
      - none
      - None.
      - Row ``no_missing_band``.
+
+Review of the lock detector's connection
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - pll_core's own path from ref_in to fb_out (0.30 to 0.54 ns) exceeded the lock window
+       (0.27 to 0.375 ns), so every cold start ended in cal_fail.
+     - serious
+     - ref_clk from ref_out, matched to fb_out.
+     - Rows ``cold_lock``, ``logic_lock``, ``lock_window_share``.

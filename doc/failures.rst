@@ -740,3 +740,20 @@ Logic's preset low at the operating point
    read 0 until the co-simulated logic's first event, which comes after d_cosim's output delay.
    *Fix:* the bench holds the preset at the operating point and for the first ns as well, as the
    logic's reset holds it from then on.
+
+Lock detector never saw lock through pll_core's own paths
+   *Symptom:* with pll_ctrl connected as the datasheet then gave it, ref_clk on the net that drives
+   ref_in and fb on fb_out (20 fF of route and one kit buffer input on each), every cold start of
+   the model bench ended in cal_fail at tt, ss and ff, and in the loop bench's settling run the
+   locked flag never rose (model and loop benches at tt, ss and ff on commit 5bc2291, extraction).
+   *Cause:* at lock the phase detector's two inputs align, so the logic's pins see pll_core's own
+   path from ref_in to fb_out: the reference input's buf_2 and fb_out's buf_1, 409, 539 and
+   305 ps at tt, ss and ff (the model bench's path deck), plus the static phase error, against a
+   window of 375, 295 and 271 ps. The settling run read 425.9, 616.0 and 321.7 ps at the logic's
+   pins. The benches had given the logic the phase detector's own inputs and the logic bench a
+   Liberty window up to 0.97 ns, so none of them saw it. *Fix:* pll_core gives out the phase
+   detector's reference as ref_out through a buf_2 matched to fb_out's, and ref_clk is taken from
+   it. The logic's pins then read 30.8, 67.1 and 24.0 ps apart over the settling run's last ten
+   cycles (0.082, 0.228 and 0.089 of the window), and its flag rose 181, 213 and 149 cycles after
+   release (loop bench at tt, ss and ff on commit cceed8f, extraction). At ss that is past the 200
+   cycles that the run then lasted, so the run from the preset now goes on for 256.
