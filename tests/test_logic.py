@@ -288,24 +288,20 @@ def path_wave(edges, stop=40e-9, rise=100e-12):
     return waves
 
 
-def test_path_figures_known_delays(monkeypatch):
-    monkeypatch.setattr(logic, "LOGIC_REFERENCE", "ref_out")
-    waves = path_wave({"v(ref_in)": [10e-9], "v(xfront.ref)": [10.2e-9], "v(ref_out)": [10.45e-9],
-                       "v(fb)": [16.3e-9, 36.3e-9], "v(fb_out)": [16.55e-9, 36.55e-9]})
-    paths = logic.path_figures(waves, 1.8)
-    assert paths["reference"] == pytest.approx(200e-12, abs=2e-12)
-    assert paths["logic_reference"] == pytest.approx(450e-12, abs=2e-12)
-    assert paths["feedback"] == pytest.approx(250e-12, abs=2e-12)
-
-
-def test_path_figures_on_ref_in_is_zero(monkeypatch):
-    monkeypatch.setattr(logic, "LOGIC_REFERENCE", "ref_in")
-    waves = path_wave({"v(ref_in)": [10e-9], "v(xfront.ref)": [10.3e-9],
-                       "v(fb)": [16.3e-9, 36.3e-9], "v(fb_out)": [16.45e-9, 36.45e-9]})
-    paths = logic.path_figures(waves, 1.8)
-    assert paths["logic_reference"] == 0.0
-    assert paths["reference"] == pytest.approx(300e-12, abs=2e-12)
-    assert paths["feedback"] == pytest.approx(150e-12, abs=2e-12)
+@pytest.mark.parametrize("net, reference, logic_reference, feedback", [
+    ("ref_out", 200e-12, 450e-12, 250e-12),
+    ("ref_in", 300e-12, 0.0, 150e-12),
+])
+def test_path_figures_known_delays(monkeypatch, net, reference, logic_reference, feedback):
+    monkeypatch.setattr(logic, "LOGIC_REFERENCE", net)
+    edges = {"v(ref_in)": [10e-9], "v(xfront.ref)": [10e-9 + reference],
+             "v(fb)": [16.3e-9, 36.3e-9], "v(fb_out)": [16.3e-9 + feedback, 36.3e-9 + feedback]}
+    if net != "ref_in":
+        edges["v(%s)" % net] = [10e-9 + logic_reference]
+    paths = logic.path_figures(path_wave(edges), 1.8)
+    assert paths["reference"] == pytest.approx(reference, abs=2e-12)
+    assert paths["logic_reference"] == pytest.approx(logic_reference, abs=2e-12)
+    assert paths["feedback"] == pytest.approx(feedback, abs=2e-12)
 
 
 def test_path_figures_refuse_swapped_or_missing(monkeypatch):

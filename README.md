@@ -50,7 +50,7 @@ were listed in `signoff/pending`, which also lists the parts not built yet and t
 
 ## Results
 
-Every figure below comes from the whole run `.ci/run` on a clean clone of commit a868701 with an
+Every figure below comes from the whole run `.ci/run` on a clean clone of commit d65374f with an
 empty HOME (every bench at tt, ss and ff). Every deck that holds the ring simulates the extracted
 layout of the drawn stage in all four stages (capacitance only); the other blocks are transistor
 schematics with estimated wire loads. The cold_lock and phase_margin figures come from the model
@@ -66,9 +66,9 @@ transient.
 | band0_headroom (MHz), own row | at least 800 | 1011.67 | 851.22 | 1249.27 | tuning bench, band 0 at 1.05 V |
 | no_missing_band (bands) | 0 | 0 (worst of 20) | | | bank bench, 20 fixed-seed samples at tt, 2 % gradient |
 | ring_drift (%), own row | at most 0.01 | 0.0015 | 0.0039 | 0.0004 | tuning bench, band 0 at 0.85 V, 400 ns |
-| static_phase_error (ps) | at most 200 | 39.1 | 59.9 | 26.4 | pfdcp bench, nominal devices |
-| static_phase_error_mismatch (ps) | at most 200, ss | | 120.3 (worst of 8) | | pfdcp bench, 8 fixed-seed samples at ss |
-| pfd_reset (ps), own row | at least 250 | 489.2 | 684.4 | 371.3 | pfdcp bench |
+| static_phase_error (ps) | at most 200 | 42.8 | 60.3 | 29.0 | pfdcp bench, nominal devices |
+| static_phase_error_mismatch (ps) | at most 200, ss | | 107.2 (worst of 8) | | pfdcp bench, 8 fixed-seed samples at ss |
+| pfd_reset (ps), own row | at least 250 | 489.0 | 684.5 | 371.5 | pfdcp bench |
 | stage_missing_band (bands) | 0 | 0 | 0 | 0 | stage bench, `signoff/ring_stage.toml`, extracted layout |
 | divider_count, own row | 0 | 0 | 0 | 0 | divider bench |
 | clock_swing (%), own row | at least 90 | 102.5 | 102.4 | 102.2 | clk_buf bench, 800 MHz into 1 pF |
@@ -80,20 +80,21 @@ transient.
 | startup_vmid (V), own row | 0.78 to 0.92 | 0.845 | 0.8026 | 0.8873 | start-up bench |
 | startup_ring_current (%), own row | at most 2 | 0.001397 | 0.4439 | 0.006064 | start-up bench |
 | pump_unit_ratio, own row | 1500 to 2350 | 1869 | 1878 | 1870 | start-up bench, ring supply current per pump unit current |
-| cold_lock (us) | at most 25 | 14.93 | 17.49 | 14.29 | model bench, logic with the model, worst even N |
+| cold_lock (us) | at most 25 | 14.93 | 17.49 | 14.29 | model bench, logic with the model on pll_core's measured paths, worst even N |
 | phase_margin (deg) | at least 50 | 58.23 | 58.27 | 57.37 | model bench, loop equations, every lock point |
 | preset_settle (mV), own row | at most 10 | 0.02 | 0.02 | 0.01 | loop bench, settling run |
-| lock_start (ps) | at least 1000 | 1695.6 | 1499.8 | 1499.9 | loop bench, settling run |
-| lock_typical, lock (cycles) | at least 10 | 92 | 47 | 135 | loop bench, settling run, of 200 |
-| model_agreement (%) | at most 20 | 2.58 | 3.40 | 0.76 | loop bench, model against the settling run from lock, share of the 1.5 ns step |
-| model_acquisition (%), own row | at most 20 | 0.89 | 0.74 | 0.97 | loop bench, model against the settling run from the preset, share of its peak excursion |
-| logic_lock (cycles), own row | at most 250 | 165 | 181 | 133 | loop bench, settling run from the preset, the logic in Icarus: reference cycles from the preset's release to its locked flag |
+| lock_start (ps) | at least 1000 | 1693.2 | 1500.3 | 1499.9 | loop bench, settling run |
+| lock_typical, lock (cycles) | at least 10 | 149 | 103 | 191 | loop bench, settling run, of 256 |
+| model_agreement (%) | at most 20 | 1.24 | 0.94 | 0.60 | loop bench, model against the settling run from lock, share of the 1.5 ns step |
+| model_acquisition (%), own row | at most 20 | 0.83 | 0.78 | 0.89 | loop bench, model against the settling run from the preset, share of its peak excursion |
+| logic_lock (cycles), own row | at most 250 | 181 | 213 | 149 | loop bench, settling run from the preset, the logic in Icarus on ref_out and fb_out: reference cycles from the preset's release to its locked flag |
+| lock_window_share (ratio), own row | at most 0.5 | 0.082 | 0.228 | 0.089 | loop bench, settling run from the preset: phase between the logic's fb and ref_clk pins over the last ten cycles, share of the window's half-width |
 | lock_count (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
 | lock_correction (sign) | 1 | 1 | 1 | 1 | loop bench, transistor cycles |
-| lock_phase_end (ratio), own row | at most 0.5 | 0.107 | 0.096 | 0.067 | loop bench, transistor cycles |
-| lock_phase_slope (ps a cycle), own row | at most 40 | 21.5 | 21.7 | 19.4 | loop bench, transistor cycles |
-| reference_spur (dBc) | at most -35, ss | -66.5 | -72.4 | -61.5 | loop bench, transistor cycles locked by phase |
-| power (mW) | at most 28, tt | 10.607 | 10.256 | 13.802 | loop bench, transistor cycles |
+| lock_phase_end (ratio), own row | at most 0.5 | 0.138 | 0.142 | 0.006 | loop bench, transistor cycles |
+| lock_phase_slope (ps a cycle), own row | at most 40 | 20.1 | 21.2 | 20.5 | loop bench, transistor cycles |
+| reference_spur (dBc) | at most -35, ss | -62.5 | -67.7 | -61.7 | loop bench, transistor cycles locked by phase |
+| power (mW) | at most 28, tt | 10.611 | 10.260 | 13.806 | loop bench, transistor cycles |
 | jitter (ps) | at most 15 | 6.92 | 8.81 | 6.23 | noise bench, estimate, worse of N = 16 and 32 |
 | jitter_stretch (ps) | at most 12, gates nothing | 6.92 | 8.81 | 6.23 | noise bench, estimate |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, logic with the model on each corner's measured ring curves |
@@ -107,18 +108,17 @@ The settling run from the preset, which gives lock_typical, lock, lock_start and
 frequency acquisition wherever the lock point lies far from vmid. The model is therefore compared
 on a second settling run that starts at the lock voltage (model_agreement) and on the acquisition
 itself, each response as a share of its own peak (model_acquisition). In the settling run from the
-preset the logic runs in Icarus through ngspice's d_cosim: it opens the preset on a falling reference
-edge and its lock detector judges the run (logic_lock). Against the run of commit 0c505b4, before the
-logic acted there, lock_typical and lock moved by one cycle at tt and ss. model_agreement moved
-from 3.35, 3.26 and 1.13 % to 2.58, 3.40 and 0.76 %; its step from lock runs without the logic, and
-its start voltage and the model's ring curve come from the fit, which is read from 20 to 40 ns
-since commit 8307b88. The model's cold_lock at ss moved from 16.85 to 17.49 us. Two changes lie
-between the runs, the model bench's ring sweep at 24 steps a cycle and the preset opened half a
-reference period later, and they were not run apart.
+preset the logic runs in Icarus through ngspice's d_cosim, connected as the datasheet connects it:
+ref_clk on pll_core's ref_out and fb on fb_out, each net with 20 fF of route and one cell input, and
+the window's delay cell at its ngspice delay at the corner. It opens the preset on a falling
+reference edge, and its lock detector judges the run (logic_lock) from the phase at its own pins
+(lock_window_share). The run goes on for 256 cycles after release, past the 250 of logic_lock. The
+model bench's cold start takes the same connection, with pll_core's paths from ref_in and fb to the
+logic's pins measured by its path deck at the corner.
 
 ### Drawn stage
 
-`signoff run signoff/ring_stage.toml` ended in SIGNOFF PASS in the whole run of commit a868701
+`signoff run signoff/ring_stage.toml` ended in SIGNOFF PASS in the whole run of commit d65374f
 (no DRC error, LVS matched, 11088 um2 a stage, no select gate in the stage). Four extracted stages
 at a fixed 3 mA, with their select lines driven by the bench:
 
