@@ -15,8 +15,8 @@ sample's deck gave the same figures to the last printed digit with the cut model
 stage and bank decks wrote identical waves (design failures, CI time reference).
 
 The wall and CPU time of every whole ``.ci/run``, with each bench's ngspice CPU seconds over its
-corners and samples, are recorded in the CI time reference; the last whole run, of commit a868701,
-took 43.4 minutes and 5.31 CPU hours on 8 cores.
+corners and samples, are recorded in the CI time reference; the last whole run, of commit b2758d8,
+took 66.2 minutes and 8.09 CPU hours on 8 cores.
 
 Ring and loop figures
 ---------------------

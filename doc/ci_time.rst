@@ -13,17 +13,25 @@ and then by the time it asked; the loop bench, the longest chain, is served firs
 Last whole run
 --------------
 
-The whole run of commit a868701 ran on a clean clone with an empty HOME on 8 cores. It took 2603 s
-(43.4 minutes) of wall time and 5.31 hours of CPU (316.2 minutes of user and 2.2 of system time)
-and exited 0: pll ended in SIGNOFF PASS (43 of 43 items, 3 of 3 faults caught), with its spec
-check at 2388 s and its faults at 182 s, and ring_stage in SIGNOFF PASS. The flow bench took 356 s
-of wall time and 362 s of CPU on its one core, beside the analog benches from the start. The loop
-bench at ff is the longest chain, with its band search at 236 s, its fit at 308 s and its transistor
-cycles at 1425 s of wall time; of the loop bench's 6717 s the transistor cycles took 3270 s and the
-fit 1323 s. The run keeps the cores more than nine tenths busy, so 3.5 hours would take about 105
-minutes on two cores, and this run about 160, past CI's 120.
+The whole run of commit b2758d8 ran on a clean clone with an empty HOME on 8 cores. It took 3973 s
+(66.2 minutes) of wall time and 8.09 hours of CPU (482.9 minutes of user and 2.7 of system time)
+and exited 0: pll ended in SIGNOFF PASS (44 of 44 items, 3 of 3 faults caught), with its spec
+check at 3652 s and its faults at 262 s, and ring_stage in SIGNOFF PASS. It is over both the 45
+minutes and the 3.5 hours. The loop bench at ff is the longest chain: its band search ended 5.3
+minutes after it began, its fit 6.3 minutes later, and its transistor cycles took 2212 s of wall
+time, so the chain ended after 53.2 minutes; the other benches filled the cores until the spec
+check ended 7 minutes later. The run keeps the cores busy, so its ngspice CPU alone, 27220 s,
+needs 57 minutes on 8 cores.
 
-.. list-table:: ngspice CPU of each bench in the run of commit a868701, and its share of 3.5 hours
+The benches that no commit since a868701 changed took 1.29 to 1.56 times their CPU of that run
+(bank 2214 against 1714 s, tuning 3554 against 2450, noise 3888 against 2490, divider 961 against
+662, clk_buf 594 against 399), and the transistor cycles' deck at ff, with the netlist and pin
+loads of a868701 and with those of b2758d8, ran side by side from the same start to 150 ns in 625
+and 620 s (scratch decks taken from this run). Most of the rise is therefore the machine's; the
+lock detector's connection added the model bench's path deck and 56 more cycles to the settling
+run from the preset.
+
+.. list-table:: ngspice CPU of each bench in the run of commit b2758d8, and its share of 3.5 hours
    :header-rows: 1
 
    * - Bench
@@ -33,63 +41,66 @@ minutes on two cores, and this run about 160, past CI's 120.
      - Share of 3.5 hours (s)
    * - loop
      - tt, ss, ff
-     - 6717
-     - 37.7 %
-     - 4237
+     - 10564
+     - 38.8 %
+     - 4618
    * - noise
      - tt, ss, ff
-     - 2490
-     - 14.0 %
-     - 1571
+     - 3888
+     - 14.3 %
+     - 1700
    * - tuning
      - tt, ss, ff
-     - 2450
-     - 13.8 %
-     - 1545
-   * - bank
-     - 20 samples at tt
-     - 1714
-     - 9.6 %
-     - 1081
+     - 3554
+     - 13.1 %
+     - 1554
    * - model
      - tt, ss, ff
-     - 1625
-     - 9.1 %
-     - 1025
+     - 2839
+     - 10.4 %
+     - 1241
    * - pfdcp
      - tt, ss, ff, 8 samples at ss
-     - 1505
-     - 8.4 %
-     - 949
+     - 2255
+     - 8.3 %
+     - 986
+   * - bank
+     - 20 samples at tt
+     - 2214
+     - 8.1 %
+     - 968
    * - divider
      - tt, ss, ff
-     - 662
-     - 3.7 %
-     - 418
+     - 961
+     - 3.5 %
+     - 420
    * - clk_buf
      - tt, ss, ff
-     - 399
+     - 594
      - 2.2 %
-     - 252
+     - 260
    * - startup
      - tt, ss, ff
-     - 255
-     - 1.4 %
-     - 161
+     - 351
+     - 1.3 %
+     - 153
    * - faults
      - start-up bench on two patched copies at tt, ss and ff, reset bench on one
-     - about 300 (all CPU)
+     - 262 s of wall time
      - 
      - 300
    * - flow
      - one OpenROAD run, no corner
-     - 362 (all CPU)
+     - about 600 s of wall time
      - 
      - 362
 
+Of the loop bench's 10564 s the transistor cycles took 4715 s, the fit 1791 s and the settling runs
+1675 s.
+
 The share of 3.5 hours gives each bench the part of 12600 s that is left after about 700 s for the
-build, the tests and Python, the flow and the faults, in proportion to what it takes now: every
-bench must come down to about two thirds.
+build, the tests and Python, the flow and the faults, in proportion to what it takes now: on the
+machine of the run of b2758d8 every bench must come down to about 0.44 of its CPU.
 
 Whole runs
 ----------
@@ -147,6 +158,16 @@ Whole runs
      - 5.31
      - 17817
      - the flow bench, the logic in the settling run, bias nodesets for the transistor cycles
+   * - d65374f
+     - 63.5
+     - 7.62
+     - 25894
+     - the logic on ref_out and fb_out, the model bench's path deck; benches the change left alone took up to 74 % more CPU
+   * - b2758d8
+     - 66.2
+     - 8.09
+     - 27220
+     - records after d65374f; a fresh machine, as slow as the one before
 
 Levers that worked
 ------------------

@@ -592,8 +592,9 @@ loop worked by hand and by a small event model of the review's own (not a projec
        and 10.07 for commit 1b16288 (57.0 and 7.15 for 4ae11d8 on the same decks), over 45
        minutes and 3.5 hours; the benches that hold the ring took 0.51 (pfdcp) to 0.78 (loop) of
        their CPU, not 0.45. With the later cuts (CI time reference) the run of commit a868701 took
-       43.4 minutes and 5.31 CPU hours, within the 45 minutes, and ``ci_time`` stays open for the
-       3.5 hours.
+       43.4 minutes and 5.31 CPU hours, within the 45 minutes; the run of commit b2758d8 took 66.2
+       minutes and 8.09 hours, with the benches left unchanged since at 1.29 to 1.56 times their
+       CPU, and ``ci_time`` stays open for both.
    * - H13
      - The bank bench found the switching order from the select gates inside ring_stage, and the
        layout fault swapped a gate's inputs; neither exists once the gates move.
