@@ -314,7 +314,7 @@ def settle_deck(band, fit, first_edge, stop, start_control=None):
         "i0=%g i1=%g i2=%g f0=%.9g f1=%.9g f2=%.9g vlow=%.9g vhigh=%.9g"
         % (N, FREF, fit["tdiv"], current[0], current[1], current[2],
            frequency[0], frequency[1], frequency[2], fit["vlow"], fit["vhigh"]),
-    ] + logic.pin_loads(["fb_out", logic.LOGIC_REFERENCE])
+    ] + logic.pin_loads()
     analysis = "tran 20p %g 0 200p" % stop
     title = "settling run, band %d" % band
     if start_control is not None:
@@ -477,7 +477,7 @@ def core_deck(band, vctrl, first_edge, follow, stop, release=None, pause=None, b
         "xcore vdd vss ref_in clk_out ref_out fb_out band3 band2 band1 band0 p4 p3 p2 p1 p0 preset pd bypass hold"
         " pll_core",
         "cfabric clk_out 0 1p",
-    ] + logic.pin_loads(["fb_out", logic.LOGIC_REFERENCE]) + ring_kick("xcore.xring")
+    ] + logic.pin_loads() + ring_kick("xcore.xring")
     if bias is not None:
         body += core_nodesets(bias)
     analysis = "tran 10p %g 0 25p" % stop

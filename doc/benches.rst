@@ -424,9 +424,10 @@ C1/(C1 + C2) is dropped from the crossover are in ``tests/test_loop.py``. The fa
 ``tests/faults/pump_unit_doubled.patch`` doubles the pump's unit copy in v2i. On a patched copy at
 tt it gave 42.97 deg (N = 32, band 2, commit 12e74cb); with the broader phase boost of commit
 f2b5853 it missed phase_margin only at ss, by 48.65 deg against 50.42 deg at tt (model bench on
-patched copies, schematic). The fault check now aims it at the start-up bench's row
-pump_unit_ratio (below), the shortest bench that sees the pump's unit, instead of rerunning the
-model bench at every corner.
+patched copies, schematic). On commit ed04a46's tree with the patch it read 48.11 deg at ss
+(N = 26, band 1; model bench at ss alone, 617 s of ngspice CPU, schematic). The fault check aims it
+at phase_margin, the row of the model that a circuit fault must move, so it reruns the model bench
+at tt, ss and ff.
 
 Logic
 -----
@@ -775,9 +776,9 @@ v2i's unit current (``ring_unit_ratio``, own row pump_unit_ratio, 1500 to 2350),
 makes the pump follow the ring: 1869, 1878 and 1870 at tt, ss and ff (whole run of commit
 4ae11d8). With the unit alone scaled to the row's ends and every other block figure as measured,
 the model's least phase margin stays at 55.5 deg or more at the three corners, and at half the
-ratio it falls to 46.7 to 49.8 deg (loop equations on that run's lock points). The fault
-``tests/faults/pump_unit_doubled.patch`` must fail the row; a patched copy read 938.5 at tt
-(start-up bench on commit 8b42273 with the patch, extraction). The fault
+ratio it falls to 46.7 to 49.8 deg (loop equations on that run's lock points). A copy patched
+with ``tests/faults/pump_unit_doubled.patch`` read 938.5 at tt (start-up bench on commit 8b42273
+with the patch, extraction); the fault check aims that patch at phase_margin (model bench). The fault
 ``tests/faults/startup_gate.patch`` wires the start-up injector's gate to nbias, so the bias never
 starts, and must fail startup_vmid.
 

@@ -191,10 +191,6 @@ Levers that worked
 - The slot queue serves the loop bench's decks first: its chain at ss and ff took 1591 and 2460 s
   of wall time against 1924 and 2648 s, though the whole run, bound by its CPU, did not shorten
   (whole runs of 0c505b4 and 4ae11d8).
-- The pump fault is aimed at the start-up bench's own row pump_unit_ratio, the ring current per
-  pump unit current, instead of the model bench's phase_margin: its three corners take about 280
-  instead of about 2600 s of CPU (start-up and model benches of the run of 4ae11d8), and a patched
-  copy reads 938.5 against at least 1500 at tt.
 - The model bench's ring sweep takes 24 instead of 34 steps a cycle of its first band: 489 instead
   of 815 s of ngspice CPU at tt, the curves at most 0.29 % slower and the least phase margin
   58.23 instead of 58.24 deg (model bench at tt on commit 8b42273).
@@ -208,6 +204,10 @@ Levers that worked
 Levers that did not
 -------------------
 
+- The pump fault aimed at the start-up bench's own row pump_unit_ratio instead of the model
+  bench's phase_margin: its three corners took about 280 instead of about 2600 s of CPU (start-up
+  and model benches of the run of 4ae11d8), but the specification asks that one circuit fault move
+  a row of the model, so it is aimed at phase_margin again.
 - Merging the extraction's parallel fingers into one device of nf fingers moved band 0 by 5.2 %.
 - abstol 1e-10 and vntol 1e-5 left the iterations unchanged (913 against 916).
 - Reading the bank's steps from ``.ac`` capacitance gave step ratios up to 0.041 off the oscillating

@@ -56,9 +56,8 @@ First review
      - Row ``phase_margin`` from the model bench, which measures Rz, C1, C2, the pump current,
        the ring gain, the loop delay and the V/I pole at its corner, over every band that locks
        each even N. ``tests/test_loop.py`` holds a hand-worked case and ``tests/test_margin.py``
-       the measurements. The fault ``pump_unit_doubled`` missed it at ss (48.65 deg, commit
-       f2b5853) and is now aimed at the start-up bench's own row ``pump_unit_ratio`` (938.5 on a
-       patched copy at tt against at least 1500).
+       the measurements. The fault ``pump_unit_doubled`` fails it at ss (48.11 deg on a patched
+       copy of commit ed04a46, model bench, schematic).
    * - R6
      - The jitter budget was set at 800 MHz tt, but N = 16 at ss is worse (15.6 ps).
      - serious

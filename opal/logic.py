@@ -54,10 +54,10 @@ PIN_ROUTE = 20e-15
 PIN_CELL = "sky130_fd_sc_hd__buf_1"
 
 
-def pin_loads(nets, ground="vss", supply="vdd"):
-    """The route and the logic's input on each of the given nets."""
+def pin_loads(ground="vss", supply="vdd"):
+    """The route and the logic's input on each of the logic's two pins, fb_out and its reference."""
     lines = []
-    for net in nets:
+    for net in ("fb_out", LOGIC_REFERENCE):
         lines += ["cpin_%s %s %s %g" % (net, net, ground, PIN_ROUTE),
                   "xpin_%s %s %s %s %s %s pin_%s %s" % (net, net, ground, ground, supply, supply, net, PIN_CELL)]
     return lines
@@ -88,7 +88,7 @@ def paths_deck(header, netlist, root, vdd):
         "vpd pd 0 %g" % vdd,
         "xdivider vdd vss clk p4 p3 p2 p1 p0 fb divider",
         "xfront vdd vss ref_in fb p4 p3 p2 p1 p0 preset pd vctrl ring_supply vmid refq ref_out fb_out pll_front",
-    ] + pin_loads(["fb_out", LOGIC_REFERENCE])
+    ] + pin_loads()
     texts = [open(netlist).read()] + [open(level).read() for level in levels]
     defined = set().union(*(ngspice.subcircuits(text) for text in texts))
     needed = set().union(*(ngspice.instantiated(text) for text in texts + ["\n".join(body)]))
