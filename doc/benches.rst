@@ -15,8 +15,7 @@ sample's deck gave the same figures to the last printed digit with the cut model
 stage and bank decks wrote identical waves (design failures, CI time reference).
 
 The wall and CPU time of every whole ``.ci/run``, with each bench's ngspice CPU seconds over its
-corners and samples, are recorded in the CI time reference; the last whole run, of commit b2758d8,
-took 66.2 minutes and 8.09 CPU hours on 8 cores.
+corners and samples, are recorded in the CI time reference.
 
 Ring and loop figures
 ---------------------
@@ -424,10 +423,10 @@ C1/(C1 + C2) is dropped from the crossover are in ``tests/test_loop.py``. The fa
 ``tests/faults/pump_unit_doubled.patch`` doubles the pump's unit copy in v2i. On a patched copy at
 tt it gave 42.97 deg (N = 32, band 2, commit 12e74cb); with the broader phase boost of commit
 f2b5853 it missed phase_margin only at ss, by 48.65 deg against 50.42 deg at tt (model bench on
-patched copies, schematic). On commit ed04a46's tree with the patch it read 48.11 deg at ss
-(N = 26, band 1; model bench at ss alone, 617 s of ngspice CPU, schematic). The fault check aims it
-at phase_margin, the row of the model that a circuit fault must move, so it reruns the model bench
-at tt, ss and ff.
+patched copies, schematic). The fault check aims it at phase_margin, the row of the model that a
+circuit fault must move, and reruns the model bench at tt, ss and ff: in the whole run of commit
+8ba56d3 the patched copy read 49.68, 48.11 and 50.95 deg (model bench, schematic), so the row
+failed at tt and ss.
 
 Logic
 -----

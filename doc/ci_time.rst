@@ -13,94 +13,108 @@ and then by the time it asked; the loop bench, the longest chain, is served firs
 Last whole run
 --------------
 
-The whole run of commit b2758d8 ran on a clean clone with an empty HOME on 8 cores. It took 3973 s
-(66.2 minutes) of wall time and 8.09 hours of CPU (482.9 minutes of user and 2.7 of system time)
+The whole run of commit 8ba56d3 ran on a clean clone with an empty HOME on 8 cores. It took 4283 s
+(71.4 minutes) of wall time and 8.94 hours of CPU (533.5 minutes of user and 2.8 of system time)
 and exited 0: pll ended in SIGNOFF PASS (44 of 44 items, 3 of 3 faults caught), with its spec
-check at 3652 s and its faults at 262 s, and ring_stage in SIGNOFF PASS. It is over both the 45
-minutes and the 3.5 hours. The loop bench at ff is the longest chain: its band search ended 5.3
-minutes after it began, its fit 6.3 minutes later, and its transistor cycles took 2212 s of wall
-time, so the chain ended after 53.2 minutes; the other benches filled the cores until the spec
-check ended 7 minutes later. The run keeps the cores busy, so its ngspice CPU alone, 27220 s,
-needs 57 minutes on 8 cores.
+check at 3741 s and its faults at 496 s, and ring_stage in SIGNOFF PASS. It is over both the 45
+minutes and the 3.5 hours. The loop bench at ff is the longest chain, 47.8 minutes from its band
+search to its last row; the other benches filled the cores until the spec check ended 14 minutes
+later, and the pump fault's model bench at three corners took most of the fault check. The run
+keeps the cores busy, so its ngspice CPU alone, 27836 s in the spec check and 3115 s in the
+faults, needs 65 minutes on 8 cores.
 
-The benches that no commit since a868701 changed took 1.29 to 1.56 times their CPU of that run
-(bank 2214 against 1714 s, tuning 3554 against 2450, noise 3888 against 2490, divider 961 against
-662, clk_buf 594 against 399), and the transistor cycles' deck at ff, with the netlist and pin
-loads of a868701 and with those of b2758d8, ran side by side from the same start to 150 ns in 625
-and 620 s (scratch decks taken from this run). Most of the rise is therefore the machine's; the
-lock detector's connection added the model bench's path deck and 56 more cycles to the settling
-run from the preset.
+The benches that no commit since a868701 changed took 1.29 to 1.56 times their CPU of that run in
+the run of b2758d8 (bank 2214 against 1714 s, tuning 3554 against 2450, noise 3888 against 2490,
+divider 961 against 662, clk_buf 594 against 399), and the transistor cycles' deck at ff, with the
+netlist and pin loads of a868701 and with those of b2758d8, ran side by side from the same start to
+150 ns in 625 and 620 s (scratch decks taken from that run). Most of that rise is therefore the
+machine's; the lock detector's connection added the model bench's path deck and 56 more cycles to
+the settling run from the preset, and the pump fault aimed at phase_margin again added about 2400 s
+to the fault check.
 
-.. list-table:: ngspice CPU of each bench in the run of commit b2758d8, and its share of 3.5 hours
+.. list-table:: ngspice CPU of each bench and fault in the run of commit 8ba56d3, and its share of 3.5 hours
    :header-rows: 1
 
-   * - Bench
+   * - Bench or fault
      - Runs
      - ngspice CPU (s)
      - Share of the spec check
      - Share of 3.5 hours (s)
    * - loop
      - tt, ss, ff
-     - 10564
-     - 38.8 %
-     - 4618
+     - 10183
+     - 36.6 %
+     - 3219
    * - noise
      - tt, ss, ff
-     - 3888
-     - 14.3 %
-     - 1700
+     - 4072
+     - 14.6 %
+     - 1287
    * - tuning
      - tt, ss, ff
-     - 3554
-     - 13.1 %
-     - 1554
-   * - model
-     - tt, ss, ff
-     - 2839
-     - 10.4 %
-     - 1241
-   * - pfdcp
-     - tt, ss, ff, 8 samples at ss
-     - 2255
-     - 8.3 %
-     - 986
+     - 3588
+     - 12.9 %
+     - 1134
    * - bank
      - 20 samples at tt
-     - 2214
-     - 8.1 %
-     - 968
+     - 2663
+     - 9.6 %
+     - 842
+   * - model
+     - tt, ss, ff
+     - 2660
+     - 9.6 %
+     - 841
+   * - pfdcp
+     - tt, ss, ff, 8 samples at ss
+     - 2372
+     - 8.5 %
+     - 750
    * - divider
      - tt, ss, ff
-     - 961
-     - 3.5 %
-     - 420
+     - 1186
+     - 4.3 %
+     - 375
    * - clk_buf
      - tt, ss, ff
-     - 594
-     - 2.2 %
-     - 260
+     - 722
+     - 2.6 %
+     - 228
    * - startup
      - tt, ss, ff
-     - 351
-     - 1.3 %
-     - 153
-   * - faults
-     - start-up bench on two patched copies at tt, ss and ff, reset bench on one
-     - 262 s of wall time
+     - 390
+     - 1.4 %
+     - 123
+   * - fault pump_unit_doubled
+     - model bench at tt, ss and ff on the patched copy
+     - 2732
      - 
-     - 300
+     - 
+   * - fault startup_gate
+     - start-up bench at tt, ss and ff on the patched copy
+     - 383
+     - 
+     - 
+   * - fault unreset_bypass
+     - reset bench (Icarus and Yosys), no ngspice
+     - 0
+     - 
+     - 
+   * - fault ring_stage_sel_swapped
+     - LVS of the patched stage, in ``signoff/ring_stage.toml``
+     - 0 (7 s of wall time)
+     - 
+     - 
    * - flow
      - one OpenROAD run, no corner
-     - about 600 s of wall time
+     - about 570 s of wall time
      - 
-     - 362
+     - 
 
-Of the loop bench's 10564 s the transistor cycles took 4715 s, the fit 1791 s and the settling runs
-1675 s.
-
-The share of 3.5 hours gives each bench the part of 12600 s that is left after about 700 s for the
-build, the tests and Python, the flow and the faults, in proportion to what it takes now: on the
-machine of the run of b2758d8 every bench must come down to about 0.44 of its CPU.
+Of the loop bench's 10183 s the transistor cycles took 4630 s, the fit 1636 s and the settling runs
+1641 s. The share of 3.5 hours gives each bench the part of 12600 s that is left after about 3800 s
+for the build, the tests and Python, the flow and the faults, in proportion to what it takes now:
+every bench must come down to about 0.32 of its CPU on this machine, or the faults must take less.
 
 Whole runs
 ----------
@@ -168,6 +182,11 @@ Whole runs
      - 8.09
      - 27220
      - records after d65374f; a fresh machine, as slow as the one before
+   * - 8ba56d3
+     - 71.4
+     - 8.94
+     - 27836
+     - the pump fault on the model bench's phase_margin again (faults 496 s, 3115 s of ngspice)
 
 Levers that worked
 ------------------

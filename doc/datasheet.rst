@@ -66,7 +66,7 @@ Every logic input reaches the analog blocks through a kit buffer. ref_out and fb
 phase detector's own two inputs, each through one buf_2, so at lock they lie as close in phase as
 the phase detector's inputs, and the delay of the reference input's buffer does not reach the lock
 detector. The logic must take its reference from ref_out and not from the net that drives ref_in,
-because pll_core puts 0.3 to 0.54 ns between ref_in and fb_out (see Control logic).
+because at lock fb_out lags that net by pll_core's own buffers (see Control logic).
 
 Blocks
 ------
@@ -348,8 +348,9 @@ straight from CTRL in every state.
 The lock window compares the phase at the logic's own pins, so ref_clk must come from pll_core's
 ref_out and fb from its fb_out. Both are the phase detector's inputs through matched buf_2 cells,
 and at lock they differ only by the loop's static phase error and the two buffers' difference.
-The net that drives ref_in must not clock the logic: it leads fb_out at lock by the reference
-buffer and fb_out's own buffer, 0.30 to 0.54 ns at the corners, which is outside the window.
+The net that drives ref_in must not clock the logic: at lock it leads fb_out by the reference
+buffer and fb_out's own buffer, 325, 449 and 234 ps at tt, ss and ff (the first and third rows of
+the table below), 0.87, 1.52 and 0.86 of the window's half-width before the static phase error.
 Route ref_out and fb_out as a pair:
 
 .. list-table:: Connection of pll_ctrl to pll_core

@@ -56,8 +56,8 @@ First review
      - Row ``phase_margin`` from the model bench, which measures Rz, C1, C2, the pump current,
        the ring gain, the loop delay and the V/I pole at its corner, over every band that locks
        each even N. ``tests/test_loop.py`` holds a hand-worked case and ``tests/test_margin.py``
-       the measurements. The fault ``pump_unit_doubled`` fails it at ss (48.11 deg on a patched
-       copy of commit ed04a46, model bench, schematic).
+       the measurements. The fault ``pump_unit_doubled`` fails it at tt and ss (49.68 and
+       48.11 deg in the fault check of the whole run of commit 8ba56d3, schematic).
    * - R6
      - The jitter budget was set at 800 MHz tt, but N = 16 at ss is worse (15.6 ps).
      - serious
@@ -591,9 +591,8 @@ loop worked by hand and by a small event model of the review's own (not a projec
        and 10.07 for commit 1b16288 (57.0 and 7.15 for 4ae11d8 on the same decks), over 45
        minutes and 3.5 hours; the benches that hold the ring took 0.51 (pfdcp) to 0.78 (loop) of
        their CPU, not 0.45. With the later cuts (CI time reference) the run of commit a868701 took
-       43.4 minutes and 5.31 CPU hours, within the 45 minutes; the run of commit b2758d8 took 66.2
-       minutes and 8.09 hours, with the benches left unchanged since at 1.29 to 1.56 times their
-       CPU, and ``ci_time`` stays open for both.
+       43.4 minutes and 5.31 CPU hours, within the 45 minutes; later runs took longer (CI time
+       reference), and ``ci_time`` stays open for both.
    * - H13
      - The bank bench found the switching order from the select gates inside ring_stage, and the
        layout fault swapped a gate's inputs; neither exists once the gates move.

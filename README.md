@@ -154,8 +154,4 @@ reaches 800 MHz at 1.10 V or less (804.84 MHz at 1.10 V, tuning bench at the cro
 
 ## CI time
 
-The last whole run, `.ci/run` of commit b2758d8 on 8 cores, took 3973 s (66.2 minutes) of wall time
-and 8.09 hours of CPU, over both the 45 minutes and the 3.5 hours (open item `ci_time`), and ended in
-SIGNOFF PASS for pll and for ring_stage. The run of commit a868701 took 43.4 minutes and 5.31 hours;
-the benches that no commit changed since took 1.29 to 1.56 times their CPU in the later run. The CI
-time reference gives each bench's share.
+The last whole run, `.ci/run` of commit 8ba56d3 on 8 cores, took 71.4 minutes and 8.94 CPU hours, over the 45 minutes and the 3.5 hours (open item `ci_time`; each bench's and fault's CPU in the CI time reference).
